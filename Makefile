@@ -1,0 +1,40 @@
+# wettwinring: build, benches and tests
+CONFIG := signoff/wettwinring.toml
+CORNER ?= tt_0v70_25C
+CORNERS := tt_0v70_25C ss_0v665_125C ff_0v735_m40C
+PYTHON ?= python3
+
+.PHONY: all loop deps test unit signoff osc divider-short tools clean
+
+# the main job: the closed loop at one corner
+all: loop
+
+loop: deps tools
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+tools:
+	@for tool in ngspice signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/asap7/models/ngspice" || { echo "missing ASAP7 models under PDK_ROOT"; exit 1; }
+
+# the tests: unit tests, then the whole sign-off, then the open list
+test: deps tools unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "Open items (signoff/pending):"; cat signoff/pending; echo
+	signoff run $(CONFIG)
+
+osc: deps tools
+	for corner in $(CORNERS); do signoff sim $(CONFIG) osc --corner $$corner; done
+
+divider-short: deps tools
+	$(PYTHON) benches/divider_short.py
+
+clean:
+	rm -rf build

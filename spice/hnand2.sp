@@ -1,0 +1,15 @@
+* hnand2: split-output hardened 2-input NAND
+* yp only p-driven, yn only n-driven; thesis on a radiation-tolerant PLL, III-B.
+.subckt hnand2 ap an bp bn yp yn vdd vss
+* yp side
+Nmpa yp ap vdd vdd pmos_lvt nfin=2 l=21n   $ parallel pull-up
+Nmpb yp bp vdd vdd pmos_lvt nfin=2 l=21n   $ parallel pull-up
+Nmpd yp yn vss vdd pmos_slvt nfin=2 l=21n  $ pull-down follows yn
+* yn side
+Nmna yn an x vss nmos_lvt nfin=3 l=21n     $ series stack, 3 fins
+Nmnb x bn vss vss nmos_lvt nfin=3 l=21n    $ series stack, 3 fins
+Nmnu yn yp vdd vss nmos_slvt nfin=2 l=21n  $ pull-up follows yp
+Cw_yp yp vss {cwire}
+Cw_yn yn vss {cwire}
+Cw_x x vss {cwire}
+.ends hnand2

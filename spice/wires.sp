@@ -1,0 +1,2 @@
+* wire load
+.param cwire=0.15f

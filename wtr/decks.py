@@ -1,0 +1,77 @@
+"""Deck pieces shared by the benches: drivers, control bits, the oscillator test."""
+
+from . import measure, spice
+
+# Leaf cells (signoff's [library] cells) and the blocks above them, which the decks include
+LEAVES = ["hinv", "hnand2", "hnor2", "hdff", "pump", "filter", "bias", "preset", "vwin", "ringstage"]
+PARENTS = ["refbuf", "pfd", "divider", "vco", "outbuf", "wettwinring"]
+
+# Bench driver: a pad-like inverter pair, so every clock and enable has a real edge and impedance
+DRIVER = """
+.subckt benchdrv in out vdd vss
+Nn1 mid in vss vss nmos_rvt nfin=2 l=21n
+Np1 mid in vdd vdd pmos_rvt nfin=2 l=21n
+Nn2 out mid vss vss nmos_rvt nfin=4 l=21n
+Np2 out mid vdd vdd pmos_rvt nfin=4 l=21n
+.ends benchdrv
+"""
+
+# Static control bits come through this source resistance
+BIT_OHMS = 1000
+
+# Solver settings of every transient with logic in it. With trap, or with gear above about 6 ps,
+# ASAP7's split-output and mux logic collapses the time step ("Timestep too small"); gear at 4 ps
+# agrees with trap at 2 ps within 0.3 % on frequency. The models add no gmin, so stack nodes that
+# the logic leaves floating need rshunt for the operating point.
+SOLVER = ".options method=gear abstol=1e-10 vntol=1e-5 rshunt=1e9"
+MAX_STEP_PS = 4
+
+
+def netlist(*parents):
+    """Leaf cells as signoff gives them, then the named parents from spice/."""
+    return spice.cells(LEAVES + list(parents))
+
+
+def bits(prefix, code, width, node_prefix=None):
+    """Static control bits of a code, each a 1 kOhm source resistance to a rail."""
+    node_prefix = node_prefix or prefix
+    lines = []
+    for k in range(width):
+        rail = "vdd_bench" if (code >> k) & 1 else "0"
+        lines.append(f"R{prefix}{k} {node_prefix}{k} {rail} {BIT_OHMS}")
+    return "\n".join(lines)
+
+
+def osc_deck(corner, band_a, band_b, va, vb, stop_ns, step_ps=MAX_STEP_PS, temp=None, data="osc.txt"):
+    """vco and outbuf at fixed controls, clk_out into 50 fF; writes clk_out to a data file."""
+    return "\n".join([
+        "* oscillator at fixed controls",
+        spice.header(corner, temp),
+        netlist("vco", "outbuf"),
+        DRIVER,
+        "Vdd vdd 0 {vdd}",
+        "Vdd_bench vdd_bench 0 {vdd}",
+        f"Vca sa 0 {va}", "Rca sa vctrl_a 1k", "Cca vctrl_a 0 1p",
+        f"Vcb sb 0 {vb}", "Rcb sb vctrl_b 1k", "Ccb vctrl_b 0 1p",
+        bits("ba", band_a, 4, "band_a"), bits("bb", band_b, 4, "band_b"),
+        "Ven en_src 0 pwl(0 0 100p 0 130p {vdd})",
+        "Xen en_src en_mid vdd_bench 0 benchdrv",
+        "Xen2 en_mid en vdd_bench 0 benchdrv",
+        "Rref ref 0 1k", "Rbyp bypass 0 1k",
+        "Xvco vctrl_a vctrl_b band_a0 band_a1 band_a2 band_a3 band_b0 band_b1 band_b2 band_b3",
+        "+ en a0 a1 a2 b0 b1 b2 vdd 0 vco",
+        "Xout a0 b0 ref bypass en clk_out div_tap vdd 0 outbuf",
+        "Cload clk_out 0 50f",
+        "Ctap div_tap 0 2f",
+        SOLVER,
+        f".tran {step_ps}p {stop_ns}n 0 {step_ps}p",
+        ".control", "run", f"wrdata {data} v(clk_out)", ".endc", ".end", ""])
+
+
+def osc_frequency(corner, folder, band_a, band_b, va, vb, temp=None, stop_ns=4.0, skip=5):
+    """Frequency at clk_out (Hz), from the rising edges after a start-up of `skip` cycles."""
+    deck = osc_deck(corner, band_a, band_b, va, vb, stop_ns, temp=temp)
+    spice.run(deck, folder, "osc")
+    time, wave = spice.read_wrdata(folder / "osc.txt", ["clk_out"])
+    edges = measure.crossings(time, wave["clk_out"], corner.vdd / 2, rising=True)
+    return measure.frequency(edges, skip=skip)

@@ -1,0 +1,138 @@
+"""ngspice runs for the project's command benches."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "wettwinring.limits.toml"
+WIRES = ROOT / "spice" / "wires.sp"
+
+# Lines of an ngspice log that void a run.
+FATAL = re.compile(
+    r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+    r"Timestep too small|no such command|Unable to open input file|"
+    r"^Undefined parameter|^Too (few|many) parameters for subcircuit",
+    re.M,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Corner:
+    """One corner of the locked limits, as signoff sets it or as named by hand."""
+
+    def __init__(self, name, process, vdd, temp, rspread, cspread):
+        self.name, self.process = name, process
+        self.vdd, self.temp = float(vdd), float(temp)
+        self.rspread, self.cspread = float(rspread), float(cspread)
+
+    @classmethod
+    def from_environment(cls, default="tt_0v70_25C"):
+        """The corner signoff runs this bench at, or the named one outside signoff."""
+        env = os.environ
+        if "SIGNOFF_CORNER" in env:
+            return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], env["SIGNOFF_VDD"],
+                       env["SIGNOFF_TEMP"], env.get("SIGNOFF_RSPREAD", 1), env.get("SIGNOFF_CSPREAD", 1))
+        return cls.named(env.get("WTR_CORNER", default))
+
+    @classmethod
+    def named(cls, name):
+        for corner in tomllib.loads(LIMITS.read_text())["corner"]:
+            if corner["name"] == name:
+                params = corner.get("params", {})
+                return cls(name, corner["process"], corner["vdd"], corner["temp"],
+                           params.get("rspread", 1), params.get("cspread", 1))
+        raise SimulationError(f"no corner named {name} in {LIMITS.name}")
+
+
+def header(corner, temp=None):
+    """Models, temperature and parameters: signoff's header where it gave one, else the same lines."""
+    if "SIGNOFF_HEADER" in os.environ:
+        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    else:
+        pdk = os.environ["PDK_ROOT"]
+        text = "\n".join([
+            f".include {pdk}/asap7/models/ngspice/7nm_{corner.process.upper()}.pm",
+            f".temp {corner.temp}", f".param vdd={corner.vdd}",
+            f".param rspread={corner.rspread}", f".param cspread={corner.cspread}",
+            f'.include "{WIRES}"', ""])
+    if temp is not None:
+        text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
+    return text
+
+
+def cells(names=()):
+    """The named blocks: signoff's netlist for the leaf cells it gives, the project's files for the rest."""
+    given = Path(os.environ["SIGNOFF_NETLIST"]).read_text() if "SIGNOFF_NETLIST" in os.environ else ""
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", given)}
+    return "\n".join([given] + [(ROOT / "spice" / f"{name}.sp").read_text() for name in names
+                                if name.lower() not in defined])
+
+
+def workdir(name):
+    """The run folder: signoff's where it gave one, else one under build/."""
+    base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs"))
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def _spiceinit(folder):
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return dict(os.environ)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {os.environ['PDK_ROOT']}/asap7/models/osdi/bsimcmg.osdi\n")
+    return dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+
+
+def run(deck, folder, name="run", timeout=3600):
+    """Run one deck in batch mode; raise on any line that voids it. Returns the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = _spiceinit(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path} ran past {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [m.group(0) for m in FATAL.finditer(log)]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{path}: {bad[:2] or 'exit code ' + str(done.returncode)}; see {folder / (name + '.log')}")
+    return log
+
+
+def measures(log):
+    """Values of .meas lines as a dict; a failed measure is absent."""
+    values = {}
+    for key, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\b", log):
+        try:
+            values[key.lower()] = float(value)
+        except ValueError:
+            pass
+    return values
+
+
+def read_wrdata(path, names):
+    """Columns written by ngspice wrdata: a time column before each vector. Returns time and a dict."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no data file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    # ngspice repeats a time point at some breakpoints: keep the first
+    keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
+    data = data[keep]
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
