@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25C
 CORNERS := tt_0v70_25C ss_0v665_125C ff_0v735_m40C
 PYTHON ?= python3
 
-.PHONY: all loop deps test unit signoff osc divider-short tools clean
+.PHONY: all loop deps test unit signoff osc blocks divider-short tools clean
 
 # the main job: the closed loop at one corner
 all: loop
@@ -32,6 +32,11 @@ signoff:
 
 osc: deps tools
 	for corner in $(CORNERS); do signoff sim $(CONFIG) osc --corner $$corner; done
+
+# block benches outside sign-off, at the three corners
+blocks: deps tools
+	for bench in pump_dc pump_tran bias_check preset_check vwin_check; do \
+	  $(PYTHON) benches/$$bench.py --all || exit 1; done
 
 divider-short: deps tools
 	$(PYTHON) benches/divider_short.py

@@ -55,11 +55,7 @@ def deck(corner, en, strike=None):
 
 
 def main():
-    if "--all" in sys.argv:
-        corners = [spice.Corner.named(n) for n in ("tt_0v70_25C", "ss_0v665_125C", "ff_0v735_m40C")]
-    else:
-        corners = [spice.Corner.from_environment()]
-    for corner in corners:
+    for corner in spice.chosen_corners(sys.argv):
         short = corner.name.split("_")[0]
         folder = spice.workdir(f"bias_{corner.name}")
         m = spice.measures(spice.run(deck(corner, True), folder, "op"))

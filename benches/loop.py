@@ -16,12 +16,12 @@ F_OUT = 4.0e9
 F_REF = 250e6
 T_REF = 1 / F_REF
 ICP_CODE = 3
-SETTLE_CYCLES = 45
+SETTLE_CYCLES = 70
 TRANSISTOR_CYCLES = 10
 SETTLE_ERROR = 100e-12
 START_ERROR = 30e-12
 # The settling run has no ring or mux logic, so it takes a longer step than the whole loop
-SETTLE_STEP_PS = 6
+SETTLE_STEPS = (6e-12, 4e-12, 2.5e-12)
 
 
 def say(text):
@@ -139,7 +139,7 @@ Cload_b vctrl_b 0 2f
 """
 
 
-def settle_deck(corner, netlist, band, v0, f0, ka, kb, data):
+def settle_deck(corner, netlist, band, v0, f0, ka, kb, data, step):
     t0 = 1e-9  # first divider edge
     first_ref = t0 - SETTLE_ERROR + T_REF / 4  # phase offset of a quarter cycle set by the -0.25 below
     stop = first_ref + SETTLE_CYCLES * T_REF
@@ -162,16 +162,16 @@ def settle_deck(corner, netlist, band, v0, f0, ka, kb, data):
         vco,
         f".ic v(vctrl_a)={v0:.6f} v(vctrl_b)={v0:.6f} v(c1node_a)={v0:.6f} v(c1node_b)={v0:.6f} v(xph)=0",
         decks.SOLVER,
-        f".tran 2p {stop:.6e} 0 {SETTLE_STEP_PS}p",
+        f".tran 2p {stop:.6e} 0 {step:.3e}",
         ".control", "run",
         f"wrdata {data} v(refp) v(divp) v(vctrl_a) v(vctrl_b)",
         ".endc", ".end", ""]), first_ref
 
 
 def settle(corner, netlist, folder, band, v0, f0, ka, kb):
-    deck, _ = settle_deck(corner, netlist, band, v0, f0, ka, kb, "settle.txt")
     started = clock.time()
-    spice.run(deck, folder, "settle", timeout=7200)
+    spice.run_stepped(lambda step: settle_deck(corner, netlist, band, v0, f0, ka, kb, "settle.txt", step)[0],
+                      SETTLE_STEPS, folder, "settle", timeout=7200)
     say(f"settling run: {clock.time() - started:.0f} s")
     t, w = spice.read_wrdata(folder / "settle.txt", ["refp", "divp", "vctrl_a", "vctrl_b"])
     level = corner.vdd / 2
@@ -182,7 +182,7 @@ def settle(corner, netlist, folder, band, v0, f0, ka, kb):
 
 # Run 2: ten reference cycles with every block on transistors, started in lock
 
-def top_deck(corner, netlist, band, va, vb, c1a, c1b, first_ref, stop, data):
+def top_deck(corner, netlist, band, va, vb, c1a, c1b, first_ref, stop, data, step):
     return "\n".join([
         "* whole loop on transistors",
         spice.header(corner), netlist, decks.DRIVER,
@@ -199,7 +199,7 @@ def top_deck(corner, netlist, band, va, vb, c1a, c1b, first_ref, stop, data):
         "Cclk clk_out 0 50f", "Cdiv div_clk 0 2f",
         f".ic v(xdut.vctrl_a)={va:.6f} v(xdut.vctrl_b)={vb:.6f} v(xdut.c1node_a)={c1a:.6f} v(xdut.c1node_b)={c1b:.6f}",
         decks.SOLVER,
-        f".tran 2p {stop:.6e} 0 {decks.MAX_STEP_PS}p",
+        f".tran 2p {stop:.6e} 0 {step:.3e}",
         ".control", "run",
         f"wrdata {data} v(xdut.refp) v(xdut.divp) v(xdut.div_tap) v(xdut.vctrl_a) v(xdut.vctrl_b)"
         " v(xdut.c1node_a) v(xdut.c1node_b) i(vdd)",
@@ -212,8 +212,8 @@ def transistors(corner, netlist, folder, band, va, vb, ka, kb):
 
     # Find the first divider edge with no reference: nothing acts on the loop before that edge
     started = clock.time()
-    deck = top_deck(corner, netlist, band, va, vb, va, vb, None, 3e-9, "probe.txt")
-    spice.run(deck, folder, "probe", timeout=7200)
+    spice.run_stepped(lambda step: top_deck(corner, netlist, band, va, vb, va, vb, None, 3e-9, "probe.txt", step),
+                      decks.MAX_STEPS, folder, "probe", timeout=7200)
     t, w = spice.read_wrdata(folder / "probe.txt", names)
     div_edges = measure.crossings(t, w["divp"], level)
     div_edges = div_edges[div_edges > 1.03e-9]
@@ -225,8 +225,8 @@ def transistors(corner, netlist, folder, band, va, vb, ka, kb):
     first_ref = div_edges[0] - START_ERROR
     stop = first_ref + (TRANSISTOR_CYCLES + 0.5) * T_REF
     started = clock.time()
-    deck = top_deck(corner, netlist, band, va, vb, va, vb, first_ref, stop, "loop.txt")
-    spice.run(deck, folder, "loop", timeout=7200)
+    spice.run_stepped(lambda step: top_deck(corner, netlist, band, va, vb, va, vb, first_ref, stop, "loop.txt", step),
+                      decks.MAX_STEPS, folder, "loop", timeout=7200)
     say(f"transistor run: {clock.time() - started:.0f} s")
     t, w = spice.read_wrdata(folder / "loop.txt", names)
 
@@ -281,6 +281,7 @@ def main():
     largest, wander = measure.lock_figures(errors, last=20)
     print(f"lock_error_ps = {largest * 1e12:.2f}")
     print(f"lock_wander_ps = {wander * 1e12:.2f}")
+    print(f"vctrl_diff_mv = {abs(va - vb) * 1e3:.3f}")
 
     figures = transistors(corner, netlist, folder, band, va, vb, ka, kb)
     for name in ("count_errors", "sign_errors"):

@@ -45,11 +45,7 @@ def leak_deck(corner, temp):
 
 
 def main():
-    if "--all" in sys.argv:
-        corners = [spice.Corner.named(n) for n in ("tt_0v70_25C", "ss_0v665_125C", "ff_0v735_m40C")]
-    else:
-        corners = [spice.Corner.from_environment()]
-    for corner in corners:
+    for corner in spice.chosen_corners(sys.argv):
         short = corner.name.split("_")[0]
         m = spice.measures(spice.run(settle_deck(corner), spice.workdir(f"preset_{corner.name}"), "settle"))
         print(f"preset_{short}_settle_1pct_ns = {(max(m['ta'], m['tb']) - m['tpre']) * 1e9:.1f}")

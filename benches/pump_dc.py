@@ -65,11 +65,8 @@ def sweep(corner, code):
 
 
 def main():
-    names = ["tt_0v70_25C", "ss_0v665_125C", "ff_0v735_m40C"] if "--all" in sys.argv else [
-        spice.Corner.from_environment().name]
-    for name in names:
-        corner = spice.Corner.from_environment() if "--all" not in sys.argv else spice.Corner.named(name)
-        short = name.split("_")[0]
+    for corner in spice.chosen_corners(sys.argv):
+        short = corner.name.split("_")[0]
         for code in CODES:
             r = sweep(corner, code)
             up = r["up"]

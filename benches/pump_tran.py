@@ -64,11 +64,7 @@ def charges(corner, code):
 
 def main():
     codes = [1, 7, 15] if "--codes" in sys.argv else [7]
-    if "--all" in sys.argv:
-        corners = [spice.Corner.named(n) for n in ("tt_0v70_25C", "ss_0v665_125C", "ff_0v735_m40C")]
-    else:
-        corners = [spice.Corner.from_environment()]
-    for corner in corners:
+    for corner in spice.chosen_corners(sys.argv):
         short = corner.name.split("_")[0]
         for code in codes:
             r = charges(corner, code)

@@ -69,15 +69,13 @@ wrdata twin.txt a0 b0 clk_out
 
 
 def simulate(corner, header, folder):
-    """Run the deck, rerun at smaller steps; False when every run failed."""
-    # ASAP7 logic can collapse the time step at large steps: rerun with a smaller maximum step
-    for tmax in MAX_STEPS:
-        try:
-            spice.run(deck(corner, header, tmax), folder, "twin")
-            return True
-        except spice.SimulationError as error:
-            print(f"twin_start: {error}; rerun below {tmax * 1e12:g} ps", file=sys.stderr)
-    return False
+    """Run the deck, rerun at smaller steps when the time step collapses; False when a run fails."""
+    try:
+        spice.run_stepped(lambda tmax: deck(corner, header, tmax), MAX_STEPS, folder, "twin")
+        return True
+    except spice.SimulationError as error:
+        print(f"twin_start: simulation failed, see {error.args[0].split(';')[-1].strip()}", file=sys.stderr)
+        return False
 
 
 def figures(corner, folder):

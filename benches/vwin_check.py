@@ -57,11 +57,7 @@ def deck(corner):
 
 
 def main():
-    if "--all" in sys.argv:
-        corners = [spice.Corner.named(n) for n in ("tt_0v70_25C", "ss_0v665_125C", "ff_0v735_m40C")]
-    else:
-        corners = [spice.Corner.from_environment()]
-    for corner in corners:
+    for corner in spice.chosen_corners(sys.argv):
         short = corner.name.split("_")[0]
         m = spice.measures(spice.run(deck(corner), spice.workdir(f"vwin_{corner.name}"), "vwin"))
         wrong = 0

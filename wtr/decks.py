@@ -24,7 +24,7 @@ BIT_OHMS = 1000
 # agrees with trap at 2 ps within 0.3 % on frequency. The models add no gmin, so stack nodes that
 # the logic leaves floating need rshunt for the operating point.
 SOLVER = ".options method=gear abstol=1e-10 vntol=1e-5 rshunt=1e9"
-MAX_STEP_PS = 4
+MAX_STEPS = (4e-12, 2.5e-12, 1.5e-12)
 
 
 def netlist(*parents):
@@ -42,7 +42,7 @@ def bits(prefix, code, width, node_prefix=None):
     return "\n".join(lines)
 
 
-def osc_deck(corner, band_a, band_b, va, vb, stop_ns, step_ps=MAX_STEP_PS, temp=None, data="osc.txt"):
+def osc_deck(corner, band_a, band_b, va, vb, stop_ns, step, temp=None, data="osc.txt"):
     """vco and outbuf at fixed controls, clk_out into 50 fF; writes clk_out to a data file."""
     return "\n".join([
         "* oscillator at fixed controls",
@@ -64,14 +64,19 @@ def osc_deck(corner, band_a, band_b, va, vb, stop_ns, step_ps=MAX_STEP_PS, temp=
         "Cload clk_out 0 50f",
         "Ctap div_tap 0 2f",
         SOLVER,
-        f".tran {step_ps}p {stop_ns}n 0 {step_ps}p",
+        f".tran {step:.3e} {stop_ns}n 0 {step:.3e}",
         ".control", "run", f"wrdata {data} v(clk_out)", ".endc", ".end", ""])
 
 
 def osc_frequency(corner, folder, band_a, band_b, va, vb, temp=None, stop_ns=4.0, skip=5):
     """Frequency at clk_out (Hz), from the rising edges after a start-up of `skip` cycles."""
-    deck = osc_deck(corner, band_a, band_b, va, vb, stop_ns, temp=temp)
-    spice.run(deck, folder, "osc")
-    time, wave = spice.read_wrdata(folder / "osc.txt", ["clk_out"])
-    edges = measure.crossings(time, wave["clk_out"], corner.vdd / 2, rising=True)
-    return measure.frequency(edges, skip=skip)
+    for attempt in range(3):
+        spice.run_stepped(lambda step: osc_deck(corner, band_a, band_b, va, vb, stop_ns, step, temp),
+                          MAX_STEPS, folder, "osc")
+        time, wave = spice.read_wrdata(folder / "osc.txt", ["clk_out"])
+        edges = measure.crossings(time, wave["clk_out"], corner.vdd / 2, rising=True)
+        if len(edges) >= skip + 4:
+            return measure.frequency(edges, skip=skip)
+        # a slow band: run long enough for the start-up and a few cycles more
+        stop_ns *= 3
+    raise spice.SimulationError(f"{folder}: {len(edges)} clk_out edges in {stop_ns / 3} ns")

@@ -52,6 +52,13 @@ class Corner:
         raise SimulationError(f"no corner named {name} in {LIMITS.name}")
 
 
+def chosen_corners(argv):
+    """Every locked corner with --all among the arguments, else the environment's one."""
+    if "--all" in argv:
+        return [Corner.named(corner["name"]) for corner in tomllib.loads(LIMITS.read_text())["corner"]]
+    return [Corner.from_environment()]
+
+
 def header(corner, temp=None):
     """Models, temperature and parameters: signoff's header where it gave one, else the same lines."""
     if "SIGNOFF_HEADER" in os.environ:
@@ -111,6 +118,17 @@ def run(deck, folder, name="run", timeout=3600):
     if done.returncode != 0 or bad:
         raise SimulationError(f"{path}: {bad[:2] or 'exit code ' + str(done.returncode)}; see {folder / (name + '.log')}")
     return log
+
+
+def run_stepped(make_deck, steps, folder, name="run", timeout=3600):
+    """Run make_deck(max step in s) at each step in turn until one does not collapse its time step."""
+    for step in steps:
+        try:
+            return run(make_deck(step), folder, name, timeout)
+        except SimulationError as error:
+            if "Timestep too small" not in str(error) or step == steps[-1]:
+                raise
+            print(f"# {name}: time step collapsed at {step * 1e12:g} ps, rerun smaller", flush=True)
 
 
 def measures(log):

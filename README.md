@@ -82,7 +82,7 @@ take hours a corner. It first finds, at the corner, the band whose mid-window fr
 to 4.0 GHz, the control voltage for 4.0 GHz and the gain of each control (vco and outbuf on
 transistors). The settling run has the refbuf, PFD, both pumps, both filters, r_tie, bias and
 preset on transistors, and a behavioural oscillator and divider fitted to those figures. It starts
-with a 100 ps phase error and runs 45 reference cycles; lock_error_ps and lock_wander_ps come from
+with a 100 ps phase error and runs 70 reference cycles; lock_error_ps and lock_wander_ps come from
 its last 20 cycles. The second run has every block on transistors, started in lock from the
 settled control voltages with a 30 ps error, for ten reference cycles: count_errors, sign_errors,
 power_mw and ref_spur_dbc come from it.

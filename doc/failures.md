@@ -88,6 +88,10 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
 - **Behavioural phase integrator at the operating point.** The first integrator (1 F, current in
   Hz) carried an enormous current at the operating point before the controls took their initial
   values. Fix: scale it to 1 pF and switch it on after time zero.
+- **Settling run too short at ss.** With 45 reference cycles the ss settling run still moved by
+  12.6 ps peak to peak over its last 20 cycles (limit 10 ps): at ss the pump current and the
+  oscillator gain are lower, and the error first grew from 100 to 196 ps before it fell. Fix: 70
+  cycles.
 - **Time step collapse at the divider edge of the settling run.** A bench inverter pair between the
   behavioural divider and the split pair gave an edge of a few ps, and the step collapsed at each
   divider edge. Fix: the behavioural edge reaches the split inverter through 2 kOhm.
