@@ -26,7 +26,46 @@ ref_in -> refbuf --> pfd ==up_bp, dn_n==> pump_a -> filter_a (vctrl_a) --+--> vw
 
 Each figure names the run that made it and whether it comes from the schematic (transistors),
 the model or the doubled-wire-load run. Rows that are not met or not built yet are listed in
-`signoff/pending`, which CI prints. RESULTS_TABLE
+`signoff/pending`, which CI prints.
+
+| row | limit | figure | run | from |
+|---|---|---|---|---|
+| range_low | at most 2.5 GHz | 1.62, 1.48 / 1.08, 1.00 / 2.34, 2.11 GHz (-40 C, 125 C) | osc bench, each corner at -40 and 125 C | schematic |
+| range_high | at least 4.0 GHz | 6.19, 4.99 / 5.39, 4.38 / 6.75, 5.43 GHz (-40 C, 125 C) | osc bench, each corner at -40 and 125 C | schematic |
+| band_overlap | at least 10 % | 67.1, 53.3 / 51.5, 34.4 / 78.9, 70.0 % (-40 C, 125 C) | osc bench, each corner at -40 and 125 C | schematic |
+| lock_typical, lock_corners | at most 100 ps | 12.4 / 9.7 / 6.2 ps | loop bench, settling run | schematic (behavioural oscillator and divider) |
+| lock_hold | at most 10 ps | 0.64 / 1.52 / 1.04 ps | loop bench, settling run | schematic (behavioural oscillator and divider) |
+| lock_count | 0 | 0 / 0 / 0 (every cycle counted 16) | loop bench, transistor run (10 cycles) | schematic |
+| lock_sign | 0 | 0 / 0 / 0 | loop bench, transistor run (10 cycles) | schematic |
+| power | at most 13 mW at tt | 1.67 mW at tt (1.16 at ss, 2.63 at ff) | loop bench, transistor run, last 5 cycles | schematic |
+| reference_spur (stretch) | at most -35 dBc | -55.7 / -51.0 / -62.2 dBc | loop bench, transistor run, control ripple times measured gain | schematic |
+| twin_start (the project's row) | 0 | 0 at every corner and temperature (in sync within 0.2 to 0.5 ns) | twin bench, each corner at -40 and 125 C | schematic |
+| bandwidth, phase margin, jitter, pump strike, cold lock, temperature ramp, model agreement | | not built yet | model bench | pending |
+| static_phase | at most 100 ps | not built yet | pfdcp bench | pending |
+| strike_edges, strike_recovery | 0, at most 4 cycles | not built yet | strike bench | pending |
+| logic and flow rows | | not built yet | logic bench, flow script | pending |
+
+Figures are given as tt / ss / ff. All figures in the table come from one `signoff run` of the
+whole configuration on a clean clone (`.ci/run`, 8 cores), whose verdict was SIGNOFF OPEN: every
+failing item is on the pending list.
+
+Other block figures come from the benches outside sign-off (schematic, tt unless named). The pump
+gives 52.4 / 51.1 / 49.2 uA UP and 52.1 / 52.4 / 51.2 uA DN at 0.35 / 0.5 / 0.65 vdd, code 7
+(`benches/pump_dc.py`). The preset settles both C1 nodes to 1 % in 169 ns
+(`benches/preset_check.py`), and a 10 fC strike moves a bias node by 3.8 mV
+(`benches/bias_check.py`). The divider miscounts with one 180 ps input cycle at ss and doubled
+wires (`benches/divider_short.py`: counts_ok = 0, worst path 202 ps against 180 ps), which is open
+in `signoff/pending`.
+
+![tuning curves at tt](doc/tuning_tt.png)
+
+`doc/tuning_tt.png`: clk_out frequency against the control for every code at tt, from the osc
+bench (`benches/osc.py --sweep`, schematic), drawn by `benches/plot_tuning.py`.
+
+![lock transient at tt](doc/lock_tt.png)
+
+`doc/lock_tt.png`: phase error and both controls in the settling run of the loop bench at tt
+(schematic with behavioural oscillator and divider), drawn by `benches/plot_lock.py`.
 
 ## Getting started
 
@@ -42,8 +81,9 @@ installed by the two commands below, on a fresh machine as on this one.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
 failing item is on the pending list; it is not a sign-off.
 
-Other targets: `make osc` (the oscillator bench at the three corners) and `make divider-short`
-(the divider with one shortened input cycle at ss and doubled wires).
+Other targets: `make osc` (the oscillator bench at the three corners), `make blocks` (the pump,
+bias, preset and window-comparator benches at the three corners) and `make divider-short` (the
+divider with one shortened input cycle at ss and doubled wires).
 
 ## Blocks
 
@@ -90,7 +130,29 @@ power_mw and ref_spur_dbc come from it.
 `benches/loop_behavioural.sp` is the all-behavioural loop that checked polarity and dynamics before
 any transistor block (it settles from 100 ps to within a few ps in about 20 reference cycles).
 
-BENCH_TIMES
+## Bench times
+
+Measured in the same `.ci/run` on 8 cores, with the benches sharing the cores (`signoff run`
+starts them in parallel). The whole run took 34 minutes, against an aim of 30.
+
+| bench | tt | ss | ff |
+|---|---|---|---|
+| osc, at -40 C and 125 C | 8.5, 6.9 min | 7.9, 8.2 min | 8.3, 5.7 min |
+| twin, at -40 C and 125 C | 22, 22 s | 21, 23 s | 37, 20 s |
+| loop, whole | 24.0 min | 23.0 min | 28.3 min |
+| loop, settling run (70 cycles) | 673 s | 664 s | 599 s |
+| loop, probe run | 49 s | 41 s | 117 s (rerun at 2.5 ps) |
+| loop, transistor run (10.5 cycles) | 628 s | 564 s | 832 s (rerun at 2.5 ps) |
+
+A transient whose time step collapses at 4 ps is run again at 2.5 ps, then 1.5 ps; at ff the
+probe and transistor runs needed the second step, which is most of ff's extra time.
+
+## Layout and logic
+
+Nothing analog is drawn on ASAP7: the run with doubled wire loads (`cwire` of 0.30 fF) stands in
+for layout, and it has not been made yet (`signoff/pending`, wires2). The SystemVerilog control
+logic and its OpenROAD flow are not built yet either; until they are, the loop bench sets the codes
+and enables that the logic will drive.
 
 ## Design documents
 

@@ -14,7 +14,9 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   and slowly into both pumps' 40-fin switches and their dummy drivers; the pump delivered 3.7 fC
   against 4.4 fC for a 100 ps pulse (pump_tran.py, tt). Cause: the output stage was sized for one
   gate. Fix: four hinv in parallel on up_bp, and dn_n buffered by two stages ending in four hinv in
-  parallel. DN now reaches the pumps one gate later than UP.
+  parallel. DN now reaches the pumps one gate later than UP, and the loop settles with the divider
+  about 12 ps late at tt (loop bench). The reset-loop on-time has not been measured again since
+  the output stage was widened; the pfdcp bench will.
 - **Divider too slow for a strike-shortened cycle (open).** `benches/divider_short.py` at ss with
   doubled wires and every second cycle cut to 180 ps (72 % of 250 ps) miscounts: counts_ok = 0,
   worst path 202 ps. Cause: each split gate is two transistor stages in series (the direct drive

@@ -21,7 +21,7 @@ and its part stands in `signoff/pending`. The cases of the second review of the 
 | DR-11 | CI time far below transistor simulation cost | two-run loop form, measured bench times | README's bench timing table, from the measured run | recorded in the README |
 | DR-12 | UP polarity at the pump's PMOS switch | PFD ends in an hinv giving up_bp | loop bench's transistor run, `sign_errors` (row lock_sign) | runs in CI |
 | DR-13 | divider clocked after the bypass mux | outbuf's div_tap ahead of the mux | logic bench bypass-exit case; a deck that counts div_tap with bypass high | not built yet (pending) |
-| DR-14 | preset through R1 into C1, too late | preset gates on the C1 nodes from BIAS on | `benches/bias_check.py` prints the preset settling time; cold_lock | settling checked; cold_lock waits for the model (pending) |
+| DR-14 | preset through R1 into C1, too late | preset gates on the C1 nodes from BIAS on | `benches/preset_check.py` prints the preset settling time; cold_lock | settling checked; cold_lock waits for the model (pending) |
 | DR-15 | bare bias nodes swing under a strike | at least 2.5 pF on each bias node in `spice/bias.sp` | bias nodes in the strike list | strike bench not built yet (pending) |
 | DR-16 | cold-lock budget left out the lock windows | recounted to 3.5 us | cold_lock (model with the logic) | not built yet (pending) |
 | DR-17 | bypass exit, NDIV write while locked, missing macro ports | defined in the architecture; div_rst and vco_en are macro ports | logic bench mode-change cases | ports exist in `spice/wettwinring.sp`; logic not built yet (pending) |
