@@ -1,6 +1,5 @@
 """Closed loop at one corner: preset from block runs, a settling run, then ten cycles on transistors."""
 
-import re
 import sys
 import time as clock
 from pathlib import Path
@@ -75,34 +74,13 @@ def gains(corner, folder, band, v0, f0, dv=0.02):
     return (fa - f0) / dv, (fb - f0) / dv
 
 
-def filter_values(netlist):
-    """R1, C1, C2 defaults of the filter subcircuit, before spread."""
-    line = re.search(r"(?im)^\.subckt\s+filter\b(.*)$", netlist)
-    if not line:
-        raise spice.SimulationError("the netlist has no filter subcircuit")
-    values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line[1]))
-    try:
-        return [spice_number(values[key]) for key in ("r1", "c1", "c2")]
-    except KeyError as missing:
-        raise spice.SimulationError(f"the filter subcircuit has no default for {missing}") from None
-
-
-def spice_number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise spice.SimulationError(f"not a number: {text}")
-    return float(match[1]) * scale.get(match[2] or "", 1.0)
-
-
 # Common bench parts around the analog blocks
 
-def controls(corner, band):
+def controls(band):
     """Control bits of the macro for N, the band and the pump code, each through 1 kOhm."""
-    n_code = N
     lines = [
         "Vdd_bench vdd_bench 0 {vdd}",
-        decks.bits("bn", n_code, 5, "n"),
+        decks.bits("bn", N, 5, "n"),
         decks.bits("bba", band, 4, "band_a"), decks.bits("bbb", band, 4, "band_b"),
         decks.bits("bicp", ICP_CODE, 4, "icp"),
         "Rbias_en bias_en vdd_bench 1k",
@@ -114,7 +92,7 @@ def controls(corner, band):
     return "\n".join(lines)
 
 
-def reference(first_edge, cycles):
+def reference(first_edge):
     """The reference pad driven through 50 Ohm with 30 ps edges."""
     return "\n".join([
         f"Vref ref_src 0 pulse(0 {{vdd}} {first_edge - 15e-12:.6e} 30p 30p {T_REF / 2 - 30e-12:.6e} {T_REF:.6e})",
@@ -126,7 +104,8 @@ def reference(first_edge, cycles):
 BEHAVIOURAL_VCO = """
 * behavioural oscillator and divider: divided phase x (cycles) from the control deviations
 * The integrator is scaled to 1 pF and switched on after the operating point, so that no
-* large current flows before the controls take their initial values.
+* large current flows before the controls take their initial values. The divider's own delay
+* is left out: inside the loop it moves the ring's phase, not the phase at the detector.
 Bphase 0 xph i={{1e-12*u(time)*({ka:.6e}*(v(vctrl_a)-{v0:.6f})+{kb:.6e}*(v(vctrl_b)-{v0:.6f}))/{n}}}
 Cphase xph 0 1p
 Rphase xph 0 1e15
@@ -140,16 +119,17 @@ Cload_b vctrl_b 0 2f
 
 
 def settle_deck(corner, netlist, band, v0, f0, ka, kb, data, step):
-    t0 = 1e-9  # first divider edge
-    first_ref = t0 - SETTLE_ERROR + T_REF / 4  # phase offset of a quarter cycle set by the -0.25 below
+    # Divider edges fall a quarter period after the phase origin t0, by the -0.25 in Bdiv
+    t0 = 1e-9
+    first_ref = t0 + T_REF / 4 - SETTLE_ERROR
     stop = first_ref + SETTLE_CYCLES * T_REF
     vco = BEHAVIOURAL_VCO.format(ka=ka, kb=kb, v0=v0, n=N, f0=f0, t0=t0)
     return "\n".join([
         "* closed loop settling run: transistor detector, pumps, filters and bias",
         spice.header(corner), netlist, decks.DRIVER,
         "Vdd vdd 0 {vdd}",
-        controls(corner, band),
-        reference(first_ref, SETTLE_CYCLES),
+        controls(band),
+        reference(first_ref),
         "Xref ref_in refp refn vdd 0 refbuf",
         "Xpfd refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0 pfd",
         "Xbias bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vlo_ref vdd 0 bias",
@@ -165,12 +145,12 @@ def settle_deck(corner, netlist, band, v0, f0, ka, kb, data, step):
         f".tran 2p {stop:.6e} 0 {step:.3e}",
         ".control", "run",
         f"wrdata {data} v(refp) v(divp) v(vctrl_a) v(vctrl_b)",
-        ".endc", ".end", ""]), first_ref
+        ".endc", ".end", ""])
 
 
 def settle(corner, netlist, folder, band, v0, f0, ka, kb):
     started = clock.time()
-    spice.run_stepped(lambda step: settle_deck(corner, netlist, band, v0, f0, ka, kb, "settle.txt", step)[0],
+    spice.run_stepped(lambda step: settle_deck(corner, netlist, band, v0, f0, ka, kb, "settle.txt", step),
                       SETTLE_STEPS, folder, "settle", timeout=7200)
     say(f"settling run: {clock.time() - started:.0f} s")
     t, w = spice.read_wrdata(folder / "settle.txt", ["refp", "divp", "vctrl_a", "vctrl_b"])
@@ -187,8 +167,8 @@ def top_deck(corner, netlist, band, va, vb, c1a, c1b, first_ref, stop, data, ste
         "* whole loop on transistors",
         spice.header(corner), netlist, decks.DRIVER,
         "Vdd vdd 0 {vdd}",
-        controls(corner, band),
-        reference(first_ref, TRANSISTOR_CYCLES + 2) if first_ref else "Rref ref_in 0 1k",
+        controls(band),
+        reference(first_ref) if first_ref else "Rref ref_in 0 1k",
         "Vvco vco_src 0 pwl(0 0 100p 0 130p {vdd})",
         "Xvco_a vco_src vco_mid vdd_bench 0 benchdrv", "Xvco_b vco_mid vco_en vdd_bench 0 benchdrv",
         "Vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)",
@@ -240,7 +220,7 @@ def transistors(corner, netlist, folder, band, va, vb, ka, kb):
     errors = partners - paired
 
     # Net pump charge of each cycle, from both filters' stored charge
-    r1, c1, c2 = filter_values(netlist)
+    r1, c1, c2 = decks.filter_values(netlist)
     c1, c2 = c1 * corner.cspread, c2 * corner.cspread
     stored = c1 * (w["c1node_a"] + w["c1node_b"]) + c2 * (w["vctrl_a"] + w["vctrl_b"])
     bounds = np.concatenate([paired - T_REF / 2, [paired[-1] + T_REF / 2]])

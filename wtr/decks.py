@@ -1,5 +1,7 @@
 """Deck pieces shared by the benches: drivers, control bits, the oscillator test."""
 
+import re
+
 from . import measure, spice
 
 # Leaf cells (signoff's [library] cells) and the blocks above them, which the decks include
@@ -30,6 +32,18 @@ MAX_STEPS = (4e-12, 2.5e-12, 1.5e-12)
 def netlist(*parents):
     """Leaf cells as signoff gives them, then the named parents from spice/."""
     return spice.cells(LEAVES + list(parents))
+
+
+def filter_values(netlist):
+    """R1, C1, C2 defaults of the filter subcircuit, before spread."""
+    line = re.search(r"(?im)^\.subckt\s+filter\b(.*)$", netlist)
+    if not line:
+        raise spice.SimulationError("the netlist has no filter subcircuit")
+    values = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line[1]))
+    try:
+        return [spice.number(values[key]) for key in ("r1", "c1", "c2")]
+    except KeyError as missing:
+        raise spice.SimulationError(f"the filter subcircuit has no default for {missing}") from None
 
 
 def bits(prefix, code, width, node_prefix=None):

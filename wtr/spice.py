@@ -131,6 +131,15 @@ def run_stepped(make_deck, steps, folder, name="run", timeout=3600):
             print(f"# {name}: time step collapsed at {step * 1e12:g} ps, rerun smaller", flush=True)
 
 
+def number(text):
+    """A SPICE number with its scale suffix (4.7k, 30p, 1meg) as a float."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", str(text).strip().lower())
+    if not match:
+        raise SimulationError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * scale.get(match[2] or "", 1.0)
+
+
 def measures(log):
     """Values of .meas lines as a dict; a failed measure is absent."""
     values = {}
