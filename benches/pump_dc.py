@@ -8,12 +8,11 @@ Prints up/down currents at 0.35, 0.5, 0.65 vdd for codes
 1, 7, 15, the up/down mismatch, and the spread over 0.2..0.8 vdd against the 0.5 vdd value.
 Corner: $SIGNOFF_CORNER or $WTR_CORNER (default tt); `--all` runs the three locked corners.
 """
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from wtr import spice
+from wtr import decks, spice
 
 FRACS = [0.1, 0.2, 0.3, 0.35, 0.4, 0.5, 0.6, 0.65, 0.7, 0.8, 0.9]
 CODES = [1, 7, 15]
@@ -23,23 +22,12 @@ PULSE = {"up": ("1", "0"), "dn": ("0", "1"), "both": ("1", "1")}
 
 
 def deck(corner, code, mode):
-    bits = [(code >> k) & 1 for k in range(4)]
     up, dn = PULSE[mode]
-    lines = ["* pump dc", spice.header(corner), spice.cells(["hinv", "bias", "pump"]),
-             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
-    lines += [f"Vicp{k} icp{k} 0 {'{vdd}' if b else 0}" for k, b in enumerate(bits)]
-    lines += [
-        "Xb en 0 0 0 0 0 0 0 0 pbias nbias pb2 nb2 vpre vhi vlo vdd 0 bias",
-        "* 1 ns pulse at 0.2 ns, through an inverter",
-        f"Vup up 0 pulse(0 {{{up}*vdd}} 0.2n 20p 20p 1n 20n)",
-        f"Vdnb dnb 0 pulse({{vdd}} {{(1-{dn})*vdd}} 0.2n 20p 20p 1n 20n)",
-        "Xiu up up up_bp upn vdd 0 hinv",
-        "Xid dnb dnb dnp dn_n vdd 0 hinv",
-        "Xp up_bp dn_n en icp0 icp1 icp2 icp3 pbias nbias out vdd 0 pump",
-        "Vout out 0 0.35",
-        "* looser absolute tolerances: the default ones stall the step at 0.8 vdd, code 15",
-        ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-15",
-        ".control"]
+    lines = ["* pump dc", *decks.pump_fixture(corner, code, drivers=1),
+             "* 1 ns pulse at 0.2 ns, through an inverter",
+             f"Vup up 0 pulse(0 {{{up}*vdd}} 0.2n 20p 20p 1n 20n)",
+             f"Vdnb dnb 0 pulse({{vdd}} {{(1-{dn})*vdd}} 0.2n 20p 20p 1n 20n)",
+             ".control"]
     for f in FRACS:
         tag = f"{int(round(f * 100)):02d}"
         lines += [f"alter vout dc = {f * corner.vdd}",

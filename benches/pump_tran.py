@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from wtr import spice
+from wtr import decks, spice
 
 FRACS = [0.35, 0.5, 0.65]
 PULSE = {"up": ("1", "0"), "dn": ("0", "1"), "both": ("1", "1")}
@@ -20,27 +20,14 @@ PERIOD = 4e-9
 
 
 def deck(corner, code, mode):
-    bits = [(code >> k) & 1 for k in range(4)]
     up, dn = PULSE[mode]
     w = f"{WIDTH * 1e12 - 20:.0f}p"
-    lines = ["* pump charge per pulse", spice.header(corner), spice.cells(["hinv", "bias", "pump"]),
-             "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
-    lines += [f"Vicp{k} icp{k} 0 {'{vdd}' if b else 0}" for k, b in enumerate(bits)]
-    lines += [
-        "Xb en 0 0 0 0 0 0 0 0 pbias nbias pb2 nb2 vpre vhi vlo vdd 0 bias",
-        "* 100 ps pulses (50 % points) every 4 ns, through an inverter as from the PFD",
-        f"Vup up 0 pulse(0 {{{up}*vdd}} 0.5n 20p 20p {w} 4n)",
-        f"Vdnb dnb 0 pulse({{vdd}} {{(1-{dn})*vdd}} 0.5n 20p 20p {w} 4n)",
-        "* the PFD's output stage: four hinv in parallel for one pump's switch gates",
-        "Xiu1 up up up_bp upn vdd 0 hinv", "Xiu2 up up up_bp upn vdd 0 hinv",
-        "Xiu3 up up up_bp upn vdd 0 hinv", "Xiu4 up up up_bp upn vdd 0 hinv",
-        "Xid1 dnb dnb dnp dn_n vdd 0 hinv", "Xid2 dnb dnb dnp dn_n vdd 0 hinv",
-        "Xid3 dnb dnb dnp dn_n vdd 0 hinv", "Xid4 dnb dnb dnp dn_n vdd 0 hinv",
-        "Xp up_bp dn_n en icp0 icp1 icp2 icp3 pbias nbias out vdd 0 pump",
-        "Vout out 0 0.35",
-        "* looser absolute tolerances: the default ones stall the step at 0.8 vdd, code 15",
-        ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-15",
-        ".control"]
+    # the PFD's output stage: four hinv in parallel for one pump's switch gates
+    lines = ["* pump charge per pulse", *decks.pump_fixture(corner, code, drivers=4),
+             "* 100 ps pulses (50 % points) every 4 ns, through an inverter as from the PFD",
+             f"Vup up 0 pulse(0 {{{up}*vdd}} 0.5n 20p 20p {w} 4n)",
+             f"Vdnb dnb 0 pulse({{vdd}} {{(1-{dn})*vdd}} 0.5n 20p 20p {w} 4n)",
+             ".control"]
     for f in FRACS:
         tag = f"{int(round(f * 100)):02d}"
         lines += [f"alter vout dc = {f * corner.vdd}",

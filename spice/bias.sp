@@ -1,10 +1,4 @@
 * bias: reference current, one mirror branch per pump, window ladder
-* i_ref = 0.5 vdd / Rref, Rref of R1's kind (times rspread), so Icp x R1 ignores the R spread.
-* An amplifier holds the top of Rref at vpre through the master PMOS units (gate pm); each pump
-* gets its own branch: a PMOS copy into an NMOS diode (nbias_*), an NMOS copy into a PMOS
-* diode (pbias_*), both of the pump's unit devices, so one unit current = i_ref.
-* icp_a*/icp_b* are unused: the pump scales its current by legs, not the bias.
-* en low: amplifier tail open, pm and pbias_* to vdd, nbias_* to vss.
 .subckt bias en icp_a0 icp_a1 icp_a2 icp_a3 icp_b0 icp_b1 icp_b2 icp_b3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vlo_ref vdd vss
 
 * enable

@@ -1,14 +1,4 @@
 * divider: synchronous split-output divide-by-N, N = 10..16
-* A 4-bit down-counter q3..q0 loads n3..n0 on its terminal state 0001 and counts down
-* (n = 16 loads 0000, so the count wraps through 1111). The terminal count tc is
-* registered one cycle early, from state 0010 (lookahead), so every flop input is one
-* gate plus its buffer behind a flop. Since the counter's next state from 0001 is 0000,
-* each next-state gate just ORs tc·n_i into the count. All gates and flops are split-output
-* and every D input is buffered (thesis on a radiation-tolerant PLL, III-F).
-* q3 is the output: one rising edge every N input cycles, high for 3 to 8 of them.
-* n4 is not needed by the count (16 is 0000 on n3..n0) and is left unconnected.
-* div_rst high clears the flops to 0000; the count starts from 1111 on release.
-* Wire loads of gate outputs sit inside the gates.
 .subckt divider div_tap n0 n1 n2 n3 n4 div_rst divp divn div_clk vdd vss
 * clock and clear into split pairs
 Xck1 div_tap div_tap kbp kbn vdd vss hinv

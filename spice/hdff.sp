@@ -1,9 +1,4 @@
 * hdff: split-output resettable rising-edge D flip-flop
-* A traditional six-NAND edge-triggered flip-flop with clear, every gate split-output
-* (thesis on a radiation-tolerant PLL, III-B, Fig. III.3). rp/rn high clears q to 0,
-* also while the clock is high. The output gate takes the clear directly, so that the
-* PFD's reset loop sees one gate from rp/rn to q; the other three gates take it
-* inverted and settle behind it. Wire loads sit inside each gate, on its outputs.
 .subckt hdff dp dn cp cn rp rn qp qn vdd vss
 * active-low clear for the steering gates
 Xclr rp rn kp kn vdd vss hinv

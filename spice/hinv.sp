@@ -1,7 +1,4 @@
 * hinv: split-output hardened inverter
-* yp is driven by p devices only (a strike can only raise it), yn by n devices only
-* (a strike can only lower it); thesis on a radiation-tolerant PLL, III-B.
-* yp drives only PMOS gates of the next stage, yn only NMOS gates.
 .subckt hinv ap an yp yn vdd vss
 * yp side
 Nmp yp ap vdd vdd pmos_lvt nfin=2 l=21n    $ pull-up, 2 fins for FO2 speed

@@ -1,5 +1,4 @@
 * hnand2: split-output hardened 2-input NAND
-* yp only p-driven, yn only n-driven; thesis on a radiation-tolerant PLL, III-B.
 .subckt hnand2 ap an bp bn yp yn vdd vss
 * yp side
 Nmpa yp ap vdd vdd pmos_lvt nfin=2 l=21n   $ parallel pull-up

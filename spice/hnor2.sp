@@ -1,5 +1,4 @@
 * hnor2: split-output hardened 2-input NOR
-* yp only p-driven, yn only n-driven; thesis on a radiation-tolerant PLL, III-B.
 .subckt hnor2 ap an bp bn yp yn vdd vss
 * yp side
 Nmpa x ap vdd vdd pmos_lvt nfin=3 l=21n    $ series stack, 3 fins

@@ -1,8 +1,4 @@
 * pfd: split-output phase-frequency detector
-* Two hdff with D high, clocked by the reference and the divider; when both are up,
-* an AND and a short delay clear both (thesis on a radiation-tolerant PLL, III-D).
-* en low holds both flip-flops cleared. up_bp, the inverted UP on a p-driven node,
-* drives the pump's PMOS switch; dn_n drives its NMOS switch (thesis, III-E).
 .subckt pfd refp refn divp divn en up_bp dn_n up_p up_n dn_p vdd vss
 * the two flip-flops
 Xfu vdd vdd refp refn rp rn up_p up_n vdd vss hdff

@@ -1,6 +1,4 @@
 * preset: transmission gates from vpre to both C1 nodes
-* pre high turns both gates on. Off, each device's gate sits beyond its rail-side terminal by
-* 0.23 to 0.43 V (the C1 nodes and vpre stay within 0.35..0.65 vdd), so the gates leak little.
 .subckt preset pre vpre c1node_a c1node_b vdd vss
 * pre_b
 Nip pre_b pre vdd vdd pmos_lvt nfin=2 l=21n

@@ -1,13 +1,4 @@
 * pump: current-steering charge pump, binary legs, replica trim
-* Icp = 6.25 uA x (1 + icp), icp = icp3..icp0. Every leg is 8 parallel devices, each with its own
-* threshold offset as laid out, sized by the leg's weight (architecture: >= 8 unit instances).
-* UP sources (pbias) feed node pu, DN sources (ngate) sink node pd. Between pulses both currents
-* are steered through dummy switches into node x; a replica amplifier compares x with out and trims
-* the DN gate (ngate = nbias + Rtrim x i_amp), so that Idn = Iup with x at the voltage of out: DN
-* tracks UP at the output voltage, pu and pd sit where they will be when the main switches close.
-* Legs are enabled by switching their source gates (no series device, no headroom lost).
-* en low: every source gate off (UP to vdd, DN to vss) and the amplifier tail off. The switch
-* gates stay with the PFD, which holds them off while its own en is low.
 .subckt pump up_bp dn_n en icp0 icp1 icp2 icp3 pbias nbias out vdd vss
 
 * steering switches

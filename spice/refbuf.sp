@@ -1,6 +1,4 @@
 * refbuf: reference pad input to a split pair
-* A plain inverter takes the pad (one full-swing node), then a split-output inverter
-* gives refp (p-driven) and refn (n-driven) in phase with ref_in.
 .subckt refbuf ref_in refp refn vdd vss
 * pad input stage
 Nmp1 a ref_in vdd vdd pmos_lvt nfin=3 l=21n  $ pad stage, sharpens the 30 ps edge

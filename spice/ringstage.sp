@@ -1,13 +1,6 @@
 * ringstage: one node of the twin rings
 .subckt ringstage in_own in_twin en out vctrl_a vctrl_b band0 band1 band2 band3 vdd vss
-* in_own     previous node of the own ring
-* in_twin    the twin ring's node that matches in_own
-* en         high runs; low cuts the pull-downs and holds out high
-* out        this ring node
-* vctrl_a/b  control voltages, each starving half of the tail
-* band0..3   binary switched C, a high bit adds its C (code 0 fastest, 15 slowest)
-* The stage is the ring inverter of the thesis on a radiation-tolerant PLL, III-C (Fig. III.4,
-* III.5), single-ended: an own-ring inverter and a twin-fed inverter drive the same node.
+* ring inverter of the thesis on a radiation-tolerant PLL, III-C, single-ended
 
 * own-ring inverter
 Npo out in_own vdd vdd pmos_lvt nfin=64 l=42n  $ long for flicker, sets the rise

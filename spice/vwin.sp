@@ -1,6 +1,4 @@
 * vwin: four clocked comparators for the control window
-* StrongARM latch + NOR SR latch each, sampled on the rising edge of clk and held until the next.
-* hi = 1 while either control is above vhi_ref, lo = 1 while either is below vlo_ref.
 .subckt vwin vctrl_a vctrl_b clk vhi_ref vlo_ref hi lo vdd vss
 
 * clock buffer

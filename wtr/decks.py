@@ -56,6 +56,23 @@ def bits(prefix, code, width, node_prefix=None):
     return "\n".join(lines)
 
 
+def pump_fixture(corner, code, drivers):
+    """Bias and one pump at a code, out held by Vout; each switch gate from `drivers` hinv in parallel.
+
+    The deck drives nodes up and dnb (UP active high, DN active low) and sets Vout and the analysis.
+    """
+    lines = [spice.header(corner), spice.cells(["hinv", "bias", "pump"]), "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
+    lines += [f"Vicp{k} icp{k} 0 {'{vdd}' if (code >> k) & 1 else 0}" for k in range(4)]
+    lines.append("Xb en 0 0 0 0 0 0 0 0 pbias nbias pb2 nb2 vpre vhi vlo vdd 0 bias")
+    lines += [f"Xiu{k} up up up_bp upn vdd 0 hinv" for k in range(drivers)]
+    lines += [f"Xid{k} dnb dnb dnp dn_n vdd 0 hinv" for k in range(drivers)]
+    lines += ["Xp up_bp dn_n en icp0 icp1 icp2 icp3 pbias nbias out vdd 0 pump",
+              "Vout out 0 0.35",
+              "* looser absolute tolerances: the default ones stall the step at 0.8 vdd, code 15",
+              ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-15"]
+    return lines
+
+
 def osc_deck(corner, band_a, band_b, va, vb, stop_ns, step, temp=None, data="osc.txt"):
     """vco and outbuf at fixed controls, clk_out into 50 fF; writes clk_out to a data file."""
     return "\n".join([

@@ -156,6 +156,7 @@ and enables that the logic will drive.
 
 ## Design documents
 
+- `doc/datasheet.md`: pins, operation of each block and measured characteristics.
 - `doc/review.md`: the design review's findings and the test or run that covers each.
 - `doc/design_review.rst`: cases of the second review of the plan.
 - `doc/failures.md`: each design failure, its cause and its fix.

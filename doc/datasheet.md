@@ -1,0 +1,93 @@
+# wettwinring datasheet
+
+wettwinring multiplies a 250 MHz reference by N = 10 to 16 and delivers 2.5 to 4.0 GHz on
+`clk_out`. It runs from one 0.7 V +-5 % supply from -40 to 125 C on the ASAP7 predictive FinFET
+models. The macro is analog (SPICE, `spice/wettwinring.sp`); the control logic that drives its
+codes and enables is a separate SystemVerilog block, not built yet. Figures below are from the
+schematic and name their bench; the README gives the run and the sign-off verdict.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| ref_in | in | 250 MHz reference, full swing |
+| clk_out | out | output clock; the ring, or the reference in bypass; rated for 50 fF |
+| div_clk | out | divided clock for the logic (CMOS level) |
+| n0..n4 | in | division ratio N (10 to 16); N = 16 is 0000 on n3..n0, n4 is not used by the count |
+| band_a0..3, band_b0..3 | in | band codes of ring A and ring B; code 0 fastest, 15 slowest |
+| icp0..3 | in | pump current code: Icp = 6.25 uA x (1 + code), both pumps |
+| bias_en | in | bias on |
+| vco_en | in | rings on; low parks a0 and b0 high, so the merged ring clock rests low |
+| pre | in | preset: holds both C1 nodes at 0.5 vdd |
+| pfd_en | in | detector and pumps on; low clears both detector flip-flops |
+| div_rst | in | holds the divider cleared; the count restarts from 1111 on release |
+| bypass | in | selects the reference on clk_out, switching only while both clocks are low |
+| vwin_clk | in | sampling clock of the window comparators |
+| vhi, vlo | out | a control above 0.65 vdd (vhi) or below 0.35 vdd (vlo), held between samples |
+| vdd, vss | supply | 0.7 V +-5 % |
+
+Every control input is static CMOS logic from the reference domain. During a run started from
+preset codes, the loop bench holds bias_en, vco_en and pfd_en high and pre, bypass and vwin_clk low.
+
+## Operation
+
+**Detector.** The reference passes a pad inverter and a split-output inverter (`refbuf`) to the PFD,
+two split-output flip-flops with D high, clocked by the reference and by the divider. When both
+are up, an AND clears both. The inverted UP reaches the pumps' PMOS switches on a p-driven node
+(`up_bp`, four inverters in parallel), and DN reaches the NMOS switches on an n-driven node (`dn_n`,
+two stages). A strike on either node can therefore only turn its switch off (thesis on a
+radiation-tolerant PLL, III-E). DN arrives one gate after UP, so in lock the divider edge sits
+about 12 ps after the reference at tt.
+
+**Split-output gates.** In every gate of the detector and divider, the p-output node is driven
+only by p devices and the n-output node only by n devices (thesis, III-B). The p-output swings
+from about |Vtp| to vdd and drives only PMOS gates; the n-output swings from vss to about vdd - Vtn
+and drives only NMOS gates. The flip-flop is the six-NAND resettable one, its output gate taking
+the clear directly, so the detector's reset loop is one gate from clear to output.
+
+**Pumps and filters.** Each pump steers its UP and DN currents through dummy switches into a
+replica node between pulses. A replica amplifier trims the DN gate so that DN equals UP with the
+replica node at the output voltage. The legs are enabled by switching their source gates, and
+every leg is 8 parallel devices. Each pump drives its own R1-C1-C2 filter (4.7 kOhm, 30 pF,
+1 pF), and the two C1 nodes are tied by 10 kOhm, which bounds their difference under pump
+mismatch and is slow against a strike.
+
+**Bias.** The reference current is 0.5 vdd over a resistor of R1's kind, held by an amplifier, so
+Icp R1 does not follow the resistor spread. Each pump has its own mirror branch with 2.5 pF on each
+bias node. A 2 kOhm ladder gives 0.35, 0.5 and 0.65 vdd for the window and the preset; it is not
+gated, so the preset level is there from power-up.
+
+**Oscillator.** Two three-stage rings A and B. Each node is driven by a starved inverter from its
+own ring and by an inverter at 3/8 strength from the twin ring's matching node, sharing its
+starved tail. The weaker twin-fed inverter keeps the six-inversion loop of the twin-fed inverters
+from latching (ring A 111, ring B 000). Both controls starve every stage, half each, so the gain
+splits equally between them. A fixed MOS gate load sets code 0, and binary switched capacitors of
+10, 20, 40 and 80 fF (times cspread) set the bands.
+
+**Output buffer.** a0 and b0 each drive half of a merging inverter, so a strike on one ring is
+outvoted. A tap ahead of the mux clocks the divider, so the divider counts the ring even in
+bypass. The bypass mux has a falling-edge select flip-flop on each side; the ring side is cleared
+while vco_en is low, so the mux cannot wait on a stopped ring.
+
+**Divider.** A 4-bit split-output down-counter loads N at its terminal state; the terminal count
+is registered one cycle early, so every flip-flop input is one gate and its buffer behind a
+flip-flop. Every D input is buffered (thesis, III-F). q3 gives one rising edge every N input
+cycles.
+
+## Characteristics
+
+| item | tt | ss | ff | bench |
+|---|---|---|---|---|
+| lowest frequency in the window (-40 C, 125 C) | 1.62, 1.48 GHz | 1.08, 1.00 GHz | 2.34, 2.11 GHz | osc |
+| highest frequency in the window (-40 C, 125 C) | 6.19, 4.99 GHz | 5.39, 4.38 GHz | 6.75, 5.43 GHz | osc |
+| least band overlap (-40 C, 125 C) | 67, 53 % | 51, 34 % | 79, 70 % | osc |
+| band for 4.0 GHz, control | 2, 0.327 V | 0, 0.323 V | 7, 0.362 V | loop |
+| gain of each control at 4.0 GHz | 3.08 GHz/V | 2.32 GHz/V | 3.01 GHz/V | loop |
+| static phase error in lock (no mismatch) | 12.4 ps | 9.7 ps | 6.2 ps | loop, settling run |
+| supply power in lock at 4.0 GHz | 1.67 mW | 1.16 mW | 2.63 mW | loop, transistor run |
+| pump current, code 7, 0.5 vdd, UP / DN | 51.1 / 52.4 uA | not run | not run | pump_dc |
+| preset settling to 1 % | 169 ns | 252 ns | 104 ns | preset_check |
+| window comparator clock to output | 81 ps | 110 ps | 62 ps | vwin_check |
+
+Every local net carries 0.15 fF of wire load. Nothing analog is drawn on ASAP7; the run with
+doubled wire loads that stands in for layout has not been made yet.
