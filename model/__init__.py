@@ -1,0 +1,1 @@
+"""Phase model of the twin loop"""

@@ -1,0 +1,130 @@
+"""Twin-ring oscillator from the measured table"""
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from model.params import CODES
+
+# Below the grid the ring keeps at least this share of its lowest tabled frequency.
+FLOOR_SHARE = 0.05
+
+
+def _check_code(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise ValueError(f"a band code is 0..15, not {code!r}")
+    return int(code)
+
+
+class Curve:
+    """f over the weighted control for one band pair, at every tabled temperature."""
+
+    def __init__(self, grid, table, temps):
+        self.grid, self.temps = grid, temps
+        self.shape = PchipInterpolator(grid, table.T, axis=0)
+        self.slope = self.shape.derivative()
+        self.low_slope, self.high_slope = self.slope(grid[0]), self.slope(grid[-1])
+        self.floor = FLOOR_SHARE * table.min()
+
+    def _temperature_weights(self, temp_c):
+        # Extend the nearest two temperatures' line beyond the tabled span
+        k = int(np.clip(np.searchsorted(self.temps, temp_c) - 1, 0, len(self.temps) - 2))
+        share = (temp_c - self.temps[k]) / (self.temps[k + 1] - self.temps[k])
+        weights = np.zeros(len(self.temps))
+        weights[k], weights[k + 1] = 1 - share, share
+        return weights
+
+    def f(self, v, temp_c):
+        v = np.asarray(v, dtype=float)
+        inside = np.clip(v, self.grid[0], self.grid[-1])
+        per_temp = self.shape(inside)
+        per_temp = per_temp + np.where((v < self.grid[0])[..., None], self.low_slope, 0.0) * \
+            (v - inside)[..., None]
+        per_temp = per_temp + np.where((v > self.grid[-1])[..., None], self.high_slope, 0.0) * \
+            (v - inside)[..., None]
+        return np.maximum(per_temp @ self._temperature_weights(temp_c), self.floor)
+
+    def gain(self, v, temp_c):
+        v = np.asarray(v, dtype=float)
+        inside = np.clip(v, self.grid[0], self.grid[-1])
+        return self.slope(inside) @ self._temperature_weights(temp_c)
+
+
+class Oscillator:
+    """f(vctrl_a, vctrl_b, band_a, band_b, temp_c) in Hz."""
+
+    def __init__(self, params):
+        osc = params["osc"]
+        self.share_a = float(osc["share_a"])
+        self.temps = np.array(osc["temps_c"], dtype=float)
+        self.grid = np.array(osc["v_grid"], dtype=float)
+        self.preset_v = float(params["window"]["preset_v"])
+        self.rows = self._filled_rows(osc)
+        self.split = {int(key): np.array(rows, dtype=float) for key, rows in osc["f_split_hz"].items()}
+        self.curves = {}
+
+    def _filled_rows(self, osc):
+        """f_hz[temp][code][v], an unmeasured code taking its mid-window figure and the nearest measured shape."""
+        rows = np.empty((len(self.temps), CODES, len(self.grid)))
+        for t, codes in enumerate(osc["f_hz"]):
+            measured = [c for c, row in enumerate(codes) if row is not None]
+            for code in range(CODES):
+                if codes[code] is not None:
+                    rows[t, code] = codes[code]
+                    continue
+                nearest = min(measured, key=lambda c: (abs(c - code), c))
+                shape = np.array(codes[nearest], dtype=float)
+                at_preset = np.interp(self.preset_v, self.grid, shape)
+                rows[t, code] = osc["f_mid_hz"][t][code] * shape / at_preset
+        return rows
+
+    def _split_factor(self, low):
+        """Measured f_split over the mean of its two codes, from the nearest measured pair."""
+        if not self.split:
+            return np.ones((len(self.temps), len(self.grid)))
+        nearest = min(self.split, key=lambda c: (abs(c - low), c))
+        mean = 0.5 * (self.rows[:, nearest] + self.rows[:, nearest + 1])
+        return self.split[nearest] / mean
+
+    def table(self, band_a, band_b):
+        """f[temp][v] for one band pair, both controls equal."""
+        band_a, band_b = _check_code(band_a), _check_code(band_b)
+        if band_a == band_b:
+            return self.rows[:, band_a]
+        mean = 0.5 * (self.rows[:, band_a] + self.rows[:, band_b])
+        low = min(band_a, band_b)
+        if abs(band_a - band_b) > 1:
+            return mean
+        if low in self.split:
+            return self.split[low]
+        return mean * self._split_factor(low)
+
+    def curve(self, band_a, band_b):
+        key = (band_a, band_b)
+        if key not in self.curves:
+            self.curves[key] = Curve(self.grid, self.table(band_a, band_b), self.temps)
+        return self.curves[key]
+
+    def control(self, vctrl_a, vctrl_b):
+        """The weighted control that sets the ring's speed."""
+        return self.share_a * np.asarray(vctrl_a, dtype=float) + \
+            (1 - self.share_a) * np.asarray(vctrl_b, dtype=float)
+
+    def f(self, vctrl_a, vctrl_b, band_a, band_b, temp_c):
+        return self.curve(band_a, band_b).f(self.control(vctrl_a, vctrl_b), temp_c)
+
+    def kvco(self, vctrl_a, vctrl_b, band_a, band_b, temp_c):
+        """(dF/dvctrl_a, dF/dvctrl_b) in Hz/V."""
+        slope = self.curve(band_a, band_b).gain(self.control(vctrl_a, vctrl_b), temp_c)
+        return self.share_a * slope, (1 - self.share_a) * slope
+
+    def lock_control(self, f_target, band_a, band_b, temp_c):
+        """The common control (both equal) at which the ring runs at f_target, or None outside the grid."""
+        curve = self.curve(band_a, band_b)
+        fine = np.linspace(self.grid[0], self.grid[-1], 2001)
+        f = curve.f(fine, temp_c)
+        if not f[0] <= f_target <= f[-1] or np.any(np.diff(f) <= 0):
+            return None
+        v = float(np.interp(f_target, f, fine))
+        for _ in range(3):
+            v -= (float(curve.f(v, temp_c)) - f_target) / float(curve.gain(v, temp_c))
+        return v
