@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from wtr import loopcalc as lc
+from model import linear as lc
 
 ICP, KVCO, N = 50e-6, 1.85e9, 13
 FC, B = 6.2e6, 30.0
@@ -123,3 +123,48 @@ def test_open_loop_slopes():
 def test_garbled_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+# Loop at each division ratio, from the typical parameters
+
+def typical():
+    from model.params import load
+    return load("tests/cases/typical_tt.json")
+
+
+def test_loop_at_n16_uses_band_2_and_its_table_code():
+    from wtr.icptab import ICPTAB
+    params = typical()
+    row = lc.loop_at(params, 16)
+    print("N = 16:", row["band"], f"{row['bw_hz'] / 1e6:.2f} MHz", f"{row['pm_deg']:.1f} deg")
+    assert row["band"] == 2
+    assert row["icp_code"] == ICPTAB[2]
+    assert row["icp_a"] == pytest.approx(6.25e-6 * (1 + ICPTAB[2]), rel=1e-12)
+
+    # The margins are those of the equations at the lock point's gain
+    c2 = params["filter"]["c2_f"] + params["osc"]["c_ctrl_f"]
+    fc, pm, bw = lc.margins(row["icp_a"], row["kvco_a_hz_per_v"] + row["kvco_b_hz_per_v"], 16,
+                           4.7e3, 30e-12, c2, tref=4e-9)
+    assert (row["crossover_hz"], row["pm_deg"], row["bw_hz"]) == (fc, pm, bw)
+    assert 5e6 < bw < 20e6
+
+
+def test_band_for_each_n_is_the_nearest_at_preset():
+    from model.oscillator import Oscillator
+    params = typical()
+    osc = Oscillator(params)
+    for n in lc.N_RANGE:
+        band = lc.band_for(params, n)
+        f = [float(osc.f(0.35, 0.35, code, code, 25.0)) for code in range(16)]
+        assert abs(f[band] - n * 250e6) == min(abs(x - n * 250e6) for x in f)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_n_in_both_orders(order):
+    rows = [{"n": 10, "bw_hz": 15e6, "pm_deg": 61.0},
+            {"n": 13, "bw_hz": 11e6, "pm_deg": 66.0},
+            {"n": 16, "bw_hz": 7e6, "pm_deg": 64.0}][::order]
+    assert lc.worst(rows) == {"bw_min_mhz": 7.0, "bw_min_n": 16, "bw_max_mhz": 15.0, "bw_max_n": 10,
+                              "pm_min_deg": 61.0, "pm_min_n": 10}
+    with pytest.raises(ValueError):
+        lc.worst([])

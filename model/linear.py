@@ -1,16 +1,11 @@
-"""Third-order charge-pump loop: filter sizing, open-loop gain and margins.
-
-Filter: R1 in series with C1, C2 across both. Units: Icp in A, Kvco in Hz/V, R in ohm, C in F.
-With the PFD's gain Icp/(2 pi) A/rad and the oscillator's 2 pi Kvco rad/s/V the 2 pi's cancel:
-
-    L(s) = Icp Kvco Z(s) / (N s) * exp(-s Tref / 2)
-    Z(s) = (1 + s R1 C1) / (s (C1 + C2 + s R1 C1 C2))
-
-The twins act as one loop: both pumps fire together and both controls move together, so Icp is
-one pump's current, Z one filter's impedance, and Kvco the whole oscillator gain (both controls).
-"""
+"""Linear loop analysis"""
 
 import numpy as np
+
+from model.oscillator import Oscillator
+from wtr.icptab import icp_for
+
+N_RANGE = range(10, 17)
 
 
 def _positive(value, name):
@@ -57,7 +52,15 @@ def filter_for(icp, kvco_hz_per_v, n, f_cross, b):
 
 
 def open_loop(f, icp, kvco_hz_per_v, n, r1, c1, c2, tref=None):
-    """Complex L(j 2 pi f), with the PFD's half-period delay when tref is given."""
+    """Complex L(j 2 pi f), with the PFD's half-period delay when tref is given.
+
+        L(s) = Icp Kvco Z(s) / (N s) e^(-s Tref / 2)
+        Z(s) = (1 + s R1 C1) / (s (C1 + C2 + s R1 C1 C2))
+
+    The 2 pi of the detector's Icp / 2 pi and the oscillator's 2 pi Kvco cancel. Both pumps fire
+    together and both controls move together, so Icp is one pump's current, Z one filter's
+    impedance and Kvco the gain of both controls together.
+    """
     icp, kvco, n, r1, c1, c2, tref = _loop(icp, kvco_hz_per_v, n, r1, c1, c2, tref)
     f = np.asarray(f, dtype=float)
     if f.size == 0 or not np.all(np.isfinite(f)) or np.any(f <= 0):
@@ -114,3 +117,55 @@ def margins(icp, kvco_hz_per_v, n, r1, c1, c2, tref=None):
     last = np.flatnonzero((h[:-1] > 0) & (h[1:] <= 0))[-1]
     f3 = _root(closed, grid[last], grid[last + 1])
     return float(fc), pm, float(f3)
+
+
+# Loop at each division ratio
+
+def band_for(params, n, temp_c=None, oscillator=None):
+    """The code whose f at preset_v, both controls equal, is nearest N f_ref."""
+    oscillator = oscillator or Oscillator(params)
+    temp_c = params["temp_c"] if temp_c is None else temp_c
+    preset = params["window"]["preset_v"]
+    target = n * params["f_ref_hz"]
+    return min(range(16), key=lambda code: abs(float(oscillator.f(preset, preset, code, code, temp_c)) - target))
+
+
+def loop_at(params, n, temp_c=None, oscillator=None):
+    """Band, lock control, gains, pump current and margins of the loop at N."""
+    oscillator = oscillator or Oscillator(params)
+    temp_c = params["temp_c"] if temp_c is None else temp_c
+    band = band_for(params, n, temp_c, oscillator)
+    target = n * params["f_ref_hz"]
+    v = oscillator.lock_control(target, band, band, temp_c)
+    if v is None:
+        raise ValueError(f"band {band} does not reach {target / 1e9:g} GHz on the control grid")
+    ka, kb = (float(k) for k in oscillator.kvco(v, v, band, band, temp_c))
+
+    # Take the table's pump code and the mean of its UP and DN currents
+    code = icp_for(band, band)
+    icp = 0.5 * (params["pump"]["i_up_a"][code] + params["pump"]["i_dn_a"][code])
+
+    # Put the ring's gate load on C2
+    loop_filter = params["filter"]
+    c2 = loop_filter["c2_f"] + params["osc"]["c_ctrl_f"]
+    fc, pm, bw = margins(icp, ka + kb, n, loop_filter["r1_ohm"], loop_filter["c1_f"], c2,
+                         tref=1 / params["f_ref_hz"])
+    return {"n": n, "band": band, "vctrl_v": v, "kvco_a_hz_per_v": ka, "kvco_b_hz_per_v": kb,
+            "icp_code": code, "icp_a": icp, "crossover_hz": fc, "pm_deg": pm, "bw_hz": bw}
+
+
+def sweep(params, ns=N_RANGE, temp_c=None):
+    oscillator = Oscillator(params)
+    return [loop_at(params, n, temp_c, oscillator) for n in ns]
+
+
+def worst(rows):
+    """Least and greatest bandwidth and least phase margin over the rows, each with its N."""
+    if not rows:
+        raise ValueError("no loop to judge")
+    low = min(rows, key=lambda row: row["bw_hz"])
+    high = max(rows, key=lambda row: row["bw_hz"])
+    margin = min(rows, key=lambda row: row["pm_deg"])
+    return {"bw_min_mhz": low["bw_hz"] / 1e6, "bw_min_n": low["n"],
+            "bw_max_mhz": high["bw_hz"] / 1e6, "bw_max_n": high["n"],
+            "pm_min_deg": margin["pm_deg"], "pm_min_n": margin["n"]}
