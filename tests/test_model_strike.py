@@ -1,0 +1,63 @@
+"""Pump strike in the phase model"""
+
+import numpy as np
+import pytest
+
+from model import strike
+from model.params import load
+from model.phase import Loop
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return load("tests/cases/typical_tt.json")
+
+
+def test_strike_current_carries_q():
+    t = np.linspace(0, 5e-9, 500001)
+    i = strike.current(t)
+    assert np.trapezoid(i, t) == pytest.approx(10e-15, rel=1e-4)
+    assert i.min() >= 0
+    peak = np.log(150 / 38) * 150e-12 * 38e-12 / (150e-12 - 38e-12)
+    assert t[np.argmax(i)] == pytest.approx(peak, abs=2e-14)
+    assert float(strike.current(-1e-12)) == 0.0
+
+
+def test_strike_adds_q_to_the_filters(typical):
+    loop = Loop(typical, icp=3)
+    loop.pfd_en = 0
+    loop.vco_en = 0
+    c_out = 1e-12 + typical["osc"]["c_ctrl_f"]
+    cap = np.array([c_out, 30e-12, c_out, 30e-12])
+    before = cap @ loop.x
+    loop.add_strike(1e-9, "b", -10e-15, 150e-12, 38e-12)
+    loop.advance(1.1e-9)
+    assert loop.x[2] < loop.x[0]
+    loop.advance(20e-9)
+    assert cap @ loop.x - before == pytest.approx(-10e-15, rel=1e-6)
+
+
+def test_strike_moves_the_output_the_right_way(typical):
+    print("strikes at N = 16")
+    up = strike.strike_case(typical, 16, "a", 1)
+    down = strike.strike_case(typical, 16, "a", -1)
+    assert up["peak_shift_s"] > 0 > down["peak_shift_s"]
+    assert up["excursion_s"] == pytest.approx(down["excursion_s"], rel=0.05)
+
+    # Below the open-loop figure of the charge on C2 through R1, the loop correcting within it
+    ka = 2.78e9
+    c_out = 1e-12 + typical["osc"]["c_ctrl_f"]
+    tau = 4.7e3 * c_out * 30e-12 / (30e-12 + c_out)
+    open_loop = ka * 10e-15 / c_out * tau / 4e9
+    assert 0.6 * open_loop < up["excursion_s"] < open_loop
+    assert up["residual_s"] < 0.1e-12
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_strike_in_both_orders(order):
+    cases = [{"excursion_s": 30e-12, "residual_s": 1e-12}, {"excursion_s": 20e-12, "residual_s": 3e-12}]
+    result = strike.worst(cases[::order])
+    assert result["pump_strike_ps"] == pytest.approx(30.0)
+    assert result["pump_strike_residual_ps"] == pytest.approx(3.0)
+    with pytest.raises(ValueError):
+        strike.worst([])
