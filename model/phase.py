@@ -56,6 +56,7 @@ class Filters:
             g[3, 3] += g_pre
             self.source[[1, 3]] = g_pre * window["preset_v"]
         cap = np.array([c_out, c1, c_out, c1])
+        self.conductance, self.capacitance = g, cap
 
         # Diagonalise the symmetric form C^-1/2 G C^-1/2
         root = np.sqrt(cap)
