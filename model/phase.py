@@ -112,7 +112,7 @@ class Loop:
         self.up_off = self.dn_off = None
         self.t_up = self.t_dn = None
         self.balance = 0
-        self.lock_balance = None
+        self.was_locked, self.last_balance = False, None
         self.in_lock_pairs = 0
         self.phase_error_s = None
         self.slips = 0
@@ -265,7 +265,7 @@ class Loop:
         self.up = self.dn = False
         self.up_off = self.dn_off = None
         self.balance = 0
-        self.lock_balance = None
+        self.was_locked, self.last_balance = False, None
         self.in_lock_pairs = 0
 
     # Events
@@ -296,19 +296,24 @@ class Loop:
             self.in_lock_pairs = 0
 
     def _sample_balance(self):
-        """Count a slip when the detector's edge balance at mid-cycle moves while in lock.
+        """Count a slip when the detector's edge balance moves after the loop has locked.
 
         Two edges of one input between two of the other move the balance of divider less
-        reference edges by one. It is read half a period after each reference edge, where the
-        locked divider edge never sits.
+        reference edges by one. It is read half a period after each reference edge, where a
+        locked divider edge never sits. Lock once reached holds through a transient, so a slip
+        in a band step's transient counts. After a slip the loop must lock again before the next
+        one counts, so that a lost edge and the catch-up that follows it are one slip.
         """
         if not (self.pfd_en and self.bias_en):
-            self.lock_balance = None
+            self.was_locked, self.last_balance = False, None
             return
-        if self.lock_balance is not None and self.balance != self.lock_balance:
+        if self.in_lock_pairs >= LOCK_PAIRS:
+            self.was_locked = True
+        if self.was_locked and self.last_balance is not None and self.balance != self.last_balance:
             self.slips += 1
+            self.was_locked = False
             self.in_lock_pairs = 0
-        self.lock_balance = self.balance if self.in_lock_pairs >= LOCK_PAIRS else None
+        self.last_balance = self.balance
 
     def _ref_seen(self, t_ref):
         if not (self.pfd_en and self.bias_en):

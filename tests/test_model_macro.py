@@ -125,3 +125,19 @@ def test_time_runs_forward(typical):
     macro.run_until(1e-6)
     with pytest.raises(ValueError):
         macro.run_until(0.5e-6)
+
+
+@pytest.mark.parametrize("bands, slips", [((3, 2), 0), ((3, 3), 1)])
+def test_band_step_in_lock(typical, bands, slips):
+    # A one-code step of one ring stays paired; both rings at once slip, far outside the window
+    macro = Macro(typical)
+    cold_lock(macro, cycles=150)
+    macro.set_pins(band_a=bands[0], band_b=bands[1])
+    worst = 0.0
+    for k in range(300):
+        macro.run_until(macro.time + T_REF)
+        worst = max(worst, abs(macro.phase_error_s))
+    print(f"bands {bands}: worst phase error {worst * 1e12:.0f} ps, slips {macro.slips}")
+    assert macro.slips == slips
+    assert worst > 0.1 * T_REF
+    assert macro.phase_error_s == pytest.approx(typical["pfd"]["lock_offset_s"], abs=1e-12)
