@@ -19,6 +19,9 @@ LOCK_PAIRS = 16
 # Two event times closer than this are one instant.
 TIME_EPS = 1e-16
 
+# A bench may round its time this much below the last one it asked for.
+TIME_SLACK = 1e-15
+
 
 def _phi(rate, tau):
     """(1 - exp(-rate tau)) / rate, tau where rate tau is tiny; broadcasts."""
@@ -259,6 +262,9 @@ class Loop:
     def set_pfd_en(self, value):
         if not value:
             self._clear_detector()
+        elif not self.pfd_en:
+            # The logic changes its outputs after a reference edge, so the edge at this instant is missed
+            self.next_ref_seen = max(self.next_ref_seen, math.floor(self.t * self.f_ref + 1e-6) + 1)
         self.pfd_en = value
 
     def _clear_detector(self):
@@ -361,7 +367,7 @@ class Loop:
 
     def advance(self, t_end):
         """Run to t_end; return the divider edges in (previous time, t_end]."""
-        if not t_end >= self.t - TIME_EPS:
+        if not t_end >= self.t - TIME_SLACK:
             raise ValueError(f"time runs forward: {t_end!r} is before {self.t!r}")
         first = len(self.div_edges)
         while True:

@@ -141,3 +141,23 @@ def test_band_step_in_lock(typical, bands, slips):
     assert macro.slips == slips
     assert worst > 0.1 * T_REF
     assert macro.phase_error_s == pytest.approx(typical["pfd"]["lock_offset_s"], abs=1e-12)
+
+
+def test_closing_on_a_reference_edge_pairs_the_first_divider_edge_with_the_next(typical):
+    macro = Macro(typical)
+    macro.set_pins(n=16, band_a=2, band_b=2, icp=3, bias_en=1, vco_en=1, pre=1, div_rst=1)
+    macro.run_until(100 * T_REF)
+    f = macro.f_ring_hz
+
+    # The divider counts whole ring cycles, the first from the ring edge after the release
+    cycles = 16 - macro.loop.phase % 1
+    macro.set_pins(pre=0, div_rst=0, pfd_en=1)
+    edges = macro.run_until(101.5 * T_REF)
+    assert edges[0] == pytest.approx(100 * T_REF + cycles / f, rel=1e-12)
+    assert macro.phase_error_s == pytest.approx(cycles / f - T_REF, abs=1e-15)
+
+
+def test_bench_rounding_below_the_present_time_is_allowed(typical):
+    macro = Macro(typical)
+    macro.run_until(1e-6)
+    assert macro.run_until(1e-6 - 1e-16) == []
