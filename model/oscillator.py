@@ -24,23 +24,29 @@ class Curve:
         self.slope = self.shape.derivative()
         self.low_slope, self.high_slope = self.slope(grid[0]), self.slope(grid[-1])
         self.floor = FLOOR_SHARE * table.min()
+        self.weights = {}
 
     def _temperature_weights(self, temp_c):
-        # Extend the nearest two temperatures' line beyond the tabled span
-        k = int(np.clip(np.searchsorted(self.temps, temp_c) - 1, 0, len(self.temps) - 2))
-        share = (temp_c - self.temps[k]) / (self.temps[k + 1] - self.temps[k])
-        weights = np.zeros(len(self.temps))
-        weights[k], weights[k + 1] = 1 - share, share
-        return weights
+        if temp_c not in self.weights:
+            # Extend the nearest two temperatures' line beyond the tabled span
+            k = int(np.clip(np.searchsorted(self.temps, temp_c) - 1, 0, len(self.temps) - 2))
+            share = (temp_c - self.temps[k]) / (self.temps[k + 1] - self.temps[k])
+            weights = np.zeros(len(self.temps))
+            weights[k], weights[k + 1] = 1 - share, share
+            if len(self.weights) > 1000:
+                self.weights.clear()
+            self.weights[temp_c] = weights
+        return self.weights[temp_c]
 
     def f(self, v, temp_c):
         v = np.asarray(v, dtype=float)
         inside = np.clip(v, self.grid[0], self.grid[-1])
         per_temp = self.shape(inside)
-        per_temp = per_temp + np.where((v < self.grid[0])[..., None], self.low_slope, 0.0) * \
-            (v - inside)[..., None]
-        per_temp = per_temp + np.where((v > self.grid[-1])[..., None], self.high_slope, 0.0) * \
-            (v - inside)[..., None]
+        if np.any(v != inside):
+            per_temp = per_temp + np.where((v < self.grid[0])[..., None], self.low_slope, 0.0) * \
+                (v - inside)[..., None]
+            per_temp = per_temp + np.where((v > self.grid[-1])[..., None], self.high_slope, 0.0) * \
+                (v - inside)[..., None]
         return np.maximum(per_temp @ self._temperature_weights(temp_c), self.floor)
 
     def gain(self, v, temp_c):

@@ -77,7 +77,7 @@ def main():
         "share_a 0.5 and no split pairs measured (the mean of the two codes); ring gate load 20 fF "
         "a control. Pumps: the design value 6.25 uA x (1 + code), none measured, no mismatch. "
         "Filter from spice/filter.sp, window and preset levels from the bias ladder, preset 1.2 kOhm. "
-        "Detector: on-times of 100 ps, lock offset 12 ps (loop bench, settling run, tt). No noise "
+        "Detector: on-times of 100 ps, lock offset 12 ps (the loop bench's settling run at tt gave 12.4 ps). No noise "
         "figures.")
     params = build(table, generator)
 
