@@ -1,0 +1,21 @@
+// Pump current table
+module wtr_icp (
+    input  logic [3:0]  band_a,
+    input  logic [3:0]  band_b,
+    output logic [3:0]  icp,
+    output logic [63:0] table_bits
+);
+
+    `include "wtr_icptab.svh"
+
+    logic [4:0] sum;
+
+    // mean of the twin codes, rounded up
+    assign sum = band_a + band_b + 5'd1;
+    assign icp = ICPTAB[sum[4:1]];
+
+    for (genvar code = 0; code < 16; code++) begin : entries
+        assign table_bits[4*code +: 4] = ICPTAB[code];
+    end
+
+endmodule
