@@ -26,7 +26,11 @@ def read_table(path):
     """f in Hz at 25 C by (control share, code), from the osc bench's tuning.csv."""
     table = {}
     with open(path, newline="") as source:
-        for row in csv.DictReader(source):
+        reader = csv.DictReader(source)
+        columns = {"corner", "temp", "vctrl_share", "code", "f_ghz"}
+        if not columns <= set(reader.fieldnames or ()):
+            raise ValueError(f"{path}: columns {sorted(columns)} expected, found {reader.fieldnames}")
+        for row in reader:
             if row["corner"] != CORNER or float(row["temp"]) != 25.0:
                 raise ValueError(f"{path}: a row of {row['corner']} at {row['temp']} C, not {CORNER} at 25 C")
             table[(float(row["vctrl_share"]), int(row["code"]))] = float(row["f_ghz"]) * 1e9
