@@ -41,7 +41,7 @@ def main(cases):
     print("running the cases around the macro model (typical parameters)", flush=True)
     count, failures = harness.run(runner, folder / "cases", "tb.logic_cases", testcase=cases or None)
 
-    print(f"wall time = {time.time() - started:.1f} s")
+    print(f"logic bench took {time.time() - started:.1f} s")
     print(f"reset_unknowns = {unknowns}")
     print(f"failures = {failures}")
     print(f"cases = {count}")

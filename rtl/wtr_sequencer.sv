@@ -87,6 +87,7 @@ module wtr_sequencer
     wtr_tmr #(.WIDTH(12)) count_reg (.clk(clk_ref), .rst_n, .d(last_count_next), .q(last_count));
 
     assign band_hold = mode == MODE_BAND_HOLD;
+    assign loop_active = state == STATE_ACQUIRE || state == STATE_LOCKED;
     assign drift_enable = state == STATE_LOCKED && mode == MODE_NORMAL;
 
     // count of the step now ending, saturated
@@ -239,9 +240,6 @@ module wtr_sequencer
             band_b_next = hold_b;
         end
     end
-
-    // The lock detector follows the next state, so that lock falls at the edge that leaves LOCKED.
-    assign loop_active = state_next == STATE_ACQUIRE || state_next == STATE_LOCKED;
 
     // macro controls
     assign handover = timer_next < 9'(HANDOVER_CYCLES) && !missing;

@@ -25,7 +25,6 @@ from wtr.icptab import ICPTAB, icp_for  # noqa: E402
 
 PERIOD_PS = 4000
 F_REF_HZ = 250e6
-DIV_PULSE_PS = 500
 
 # register map
 CTRL, NDIV, STATUS, BAND, ICPTAB0, ICPTAB1, COUNT = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
@@ -78,8 +77,8 @@ def icarus_table(folder):
         f"logic [3:0] ICPTAB [0:15] = '{{{codes}}};\n")
 
 
-def build(folder):
-    """Compile the bench top in folder/build; the runner for the tests."""
+def build(folder, shadow=True):
+    """Compile the bench top in folder/build, with or without the shadow copy; the runner for the tests."""
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
@@ -87,7 +86,7 @@ def build(folder):
     runner = get_runner("icarus")
     runner.build(sources=[RTL / name for name in SOURCES] + [BENCH_TOP], hdl_toplevel="wtr_bench",
                  includes=[folder / "include"], build_dir=folder / "build", timescale=("1ps", "1ps"),
-                 build_args=["-Wno-sensitivity-entire-vector"], always=True,
+                 build_args=["-Wno-sensitivity-entire-vector"], parameters={"SHADOW": int(shadow)}, always=True,
                  log_file=folder / "build.log")
     return runner
 
@@ -132,6 +131,7 @@ class Bench:
         self.events = []
         self.ring_stuck = False
         self.applied = {}
+        self.toggle = 0
         self.ramp = None
         self.search_periods = []
         self.reset_asserted = False
@@ -147,7 +147,7 @@ class Bench:
         dut.psel.value = 0
         dut.penable.value = 0
         dut.pwrite.value = 0
-        dut.div_clk.value = 0
+        dut.div_request.value = 0
         dut.vhi.value = 0
         dut.vlo.value = 0
         await Timer(PERIOD_PS // 2, "ps")
@@ -231,21 +231,16 @@ class Bench:
         self.dut.vlo.value = low
 
     async def _divider(self):
-        div_clk = self.dut.div_clk
+        request = self.dut.div_request
         while True:
             if not self.pending:
                 self.edge_ready.clear()
                 await self.edge_ready.wait()
                 continue
             edge = self.pending.popleft()
-            now = int(get_sim_time("ps"))
-            await Timer(max(edge - now, 1), "ps")
-            div_clk.value = 1
-            width = DIV_PULSE_PS
-            if self.pending:
-                width = max(1, min(width, (self.pending[0] - edge) // 2))
-            await Timer(width, "ps")
-            div_clk.value = 0
+            await Timer(max(edge - int(get_sim_time("ps")), 1), "ps")
+            self.toggle ^= 1
+            request.value = self.toggle
 
     # Checks that hold in every case
 

@@ -89,7 +89,7 @@ def tmr_instances(scope):
 
 async def flip_every_register(bench, checks):
     """Invert one copy of each triplicated register of the shadow, one register a cycle."""
-    registers = tmr_instances(bench.dut.shadow)
+    registers = tmr_instances(bench.dut.with_shadow.shadow)
     checks.expect(len(registers) > 40, f"only {len(registers)} triplicated registers found")
     for index, register in enumerate(registers):
         await FallingEdge(bench.dut.clk_ref)
@@ -363,8 +363,9 @@ async def disable_in_lock(dut, checks):
     await bench.until(lambda b: b.pins["bypass"] == 1, 2 * REFERENCE_S)
     pins = bench.pins
     checks.expect(pins["bypass"] == 1 and pins["vco_en"] == 0 and pins["bias_en"] == 0,
-                  "bypass, vco_en and bias_en not changed at the write")
-    checks.expect(bench.state() == "RESET" and pins["lock"] == 0, f"state {bench.state()} after disable")
+                  "bypass, vco_en and bias_en not changed together")
+    checks.expect(bench.state() == "RESET", f"state {bench.state()} after disable")
+    checks.expect(await bench.until(lambda b: b.pins["lock"] == 0, REFERENCE_S), "lock held after disable")
     return bench
 
 

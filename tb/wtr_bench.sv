@@ -1,6 +1,8 @@
 // Co-simulation top: the logic and a shadow copy on the same inputs
 `timescale 1ps / 1ps
-module wtr_bench;
+module wtr_bench #(
+    parameter bit SHADOW = 1'b1
+);
 
     logic        clk_ref = 1'b0;
     logic        rst_n = 1'b0;
@@ -10,6 +12,7 @@ module wtr_bench;
     logic        pwrite = 1'b0;
     logic [31:0] pwdata = '0;
     logic        div_clk = 1'b0;
+    logic        div_request = 1'b0;
     logic        vhi = 1'b0;
     logic        vlo = 1'b0;
 
@@ -39,19 +42,33 @@ module wtr_bench;
         .div_clk, .vhi, .vlo, .n, .band_a, .band_b, .icp, .bias_en, .vco_en, .pre, .pfd_en,
         .div_rst, .bypass, .vwin_clk, .lock, .lol, .cal_fail);
 
+    // div_clk pulse for each toggle of div_request
+    always @(div_request) begin
+        div_clk = 1'b1;
+        div_clk <= #500 1'b0;
+    end
+
     // one read a cycle for the bench
     assign pins = {dut.sequencer.state, n, band_a, band_b, icp, bias_en, vco_en, pre, pfd_en, div_rst,
                    bypass, vwin_clk, lock, lol, cal_fail};
 
     // The bench flips register copies in the shadow only.
-    wtr_ctrl shadow (
-        .clk_ref, .rst_n, .paddr, .psel, .penable, .pwrite, .pwdata, .prdata(shadow_prdata),
-        .pready(shadow_pready), .pslverr(shadow_pslverr), .div_clk, .vhi, .vlo, .n(shadow_n),
-        .band_a(shadow_band_a), .band_b(shadow_band_b), .icp(shadow_icp),
-        .bias_en(shadow_bias_en), .vco_en(shadow_vco_en), .pre(shadow_pre),
-        .pfd_en(shadow_pfd_en), .div_rst(shadow_div_rst), .bypass(shadow_bypass),
-        .vwin_clk(shadow_vwin_clk), .lock(shadow_lock), .lol(shadow_lol),
-        .cal_fail(shadow_cal_fail));
+    if (SHADOW) begin : with_shadow
+        wtr_ctrl shadow (
+            .clk_ref, .rst_n, .paddr, .psel, .penable, .pwrite, .pwdata, .prdata(shadow_prdata),
+            .pready(shadow_pready), .pslverr(shadow_pslverr), .div_clk, .vhi, .vlo, .n(shadow_n),
+            .band_a(shadow_band_a), .band_b(shadow_band_b), .icp(shadow_icp),
+            .bias_en(shadow_bias_en), .vco_en(shadow_vco_en), .pre(shadow_pre),
+            .pfd_en(shadow_pfd_en), .div_rst(shadow_div_rst), .bypass(shadow_bypass),
+            .vwin_clk(shadow_vwin_clk), .lock(shadow_lock), .lol(shadow_lol),
+            .cal_fail(shadow_cal_fail));
+    end else begin : without_shadow
+        assign {shadow_prdata, shadow_pready, shadow_pslverr, shadow_n, shadow_band_a, shadow_band_b,
+                shadow_icp, shadow_bias_en, shadow_vco_en, shadow_pre, shadow_pfd_en, shadow_div_rst,
+                shadow_bypass, shadow_vwin_clk, shadow_lock, shadow_lol, shadow_cal_fail} =
+               {prdata, pready, pslverr, n, band_a, band_b, icp, bias_en, vco_en, pre, pfd_en, div_rst,
+                bypass, vwin_clk, lock, lol, cal_fail};
+    end
 
     // compare every output on both clock edges
     always @(clk_ref)
