@@ -15,7 +15,8 @@ module wtr_div_count
     logic [3:0] binary;
     logic [3:0] previous;
 
-    // count div_clk in Gray code
+    // Count div_clk in Gray code. Its reset is released while div_rst holds the divider, so div_clk
+    // is quiet then.
     assign gray_next = binary_to_gray(gray_to_binary(gray) + 4'd1);
     wtr_tmr #(.WIDTH(4)) gray_reg (.clk(div_clk), .rst_n, .d(gray_next), .q(gray));
 

@@ -37,8 +37,8 @@ package wtr_pkg;
     localparam int SEARCH_STEPS = 5;
     localparam logic [3:0] FIRST_TRIAL = 4'd8;
 
-    // Half a band's tuning span over the window, in counts of 64. The narrowest band at the
-    // slowest corner still reaches 13 % either side of its preset frequency, so 8 counts is safe.
+    // Half a band's span over the window, in counts of 64. Each band spans 25 to 27 % of its preset
+    // frequency at tt (osc bench), so half a span is 8 counts.
     localparam int HALF_SPAN_COUNTS = 8;
 
     // lock detector

@@ -369,6 +369,51 @@ async def disable_in_lock(dut, checks):
     return bench
 
 
+@case("band-hold at code 15 with N = 16: two acquisition time-outs, then CAL_FAIL")
+async def acquire_timeouts(dut, checks):
+    bench = await Bench.start(dut)
+    await bench.configure(n=16, mode="band-hold", band=(15, 15))
+    failed = await bench.until(lambda b: b.pins["cal_fail"] == 1, 8e-6)
+    took = bench.now_s() - bench.release_s
+    checks.expect(failed, "no CAL_FAIL")
+    states = bench.events_since(0)
+    checks.expect(states.count("ACQUIRE") == 2 and "SEARCH" not in states, f"sequence {states}")
+    status = await bench.status()
+    checks.expect(status["end"] == "none" and status["band_a"] == 15, f"STATUS {status}")
+    checks.note(f"CAL_FAIL after {took * 1e6:.2f} us")
+    return bench
+
+
+@case("mode changes in lock: normal, band-hold, bypass, band-hold, normal")
+async def mode_changes(dut, checks):
+    bench = await cold_lock(dut, checks, n=16)
+    band = bench.pins["band_a"]
+    start = bench.now_s()
+
+    # band-hold on the present codes keeps lock
+    await bench.write(BAND, band | band << 4)
+    await bench.write(CTRL, 1 | 1 << 1)
+    await bench.wait(4 * WINDOW_S)
+    checks.expect(bench.pins["lock"] == 1 and bench.state() == "LOCKED", "band-hold lost lock")
+    held = bench.now_s()
+
+    # bypass and back to band-hold: a cold lock without a search
+    await enter_bypass(bench, checks)
+    left = bench.now_s()
+    await bench.write(CTRL, 1 | 1 << 1)
+    checks.expect(await bench.wait_lock(10e-6), "no lock in band-hold after bypass")
+    checks.expect("SEARCH" not in bench.events_since(left), "band-hold searched after bypass")
+
+    # back to normal keeps lock
+    await bench.wait_state("LOCKED", 1e-6)
+    await bench.write(CTRL, 1)
+    await bench.wait(4 * WINDOW_S)
+    checks.expect(bench.pins["lock"] == 1 and bench.pins["band_a"] == band, "normal mode lost lock or band")
+    checks.expect("lock lost" not in [text for when, text in bench.events if start <= when < held],
+                  "lock lost entering band-hold")
+    return bench
+
+
 # Drift
 
 def steps(bench, since):
