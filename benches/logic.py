@@ -40,6 +40,9 @@ def main(cases):
     runner = harness.build(folder / "cases")
     print("running the cases around the macro model (typical parameters)", flush=True)
     count, failures = harness.run(runner, folder / "cases", "tb.logic_cases", testcase=cases or None)
+    written = len(re.findall(r"^@(case\(|cocotb\.test\()", (ROOT / "tb" / "logic_cases.py").read_text(), re.M))
+    if not cases and count != written:
+        raise RuntimeError(f"{count} of the {written} cases ran")
 
     print(f"logic bench took {time.time() - started:.1f} s")
     print(f"reset_unknowns = {unknowns}")

@@ -86,7 +86,8 @@ def build(folder, shadow=True):
     runner = get_runner("icarus")
     runner.build(sources=[RTL / name for name in SOURCES] + [BENCH_TOP], hdl_toplevel="wtr_bench",
                  includes=[folder / "include"], build_dir=folder / "build", timescale=("1ps", "1ps"),
-                 build_args=["-Wno-sensitivity-entire-vector"], parameters={"SHADOW": int(shadow)}, always=True,
+                 build_args=["-Wno-sensitivity-entire-vector"], parameters={"SHADOW": int(shadow)},
+                 always=True,
                  log_file=folder / "build.log")
     return runner
 

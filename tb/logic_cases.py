@@ -231,12 +231,14 @@ async def band_hold_slip(dut, checks):
     start = bench.now_s()
     back = await bench.wait_lock(1.5e-6)
     checks.expect(back, "lock did not return within 1.5 us of the slip")
+    back_s = bench.now_s() - start
     states = bench.events_since(start)
     checks.expect("BIAS" not in states and "CLOSE" not in states, "lock returned only through a new close")
     status = await bench.status()
     checks.expect(status["band_a"] == 2 and status["band_b"] == 2, "band-hold codes moved")
     checks.expect(status["lol"] == 1, "sticky loss of lock not set")
-    checks.note(f"lock back {(bench.now_s() - start) * 1e6:.2f} us after the slip, model slips {macro.slips}")
+    if back:
+        checks.note(f"lock back {back_s * 1e6:.2f} us after the slip, model slips {macro.slips}")
     return bench
 
 
@@ -260,7 +262,8 @@ async def extra_and_missing_edge(dut, checks):
     bench.logic_edge(macro.time + REFERENCE_S / 2)
     await bench.wait(3 * WINDOW_S)
     status = await bench.status()
-    checks.expect(status["slips"] == slips + 1, f"STATUS counts {status['slips'] - slips} slips for one extra pulse")
+    checks.expect(status["slips"] == slips + 1,
+                  f"STATUS counts {status['slips'] - slips} slips for one extra pulse")
     checks.expect("lock lost" not in bench.events_since(start), "lock was lost")
     checks.expect(status["lol"] == 0 and bench.pins["bypass"] == 0, "loss of lock or bypass")
     checks.note(f"slips in STATUS {slips} for the macro's faults and {status['slips'] - slips} for the "
@@ -432,7 +435,8 @@ async def drift_up_down(dut, checks):
                   f"heating steps {[text for _, text in first]}")
     if len(first) >= 2:
         follow = first[1][0] - first[0][0]
-        checks.expect(follow >= 2 * WINDOW_S - REFERENCE_S / 2, f"band_b followed after {follow * 1e9:.0f} ns")
+        checks.expect(follow >= 2 * WINDOW_S - REFERENCE_S / 2,
+                      f"band_b followed after {follow * 1e9:.0f} ns")
         checks.note(f"band_b followed {follow * 1e9:.0f} ns after band_a")
 
     # cool: the step back waits out the 20 us after the first step
