@@ -8,11 +8,11 @@ module wtr_icp (
 
     `include "wtr_icptab.svh"
 
-    logic [4:0] sum;
+    logic [3:0] mean;
 
     // mean of the twin codes, rounded up
-    assign sum = band_a + band_b + 5'd1;
-    assign icp = ICPTAB[sum[4:1]];
+    assign mean = 4'((5'(band_a) + 5'(band_b) + 5'd1) >> 1);
+    assign icp = ICPTAB[mean];
 
     for (genvar code = 0; code < 16; code++) begin : entries
         assign table_bits[4*code +: 4] = ICPTAB[code];

@@ -330,8 +330,11 @@ async def bypass_enter_leave(dut, checks):
 async def bypass_ring_stopped(dut, checks):
     bench = await cold_lock(dut, checks, n=16)
     bench.ring_stuck = True
-    await bench.clocks(4)
+    start = bench.now_s()
+    await bench.clocks(12)
     handover = await enter_bypass(bench, checks)
+    checks.expect(handover < 8, f"vco_en waited {handover} cycles for a stopped ring")
+    checks.expect("RESTART" not in bench.events_since(start), "the ring was restarted, not bypassed")
     took = await leave_bypass(bench, checks)
     checks.note(f"vco_en fell {handover} cycles after bypass, lock {took * 1e6:.2f} us after leaving")
     return bench
