@@ -308,3 +308,15 @@ def test_walk_fails_when_no_stage_switched():
     waves = steps(time, {"in": 0.8e-9, "ya": 0.5e-9, "ye": 1.0e-9})
     with pytest.raises(noise.NoiseError):
         noise.walk(path, top, library, time, waves, 0.6e-9, 0.7)
+
+
+def test_stage_deck_holds_every_port_and_the_judged_node_through_a_noiseless_resistor():
+    stage = {"cell": "inner", "ports": {"a": "xo.mid", "y": "res", "vdd": "vdd", "vss": "0"}, "test": "y",
+             "flat": "res", "copies": 2, "values": {"xo.mid": 0.2, "res": 0.35}}
+    deck = noise.stage_deck(noise.spice.Corner.named("tt_0v70_25C"), LIBRARY, [stage]).splitlines()
+    assert "Vs0_a s0_a 0 0.200000" in deck
+    assert "Vh0 s0_hold 0 0.350000" in deck
+    assert f"Rh0 s0_hold s0_y {noise.HOLD_OHMS} noisy=0" in deck
+    assert "Nn_s0c0 s0_y s0_a 0 0 nmos_lvt nfin=2 l=21n" in deck
+    assert "Nn_s0c1 s0_y s0_a 0 0 nmos_lvt nfin=2 l=21n" in deck
+    assert any(line.startswith("noise v(s0_y) ii0 ") for line in deck)

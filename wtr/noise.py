@@ -2,6 +2,7 @@
 
 import re
 from concurrent.futures import ThreadPoolExecutor
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ from . import measure as waveform
 
 BOLTZMANN = 1.380649e-23
 F_REF = 250e6
-OFFSETS = np.logspace(4, np.log10(125e6), 30)
+OFFSETS = np.geomspace(1e4, 125e6, 30)
 NOTE = "BSIM-CMG default flicker: the kit's models carry no noise parameters"
 REF_FLOOR_DBC_HZ = -150.0
 
@@ -523,6 +524,16 @@ def expand(cell, library_text, rename, suffix):
     return lines
 
 
+def stage_node(k, copy, stage, node):
+    """The stage deck's name for a node seen from inside copy `copy` of stage k's cell."""
+    ports = stage["ports"]
+    if node in ports and ports[node] in ("vdd", "0"):
+        return ports[node]
+    if node in ports or node == stage["test"]:
+        return f"s{k}_{node}"
+    return "0" if node == "0" else f"s{k}c{copy}_{node}"
+
+
 def stage_deck(corner, library_text, stages):
     """Each stage alone, its ports held at their values at its own crossing and the judged node
     held there through 1 Ohm (noiseless): the op current and .noise of every judged node."""
@@ -538,16 +549,8 @@ def stage_deck(corner, library_text, stages):
         lines += [f"Vh{k} s{k}_hold 0 {values[stage['flat']]:.6f}",
                   f"Rh{k} s{k}_hold s{k}_{test} {HOLD_OHMS} noisy=0",
                   f"Ii{k} 0 s{k}_{test} dc 0 ac 0"]
-
-        def rename(node, k=k, copy=0, ports=ports, test=test):
-            if node in ports and ports[node] in ("vdd", "0"):
-                return ports[node]
-            if node in ports or node == test:
-                return f"s{k}_{node}"
-            return "0" if node == "0" else f"s{k}c{copy}_{node}"
         for copy in range(stage["copies"]):
-            lines += expand(stage["cell"], library_text,
-                            lambda node, copy=copy, rename=rename: rename(node, copy=copy), f"s{k}c{copy}")
+            lines += expand(stage["cell"], library_text, partial(stage_node, k, copy, stage), f"s{k}c{copy}")
         control += [f"let current{k} = vh{k}#branch", f"print current{k}"]
     for k in range(len(stages)):
         control += [f"alter ii{k} acmag = 1", f"noise v(s{k}_{stages[k]['test']}) ii{k} {SWEEP}",
