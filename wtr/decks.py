@@ -5,7 +5,7 @@ import re
 from . import measure, spice
 
 # Leaf cells (signoff's [library] cells) and the blocks above them, which the decks include
-LEAVES = ["hinv", "hnand2", "hnor2", "hdff", "pump", "filter", "bias", "preset", "vwin", "ringstage"]
+LEAVES = ["hinv", "hnand2", "hnor2", "hdff", "hdffdual", "pump", "filter", "bias", "preset", "vwin", "ringstage"]
 PARENTS = ["refbuf", "pfd", "divider", "vco", "outbuf", "wettwinring"]
 
 # Bench driver: a pad-like inverter pair, so every clock and enable has a real edge and impedance

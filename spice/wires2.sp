@@ -1,0 +1,2 @@
+* doubled wire load
+.param cwire=0.30f
