@@ -96,6 +96,11 @@ class Loop:
         self.filters = {False: Filters(params, False), True: Filters(params, True)}
         self.temp_c = float(params["temp_c"] if temp_c is None else temp_c)
 
+        # Reset delays beyond the later edge, from the pulse widths measured at the lock offset
+        pfd = params["pfd"]
+        self.reset_up = max(pfd["on_up_s"] - max(pfd["lock_offset_s"], 0.0), 0.0)
+        self.reset_dn = max(pfd["on_dn_s"] - max(-pfd["lock_offset_s"], 0.0), 0.0)
+
         # Pins
         self.n, self.band_a, self.band_b, self.icp = n, band_a, band_b, icp
         self.bias_en = self.vco_en = self.pfd_en = 1
@@ -142,12 +147,11 @@ class Loop:
         return pump["i_up_a"][self.icp], pump["i_dn_a"][self.icp]
 
     def natural_offset(self):
-        """Div-after-ref offset at which the pumps' DC currents and on-times give zero net charge."""
+        """Div-after-ref offset at which the pumps' DC currents and reset delays give zero net charge."""
         i_up, i_dn = self.pump_currents()
-        on_up, on_dn = self.params["pfd"]["on_up_s"], self.params["pfd"]["on_dn_s"]
-        offset = (i_dn * on_dn - i_up * on_up) / i_up
+        offset = (i_dn * self.reset_dn - i_up * self.reset_up) / i_up
         if offset < 0:
-            offset = (i_dn * on_dn - i_up * on_up) / i_dn
+            offset = (i_dn * self.reset_dn - i_up * self.reset_up) / i_dn
         return offset
 
     def ref_shift(self):
@@ -290,9 +294,8 @@ class Loop:
 
     def _pair_done(self):
         """Both flip-flops up: schedule the reset after the later edge, log the pair."""
-        pfd = self.params["pfd"]
-        self.up_off = self.t + pfd["on_up_s"]
-        self.dn_off = self.t + pfd["on_dn_s"]
+        self.up_off = self.t + self.reset_up
+        self.dn_off = self.t + self.reset_dn
         error = self.t_dn - self.t_up
         self.phase_error_s = error
         self.pairs.append((self.t_up, self.t_dn))

@@ -68,7 +68,9 @@ def test_cold_lock_settles_at_the_lock_offset(typical):
     errors = cold_lock(macro)
     assert errors[-1] == pytest.approx(typical["pfd"]["lock_offset_s"], abs=0.2e-12)
     assert np.ptp(errors[-50:]) < 0.5e-12
-    assert macro.f_ring_hz == pytest.approx(4.0e9, rel=1e-6)
+    edges = np.array(macro.run_until(macro.time + 50 * T_REF))
+    assert np.mean(np.diff(edges)) == pytest.approx(T_REF, rel=1e-9)
+    assert macro.f_ring_hz == pytest.approx(4.0e9, rel=2e-5)
     lock = Oscillator(typical).lock_control(4.0e9, 2, 2, 25.0)
     assert macro.vctrl_a == pytest.approx(lock, abs=1e-4)
     assert macro.window() == (0, 0)

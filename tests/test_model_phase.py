@@ -55,17 +55,19 @@ def test_preset_pulls_c1_to_its_level(typical):
     np.testing.assert_allclose(x, typical["window"]["preset_v"], atol=1e-9)
 
 
-@pytest.mark.parametrize("i_dn, on_up, on_dn, offset", [
-    (30e-6, 100e-12, 100e-12, 20e-12),      # DN stronger: div edge after ref
-    (20e-6, 100e-12, 100e-12, -25e-12),     # DN weaker: div edge first
-    (25e-6, 90e-12, 110e-12, 20e-12),       # DN on longer
+@pytest.mark.parametrize("i_dn, on_up, on_dn, lock_offset, offset", [
+    (30e-6, 100e-12, 100e-12, 0.0, 20e-12),         # DN stronger: div edge after ref
+    (20e-6, 100e-12, 100e-12, 0.0, -25e-12),        # DN weaker: div edge first
+    (25e-6, 90e-12, 110e-12, 0.0, 20e-12),          # DN on longer
+    (25e-6, 130e-12, 100e-12, 30e-12, 0.0),         # UP width holds the lock offset
+    (25e-6, 100e-12, 120e-12, -20e-12, 0.0),        # DN width holds it
 ])
-def test_natural_offset_by_hand(typical, i_dn, on_up, on_dn, offset):
-    data = changed(typical, on_up_s=on_up, on_dn_s=on_dn)
+def test_natural_offset_by_hand(typical, i_dn, on_up, on_dn, lock_offset, offset):
+    data = changed(typical, on_up_s=on_up, on_dn_s=on_dn, lock_offset_s=lock_offset)
     data["pump"]["i_dn_a"][3] = i_dn
     loop = Loop(data, icp=3)
     assert loop.pump_currents() == (25e-6, i_dn)
-    assert loop.natural_offset() == pytest.approx(offset, rel=1e-9)
+    assert loop.natural_offset() == pytest.approx(offset, abs=1e-20)
 
 
 @pytest.mark.parametrize("lock_offset", [12e-12, -30e-12])
@@ -88,8 +90,8 @@ def test_pump_mismatch_sets_the_twin_difference(typical, lock16):
     v = lock16["vctrl_v"]
     run = run_cycles(check(data), 600, 16, 2, 2, 3, (v, v), (v, v), 12e-12)
 
-    # Pump A's extra tenth of UP charge flows to B through r_tie
-    expected = 0.1 * 25e-6 * 100e-12 / T_REF * 10e3
+    # Pump A's extra tenth of UP charge flows to B through r_tie; UP is on for its measured width
+    expected = 0.1 * 25e-6 * typical["pfd"]["on_up_s"] / T_REF * 10e3
     assert run["vc1_a"][-1] - run["vc1_b"][-1] == pytest.approx(expected, rel=0.05)
 
 

@@ -23,8 +23,10 @@ quadrature over each interval, and each divider edge is placed by a Newton searc
 The divider counts whole ring cycles. After div_rst is released, its first edge comes at the N-th
 ring edge, then every N. A change of N takes effect from the next period.
 
-The detector sets UP on a reference edge and DN on a divider edge. Both reset on_up_s and on_dn_s
-after the later of the two, so both pumps are on briefly in lock. The model's own zero of net
+The detector sets UP on a reference edge and DN on a divider edge, and each resets a fixed delay
+after the later of the two, so both pumps are on briefly in lock. The parameter file gives the UP
+and DN pulse widths at the lock offset (on_up_s, on_dn_s), as a bench measures them. The model
+takes each reset delay as that width less the time by which its own edge led. The model's own zero of net
 charge follows from the pump currents and on-times, and the reference path is delayed so that the zero
 falls at the measured lock_offset_s. Pump A carries (1 + mismatch_ab / 2) of the UP current and
 pump B (1 - mismatch_ab / 2), so the summed charge is unchanged and the difference flows through
@@ -52,7 +54,7 @@ left out of a file that serves only the co-simulation.
 |---|---|
 | generator | the command that made the file |
 | corner, process, vdd, temp_c, rspread, cspread, f_ref_hz | the corner |
-| pfd | on_up_s, on_dn_s (on-time beyond the later edge), lock_offset_s (div after ref is positive) |
+| pfd | on_up_s, on_dn_s (UP and DN pulse widths at the lock offset), lock_offset_s (div after ref is positive) |
 | pump | i_up_a, i_dn_a (16 codes, one pump), measured_codes, mismatch_ab |
 | filter | r1_ohm, c1_f, c2_f, r_tie_ohm |
 | window | vlo_v, vhi_v, preset_v, preset_ohm, comparator_offset_v |
