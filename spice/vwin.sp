@@ -4,18 +4,60 @@
 * clock buffer
 Nc1p clkb clk  vdd vdd pmos_lvt nfin=2 l=21n
 Nc1n clkb clk  vss vss nmos_lvt nfin=1 l=21n
-Nc2p clki clkb vdd vdd pmos_lvt nfin=6 l=21n  $ drives four latch tails and precharges
+Nc2p clki clkb vdd vdd pmos_lvt nfin=6 l=21n  $ drives four tails and sixteen precharge gates
 Nc2n clki clkb vss vss nmos_lvt nfin=4 l=21n
 
 * comparator ha: q_ha = (vctrl_a > vhi_ref)
-Ntha  sha clki vss vss nmos_lvt nfin=1 l=21n  $ small clocked tail: slow enough to integrate at 0.65 vdd
-Nihap dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n  $ slvt pair: inputs down to 0.35 vdd at 0.665 V
-Niham dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
-Nxhap oham ohap dhap vss nmos_lvt nfin=2 l=21n  $ cross-coupled pair
-Nxham ohap oham dham vss nmos_lvt nfin=2 l=21n
-Nyhap oham ohap vdd vdd pmos_lvt nfin=2 l=21n
-Nyham ohap oham vdd vdd pmos_lvt nfin=2 l=21n
-Nrha1 oham clki vdd vdd pmos_lvt nfin=1 l=21n  $ precharge, clk low
+Ntha sha clki vss vss nmos_lvt nfin=1 l=21n  $ small clocked tail: the pair integrates before the latch regenerates
+Nihap0 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n  $ 8 units a side, each with its own offset: about 7.5 mV sigma
+Nihap1 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap2 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap3 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap4 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap5 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap6 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap7 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Niham0 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n  $ slvt: inputs down to 0.35 vdd at 0.665 V
+Niham1 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham2 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham3 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham4 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham5 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham6 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham7 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Nxhap0 oham ohap dhap vss nmos_lvt nfin=2 l=21n  $ latch pair, 8 units a side as well
+Nxhap1 oham ohap dhap vss nmos_lvt nfin=2 l=21n
+Nxhap2 oham ohap dhap vss nmos_lvt nfin=2 l=21n
+Nxhap3 oham ohap dhap vss nmos_lvt nfin=2 l=21n
+Nxhap4 oham ohap dhap vss nmos_lvt nfin=2 l=21n
+Nxhap5 oham ohap dhap vss nmos_lvt nfin=2 l=21n
+Nxhap6 oham ohap dhap vss nmos_lvt nfin=2 l=21n
+Nxhap7 oham ohap dhap vss nmos_lvt nfin=2 l=21n
+Nxham0 ohap oham dham vss nmos_lvt nfin=2 l=21n
+Nxham1 ohap oham dham vss nmos_lvt nfin=2 l=21n
+Nxham2 ohap oham dham vss nmos_lvt nfin=2 l=21n
+Nxham3 ohap oham dham vss nmos_lvt nfin=2 l=21n
+Nxham4 ohap oham dham vss nmos_lvt nfin=2 l=21n
+Nxham5 ohap oham dham vss nmos_lvt nfin=2 l=21n
+Nxham6 ohap oham dham vss nmos_lvt nfin=2 l=21n
+Nxham7 ohap oham dham vss nmos_lvt nfin=2 l=21n
+Nyhap0 oham ohap vdd vdd pmos_lvt nfin=2 l=21n  $ latch loads, 8 units a side
+Nyhap1 oham ohap vdd vdd pmos_lvt nfin=2 l=21n
+Nyhap2 oham ohap vdd vdd pmos_lvt nfin=2 l=21n
+Nyhap3 oham ohap vdd vdd pmos_lvt nfin=2 l=21n
+Nyhap4 oham ohap vdd vdd pmos_lvt nfin=2 l=21n
+Nyhap5 oham ohap vdd vdd pmos_lvt nfin=2 l=21n
+Nyhap6 oham ohap vdd vdd pmos_lvt nfin=2 l=21n
+Nyhap7 oham ohap vdd vdd pmos_lvt nfin=2 l=21n
+Nyham0 ohap oham vdd vdd pmos_lvt nfin=2 l=21n
+Nyham1 ohap oham vdd vdd pmos_lvt nfin=2 l=21n
+Nyham2 ohap oham vdd vdd pmos_lvt nfin=2 l=21n
+Nyham3 ohap oham vdd vdd pmos_lvt nfin=2 l=21n
+Nyham4 ohap oham vdd vdd pmos_lvt nfin=2 l=21n
+Nyham5 ohap oham vdd vdd pmos_lvt nfin=2 l=21n
+Nyham6 ohap oham vdd vdd pmos_lvt nfin=2 l=21n
+Nyham7 ohap oham vdd vdd pmos_lvt nfin=2 l=21n
+Nrha1 oham clki vdd vdd pmos_lvt nfin=1 l=21n  $ precharge while clk is low
 Nrha2 ohap clki vdd vdd pmos_lvt nfin=1 l=21n
 Nrha3 dhap clki vdd vdd pmos_lvt nfin=1 l=21n
 Nrha4 dham clki vdd vdd pmos_lvt nfin=1 l=21n
@@ -34,13 +76,55 @@ Nsha3n qbha rham vss vss nmos_lvt nfin=1 l=21n
 Nsha4n qbha qha vss vss nmos_lvt nfin=1 l=21n
 
 * comparator hb: q_hb = (vctrl_b > vhi_ref)
-Nthb  shb clki vss vss nmos_lvt nfin=1 l=21n
-Nihbp dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
-Nihbm dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
-Nxhbp ohbm ohbp dhbp vss nmos_lvt nfin=2 l=21n
-Nxhbm ohbp ohbm dhbm vss nmos_lvt nfin=2 l=21n
-Nyhbp ohbm ohbp vdd vdd pmos_lvt nfin=2 l=21n
-Nyhbm ohbp ohbm vdd vdd pmos_lvt nfin=2 l=21n
+Nthb shb clki vss vss nmos_lvt nfin=1 l=21n
+Nihbp0 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp1 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp2 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp3 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp4 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp5 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp6 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp7 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbm0 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm1 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm2 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm3 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm4 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm5 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm6 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm7 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nxhbp0 ohbm ohbp dhbp vss nmos_lvt nfin=2 l=21n
+Nxhbp1 ohbm ohbp dhbp vss nmos_lvt nfin=2 l=21n
+Nxhbp2 ohbm ohbp dhbp vss nmos_lvt nfin=2 l=21n
+Nxhbp3 ohbm ohbp dhbp vss nmos_lvt nfin=2 l=21n
+Nxhbp4 ohbm ohbp dhbp vss nmos_lvt nfin=2 l=21n
+Nxhbp5 ohbm ohbp dhbp vss nmos_lvt nfin=2 l=21n
+Nxhbp6 ohbm ohbp dhbp vss nmos_lvt nfin=2 l=21n
+Nxhbp7 ohbm ohbp dhbp vss nmos_lvt nfin=2 l=21n
+Nxhbm0 ohbp ohbm dhbm vss nmos_lvt nfin=2 l=21n
+Nxhbm1 ohbp ohbm dhbm vss nmos_lvt nfin=2 l=21n
+Nxhbm2 ohbp ohbm dhbm vss nmos_lvt nfin=2 l=21n
+Nxhbm3 ohbp ohbm dhbm vss nmos_lvt nfin=2 l=21n
+Nxhbm4 ohbp ohbm dhbm vss nmos_lvt nfin=2 l=21n
+Nxhbm5 ohbp ohbm dhbm vss nmos_lvt nfin=2 l=21n
+Nxhbm6 ohbp ohbm dhbm vss nmos_lvt nfin=2 l=21n
+Nxhbm7 ohbp ohbm dhbm vss nmos_lvt nfin=2 l=21n
+Nyhbp0 ohbm ohbp vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbp1 ohbm ohbp vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbp2 ohbm ohbp vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbp3 ohbm ohbp vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbp4 ohbm ohbp vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbp5 ohbm ohbp vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbp6 ohbm ohbp vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbp7 ohbm ohbp vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbm0 ohbp ohbm vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbm1 ohbp ohbm vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbm2 ohbp ohbm vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbm3 ohbp ohbm vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbm4 ohbp ohbm vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbm5 ohbp ohbm vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbm6 ohbp ohbm vdd vdd pmos_lvt nfin=2 l=21n
+Nyhbm7 ohbp ohbm vdd vdd pmos_lvt nfin=2 l=21n
 Nrhb1 ohbm clki vdd vdd pmos_lvt nfin=1 l=21n
 Nrhb2 ohbp clki vdd vdd pmos_lvt nfin=1 l=21n
 Nrhb3 dhbp clki vdd vdd pmos_lvt nfin=1 l=21n
@@ -60,13 +144,55 @@ Nshb3n qbhb rhbm vss vss nmos_lvt nfin=1 l=21n
 Nshb4n qbhb qhb vss vss nmos_lvt nfin=1 l=21n
 
 * comparator la: q_la = (vlo_ref > vctrl_a)
-Ntla  sla clki vss vss nmos_lvt nfin=1 l=21n
-Nilap dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
-Nilam dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
-Nxlap olam olap dlap vss nmos_lvt nfin=2 l=21n
-Nxlam olap olam dlam vss nmos_lvt nfin=2 l=21n
-Nylap olam olap vdd vdd pmos_lvt nfin=2 l=21n
-Nylam olap olam vdd vdd pmos_lvt nfin=2 l=21n
+Ntla sla clki vss vss nmos_lvt nfin=1 l=21n
+Nilap0 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap1 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap2 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap3 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap4 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap5 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap6 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap7 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilam0 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam1 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam2 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam3 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam4 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam5 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam6 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam7 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nxlap0 olam olap dlap vss nmos_lvt nfin=2 l=21n
+Nxlap1 olam olap dlap vss nmos_lvt nfin=2 l=21n
+Nxlap2 olam olap dlap vss nmos_lvt nfin=2 l=21n
+Nxlap3 olam olap dlap vss nmos_lvt nfin=2 l=21n
+Nxlap4 olam olap dlap vss nmos_lvt nfin=2 l=21n
+Nxlap5 olam olap dlap vss nmos_lvt nfin=2 l=21n
+Nxlap6 olam olap dlap vss nmos_lvt nfin=2 l=21n
+Nxlap7 olam olap dlap vss nmos_lvt nfin=2 l=21n
+Nxlam0 olap olam dlam vss nmos_lvt nfin=2 l=21n
+Nxlam1 olap olam dlam vss nmos_lvt nfin=2 l=21n
+Nxlam2 olap olam dlam vss nmos_lvt nfin=2 l=21n
+Nxlam3 olap olam dlam vss nmos_lvt nfin=2 l=21n
+Nxlam4 olap olam dlam vss nmos_lvt nfin=2 l=21n
+Nxlam5 olap olam dlam vss nmos_lvt nfin=2 l=21n
+Nxlam6 olap olam dlam vss nmos_lvt nfin=2 l=21n
+Nxlam7 olap olam dlam vss nmos_lvt nfin=2 l=21n
+Nylap0 olam olap vdd vdd pmos_lvt nfin=2 l=21n
+Nylap1 olam olap vdd vdd pmos_lvt nfin=2 l=21n
+Nylap2 olam olap vdd vdd pmos_lvt nfin=2 l=21n
+Nylap3 olam olap vdd vdd pmos_lvt nfin=2 l=21n
+Nylap4 olam olap vdd vdd pmos_lvt nfin=2 l=21n
+Nylap5 olam olap vdd vdd pmos_lvt nfin=2 l=21n
+Nylap6 olam olap vdd vdd pmos_lvt nfin=2 l=21n
+Nylap7 olam olap vdd vdd pmos_lvt nfin=2 l=21n
+Nylam0 olap olam vdd vdd pmos_lvt nfin=2 l=21n
+Nylam1 olap olam vdd vdd pmos_lvt nfin=2 l=21n
+Nylam2 olap olam vdd vdd pmos_lvt nfin=2 l=21n
+Nylam3 olap olam vdd vdd pmos_lvt nfin=2 l=21n
+Nylam4 olap olam vdd vdd pmos_lvt nfin=2 l=21n
+Nylam5 olap olam vdd vdd pmos_lvt nfin=2 l=21n
+Nylam6 olap olam vdd vdd pmos_lvt nfin=2 l=21n
+Nylam7 olap olam vdd vdd pmos_lvt nfin=2 l=21n
 Nrla1 olam clki vdd vdd pmos_lvt nfin=1 l=21n
 Nrla2 olap clki vdd vdd pmos_lvt nfin=1 l=21n
 Nrla3 dlap clki vdd vdd pmos_lvt nfin=1 l=21n
@@ -86,13 +212,55 @@ Nsla3n qbla rlam vss vss nmos_lvt nfin=1 l=21n
 Nsla4n qbla qla vss vss nmos_lvt nfin=1 l=21n
 
 * comparator lb: q_lb = (vlo_ref > vctrl_b)
-Ntlb  slb clki vss vss nmos_lvt nfin=1 l=21n
-Nilbp dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
-Nilbm dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
-Nxlbp olbm olbp dlbp vss nmos_lvt nfin=2 l=21n
-Nxlbm olbp olbm dlbm vss nmos_lvt nfin=2 l=21n
-Nylbp olbm olbp vdd vdd pmos_lvt nfin=2 l=21n
-Nylbm olbp olbm vdd vdd pmos_lvt nfin=2 l=21n
+Ntlb slb clki vss vss nmos_lvt nfin=1 l=21n
+Nilbp0 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp1 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp2 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp3 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp4 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp5 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp6 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp7 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbm0 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm1 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm2 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm3 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm4 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm5 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm6 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm7 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nxlbp0 olbm olbp dlbp vss nmos_lvt nfin=2 l=21n
+Nxlbp1 olbm olbp dlbp vss nmos_lvt nfin=2 l=21n
+Nxlbp2 olbm olbp dlbp vss nmos_lvt nfin=2 l=21n
+Nxlbp3 olbm olbp dlbp vss nmos_lvt nfin=2 l=21n
+Nxlbp4 olbm olbp dlbp vss nmos_lvt nfin=2 l=21n
+Nxlbp5 olbm olbp dlbp vss nmos_lvt nfin=2 l=21n
+Nxlbp6 olbm olbp dlbp vss nmos_lvt nfin=2 l=21n
+Nxlbp7 olbm olbp dlbp vss nmos_lvt nfin=2 l=21n
+Nxlbm0 olbp olbm dlbm vss nmos_lvt nfin=2 l=21n
+Nxlbm1 olbp olbm dlbm vss nmos_lvt nfin=2 l=21n
+Nxlbm2 olbp olbm dlbm vss nmos_lvt nfin=2 l=21n
+Nxlbm3 olbp olbm dlbm vss nmos_lvt nfin=2 l=21n
+Nxlbm4 olbp olbm dlbm vss nmos_lvt nfin=2 l=21n
+Nxlbm5 olbp olbm dlbm vss nmos_lvt nfin=2 l=21n
+Nxlbm6 olbp olbm dlbm vss nmos_lvt nfin=2 l=21n
+Nxlbm7 olbp olbm dlbm vss nmos_lvt nfin=2 l=21n
+Nylbp0 olbm olbp vdd vdd pmos_lvt nfin=2 l=21n
+Nylbp1 olbm olbp vdd vdd pmos_lvt nfin=2 l=21n
+Nylbp2 olbm olbp vdd vdd pmos_lvt nfin=2 l=21n
+Nylbp3 olbm olbp vdd vdd pmos_lvt nfin=2 l=21n
+Nylbp4 olbm olbp vdd vdd pmos_lvt nfin=2 l=21n
+Nylbp5 olbm olbp vdd vdd pmos_lvt nfin=2 l=21n
+Nylbp6 olbm olbp vdd vdd pmos_lvt nfin=2 l=21n
+Nylbp7 olbm olbp vdd vdd pmos_lvt nfin=2 l=21n
+Nylbm0 olbp olbm vdd vdd pmos_lvt nfin=2 l=21n
+Nylbm1 olbp olbm vdd vdd pmos_lvt nfin=2 l=21n
+Nylbm2 olbp olbm vdd vdd pmos_lvt nfin=2 l=21n
+Nylbm3 olbp olbm vdd vdd pmos_lvt nfin=2 l=21n
+Nylbm4 olbp olbm vdd vdd pmos_lvt nfin=2 l=21n
+Nylbm5 olbp olbm vdd vdd pmos_lvt nfin=2 l=21n
+Nylbm6 olbp olbm vdd vdd pmos_lvt nfin=2 l=21n
+Nylbm7 olbp olbm vdd vdd pmos_lvt nfin=2 l=21n
 Nrlb1 olbm clki vdd vdd pmos_lvt nfin=1 l=21n
 Nrlb2 olbp clki vdd vdd pmos_lvt nfin=1 l=21n
 Nrlb3 dlbp clki vdd vdd pmos_lvt nfin=1 l=21n

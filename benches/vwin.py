@@ -1,0 +1,188 @@
+"""Window comparator offsets over mismatch seeds, the controls 20 mV apart."""
+
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from wtr import decks, mismatch, spice, trip  # noqa: E402
+
+SEEDS = range(1, 11)
+WORKERS = 2
+TWIN_MV = 20.0
+SEARCH_MV = 32.0
+DECISIONS = 6
+FIRST_EDGE_PS = 300
+PERIOD_PS = 600
+HIGH_PS = 300
+
+# comparator: (reference, control under test, sign of the twin's distance, decision 1 above the trip)
+# The twin sits 20 mV inside the window, where a band step lands next to a control at the edge.
+COMPARATORS = {
+    "ha": ("vhi", "a", -1, True),
+    "hb": ("vhi", "b", -1, True),
+    "la": ("vlo", "a", +1, False),
+    "lb": ("vlo", "b", +1, False),
+}
+DECISION = re.compile(r"(?m)^decision (\w+) (\S+) (\S+)\s*$")
+PORTS = re.compile(r"(?m)^ports" + r" (\S+)" * 6 + r"\s*$")
+LEVELS = re.compile(r"(?m)^levels (\S+) (\S+) (\S+)\s*$")
+
+
+def search(name):
+    """Control lines of one bisection, one clock cycle a decision."""
+    reference, control, twin_sign, rising = COMPARATORS[name]
+    twin = "b" if control == "a" else "a"
+    lines = [f"* bisect {name}", f"set low = {-SEARCH_MV / 1e3}", f"set high = {SEARCH_MV / 1e3}",
+             f"repeat {DECISIONS}",
+             "let x = ($low + $high) / 2", "set x = $&x",
+             f"let v{control} = ${reference}_level + $x",
+             f"let v{twin} = v{control} + {twin_sign * TWIN_MV / 1e3}",
+             "alter @vsa[dc] = va", "alter @vsb[dc] = vb",
+             f"let read = read + {PERIOD_PS}e-12", "set read = $&read",
+             "stop when time = $read", "resume",
+             f"let q = v(xw.q{name})[length(time) - 1]",
+             f"echo decision {name} $x $&q",
+             "let n = length(time) - 1",
+             "let ports = vector(6)",
+             "let ports[0] = v(hi)[n]", "let ports[1] = v(lo)[n]",
+             "let ports[2] = v(xw.qha)[n]", "let ports[3] = v(xw.qhb)[n]",
+             "let ports[4] = v(xw.qla)[n]", "let ports[5] = v(xw.qlb)[n]",
+             "echo ports $&ports",
+             "if q > $vdd_half"]
+    # move the bound on the side the decision excludes
+    lines += ["set high = $x", "else", "set low = $x", "end"] if rising else \
+             ["set low = $x", "else", "set high = $x", "end"]
+    lines += ["end"]
+    return lines
+
+
+def deck(corner, header, cells, seed):
+    """bias ladder and vwin with one seed's draw; every comparator bisected in turn."""
+    nodeset = " ".join(f"v(xw.q{name})=0 v(xw.qb{name})={{vdd}}" for name in COMPARATORS)
+    cycles = 1 + DECISIONS * len(COMPARATORS)
+    first_read = FIRST_EDGE_PS + HIGH_PS - 10
+    lines = [
+        "* vwin: comparator trip points", header, mismatch.apply(cells), decks.DRIVER,
+        mismatch.seed_option(seed), "",
+        "* supplies and the bias ladder",
+        "Vdd vdd 0 {vdd}", "Vdd_bench vdd_bench 0 {vdd}", "Ven en 0 {vdd}",
+        "Xb en 0 0 0 0 0 0 0 0 pa na pb nb vpre vhi vlo vdd 0 bias", "",
+        "* controls: each a filter's C2 node",
+        "Vsa sa 0 {0.5*vdd}", "Rsa sa vctrl_a 50", "Cca vctrl_a 0 {1p*cspread}",
+        "Vsb sb 0 {0.5*vdd}", "Rsb sb vctrl_b 50", "Ccb vctrl_b 0 {1p*cspread}", "",
+        "* clock from logic",
+        f"Vck ck0 0 pulse(0 {{vdd}} {FIRST_EDGE_PS}p 30p 30p {HIGH_PS - 30}p {PERIOD_PS}p)",
+        "Xck0 ck0 ck1 vdd_bench 0 benchdrv", "Xck1 ck1 clk vdd_bench 0 benchdrv", "",
+        "* device under test and a logic input on each output",
+        "Xw vctrl_a vctrl_b clk vhi vlo hi lo vdd 0 vwin",
+        "Nlhp hil hi vdd vdd pmos_lvt nfin=1 l=21n", "Nlhn hil hi 0 0 nmos_lvt nfin=1 l=21n",
+        "Nllp lol lo vdd vdd pmos_lvt nfin=1 l=21n", "Nlln lol lo 0 0 nmos_lvt nfin=1 l=21n", "",
+        "* The SR latches are bistable at the precharge point: a nodeset gives the operating point",
+        "* a side, and the first decision overwrites it. Trap at 2 ps, because larger steps",
+        "* collapse the time step as the latches regenerate.",
+        f".nodeset {nodeset}",
+        ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-15 rshunt=1e9",
+        ".control",
+        "* levels and a first cycle that is not judged",
+        "op",
+        "let vhi_level = v(vhi)", "let vlo_level = v(vlo)", "let vdd_half = v(vdd) / 2",
+        "set vhi_level = $&vhi_level", "set vlo_level = $&vlo_level", "set vdd_half = $&vdd_half",
+        "echo levels $vhi_level $vlo_level $vdd_half",
+        "setplot const",
+        f"let read = {first_read}e-12",
+        "set read = $&read",
+        "stop when time = $read",
+        f"tran 2p {FIRST_EDGE_PS + (cycles + 1) * PERIOD_PS}p 0 2p"]
+    for name in COMPARATORS:
+        lines += search(name)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def offsets_from_log(log):
+    """Trip offsets in volts of each comparator, from the decisions a run echoed."""
+    levels = LEVELS.search(log)
+    if not levels:
+        raise ValueError("the log has no reference levels")
+    half = float(levels[3])
+    samples = {name: ([], []) for name in COMPARATORS}
+    for name, level, q in DECISION.findall(log):
+        if name not in samples:
+            raise ValueError(f"decision of an unknown comparator {name}")
+        samples[name][0].append(float(level))
+        samples[name][1].append(float(q))
+    offsets, unresolved = {}, 0
+    for name, (xs, qs) in samples.items():
+        if len(xs) != DECISIONS:
+            raise ValueError(f"{name}: {len(xs)} decisions, {DECISIONS} expected")
+        unresolved += sum(abs(q - half) < half / 2 for q in qs)
+        offsets[name] = trip.trip_level(xs, [int(q > half) for q in qs], COMPARATORS[name][3])
+    return offsets, unresolved
+
+
+def port_errors(log):
+    """Decisions where hi is not qha or qhb, or lo is not qla or qlb."""
+    levels = LEVELS.search(log)
+    ports = PORTS.findall(log)
+    if not levels or len(ports) != DECISIONS * len(COMPARATORS):
+        raise ValueError(f"{len(ports)} port readings, {DECISIONS * len(COMPARATORS)} expected")
+    half = float(levels[3])
+    errors = 0
+    for values in ports:
+        hi, lo, qha, qhb, qla, qlb = (float(value) > half for value in values)
+        errors += (hi != (qha or qhb)) + (lo != (qla or qlb))
+    return errors
+
+
+def run_seed(corner, header, cells, seed):
+    folder = spice.workdir(f"vwin/seed{seed:02d}")
+    started = time.monotonic()
+    log = spice.run(deck(corner, header, cells, seed), folder, "vwin")
+    return seed, log, time.monotonic() - started
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    header = spice.header(corner)
+    cells = spice.cells(["bias", "vwin"])
+    print(f"vwin: {corner.name}, seeds {SEEDS.start}..{SEEDS.stop - 1}, {WORKERS} at a time", flush=True)
+
+    # simulate the seeds
+    worst = {}
+    failed = False
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(run_seed, corner, header, cells, seed) for seed in SEEDS]
+        for job in jobs:
+            try:
+                seed, log, seconds = job.result()
+                offsets, unresolved = offsets_from_log(log)
+                wrong = port_errors(log)
+            except (spice.SimulationError, ValueError) as error:
+                print(f"vwin: {error}", file=sys.stderr, flush=True)
+                failed = True
+                continue
+            row = " ".join(f"{name} {1e3 * value:+.1f}" for name, value in offsets.items())
+            print(f"vwin: seed {seed}: {row} mV ({seconds:.0f} s)", flush=True)
+            if wrong:
+                print(f"vwin: seed {seed}: hi or lo disagrees with its comparators {wrong} times",
+                      file=sys.stderr, flush=True)
+                failed = True
+            if unresolved:
+                print(f"vwin: seed {seed}: {unresolved} decisions still resolving when read", flush=True)
+            for name, value in offsets.items():
+                worst[(seed, name)] = value
+    if failed:
+        return 1
+
+    # report
+    (seed, name), value = trip.worst_offset(worst)
+    print(f"vwin: worst is comparator {name} of seed {seed}", flush=True)
+    print(f"offset_max_mv = {abs(value) * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
