@@ -85,7 +85,8 @@ def main():
     if args.json:
         args.json.write_text(json.dumps({"noise": section}, indent=1) + "\n")
 
-    # Report; every figure is an estimate from .noise and the ISF
+    # Report
+    noise.say(f"estimates from .noise and the ISF, schematic; {noise.NOTE}")
     offsets = np.array(section["vco"]["offset_hz"])
     carrier = section["vco"]["f_carrier_hz"]
     l_dbc = np.array(section["vco"]["l_dbc_hz"])
@@ -106,6 +107,10 @@ def main():
     for offset in (1e5, 1e6):
         print(f"pump_{offset / 1e6:g}mhz_a2_per_hz = {log_interp(offset, offsets, pump):.4e}")
         print(f"pfd_div_{offset / 1e6:g}mhz_rad2_per_hz = {log_interp(offset, offsets, pfd):.4e}")
+    for name, stages in details["paths"].items():
+        variance = sum(stage["white"] * stage["window"] / (2 * stage["current"] ** 2) for stage in stages)
+        print(f"{name}_edge_jitter_fs = {np.sqrt(variance) * 1e15:.1f}")
+        print(f"{name}_stages = {len(stages)}")
     print(f"r1_v2_per_hz = {r1[0]:.4e}")
     print(f"r1_ohm = {details['r1_ohm']:.1f}")
 
