@@ -331,3 +331,10 @@ def preset_settling(corner, folder, tie_ohm):
     if missing:
         raise spice.SimulationError(f"{folder}: the C1 nodes did not settle ({', '.join(missing)})")
     return max(values["ta"], values["tb"]) - values["tpre"]
+
+
+def pump_currents(corner, folder, codes, v_out):
+    """The parameter file's pump section: both pumps' UP, DN and net current at each code."""
+    runs = {mode: pump_mode(corner, folder, codes, mode, v_out) for mode in PUMP_PULSE}
+    table = pump_table(codes, runs["up"], runs["dn"], runs["both"])
+    return {key: table[key] for key in ("i_up_a", "i_dn_a", "measured_codes", "mismatch_ab")}
