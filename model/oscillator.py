@@ -127,10 +127,17 @@ class Oscillator:
         """The common control (both equal) at which the ring runs at f_target, or None outside the grid."""
         curve = self.curve(band_a, band_b)
         fine = np.linspace(self.grid[0], self.grid[-1], 2001)
-        f = curve.f(fine, temp_c)
-        if not f[0] <= f_target <= f[-1] or np.any(np.diff(f) <= 0):
+        above = curve.f(fine, temp_c) >= f_target
+        crossings = np.flatnonzero(~above[:-1] & above[1:])
+        if above[0] or crossings.size == 0:
             return None
-        v = float(np.interp(f_target, f, fine))
-        for _ in range(3):
-            v -= (float(curve.f(v, temp_c)) - f_target) / float(curve.gain(v, temp_c))
-        return v
+
+        # Refine the first crossing by bisection between its two fine points
+        low, high = fine[crossings[0]], fine[crossings[0] + 1]
+        for _ in range(60):
+            mid = 0.5 * (low + high)
+            if float(curve.f(mid, temp_c)) >= f_target:
+                high = mid
+            else:
+                low = mid
+        return 0.5 * (low + high)

@@ -160,3 +160,13 @@ def test_unmeasured_code_takes_mid_figure_and_nearest_shape(typical):
     shape = np.array(data["osc"]["f_hz"][1][4]) / data["osc"]["f_hz"][1][4][1]
     for k, v in enumerate(grid):
         assert osc.f(v, v, 5, 5, 25.0) == pytest.approx(3.3e9 * shape[k], rel=1e-12)
+
+
+def test_lock_control(typical):
+    osc = Oscillator(typical)
+    grid, rows = typical["osc"]["v_grid"], typical["osc"]["f_hz"]
+    assert osc.lock_control(rows[1][2][1], 2, 2, 25.0) == pytest.approx(grid[1], abs=1e-9)
+    v = osc.lock_control(4.0e9, 2, 2, 25.0)
+    assert float(osc.f(v, v, 2, 2, 25.0)) == pytest.approx(4.0e9, rel=1e-9)
+    assert osc.lock_control(0.99 * rows[1][2][0], 2, 2, 25.0) is None
+    assert osc.lock_control(1.01 * rows[1][2][2], 2, 2, 25.0) is None
