@@ -19,9 +19,7 @@ Nin2 rc mb vss vss nmos_lvt nfin=6 l=21n  $ matches the pull-up
 Ntp div_tap mb vdd vdd pmos_lvt nfin=8 l=21n  $ four flop clock inputs
 Ntn div_tap mb vss vss nmos_lvt nfin=8 l=21n  $ matches the pull-up
 
-* control inversions
-Nep enb en vdd vdd pmos_lvt nfin=1 l=21n  $ static control, minimum
-Nen enb en vss vss nmos_lvt nfin=1 l=21n  $ static control, minimum
+* control inversion
 Nbp byb bypass vdd vdd pmos_lvt nfin=1 l=21n  $ static control, minimum
 Nbn byb bypass vss vss nmos_lvt nfin=1 l=21n  $ static control, minimum
 
@@ -45,8 +43,15 @@ Nfcp2 fclr ref fcx vdd pmos_lvt nfin=2 l=21n  $ clear logic, minimum or doubled 
 Nfcn1 fclr bypass vss vss nmos_lvt nfin=1 l=21n  $ clear logic, minimum or doubled in series
 Nfcn2 fclr ref vss vss nmos_lvt nfin=1 l=21n  $ clear logic, minimum or doubled in series
 
+* ring select clear: NOR(en, rc)
+* The ring flop is cleared only while rc is low, as the reference flop only while ref is low, so a
+* falling en never cuts a clk_out pulse. en low parks the rings with rc low, so the clear always comes.
+Nrcp1 rcx en vdd vdd pmos_lvt nfin=2 l=21n  $ clear logic, series pair doubled
+Nrcp2 rclr rc rcx vdd pmos_lvt nfin=2 l=21n  $ clear logic, series pair doubled
+Nrcn1 rclr en vss vss nmos_lvt nfin=1 l=21n  $ clear logic, minimum
+Nrcn2 rclr rc vss vss nmos_lvt nfin=1 l=21n  $ clear logic, minimum
+
 * ring select flop, falling edge of rc
-* en low clears it at once, so the mux never waits on a stopped ring.
 Nrkp rckb rc vdd vdd pmos_lvt nfin=1 l=21n  $ local clock inversion, minimum
 Nrkn rckb rc vss vss nmos_lvt nfin=1 l=21n  $ local clock inversion, minimum
 Nr1p1 ra1 dr vdd vdd pmos_lvt nfin=1 l=21n  $ master input, on while rc is high
@@ -54,9 +59,9 @@ Nr1p2 rm1 rckb ra1 vdd pmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-u
 Nr1n2 rm1 rc rb1 vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
 Nr1n1 rb1 dr vss vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
 Nr2p1 rc2 rm1 vdd vdd pmos_lvt nfin=2 l=21n  $ master NOR with the clear
-Nr2p2 rm2 enb rc2 vdd pmos_lvt nfin=2 l=21n  $ flop, minimum; NOR series pull-up doubled
+Nr2p2 rm2 rclr rc2 vdd pmos_lvt nfin=2 l=21n  $ flop, minimum; NOR series pull-up doubled
 Nr2n1 rm2 rm1 vss vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
-Nr2n2 rm2 enb vss vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
+Nr2n2 rm2 rclr vss vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
 Nr3p1 ra3 rm2 vdd vdd pmos_lvt nfin=1 l=21n  $ master keeper, on while rc is low
 Nr3p2 rm1 rc ra3 vdd pmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
 Nr3n2 rm1 rckb rb3 vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
@@ -66,9 +71,9 @@ Nr4p2 rs1 rc ra4 vdd pmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up 
 Nr4n2 rs1 rckb rb4 vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
 Nr4n1 rb4 rm2 vss vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
 Nr5p1 rc5 rs1 vdd vdd pmos_lvt nfin=2 l=21n  $ slave NOR with the clear
-Nr5p2 qr enb rc5 vdd pmos_lvt nfin=2 l=21n  $ flop, minimum; NOR series pull-up doubled
+Nr5p2 qr rclr rc5 vdd pmos_lvt nfin=2 l=21n  $ flop, minimum; NOR series pull-up doubled
 Nr5n1 qr rs1 vss vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
-Nr5n2 qr enb vss vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
+Nr5n2 qr rclr vss vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
 Nr6p1 ra6 qr vdd vdd pmos_lvt nfin=1 l=21n  $ slave keeper, on while rc is high
 Nr6p2 rs1 rckb ra6 vdd pmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
 Nr6n2 rs1 rc rb6 vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
@@ -102,11 +107,42 @@ Nf6p2 fs1 fckb fa6 vdd pmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-u
 Nf6n2 fs1 ref fb6 vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
 Nf6n1 fb6 qf vss vss nmos_lvt nfin=1 l=21n  $ flop, minimum; NOR series pull-up doubled
 
+* ring enable latch: ren = NOR(bypass, qrb), open only while rc and rcd are both low
+* bypass reaches this latch tens of ps before a falling en parks the rings, because en drives the
+* enable device of every ring stage. The latch drops ren while rc is still low, so an rc pulse cut
+* short by the parking never starts on clk_out. The gate takes rcd, rc delayed by two inverters,
+* while the latch closes on rc itself: a latch that closes just as bypass arrives has that delay to
+* settle, so clk_out gets a whole pulse or none.
+Nqbp qrb qr vdd vdd pmos_lvt nfin=1 l=21n  $ static, minimum
+Nqbn qrb qr vss vss nmos_lvt nfin=1 l=21n  $ static, minimum
+Nd1p rcm rc vdd vdd pmos_lvt nfin=2 l=21n  $ gate clock delay
+Nd1n rcm rc vss vss nmos_lvt nfin=2 l=21n  $ gate clock delay
+Nd2p rcd rcm vdd vdd pmos_lvt nfin=4 l=21n  $ drives the gate and the latch clock
+Nd2n rcd rcm vss vss nmos_lvt nfin=4 l=21n  $ drives the gate and the latch clock
+Nlop1 lox rc vdd vdd pmos_lvt nfin=2 l=21n  $ lopen = NOR(rc, rcd), series pair doubled
+Nlop2 lopen rcd lox vdd pmos_lvt nfin=2 l=21n  $ lopen = NOR(rc, rcd), series pair doubled
+Nlon1 lopen rc vss vss nmos_lvt nfin=2 l=21n  $ closes the latch fast on rc rising
+Nlon2 lopen rcd vss vss nmos_lvt nfin=2 l=21n  $ closes the latch fast on rc rising
+Nlcp lshut lopen vdd vdd pmos_lvt nfin=1 l=21n  $ latch clock inversion, minimum
+Nlcn lshut lopen vss vss nmos_lvt nfin=1 l=21n  $ latch clock inversion, minimum
+Nl1p1 la1 bypass vdd vdd pmos_lvt nfin=2 l=21n  $ latch input, on while lopen is high
+Nl1p2 la2 qrb la1 vdd pmos_lvt nfin=2 l=21n  $ slow pull-up only reselects the ring
+Nl1p3 ren lshut la2 vdd pmos_lvt nfin=2 l=21n  $ slow pull-up only reselects the ring
+Nl1n3 ren lopen lb1 vss nmos_lvt nfin=2 l=21n  $ fast pull-down, the deselect path
+Nl1n1 lb1 bypass vss vss nmos_lvt nfin=2 l=21n  $ fast pull-down, the deselect path
+Nl1n2 lb1 qrb vss vss nmos_lvt nfin=2 l=21n  $ fast pull-down, the deselect path
+Nl2p renk ren vdd vdd pmos_lvt nfin=1 l=21n  $ keeper inverter, minimum
+Nl2n renk ren vss vss nmos_lvt nfin=1 l=21n  $ keeper inverter, minimum
+Nl3p1 la3 renk vdd vdd pmos_lvt nfin=1 l=21n  $ keeper, on while lopen is low
+Nl3p2 ren lopen la3 vdd pmos_lvt nfin=1 l=21n  $ keeper, minimum
+Nl3n2 ren lshut lb3 vss nmos_lvt nfin=1 l=21n  $ keeper, minimum
+Nl3n1 lb3 renk vss vss nmos_lvt nfin=1 l=21n  $ keeper, minimum
+
 * clock gates
-Ngrp1 gr rc vdd vdd pmos_lvt nfin=4 l=21n  $ NAND(rc, qr)
-Ngrp2 gr qr vdd vdd pmos_lvt nfin=4 l=21n  $ clock gate, one fan-out of four to mx
-Ngrn1 gr rc grx vss nmos_lvt nfin=4 l=21n  $ clock gate, one fan-out of four to mx
-Ngrn2 grx qr vss vss nmos_lvt nfin=4 l=21n  $ clock gate, one fan-out of four to mx
+Ngrp1 gr rcd vdd vdd pmos_lvt nfin=4 l=21n  $ NAND(rcd, ren)
+Ngrp2 gr ren vdd vdd pmos_lvt nfin=4 l=21n  $ clock gate, one fan-out of four to mx
+Ngrn1 gr rcd grx vss nmos_lvt nfin=4 l=21n  $ clock gate, one fan-out of four to mx
+Ngrn2 grx ren vss vss nmos_lvt nfin=4 l=21n  $ clock gate, one fan-out of four to mx
 Ngfp1 gf ref vdd vdd pmos_lvt nfin=4 l=21n  $ NAND(ref, qf)
 Ngfp2 gf qf vdd vdd pmos_lvt nfin=4 l=21n  $ clock gate, one fan-out of four to mx
 Ngfn1 gf ref gfx vss nmos_lvt nfin=4 l=21n  $ clock gate, one fan-out of four to mx
@@ -126,7 +162,6 @@ Non2 clk_out o1 vss vss nmos_lvt nfin=32 l=21n  $ matches the pull-up
 Cw_m m vss {cwire}
 Cw_mb mb vss {cwire}
 Cw_rc rc vss {cwire}
-Cw_enb enb vss {cwire}
 Cw_byb byb vss {cwire}
 Cw_drx drx vss {cwire}
 Cw_dr dr vss {cwire}
@@ -134,6 +169,8 @@ Cw_dfx dfx vss {cwire}
 Cw_df df vss {cwire}
 Cw_fcx fcx vss {cwire}
 Cw_fclr fclr vss {cwire}
+Cw_rcx rcx vss {cwire}
+Cw_rclr rclr vss {cwire}
 Cw_rckb rckb vss {cwire}
 Cw_ra1 ra1 vss {cwire}
 Cw_rb1 rb1 vss {cwire}
@@ -149,6 +186,19 @@ Cw_rc5 rc5 vss {cwire}
 Cw_ra6 ra6 vss {cwire}
 Cw_rb6 rb6 vss {cwire}
 Cw_qr qr vss {cwire}
+Cw_qrb qrb vss {cwire}
+Cw_rcm rcm vss {cwire}
+Cw_rcd rcd vss {cwire}
+Cw_lox lox vss {cwire}
+Cw_lopen lopen vss {cwire}
+Cw_lshut lshut vss {cwire}
+Cw_la1 la1 vss {cwire}
+Cw_la2 la2 vss {cwire}
+Cw_lb1 lb1 vss {cwire}
+Cw_ren ren vss {cwire}
+Cw_renk renk vss {cwire}
+Cw_la3 la3 vss {cwire}
+Cw_lb3 lb3 vss {cwire}
 Cw_fckb fckb vss {cwire}
 Cw_fa1 fa1 vss {cwire}
 Cw_fb1 fb1 vss {cwire}
