@@ -1,0 +1,149 @@
+"""Divider counts and path arrivals from synthetic edges, and the bench's reading of its data."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wtr import divider, spice
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import divider as bench  # noqa: E402
+
+PERIOD = 250e-12
+LATENCY = 120e-12
+
+
+def taps(cycles=60, start=1e-9):
+    return start + PERIOD * np.arange(cycles)
+
+
+def outputs(tap_edges, indices):
+    return tap_edges[np.array(indices, dtype=int)] + LATENCY
+
+
+def segment(n, indices, cycles=60):
+    edges = taps(cycles)
+    release = edges[0] - PERIOD / 2
+    return divider.Segment(n, release, edges[-1] + PERIOD / 2, edges, outputs(edges, indices))
+
+
+# counts and first periods
+
+def test_right_count():
+    s = segment(13, [0, 13, 26])
+    assert s.periods == [13, 13]
+    assert s.first == 13 and not s.first_error
+    assert s.miscounts == 0
+    assert s.lead == 1
+
+
+def test_one_extra_edge():
+    s = segment(13, [0, 13, 20, 26])
+    assert s.periods == [13, 7, 6]
+    assert s.miscounts == 2
+    assert not s.first_error
+
+
+def test_one_missing_edge():
+    s = segment(13, [0, 26])
+    assert s.periods == [26]
+    assert s.miscounts == 2
+    assert s.first_error
+
+
+def test_first_period_of_15_at_13():
+    s = segment(13, [0, 15, 28])
+    assert s.periods == [15, 13]
+    assert s.first == 15 and s.first_error
+    assert s.miscounts == 1
+
+
+def test_no_output_at_all():
+    s = segment(12, [])
+    assert s.periods == [] and s.lead is None
+    assert s.first_error
+    assert s.miscounts == 2
+
+
+def test_edges_outside_the_segment_are_not_counted():
+    edges = taps()
+    outs = outputs(edges, [0, 10, 20, 30, 40])
+    s = divider.Segment(10, edges[8], edges[31], edges, outs)
+    assert s.periods == [10, 10]
+    assert s.lead == 2
+
+
+@pytest.mark.parametrize("args", [
+    (0, 0.0, 1e-9), (10.0, 0.0, 1e-9), (10, 1e-9, 1e-9)])
+def test_segment_rejects_bad_arguments(args):
+    n, release, end = args
+    with pytest.raises(ValueError):
+        divider.Segment(n, release, end, taps(), outputs(taps(), [0, 10]))
+
+
+def test_segment_rejects_unsorted_or_missing_input():
+    edges = taps()
+    with pytest.raises(ValueError):
+        divider.Segment(10, 0.0, 1e-6, edges[::-1], outputs(edges, [0, 10]))
+    with pytest.raises(ValueError):
+        divider.Segment(10, 0.0, 1e-6, [np.nan, 1e-9], outputs(edges, [0, 10]))
+    with pytest.raises(ValueError):
+        divider.Segment(10, 1e-6, 2e-6, edges, outputs(edges, [0, 10]))
+
+
+# arrivals and latency
+
+def test_arrivals_take_the_latest_edge_of_each_full_cycle():
+    clock = np.array([0.0, 250.0, 500.0, 680.0, 930.0]) * 1e-12
+    data = np.array([30.0, 140.0, 300.0, 410.0, 600.0, 700.0, 850.0]) * 1e-12
+    found = divider.arrivals(clock, data, 225e-12)
+    np.testing.assert_allclose(found, np.array([140.0, 160.0, 170.0]) * 1e-12)
+    assert divider.arrivals(clock, data[::-1], 225e-12).max() == pytest.approx(170e-12)
+
+
+def test_arrivals_with_no_data_in_a_full_cycle_fail():
+    with pytest.raises(ValueError):
+        divider.arrivals([0.0, 250e-12, 430e-12], [300e-12], 225e-12)
+    with pytest.raises(ValueError):
+        divider.arrivals([0.0], [100e-12], 225e-12)
+    with pytest.raises(ValueError):
+        divider.arrivals([0.0, 250e-12], [np.nan], 225e-12)
+
+
+def test_latency_from_the_launching_edge():
+    edges = taps()
+    lag = divider.latency(edges, outputs(edges, [0, 13, 26]))
+    np.testing.assert_allclose(lag, LATENCY)
+    with pytest.raises(ValueError):
+        divider.latency(edges, [])
+
+
+# the bench's plan and data
+
+@pytest.mark.parametrize("n", range(10, 17))
+def test_short_cycle_starts_from_the_chosen_state(n):
+    cycles, segments = bench.plan((n,))
+    (m, release, short, end), = segments
+    assert m == n
+    assert cycles[short] == bench.SHORT
+    assert sum(1 for c in cycles if c != bench.PERIOD) == 1
+
+    # the state after load edge k is N - k (mod 16), counted down from the first load
+    load = release + 1
+    assert 0 <= short - load < n
+    assert (n - (short - load)) % 16 == bench.SHORT_STATE[n]
+    assert end - release == n + 3
+
+
+def test_garbled_data_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("1e-12 0.1 1e-12 0.2\n2e-12 0.1 oops 0.3\n")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_wrdata(path, ["a", "b"])
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "missing.txt", ["a", "b"])
+    path.write_text("1e-12 0.1 1e-12 0.2\n2e-12 0.1 2e-12 0.3\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(path, ["a", "b", "c"])
