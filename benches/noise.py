@@ -63,6 +63,8 @@ def main():
     parser.add_argument("--on-time", type=float, default=100e-12, help="pump on-time in lock, s")
     parser.add_argument("--workers", type=int, default=2, help="parallel ngspice runs")
     parser.add_argument("--json", type=Path, help="write the noise section to this file")
+    parser.add_argument("--diffusion", choices=noise.KICK_CLASSES,
+                        help="also check the ISF against a seeded white current into this node (about 10 min)")
     args = parser.parse_args()
 
     corner = spice.Corner.from_environment()
@@ -125,6 +127,20 @@ def main():
     print(f"rough_vco_jitter_ps = {vco * 1e12:.3f}")
     print(f"rough_pump_jitter_ps = {pumps * 1e12:.3f}")
     print(f"rough_pfd_div_jitter_ps = {detector * 1e12:.3f}")
+
+    # Direct check of the ISF against phase diffusion in one long transient
+    if args.diffusion:
+        node = args.diffusion
+        noise.say(f"phase diffusion under white current into {node}, {noise.DIFFUSION_CYCLES} cycles")
+        try:
+            predicted, simulated = noise.diffusion_check(corner, folder / "diffusion", band, vctrl, node,
+                                                         1 / carrier, ring["sensitivity_rms"][node])
+        except (spice.SimulationError, ValueError) as error:
+            print(f"noise: diffusion check failed: {error}", file=sys.stderr)
+            return 1
+        print(f"diffusion_{node}_predicted_ps = {predicted * 1e12:.3f}")
+        for lag, value in simulated.items():
+            print(f"diffusion_{node}_lag{lag}_ps = {value * 1e12:.3f}")
     print(f"wall_s = {clock.time() - started:.0f}")
     print(f"cpu_s = {cpu_seconds() - cpu:.0f}")
     return 0

@@ -320,3 +320,26 @@ def test_stage_deck_holds_every_port_and_the_judged_node_through_a_noiseless_res
     assert "Nn_s0c0 s0_y s0_a 0 0 nmos_lvt nfin=2 l=21n" in deck
     assert "Nn_s0c1 s0_y s0_a 0 0 nmos_lvt nfin=2 l=21n" in deck
     assert any(line.startswith("noise v(s0_y) ii0 ") for line in deck)
+
+
+# Phase diffusion
+
+def test_phase_diffusion_reads_a_known_random_walk_through_slow_drift():
+    rng = np.random.default_rng(3)
+    steps = T + rng.normal(0, 0.8e-12, 4000)
+    edges = 1e-9 + np.cumsum(steps)
+    edges += 1e-12 * (1 - np.exp(-np.arange(4000) / 800))
+    found = noise.phase_diffusion(edges)
+    for value in found.values():
+        assert value == pytest.approx(0.8e-12, rel=0.08)
+    doubled = noise.phase_diffusion(1e-9 + np.cumsum(T + rng.normal(0, 1.6e-12, 4000)))
+    assert doubled[4] == pytest.approx(1.6e-12, rel=0.08)
+    with pytest.raises(ValueError):
+        noise.phase_diffusion(edges[:20])
+
+
+def test_white_pwl_carries_the_stated_variance():
+    points = noise.white_pwl(0.0, 1e-7, 1e-4, 2.5e-12, 7)
+    samples = np.array(points)[2:, 1]
+    assert np.std(samples) == pytest.approx(1e-4, rel=0.02)
+    assert points == noise.white_pwl(0.0, 1e-7, 1e-4, 2.5e-12, 7)

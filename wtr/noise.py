@@ -30,6 +30,12 @@ LEAD_IN = 3e-9
 SETTLE_CYCLES = 0.9
 RING_STEP = 1.25e-12
 
+# Direct check: seeded white current samples into one node
+DIFFUSION_SIGMA = 100e-6
+DIFFUSION_STEP = 2.5e-12
+DIFFUSION_CYCLES = 400
+DIFFUSION_SEED = 7
+
 # Bias points of the cycle and the .noise sweep that separates flicker from thermal noise
 BIAS_POINTS = 12
 SWEEP = "dec 4 1k 4g"
@@ -220,8 +226,10 @@ def ring_deck(corner, band, vctrl, stop, data, kick_node=None, kick_points=None)
              "Xen2 en_mid en vdd_bench 0 benchdrv",
              ring_load()]
     if kick_node:
-        pairs = " ".join(f"{t:.6e} {i:.6e}" for t, i in kick_points)
-        lines.append(f"Ikick 0 {kick_node} pwl({pairs})")
+        pairs = [f"{t:.6e} {i:.6e}" for t, i in kick_points]
+        lines.append(f"Ikick 0 {kick_node} pwl(")
+        lines += ["+ " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+        lines.append("+ )")
     lines += [".options method=trap reltol=1e-4 abstol=1e-10 vntol=1e-6 rshunt=1e9",
               f".tran {RING_STEP:.3e} {stop:.6e} 0 {RING_STEP:.3e}",
               ".control", "run", f"wrdata {data} " + " ".join(f"v({n})" for n in RING_NODES),
@@ -355,7 +363,46 @@ def ring_noise(corner, folder, band, vctrl, workers=1):
         grid_sensitivity[n] = sensitivity[TWIN_OF[n]]
     l_dbc = ring_phase_noise(OFFSETS, grid_sensitivity, grid_white, grid_flicker)
     return {"f_carrier_hz": 1 / period, "l_dbc_hz": l_dbc, "gamma": gamma, "gamma_rms": rms,
+            "sensitivity_rms": {n: float(np.sqrt(np.mean(sensitivity[n] ** 2))) for n in KICK_CLASSES},
             "gamma_dc": dc, "qmax": qmax, "white": white, "flicker": flicker}
+
+
+# Direct check: phase diffusion under a known white current
+
+def white_pwl(start, stop, sigma, step, seed):
+    """Seeded Gaussian current samples every step, linearly interpolated: one-sided PSD 2 sigma^2 step."""
+    times = np.arange(start, stop, step)
+    samples = np.random.default_rng(seed).normal(0.0, sigma, times.size)
+    samples[0] = 0.0
+    return [(0.0, 0.0)] + list(zip(times, samples))
+
+
+def phase_diffusion(edges, lags=(1, 2, 4, 8)):
+    """Per-cycle rms jitter (s) of the accumulated phase at each lag, after a cubic detrend.
+
+    A random walk grows its edge variance by the same amount every cycle, so var(e[n + L] - e[n]) / L
+    reads the per-cycle figure at every lag; the detrend takes out the slow settling of the ring.
+    """
+    edges = waveform._edges(edges, "edges", 4 * max(lags))
+    n = np.arange(edges.size)
+    residual = edges - np.polyval(np.polyfit(n, edges, 3), n)
+    return {lag: float(np.sqrt(np.var(residual[lag:] - residual[:-lag]) / lag)) for lag in lags}
+
+
+def diffusion_check(corner, folder, band, vctrl, node, period, sensitivity_rms):
+    """(predicted, simulated by lag) per-cycle jitter of a white current into one node.
+
+    The ISF predicts a phase variance of mean(h^2) S / 2 per second for a one-sided current PSD S.
+    """
+    stop = LEAD_IN + (DIFFUSION_CYCLES + 1) * period
+    points = white_pwl(LEAD_IN, stop, DIFFUSION_SIGMA, DIFFUSION_STEP, DIFFUSION_SEED)
+    spice.run(ring_deck(corner, band, vctrl, stop, "diffusion.txt", node, points), folder, "diffusion",
+              timeout=7200)
+    t, waves = spice.read_wrdata(Path(folder) / "diffusion.txt", list(RING_NODES))
+    edges = common_edges(t, waves["a0"], waves["b0"], corner.vdd / 2)
+    psd = 2 * DIFFUSION_SIGMA ** 2 * DIFFUSION_STEP
+    predicted = np.sqrt(sensitivity_rms ** 2 * psd / 2 * period) * period / (2 * np.pi)
+    return predicted, phase_diffusion(edges[edges > LEAD_IN + 2 * period])
 
 
 # Pump
