@@ -283,14 +283,13 @@ def aligned(t, control, edges, delay, anchor_v, anchor_f, neighbours=7):
     """Shift of the cycle windows (s) at which the swept curve passes the static anchor point.
 
     The control acts on the ring's starved edges, spread over the cycle, and the output lags the
-    ring by the buffer. The shift is found between zero and twice the buffer delay, where the
-    frequency at the anchor rises with the shift on an upward sweep.
+    ring by the buffer. The shift is searched from minus two to five buffer delays.
     """
     def error(shift):
         v, f = cycle_points(t, control, edges, shift)
         return float(resample(v, f, [anchor_v], neighbours)[0]) - anchor_f
 
-    low, high = -delay, 3 * delay
+    low, high = -2 * delay, 5 * delay
     e_low, e_high = error(low), error(high)
     if np.sign(e_low) == np.sign(e_high):
         raise ValueError(f"the sweep misses the static point {anchor_f:.6g} Hz at {anchor_v:.4g} V "
