@@ -128,9 +128,14 @@ def test_sweep_plan_and_the_band_steps():
     assert bits_b == [(0.0, 3)]
     times = [t for t, _ in va]
     assert times == sorted(times) and stop > times[-1]
-    # 3 to 4 opens two switches, so the split waits for their floating nodes
-    assert segments[1][1] == pytest.approx(segments[0][2])
+    # 3 to 4 and 4 to 3 both open a switch, so each segment waits for the floating nodes
+    assert segments[1][1] == pytest.approx(segments[0][2] + osctable.FLOAT_SETTLE)
     assert va[4][0] - va[3][0] == pytest.approx(osctable.TURN + osctable.FLOAT_SETTLE)
+    assert segments[2][1] == pytest.approx(segments[1][2] + osctable.FLOAT_SETTLE + osctable.TURN)
+    # 4 to 5 opens none, 5 to 4 opens one
+    _, _, _, _, segments, _ = osctable.sweep_plan(0.7, 4, 0.25e-9, split=True, single=True)
+    assert segments[1][1] == pytest.approx(segments[0][2])
+    assert segments[2][1] == pytest.approx(segments[1][2] + osctable.FLOAT_SETTLE + osctable.TURN)
     _, _, bits_a, _, segments, _ = osctable.sweep_plan(0.7, 15, 0.25e-9, split=True)
     assert [name for name, *_ in segments] == ["up"] and bits_a == [(0.0, 15)]
 

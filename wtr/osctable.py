@@ -110,10 +110,10 @@ def sweep_plan(vdd, code, period, split=True, single=False):
 
     Each ramp lasts a fixed number of cycles at the band's mid-window period.
 
-    A segment's cycles start after the band change at its start, so the holds at the ends of
-    each ramp give cycles at exactly the ends of the grid. A band capacitor whose switch opens
-    floats, and its node takes about a nanosecond to reach its running level (the ring runs up
-    to 1 % fast until then), so the start and every opening switch get time to settle.
+    The holds at the ends of each ramp give cycles at exactly the ends of the grid. A band
+    capacitor whose switch opens floats, and its node takes about a nanosecond to reach its
+    running level (the ring runs up to 1 % fast until then), so the start and every opening
+    switch get time to settle before a segment's cycles begin.
     """
     low, high, mid = RAMP_LOW * vdd, RAMP_HIGH * vdd, 0.5 * vdd
     ramp, single_time = RAMP_CYCLES * period, SINGLE_CYCLES * period
@@ -133,8 +133,8 @@ def sweep_plan(vdd, code, period, split=True, single=False):
     # split: down again with (code + 1, code)
     if split and code < 15:
         bits_a.append((t, code + 1))
-        first = t
-        t += TURN + (FLOAT_SETTLE if opens(code, code + 1) else 0.0)
+        first = t + (FLOAT_SETTLE if opens(code, code + 1) else 0.0)
+        t = first + TURN
         va.append((t, high))
         vb.append((t, high))
         t += ramp
@@ -149,14 +149,17 @@ def sweep_plan(vdd, code, period, split=True, single=False):
     if single:
         if bits_a[-1][1] != code:
             bits_a.append((t, code))
-        first = t
+            t += FLOAT_SETTLE if opens(code + 1, code) else 0.0
+            va.append((t, low))
+            vb.append((t, low))
         t += TURN
         va.append((t, SINGLE_LOW * vdd))
         vb.append((t, mid))
+        first = t
         t += single_time
         va.append((t, SINGLE_HIGH * vdd))
         vb.append((t, mid))
-        segments.append(("single_a", first + TURN, t))
+        segments.append(("single_a", first, t))
     stop = t + 0.05e-9
     return va, vb, bits_a, bits_b, segments, stop
 
