@@ -150,12 +150,13 @@ def test_search_brackets_at_once(root):
     assert [run["requested"] for run in runs] == sorted(calls)
 
 
-@pytest.mark.parametrize("root", [47 * PS, -31 * PS])
-def test_search_steps_past_a_zero_outside(root):
+@pytest.mark.parametrize("root, count", [(47 * PS, 3), (-31 * PS, 4)])
+def test_search_steps_past_a_zero_outside(root, count):
+    # from -31 ps the pair around the zero is 46 ps wide, so one more run narrows it
     evaluate, calls = rising_curve(root)
     found, outside, runs = sp.find_zero(evaluate, 10 * PS, 30 * PS)
     assert found == pytest.approx(root, abs=1e-3 * PS)
-    assert not outside and len(calls) == 3
+    assert not outside and len(calls) == count
     # the third run lands the margin past the zero at the detector inputs
     assert abs(runs[0 if root < 0 else -1]["offset"] - root) == pytest.approx(sp.MARGIN, abs=1e-3 * PS)
 
@@ -238,3 +239,16 @@ def test_deck_carries_its_own_seed_alone(tmp_path, monkeypatch):
     assert "Vhold_a c1node_a 0 0.350000" in text
     assert not [line for line in sp.deck(corner, "* cells", 3, 0.5, 0.0, 6 * PS).splitlines()
                 if "seed" in line.lower() and not line.startswith("*")]
+
+
+def test_search_narrows_a_wide_pair():
+    # slope 0.01 fC/ps below 20 ps and 0.04 above, zero at -5 ps
+    def evaluate(request):
+        x = request / PS
+        return {"offset": request, "charge": (0.01 * (x - 20) + 0.25 if x < 20 else 0.25 + 0.04 * (x - 20)) * FC}
+    found, outside, runs = sp.find_zero(evaluate, -40 * PS, 40 * PS)
+    assert not outside and len(runs) == 4
+    assert abs(found + 5 * PS) < 5 * PS
+    found, _, runs = sp.find_zero(evaluate, -33 * PS, 0.0)
+    assert len(runs) == 3
+    assert found == pytest.approx(-5 * PS, abs=1e-3 * PS)

@@ -19,8 +19,10 @@ CYCLES = 3
 AVERAGED = 2
 
 # A search starts from two offsets. When they miss the zero, a further run is aimed 5 ps past
-# the extrapolated zero, at most twice.
+# the extrapolated zero, and when they lie more than 30 ps apart around it, one is aimed at the
+# interpolated zero, at most twice in all.
 MARGIN = 5e-12
+RESOLUTION = 30e-12
 EXTRA_TRIES = 2
 
 # Control window points as fractions of vdd
@@ -161,13 +163,14 @@ def zero_offset(offsets, charges):
     return float(root), not q[0] <= 0 <= q[-1]
 
 
-def find_zero(evaluate, first, second, margin=MARGIN, tries=EXTRA_TRIES):
-    """Zero of a rising net charge from runs at two offsets, stepping outward until they bracket it.
+def find_zero(evaluate, first, second, margin=MARGIN, resolution=RESOLUTION, tries=EXTRA_TRIES):
+    """Zero of a rising net charge from runs at two offsets, then at most `tries` further runs.
 
     evaluate(offset) runs one deck and returns a dict with the offset measured at the detector
-    inputs ("offset") and the summed net charge ("charge"). A further run is aimed `margin` beyond
-    the zero extrapolated from the two nearest, at most `tries` times. Returns the zero, whether it
-    was extrapolated, and the runs in order of offset.
+    inputs ("offset") and the summed net charge ("charge"). While the runs miss the zero, a further
+    run is aimed `margin` past the zero extrapolated from the two nearest. While the pair around
+    the zero lies more than `resolution` apart, a further run is aimed at the interpolated zero.
+    Returns the zero, whether it was extrapolated, and the runs in order of offset.
     """
     def run_at(request):
         return dict(evaluate(request), requested=request)
@@ -177,12 +180,14 @@ def find_zero(evaluate, first, second, margin=MARGIN, tries=EXTRA_TRIES):
         runs.sort(key=lambda run: run["offset"])
         offsets = [run["offset"] for run in runs]
         root, outside = zero_offset(offsets, [run["charge"] for run in runs])
-        if not outside or len(runs) >= tries + 2:
+        k = int(np.searchsorted(offsets, root))
+        wide = not outside and offsets[k] - offsets[k - 1] > resolution
+        if not (outside or wide) or len(runs) >= tries + 2:
             return root, outside, runs
 
-        # Aim past the extrapolated zero; the sources lead the detector inputs by the buffers' skew
+        # Aim at or past the zero; the sources lead the detector inputs by the buffers' skew
         skew = np.mean([run["offset"] - run["requested"] for run in runs])
-        beyond = margin if root > offsets[-1] else -margin
+        beyond = 0.0 if wide else margin if root > offsets[-1] else -margin
         runs.append(run_at(root + beyond - skew))
 
 
