@@ -12,7 +12,7 @@ from wtr import decks, mismatch, spice, trip  # noqa: E402
 SEEDS = range(1, 11)
 WORKERS = 2
 TWIN_MV = 20.0
-SEARCH_MV = 32.0
+SEARCH_MV = 40.0
 DECISIONS = 6
 FIRST_EDGE_PS = 300
 PERIOD_PS = 600
@@ -86,16 +86,14 @@ def deck(corner, header, cells, seed):
         f".nodeset {nodeset}",
         ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-15 rshunt=1e9",
         ".control",
-        "* levels and a first cycle that is not judged",
-        "op",
-        "let vhi_level = v(vhi)", "let vlo_level = v(vlo)", "let vdd_half = v(vdd) / 2",
-        "set vhi_level = $&vhi_level", "set vlo_level = $&vlo_level", "set vdd_half = $&vdd_half",
-        "echo levels $vhi_level $vlo_level $vdd_half",
-        "setplot const",
+        "* a first cycle that is not judged, then the levels at the operating point",
         f"let read = {first_read}e-12",
         "set read = $&read",
         "stop when time = $read",
-        f"tran 2p {FIRST_EDGE_PS + (cycles + 1) * PERIOD_PS}p 0 2p"]
+        f"tran 2p {FIRST_EDGE_PS + (cycles + 1) * PERIOD_PS}p 0 2p",
+        "let vhi_level = v(vhi)[0]", "let vlo_level = v(vlo)[0]", "let vdd_half = v(vdd)[0] / 2",
+        "set vhi_level = $&vhi_level", "set vlo_level = $&vlo_level", "set vdd_half = $&vdd_half",
+        "echo levels $vhi_level $vlo_level $vdd_half"]
     for name in COMPARATORS:
         lines += search(name)
     lines += [".endc", ".end", ""]
@@ -155,13 +153,13 @@ def main():
     failed = False
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(run_seed, corner, header, cells, seed) for seed in SEEDS]
-        for job in jobs:
+        for seed, job in zip(SEEDS, jobs):
             try:
-                seed, log, seconds = job.result()
+                _seed, log, seconds = job.result()
                 offsets, unresolved = offsets_from_log(log)
                 wrong = port_errors(log)
             except (spice.SimulationError, ValueError) as error:
-                print(f"vwin: {error}", file=sys.stderr, flush=True)
+                print(f"vwin: seed {seed}: {error}", file=sys.stderr, flush=True)
                 failed = True
                 continue
             row = " ".join(f"{name} {1e3 * value:+.1f}" for name, value in offsets.items())

@@ -1,6 +1,12 @@
 * vwin: four clocked comparators for the control window
 .subckt vwin vctrl_a vctrl_b clk vhi_ref vlo_ref hi lo vdd vss
 
+* reference decoupling
+* The ladder node kicks back as each input pair evaluates, while the control sits on the filter's
+* 1 pF C2. An equal capacitor on each reference makes the kick common to both inputs.
+Chi vhi_ref vss {1p*cspread}
+Clo vlo_ref vss {1p*cspread}
+
 * clock buffer
 Nc1p clkb clk  vdd vdd pmos_lvt nfin=2 l=21n
 Nc1n clkb clk  vss vss nmos_lvt nfin=1 l=21n
@@ -9,7 +15,7 @@ Nc2n clki clkb vss vss nmos_lvt nfin=4 l=21n
 
 * comparator ha: q_ha = (vctrl_a > vhi_ref)
 Ntha sha clki vss vss nmos_lvt nfin=1 l=21n  $ small clocked tail: the pair integrates before the latch regenerates
-Nihap0 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n  $ 8 units a side, each with its own offset: about 7.5 mV sigma
+Nihap0 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n  $ 16 units a side, each with its own offset: about 5.3 mV sigma
 Nihap1 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
 Nihap2 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
 Nihap3 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
@@ -17,6 +23,14 @@ Nihap4 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
 Nihap5 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
 Nihap6 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
 Nihap7 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap8 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap9 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap10 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap11 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap12 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap13 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap14 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
+Nihap15 dhap vctrl_a sha vss nmos_slvt nfin=4 l=21n
 Niham0 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n  $ slvt: inputs down to 0.35 vdd at 0.665 V
 Niham1 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
 Niham2 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
@@ -25,7 +39,15 @@ Niham4 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
 Niham5 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
 Niham6 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
 Niham7 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
-Nxhap0 oham ohap dhap vss nmos_lvt nfin=2 l=21n  $ latch pair, 8 units a side as well
+Niham8 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham9 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham10 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham11 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham12 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham13 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham14 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Niham15 dham vhi_ref sha vss nmos_slvt nfin=4 l=21n
+Nxhap0 oham ohap dhap vss nmos_lvt nfin=2 l=21n  $ latch pair, 8 units a side: its offset is divided by the gain of the input pair
 Nxhap1 oham ohap dhap vss nmos_lvt nfin=2 l=21n
 Nxhap2 oham ohap dhap vss nmos_lvt nfin=2 l=21n
 Nxhap3 oham ohap dhap vss nmos_lvt nfin=2 l=21n
@@ -85,6 +107,14 @@ Nihbp4 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
 Nihbp5 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
 Nihbp6 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
 Nihbp7 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp8 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp9 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp10 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp11 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp12 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp13 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp14 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
+Nihbp15 dhbp vctrl_b shb vss nmos_slvt nfin=4 l=21n
 Nihbm0 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
 Nihbm1 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
 Nihbm2 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
@@ -93,6 +123,14 @@ Nihbm4 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
 Nihbm5 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
 Nihbm6 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
 Nihbm7 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm8 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm9 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm10 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm11 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm12 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm13 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm14 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
+Nihbm15 dhbm vhi_ref shb vss nmos_slvt nfin=4 l=21n
 Nxhbp0 ohbm ohbp dhbp vss nmos_lvt nfin=2 l=21n
 Nxhbp1 ohbm ohbp dhbp vss nmos_lvt nfin=2 l=21n
 Nxhbp2 ohbm ohbp dhbp vss nmos_lvt nfin=2 l=21n
@@ -153,6 +191,14 @@ Nilap4 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
 Nilap5 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
 Nilap6 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
 Nilap7 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap8 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap9 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap10 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap11 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap12 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap13 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap14 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
+Nilap15 dlap vlo_ref sla vss nmos_slvt nfin=4 l=21n
 Nilam0 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
 Nilam1 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
 Nilam2 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
@@ -161,6 +207,14 @@ Nilam4 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
 Nilam5 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
 Nilam6 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
 Nilam7 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam8 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam9 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam10 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam11 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam12 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam13 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam14 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
+Nilam15 dlam vctrl_a sla vss nmos_slvt nfin=4 l=21n
 Nxlap0 olam olap dlap vss nmos_lvt nfin=2 l=21n
 Nxlap1 olam olap dlap vss nmos_lvt nfin=2 l=21n
 Nxlap2 olam olap dlap vss nmos_lvt nfin=2 l=21n
@@ -221,6 +275,14 @@ Nilbp4 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
 Nilbp5 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
 Nilbp6 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
 Nilbp7 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp8 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp9 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp10 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp11 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp12 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp13 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp14 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
+Nilbp15 dlbp vlo_ref slb vss nmos_slvt nfin=4 l=21n
 Nilbm0 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
 Nilbm1 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
 Nilbm2 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
@@ -229,6 +291,14 @@ Nilbm4 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
 Nilbm5 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
 Nilbm6 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
 Nilbm7 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm8 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm9 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm10 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm11 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm12 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm13 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm14 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
+Nilbm15 dlbm vctrl_b slb vss nmos_slvt nfin=4 l=21n
 Nxlbp0 olbm olbp dlbp vss nmos_lvt nfin=2 l=21n
 Nxlbp1 olbm olbp dlbp vss nmos_lvt nfin=2 l=21n
 Nxlbp2 olbm olbp dlbp vss nmos_lvt nfin=2 l=21n

@@ -80,7 +80,7 @@ def log_of(offsets, half=0.35):
     lines = ["levels 0.455 0.245 0.35"]
     for name, (_reference, _control, _twin, rising) in vwin.COMPARATORS.items():
         decide = comparator(offsets[name], rising)
-        low, high = -0.032, 0.032
+        low, high = -vwin.SEARCH_MV / 1e3, vwin.SEARCH_MV / 1e3
         for _ in range(vwin.DECISIONS):
             x = (low + high) / 2
             q = 2 * half * decide(x)
