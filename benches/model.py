@@ -323,7 +323,7 @@ def main():
         return 1
     strikes = [results[("strike", n)] for n in N_RANGE]
     print(f"pump_strike_ps = {max(s['pump_strike_ps'] for s in strikes):.2f}")
-    print(f"pump_strike_residual_ps = {max(s['pump_strike_residual_ps'] for s in strikes):.3f}")
+    print(f"pump_strike_residual_ps = {max(s['pump_strike_residual_ps'] for s in strikes):.3g}")
     cold = max((results[("cold", n)], n) for n in N_RANGE)
     slips = sum(results[key]["slips"] for key in results if key[0] == "ramp")
     say(f"slowest cold lock at N {cold[1]}")
