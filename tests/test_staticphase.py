@@ -157,8 +157,10 @@ def test_search_steps_past_a_zero_outside(root, count):
     found, outside, runs = sp.find_zero(evaluate, 10 * PS, 30 * PS)
     assert found == pytest.approx(root, abs=1e-3 * PS)
     assert not outside and len(calls) == count
-    # the third run lands the margin past the zero at the detector inputs
-    assert abs(runs[0 if root < 0 else -1]["offset"] - root) == pytest.approx(sp.MARGIN, abs=1e-3 * PS)
+    # the third run lands past the zero by half its distance from the nearest first run
+    nearest = 11.5 * PS if root < 0 else 31.5 * PS
+    third = [run for run in runs if run["requested"] not in (10 * PS, 30 * PS)][0]
+    assert abs(third["offset"] - root) == pytest.approx(abs(root - nearest) / 2, abs=1e-3 * PS)
 
 
 def test_search_stops_after_its_tries():
@@ -248,7 +250,7 @@ def test_search_narrows_a_wide_pair():
         return {"offset": request, "charge": (0.01 * (x - 20) + 0.25 if x < 20 else 0.25 + 0.04 * (x - 20)) * FC}
     found, outside, runs = sp.find_zero(evaluate, -40 * PS, 40 * PS)
     assert not outside and len(runs) == 4
-    assert abs(found + 5 * PS) < 5 * PS
+    assert found == pytest.approx(-5 * PS, abs=1e-3 * PS)
     found, _, runs = sp.find_zero(evaluate, -33 * PS, 0.0)
     assert len(runs) == 3
     assert found == pytest.approx(-5 * PS, abs=1e-3 * PS)

@@ -18,12 +18,13 @@ R_TIE = 10e3
 CYCLES = 3
 AVERAGED = 2
 
-# A search starts from two offsets. When they miss the zero, a further run is aimed 5 ps past
-# the extrapolated zero, and when they lie more than 30 ps apart around it, one is aimed at the
-# interpolated zero, at most twice in all.
+# A search starts from two offsets. When they miss the zero, a further run is aimed past the
+# extrapolated zero by half its distance from the nearest run, at least 5 ps, since the charge
+# curve flattens away from zero offset. When the pair around the zero lies more than 30 ps apart,
+# a run is aimed at the zero that the two runs nearest to it give. Three further runs at most.
 MARGIN = 5e-12
 RESOLUTION = 30e-12
-EXTRA_TRIES = 2
+EXTRA_TRIES = 3
 
 # Control window points as fractions of vdd
 POINTS = {"vlo": 0.35, "mid": 0.5, "vhi": 0.65}
@@ -168,8 +169,9 @@ def find_zero(evaluate, first, second, margin=MARGIN, resolution=RESOLUTION, tri
 
     evaluate(offset) runs one deck and returns a dict with the offset measured at the detector
     inputs ("offset") and the summed net charge ("charge"). While the runs miss the zero, a further
-    run is aimed `margin` past the zero extrapolated from the two nearest. While the pair around
-    the zero lies more than `resolution` apart, a further run is aimed at the interpolated zero.
+    run is aimed past the zero extrapolated from the two nearest, by half its distance from the
+    nearest run and at least `margin`. While the pair around the zero lies more than `resolution`
+    apart, a further run is aimed at the zero that the two runs nearest to it give.
     Returns the zero, whether it was extrapolated, and the runs in order of offset.
     """
     def run_at(request):
@@ -185,10 +187,18 @@ def find_zero(evaluate, first, second, margin=MARGIN, resolution=RESOLUTION, tri
         if not (outside or wide) or len(runs) >= tries + 2:
             return root, outside, runs
 
-        # Aim at or past the zero; the sources lead the detector inputs by the buffers' skew
+        # Aim past a zero outside the runs, or inside a wide pair where the two runs nearest to
+        # the zero put it; the sources lead the detector inputs by the buffers' skew
         skew = np.mean([run["offset"] - run["requested"] for run in runs])
-        beyond = 0.0 if wide else margin if root > offsets[-1] else -margin
-        runs.append(run_at(root + beyond - skew))
+        if wide:
+            near = sorted(runs, key=lambda run: abs(run["offset"] - root))[:2]
+            (x0, q0), (x1, q1) = [(run["offset"], run["charge"]) for run in near]
+            guess = x0 - q0 * (x1 - x0) / (q1 - q0) if q1 != q0 else root
+            target = guess if offsets[k - 1] < guess < offsets[k] else root
+        else:
+            nearest = offsets[-1] if root > offsets[-1] else offsets[0]
+            target = root + np.sign(root - nearest) * max(margin, abs(root - nearest) / 2)
+        runs.append(run_at(target - skew))
 
 
 def pulse_widths(t, v, level, active_low, starts):
