@@ -115,8 +115,8 @@ def lock_point(corner, folder):
 
 
 def ring_start(corner, header, code, share, folder):
-    """rc rising edges (ns after en rises at its source) of a ring restarted after a park, the
-    period, and the delay (ns) from en's source to the block for a falling en."""
+    """Restart of a parked ring: rc rising edges in ns after en rises at its source, the period in
+    ns, and the delay in ns of a falling en from its source to the block."""
     first, drop, again = 0.5, 1.5, 6.0
     t, waves = simulate(corner, header, code, share,
                         [(first, corner.vdd), (drop, 0), (again, corner.vdd)], [],
