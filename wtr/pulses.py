@@ -22,6 +22,17 @@ def _edges(edges, name):
     return e
 
 
+def _time(x, name, positive=False):
+    """One finite time in seconds, or ValueError."""
+    try:
+        value = float(x)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not a number: {x!r}") from error
+    if not np.isfinite(value) or (positive and value <= 0):
+        raise ValueError(f"{name} must be a finite{' positive' if positive else ''} time, is {x!r}")
+    return value
+
+
 def pulse_widths(t, v, level, t0=None, t1=None):
     """(high widths, low widths) of every pulse that starts and ends inside [t0, t1]."""
     rises = measure.crossings(t, v, level, rising=True)
@@ -69,9 +80,9 @@ def handover_cycles(t_switch, ref_rises, ref_falls, out_rises, out_falls, delay_
     """
     ref_rises, ref_falls = _edges(ref_rises, "ref_rises"), _edges(ref_falls, "ref_falls")
     out_rises, out_falls = _edges(out_rises, "out_rises"), _edges(out_falls, "out_falls")
-    t_switch = measure._number(t_switch, "t_switch")
-    delay_max = measure._number(delay_max, "delay_max", positive=True)
-    t_end = np.inf if t_end is None else measure._number(t_end, "t_end")
+    t_switch = _time(t_switch, "t_switch")
+    delay_max = _time(delay_max, "delay_max", positive=True)
+    t_end = np.inf if t_end is None else _time(t_end, "t_end")
     out = np.sort(np.concatenate([out_rises, out_falls]))
 
     count = 0
