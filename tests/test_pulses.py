@@ -130,3 +130,11 @@ def test_garbled_edge_lists_fail(bad):
     rises, falls = reference()
     with pytest.raises(ValueError):
         pulses.handover_cycles(1.5e-9, rises, falls, bad, falls, 200e-12)
+
+
+@pytest.mark.parametrize("switch, delay", [(np.nan, 200e-12), ("x", 200e-12), (1.5e-9, 0.0), (1.5e-9, None)])
+def test_garbled_times_fail(switch, delay):
+    rises, falls = reference()
+    out_rises, out_falls = carried(rises, falls, 1)
+    with pytest.raises(ValueError):
+        pulses.handover_cycles(switch, rises, falls, out_rises, out_falls, delay)
