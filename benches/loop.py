@@ -1,5 +1,6 @@
 """Closed loop at one corner: preset from block runs, a settling run, then ten cycles on transistors."""
 
+import json
 import sys
 import time as clock
 from pathlib import Path
@@ -8,26 +9,39 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model import compare, params as parameters  # noqa: E402
+from model.phase import run_cycles  # noqa: E402
 from wtr import decks, measure, spice  # noqa: E402
+from wtr.icptab import icp_for  # noqa: E402
 
 N = 16
 F_OUT = 4.0e9
 F_REF = 250e6
 T_REF = 1 / F_REF
-ICP_CODE = 3
 SETTLE_CYCLES = 70
-TRANSISTOR_CYCLES = 10
 SETTLE_ERROR = 100e-12
-START_ERROR = 30e-12
+TRANSISTOR_CYCLES = 10
+DRIFT_CYCLES = 3
+STEP_CYCLE = 5
+STEP_ERROR = 30e-12
+FIT_DV = 0.01
+GAIN_WINDOW = (0.75e-9, 3.5e-9)
+SIGN_DEADBAND = 1e-12
+COMPARATOR_OFFSET = 0.025
+
 # The settling run has no ring or mux logic, so it takes a longer step than the whole loop
 SETTLE_STEPS = (6e-12, 4e-12, 2.5e-12)
+
+# The ring in the macro runs 0.17 % faster at a 4 ps step than at 2.5 ps, and its period wanders
+# by 0.1 % at 4 ps, so the free runs and the transistor run start at 2.5 ps at every corner.
+MACRO_FIRST_STEP = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 2.5e-12}
 
 
 def say(text):
     print(f"# {text}", flush=True)
 
 
-# Preset: band and control for 4.0 GHz, and the oscillator gain there
+# Preset: band and control for 4.0 GHz on the oscillator deck
 
 def find_band(corner, folder):
     """Band whose mid-window frequency is nearest to F_OUT: a binary search, then its neighbour."""
@@ -67,39 +81,161 @@ def find_control(corner, folder, band):
     return v[-1], f[-1]
 
 
-def gains(corner, folder, band, v0, f0, dv=0.02):
-    """Oscillator gain of each control alone (Hz/V), from a step of dv on one control."""
-    fa = decks.osc_frequency(corner, folder / "gain_a", band, band, v0 + dv, v0)
-    fb = decks.osc_frequency(corner, folder / "gain_b", band, band, v0, v0 + dv)
-    return (fa - f0) / dv, (fb - f0) / dv
+def gate_load(corner, folder, band, v):
+    """Gate capacitance of the resting rings on each control (F), from a small-signal run."""
+    deck = "\n".join([
+        "* ring gate load on the controls",
+        spice.header(corner), decks.netlist("vco"),
+        "Vdd vdd 0 {vdd}", "Vdd_bench vdd_bench 0 {vdd}",
+        f"Vca vctrl_a 0 dc {v:.6f} ac 1", f"Vcb vctrl_b 0 dc {v:.6f} ac 0",
+        decks.bits("ba", band, 4, "band_a"), decks.bits("bb", band, 4, "band_b"),
+        "Ren en 0 1k",
+        "Xvco vctrl_a vctrl_b band_a0 band_a1 band_a2 band_a3 band_b0 band_b1 band_b2 band_b3",
+        "+ en a0 a1 a2 b0 b1 b2 vdd 0 vco",
+        decks.SOLVER,
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let load_a = -imag(i(vca)) / (2 * pi * 1e6)", "echo ctrl_load_a = $&load_a",
+        "alter @vca[acmag] = 0", "alter @vcb[acmag] = 1",
+        "ac lin 1 1meg 1meg",
+        "let load_b = -imag(i(vcb)) / (2 * pi * 1e6)", "echo ctrl_load_b = $&load_b",
+        ".endc", ".end", ""])
+    found = spice.measures(spice.run(deck, folder, "gate_load"))
+    try:
+        loads = found["ctrl_load_a"], found["ctrl_load_b"]
+    except KeyError as missing:
+        raise spice.SimulationError(f"gate load run printed no {missing}") from None
+    if not all(1e-15 < c < 1e-12 for c in loads):
+        raise spice.SimulationError(f"gate load {loads} F is outside 1 fF .. 1 pF")
+    return loads
 
 
 # Common bench parts around the analog blocks
 
-def controls(band):
+def controls(band, icp):
     """Control bits of the macro for N, the band and the pump code, each through 1 kOhm."""
-    lines = [
+    return "\n".join([
         "Vdd_bench vdd_bench 0 {vdd}",
         decks.bits("bn", N, 5, "n"),
         decks.bits("bba", band, 4, "band_a"), decks.bits("bbb", band, 4, "band_b"),
-        decks.bits("bicp", ICP_CODE, 4, "icp"),
+        decks.bits("bicp", icp, 4, "icp"),
         "Rbias_en bias_en vdd_bench 1k",
-        "Rpre pre 0 1k", "Rbypass bypass 0 1k", "Rvwin vwin_clk 0 1k",
-        # Detector and pumps run from the start: the operating point with the pumps disabled
-        # does not converge (doc/failures.md), and a run started in lock needs them on.
-        "Rpfd_en pfd_en vdd_bench 1k",
-    ]
-    return "\n".join(lines)
+        "Rpre pre 0 1k", "Rbypass bypass 0 1k", "Rvwin vwin_clk 0 1k"])
 
 
-def reference(first_edge):
-    """The reference pad driven through 50 Ohm with 30 ps edges."""
+def pump_enable(pumps):
+    """pfd_en: high throughout, or high for the operating point and low from 80 ps."""
+    # The operating point with the pumps disabled does not converge (doc/failures.md), so a run
+    # without pumps lowers pfd_en after time zero.
+    if pumps:
+        return "Rpfd_en pfd_en vdd_bench 1k"
+    return "\n".join([
+        "Vpfd pfd_src 0 pwl(0 {vdd} 50p {vdd} 80p 0)",
+        "Xpfd_a pfd_src pfd_mid vdd_bench 0 benchdrv", "Xpfd_b pfd_mid pfd_en vdd_bench 0 benchdrv"])
+
+
+def reference_pulse(first_edge):
+    """The reference pad driven through 50 Ohm with 30 ps edges, periodic from first_edge."""
     return "\n".join([
         f"Vref ref_src 0 pulse(0 {{vdd}} {first_edge - 15e-12:.6e} 30p 30p {T_REF / 2 - 30e-12:.6e} {T_REF:.6e})",
         "Rref ref_src ref_in 50"])
 
 
-# Run 1: settling, with a behavioural oscillator and divider fitted at this corner
+def reference_edges(edges):
+    """The reference pad through 50 Ohm with 30 ps edges, rising at the given times."""
+    points = ["0 0"]
+    for t in edges:
+        for at, level in ((t - 15e-12, "0"), (t + 15e-12, "{vdd}"),
+                          (t + T_REF / 2 - 15e-12, "{vdd}"), (t + T_REF / 2 + 15e-12, "0")):
+            points.append(f"{at:.6e} {level}")
+    return "\n".join([
+        "Vref ref_src 0 pwl(" + " ".join(points) + ")",
+        "Rref ref_src ref_in 50"])
+
+
+def tie_resistance(netlist):
+    """r_tie of the macro before spread (ohm)."""
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].lower() == "rtie" and len(words) >= 4:
+            return spice.number(words[3].strip("{}").split("*")[0])
+    raise spice.SimulationError("the macro has no Rtie")
+
+
+# Whole macro on transistors
+
+def macro_deck(corner, netlist, band, icp, c1, stop, data, step, edges=None, pumps=True):
+    """The macro from the C1 voltages c1 = (a, b), vco_en at 0.1 ns, div_rst released at 1 ns."""
+    c1a, c1b = c1
+    return "\n".join([
+        "* whole loop on transistors",
+        spice.header(corner), netlist, decks.DRIVER,
+        "Vdd vdd 0 {vdd}",
+        controls(band, icp),
+        pump_enable(pumps),
+        reference_edges(edges) if edges is not None else reference_pulse(2e-9),
+        "Vvco vco_src 0 pwl(0 0 100p 0 130p {vdd})",
+        "Xvco_a vco_src vco_mid vdd_bench 0 benchdrv", "Xvco_b vco_mid vco_en vdd_bench 0 benchdrv",
+        "Vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)",
+        "Xrst_a rst_src rst_mid vdd_bench 0 benchdrv", "Xrst_b rst_mid div_rst vdd_bench 0 benchdrv",
+        "Xdut ref_in clk_out div_clk n0 n1 n2 n3 n4",
+        "+ band_a0 band_a1 band_a2 band_a3 band_b0 band_b1 band_b2 band_b3 icp0 icp1 icp2 icp3",
+        "+ bias_en vco_en pre pfd_en div_rst bypass vwin_clk vhi vlo vdd 0 wettwinring",
+        "Cclk clk_out 0 50f", "Cdiv div_clk 0 2f",
+        f".ic v(xdut.vctrl_a)={c1a:.6f} v(xdut.vctrl_b)={c1b:.6f} v(xdut.c1node_a)={c1a:.6f} v(xdut.c1node_b)={c1b:.6f}",
+        decks.SOLVER,
+        f".tran 2p {stop:.6e} 0 {step:.3e}",
+        ".control", "run",
+        f"wrdata {data} v(xdut.refp) v(xdut.divp) v(xdut.div_tap) v(xdut.vctrl_a) v(xdut.vctrl_b)"
+        " v(xdut.c1node_a) v(xdut.c1node_b) i(vdd)",
+        ".endc", ".end", ""])
+
+
+MACRO_NAMES = ["refp", "divp", "div_tap", "vctrl_a", "vctrl_b", "c1node_a", "c1node_b", "idd"]
+
+
+def free_run(corner, netlist, folder, name, band, icp, v, steps, stop):
+    """Macro with the pumps off from the C1 voltage v: ring edges at div_tap and divider edges."""
+    spice.run_stepped(lambda step: macro_deck(corner, netlist, band, icp, (v, v), stop, f"{name}.txt", step,
+                                              pumps=False),
+                      steps, folder, name, timeout=7200)
+    t, w = spice.read_wrdata(folder / f"{name}.txt", MACRO_NAMES)
+    divider = measure.crossings(t, w["divp"], corner.vdd / 2)
+    return measure.crossings(t, w["div_tap"], corner.vdd / 2), divider[divider > 1.03e-9]
+
+
+def ring_fit(corner, netlist, folder, band, icp, v0, steps):
+    """Ring in the macro: frequency at v0 over the drift cycles, and the gain from a second run.
+
+    The frequency is N ring cycles a divider period over the first DRIFT_CYCLES periods, the
+    cycles in which the transistor run's drift is judged. The gain compares both runs' ring
+    edges over one early window, so the start-up of the ring cancels.
+    """
+    started = clock.time()
+    stop = 1.03e-9 + (DRIFT_CYCLES + 1.25) * T_REF
+    taps, divider = free_run(corner, netlist, folder, "free0", band, icp, v0, steps, stop)
+    if len(divider) < DRIFT_CYCLES + 1:
+        raise spice.SimulationError(f"free run: {len(divider)} divider edges, {DRIFT_CYCLES + 1} needed")
+    f0 = DRIFT_CYCLES * N / (divider[DRIFT_CYCLES] - divider[0])
+    say(f"free run at {v0:.4f} V: {f0 / 1e9:.5f} GHz, first divider edge {divider[0] * 1e9:.4f} ns")
+
+    v1 = v0 + FIT_DV
+    taps1, _ = free_run(corner, netlist, folder, "free1", band, icp, v1, steps, GAIN_WINDOW[1] + 0.1e-9)
+    early = [measure.frequency(e[(e >= GAIN_WINDOW[0]) & (e <= GAIN_WINDOW[1])]) for e in (taps, taps1)]
+    k = (early[1] - early[0]) / (v1 - v0)
+    say(f"free run at {v1:.4f} V: gain {k / 1e9:.4f} GHz/V; free runs {clock.time() - started:.0f} s")
+    if k <= 0:
+        raise spice.SimulationError("the macro's ring does not speed up with the control")
+    return {"v0": v0, "f0": f0, "k": k, "first_edge": divider[0], "ring_start": taps[0]}
+
+
+def first_edge_at(fit, v):
+    """First divider edge of the macro at C1 voltage v: the free run's, with the ring cycles rescaled."""
+    f = fit["f0"] + fit["k"] * (v - fit["v0"])
+    return fit["ring_start"] + (fit["first_edge"] - fit["ring_start"]) * fit["f0"] / f
+
+
+# Run 1: settling, with a behavioural oscillator and divider fitted to the macro
 
 BEHAVIOURAL_VCO = """
 * behavioural oscillator and divider: divided phase x (cycles) from the control deviations
@@ -113,23 +249,32 @@ Bdiv div_ideal 0 v={{vdd/2*(1-tanh(20*sin(2*pi*({f0:.9e}/{n}*(time-{t0:.6e})+v(x
 Rdivbuf div_ideal div_mid 2k
 Xdivsplit div_mid div_mid divp divn vdd_bench 0 hinv
 * ring gate load on the controls
-Cload_a vctrl_a 0 2f
-Cload_b vctrl_b 0 2f
+Cload_a vctrl_a 0 {load_a:.4e}
+Cload_b vctrl_b 0 {load_b:.4e}
 """
 
+SETTLE_NAMES = ["refp", "divp", "vctrl_a", "vctrl_b", "c1node_a", "c1node_b", "up_bp", "dn_n",
+                "vpre", "vhi_ref", "vlo_ref"]
 
-def settle_deck(corner, netlist, band, v0, f0, ka, kb, data, step):
-    # Divider edges fall a quarter period after the phase origin t0, by the -0.25 in Bdiv
-    t0 = 1e-9
-    first_ref = t0 + T_REF / 4 - SETTLE_ERROR
-    stop = first_ref + SETTLE_CYCLES * T_REF
-    vco = BEHAVIOURAL_VCO.format(ka=ka, kb=kb, v0=v0, n=N, f0=f0, t0=t0)
+
+# Divider edges rise at divp a quarter period after the phase origin, by the -0.25 in Bdiv. At the
+# origin itself the behavioural divider rests at a rail: with an edge there instead, the operating
+# point once left the detector's DN flip-flop set and the run started with DN on.
+SETTLE_ORIGIN = 0.0
+SETTLE_FIRST_REF = SETTLE_ORIGIN + T_REF / 4 - SETTLE_ERROR
+
+
+def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step):
+    stop = SETTLE_FIRST_REF + SETTLE_CYCLES * T_REF
+    v0 = ring["v0"]
+    vco = BEHAVIOURAL_VCO.format(ka=ring["ka"], kb=ring["kb"], v0=v0, n=N, f0=ring["f0"], t0=SETTLE_ORIGIN,
+                                 load_a=loads[0], load_b=loads[1])
     return "\n".join([
         "* closed loop settling run: transistor detector, pumps, filters and bias",
         spice.header(corner), netlist, decks.DRIVER,
         "Vdd vdd 0 {vdd}",
-        controls(band),
-        reference(first_ref),
+        controls(band, icp), pump_enable(True),
+        reference_pulse(SETTLE_FIRST_REF),
         "Xref ref_in refp refn vdd 0 refbuf",
         "Xpfd refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0 pfd",
         "Xbias bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vlo_ref vdd 0 bias",
@@ -137,138 +282,276 @@ def settle_deck(corner, netlist, band, v0, f0, ka, kb, data, step):
         "Xpump_b up_bp dn_n pfd_en icp0 icp1 icp2 icp3 pbias_b nbias_b vctrl_b vdd 0 pump",
         "Xfilter_a vctrl_a c1node_a vdd 0 filter",
         "Xfilter_b vctrl_b c1node_b vdd 0 filter",
-        "Rtie c1node_a c1node_b {10k*rspread}",
+        f"Rtie c1node_a c1node_b {{{r_tie:.6g}*rspread}}",
         "Xpreset pre vpre c1node_a c1node_b vdd 0 preset",
         vco,
         f".ic v(vctrl_a)={v0:.6f} v(vctrl_b)={v0:.6f} v(c1node_a)={v0:.6f} v(c1node_b)={v0:.6f} v(xph)=0",
         decks.SOLVER,
         f".tran 2p {stop:.6e} 0 {step:.3e}",
         ".control", "run",
-        f"wrdata {data} v(refp) v(divp) v(vctrl_a) v(vctrl_b)",
+        f"wrdata {data} " + " ".join(f"v({name})" for name in SETTLE_NAMES),
         ".endc", ".end", ""])
 
 
-def settle(corner, netlist, folder, band, v0, f0, ka, kb):
+def settle(corner, netlist, folder, band, icp, ring, loads, r_tie):
     started = clock.time()
-    spice.run_stepped(lambda step: settle_deck(corner, netlist, band, v0, f0, ka, kb, "settle.txt", step),
+    spice.run_stepped(lambda step: settle_deck(corner, netlist, band, icp, ring, loads, r_tie, "settle.txt", step),
                       SETTLE_STEPS, folder, "settle", timeout=7200)
-    say(f"settling run: {clock.time() - started:.0f} s")
-    t, w = spice.read_wrdata(folder / "settle.txt", ["refp", "divp", "vctrl_a", "vctrl_b"])
+    seconds = clock.time() - started
+    say(f"settling run: {seconds:.0f} s")
+    t, w = spice.read_wrdata(folder / "settle.txt", SETTLE_NAMES)
     level = corner.vdd / 2
-    errors = measure.phase_errors(measure.crossings(t, w["refp"], level), measure.crossings(t, w["divp"], level))
+    refs, divs = measure.phase_pairs(measure.crossings(t, w["refp"], level), measure.crossings(t, w["divp"], level))
+    errors = divs - refs
     say("phase error every 10th cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors[::10]))
-    return errors, w["vctrl_a"][-1], w["vctrl_b"][-1]
+
+    # States at each reference edge, as the model takes them
+    states = {name: np.interp(refs, t, w[name]) for name in ("vctrl_a", "vctrl_b", "c1node_a", "c1node_b")}
+
+    # Reference pad to refp delay, from the source's mid-edge times
+    source = SETTLE_FIRST_REF + np.round((refs - SETTLE_FIRST_REF) / T_REF) * T_REF
+    ref_delay = float(np.median(refs - source))
+
+    # Lock: offset, on-times and levels over the last ten cycles
+    late = refs[-10]
+    on_up = measure.pulse_widths(t, w["up_bp"], level, high=False)
+    on_dn = measure.pulse_widths(t, w["dn_n"], level, high=True)
+    return {
+        "errors": errors, "refs": refs, "states": states, "ref_delay": ref_delay,
+        "lock_offset": float(np.mean(errors[-10:])),
+        "c1": (float(np.interp(refs[-1], t, w["c1node_a"])), float(np.interp(refs[-1], t, w["c1node_b"]))),
+        "controls": (float(w["vctrl_a"][-1]), float(w["vctrl_b"][-1])),
+        "on_up": float(np.mean(on_up[1][on_up[0] > late])), "on_dn": float(np.mean(on_dn[1][on_dn[0] > late])),
+        "levels": {name: float(w[name][-1]) for name in ("vpre", "vhi_ref", "vlo_ref")},
+        "seconds": seconds}
+
+
+# Model parameters from the bench's own runs
+
+def pump_currents(corner, folder, icp, v):
+    """One pump's UP and DN current (A) at code icp with its output held at v."""
+    lines = decks.pump_fixture(corner, icp, drivers=1)
+    lines = [line.replace("Vout out 0 0.35", f"Vout out 0 {v:.6f}") for line in lines]
+    deck = "\n".join(["* pump current at the loop's control", *lines,
+                      "Vup up 0 pwl(0 0 0.2n 0 0.22n {vdd} 1.2n {vdd} 1.22n 0)",
+                      "Vdnb dnb 0 pwl(0 {vdd} 2.2n {vdd} 2.22n 0 3.2n 0 3.22n {vdd})",
+                      ".tran 5p 3.5n",
+                      ".meas tran i_up avg i(vout) from=0.8n to=1.1n",
+                      ".meas tran i_dn avg i(vout) from=2.8n to=3.1n",
+                      ".end", ""])
+    found = spice.measures(spice.run(deck, folder, "pump"))
+    try:
+        # Current into Vout is the pump's output current: UP sources, DN sinks
+        i_up, i_dn = found["i_up"], -found["i_dn"]
+    except KeyError as missing:
+        raise spice.SimulationError(f"pump run printed no {missing}") from None
+    if not (i_up > 0 and i_dn > 0):
+        raise spice.SimulationError(f"pump currents UP {i_up} A, DN {i_dn} A have the wrong sign")
+    return i_up, i_dn
+
+
+def preset_resistance(corner, folder):
+    """On-resistance (ohm) from vpre to one C1 node with pre high, from a 10 mV offset."""
+    deck = "\n".join([
+        "* preset on-resistance",
+        spice.header(corner), spice.cells(["preset"]),
+        "Vdd vdd 0 {vdd}", "Vpre_en pre 0 {vdd}", "Vpre vpre 0 {vdd/2}",
+        "Va c1node_a 0 {vdd/2+0.01}", "Vb c1node_b 0 {vdd/2}",
+        "Xpreset pre vpre c1node_a c1node_b vdd 0 preset",
+        ".op", ".control", "run", "let r = 0.01 / -i(va)", "echo preset_ohm = $&r", ".endc", ".end", ""])
+    found = spice.measures(spice.run(deck, folder, "preset"))
+    if not 0 < found.get("preset_ohm", -1) < 1e6:
+        raise spice.SimulationError(f"preset on-resistance {found.get('preset_ohm')} is not a resistance")
+    return found["preset_ohm"]
+
+
+def loop_parameters(corner, netlist, band, icp, ring, loads, r_tie, record, pump, preset_ohm):
+    """The model's parameter set for this loop: the settling run's ring and the bench's measurements."""
+    vdd = corner.vdd
+    r1, c1, c2 = decks.filter_values(netlist)
+    i_up, i_dn = pump
+    v0, f0, k = ring["v0"], ring["f0"], ring["ka"] + ring["kb"]
+    levels = record["levels"]
+
+    # One band: the settling run's line at every temperature, every other code unmeasured
+    grid = [0.2 * vdd, 0.5 * vdd, 0.8 * vdd]
+    line = [f0 + k * (v - v0) for v in grid]
+    rows = [[line if code == band else None for code in range(16)] for _ in parameters.TEMPS_C]
+    mid = [[f0 + k * (levels["vpre"] - v0)] * 16 for _ in parameters.TEMPS_C]
+    return parameters.check({
+        "generator": f"benches/loop.py at {corner.name} (schematic; oscillator: the settling run's "
+                     "behavioural ring, fitted to the macro, for its band only)",
+        "corner": corner.name, "process": corner.process, "vdd": vdd, "temp_c": corner.temp,
+        "rspread": corner.rspread, "cspread": corner.cspread, "f_ref_hz": F_REF,
+        "pfd": {"on_up_s": record["on_up"], "on_dn_s": record["on_dn"],
+                "lock_offset_s": record["lock_offset"]},
+        "pump": {"i_up_a": [i_up * (1 + code) / (1 + icp) for code in range(16)],
+                 "i_dn_a": [i_dn * (1 + code) / (1 + icp) for code in range(16)],
+                 "measured_codes": [icp], "mismatch_ab": 0.0},
+        "filter": {"r1_ohm": r1 * corner.rspread, "c1_f": c1 * corner.cspread, "c2_f": c2 * corner.cspread,
+                   "r_tie_ohm": r_tie * corner.rspread},
+        "window": {"vlo_v": levels["vlo_ref"], "vhi_v": levels["vhi_ref"], "preset_v": levels["vpre"],
+                   "preset_ohm": preset_ohm, "comparator_offset_v": COMPARATOR_OFFSET},
+        "osc": {"temps_c": list(parameters.TEMPS_C), "v_grid": grid, "f_hz": rows, "f_split_hz": {},
+                "share_a": ring["ka"] / k, "f_mid_hz": mid, "c_ctrl_f": float(np.mean(loads))},
+    })
 
 
 # Run 2: ten reference cycles with every block on transistors, started in lock
 
-def top_deck(corner, netlist, band, va, vb, c1a, c1b, first_ref, stop, data, step):
-    return "\n".join([
-        "* whole loop on transistors",
-        spice.header(corner), netlist, decks.DRIVER,
-        "Vdd vdd 0 {vdd}",
-        controls(band),
-        reference(first_ref) if first_ref else "Rref ref_in 0 1k",
-        "Vvco vco_src 0 pwl(0 0 100p 0 130p {vdd})",
-        "Xvco_a vco_src vco_mid vdd_bench 0 benchdrv", "Xvco_b vco_mid vco_en vdd_bench 0 benchdrv",
-        "Vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)",
-        "Xrst_a rst_src rst_mid vdd_bench 0 benchdrv", "Xrst_b rst_mid div_rst vdd_bench 0 benchdrv",
-        "Xdut ref_in clk_out div_clk n0 n1 n2 n3 n4",
-        "+ band_a0 band_a1 band_a2 band_a3 band_b0 band_b1 band_b2 band_b3 icp0 icp1 icp2 icp3",
-        "+ bias_en vco_en pre pfd_en div_rst bypass vwin_clk vhi vlo vdd 0 wettwinring",
-        "Cclk clk_out 0 50f", "Cdiv div_clk 0 2f",
-        f".ic v(xdut.vctrl_a)={va:.6f} v(xdut.vctrl_b)={vb:.6f} v(xdut.c1node_a)={c1a:.6f} v(xdut.c1node_b)={c1b:.6f}",
-        decks.SOLVER,
-        f".tran 2p {stop:.6e} 0 {step:.3e}",
-        ".control", "run",
-        f"wrdata {data} v(xdut.refp) v(xdut.divp) v(xdut.div_tap) v(xdut.vctrl_a) v(xdut.vctrl_b)"
-        " v(xdut.c1node_a) v(xdut.c1node_b) i(vdd)",
-        ".endc", ".end", ""])
+def transistor_edges(first_div, record):
+    """Reference pad edges: in lock from the first divider edge, then a step at STEP_CYCLE.
+
+    The first edge reaches refp the settling run's lock offset ahead of the divider. From
+    STEP_CYCLE on the reference comes STEP_ERROR earlier, so the divider lags by that much more.
+    """
+    first = first_div - record["lock_offset"] - record["ref_delay"]
+    edges = first + T_REF * np.arange(TRANSISTOR_CYCLES + 1)
+    edges[STEP_CYCLE:] -= STEP_ERROR
+    return edges
 
 
-def transistors(corner, netlist, folder, band, va, vb, ka, kb):
+def transistors(corner, netlist, folder, band, icp, record, fit, ring, params, steps):
     level = corner.vdd / 2
-    names = ["refp", "divp", "div_tap", "vctrl_a", "vctrl_b", "c1node_a", "c1node_b", "idd"]
-
-    # Find the first divider edge with no reference: nothing acts on the loop before that edge
+    c1 = record["c1"]
+    first_div = first_edge_at(fit, float(np.mean(c1)))
+    edges = transistor_edges(first_div, record)
+    stop = edges[-1] + T_REF / 2
     started = clock.time()
-    spice.run_stepped(lambda step: top_deck(corner, netlist, band, va, vb, va, vb, None, 3e-9, "probe.txt", step),
-                      decks.MAX_STEPS, folder, "probe", timeout=7200)
-    t, w = spice.read_wrdata(folder / "probe.txt", names)
-    div_edges = measure.crossings(t, w["divp"], level)
-    div_edges = div_edges[div_edges > 1.03e-9]
-    if len(div_edges) < 1:
-        raise spice.SimulationError("the divider gave no edge in the probe run")
-    say(f"probe run: {clock.time() - started:.0f} s, first divider edge {div_edges[0] * 1e9:.3f} ns")
-
-    # Reference edges one start error ahead of the divider
-    first_ref = div_edges[0] - START_ERROR
-    stop = first_ref + (TRANSISTOR_CYCLES + 0.5) * T_REF
-    started = clock.time()
-    spice.run_stepped(lambda step: top_deck(corner, netlist, band, va, vb, va, vb, first_ref, stop, "loop.txt", step),
-                      decks.MAX_STEPS, folder, "loop", timeout=7200)
-    say(f"transistor run: {clock.time() - started:.0f} s")
-    t, w = spice.read_wrdata(folder / "loop.txt", names)
+    spice.run_stepped(lambda step: macro_deck(corner, netlist, band, icp, c1, stop, "loop.txt", step, edges),
+                      steps, folder, "loop", timeout=7200)
+    seconds = clock.time() - started
+    say(f"transistor run: {seconds:.0f} s")
+    t, w = spice.read_wrdata(folder / "loop.txt", MACRO_NAMES)
 
     ref_edges = measure.crossings(t, w["refp"], level)
-    ref_edges = ref_edges[ref_edges > first_ref - T_REF / 2]
     div_all = measure.crossings(t, w["divp"], level)
     div_edges = div_all[div_all > 1.03e-9]
     tap_edges = measure.crossings(t, w["div_tap"], level)
     counts = measure.counts_between(div_edges, tap_edges)
     paired, partners = measure.phase_pairs(ref_edges, div_edges)
     errors = partners - paired
+    if len(errors) < TRANSISTOR_CYCLES:
+        raise spice.SimulationError(f"transistor run: {len(errors)} phase errors, {TRANSISTOR_CYCLES} expected")
+    say(f"first divider edge {div_edges[0] * 1e9:.4f} ns, predicted {first_div * 1e9:.4f} ns")
 
     # Net pump charge of each cycle, from both filters' stored charge
-    r1, c1, c2 = decks.filter_values(netlist)
-    c1, c2 = c1 * corner.cspread, c2 * corner.cspread
-    stored = c1 * (w["c1node_a"] + w["c1node_b"]) + c2 * (w["vctrl_a"] + w["vctrl_b"])
+    r1, c1f, c2f = decks.filter_values(netlist)
+    c1f, c2f = c1f * corner.cspread, c2f * corner.cspread
+    stored = c1f * (w["c1node_a"] + w["c1node_b"]) + c2f * (w["vctrl_a"] + w["vctrl_b"])
     bounds = np.concatenate([paired - T_REF / 2, [paired[-1] + T_REF / 2]])
     bounds = bounds[bounds <= t[-1]]
     charge = np.diff(np.interp(bounds, t, stored))
     judged = min(len(charge), len(errors))
-    signs = measure.sign_errors(errors[:judged], charge[:judged], deadband=1e-12)
+
+    # The detector balances at the lock offset, so the sign of a correction is judged about it
+    deviation = errors[:judged] - record["lock_offset"]
+    signs = measure.sign_errors(deviation, charge[:judged], deadband=SIGN_DEADBAND)
+    seen = int(np.count_nonzero(np.abs(deviation) > SIGN_DEADBAND))
+    if seen == 0:
+        raise spice.SimulationError("no cycle of the transistor run left the deadband: no sign was judged")
     say("phase error by cycle (ps): " + " ".join(f"{e * 1e12:.1f}" for e in errors))
     say("net charge by cycle (fC): " + " ".join(f"{q * 1e15:.1f}" for q in charge))
     say("counts by cycle: " + " ".join(str(int(c)) for c in counts))
 
-    # Power over the last five reference cycles, and the spur from the control ripple
-    t1 = ref_edges[-1]
-    t0 = t1 - 5 * T_REF
+    # Power and spur in lock, over whole cycles before the step
+    t0 = paired[0] + T_REF / 2
+    t1 = t0 + (STEP_CYCLE - 1) * T_REF
     power = measure.average_power(t, np.full_like(t, corner.vdd), -w["idd"], t0, t1)
-    weighted = (ka * w["vctrl_a"] + kb * w["vctrl_b"]) / (ka + kb)
-    spur = measure.spur_dbc(t, weighted, t0, t1, F_REF, ka + kb)
-    return {"count_errors": measure.count_errors(counts, N), "sign_errors": signs, "power_mw": power * 1e3,
-            "ref_spur_dbc": spur, "cycles_judged": judged}
+    weighted = (ring["ka"] * w["vctrl_a"] + ring["kb"] * w["vctrl_b"]) / (ring["ka"] + ring["kb"])
+    spur = measure.spur_dbc(t, weighted, t0, t1, F_REF, ring["ka"] + ring["kb"])
+
+    # Model from the state at the step
+    k = STEP_CYCLE
+    state = {name: float(np.interp(paired[k], t, w[name])) for name in ("vctrl_a", "vctrl_b", "c1node_a", "c1node_b")}
+    oscillator = compare.LinearOscillator(ring["f0"], ring["v0"], ring["ka"], ring["kb"])
+    model = run_cycles(params, len(errors) - k, N, band, band, icp, (state["vctrl_a"], state["vctrl_b"]),
+                       (state["c1node_a"], state["c1node_b"]), errors[k], oscillator=oscillator)["error_s"]
+    if not np.all(np.isfinite(model)):
+        raise spice.SimulationError("the model lost a divider edge beside the transistor run")
+    say("model from the step (ps): " + " ".join(f"{e * 1e12:.1f}" for e in model))
+
+    return {"errors": errors, "charge": charge, "counts": counts, "model": model, "seconds": seconds,
+            "count_errors": measure.count_errors(counts, N), "sign_errors": signs, "cycles_judged": seen,
+            "transistor_error": measure.largest(errors), "transistor_drift": measure.drift(errors, DRIFT_CYCLES),
+            "model_diff": float(np.max(np.abs(model - errors[k:]))),
+            "power_mw": power * 1e3, "ref_spur_dbc": spur}
 
 
 def main():
+    begun = clock.time()
     corner = spice.Corner.from_environment()
     folder = spice.workdir("loop")
     netlist = decks.netlist("refbuf", "pfd", "divider", "vco", "outbuf", "wettwinring")
-    say(f"corner {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C")
+    steps = spice.Steps(decks.MAX_STEPS, MACRO_FIRST_STEP.get(corner.process))
+    say(f"corner {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C; "
+        f"macro runs from a {steps.first * 1e12:g} ps step")
 
+    # Band, control and pump code on the oscillator deck
+    started = clock.time()
     band, f_mid = find_band(corner, folder)
-    v0, f0 = find_control(corner, folder, band)
-    ka, kb = gains(corner, folder, band, v0, f0)
+    v0, f_osc = find_control(corner, folder, band)
+    icp = icp_for(band, band)
+    loads = gate_load(corner, folder / "gate_load", band, v0)
     print(f"preset_band = {band}")
+    print(f"preset_icp = {icp}")
     print(f"preset_vctrl_v = {v0:.4f}")
-    print(f"preset_f_ghz = {f0 / 1e9:.4f}")
-    print(f"kvco_a_ghz_per_v = {ka / 1e9:.4f}")
-    print(f"kvco_b_ghz_per_v = {kb / 1e9:.4f}")
+    print(f"preset_f_ghz = {f_osc / 1e9:.4f}")
+    print(f"ctrl_load_ff = {np.mean(loads) * 1e15:.2f}")
+    say(f"oscillator deck: {clock.time() - started:.0f} s")
 
-    errors, va, vb = settle(corner, netlist, folder, band, v0, f0, ka, kb)
-    largest, wander = measure.lock_figures(errors, last=20)
+    # Ring as loaded in the macro; the rings are mirror images, so each control has half the gain
+    fit = ring_fit(corner, netlist, folder, band, icp, v0, steps)
+    ring = {"v0": v0, "f0": fit["f0"], "ka": fit["k"] / 2, "kb": fit["k"] / 2}
+    print(f"macro_f_ghz = {ring['f0'] / 1e9:.5f}")
+    print(f"macro_offset_pct = {100 * (ring['f0'] / f_osc - 1):.3f}")
+    print(f"kvco_a_ghz_per_v = {ring['ka'] / 1e9:.4f}")
+    print(f"kvco_b_ghz_per_v = {ring['kb'] / 1e9:.4f}")
+
+    # Settling run
+    r_tie = tie_resistance(netlist)
+    record = settle(corner, netlist, folder, band, icp, ring, loads, r_tie)
+    largest, wander = measure.lock_figures(record["errors"], last=20)
     print(f"lock_error_ps = {largest * 1e12:.2f}")
     print(f"lock_wander_ps = {wander * 1e12:.2f}")
-    print(f"vctrl_diff_mv = {abs(va - vb) * 1e3:.3f}")
+    print(f"lock_offset_ps = {record['lock_offset'] * 1e12:.2f}")
+    print(f"vctrl_diff_mv = {abs(record['controls'][0] - record['controls'][1]) * 1e3:.3f}")
 
-    figures = transistors(corner, netlist, folder, band, va, vb, ka, kb)
-    for name in ("count_errors", "sign_errors"):
+    # Model against the settling run
+    pump = pump_currents(corner, folder / "pump", icp, float(np.mean(record["c1"])))
+    params = loop_parameters(corner, netlist, band, icp, ring, loads, r_tie, record, pump,
+                             preset_resistance(corner, folder / "preset"))
+    (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
+    oscillator = compare.LinearOscillator(ring["f0"], ring["v0"], ring["ka"], ring["kb"])
+    states = record["states"]
+    arguments = (params, record["errors"], states["vctrl_a"], states["vctrl_b"], states["c1node_a"],
+                 states["c1node_b"], N, band, band, icp)
+    agreement = compare.model_error_pct(*arguments, oscillator=oscillator)
+    predicted = compare.model_run(*arguments, oscillator=oscillator)["error_s"]
+    print(f"pump_up_ua = {pump[0] * 1e6:.3f}")
+    print(f"pump_dn_ua = {pump[1] * 1e6:.3f}")
+    print(f"model_error_pct = {agreement:.2f}")
+
+    # Whole loop on transistors
+    figures = transistors(corner, netlist, folder, band, icp, record, fit, ring, params, steps)
+    print(f"transistor_error_ps = {figures['transistor_error'] * 1e12:.2f}")
+    print(f"transistor_drift_ps = {figures['transistor_drift'] * 1e12:.3f}")
+    print(f"transistor_model_diff_ps = {figures['model_diff'] * 1e12:.2f}")
+    for name in ("count_errors", "sign_errors", "cycles_judged"):
         print(f"{name} = {figures[name]}")
     print(f"power_mw = {figures['power_mw']:.3f}")
     print(f"ref_spur_dbc = {figures['ref_spur_dbc']:.1f}")
-    print(f"cycles_judged = {figures['cycles_judged']}")
+
+    # Per-cycle record for the lock plot
+    (folder / "cycles.json").write_text(json.dumps({
+        "corner": corner.name,
+        "settle": {"t_ref_s": record["refs"].tolist(), "error_s": record["errors"].tolist(),
+                   "model_start": compare.START_CYCLE, "model_error_s": predicted.tolist()},
+        "transistor": {"error_s": figures["errors"].tolist(), "step_cycle": STEP_CYCLE,
+                       "step_error_s": STEP_ERROR,
+                       "model_error_s": figures["model"].tolist()},
+    }, indent=1) + "\n")
+    say(f"bench: {clock.time() - begun:.0f} s")
 
 
 if __name__ == "__main__":

@@ -160,6 +160,20 @@ def phase_errors(ref_edges, div_edges, strict=True):
     return div - ref
 
 
+def largest(errors):
+    """Largest magnitude of the phase errors."""
+    return float(np.max(np.abs(_array(errors, "errors"))))
+
+
+def drift(errors, cycles):
+    """Phase drift per reference cycle over the first `cycles` cycles, abs."""
+    cycles = _count(cycles, "cycles", 1)
+    e = _array(errors, "errors")
+    if e.size < cycles + 1:
+        raise ValueError(f"{e.size} phase errors, {cycles + 1} needed")
+    return float(abs(e[cycles] - e[0]) / cycles)
+
+
 def lock_figures(errors, last=20):
     """(largest abs error, peak-to-peak) over the last `last` phase errors."""
     last = _count(last, "last", 1)
@@ -168,6 +182,22 @@ def lock_figures(errors, last=20):
         raise ValueError(f"{e.size} phase errors, {last} needed")
     tail = e[-last:]
     return float(np.max(np.abs(tail))), float(np.ptp(tail))
+
+
+# Pulses
+
+def pulse_widths(t, v, level, high=True):
+    """(start times, widths) of the whole pulses above level (high) or below it."""
+    t, v = _series(t, v)
+    starts = crossings(t, v, level, rising=high)
+    ends = crossings(t, v, level, rising=not high)
+    if starts.size == 0:
+        raise ValueError("no pulse starts in the data")
+    k = np.searchsorted(ends, starts, side="right")
+    whole = k < ends.size
+    if not np.any(whole):
+        raise ValueError("no pulse ends in the data")
+    return starts[whole], ends[k[whole]] - starts[whole]
 
 
 # Counts

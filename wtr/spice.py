@@ -120,14 +120,44 @@ def run(deck, folder, name="run", timeout=3600):
     return log
 
 
+class Steps:
+    """Maximum time steps that a bench's runs share, largest first, from `first` down.
+
+    A step that collapses one run is dropped, so the bench's later runs start at the next one.
+    """
+
+    def __init__(self, steps, first=None):
+        self.steps = sorted((float(s) for s in steps if first is None or s <= first * (1 + 1e-9)), reverse=True)
+        if not self.steps:
+            raise SimulationError(f"no step of {list(steps)} at or below {first}")
+
+    @property
+    def first(self):
+        return self.steps[0]
+
+    def __iter__(self):
+        return iter(list(self.steps))
+
+    def drop(self, step):
+        """Leave out a step that collapsed; the smallest always stays."""
+        if step in self.steps and len(self.steps) > 1:
+            self.steps.remove(step)
+
+
 def run_stepped(make_deck, steps, folder, name="run", timeout=3600):
-    """Run make_deck(max step in s) at each step in turn until one does not collapse its time step."""
-    for step in steps:
+    """Run make_deck(max step in s) at each step in turn until one does not collapse its time step.
+
+    steps is a sequence of steps, or Steps shared with the bench's other runs.
+    """
+    tried = list(steps)
+    for step in tried:
         try:
             return run(make_deck(step), folder, name, timeout)
         except SimulationError as error:
-            if "Timestep too small" not in str(error) or step == steps[-1]:
+            if "Timestep too small" not in str(error) or step == tried[-1]:
                 raise
+            if isinstance(steps, Steps):
+                steps.drop(step)
             print(f"# {name}: time step collapsed at {step * 1e12:g} ps, rerun smaller", flush=True)
 
 

@@ -1,0 +1,250 @@
+"""Loop bench: its measurements, stimulus, time-step retry and model parameters, without ngspice."""
+
+import importlib.util
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.params import check
+from wtr import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop = bench("loop")
+plot_lock = bench("plot_lock")
+T = loop.T_REF
+
+
+# Phase-error figures
+
+def test_drift_of_a_known_ramp_in_both_directions():
+    rising = 20e-12 + 1.5e-12 * np.arange(10)
+    assert measure.drift(rising, 3) == pytest.approx(1.5e-12, rel=1e-9)
+    assert measure.drift(rising[::-1], 3) == pytest.approx(1.5e-12, rel=1e-9)
+
+
+def test_drift_reads_only_the_first_cycles():
+    errors = np.array([10, 13, 16, 19, 80, -40], dtype=float) * 1e-12
+    assert measure.drift(errors, 3) == pytest.approx(3e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors, cycles", [([1e-12, 2e-12, 3e-12], 3), ([1e-12, np.nan, 0, 0], 3),
+                                            ([], 1), ([1e-12, 2e-12], 0), (None, 1)])
+def test_drift_rejects_short_or_garbled_input(errors, cycles):
+    with pytest.raises(ValueError):
+        measure.drift(errors, cycles)
+
+
+@pytest.mark.parametrize("errors, worst", [([-50e-12, 30e-12], 50e-12), ([30e-12, -50e-12], 50e-12),
+                                           ([12e-12, 70e-12, 5e-12], 70e-12)])
+def test_largest_error_in_either_order(errors, worst):
+    assert measure.largest(errors) == pytest.approx(worst)
+
+
+def square(high_width, period, cycles=5, step=1e-12):
+    t = np.arange(0, cycles * period, step)
+    return t, np.where((t % period) < high_width, 0.7, 0.0) * 1.0
+
+
+def test_pulse_widths_high_and_low():
+    t, v = square(100e-12, 400e-12)
+    v = np.roll(v, 50)
+    starts, widths = measure.pulse_widths(t, v, 0.35, high=True)
+    np.testing.assert_allclose(widths, 100e-12, atol=2e-12)
+    assert np.all(np.diff(starts) == pytest.approx(400e-12, abs=2e-12))
+    _, low = measure.pulse_widths(t, v, 0.35, high=False)
+    np.testing.assert_allclose(low, 300e-12, atol=2e-12)
+
+
+def test_pulse_widths_need_a_whole_pulse():
+    t = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        measure.pulse_widths(t, np.zeros_like(t), 0.35)
+    with pytest.raises(ValueError):
+        measure.pulse_widths(t, np.where(t > 0.5e-9, 0.7, 0.0), 0.35)
+
+
+# Time-step retry
+
+def collapsing_run(fail_at, calls):
+    def run(deck, folder, name="run", timeout=3600):
+        calls.append(deck)
+        if deck in fail_at:
+            raise spice.SimulationError("run.sp: ['Timestep too small']; see run.log")
+        return "log"
+    return run
+
+
+def test_shared_steps_start_later_runs_below_a_collapse(monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "run", collapsing_run({4e-12}, calls))
+    steps = spice.Steps((4e-12, 2.5e-12, 1.5e-12))
+    spice.run_stepped(lambda step: step, steps, "folder", "first")
+    spice.run_stepped(lambda step: step, steps, "folder", "second")
+    assert calls == [4e-12, 2.5e-12, 2.5e-12]
+    assert steps.first == 2.5e-12
+
+
+def test_plain_step_sequence_keeps_its_old_behaviour(monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "run", collapsing_run({4e-12}, calls))
+    steps = (4e-12, 2.5e-12, 1.5e-12)
+    spice.run_stepped(lambda step: step, steps, "folder")
+    spice.run_stepped(lambda step: step, steps, "folder")
+    assert calls == [4e-12, 2.5e-12, 4e-12, 2.5e-12]
+
+
+def test_steps_start_at_the_corner_first_step(monkeypatch):
+    calls = []
+    monkeypatch.setattr(spice, "run", collapsing_run(set(), calls))
+    steps = spice.Steps((4e-12, 2.5e-12, 1.5e-12), loop.MACRO_FIRST_STEP["ff"])
+    spice.run_stepped(lambda step: step, steps, "folder")
+    assert calls == [2.5e-12]
+    assert spice.Steps((4e-12, 2.5e-12), None).first == 4e-12
+
+
+def test_other_failures_and_the_last_step_raise(monkeypatch):
+    def broken(deck, folder, name="run", timeout=3600):
+        raise spice.SimulationError("run.sp: ['Error: unknown subckt']")
+    monkeypatch.setattr(spice, "run", broken)
+    with pytest.raises(spice.SimulationError, match="unknown subckt"):
+        spice.run_stepped(lambda step: step, spice.Steps((4e-12, 2.5e-12)), "folder")
+    calls = []
+    monkeypatch.setattr(spice, "run", collapsing_run({4e-12, 2.5e-12}, calls))
+    steps = spice.Steps((4e-12, 2.5e-12))
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        spice.run_stepped(lambda step: step, steps, "folder")
+    assert steps.first == 2.5e-12
+    with pytest.raises(spice.SimulationError):
+        spice.Steps((4e-12, 2.5e-12), 1e-12)
+
+
+# Stimulus of the transistor run
+
+def pwl_edges(text):
+    values = re.search(r"pwl\(([^)]*)\)", text)[1].split()
+    times = np.array([float(x) for x in values[0::2]])
+    levels = values[1::2]
+    return times[:-1][[a == "0" and b == "{vdd}" for a, b in zip(levels[:-1], levels[1:])]]
+
+
+def test_reference_edges_rise_at_the_given_times():
+    edges = np.array([3e-9, 3e-9 + T, 3e-9 + 2 * T])
+    text = loop.reference_edges(edges)
+    rising = pwl_edges(text)
+    np.testing.assert_allclose(rising + 15e-12, edges, atol=1e-18)
+    assert "Rref ref_src ref_in 50" in text
+
+
+def test_transistor_edges_start_in_lock_and_step_earlier():
+    record = {"lock_offset": 12e-12, "ref_delay": 9e-12}
+    edges = loop.transistor_edges(5e-9, record)
+    assert edges.size == loop.TRANSISTOR_CYCLES + 1
+    # refp reaches the detector the lock offset ahead of the divider
+    assert edges[0] + record["ref_delay"] == pytest.approx(5e-9 - 12e-12, abs=1e-18)
+    periods = np.diff(edges)
+    np.testing.assert_allclose(np.delete(periods, loop.STEP_CYCLE - 1), T, atol=1e-18)
+    # the divider then lags by the step more: the reference comes earlier
+    assert periods[loop.STEP_CYCLE - 1] == pytest.approx(T - loop.STEP_ERROR, abs=1e-18)
+
+
+def test_first_edge_moves_with_the_ring_speed():
+    fit = {"v0": 0.30, "f0": 4.0e9, "k": 6e9, "first_edge": 5.13e-9, "ring_start": 0.13e-9}
+    assert loop.first_edge_at(fit, 0.30) == pytest.approx(5.13e-9, rel=1e-12)
+    # 0.15 % faster: the 5 ns from the ring's start shrink by 0.15 %
+    faster = loop.first_edge_at(fit, 0.301)
+    assert 5.13e-9 - faster == pytest.approx(5e-9 * (1 - 1 / 1.0015), rel=1e-6)
+    assert loop.first_edge_at(fit, 0.299) > 5.13e-9
+
+
+def test_tie_resistance_is_read_from_the_macro():
+    assert loop.tie_resistance("Xvco a b vco\nRtie c1node_a c1node_b {10k*rspread}\n") == 10e3
+    assert loop.tie_resistance(spice.cells(["wettwinring"])) > 0
+    with pytest.raises(spice.SimulationError):
+        loop.tie_resistance("Rother a b 1k\n")
+    with pytest.raises(spice.SimulationError):
+        loop.tie_resistance("Rtie a b {tenk*rspread}\n")
+
+
+# Model parameters
+
+def parameters(icp=3, pump=(25e-6, 24e-6)):
+    corner = spice.Corner.named("tt_0v70_25C")
+    ring = {"v0": 0.3266, "f0": 3.994e9, "ka": 3.1e9, "kb": 3.1e9}
+    record = {"on_up": 95e-12, "on_dn": 80e-12, "lock_offset": 12e-12,
+              "levels": {"vpre": 0.35, "vhi_ref": 0.455, "vlo_ref": 0.245}}
+    netlist = ".subckt filter out c1node vdd vss r1=4.7k c1=30p c2=1p\n.ends"
+    return loop.loop_parameters(corner, netlist, 2, icp, ring, (17e-15, 18e-15), 10e3, record, pump, 900.0)
+
+
+def test_parameters_pass_the_model_checks_and_keep_the_measurements():
+    params = check(json.loads(json.dumps(parameters())))
+    assert params["pump"]["i_up_a"][3] == pytest.approx(25e-6)
+    assert params["pump"]["i_dn_a"][3] == pytest.approx(24e-6)
+    assert params["pump"]["i_up_a"][7] == pytest.approx(50e-6)
+    assert params["pump"]["measured_codes"] == [3]
+    assert params["pfd"]["lock_offset_s"] == pytest.approx(12e-12)
+    assert params["osc"]["c_ctrl_f"] == pytest.approx(17.5e-15)
+    assert params["osc"]["share_a"] == pytest.approx(0.5)
+
+
+def test_parameters_hold_the_settling_ring_for_its_band_only():
+    params = parameters()
+    grid = params["osc"]["v_grid"]
+    for rows in params["osc"]["f_hz"]:
+        assert [code for code, row in enumerate(rows) if row is not None] == [2]
+        line = np.interp(0.3266, grid, rows[2])
+        assert line == pytest.approx(3.994e9, rel=1e-9)
+        assert (rows[2][-1] - rows[2][0]) / (grid[-1] - grid[0]) == pytest.approx(6.2e9, rel=1e-9)
+
+
+def test_parameters_refuse_a_bad_measurement():
+    with pytest.raises(ValueError):
+        parameters(pump=(25e-6, float("nan")))
+    with pytest.raises(ValueError):
+        parameters(pump=(-25e-6, 24e-6))
+
+
+# Lock plot input
+
+def cycles_record(folder, **changes):
+    record = {"corner": "tt_0v70_25C",
+              "settle": {"t_ref_s": [0.0] * 6, "error_s": [100e-12, 50e-12, 30e-12, 20e-12, 15e-12, 12e-12],
+                         "model_start": 2, "model_error_s": [30e-12, 21e-12, 15e-12, 12e-12]},
+              "transistor": {"error_s": [12e-12] * 5 + [42e-12, 35e-12], "step_cycle": 5,
+                             "step_error_s": 30e-12, "model_error_s": [42e-12, 36e-12]}}
+    for key, value in changes.items():
+        section, name = key.split("__")
+        record[section][name] = value
+    (folder / "cycles.json").write_text(json.dumps(record))
+
+
+def test_plot_input_is_read(tmp_path):
+    cycles_record(tmp_path)
+    corner, runs, starts, step = plot_lock.load(tmp_path)
+    assert corner == "tt_0v70_25C" and starts == {"settle_model": 2, "transistor_model": 5}
+    assert runs["transistor"].size == 7 and step == pytest.approx(30e-12)
+
+
+@pytest.mark.parametrize("changes", [{"settle__model_start": 3}, {"transistor__error_s": []},
+                                     {"settle__error_s": [1e-12, None, 1e-12, 1e-12, 1e-12, 1e-12]}])
+def test_plot_input_garbled_fails(tmp_path, changes):
+    cycles_record(tmp_path, **changes)
+    with pytest.raises(SystemExit):
+        plot_lock.load(tmp_path)
+
+
+def test_plot_input_missing_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        plot_lock.load(tmp_path)
