@@ -212,10 +212,11 @@ def ring_fit(corner, netlist, folder, band, icp, v0, steps):
     edges over one early window, so the start-up of the ring cancels.
     """
     started = clock.time()
-    stop = 1.03e-9 + (DRIFT_CYCLES + 1.25) * T_REF
+    stop = 1.03e-9 + (DRIFT_CYCLES + 0.5) * T_REF
     taps, divider = free_run(corner, netlist, folder, "free0", band, icp, v0, steps, stop)
     if len(divider) < DRIFT_CYCLES + 1:
-        raise spice.SimulationError(f"free run: {len(divider)} divider edges, {DRIFT_CYCLES + 1} needed")
+        raise spice.SimulationError(f"free run: {len(divider)} divider edges by {stop * 1e9:.2f} ns, "
+                                    f"{DRIFT_CYCLES + 1} needed (the first is due within T_REF / 2 of div_rst)")
     f0 = DRIFT_CYCLES * N / (divider[DRIFT_CYCLES] - divider[0])
     say(f"free run at {v0:.4f} V: {f0 / 1e9:.5f} GHz, first divider edge {divider[0] * 1e9:.4f} ns")
 
