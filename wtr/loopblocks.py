@@ -10,11 +10,12 @@ from . import decks, measure, spice
 PUMP_PULSE = {"up": (1, 0), "dn": (0, 1), "both": (1, 1)}
 PUMP_READ = (0.8e-9, 1.1e-9)
 
-# Detector runs: two reference cycles at one ref-to-div offset of the div source, the first to
-# bring the pumps' inner nodes to their state in lock
+# Detector runs: two reference cycles at the offset under test, the first of which brings the
+# pumps' inner nodes to their state in lock
 T_REF = 4e-9
 FIRST_EDGE = 1e-9
 CYCLES = 2
+PFD_ENABLE = 0.4e-9
 FIRST_OFFSET = 15e-12
 OFFSET_STEP = 20e-12
 BRACKET = 24e-12
@@ -95,11 +96,17 @@ def detector_deck(corner, code, v_out, source_offset, step):
         "* detector lock offset",
         spice.header(corner),
         decks.netlist("refbuf", "pfd"),
+        decks.DRIVER,
         "Vdd vdd 0 {vdd}",
         "Vdd_bench vdd_bench 0 {vdd}",
         decks.bits("bicp", code, 4, "icp"),
         "Rbias_en bias_en vdd_bench 1k",
-        "Rpfd_en pfd_en vdd_bench 1k",
+        "Rpump_en pump_en vdd_bench 1k",
+        "* The detector starts held in reset: from the operating point with its clear released, its",
+        "* first cycle at small offsets can fire UP again after the reset (seen at ss 125 C).",
+        f"Vpfd_en pfd_src 0 pwl(0 0 {PFD_ENABLE:.4g} 0 {PFD_ENABLE + EDGE:.4g} {{vdd}})",
+        "Xpfd_en1 pfd_src pfd_mid vdd_bench 0 benchdrv",
+        "Xpfd_en2 pfd_mid pfd_en vdd_bench 0 benchdrv",
         f"Vref ref_src 0 pulse(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.6e} {EDGE:.3g} {EDGE:.3g} {high:.6e} {T_REF:.6e})",
         "Rref ref_src ref_in 50",
         f"Vdiv div_src 0 pulse(0 {{vdd}} {FIRST_EDGE + source_offset - EDGE / 2:.6e} {EDGE:.3g} {EDGE:.3g} "
@@ -112,8 +119,8 @@ def detector_deck(corner, code, v_out, source_offset, step):
         "Xpfd refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0 pfd",
         "Xbias bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b"
         " vpre vhi_ref vlo_ref vdd 0 bias",
-        "Xpump_a up_bp dn_n pfd_en icp0 icp1 icp2 icp3 pbias_a nbias_a out_a vdd 0 pump",
-        "Xpump_b up_bp dn_n pfd_en icp0 icp1 icp2 icp3 pbias_b nbias_b out_b vdd 0 pump",
+        "Xpump_a up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_a nbias_a out_a vdd 0 pump",
+        "Xpump_b up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_b nbias_b out_b vdd 0 pump",
         f"Vout_a out_a 0 {v_out:.6g}",
         f"Vout_b out_b 0 {v_out:.6g}",
         decks.SOLVER,
@@ -184,8 +191,13 @@ def detector_cycle(corner, folder, code, v_out, source_offset):
                                     f"{CYCLES} wanted")
     t0 = ref[-1] - T_REF / 4
     charge = measure.cycle_charge(t, w["i_a"] + w["i_b"], [t0, t[-1]])[0]
-    return (float(div[-1] - ref[-1]), float(charge), pulse_width(t, w["up_bp"], t0, t[-1], high=False),
-            pulse_width(t, w["dn_n"], t0, t[-1], high=True))
+    try:
+        on_up = pulse_width(t, w["up_bp"], t0, t[-1], high=False)
+        on_dn = pulse_width(t, w["dn_n"], t0, t[-1], high=True)
+    except ValueError as error:
+        raise spice.SimulationError(f"{folder}: the detector gave no single UP and DN pulse in the "
+                                    f"last cycle ({error})") from None
+    return (float(div[-1] - ref[-1]), float(charge), on_up, on_dn)
 
 
 def next_offset(offsets, charges):
