@@ -10,6 +10,7 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 EDGE = 30e-12
 FIRST_EDGE = 2.5e-9
+ENABLE = 1e-9
 R_TIE = 10e3
 
 # Each run holds one ref-to-div offset for three cycles from the operating point. At ff the pump's
@@ -77,12 +78,18 @@ def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt
     return "\n".join([
         "* static phase error: detector and twin pumps at a held control",
         mismatch.seed_option(seed) if seed is not None else "",
-        header, cells,
+        header, cells, decks.DRIVER,
         "Vdd vdd 0 {vdd}",
         "Vdd_bench vdd_bench 0 {vdd}",
         decks.bits("bicp", code, 4, "icp"),
         "Rbias_en bias_en vdd_bench 1k",
-        "Rpfd_en pfd_en vdd_bench 1k",
+        "Rpump_en pump_en vdd_bench 1k",
+
+        "* The detector is enabled only after the operating point, which may otherwise hold a",
+        "* flip-flop set and a pump on. The pumps stay enabled, since their operating point with",
+        "* en low does not converge.",
+        f"Vpfd_en pfd_en_src 0 pwl(0 0 {ENABLE:.6e} 0 {ENABLE + EDGE:.6e} {{vdd}})",
+        "Xpfd_en pfd_en_src pfd_en vdd_bench 0 benchdrv",
 
         "* reference and divider-like clock, each through 50 Ohm into a pad buffer",
         f"Vref ref_src 0 pwl({clock_pwl(ref)})",
@@ -95,8 +102,8 @@ def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt
         "* detector, bias, twin pumps and filters",
         "Xpfd refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0 pfd",
         "Xbias bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vlo_ref vdd 0 bias",
-        "Xpump_a up_bp dn_n pfd_en icp0 icp1 icp2 icp3 pbias_a nbias_a vctrl_a vdd 0 pump",
-        "Xpump_b up_bp dn_n pfd_en icp0 icp1 icp2 icp3 pbias_b nbias_b vctrl_b vdd 0 pump",
+        "Xpump_a up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_a nbias_a vctrl_a vdd 0 pump",
+        "Xpump_b up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_b nbias_b vctrl_b vdd 0 pump",
         "Xfilter_a vctrl_a c1node_a vdd 0 filter",
         "Xfilter_b vctrl_b c1node_b vdd 0 filter",
         f"Rtie c1node_a c1node_b {{{R_TIE:g}*rspread}}",
