@@ -59,13 +59,25 @@ def search(name):
     return lines
 
 
+def unseeded(header):
+    """The header without a seed option, so that each run's own seed line takes effect."""
+    lines = []
+    for line in header.splitlines():
+        if re.match(r"(?i)^\.options?\b", line):
+            line = re.sub(r"(?i)\s+seed\s*=\s*\S+", "", line)
+            if re.fullmatch(r"(?i)\.options?\s*", line):
+                continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def deck(corner, header, cells, seed):
     """bias ladder and vwin with one seed's draw; every comparator bisected in turn."""
     nodeset = " ".join(f"v(xw.q{name})=0 v(xw.qb{name})={{vdd}}" for name in COMPARATORS)
     cycles = 1 + DECISIONS * len(COMPARATORS)
     first_read = FIRST_EDGE_PS + HIGH_PS - 10
     lines = [
-        "* vwin: comparator trip points", header, mismatch.apply(cells), decks.DRIVER,
+        "* vwin: comparator trip points", unseeded(header), mismatch.apply(cells), decks.DRIVER,
         mismatch.seed_option(seed), "",
         "* supplies and the bias ladder",
         "Vdd vdd 0 {vdd}", "Vdd_bench vdd_bench 0 {vdd}", "Ven en 0 {vdd}",

@@ -130,3 +130,11 @@ def test_missing_port_readings_fail():
     rows = [(0, 0, 0, 0, 0, 0)] * (vwin.DECISIONS * len(vwin.COMPARATORS) - 1)
     with pytest.raises(ValueError):
         vwin.port_errors(ports_log(rows))
+
+
+def test_the_header_seed_gives_way_to_the_run_seed():
+    header = ".include models.pm\n.option seed=1 \n.options reltol=1e-3 seed=4\n.temp 25\n"
+    text = vwin.unseeded(header)
+    assert "seed" not in text
+    assert ".options reltol=1e-3" in text and ".include models.pm" in text and ".temp 25" in text
+    assert ".option\n" not in text + "\n"
