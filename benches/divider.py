@@ -146,7 +146,7 @@ def count_group(corner, group, folder):
         raise spice.SimulationError(f"{name}: {releases.size} releases and {asserts.size} resets for {len(group)} N")
 
     # Clock to D arrival in the full cycles of each segment, from the flops' clock pair
-    clock = measure.crossings(t, w["cn"], level)
+    clock = divider.separate(measure.crossings(t, w["cn"], level), PERIOD / 4)
     data_edges = np.concatenate([measure.crossings(t, w[d], level, rising=r) for d in D_NODES for r in (True, False)])
     segments, late = [], []
     for n, release, end in zip(group, releases, asserts):
@@ -161,7 +161,7 @@ def count_group(corner, group, folder):
 
 
 def setup_deck(corner, offset, rising, data, step):
-    """One hdffdual behind the divider's clock buffer with the other six flops as its load, one D edge."""
+    """One hdffdual behind the divider's clock buffer with the other seven flops as its load, one D edge."""
     vdd = corner.vdd
     clock, starts = square([PERIOD, PERIOD, SHORT, PERIOD], vdd)
     capture = starts[2] + SHORT
@@ -183,7 +183,7 @@ def setup_deck(corner, offset, rising, data, step):
         "Xdb ep en dp dn vdd 0 div_inv",
         "Vr r 0 0",
         "Xf dp dn cp cn r r qp qn qbp qbn vdd 0 hdffdual",
-        *[f"Xl{k} dp dn cp cn r r lqp{k} lqn{k} lbp{k} lbn{k} vdd 0 hdffdual" for k in range(6)],
+        *[f"Xl{k} dp dn cp cn r r lqp{k} lqn{k} lbp{k} lbn{k} vdd 0 hdffdual" for k in range(7)],
         "Xq qp qn oqp oqn vdd 0 div_inv", "Xqb qbp qbn obp obn vdd 0 div_inv",
         decks.SOLVER,
         f".tran 1p {starts[-1]:.6e} 0 {step:.3e} uic",
@@ -194,6 +194,7 @@ def setup_time(corner, folder, rising):
     """Least D-to-clock interval at the pins that still captures, by bisection on the source."""
     level = corner.vdd / 2
     name = f"setup_{'rise' if rising else 'fall'}"
+    _, starts = square([PERIOD, PERIOD, SHORT, PERIOD], corner.vdd)
     low, high = SETUP_SPAN
     best = None
     for _ in range(SETUP_STEPS):
@@ -201,7 +202,10 @@ def setup_time(corner, folder, rising):
         spice.run_stepped(lambda step: setup_deck(corner, offset, rising, f"{name}.txt", step),
                           MAX_STEPS, folder, name)
         t, w = spice.read_wrdata(folder / f"{name}.txt", ["dn", "dp", "cn", "qp", "qn"])
-        clock = measure.crossings(t, w["cn"], level)
+        # The start from zero can lift cn through mid-rail before the first clock edge, and at
+        # ff the capturing flop kicks cn back through mid-rail for a few ps: one edge each.
+        clock = divider.separate(measure.crossings(t, w["cn"], level), PERIOD / 4)
+        clock = clock[clock > starts[0]]
         d_edges = np.sort(np.concatenate([measure.crossings(t, w[x], level, rising=rising) for x in ("dn", "dp")]))
         d_edges = d_edges[d_edges > clock[0]] if clock.size else d_edges
         if clock.size != 4 or d_edges.size != 2:

@@ -15,6 +15,11 @@ Xf2 d2p d2n cp cn rp rn q2p q2n b2p b2n vdd vss hdffdual
 Xf3 d3p d3n cp cn rp rn q3p q3n b3p b3n vdd vss hdffdual
 Xft dtp dtn cp cn rp rn tbp tbn tcp tcn vdd vss hdffdual
 
+* twin of the terminal-count flop
+* tc alone loads the load terms of bits 1 to 3; the twin u feeds the rest. With the load
+* halved, tc's p node falls about 25 ps sooner, and the load cycle was the worst path.
+Xfu dtp dtn cp cn rp rn ubp ubn ucp ucn vdd vss hdffdual
+
 * borrow flops: z2 holds q1 q0 = 00, z3 holds q2 q1 q0 = 000, each set a cycle early
 Xz2 dz2p dz2n cp cn rp rn z2p z2n y2p y2n vdd vss hdffdual
 Xz3 dz3p dz3n cp cn rp rn z3p z3n y3p y3n vdd vss hdffdual
@@ -42,14 +47,14 @@ Cw_s3 s3 vss {cwire}
 * next state from both flop phases and the borrows
 * The counter's gates and flops use slvt devices of 4 to 6 fins: at ss with doubled wires they
 * switch about a quarter faster than lvt, which the 180 ps cycle needs.
-Xg0 q0p q0n tbp tbn n0b e0p e0n vdd vss div_g0
+Xg0 q0p q0n ubp ubn n0b e0p e0n vdd vss div_g0
 Xg1 q1p q1n q0p q0n b1p b1n b0p b0n tcp tcn n1 e1p e1n vdd vss div_g1
 Xg2 q2p q2n y2p y2n b2p b2n z2p z2n tcp tcn n2 e2p e2n vdd vss div_g1
 Xg3 q3p q3n y3p y3n b3p b3n z3p z3n tcp tcn n3 e3p e3n vdd vss div_g1
-Xgz2 b1p b1n q0p q0n tbp tbn tcp tcn s2 ez2p ez2n vdd vss div_gz2
-Xgz3 b2p b2n b1p b1n q0p q0n tbp tbn tcp tcn s3 ez3p ez3n vdd vss div_gz3
+Xgz2 b1p b1n q0p q0n ubp ubn ucp ucn s2 ez2p ez2n vdd vss div_gz2
+Xgz3 b2p b2n b1p b1n q0p q0n ubp ubn ucp ucn s3 ez3p ez3n vdd vss div_gz3
 
-* lookahead: state 0010 now means tc next cycle
+* lookahead: state 0010 now means tc next cycle, in both terminal-count flops
 Xgt q3p q3n q2p q2n b1p b1n q0p q0n etp etn vdd vss div_nor4
 
 * D input buffers
@@ -89,7 +94,7 @@ Cw_yn yn vss {cwire}
 
 * div_clkbuf: split-output inverter for the flops' clock and clear
 .subckt div_clkbuf ap an yp yn vdd vss
-Nmp yp ap vdd vdd pmos_slvt nfin=12 l=21n  $ fourteen clock gates, or the clears, of the seven flops
+Nmp yp ap vdd vdd pmos_slvt nfin=12 l=21n  $ sixteen clock gates, or the clears, of the eight flops
 Nmpd yp yn vss vdd pmos_slvt nfin=12 l=21n  $ pull-down follows yn
 Nmn yn an vss vss nmos_slvt nfin=12 l=21n  $ matches the pull-up
 Nmnu yn yp vdd vss nmos_slvt nfin=12 l=21n  $ pull-up follows yp
@@ -123,7 +128,7 @@ Npb1 x2 b1p x1 vdd pmos_slvt nfin=5 l=21n
 Npb0 x2 b0p x1 vdd pmos_slvt nfin=5 l=21n
 Npt yp tp x2 vdd pmos_slvt nfin=5 l=21n
 Nps yp s x2 vdd pmos_slvt nfin=5 l=21n
-Npd yp yn vss vdd pmos_slvt nfin=3 l=21n    $ pull-down follows yn
+Npd yp yn vss vdd pmos_slvt nfin=5 l=21n    $ pull-down follows yn, 5 fins: this gate sets the worst path
 * yn side: q1 q0 + b1 b0 + t s
 Nnq1 yn q1n x3 vss nmos_slvt nfin=4 l=21n    $ pairs in series, 4 fins
 Nnq0 x3 q0n vss vss nmos_slvt nfin=4 l=21n
@@ -131,7 +136,7 @@ Nnb1 yn b1n x4 vss nmos_slvt nfin=4 l=21n
 Nnb0 x4 b0n vss vss nmos_slvt nfin=4 l=21n
 Nnt yn tn x5 vss nmos_slvt nfin=4 l=21n
 Nns x5 s vss vss nmos_slvt nfin=4 l=21n
-Nnu yn yp vdd vss nmos_slvt nfin=3 l=21n    $ pull-up follows yp
+Nnu yn yp vdd vss nmos_slvt nfin=5 l=21n    $ pull-up follows yp, 5 fins
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 Cw_x1 x1 vss {cwire}

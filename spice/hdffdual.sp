@@ -11,7 +11,7 @@ Xn4 o3p o3n dp dn kp kn o4p o4n vdd vss hdffdual_nand3
 
 * output latch, both phases out
 Xn5 o2p o2n qbp qbn rp rn qp qn vdd vss hdffdual_aoi
-Xn6 qp qn o3p o3n kp kn qbp qbn vdd vss hdffdual_nand3
+Xn6 qp qn o3p o3n kp kn qbp qbn vdd vss hdffdual_nand3q
 .ends hdffdual
 
 * hdffdual_inv: split-output inverter for the clear, private to hdffdual
@@ -58,13 +58,29 @@ Cw_x2 x2 vss {cwire}
 Nmpr xp rp vdd vdd pmos_slvt nfin=6 l=21n   $ clear cuts the pull-up; 6 fins, in series with q's rise
 Nmpa yp ap xp vdd pmos_slvt nfin=5 l=21n    $ set side, 5 fins for the outside load
 Nmpb yp bp xp vdd pmos_slvt nfin=5 l=21n    $ hold side
-Nmpd yp yn vss vdd pmos_slvt nfin=4 l=21n  $ pull-down follows yn, 4 fins for the outside load
+Nmpd yp yn vss vdd pmos_slvt nfin=6 l=21n  $ pull-down follows yn, 6 fins for the outside load
 Nmna yn an xn vss nmos_slvt nfin=5 l=21n    $ series pair
 Nmnb xn bn vss vss nmos_slvt nfin=5 l=21n
 Nmnr yn rn vss vss nmos_slvt nfin=2 l=21n   $ clear pulls q low in one gate
-Nmnu yn yp vdd vss nmos_slvt nfin=4 l=21n  $ pull-up follows yp, 4 fins for the outside load
+Nmnu yn yp vdd vss nmos_slvt nfin=6 l=21n  $ pull-up follows yp, 6 fins for the outside load
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 Cw_xp xp vss {cwire}
 Cw_xn xn vss {cwire}
 .ends hdffdual_aoi
+
+* hdffdual_nand3q: split-output 3-input NAND for qb, private to hdffdual
+.subckt hdffdual_nand3q ap an bp bn cp cn yp yn vdd vss
+Nmpa yp ap vdd vdd pmos_slvt nfin=5 l=21n  $ parallel pull-ups, 5 fins for the outside load
+Nmpb yp bp vdd vdd pmos_slvt nfin=5 l=21n
+Nmpc yp cp vdd vdd pmos_slvt nfin=5 l=21n
+Nmpd yp yn vss vdd pmos_slvt nfin=6 l=21n  $ pull-down follows yn, 6 fins for the outside load
+Nmna yn an x1 vss nmos_slvt nfin=6 l=21n   $ stack of three, 6 fins
+Nmnb x1 bn x2 vss nmos_slvt nfin=6 l=21n
+Nmnc x2 cn vss vss nmos_slvt nfin=6 l=21n
+Nmnu yn yp vdd vss nmos_slvt nfin=6 l=21n  $ pull-up follows yp, 6 fins for the outside load
+Cw_yp yp vss {cwire}
+Cw_yn yn vss {cwire}
+Cw_x1 x1 vss {cwire}
+Cw_x2 x2 vss {cwire}
+.ends hdffdual_nand3q

@@ -112,6 +112,14 @@ def test_arrivals_with_no_data_in_a_full_cycle_fail():
         divider.arrivals([0.0, 250e-12], [np.nan], 225e-12)
 
 
+def test_separate_keeps_the_first_edge_of_each_cluster():
+    edges = np.array([0.0, 3.0, 250.0, 500.0, 504.0, 506.0, 750.0]) * 1e-12
+    np.testing.assert_allclose(divider.separate(edges, 62.5e-12), np.array([0.0, 250.0, 500.0, 750.0]) * 1e-12)
+    np.testing.assert_allclose(divider.separate(edges[:1], 62.5e-12), [0.0])
+    with pytest.raises(ValueError):
+        divider.separate(edges[::-1], 62.5e-12)
+
+
 def test_latency_from_the_launching_edge():
     edges = taps()
     lag = divider.latency(edges, outputs(edges, [0, 13, 26]))

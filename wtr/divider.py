@@ -50,6 +50,14 @@ class Segment:
         return wrong + max(0, self.expected - len(self.periods))
 
 
+def separate(edges, gap):
+    """The first edge of each cluster: an edge within gap of the one before it is dropped."""
+    e = _edges(edges, "edges")
+    if e.size < 2:
+        return e
+    return e[np.concatenate([[True], np.diff(e) > gap])]
+
+
 def arrivals(clock_edges, data_edges, least_cycle):
     """Latest data edge after each clock edge, in every cycle at least least_cycle long.
 
