@@ -120,7 +120,10 @@ def controls(band, icp):
         decks.bits("bba", band, 4, "band_a"), decks.bits("bbb", band, 4, "band_b"),
         decks.bits("bicp", icp, 4, "icp"),
         "Rbias_en bias_en vdd_bench 1k",
-        "Rpre pre 0 1k", "Rbypass bypass 0 1k", "Rvwin vwin_clk 0 1k"])
+        "Rpre pre 0 1k", "Rbypass bypass 0 1k",
+        # Hold the window comparators latched: with vwin_clk low the macro's operating point
+        # fails at ff -40 C (gmin and source stepping both give up).
+        "Rvwin vwin_clk vdd_bench 1k"])
 
 
 def pump_enable(pumps):
