@@ -67,10 +67,13 @@ def run_offset(corner, code, point, seed, offset):
         up = float(np.mean(sp.pulse_widths(t, w["up_bp"], level, True, starts)[last]))
         dn = float(np.mean(sp.pulse_widths(t, w["dn_n"], level, False, starts)[last]))
 
+    hold = sp.POINTS[point] * corner.vdd
+    drift = max(np.max(np.abs(np.interp(bounds, t, w[name]) - hold)) for name in ("vctrl_a", "vctrl_b"))
+
     total = charge_a + charge_b
     return {"offset": float(np.mean((div_edges - ref_edges)[last])), "charge": float(np.mean(total[last])),
             "charge_a": float(np.mean(charge_a[last])), "charge_b": float(np.mean(charge_b[last])),
-            "swing": float(np.ptp(total[last])), "pulses": pulses, "up": up, "dn": dn,
+            "swing": float(np.ptp(total[last])), "pulses": pulses, "up": up, "dn": dn, "drift": drift,
             "r1": r1 * corner.rspread, "seconds": clock.time() - started}
 
 
@@ -86,6 +89,7 @@ def search(corner, code, point, seed, first, second):
         + ", ".join(f"{run['charge'] * 1e15:.3f} fC at {run['offset'] * 1e12:.1f} ps" for run in runs)
         + f"; largest cycle swing {max(run['swing'] for run in runs) * 1e15:.3f} fC; "
         f"at most {max(run['pulses'] for run in runs)} UP or DN pulse a cycle; "
+        f"controls within {max(run['drift'] for run in runs) * 1e3:.1f} mV of the point; "
         f"{sum(run['seconds'] for run in runs):.0f} s")
     return {"spe": root, "outside": outside, "vdiff": vdiff, "runs": runs}
 
