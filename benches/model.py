@@ -230,7 +230,10 @@ def parameter_file(corner, measured, noise=None, generator=None):
 # Model and co-simulation
 
 def model_runs(params, path, folder):
-    """Pump strikes at every N, cold lock at every N and the temperature ramps, in parallel workers."""
+    """Pump strikes at every N, cold lock at every N and the temperature ramps, in parallel workers.
+
+    A run that raises is kept as its error, so that the other runs still give their figures.
+    """
     jobs = {}
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         for n in N_RANGE:
@@ -243,7 +246,10 @@ def model_runs(params, path, folder):
             jobs[pool.submit(strike.pump_strikes, params, ns=(n,), report=print)] = ("strike", n)
         results = {}
         for future, key in jobs.items():
-            results[key] = future.result()
+            try:
+                results[key] = future.result()
+            except RuntimeError as error:
+                results[key] = error
             if key[0] != "strike":
                 say(f"{' '.join(f'{k:g}' if isinstance(k, float) else str(k) for k in key)}: {results[key]}")
     return results
@@ -316,22 +322,23 @@ def main():
     print(f"jitter_rms_ps = {jitter['jitter_rms_ps']:.3f}")
 
     # Pump strikes, cold lock and temperature ramps with the logic
-    try:
-        results = pieces.run("strikes and co-simulation", model_runs, params, path, folder)
-    except RuntimeError as error:
-        print(f"model: co-simulation failed: {error}", file=sys.stderr)
-        return 1
-    strikes = [results[("strike", n)] for n in N_RANGE]
-    print(f"pump_strike_ps = {max(s['pump_strike_ps'] for s in strikes):.2f}")
-    print(f"pump_strike_residual_ps = {max(s['pump_strike_residual_ps'] for s in strikes):.3g}")
-    cold = max((results[("cold", n)], n) for n in N_RANGE)
-    slips = sum(results[key]["slips"] for key in results if key[0] == "ramp")
-    say(f"slowest cold lock at N {cold[1]}")
-    print(f"cold_lock_us = {cold[0] * 1e6:.3f}")
-    print(f"ramp_slips = {slips}")
+    results = pieces.run("strikes and co-simulation", model_runs, params, path, folder)
+    failed = {key: value for key, value in results.items() if isinstance(value, Exception)}
+    for key, error in failed.items():
+        print(f"model: {' '.join(str(k) for k in key)} failed: {error}", file=sys.stderr)
+    if not any(key[0] == "strike" for key in failed):
+        strikes = [results[("strike", n)] for n in N_RANGE]
+        print(f"pump_strike_ps = {max(s['pump_strike_ps'] for s in strikes):.2f}")
+        print(f"pump_strike_residual_ps = {max(s['pump_strike_residual_ps'] for s in strikes):.3g}")
+    if not any(key[0] == "cold" for key in failed):
+        cold = max((results[("cold", n)], n) for n in N_RANGE)
+        say(f"slowest cold lock at N {cold[1]}")
+        print(f"cold_lock_us = {cold[0] * 1e6:.3f}")
+    if not any(key[0] == "ramp" for key in failed):
+        print(f"ramp_slips = {sum(results[key]['slips'] for key in results if key[0] == 'ramp')}")
 
     say(f"whole bench: {clock.time() - started:.0f} s wall")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
