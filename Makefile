@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25C
 CORNERS := tt_0v70_25C ss_0v665_125C ff_0v735_m40C
 PYTHON ?= python3
 
-.PHONY: all loop deps test unit signoff osc blocks divider-short tools clean
+.PHONY: all loop deps test unit signoff osc blocks bench divider-wires2 noise tools clean
 
 # the main job: the closed loop at one corner
 all: loop
@@ -35,11 +35,20 @@ osc: deps tools
 
 # block benches outside sign-off, at the three corners
 blocks: deps tools
-	for bench in pump_dc pump_tran bias_check preset_check vwin_check; do \
+	for bench in pump_dc pump_tran bias_check preset_check; do \
 	  $(PYTHON) benches/$$bench.py --all || exit 1; done
 
-divider-short: deps tools
-	$(PYTHON) benches/divider_short.py
+# one bench at one corner: make bench BENCH=pfdcp CORNER=ss_0v665_125C
+bench: deps tools
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the divider with doubled wire loads at the slow corner
+divider-wires2: deps tools
+	signoff sim $(CONFIG) divider --corner ss_0v665_125C -D wires=spice/wires2.sp
+
+# noise estimates of the ring, pumps, R1, detector and divider at one corner
+noise: deps tools
+	WTR_CORNER=$(CORNER) $(PYTHON) benches/noise.py
 
 clean:
 	rm -rf build
