@@ -17,6 +17,7 @@ DECISIONS = 6
 FIRST_EDGE_PS = 300
 PERIOD_PS = 600
 HIGH_PS = 300
+MAX_STEPS = (2e-12, 1.5e-12, 1e-12)
 
 # comparator: (reference, control under test, sign of the twin's distance, decision 1 above the trip)
 # The twin sits 20 mV inside the window, where a band step lands next to a control at the edge.
@@ -71,7 +72,7 @@ def unseeded(header):
     return "\n".join(lines)
 
 
-def deck(corner, header, cells, seed):
+def deck(corner, header, cells, seed, step=2e-12):
     """bias ladder and vwin with one seed's draw; every comparator bisected in turn."""
     nodeset = " ".join(f"v(xw.q{name})=0 v(xw.qb{name})={{vdd}}" for name in COMPARATORS)
     cycles = 1 + DECISIONS * len(COMPARATORS)
@@ -93,7 +94,7 @@ def deck(corner, header, cells, seed):
         "Nlhp hil hi vdd vdd pmos_lvt nfin=1 l=21n", "Nlhn hil hi 0 0 nmos_lvt nfin=1 l=21n",
         "Nllp lol lo vdd vdd pmos_lvt nfin=1 l=21n", "Nlln lol lo 0 0 nmos_lvt nfin=1 l=21n", "",
         "* The SR latches are bistable at the precharge point: a nodeset gives the operating point",
-        "* a side, and the first decision overwrites it. Trap at 2 ps, because larger steps",
+        "* a side, and the first decision overwrites it. Trap at 2 ps or less, because larger steps",
         "* collapse the time step as the latches regenerate.",
         f".nodeset {nodeset}",
         ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-15 rshunt=1e9",
@@ -102,7 +103,7 @@ def deck(corner, header, cells, seed):
         f"let read = {first_read}e-12",
         "set read = $&read",
         "stop when time = $read",
-        f"tran 2p {FIRST_EDGE_PS + (cycles + 1) * PERIOD_PS}p 0 2p",
+        f"tran {step:.3e} {FIRST_EDGE_PS + (cycles + 1) * PERIOD_PS}p 0 {step:.3e}",
         "let vhi_level = v(vhi)[0]", "let vlo_level = v(vlo)[0]", "let vdd_half = v(vdd)[0] / 2",
         "set vhi_level = $&vhi_level", "set vlo_level = $&vlo_level", "set vdd_half = $&vdd_half",
         "echo levels $vhi_level $vlo_level $vdd_half"]
@@ -150,7 +151,7 @@ def port_errors(log):
 def run_seed(corner, header, cells, seed):
     folder = spice.workdir(f"vwin/seed{seed:02d}")
     started = time.monotonic()
-    log = spice.run(deck(corner, header, cells, seed), folder, "vwin")
+    log = spice.run_stepped(lambda step: deck(corner, header, cells, seed, step), MAX_STEPS, folder, "vwin")
     return seed, log, time.monotonic() - started
 
 
