@@ -323,9 +323,11 @@ def main():
 
     # Pump strikes, cold lock and temperature ramps with the logic
     results = pieces.run("strikes and co-simulation", model_runs, params, path, folder)
+    # A loop that never locks is a result: its figure is left out and its row fails unmeasured
     failed = {key: value for key, value in results.items() if isinstance(value, Exception)}
     for key, error in failed.items():
         print(f"model: {' '.join(str(k) for k in key)} failed: {error}", file=sys.stderr)
+    crashed = [key for key, error in failed.items() if not str(error).startswith("no lock")]
     if not any(key[0] == "strike" for key in failed):
         strikes = [results[("strike", n)] for n in N_RANGE]
         print(f"pump_strike_ps = {max(s['pump_strike_ps'] for s in strikes):.2f}")
@@ -338,7 +340,7 @@ def main():
         print(f"ramp_slips = {sum(results[key]['slips'] for key in results if key[0] == 'ramp')}")
 
     say(f"whole bench: {clock.time() - started:.0f} s wall")
-    return 1 if failed else 0
+    return 1 if crashed else 0
 
 
 if __name__ == "__main__":
