@@ -129,7 +129,7 @@ def test_garbled_input_raises(call):
 
 def typical():
     from model.params import load
-    return load("tests/cases/typical_tt.json")
+    return load("tests/cases/design_tt.json")
 
 
 def test_loop_at_n16_uses_band_2_and_its_table_code():
@@ -139,7 +139,8 @@ def test_loop_at_n16_uses_band_2_and_its_table_code():
     print("N = 16:", row["band"], f"{row['bw_hz'] / 1e6:.2f} MHz", f"{row['pm_deg']:.1f} deg")
     assert row["band"] == 2
     assert row["icp_code"] == ICPTAB[2]
-    assert row["icp_a"] == pytest.approx(6.25e-6 * (1 + ICPTAB[2]), rel=1e-12)
+    pump = params["pump"]
+    assert row["icp_a"] == pytest.approx(0.5 * (pump["i_up_a"][ICPTAB[2]] + pump["i_dn_a"][ICPTAB[2]]), rel=1e-12)
 
     # The margins are those of the equations at the lock point's gain
     c2 = params["filter"]["c2_f"] + params["osc"]["c_ctrl_f"]

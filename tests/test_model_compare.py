@@ -24,7 +24,7 @@ R1 = 2 * ZETA / np.sqrt(ICP * 2 * KV / N * C1)
 
 
 def second_order_params():
-    data = copy.deepcopy(load("tests/cases/typical_tt.json"))
+    data = copy.deepcopy(load("tests/cases/design_tt.json"))
     data["pfd"] = {"on_up_s": 0.0, "on_dn_s": 0.0, "lock_offset_s": 0.0}
     data["pump"]["i_up_a"] = [ICP] * 16
     data["pump"]["i_dn_a"] = [ICP] * 16

@@ -12,7 +12,7 @@ T_REF = 4e-9
 
 @pytest.fixture(scope="module")
 def typical():
-    return load("tests/cases/typical_tt.json")
+    return load("tests/cases/design_tt.json")
 
 
 def cold_lock(macro, band=2, n=16, cycles=300):

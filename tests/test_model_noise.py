@@ -11,7 +11,7 @@ from model.params import check, load
 
 @pytest.fixture(scope="module")
 def typical():
-    return load("tests/cases/typical_tt.json")
+    return load("tests/cases/design_tt.json")
 
 
 def with_noise(params, vco_dbc=-300.0, pump=0.0, r1=0.0, pfd=0.0, ref=-400.0):

@@ -9,7 +9,7 @@ import pytest
 from model import params as parameters
 from model.oscillator import Oscillator
 
-TYPICAL = "tests/cases/typical_tt.json"
+TYPICAL = "tests/cases/design_tt.json"
 
 
 @pytest.fixture(scope="module")

@@ -15,7 +15,7 @@ T_REF = 4e-9
 
 @pytest.fixture(scope="module")
 def typical():
-    return load("tests/cases/typical_tt.json")
+    return load("tests/cases/design_tt.json")
 
 
 @pytest.fixture(scope="module")
@@ -111,7 +111,7 @@ def linear_step(params, row, times):
 def test_step_response_against_the_linear_loop(typical, lock16, step):
     v = lock16["vctrl_v"]
     offset = typical["pfd"]["lock_offset_s"]
-    run = run_cycles(typical, 150, 16, 2, 2, 3, (v, v), (v, v), offset + step)
+    run = run_cycles(typical, 150, 16, 2, 2, lock16["icp_code"], (v, v), (v, v), offset + step)
     response = (run["error_s"] - run["error_s"][-1]) / (run["error_s"][0] - run["error_s"][-1])
     known = linear_step(typical, lock16, np.arange(150) * T_REF)
     print(f"overshoot: model {-response.min():.3f}, linear {-known.min():.3f}")

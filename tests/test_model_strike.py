@@ -10,7 +10,7 @@ from model.phase import Loop
 
 @pytest.fixture(scope="module")
 def typical():
-    return load("tests/cases/typical_tt.json")
+    return load("tests/cases/design_tt.json")
 
 
 def test_strike_current_carries_q():

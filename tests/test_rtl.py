@@ -60,8 +60,17 @@ def test_every_register_is_three_copies_after_synthesis(synthesised):
     assert before and len(copies) == len(before), "a flip-flop outside the triplicated registers"
     bits = sum(int(cell["parameters"]["WIDTH"], 2) for cell in before)
     after = flip_flops(netlist["modules"]["wtr_ctrl"])
-    print(f"{len(before)} register copies of {bits} bits in all, {len(after)} flip-flops after synthesis")
-    assert len(after) == bits
+
+    # A bit whose three copies all became constants (a table bit that is always 0) has no
+    # register left to upset; a merge leaves some copies on nets, which this still catches.
+    constant = 0
+    for cell in netlist["modules"]["wtr_ctrl"]["cells"].values():
+        if cell["type"].startswith("wtr_voter"):
+            a, b, c = (cell["connections"][port] for port in "abc")
+            constant += sum(1 for bit in zip(a, b, c) if all(isinstance(x, str) for x in bit))
+    print(f"{len(before)} register copies of {bits} bits in all, {len(after)} flip-flops after "
+          f"synthesis, {constant} voted bits constant in all three copies")
+    assert len(after) == bits - 3 * constant
 
 
 def test_a_voter_for_every_register(synthesised):
