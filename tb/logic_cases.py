@@ -1,11 +1,13 @@
 """Cases of the logic bench"""
 
+import copy
 import math
 
 import cocotb
 from cocotb.handle import HierarchyObject
 from cocotb.triggers import FallingEdge, ReadOnly
 
+from model.params import check
 from tb.harness import (BAND, COUNT, CTRL, ICPTAB, ICPTAB0, ICPTAB1, NDIV, PERIOD_PS, STATUS,
                         TYPICAL, Bench, load, scaled)
 
@@ -97,6 +99,31 @@ async def flip_every_register(bench, checks):
         width = len(copy)
         copy.value = ~int(copy.value) & ((1 << width) - 1)
     return len(registers)
+
+
+def stronger_drift(params, power):
+    """A copy whose ring moves with temperature as the measured one raised to a power.
+
+    The measured tt ring keeps the 4.0 GHz control inside the window from -40 to 125 C, so a
+    drift case takes a ring whose frequency ratio to 25 C is that of the table squared.
+    """
+    drifting = copy.deepcopy(params)
+    osc = drifting["osc"]
+    home = osc["temps_c"].index(25.0)
+
+    def bent(rows, base):
+        return [b * (a / b) ** power for a, b in zip(rows, base)]
+
+    for index in range(len(osc["temps_c"])):
+        if index == home:
+            continue
+        osc["f_hz"][index] = [row if row is None or osc["f_hz"][home][code] is None
+                              else bent(row, osc["f_hz"][home][code])
+                              for code, row in enumerate(osc["f_hz"][index])]
+        osc["f_mid_hz"][index] = bent(osc["f_mid_hz"][index], osc["f_mid_hz"][home])
+        for rows in osc["f_split_hz"].values():
+            rows[index] = bent(rows[index], rows[home])
+    return check(drifting)
 
 
 def between(params, low_code, share):
@@ -426,9 +453,9 @@ def steps(bench, since):
     return [(when, text) for when, text in bench.events if when >= since and text.startswith("band_")]
 
 
-@case("drift steps up and down in lock (25 to 125 to -40 C)")
+@case("drift steps up and down in lock (25 to 125 to -40 C, twice the measured ring drift)")
 async def drift_up_down(dut, checks):
-    bench = await cold_lock(dut, checks, n=16)
+    bench = await cold_lock(dut, checks, n=16, params=stronger_drift(PARAMS, 2))
     start = bench.now_s()
     bench.ramp = (start, 4e-6, 25.0, 125.0)
     follow = await bench.until(lambda b: b.pins["band_b"] != 2, 8e-6)
@@ -473,9 +500,9 @@ async def flips_in_search(dut, checks):
     return bench
 
 
-@case("one copy of each triplicated register flipped mid-drift")
+@case("one copy of each triplicated register flipped mid-drift (twice the measured ring drift)")
 async def flips_in_drift(dut, checks):
-    bench = await cold_lock(dut, checks, n=16)
+    bench = await cold_lock(dut, checks, n=16, params=stronger_drift(PARAMS, 2))
     bench.ramp = (bench.now_s(), 4e-6, 25.0, 125.0)
     stepped = await bench.until(lambda b: b.pins["band_a"] != 2, 8e-6)
     checks.expect(stepped, "no drift step")
