@@ -14,7 +14,8 @@ WORKERS = 2
 TWIN_MV = 20.0
 SEARCH_MV = 40.0
 DECISIONS = 6
-FIRST_EDGE_PS = 300
+POWER_RAMP_PS = 100
+FIRST_EDGE_PS = 3300
 PERIOD_PS = 600
 HIGH_PS = 300
 MAX_STEPS = (2e-12, 1.5e-12, 1e-12)
@@ -74,14 +75,16 @@ def unseeded(header):
 
 def deck(corner, header, cells, seed, step=2e-12):
     """bias ladder and vwin with one seed's draw; every comparator bisected in turn."""
-    nodeset = " ".join(f"v(xw.q{name})=0 v(xw.qb{name})={{vdd}}" for name in COMPARATORS)
     cycles = 1 + DECISIONS * len(COMPARATORS)
+    levels_read = FIRST_EDGE_PS - 10
     first_read = FIRST_EDGE_PS + HIGH_PS - 10
+    vdd = corner.vdd
     lines = [
         "* vwin: comparator trip points", unseeded(header), mismatch.apply(cells), decks.DRIVER,
         mismatch.seed_option(seed), "",
         "* supplies and the bias ladder",
-        "Vdd vdd 0 {vdd}", "Vdd_bench vdd_bench 0 {vdd}", "Ven en 0 {vdd}",
+        f"Vdd vdd 0 pwl(0 0 {POWER_RAMP_PS}p {{vdd}})", f"Vdd_bench vdd_bench 0 pwl(0 0 {POWER_RAMP_PS}p {{vdd}})",
+        f"Ven en 0 pwl(0 0 {POWER_RAMP_PS}p {{vdd}})",
         "Xb en 0 0 0 0 0 0 0 0 pa na pb nb vpre vhi vlo vdd 0 bias", "",
         "* controls: each a filter's C2 node",
         "Vsa sa 0 {0.5*vdd}", "Rsa sa vctrl_a 50", "Cca vctrl_a 0 {1p*cspread}",
@@ -93,20 +96,22 @@ def deck(corner, header, cells, seed, step=2e-12):
         "Xw vctrl_a vctrl_b clk vhi vlo hi lo vdd 0 vwin",
         "Nlhp hil hi vdd vdd pmos_lvt nfin=1 l=21n", "Nlhn hil hi 0 0 nmos_lvt nfin=1 l=21n",
         "Nllp lol lo vdd vdd pmos_lvt nfin=1 l=21n", "Nlln lol lo 0 0 nmos_lvt nfin=1 l=21n", "",
-        "* The SR latches are bistable at the precharge point: a nodeset gives the operating point",
-        "* a side, and the first decision overwrites it. Trap at 2 ps or less, because larger steps",
-        "* collapse the time step as the latches regenerate.",
-        f".nodeset {nodeset}",
+        "* Start from zero and power up, because at ff -40 C no operating point is found with the",
+        "* SR latches bistable. The references start at the ladder's ratios, since the 1 pF on each",
+        "* settles with a 700 ps common mode. Trap at 2 ps or less, because larger steps collapse",
+        "* the time step.",
+        f".ic v(vhi)={0.65 * vdd:.6g} v(vlo)={0.35 * vdd:.6g}",
         ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-15 rshunt=1e9",
         ".control",
-        "* a first cycle that is not judged, then the levels at the operating point",
-        f"let read = {first_read}e-12",
-        "set read = $&read",
-        "stop when time = $read",
-        f"tran {step:.3e} {FIRST_EDGE_PS + (cycles + 1) * PERIOD_PS}p 0 {step:.3e}",
-        "let vhi_level = v(vhi)[0]", "let vlo_level = v(vlo)[0]", "let vdd_half = v(vdd)[0] / 2",
+        "* the settled levels before the first edge, then a first cycle that is not judged",
+        f"stop when time = {levels_read}e-12",
+        f"tran {step:.3e} {FIRST_EDGE_PS + (cycles + 1) * PERIOD_PS}p 0 {step:.3e} uic",
+        "let n = length(time) - 1",
+        "let vhi_level = v(vhi)[n]", "let vlo_level = v(vlo)[n]", "let vdd_half = v(vdd)[n] / 2",
         "set vhi_level = $&vhi_level", "set vlo_level = $&vlo_level", "set vdd_half = $&vdd_half",
-        "echo levels $vhi_level $vlo_level $vdd_half"]
+        "echo levels $vhi_level $vlo_level $vdd_half",
+        f"let read = {first_read}e-12",
+        "set read = $&read"]
     for name in COMPARATORS:
         lines += search(name)
     lines += [".endc", ".end", ""]
@@ -148,10 +153,10 @@ def port_errors(log):
     return errors
 
 
-def run_seed(corner, header, cells, seed):
+def run_seed(corner, header, cells, seed, steps=MAX_STEPS):
     folder = spice.workdir(f"vwin/seed{seed:02d}")
     started = time.monotonic()
-    log = spice.run_stepped(lambda step: deck(corner, header, cells, seed, step), MAX_STEPS, folder, "vwin")
+    log = spice.run_stepped(lambda step: deck(corner, header, cells, seed, step), steps, folder, "vwin")
     return seed, log, time.monotonic() - started
 
 
@@ -162,10 +167,12 @@ def main():
     print(f"vwin: {corner.name}, seeds {SEEDS.start}..{SEEDS.stop - 1}, {WORKERS} at a time", flush=True)
 
     # simulate the seeds
+    # A step that collapses one seed is dropped for the seeds after it, since each attempt costs minutes.
+    steps = spice.Steps(MAX_STEPS)
     worst = {}
     failed = False
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(run_seed, corner, header, cells, seed) for seed in SEEDS]
+        jobs = [pool.submit(run_seed, corner, header, cells, seed, steps) for seed in SEEDS]
         for seed, job in zip(SEEDS, jobs):
             try:
                 _seed, log, seconds = job.result()

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import vwin
-from wtr import trip
+from wtr import spice, trip
 
 
 def comparator(offset, rising=True):
@@ -138,3 +138,22 @@ def test_the_header_seed_gives_way_to_the_run_seed():
     assert "seed" not in text
     assert ".options reltol=1e-3" in text and ".include models.pm" in text and ".temp 25" in text
     assert ".option\n" not in text + "\n"
+
+
+def test_the_deck_powers_up_before_the_first_edge():
+    cells = "Nn1 d g 0 0 nmos_lvt nfin=1 l=21n\n"
+    corner = spice.Corner("ff_0v735_m40C", "ff", 0.735, -40, 1, 1)
+    text = vwin.deck(corner, ".temp -40\n", cells, 3, 1e-12)
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    assert tran.split()[-1] == "uic"
+    assert ".nodeset" not in text
+    assert "Vdd vdd 0 pwl(0 0 " in text and "Ven en 0 pwl(0 0 " in text
+
+    # settle the 1 pF references through about 455 Ohm for seven time constants
+    assert vwin.FIRST_EDGE_PS >= 7 * 455 * 1e-12 * 1e12
+
+    # start the references at the ladder's ratios and read them before the first edge
+    assert ".ic v(vhi)=0.47775 v(vlo)=0.25725" in text
+    assert f"stop when time = {vwin.FIRST_EDGE_PS - 10}e-12" in text
+    assert "v(vhi)[0]" not in text and "let vhi_level = v(vhi)[n]" in text
+    assert ".options seed=3" in text
