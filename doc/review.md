@@ -1,27 +1,44 @@
 # Design review table
 
-The architecture was reviewed once before any circuit was drawn, by reading and hand
-calculation against the specification's limits. Each finding below names the test or run of this
-project that covers it and where that stands. A finding whose test or run is not built yet says so,
-and its part stands in `signoff/pending`. The cases of the second review of the plan are in
-`doc/design_review.rst`.
+The architecture was reviewed before any circuit was drawn, and again after the first closed loop
+on transistors (revision 2), by reading and hand calculation against the specification's limits.
+Each finding below names the test or run of this project that covers it and where that stands. A
+finding whose test or run is not built yet says so, and its part stands in `signoff/pending`. The
+cases of the second review of the plan are in `doc/design_review.rst`.
+
+## First review
 
 | # | finding | fix in the design | test or run | status |
 |---|---|---|---|---|
-| DR-1 | twin filters sized for half the loop gain | each filter sized for the whole Kvco of both controls; the loop bench measures Kvco of each control at the corner | `tests/test_loopcalc.py::test_twin_pumps_equal_one_pump_into_the_halved_filter` (two pumps into two filters equal one pump of 2 Icp into the halved filter); the model's linear analysis from measured Kvco | unit test passes; the model bench is not built yet (pending) |
-| DR-2 | bandwidth taken as crossover, PFD delay halved, R1 C1 spread ignored | closed-loop -3 dB bandwidth, crossover 6.2 MHz, b = 30, PFD half-period delay in the loop gain | `tests/test_loopcalc.py::test_second_order_loop` and `::test_pfd_delay_costs_its_phase` (second-order loop's -3 dB point and margin; the margin's drop by the half-period delay); rows bandwidth_min, bandwidth_max, phase_margin | unit tests pass; the rows wait for the model bench (pending) |
-| DR-3 | band search leaves the control outside the window | nearer of two codes, ACQUIRE timeout, CAL_FAIL by half a span | logic bench cases (between two codes, each end code, out of range) | logic not built yet (pending) |
-| DR-4 | lock detector samples where a locked divider edge sits | counts read on the falling edge of clk_ref; loss of lock on a running error | logic bench (zero offset, drift steps in lock, a true slip) | logic not built yet (pending) |
-| DR-5 | r_tie too large; window watched one control | r_tie 10 kOhm in `spice/wettwinring.sp`; `spice/vwin.sp` compares both controls | loop bench prints `vctrl_diff_mv` from its settling run; `benches/vwin_check.py` with either control out alone; pfdcp bench per seed | loop and vwin checks run; pfdcp not built yet (pending) |
-| DR-6 | the model needs oscillator data no bench measured | the model script makes its own oscillator table | model bench table at every corner | model not built yet (pending) |
-| DR-7 | temperature inversion at low supply | osc rows at -40 and 125 C of every corner | osc bench (range_low, range_high, band_overlap at both temperatures); `make crossings` | osc bench runs; crossings run not built yet (pending) |
-| DR-8 | single upsets in the logic reach the loop | triplicated state and control outputs, voter last | logic bench register-copy flips | logic not built yet (pending) |
-| DR-9 | divider too slow at ss with split-output flops | terminal count registered a cycle early | `benches/divider_short.py` (ss, doubled wires, one input cycle at 72 %); strike_edges | divider deck runs (figure in the README); strike bench not built yet (pending) |
-| DR-10 | static phase error from the reset loop and mismatch | on-time budget, current sources of at least 8 unit devices, replica bias | static_phase over 10 seeds (pfdcp bench) | pfdcp not built yet (pending) |
-| DR-11 | CI time far below transistor simulation cost | two-run loop form, measured bench times | README's bench timing table, from the measured run | recorded in the README |
-| DR-12 | UP polarity at the pump's PMOS switch | PFD ends in an hinv giving up_bp | loop bench's transistor run, `sign_errors` (row lock_sign) | runs in CI |
-| DR-13 | divider clocked after the bypass mux | outbuf's div_tap ahead of the mux | logic bench bypass-exit case; a deck that counts div_tap with bypass high | not built yet (pending) |
-| DR-14 | preset through R1 into C1, too late | preset gates on the C1 nodes from BIAS on | `benches/preset_check.py` prints the preset settling time; cold_lock | settling checked; cold_lock waits for the model (pending) |
-| DR-15 | bare bias nodes swing under a strike | at least 2.5 pF on each bias node in `spice/bias.sp` | bias nodes in the strike list | strike bench not built yet (pending) |
-| DR-16 | cold-lock budget left out the lock windows | recounted to 3.5 us | cold_lock (model with the logic) | not built yet (pending) |
-| DR-17 | bypass exit, NDIV write while locked, missing macro ports | defined in the architecture; div_rst and vco_en are macro ports | logic bench mode-change cases | ports exist in `spice/wettwinring.sp`; logic not built yet (pending) |
+| DR-1 | twin filters sized for half the loop gain | each filter sized for the whole Kvco of both controls | `tests/test_linear.py::test_twin_pumps_equal_one_pump_into_the_halved_filter`; the model bench's loop analysis from the measured Kvco of both controls (`model/linear.py`) | unit test passes; rows bandwidth_min, bandwidth_max, phase_margin run at every corner |
+| DR-2 | bandwidth taken as crossover, PFD delay halved, R1 C1 spread ignored | closed-loop -3 dB bandwidth with the PFD's half-period delay, filter values with the corner's spread | `tests/test_linear.py::test_second_order_loop` and `::test_pfd_delay_costs_its_phase`; rows bandwidth_min, bandwidth_max, phase_margin | unit tests pass; rows run at every corner |
+| DR-3 | band search leaves the control outside the window | nearer of two codes, ACQUIRE timeout, CAL_FAIL by half a span | logic bench cases "target between codes 2 and 3", "target beyond code 0", "target beyond code 15", "band-hold at code 15" | pass |
+| DR-4 | lock detector samples where a locked divider edge sits | counts read on the falling edge of clk_ref; loss of lock on a running error | logic bench cases "cold lock at N = 10, 13, 16", "drift steps up and down in lock", "one extra and one missing div_clk edge in lock" | pass |
+| DR-5 | r_tie too large; window watched one control | r_tie 10 kOhm; comparators on both controls | pfdcp bench prints `vctrl_diff_mv` over its seeds; vwin bench runs both controls 20 mV apart | both run at every corner |
+| DR-6 | the model needs oscillator data no bench measured | the model bench makes its own table (`wtr/osctable.py`) | the table at every corner; `tests/test_model_params.py::test_grid_point_is_returned_exactly` | runs at every corner; unit test passes |
+| DR-7 | temperature inversion at low supply | osc rows at -40 and 125 C of every corner | osc bench (range_low, range_high, band_overlap at both temperatures); `make crossings` | osc bench met; crossings run not made yet (pending) |
+| DR-8 | single upsets in the logic reach the loop | triplicated state and control outputs, voter last, kept through synthesis | logic bench cases "one copy of each triplicated register flipped" mid-search, mid-drift and in lock; `tests/test_rtl.py` (three copies and a voter for every register after synthesis, a voter last before every macro pin) | pass |
+| DR-9 | divider too slow at ss with split-output flops | dual-phase flip-flops, registered borrows and terminal count | divider bench (row divider_count) at every corner; the doubled-wire run by hand (`make divider-wires2`) | met; see the README |
+| DR-10 | static phase error from the reset loop and mismatch | on-time budget, current sources of at least 8 unit devices, replica bias | pfdcp bench (row static_phase) over 10 seeds at mid and the three worst at vlo and vhi | see the README and `signoff/pending` |
+| DR-11 | CI time far below transistor simulation cost | two-run loop form, measured bench times | the README's bench timing table, from a measured run | recorded in the README |
+| DR-12 | UP polarity at the pump's PMOS switch | PFD ends in an hinv giving up_bp | loop bench's transistor run, `sign_errors` (row lock_sign) | met |
+| DR-13 | divider clocked after the bypass mux | outbuf's div_tap ahead of the mux | logic bench cases "bypass entered and left" and "bypass entered with the ring stopped, then left" (a search after bypass locks) | pass |
+| DR-14 | preset through R1 into C1, too late | preset gates on the C1 nodes from BIAS on | the model bench prints `preset_settle_ns`; row cold_lock | runs at every corner |
+| DR-15 | bare bias nodes swing under a strike | at least 2.5 pF on each bias node | bias nodes in the strike list | strike bench not built yet (pending) |
+| DR-16 | cold-lock budget left out the lock windows | recounted to 3.5 us | row cold_lock (model with the logic) | runs at every corner |
+| DR-17 | bypass exit, NDIV write while locked, missing macro ports | defined in the logic | logic bench cases "NDIV write while locked", "bypass entered and left", "reset asserted in LOCKED", "disable in LOCKED", "mode changes in lock" | pass |
+
+## Review of revision 2
+
+| # | finding | fix in the design | test or run | status |
+|---|---|---|---|---|
+| DR-18 | a band step lands inside the comparators' offsets, so drift hunts | comparator input pairs of 16 units and latch pairs of 8; no step back within 20 us; codes hold at an end and never wrap | vwin bench (row vwin_offset, 15 mV, the bound that the landing margin takes); model bench `landing_margin_mv` (row landing_margin); logic bench cases "lock at code 0 with the window flag set" and "drift steps up and down in lock" | see the README and `signoff/pending` |
+| DR-19 | a reset or disable in LOCKED cuts a clk_out pulse | ring select cleared only while rc is low, and a ring-enable latch that closes only while rc is low | bypass bench (rows bypass_pulse, bypass_handover) at ten rc phases and with the ring parked; logic bench cases "reset asserted in LOCKED" and "disable in LOCKED" | met at every corner |
+| DR-20 | model agreement judged run artefacts, not the model | comparison from the settling run's third cycle, each run from its own final phase; lock offset from separate UP and DN on-times; icp from ICPTAB | loop bench `model_error_pct` (row model_agreement); `tests/test_model_compare.py::test_closed_form_second_order_step_is_reproduced` | see the README |
+| DR-21 | a strike on the divider's CMOS copy reads as a slip | merge into div_clk sized for three times the strike's peak at ss (148 uA or more a device); loss of lock on a running error of two | logic bench case "one extra and one missing div_clk edge in lock"; the divider sweep judged at divp and div_clk | logic case passes; divider sweep not built yet (pending) |
+| DR-22 | CI time: the benches as sized need 75 to 165 minutes | CPU budget a bench, model table from slow sweeps at the lock bands, pfdcp at 10 seeds | the README's bench timing table | recorded in the README |
+| DR-23 | `vctrl_diff_mv` means nothing in a run without mismatch | printed by the pfdcp bench for each seed | pfdcp bench | runs at every corner |
+| DR-24 | the behavioural ring loaded each control with 2 fF | the settling run loads each control with the ring's own gate capacitance | loop bench settling run | in the bench |
+| DR-25 | outbuf, PFD and bias nodes outside the listed strikes | rows of the project's own | strike bench | not built yet (pending) |
+| DR-26 | the ten-cycle transistor run is not started in lock | the settling run's ring fitted to the free-running macro; the transistor run starts from the settling run's C1 voltages | loop bench rows transistor_error and transistor_drift | see the README |
+| DR-27 | the divider's first period after div_rst is 15 whatever N is | q0 and the terminal count stored inverted, so the clear leaves the terminal state | divider bench `first_period_errors` at every N, counted in row divider_count | met at every corner |
