@@ -2,9 +2,7 @@ Second review of the plan
 =========================
 
 The plan was read again against the specification, and four cases were worked through by hand.
-Each case that held is kept below with its severity, the fix or the reason for none, and the test
-or run that covers it. Cases for the logic, which is not built yet, stand in ``signoff/pending``
-with the rule that the logic must follow.
+Each case that held is kept below with its severity, the fix, and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +20,9 @@ with the rule that the logic must follow.
      - high
      - ``clk_out`` stays on the reference from reset, before every search and re-acquisition and
        in CAL_FAIL, and returns to the ring only in LOCKED.
-     - Not built yet: logic bench, with the shortest ``clk_out`` period checked in the
-       co-simulation (pending row ``clk_out_on_reference``).
+     - Logic bench: every case checks that ``clk_out`` is on the ring only in LOCKED, and the case
+       "clk_out's shortest period during every search" finds 4.000 ns (the reference) over every
+       search cycle.
    * - SR-2
      - The twin-fed inverters alone form a six-inversion loop, a latch (ring A 111, ring B 000);
        with the twin-fed inverter as strong as the own one a strike can park the rings there, and
@@ -34,7 +33,8 @@ with the rule that the logic must follow.
        ``vco_en`` low before searching when ``div_clk`` is missing.
      - ``benches/twin_start.py`` (bench ``twin``, row ``twin_start``): the rings start from
        A = 111, B = 000 at 0.35 vdd and code 15 and must run in sync, at -40 and 125 C of every
-       corner. The ``vco_en`` pulse is not built yet (pending row ``ring_restart``).
+       corner. Logic bench case "loss of lock with div_clk gone": ``vco_en`` is pulsed low for 64 ns,
+       then a new search runs and the loop locks again.
    * - SR-3
      - A bypass mux that switches only while both clocks are low hangs when the ring has stopped
        with its merged clock high, or when ``vco_en`` falls together with bypass and the ring-side
@@ -44,13 +44,16 @@ with the rule that the logic must follow.
        ring-side select is cleared asynchronously while ``vco_en`` is low. The logic must enter
        bypass before lowering ``vco_en``: dropping ``vco_en`` while the ring is selected cuts one
        pulse to 38 ps (tt).
-     - Bypass raised with the ring stopped hands over to the reference (a deck of the outbuf at
-       tt, run once; not yet a bench). The handover order is not built yet (pending row
-       ``bypass_handover``).
+     - Bypass bench (rows ``bypass_pulse`` and ``bypass_handover``): bypass raised with the ring
+       parked, and bypass raised with ``vco_en`` dropped together at ten phases of the ring clock,
+       at every corner. Logic bench cases "bypass entered and left" (``vco_en`` falls 8 cycles after
+       bypass) and "bypass entered with the ring stopped" (at once when ``div_clk`` is missing).
    * - SR-4
      - In band-hold, one cycle slip leaves the running count error at +1 or -1 for good, so lock
        never returns and loss of lock stays set while the clock is good.
      - medium
      - While unlocked, in every mode, the running count restarts whenever a window ends with a
        non-zero error; the sticky flag is kept.
-     - Not built yet: a slip in band-hold as a logic bench case (pending row ``band_hold_slip``).
+     - Logic bench case "band-hold with one cycle slip": lock returns 0.46 us after the slip. The
+       planted fault ``tests/faults/logic_running_count.patch`` removes the restart, and the logic
+       bench then fails.

@@ -37,9 +37,13 @@ package wtr_pkg;
     localparam int SEARCH_STEPS = 5;
     localparam logic [3:0] FIRST_TRIAL = 4'd8;
 
-    // Half a band's span over the window, in counts of 64. Each band spans 25 to 27 % of its preset
-    // frequency at tt (osc bench), so half a span is 8 counts.
-    localparam int HALF_SPAN_COUNTS = 8;
+    // Reach of an end code from the preset, in counts of 64, beyond which the search fails at
+    // once. The model bench's tables give up to 12 counts from the preset down to vlo (code 15 at
+    // ff -40 C and tt -40 C) and up to 9 up to vhi (code 0 at ss -40 C); one figure of 8, from the
+    // tt bands alone, failed a reachable N = 10 at ff -40 C. A target between the reach and these
+    // limits ends in CAL_FAIL through the acquisition time-outs.
+    localparam int REACH_FAST_COUNTS = 10;
+    localparam int REACH_SLOW_COUNTS = 13;
 
     // lock detector
     localparam int WINDOW_CYCLES  = 32;

@@ -173,14 +173,14 @@ module wtr_sequencer
                             end
                             band_b_next = band_a_next;
                         end else begin
-                            // neighbour counted: keep the nearer, fail only beyond half a span at an end
+                            // neighbour counted: keep the nearer, fail only beyond an end code's reach
                             band_a_next = chosen;
                             band_b_next = chosen;
                             last_count_next = {chosen, chosen_total};
-                            if (chosen == 4'd0 && chosen_total < 8'(TARGET_COUNT - HALF_SPAN_COUNTS)) begin
+                            if (chosen == 4'd0 && chosen_total < 8'(TARGET_COUNT - REACH_FAST_COUNTS)) begin
                                 state_next = STATE_CAL_FAIL;
                                 cal_end_next = END_FAST;
-                            end else if (chosen == 4'd15 && chosen_total > 8'(TARGET_COUNT + HALF_SPAN_COUNTS)) begin
+                            end else if (chosen == 4'd15 && chosen_total > 8'(TARGET_COUNT + REACH_SLOW_COUNTS)) begin
                                 state_next = STATE_CAL_FAIL;
                                 cal_end_next = END_SLOW;
                             end else begin

@@ -2,9 +2,10 @@
 
 wettwinring multiplies a 250 MHz reference by N = 10 to 16 and delivers 2.5 to 4.0 GHz on
 `clk_out`. It runs from one 0.7 V +-5 % supply from -40 to 125 C on the ASAP7 predictive FinFET
-models. The macro is analog (SPICE, `spice/wettwinring.sp`); the control logic that drives its
-codes and enables is a separate SystemVerilog block, not built yet. Figures below are from the
-schematic and name their bench; the README gives the run and the sign-off verdict.
+models. The macro is analog (SPICE, `spice/wettwinring.sp`), and the control logic that drives
+its codes and enables is a separate SystemVerilog block (`rtl/wtr_ctrl.sv`, registers in
+`doc/registers.md`). Figures below name their bench and say whether they come from the schematic
+or the model. The README gives the run and the sign-off verdict.
 
 ## Pins
 
@@ -20,14 +21,15 @@ schematic and name their bench; the README gives the run and the sign-off verdic
 | vco_en | in | rings on; low parks a0 and b0 high, so the merged ring clock rests low |
 | pre | in | preset: holds both C1 nodes at 0.5 vdd |
 | pfd_en | in | detector and pumps on; low clears both detector flip-flops |
-| div_rst | in | holds the divider cleared; the count restarts from 1111 on release |
+| div_rst | in | holds the divider cleared; the first period after release is N |
 | bypass | in | selects the reference on clk_out, switching only while both clocks are low |
 | vwin_clk | in | sampling clock of the window comparators |
 | vhi, vlo | out | a control above 0.65 vdd (vhi) or below 0.35 vdd (vlo), held between samples |
 | vdd, vss | supply | 0.7 V +-5 % |
 
-Every control input is static CMOS logic from the reference domain. During a run started from
-preset codes, the loop bench holds bias_en, vco_en and pfd_en high and pre, bypass and vwin_clk low.
+Every control input is static CMOS logic from the reference domain, driven by wtr_ctrl through a
+voter of three register copies. During a run started from preset codes, the loop bench holds
+bias_en, vco_en, pfd_en and vwin_clk high and pre and bypass low.
 
 ## Operation
 
@@ -43,7 +45,9 @@ about 12 ps after the reference at tt.
 only by p devices and the n-output node only by n devices (thesis, III-B). The p-output swings
 from about |Vtp| to vdd and drives only PMOS gates; the n-output swings from vss to about vdd - Vtn
 and drives only NMOS gates. The flip-flop is the six-NAND resettable one, its output gate taking
-the clear directly, so the detector's reset loop is one gate from clear to output.
+the clear directly. The detector's reset is held for four gate delays past its cause through a
+3-input NAND of its own, so that the flip-flops' internal gates settle before the clear ends; a
+shorter reset let mismatched flip-flops set again while their clock was still high.
 
 **Pumps and filters.** Each pump steers its UP and DN currents through dummy switches into a
 replica node between pulses. A replica amplifier trims the DN gate so that DN equals UP with the
@@ -66,13 +70,44 @@ splits equally between them. A fixed MOS gate load sets code 0, and binary switc
 
 **Output buffer.** a0 and b0 each drive half of a merging inverter, so a strike on one ring is
 outvoted. A tap ahead of the mux clocks the divider, so the divider counts the ring even in
-bypass. The bypass mux has a falling-edge select flip-flop on each side; the ring side is cleared
-while vco_en is low, so the mux cannot wait on a stopped ring.
+bypass. The bypass mux has a falling-edge select flip-flop on each side. The ring side is cleared
+by the NOR of vco_en and the ring clock, so only while the ring clock is low, and a ring-enable
+latch that is open only while the ring clock and a delayed copy of it are low gates the ring
+clock. A reset or disable that drops vco_en together with raising bypass therefore cuts no
+clk_out pulse, and the mux cannot wait on a stopped ring, since the parked rings hold the ring
+clock low.
 
-**Divider.** A 4-bit split-output down-counter loads N at its terminal state; the terminal count
-is registered one cycle early, so every flip-flop input is one gate and its buffer behind a
-flip-flop. Every D input is buffered (thesis, III-F). q3 gives one rising edge every N input
-cycles.
+**Divider.** A 4-bit split-output down-counter loads N at its terminal state. Its flip-flops
+(`hdffdual`) give both output phases, so the next state needs no complement gates, and the
+terminal count and the borrows into bits 2 and 3 are registered one cycle early, so every D input
+is one gate and its buffer behind a flip-flop (thesis, III-F). q0 and the terminal count are
+stored inverted, so the clear leaves the terminal state and the first period after div_rst is N.
+The split pair drives the PFD, and a CMOS merge whose every device carries at least 148 uA at ss,
+three times a strike's 42 uA peak, drives div_clk for the logic.
+
+**Window comparators.** Four clocked comparators compare both controls against vhi_ref and
+vlo_ref. Each input pair is 16 units of 4 fins a side and each latch pair 8 units, and each
+reference level carries 1 pF against the comparators' kickback.
+
+**Control logic.** wtr_ctrl runs from the reference. After reset it holds clk_out on the
+reference. Once enabled it turns on the bias with the preset (0.5 us), searches the band with the
+detector off (binary over 16 codes, 8 cycles to settle and 64 to count a code, the neighbouring
+code counted too and the nearer kept), closes the loop by releasing div_rst on a reference edge,
+and waits for lock (a running count error of 0 over 4 windows of 32 cycles) for at most 2 us
+before one new search and then CAL_FAIL. Only in LOCKED does clk_out return to the ring. Loss of
+lock is a running count error of two either way or no div_clk for 16 cycles; a held error of one
+counts as a slip. In normal mode the window comparators are sampled every 16 cycles, and four
+samples out of the window step band_a by one code toward the centre, then band_b once lock holds
+two windows. No step goes back within 20 us, and a code at an end holds. The pump code follows
+ICPTAB at the mean of the two band codes, rounded up. Every state register and every control
+output is three copies with a voter last.
+
+**Phase model.** The model (`model/`, `doc/model.md`) holds the detector with its measured
+on-times and lock offset, both pumps with their measured currents, both filters with r_tie solved
+exactly between events, the oscillator from its measured table over both controls, both codes and
+temperature, and the divider. It gives the loop's bandwidth and phase margin at every N, the
+jitter estimate, the pump strike and, run against the RTL in Icarus, cold lock and the
+temperature ramp.
 
 ## Characteristics
 

@@ -17,14 +17,31 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   parallel. DN now reaches the pumps one gate later than UP, and the loop settles with the divider
   about 12 ps late at tt (loop bench). The reset-loop on-time has not been measured again since
   the output stage was widened; the pfdcp bench will.
-- **Divider too slow for a strike-shortened cycle (open).** `benches/divider_short.py` at ss with
-  doubled wires and every second cycle cut to 180 ps (72 % of 250 ps) miscounts: counts_ok = 0,
-  worst path 202 ps. Cause: each split gate is two transistor stages in series (the direct drive
-  and the follower that completes the swing), about 25 to 28 ps a gate at ss; the six-NAND flip-flop
-  has three gates from clock to a falling q and two for setup, and the binary next state needs
-  complement inverters. Not fixed yet; the candidates are a flip-flop with both output phases (a
-  port change of hdff) or a counter whose next state needs no complements. Listed in
-  `signoff/pending` as divider_short.
+- **Divider too slow for a strike-shortened cycle (fixed).** The first divider miscounted one
+  180 ps input cycle at ss with doubled wires (worst path 202 ps, without the flip-flop's setup).
+  Cause: each split gate costs a direct stage plus a slow follower edge, and the first cut also had
+  lvt devices, complement inverters, five PMOS in series in the bit-3 gate and a terminal count
+  loading about 25 fins. Fix: a flip-flop with both output phases (`spice/hdffdual.sp`), so the
+  counter needs no complement gates, the borrows into bits 2 and 3 and the terminal count
+  registered a cycle early, slvt devices of 4 to 6 fins, a twin terminal-count flip-flop and
+  stronger followers. The worst path with setup at ss with doubled wires fell from 187 ps (first
+  cut of the new counter) through 177.7 ps to 160.8 ps (`make divider-wires2`).
+- **First period after div_rst was 15 whatever N was (fixed).** The clear put the counter in a state
+  that always counted down from 15. Fix: q0 and the terminal count are stored inverted, so the clear
+  leaves the terminal state and the first period is N at every N.
+- **Slow first cycle after release.** The first load cycle was 7 to 10 ps slower than later ones,
+  because the clear settled slowly through its follower. A stronger clear driver took part of it;
+  the divider bench's worst path includes the rest.
+- **Divider bench counted a clock edge twice at ff.** The capturing flip-flop kicks the clock node
+  back through mid-rail for a few ps. The bench takes one edge per cluster.
+- **Detector flip-flops set again while the clock was high (fixed).** With mismatch, 5 of 10 seeds
+  misfired at tt: seeds 1 and 9 gave 11 UP pulses a cycle 180 ps apart, and at ss without mismatch
+  UP rose again 285 ps after its clear with the reference 12.6 ps ahead of the divider, carrying
+  54 fC in the loop bench's transistor run. Cause: the reset, two gates from the AND, ended before
+  the flip-flops' internal gates had settled, and their clear levels are slow and weak (the clear's
+  p side falls only to 0.33 V at ff -40 C). Fix: the reset ends four hinv delays later, through a
+  3-input NAND of its own in `spice/pfd.sp`. The on-time at ss moved from 76.7 / 84.6 ps to
+  79.5 / 86.2 ps.
 - **Divider operating point at ff -40 C.** The divider deck stopped with "Timestep too small" at
   the operating point, because the cross-coupled follower devices give the DC solution no clear
   start. Fix: the deck starts its transient from zero (uic) with div_rst held, and judges only the
@@ -52,8 +69,16 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
 - **Operating point at -40 C with the output buffer.** Stack nodes that the logic leaves floating
   fail the operating point because the models add no gmin. Fix: `rshunt=1e9` in every deck with
   logic.
-- **Dropping vco_en while the ring clock is selected** cuts one clk_out pulse short (38 ps, tt).
-  The logic must switch to bypass first (`signoff/pending`, bypass_handover).
+- **Dropping vco_en while the ring clock is selected** cut one clk_out pulse short (38 ps, tt).
+  The logic now raises bypass first, and a reset or disable in LOCKED, which drops vco_en at once,
+  is made safe in the output buffer (next two entries).
+- **Runt on clk_out with the select clear alone.** Clearing the ring select only while rc is low
+  still gave a 72.5 ps pulse at tt with vco_en falling at 0.95 of the rc period: vco_en cuts ring
+  stage 0 while a0 is still falling, so rc itself has a 77 ps pulse. Fix: a ring-enable latch that
+  bypass reaches 60 to 90 ps before vco_en takes effect on the ring.
+- **Setup race in the ring-enable latch.** With the latch on rc, pulses came out at 100.0 and
+  100.7 ps because the latch closed while its input was mid-swing. Fix: the gate takes rc through
+  two inverters, so the latch settles before the gate opens (108.8 ps at tt, bypass bench).
 
 ## Pump, bias, preset and window comparators
 
@@ -79,8 +104,42 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   0.46 / 0.55 / 0.64 vdd. Fix: the ladder is not gated (it draws 350 uA at tt).
 - **Preset too slow.** 16-fin gates settled the C1 nodes in 335 ns at ss. Fix: 32 fins (252 ns,
   leakage at most 0.11 nA at 125 C).
+- **Comparator offsets over the window budget.** Single 4-fin input pairs gave about 21 mV sigma a
+  comparator. With input pairs of 8 units the vwin bench still read 33.1 mV at tt (seed 7, whose
+  control-side units averaged a 4-sigma draw), and kickback onto the 455 Ohm ladder moved every
+  comparator by about -8 mV. Fix: 16 input units a side (about 5.3 mV sigma), latch pairs of 8
+  units and 1 pF on each reference level: 13.1 mV at tt and 11.9 mV at ss.
+- **Window comparators at ff -40 C.** The vwin bench's decks failed the operating point (source
+  stepping fails) or collapsed the time step at -40 C for 6 of 10 seeds, while the same decks ran
+  at ff 25 C. The bench now powers up from zero with the references at the ladder's ratios. In
+  the macro, the new comparators with vwin_clk low also stopped the operating point from
+  converging at ff -40 C; the loop bench holds vwin_clk high.
+- **Static phase error at ss (open).** The pfdcp bench read 187.6 ps at ss (seed 10 at vlo) against
+  100 ps, with 79.6 ps at tt and 79.9 ps at ff (pump codes 3, 2 and 5 of the first table). Causes,
+  measured: while only DN conducts, the UP current still flows through its dummy switch into the
+  steering node, which nothing else drives, and is dumped into the output when UP turns on, so the
+  charge barely changes with offset when DN leads (about 4.5 uA a pump below zero offset at tt
+  against 25 uA; 0.011 fC/ps for both pumps at ss seed 10 against about 0.04); pump charge offsets
+  under mismatch (-0.44 and +2.24 fC for the two pumps of seed 10 at ss); and UP/DN width
+  asymmetry of -31 to +55 ps over the seeds at tt. The candidate fix is a unity-gain buffer that
+  drives the steering node from the output, which restores the pump's gain for both signs of
+  offset. It is not made yet.
 - **Pump top-end compliance at ss (open).** UP current falls 14 to 17 % at 0.8 vdd at ss against the
   10 % aim (pump_dc.py); tt and ff are 9 to 11 %. The control window ends at 0.65 vdd.
+
+## Loop and pump-current table
+
+- **Pump-current table from the wrong gain.** The first ICPTAB kept Icp Kvco of each band at its tt
+  value at N = 16. A band serves N = f / 250 MHz and its Kvco grows with f, so that table drove the
+  slow bands too hard, and at ff, where 4.0 GHz is band 7, it gave 1.5 times the tt current. The
+  model bench then read 19.3 to 38.3 MHz at ff (limit 20 MHz), no lock at N = 10 at ff, and
+  4.27 MHz at ss N = 15, where the coarse ss bands put the lock high in the window and Kvco is half
+  its value at the low end. Fix: each band's code now keeps the model's bandwidth nearest 10 MHz at
+  the N that the band serves at tt, ss and ff (`rtl/wtr_icptab.svh`).
+- **Landing margin at ss.** The model bench read -9.5 mV at ss: the least overlap of codes 0 and 1
+  at 125 C is 30.3 % of the window (the osc bench gave 34.4 %), less two comparators at the 25 mV
+  first budgeted and the 20 mV twin bound. Fix: the comparators were measured at 13.1 mV at most,
+  and the window row now holds them to 15 mV, which the landing margin subtracts.
 
 ## Loop benches
 
@@ -97,3 +156,76 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
 - **Time step collapse at the divider edge of the settling run.** A bench inverter pair between the
   behavioural divider and the split pair gave an edge of a few ps, and the step collapsed at each
   divider edge. Fix: the behavioural edge reaches the split inverter through 2 kOhm.
+- **Transistor run not started in lock.** Its phase error grew 1.8 ps a cycle at tt and 8.8 ps at
+  ss and reached 105.9 ps at ss. Cause: the ring's frequency depends on the maximum time step (in
+  the macro at tt 3.9942 GHz at 4 ps and 4.0008 GHz at 2.5 ps, at one control), and the settling
+  run's behavioural ring was fitted on the osc deck at 4 ps. Fix: the behavioural ring is fitted to
+  the whole macro running free at 2.5 ps, and the transistor run starts from the settling run's C1
+  voltages at 2.5 ps. The transistor run now costs about 1150 s against 808 s.
+- **Settling run started with DN on.** The behavioural divider had an edge exactly at time zero, so
+  the operating point left the detector's DN flip-flop set and the control fell to 0.19 V. Fix: the
+  phase origin is at time zero, where the divider rests at a rail.
+- **The ring slows after vco_en.** Its period moves from 249.3 to 250.0 ps over about 15 ns at tt,
+  and the divider's first edge after div_rst comes a few ps late, so the first transistor cycles
+  wander by 3 to 7 ps. The fit averages it. Running ring and divider for several reference periods
+  before the first reference edge is the next step; it is not made yet.
+- **Model against transistors at ff.** With the first pump-current table the model overshot the
+  settling run at ff (model_error_pct 29.45 %). In the settling runs the charge per ps of phase
+  error is 0.81 (ff) and 0.57 (ss) of the two pumps' DC current, so a model driven by DC currents
+  overstates the loop gain there. A measured detector gain in the model parameters is the likely
+  fix.
+
+## Logic
+
+- **Icarus cannot read ICPTAB.** It rejects array parameters, packed and unpacked. The logic bench
+  writes the same table as a variable into its build folder from `wtr/icptab.py`; Yosys and the
+  flow read `rtl/wtr_icptab.svh`, and a synthesis test checks the table read back over APB
+  against the parsed file.
+- **Yosys merged the triplicated copies.** The three flip-flops share an input, and a keep attribute
+  on the wires did not stop the merge. Fix: `(* keep *)` on each copy's always_ff and
+  `(* keep_hierarchy *)` on the voter, read with `--keep-hierarchy`. `tests/test_rtl.py` catches
+  either slip.
+- **Logic loop through loss of lock.** Driving the lock detector from the sequencer's next state
+  closed a combinational loop, which the synthesis test's `check -assert` found. Lock now falls one
+  cycle after the state leaves LOCKED on a disable.
+- **Reachable target failed at ff -40 C.** The search failed an end code when its count at the
+  preset was more than 8 of 64 off, half a band's span taken from the tt bands alone. At ff -40 C,
+  N = 10 needs code 15, which counts 73.7 at the preset, yet locks at 0.292 V inside the window, so
+  cold lock and the temperature ramp failed there. From the model bench's tables an end code
+  reaches up to 12 counts from the preset toward vlo and up to 9 toward vhi. Fix: the search fails
+  at once only beyond 13 counts above (code 15) or 10 below (code 0); a target between these and
+  the window's reach ends in CAL_FAIL through the acquisition time-outs.
+- **band_b followed too early.** The first drift tracker counted window ends, so band_b could follow
+  after one window and one cycle. It now counts 64 cycles in lock.
+- **Drift cases without a step.** Over -40 to 125 C the measured tt ring keeps the 4.0 GHz control
+  inside the window, so the drift cases stepped no band once the typical file came from the model
+  bench. They now take a ring whose temperature drift is twice the measured one, named in each
+  case's title.
+
+## Model and its bench
+
+- **Slips missed or miscounted.** The first slip counter looked for two edges of one input between
+  two of the other, which missed an extra divider edge beside a locked edge, and dropped lock on any
+  large phase error, so a slip in a band-step transient did not count. The counter now counts moves
+  of the edge balance read at mid-cycle, and lock holds until the detector is disabled or a slip is
+  counted.
+- **Spurious error at every CLOSE.** The modelled detector caught the reference edge at which it was
+  enabled. The logic changes its outputs after its clock edge, so that edge is now missed.
+- **Floating band capacitors.** When a band switch opens, its capacitor floats on its 1 MOhm bleed
+  and the ring runs up to 1.3 % fast for about 2 ns (code 0 at tt, 5.13 then 5.06 GHz). The table
+  sweeps wait 1.6 ns at the start and 0.8 ns after an opening switch. The osc bench's 4 ns points
+  may read slightly high for the same reason; this was not checked.
+- **Frequency read from a moving control** depends on the sweep's direction. Each sweep is aligned
+  to the static preset-level point of its own code.
+- **A pump cycle's net charge carries up to 0.3 fC from the cycle before** (about 7 ps of offset at
+  tt), so each detector run repeats its offset for a warm-up cycle, and the pfdcp bench holds one
+  offset a run.
+- **Seeds ignored under signoff.** signoff's header carries its own `.option seed`, which ngspice
+  keeps over a later one, so every mismatch seed drew the same offsets. The vwin and pfdcp decks
+  remove the header's seed option.
+- **ISF read from a drifting period.** A fit of the period with a step per kick read a false ISF dc
+  (-0.60 at 2 % of qmax), because the open band capacitors settle for tens of ns. The noise bench
+  now differences each kicked run against a run with the same breakpoints and no charge, reads the
+  merged clock (a0 + b0) / 2, which settles within a cycle, and groups edges by the kicked run's own
+  edges.
+
