@@ -26,7 +26,9 @@ STEP_CYCLE = 5
 STEP_ERROR = 30e-12
 FIT_DV = 0.01
 GAIN_WINDOW = (0.75e-9, 3.5e-9)
-SIGN_DEADBAND = 1e-12
+# The run starts in lock, where the transistor loop's balance point sits up to 8 ps from the
+# settling run's lock offset (ss), so a sign is judged only more than half the step away from it.
+SIGN_DEADBAND = STEP_ERROR / 2
 COMPARATOR_OFFSET = 0.025
 
 # The settling run has no ring or mux logic, so it takes a longer step than the whole loop

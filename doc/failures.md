@@ -114,16 +114,17 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   at ff 25 C. The bench now powers up from zero with the references at the ladder's ratios. In
   the macro, the new comparators with vwin_clk low also stopped the operating point from
   converging at ff -40 C; the loop bench holds vwin_clk high.
-- **Static phase error at ss (open).** The pfdcp bench read 187.6 ps at ss (seed 10 at vlo) against
-  100 ps, with 79.6 ps at tt and 79.9 ps at ff (pump codes 3, 2 and 5 of the first table). Causes,
-  measured: while only DN conducts, the UP current still flows through its dummy switch into the
-  steering node, which nothing else drives, and is dumped into the output when UP turns on, so the
-  charge barely changes with offset when DN leads (about 4.5 uA a pump below zero offset at tt
-  against 25 uA; 0.011 fC/ps for both pumps at ss seed 10 against about 0.04); pump charge offsets
-  under mismatch (-0.44 and +2.24 fC for the two pumps of seed 10 at ss); and UP/DN width
-  asymmetry of -31 to +55 ps over the seeds at tt. The candidate fix is a unity-gain buffer that
-  drives the steering node from the output, which restores the pump's gain for both signs of
-  offset. It is not made yet.
+- **Static phase error at ss with the first pump table.** The pfdcp bench read 187.6 ps at ss
+  (seed 10 at vlo, pump code 2) against 100 ps, with 79.6 ps at tt (code 3) and 79.9 ps at ff
+  (code 5). Causes, measured: while only DN conducts, the UP current still flows through its dummy
+  switch into the steering node, which nothing else drives, and is dumped into the output when UP
+  turns on, so the charge barely changes with offset when DN leads (about 4.5 uA a pump below zero
+  offset at tt against 25 uA; 0.011 fC/ps for both pumps at ss seed 10 against about 0.04); pump
+  charge offsets under mismatch (-0.44 and +2.24 fC for the two pumps of seed 10 at ss); and UP/DN
+  width asymmetry of -31 to +55 ps over the seeds at tt. The present table gives the ss band code
+  5, and the bench reads 99.2 ps at tt (code 4), 77.7 ps at ss (code 5) and 67.3 ps at ff (code 3).
+  tt is within 0.8 ps of the limit. A unity-gain buffer that drives the steering node from the
+  output would restore the pump's gain for both signs of offset; it is not made yet.
 - **Pump top-end compliance at ss (open).** UP current falls 14 to 17 % at 0.8 vdd at ss against the
   10 % aim (pump_dc.py); tt and ff are 9 to 11 %. The control window ends at 0.65 vdd.
 
@@ -228,4 +229,16 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   now differences each kicked run against a run with the same breakpoints and no charge, reads the
   merged clock (a0 + b0) / 2, which settles within a cycle, and groups edges by the kicked run's own
   edges.
+
+## Sign check of the transistor run
+
+- **Corrections read as wrong near lock.** With the run started in lock, the sign was judged about
+  the settling run's lock offset with a 1 ps deadband, and the CI run counted 2 wrong cycles at ss
+  and 1 at ff. In those cycles the error was within 7 ps of that offset, and the charge rose with
+  the error about the transistor loop's own balance point (ss: +0.1 fC at 17.6 ps to +0.7 fC at
+  31.2 ps, against a settling-run offset of 24.3 ps). The two runs' balance points differ by up to
+  8 ps, so such cycles have no definite expected sign. Fix: a cycle is judged only when its error is
+  more than half the applied 30 ps step from the lock offset, which leaves the five cycles after
+  the step at every corner (each with the right sign in that run) and would catch any cycle before
+  it that strays as far.
 
