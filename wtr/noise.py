@@ -238,7 +238,7 @@ def ring_deck(corner, band, vctrl, stop, data, kick_node=None, kick_points=None)
 
 
 def ring_probe(corner, folder, band, vctrl):
-    """Period, swing and the node voltages over one cycle from a rising a0 edge, after the lead-in."""
+    """Period, swing and the node voltages over one cycle from a rising a0 edge, after the start-up cycles."""
     spice.run(ring_deck(corner, band, vctrl, LEAD_IN + 1.5e-9, "probe.txt"), folder, "probe")
     t, waves = spice.read_wrdata(folder / "probe.txt", list(RING_NODES))
     edges = waveform.crossings(t, waves["a0"], corner.vdd / 2)
