@@ -7,19 +7,9 @@ from . import measure
 
 def _edges(edges, name):
     """Edge times as a strictly increasing 1-D array (may be empty), or ValueError."""
-    if edges is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        e = np.asarray(edges, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not numeric: {error}") from error
-    if e.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional")
-    if not np.all(np.isfinite(e)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    if e.size > 1 and not np.all(np.diff(e) > 0):
-        raise ValueError(f"{name} does not strictly increase")
-    return e
+    if edges is not None and np.size(edges) == 0:
+        return np.empty(0)
+    return measure._edges(edges, name, 0)
 
 
 def _time(x, name, positive=False):
