@@ -61,18 +61,6 @@ def search(name):
     return lines
 
 
-def unseeded(header):
-    """The header without a seed option, so that each run's own seed line takes effect."""
-    lines = []
-    for line in header.splitlines():
-        if re.match(r"(?i)^\.options?\b", line):
-            line = re.sub(r"(?i)\s+seed\s*=\s*\S+", "", line)
-            if re.fullmatch(r"(?i)\.options?\s*", line):
-                continue
-        lines.append(line)
-    return "\n".join(lines)
-
-
 def deck(corner, header, cells, seed, step=2e-12):
     """bias ladder and vwin with one seed's draw; every comparator bisected in turn."""
     cycles = 1 + DECISIONS * len(COMPARATORS)
@@ -80,7 +68,7 @@ def deck(corner, header, cells, seed, step=2e-12):
     first_read = FIRST_EDGE_PS + HIGH_PS - 10
     vdd = corner.vdd
     lines = [
-        "* vwin: comparator trip points", unseeded(header), mismatch.apply(cells), decks.DRIVER,
+        "* vwin: comparator trip points", mismatch.unseeded(header), mismatch.apply(cells), decks.DRIVER,
         mismatch.seed_option(seed), "",
         "* supplies and the bias ladder",
         f"Vdd vdd 0 pwl(0 0 {POWER_RAMP_PS}p {{vdd}})", f"Vdd_bench vdd_bench 0 pwl(0 0 {POWER_RAMP_PS}p {{vdd}})",

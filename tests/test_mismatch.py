@@ -36,3 +36,11 @@ def test_seed_option():
     for bad in (0, -1, 1.5, "3", True):
         with pytest.raises(ValueError):
             mismatch.seed_option(bad)
+
+
+def test_the_header_seed_gives_way_to_the_run_seed():
+    header = ".include models.pm\n.option seed=1 \n.options reltol=1e-3 seed=4\n.temp 25\n"
+    text = mismatch.unseeded(header)
+    assert "seed" not in text
+    assert ".options reltol=1e-3" in text and ".include models.pm" in text and ".temp 25" in text
+    assert ".option\n" not in text + "\n"

@@ -132,14 +132,6 @@ def test_missing_port_readings_fail():
         vwin.port_errors(ports_log(rows))
 
 
-def test_the_header_seed_gives_way_to_the_run_seed():
-    header = ".include models.pm\n.option seed=1 \n.options reltol=1e-3 seed=4\n.temp 25\n"
-    text = vwin.unseeded(header)
-    assert "seed" not in text
-    assert ".options reltol=1e-3" in text and ".include models.pm" in text and ".temp 25" in text
-    assert ".option\n" not in text + "\n"
-
-
 def test_the_deck_powers_up_before_the_first_edge():
     cells = "Nn1 d g 0 0 nmos_lvt nfin=1 l=21n\n"
     corner = spice.Corner("ff_0v735_m40C", "ff", 0.735, -40, 1, 1)

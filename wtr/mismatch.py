@@ -29,3 +29,18 @@ def seed_option(seed):
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
         raise ValueError(f"a seed is a whole number from 1, not {seed!r}")
     return f".options seed={seed}"
+
+
+def unseeded(header):
+    """The header without any seed option, since ngspice keeps the first seed it reads.
+
+    Without this every run would draw the same offsets as signoff's own header seed.
+    """
+    lines = []
+    for line in header.splitlines():
+        if re.match(r"(?i)^\.options?\b", line):
+            line = re.sub(r"(?i)\s+seed\s*=\s*\S+", "", line)
+            if re.fullmatch(r"(?i)\.options?\s*", line):
+                continue
+        lines.append(line)
+    return "\n".join(lines)

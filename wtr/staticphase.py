@@ -1,6 +1,5 @@
 """Static phase error deck and its measurements."""
 
-import re
 
 import numpy as np
 
@@ -72,9 +71,7 @@ def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt
     stop = cycle_bounds()[-1] + 50e-12
     hold = fraction * corner.vdd
 
-    # Drop the header's own seed: ngspice keeps the first seed option it reads, so every seed
-    # would otherwise draw the same offsets.
-    header = re.sub(r"(?im)^\.options?\s+seed\s*=.*$", "", spice.header(corner))
+    header = mismatch.unseeded(spice.header(corner))
     return "\n".join([
         "* static phase error: detector and twin pumps at a held control",
         mismatch.seed_option(seed) if seed is not None else "",
