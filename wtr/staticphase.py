@@ -1,6 +1,5 @@
 """Static phase error deck and its measurements."""
 
-
 import numpy as np
 
 from . import decks, measure, mismatch, spice
