@@ -1,5 +1,7 @@
 """Known answers for the static phase error measurements, and inputs that must fail."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -141,53 +143,194 @@ def rising_curve(root, slope=0.05 * FC / PS, skew=1.5 * PS):
     return evaluate, calls
 
 
-@pytest.mark.parametrize("root", [18 * PS, -12 * PS])
-def test_search_brackets_at_once(root):
+@pytest.mark.parametrize("root, first", [(47 * PS, 30 * PS), (-21 * PS, 0.0), (18 * PS, 30 * PS)])
+def test_search_aims_its_second_run_past_the_zero(root, first):
+    # with the true slope the second run lands past the zero by 3 ps or 15 % of the distance
     evaluate, calls = rising_curve(root)
-    found, outside, runs = sp.find_zero(evaluate, root - 10 * PS, root + 10 * PS)
+    found, outside, runs = sp.find_zero(evaluate, first, 0.05 * FC / PS)
     assert found == pytest.approx(root, abs=1e-3 * PS)
     assert not outside and len(calls) == 2
+    distance = abs(root - (first + 1.5 * PS))
+    second = [run for run in runs if run["requested"] != first][0]
+    past = (second["offset"] - root) * np.sign(root - (first + 1.5 * PS))
+    assert past == pytest.approx(max(3 * PS, 0.15 * distance), abs=1e-3 * PS)
     assert [run["requested"] for run in runs] == sorted(calls)
 
 
-@pytest.mark.parametrize("root, count", [(47 * PS, 3), (-31 * PS, 4)])
-def test_search_steps_past_a_zero_outside(root, count):
-    # from -31 ps the pair around the zero is 46 ps wide, so one more run narrows it
-    evaluate, calls = rising_curve(root)
-    found, outside, runs = sp.find_zero(evaluate, 10 * PS, 30 * PS)
-    assert found == pytest.approx(root, abs=1e-3 * PS)
+@pytest.mark.parametrize("root, first, step", [(31 * PS, 30 * PS, 10 * PS), (29 * PS, 30 * PS, -10 * PS),
+                                               (330 * PS, 30 * PS, 100 * PS), (-270 * PS, 30 * PS, -100 * PS)])
+def test_search_keeps_its_second_run_within_the_spacing(root, first, step):
+    evaluate, calls = rising_curve(root, skew=0.0)
+    sp.find_zero(evaluate, first, 0.05 * FC / PS)
+    assert calls[1] - calls[0] == pytest.approx(step, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("expected, count", [(0.025, 3), (0.1, 4)])
+def test_search_recovers_from_a_wrong_slope(expected, count):
+    # half or twice the true slope: the second run lands far past the zero, or falls short of it
+    evaluate, calls = rising_curve(80 * PS)
+    found, outside, runs = sp.find_zero(evaluate, 30 * PS, expected * FC / PS)
+    assert found == pytest.approx(80 * PS, abs=1e-3 * PS)
     assert not outside and len(calls) == count
-    # the third run lands past the zero by half its distance from the nearest first run
-    nearest = 11.5 * PS if root < 0 else 31.5 * PS
-    third = [run for run in runs if run["requested"] not in (10 * PS, 30 * PS)][0]
-    assert abs(third["offset"] - root) == pytest.approx(abs(root - nearest) / 2, abs=1e-3 * PS)
 
 
 def test_search_stops_after_its_tries():
     # a curve that rises toward zero and never reaches it
     def evaluate(request):
         return {"offset": request, "charge": -1 * FC * np.exp(-request / (20 * PS))}
-    found, outside, runs = sp.find_zero(evaluate, 10 * PS, 30 * PS, tries=2)
+    found, outside, runs = sp.find_zero(evaluate, 10 * PS, 0.05 * FC / PS, tries=2)
     assert outside and len(runs) == 4
 
 
-def test_search_fails_on_a_falling_curve():
+def test_search_fails_on_a_falling_curve_or_a_bad_slope():
     evaluate, _ = rising_curve(20 * PS, slope=-0.05 * FC / PS)
     with pytest.raises(ValueError):
-        sp.find_zero(evaluate, 10 * PS, 30 * PS)
+        sp.find_zero(evaluate, 10 * PS, 0.05 * FC / PS)
+    evaluate, calls = rising_curve(20 * PS)
+    for slope in (0.0, -0.05 * FC / PS, np.nan):
+        with pytest.raises(ValueError):
+            sp.find_zero(evaluate, 10 * PS, slope)
+    assert not calls
+
+
+@pytest.mark.parametrize("charge", [np.nan, None, "0.1 fC"])
+def test_search_fails_on_a_garbled_first_run(charge):
+    calls = []
+
+    def evaluate(request):
+        calls.append(request)
+        return {"offset": request, "charge": charge}
+    with pytest.raises(ValueError):
+        sp.find_zero(evaluate, 30 * PS)
+    assert len(calls) == 1
+
+
+def test_search_narrows_a_wide_pair():
+    # slope 0.01 fC/ps below 20 ps and 0.04 above, zero at -5 ps
+    def evaluate(request):
+        x = request / PS
+        return {"offset": request, "charge": (0.01 * (x - 20) + 0.25 if x < 20 else 0.25 + 0.04 * (x - 20)) * FC}
+    found, outside, runs = sp.find_zero(evaluate, 40 * PS, 0.04 * FC / PS)
+    assert not outside and len(runs) == 4
+    assert found == pytest.approx(-5 * PS, abs=1e-3 * PS)
+
+
+def test_search_takes_a_zero_close_to_a_run_in_a_wide_pair():
+    # a kinked curve; the expected slope sends the second run to 29.8 ps, 0.2 ps short of the zero
+    def evaluate(request):
+        x = request / PS
+        return {"offset": request, "charge": (0.1 * (x - 30) if x < 30 else 0.02 * (x - 30)) * FC}
+    found, outside, runs = sp.find_zero(evaluate, 90 * PS, 1.2 / (60.2 / 1.15) * FC / PS)
+    assert len(runs) == 2 and not outside
+    assert runs[0]["offset"] == pytest.approx(29.8 * PS, abs=1e-6 * PS)
+    assert found == pytest.approx(30 * PS, abs=1 * PS)
+
+    # 3 ps short, a third run narrows the pair to 27 to 39.6 ps, where the kink inside it would
+    # read 34.7 ps; the line through the runs above the pair puts a fourth run on the zero
+    found, outside, runs = sp.find_zero(evaluate, 90 * PS, 1.2 / (63 / 1.15) * FC / PS)
+    assert len(runs) == 4
+    assert found == pytest.approx(30 * PS, abs=0.01 * PS)
+
+
+# bend around the pair
+
+def kinked(x, kink, low, high, at_kink):
+    return np.where(x < kink, at_kink + low * (x - kink), at_kink + high * (x - kink))
+
+
+@pytest.mark.parametrize("at_kink, zero", [(-0.3, 3.0), (0.2, -10.0)])
+def test_bend_zero_takes_the_side_of_the_kink_that_holds_the_zero(at_kink, zero):
+    # slope 0.02 below a kink at 0 ps and 0.1 above it, runs either side of a 40 ps pair
+    x = np.array([-40, -30, 10, 20]) * PS
+    q = kinked(x, 0, 0.02 * FC / PS, 0.1 * FC / PS, at_kink * FC)
+    assert sp.bend_zero(x, q, 2) == pytest.approx(zero * PS, abs=1e-6 * PS)
+
+
+def test_bend_zero_with_one_neighbour_and_without_a_bend():
+    x = np.array([-30, 10, 20]) * PS
+    q = kinked(x, 0, 0.02 * FC / PS, 0.1 * FC / PS, -0.3 * FC)
+    assert sp.bend_zero(x, q, 1) == pytest.approx(3 * PS, abs=1e-6 * PS)
+    straight = 0.05 * FC / PS * (x - 5 * PS)
+    assert sp.bend_zero(x, straight, 1) is None
+    assert sp.bend_zero(x[:2], q[:2], 1) is None
+    # a kink at 10 ps of 1.4 times stays under the threshold; 1.6 times does not
+    assert sp.bend_zero(x, kinked(x, 10 * PS, 0.05 * FC / PS, 0.07 * FC / PS, 0.3 * FC), 1) is None
+    assert sp.bend_zero(x, kinked(x, 10 * PS, 0.05 * FC / PS, 0.08 * FC / PS, 0.3 * FC), 1) == pytest.approx(
+        6.25 * PS, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("offsets, charges, k", [
+    ((-30, 10, 20), (-0.9, 0.7, 2.0), 0),
+    ((-30, 10, 20), (-0.9, 0.7, 2.0), 3),
+    ((10, -30, 20), (0.7, -0.9, 2.0), 1),
+    ((-30, 10, 20), (-0.9, 0.7, 0.5), 1),
+    ((-30, 10, 20), (-0.9, np.nan, 2.0), 1),
+    ((-30, 10), (-0.9, 0.7, 2.0), 1)])
+def test_bend_zero_rejects_a_garbled_pair(offsets, charges, k):
+    with pytest.raises(ValueError):
+        sp.bend_zero(np.array(offsets) * PS, np.array(charges) * FC, k)
+
+
+# slope at the zero
+
+def test_local_slope_of_the_pair_around_the_zero():
+    runs = [{"offset": x * PS, "charge": q * FC} for x, q in [(0, -2.0), (20, -0.5), (30, 0.5), (60, 1.0)]]
+    assert sp.local_slope(runs, 25 * PS) == pytest.approx(0.1 * FC / PS, rel=1e-9)
+    assert sp.local_slope(runs, 10 * PS) == pytest.approx(0.075 * FC / PS, rel=1e-9)
+    assert sp.local_slope(runs, 80 * PS) == pytest.approx(1 / 60 * FC / PS, rel=1e-9)
+    assert sp.local_slope(runs, -5 * PS) == pytest.approx(0.075 * FC / PS, rel=1e-9)
+
+
+@pytest.mark.parametrize("pairs", [[(0, -1.0)], [(20, -0.5), (0, -2.0)], [(0, 1.0), (20, -1.0)],
+                                   [(0, -1.0), (20, np.nan)]])
+def test_local_slope_rejects_an_unordered_falling_or_short_list(pairs):
+    with pytest.raises(ValueError):
+        sp.local_slope([{"offset": x * PS, "charge": q * FC} for x, q in pairs], 10 * PS)
+
+
+# cleared detector at the operating point
+
+def test_cleared_detector_passes_and_a_conducting_pump_fails():
+    t = np.linspace(0, 1e-9, 101)
+    high, low = np.full_like(t, 0.7), np.zeros_like(t)
+    sp.check_cleared(t, high, low, 0.35, 0.5e-9)
+
+    # UP from 0.3 ns, then DN from 0.3 ns; a pulse after the first edge is the measurement's
+    up = np.where(t > 0.3e-9, 0.0, 0.7)
+    dn = np.where(t > 0.3e-9, 0.7, 0.0)
+    for up_bp, dn_n in ((up, low), (high, dn)):
+        with pytest.raises(ValueError, match="3e-10"):
+            sp.check_cleared(t, up_bp, dn_n, 0.35, 0.5e-9)
+        sp.check_cleared(t, up_bp, dn_n, 0.35, 0.25e-9)
+
+    # data that end before the first edge, or are garbled
+    with pytest.raises(ValueError):
+        sp.check_cleared(t, high, low, 0.35, 2e-9)
+    with pytest.raises(ValueError):
+        sp.check_cleared(t, high[:5], low, 0.35)
+    with pytest.raises(ValueError):
+        sp.check_cleared(t, np.full_like(t, np.nan), low, 0.35)
 
 
 # schedule
 
-def test_schedule_and_bounds():
-    ref, div = sp.schedule(23 * PS)
+@pytest.mark.parametrize("offset", [23 * PS, -40 * PS, 0.0])
+def test_schedule_and_bounds(offset):
+    ref, div = sp.schedule(offset)
     assert len(ref) == sp.CYCLES
     np.testing.assert_allclose(np.diff(ref), sp.T_REF)
-    np.testing.assert_allclose(div - ref, 23 * PS)
-    bounds = sp.cycle_bounds()
-    assert bounds[0] > 0
-    np.testing.assert_allclose(bounds[:-1], ref - sp.T_REF / 2)
-    np.testing.assert_allclose(bounds[-1], ref[-1] + sp.T_REF / 2)
+    np.testing.assert_allclose(div - ref, offset)
+    assert min(ref[0], div[0]) == pytest.approx(sp.FIRST_EDGE)
+    bounds = sp.cycle_bounds(offset)
+    assert len(bounds) == sp.AVERAGED + 1
+    np.testing.assert_allclose(np.diff(bounds), sp.T_REF)
+    np.testing.assert_allclose(bounds, np.maximum(ref, div) + sp.QUIET)
+
+
+@pytest.mark.parametrize("offset", [sp.T_REF / 4, -1.5e-9, np.nan])
+def test_schedule_rejects_an_offset_beyond_a_quarter_period(offset):
+    with pytest.raises(ValueError):
+        sp.schedule(offset)
 
 
 def test_clock_edges_cross_the_middle_at_the_given_times():
@@ -228,6 +371,45 @@ def test_good_data_file_reads(tmp_path):
     np.testing.assert_allclose(waves["ihold_b"], 0.7)
 
 
+# operating point
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_operating_point_from_a_log():
+    text = (CASES / "pfdcp_initial_solution.log").read_text()
+    voltages = sp.operating_point(text)
+    assert len(voltages) == 19
+    assert voltages["icp2"] == pytest.approx(0.699999)
+    assert voltages["xpump_b.ng3"] == pytest.approx(1.08923e-06)
+    assert voltages["c1node_b"] == pytest.approx(0.35)
+    assert not [name for name in voltages if "#" in name]
+
+
+@pytest.mark.parametrize("damage", ["no table", "garbled row", "empty table"])
+def test_operating_point_of_a_damaged_log_fails(damage):
+    text = (CASES / "pfdcp_initial_solution.log").read_text()
+    if damage == "no table":
+        text = text.replace("Initial Transient Solution", "Initial Solution")
+    elif damage == "garbled row":
+        text = text.replace("icp1                               9.60877e-10", "icp1 9.60877e-10 V")
+    else:
+        head, _, tail = text.partition("----                                   -------\n")
+        text = head + "----                                   -------\n\n" + tail
+    with pytest.raises(ValueError):
+        sp.operating_point(text)
+
+
+def test_nodeset_lines_eight_a_line():
+    lines = sp.nodeset_lines({f"n{k}": 0.1 * k for k in range(10)}).splitlines()
+    assert len(lines) == 2
+    assert lines[0].startswith(".nodeset v(n0)=0 v(n1)=0.1 ") and lines[0].count("v(") == 8
+    assert lines[1] == ".nodeset v(n8)=0.8 v(n9)=0.9"
+    assert sp.nodeset_lines({}) == ""
+    with pytest.raises(ValueError):
+        sp.nodeset_lines({"n0": float("nan")})
+
+
 # deck
 
 def test_deck_carries_its_own_seed_alone(tmp_path, monkeypatch):
@@ -243,14 +425,24 @@ def test_deck_carries_its_own_seed_alone(tmp_path, monkeypatch):
                 if "seed" in line.lower() and not line.startswith("*")]
 
 
-def test_search_narrows_a_wide_pair():
-    # slope 0.01 fC/ps below 20 ps and 0.04 above, zero at -5 ps
-    def evaluate(request):
-        x = request / PS
-        return {"offset": request, "charge": (0.01 * (x - 20) + 0.25 if x < 20 else 0.25 + 0.04 * (x - 20)) * FC}
-    found, outside, runs = sp.find_zero(evaluate, -40 * PS, 40 * PS)
-    assert not outside and len(runs) == 4
-    assert found == pytest.approx(-5 * PS, abs=1e-3 * PS)
-    found, _, runs = sp.find_zero(evaluate, -33 * PS, 0.0)
-    assert len(runs) == 3
-    assert found == pytest.approx(-5 * PS, abs=1e-3 * PS)
+@pytest.mark.parametrize("offset", [30 * PS, -60 * PS])
+def test_deck_starts_cleared_and_stops_after_the_last_cut(tmp_path, monkeypatch, offset):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    corner = spice.Corner("tt_0v70_25C", "tt", 0.7, 25, 1, 1)
+    lines = sp.deck(corner, "* cells", 3, 0.65, offset, 6 * PS).splitlines()
+    assert "Vpfd_en pfd_en_src 0 pwl(0 0 1.000000e-10 0 1.300000e-10 {vdd})" in lines
+    assert "Rpfd_en pfd_en_src pfd_en 1000" in lines
+    tran = [line.split() for line in lines if line.startswith(".tran")]
+    assert len(tran) == 1
+    assert float(tran[0][2]) == pytest.approx(sp.cycle_bounds(offset)[-1] + 50 * PS, abs=1e-15)
+    assert float(tran[0][4]) == pytest.approx(6 * PS)
+    assert float(tran[0][2]) < 9.2e-9
+    assert not [line for line in lines if line.startswith(".nodeset")]
+    seeded = sp.deck(corner, "* cells", 3, 0.65, offset, 6 * PS, nodesets={"vctrl_a": 0.455}).splitlines()
+    assert seeded.index(".nodeset v(vctrl_a)=0.455") < seeded.index(tran_line(seeded))
+
+
+def tran_line(lines):
+    return next(line for line in lines if line.startswith(".tran"))

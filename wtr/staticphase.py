@@ -1,5 +1,7 @@
 """Static phase error deck and its measurements."""
 
+import re
+
 import numpy as np
 
 from . import decks, measure, mismatch, spice
@@ -7,23 +9,39 @@ from . import decks, measure, mismatch, spice
 F_REF = 250e6
 T_REF = 1 / F_REF
 EDGE = 30e-12
-FIRST_EDGE = 2.5e-9
-ENABLE = 1e-9
+FIRST_EDGE = 0.5e-9
+ENABLE = 0.1e-9
 R_TIE = 10e3
 
-# Each run holds one ref-to-div offset for three cycles from the operating point. At ff the pump's
-# steering nodes swing from cycle to cycle before they settle, so the charge is the mean of the
-# last two cycles.
+# Each run holds one ref-to-div offset for three detector events from the operating point. The
+# first is a warm-up, since a cycle's net charge carries up to 0.3 fC from the cycle before. At ff
+# the pump's steering nodes swing from cycle to cycle before they settle, so the charge is the mean
+# of the two whole cycles that follow it.
 CYCLES = 3
-AVERAGED = 2
+AVERAGED = CYCLES - 1
 
-# A search starts from two offsets. When they miss the zero, a further run is aimed past the
+# Cycles are cut this long after the later source edge, once the pulses and the reset are over.
+# Anywhere in the quiet part serves, since a whole period lies between two cuts.
+QUIET = 0.5e-9
+
+# A search runs one offset, then a second where the first run's charge and an expected slope put
+# the zero, past it by 15 % of the distance and at least 3 ps so that the pair brackets it, and 10
+# to 100 ps from the first. When the runs miss the zero, a further run is aimed past the
 # extrapolated zero by half its distance from the nearest run, at least 5 ps, since the charge
-# curve flattens away from zero offset. When the pair around the zero lies more than 30 ps apart,
-# a run is aimed at the zero that the two runs nearest to it give. Three further runs at most.
+# curve flattens away from zero offset. The pair around the zero is taken when the zero lies within
+# 2 ps of one of its runs, or when the pair is at most 30 ps wide and the curve does not bend there.
+# Otherwise a run is aimed at the zero that the two runs nearest to it give or, where a neighbouring
+# pair's slope differs by more than 1.5 times, at the zero of the two sides of the bend, unless that
+# lies within 2 ps of a run: the kink near zero offset put a seed 7 ps off across a 27 ps pair.
+# Four further runs at most.
+SLOPE = 0.07e-15 / 1e-12  # 0.05 to 0.11 fC/ps near the zero at the three corners
+OVERSHOOT = (3e-12, 0.15)
+SPACING = (10e-12, 100e-12)
 MARGIN = 5e-12
 RESOLUTION = 30e-12
-EXTRA_TRIES = 3
+CLOSE = 2e-12
+BEND = 1.5
+EXTRA_TRIES = 4
 
 # Control window points as fractions of vdd
 POINTS = {"vlo": 0.35, "mid": 0.5, "vhi": 0.65}
@@ -48,15 +66,18 @@ def clock_pwl(edges, low=0.0, high="{vdd}"):
 
 
 def schedule(offset, cycles=CYCLES):
-    """Reference and divider edges at the sources."""
-    ref = FIRST_EDGE + T_REF * np.arange(cycles)
+    """Reference and divider edges at the sources, the earlier of each pair at FIRST_EDGE and a period apart."""
+    offset = measure._number(offset, "offset")
+    if abs(offset) >= T_REF / 4:
+        raise ValueError(f"offset {offset:.4g} s is not within a quarter period")
+    ref = FIRST_EDGE + max(0.0, -offset) + T_REF * np.arange(cycles)
     return ref, ref + offset
 
 
-def cycle_bounds(cycles=CYCLES):
-    """Quiet instants half a period either side of each reference edge."""
-    ref, _ = schedule(0.0, cycles)
-    return np.concatenate([ref - T_REF / 2, [ref[-1] + T_REF / 2]])
+def cycle_bounds(offset, cycles=CYCLES):
+    """Quiet instants QUIET after the later source edge of each event; the averaged cycles lie between them."""
+    ref, div = schedule(offset, cycles)
+    return np.maximum(ref, div) + QUIET
 
 
 def netlist(seed=None):
@@ -65,16 +86,16 @@ def netlist(seed=None):
     return mismatch.apply(text) if seed is not None else text
 
 
-def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt"):
+def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt", nodesets=None):
     ref, div = schedule(offset)
-    stop = cycle_bounds()[-1] + 50e-12
+    stop = cycle_bounds(offset)[-1] + 50e-12
     hold = fraction * corner.vdd
 
     header = mismatch.unseeded(spice.header(corner))
     return "\n".join([
         "* static phase error: detector and twin pumps at a held control",
         mismatch.seed_option(seed) if seed is not None else "",
-        header, cells, decks.DRIVER,
+        header, cells,
         "Vdd vdd 0 {vdd}",
         "Vdd_bench vdd_bench 0 {vdd}",
         decks.bits("bicp", code, 4, "icp"),
@@ -82,10 +103,11 @@ def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt
         "Rpump_en pump_en vdd_bench 1k",
 
         "* The detector is enabled only after the operating point, which may otherwise hold a",
-        "* flip-flop set and a pump on. The pumps stay enabled, since their operating point with",
-        "* en low does not converge.",
+        "* flip-flop set and a pump on. Its enable is a control bit through 1 kOhm like the others:",
+        "* the bench driver's own edge collapsed the time step at ff at 6 ps and at 4 ps. The",
+        "* pumps stay enabled, since their operating point with en low does not converge.",
         f"Vpfd_en pfd_en_src 0 pwl(0 0 {ENABLE:.6e} 0 {ENABLE + EDGE:.6e} {{vdd}})",
-        "Xpfd_en pfd_en_src pfd_en vdd_bench 0 benchdrv",
+        f"Rpfd_en pfd_en_src pfd_en {decks.BIT_OHMS}",
 
         "* reference and divider-like clock, each through 50 Ohm into a pad buffer",
         f"Vref ref_src 0 pwl({clock_pwl(ref)})",
@@ -111,11 +133,44 @@ def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt
         f"Vhold_a c1node_a 0 {hold:.6f}",
         f"Vhold_b c1node_b 0 {hold:.6f}",
 
+        nodeset_lines(nodesets or {}),
         decks.SOLVER,
         f".tran 2p {stop:.6e} 0 {step:.3e}",
         ".control", "run",
         f"wrdata {data} v(refp) v(divp) v(up_bp) v(dn_n) v(vctrl_a) v(vctrl_b) i(vhold_a) i(vhold_b)",
         ".endc", ".end", ""])
+
+
+def nodeset_lines(voltages):
+    """.nodeset lines for node voltages, eight a line."""
+    items = [f"v({name})={measure._number(value, name):.6g}" for name, value in voltages.items()]
+    return "\n".join(".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8))
+
+
+def operating_point(log):
+    """Node voltages of the initial transient solution that ngspice prints, without branch currents.
+
+    A search's runs share their operating point, since the clocks start low whatever the offset,
+    so the later runs start from the first run's nodes and skip its gmin stepping.
+    """
+    lines = log.splitlines()
+    try:
+        start = next(k for k, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+        header = next(k for k in range(start + 1, len(lines)) if re.fullmatch(r"\s*Node\s+Voltage\s*", lines[k]))
+    except StopIteration:
+        raise ValueError("the log holds no initial transient solution") from None
+    voltages = {}
+    for line in lines[header + 2:]:
+        fields = line.split()
+        if not fields:
+            break
+        if len(fields) != 2:
+            raise ValueError(f"unreadable line in the initial transient solution: {line!r}")
+        if "#" not in fields[0]:
+            voltages[fields[0]] = measure._number(fields[1], fields[0])
+    if not voltages:
+        raise ValueError("the initial transient solution holds no node")
+    return voltages
 
 
 def read_run(path):
@@ -167,33 +222,56 @@ def zero_offset(offsets, charges):
     return float(root), not q[0] <= 0 <= q[-1]
 
 
-def find_zero(evaluate, first, second, margin=MARGIN, resolution=RESOLUTION, tries=EXTRA_TRIES):
-    """Zero of a rising net charge from runs at two offsets, then at most `tries` further runs.
+def find_zero(evaluate, first, slope=SLOPE, overshoot=OVERSHOOT, spacing=SPACING, margin=MARGIN,
+              resolution=RESOLUTION, close=CLOSE, bend=BEND, tries=EXTRA_TRIES):
+    """Zero of a rising net charge from a run at `first` and one aimed by `slope`, then at most `tries` further runs.
 
     evaluate(offset) runs one deck and returns a dict with the offset measured at the detector
-    inputs ("offset") and the summed net charge ("charge"). While the runs miss the zero, a further
-    run is aimed past the zero extrapolated from the two nearest, by half its distance from the
-    nearest run and at least `margin`. While the pair around the zero lies more than `resolution`
-    apart, a further run is aimed at the zero that the two runs nearest to it give.
+    inputs ("offset") and the summed net charge ("charge"). The second run goes where `slope` puts
+    the zero from the first run, past it by the larger of overshoot[0] and overshoot[1] times the
+    distance, and between spacing[0] and spacing[1] from the first. While the runs miss the zero, a
+    further run is aimed past the zero extrapolated from the two nearest, by half its distance from
+    the nearest run and at least `margin`. While the zero lies more than `close` from both runs of
+    its pair, and the pair lies more than `resolution` apart or the curve bends around it (see
+    bend_zero) with the bend's zero more than `close` from both, a further run is aimed at the
+    bend's zero, or else at the zero that the two runs nearest to it give.
     Returns the zero, whether it was extrapolated, and the runs in order of offset.
     """
+    slope = measure._number(slope, "slope", positive=True)
+    low, high = (measure._number(s, "spacing", positive=True) for s in spacing)
+    if low > high:
+        raise ValueError(f"spacing from {low:.3g} to {high:.3g} s")
+
     def run_at(request):
         return dict(evaluate(request), requested=request)
 
-    runs = [run_at(first), run_at(second)]
+    # Aim the second run past the zero that the expected slope gives
+    runs = [run_at(first)]
+    distance = -measure._number(runs[0]["charge"], "charge") / slope
+    step = abs(distance) + max(overshoot[0], overshoot[1] * abs(distance))
+    step = (1.0 if distance >= 0 else -1.0) * min(max(step, low), high)
+    runs.append(run_at(first + step))
+
     while True:
         runs.sort(key=lambda run: run["offset"])
         offsets = [run["offset"] for run in runs]
         root, outside = zero_offset(offsets, [run["charge"] for run in runs])
         k = int(np.searchsorted(offsets, root))
-        wide = not outside and offsets[k] - offsets[k - 1] > resolution
+        kink = None if outside else bend_zero(offsets, [run["charge"] for run in runs], k, bend)
+        if kink is not None and min(kink - offsets[k - 1], offsets[k] - kink) <= close:
+            kink = None
+        wide = (not outside and min(root - offsets[k - 1], offsets[k] - root) > close
+                and (offsets[k] - offsets[k - 1] > resolution or kink is not None))
         if not (outside or wide) or len(runs) >= tries + 2:
             return root, outside, runs
 
         # Aim past a zero outside the runs, or inside a wide pair where the two runs nearest to
-        # the zero put it; the sources lead the detector inputs by the buffers' skew
+        # the zero put it, or where the curve bends, at the zero of its two sides; the sources
+        # lead the detector inputs by the buffers' skew
         skew = np.mean([run["offset"] - run["requested"] for run in runs])
-        if wide:
+        if kink is not None:
+            target = kink
+        elif wide:
             near = sorted(runs, key=lambda run: abs(run["offset"] - root))[:2]
             (x0, q0), (x1, q1) = [(run["offset"], run["charge"]) for run in near]
             guess = x0 - q0 * (x1 - x0) / (q1 - q0) if q1 != q0 else root
@@ -202,6 +280,70 @@ def find_zero(evaluate, first, second, margin=MARGIN, resolution=RESOLUTION, tri
             nearest = offsets[-1] if root > offsets[-1] else offsets[0]
             target = root + np.sign(root - nearest) * max(margin, abs(root - nearest) / 2)
         runs.append(run_at(target - skew))
+
+
+def bend_zero(offsets, charges, k, bend=BEND):
+    """Where the curve bends around the pair (k - 1, k), the zero of the lines through the pairs on either side.
+
+    The curve bends when a neighbouring pair's slope differs from the pair's own by more than
+    `bend` times. The lines through the neighbouring pairs then meet at a kink, and the zero lies on
+    the upper line when the kink is below zero, else on the lower one. Returns None where the curve
+    does not bend or that zero falls outside the pair. Offsets increase and the charge rises.
+    """
+    x = measure._array(offsets, "offsets")
+    q = measure._array(charges, "charges")
+    if x.size != q.size or not 1 <= k < x.size:
+        raise ValueError(f"pair {k - 1}, {k} of {x.size} offsets and {q.size} charges")
+    measure._increasing(x, "offsets")
+    slopes = np.diff(q) / np.diff(x)
+    if not np.all(slopes > 0):
+        raise ValueError("the net charge does not rise with the offset: wrong sign of correction")
+    own = slopes[k - 1]
+    lines = {}
+    if k >= 2:
+        lines["lower"] = (x[k - 1], q[k - 1], slopes[k - 2])
+    if k + 1 < x.size:
+        lines["upper"] = (x[k], q[k], slopes[k])
+    if not any(max(s / own, own / s) > bend for _, _, s in lines.values()):
+        return None
+
+    side = next(iter(lines))
+    if len(lines) == 2:
+        (x0, q0, s0), (x1, q1, s1) = lines["lower"], lines["upper"]
+        if s0 != s1:
+            kink = (q1 - q0 + s0 * x0 - s1 * x1) / (s0 - s1)
+            side = "upper" if q0 + s0 * (kink - x0) < 0 else "lower"
+    x0, q0, s0 = lines[side]
+    zero = x0 - q0 / s0
+    return float(zero) if x[k - 1] < zero < x[k] else None
+
+
+def local_slope(runs, root):
+    """Charge per offset between the two runs on either side of the zero, or the two nearest to it."""
+    offsets = measure._array([run["offset"] for run in runs], "offsets")
+    charges = measure._array([run["charge"] for run in runs], "charges")
+    if offsets.size < 2:
+        raise ValueError("at least two runs are needed")
+    measure._increasing(offsets, "offsets")
+    k = int(np.clip(np.searchsorted(offsets, measure._number(root, "root")), 1, offsets.size - 1))
+    slope = (charges[k] - charges[k - 1]) / (offsets[k] - offsets[k - 1])
+    if not slope > 0:
+        raise ValueError("the net charge does not rise with the offset: wrong sign of correction")
+    return float(slope)
+
+
+def check_cleared(t, up_bp, dn_n, level, until=FIRST_EDGE):
+    """Fail when a pump conducts before the first edge: UP is active low, DN active high."""
+    t, up_bp = measure._series(t, up_bp, ("t", "up_bp"))
+    t, dn_n = measure._series(t, dn_n, ("t", "dn_n"))
+    level = measure._number(level, "level")
+    until = measure._number(until, "until", positive=True)
+    if until > t[-1]:
+        raise ValueError(f"the data end at {t[-1]:.4g} s, before {until:.4g} s")
+    lead = t <= until
+    if not (np.all(up_bp[lead] > level) and np.all(dn_n[lead] < level)):
+        on = t[lead][(up_bp[lead] <= level) | (dn_n[lead] >= level)][0]
+        raise ValueError(f"a pump conducts at {on:.4g} s, before the first edge at {until:.4g} s")
 
 
 def pulse_widths(t, v, level, active_low, starts):
