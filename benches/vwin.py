@@ -1,5 +1,6 @@
 """Window comparator offsets over mismatch seeds, the controls 20 mV apart."""
 
+import os
 import re
 import sys
 import time
@@ -12,13 +13,14 @@ from wtr import decks, mismatch, spice, trip  # noqa: E402
 SEEDS = range(1, 11)
 WORKERS = 2
 TWIN_MV = 20.0
-SEARCH_MV = 40.0
-DECISIONS = 6
+# Five halvings of +-20 mV reach 18.75 mV and end on the 1.25 mV grid that six of +-40 mV gave.
+SEARCH_MV = 20.0
+DECISIONS = 5
 POWER_RAMP_PS = 100
 FIRST_EDGE_PS = 3300
 PERIOD_PS = 600
 HIGH_PS = 300
-MAX_STEPS = (2e-12, 1.5e-12, 1e-12)
+MAX_STEPS = (20e-12, 10e-12, 5e-12)
 
 # comparator: (reference, control under test, sign of the twin's distance, decision 1 above the trip)
 # The twin sits 20 mV inside the window, where a band step lands next to a control at the edge.
@@ -61,7 +63,7 @@ def search(name):
     return lines
 
 
-def deck(corner, header, cells, seed, step=2e-12):
+def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
     """bias ladder and vwin with one seed's draw; every comparator bisected in turn."""
     cycles = 1 + DECISIONS * len(COMPARATORS)
     levels_read = FIRST_EDGE_PS - 10
@@ -84,12 +86,16 @@ def deck(corner, header, cells, seed, step=2e-12):
         "Xw vctrl_a vctrl_b clk vhi vlo hi lo vdd 0 vwin",
         "Nlhp hil hi vdd vdd pmos_lvt nfin=1 l=21n", "Nlhn hil hi 0 0 nmos_lvt nfin=1 l=21n",
         "Nllp lol lo vdd vdd pmos_lvt nfin=1 l=21n", "Nlln lol lo 0 0 nmos_lvt nfin=1 l=21n", "",
+        "* wire load",
+        "Cw_ck1 ck1 0 {cwire}", "Cw_clk clk 0 {cwire}", "Cw_hil hil 0 {cwire}", "Cw_lol lol 0 {cwire}", "",
         "* Start from zero and power up, because at ff -40 C no operating point is found with the",
         "* SR latches bistable. The references start at the ladder's ratios, since the 1 pF on each",
-        "* settles with a 700 ps common mode. Trap at 2 ps or less, because larger steps collapse",
-        "* the time step.",
+        "* settles with a 700 ps common mode.",
         f".ic v(vhi)={0.65 * vdd:.6g} v(vlo)={0.35 * vdd:.6g}",
-        ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-15 gmin=1e-15 rshunt=1e9",
+        "* Hold chgtol far below the 20 to 50 aC of a small FinFET node, so that the truncation check",
+        "* sees it. At 1 fC the check passed 1 ps trap steps that threw an unloaded inverter output to",
+        "* 11 V at ff -40 C, and no step converged from there.",
+        ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-18 gmin=1e-15 rshunt=1e9",
         ".control",
         "* the settled levels before the first edge, then a first cycle that is not judged",
         f"stop when time = {levels_read}e-12",
@@ -123,7 +129,10 @@ def offsets_from_log(log):
         if len(xs) != DECISIONS:
             raise ValueError(f"{name}: {len(xs)} decisions, {DECISIONS} expected")
         unresolved += sum(abs(q - half) < half / 2 for q in qs)
-        offsets[name] = trip.trip_level(xs, [int(q > half) for q in qs], COMPARATORS[name][3])
+        try:
+            offsets[name] = trip.trip_level(xs, [int(q > half) for q in qs], COMPARATORS[name][3])
+        except ValueError as error:
+            raise ValueError(f"{name}: {error} (search +-{SEARCH_MV:g} mV)") from None
     return offsets, unresolved
 
 
@@ -157,6 +166,7 @@ def main():
     # simulate the seeds
     # A step that collapses one seed is dropped for the seeds after it, since each attempt costs minutes.
     steps = spice.Steps(MAX_STEPS)
+    started, cpu = time.monotonic(), os.times()
     worst = {}
     failed = False
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -180,6 +190,10 @@ def main():
                 print(f"vwin: seed {seed}: {unresolved} decisions still resolving when read", flush=True)
             for name, value in offsets.items():
                 worst[(seed, name)] = value
+    spent = os.times()
+    print(f"vwin: {len(SEEDS)} seeds in {time.monotonic() - started:.0f} s, "
+          f"{spent.children_user + spent.children_system - cpu.children_user - cpu.children_system:.0f} s of CPU",
+          flush=True)
     if failed:
         return 1
 

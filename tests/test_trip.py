@@ -1,5 +1,9 @@
 """Known answers for comparator trip points, from ramps and from bisections."""
 
+import re
+import tomllib
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -42,6 +46,39 @@ def test_trip_from_a_bisection(offset, rising):
         else:
             low = x
     assert trip.trip_level(levels, decisions, rising) == pytest.approx(offset, abs=0.5e-3)
+
+
+def bisect(decide, search, decisions, rising=True):
+    """The levels and decisions of a bisection over +-search."""
+    low, high, levels, decisions_made = -search, search, [], []
+    for _ in range(decisions):
+        x = (low + high) / 2
+        levels.append(x)
+        decisions_made.append(decide(x))
+        if decisions_made[-1] == int(rising):
+            high = x
+        else:
+            low = x
+    return levels, decisions_made
+
+
+@pytest.mark.parametrize("offset", [-18.3e-3, -11.4e-3, -0.2e-3, 0.3e-3, 6.9e-3, 14.6e-3])
+@pytest.mark.parametrize("rising", [True, False])
+def test_the_bench_search_ends_where_six_halvings_of_40_mV_did(offset, rising):
+    decide = comparator(offset, rising)
+    wide = trip.trip_level(*bisect(decide, 40e-3, 6, rising), rising)
+    found = trip.trip_level(*bisect(decide, vwin.SEARCH_MV / 1e3, vwin.DECISIONS, rising), rising)
+    assert found == pytest.approx(wide, abs=1e-12)
+    assert found == pytest.approx(offset, abs=0.625e-3 + 1e-12)
+
+
+def test_the_bench_search_spans_the_row_limit():
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "wettwinring.toml").read_text())
+    row = next(spec for spec in config["spec"] if spec["name"] == "vwin_offset")
+    # the outermost cell of the grid is never bracketed
+    cell = 2 * vwin.SEARCH_MV / 2 ** vwin.DECISIONS
+    assert cell <= 1.25
+    assert vwin.SEARCH_MV - cell > row["max"]
 
 
 def test_the_wrong_direction_is_caught():
@@ -110,6 +147,12 @@ def test_a_garbled_log_fails(damage):
         vwin.offsets_from_log(damage(text))
 
 
+def test_a_trip_beyond_the_search_fails_and_names_its_comparator():
+    text = log_of({"ha": 5.2e-3, "hb": -3.3e-3, "la": -11.4e-3, "lb": 1.5 * vwin.SEARCH_MV / 1e3})
+    with pytest.raises(ValueError, match="lb"):
+        vwin.offsets_from_log(text)
+
+
 def ports_log(rows, half=0.35):
     """A log whose port readings are the given (hi, lo, qha, qhb, qla, qlb) rows of 0 and 1."""
     lines = ["levels 0.455 0.245 0.35"]
@@ -149,3 +192,33 @@ def test_the_deck_powers_up_before_the_first_edge():
     assert f"stop when time = {vwin.FIRST_EDGE_PS - 10}e-12" in text
     assert "v(vhi)[0]" not in text and "let vhi_level = v(vhi)[n]" in text
     assert ".options seed=3" in text
+
+
+def top_level(text):
+    """Element lines of a deck outside its subcircuits and control block."""
+    lines, inside = [], False
+    for line in text.split(".control")[0].splitlines():
+        if re.match(r"(?i)^\.subckt\b", line):
+            inside = True
+        elif re.match(r"(?i)^\.ends\b", line):
+            inside = False
+        elif not inside and line[:1].isalpha():
+            lines.append(line.split())
+    return lines
+
+
+def test_every_bench_net_carries_wire_load_and_a_tight_charge_tolerance():
+    corner = spice.Corner("ff_0v735_m40C", "ff", 0.735, -40, 1, 1)
+    text = vwin.deck(corner, ".temp -40\n", spice.cells(["bias", "vwin"]), 8)
+    elements = top_level(text)
+    loaded = {node for fields in elements if fields[0][0] == "C" for node in fields[1:3]}
+    ports = {node for fields in elements if fields[0][0] == "X" and fields[-1] == "vwin" for node in fields[1:-1]}
+    nets = {node for fields in elements if fields[0][0] == "N" for node in fields[1:4]}
+    nets -= ports | {"0", "vdd", "vdd_bench"}
+    nets |= {fields[2] for fields in elements if fields[0][0] == "X" and fields[-1] == "benchdrv"}
+    assert {"hil", "lol", "clk", "ck1"} <= nets
+    assert nets <= loaded
+
+    # the truncation check must see a node of a few tens of aC
+    chgtol = re.search(r"(?m)^\.options\b.*\bchgtol=(\S+)", text)
+    assert chgtol and float(chgtol[1]) <= 1e-17
