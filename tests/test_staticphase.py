@@ -271,6 +271,28 @@ def test_bend_zero_rejects_a_garbled_pair(offsets, charges, k):
         sp.bend_zero(np.array(offsets) * PS, np.array(charges) * FC, k)
 
 
+@pytest.mark.parametrize("low, high, expected", [(0.05, 0.05, False), (0.07, 0.05, False), (0.08, 0.05, True),
+                                                  (0.05, 0.07, False), (0.05, 0.08, True), (0.05, 0.03, True),
+                                                  (0.03, 0.05, True), (0.036, 0.05, False)])
+def test_bends_on_either_side_and_either_way(low, high, expected):
+    # the pair (1, 2) has slope 0.05 fC/ps, the pairs below and above it `low` and `high`
+    x = np.array([-20, -10, 10, 20]) * PS
+    q = np.array([-0.5 - 10 * low, -0.5, 0.5, 0.5 + 10 * high]) * FC
+    assert sp.bends(x, q, 2) is expected
+
+
+def test_search_splits_a_pair_where_the_curve_bends_both_ways():
+    # flat, steep from 0 to 24 ps, flat again: neither outer line reaches the zero at 6.5 ps
+    def evaluate(request):
+        x = request / PS
+        q = np.interp(x, [-100, 0, 24, 100], [-3.78, -0.78, 2.1, 6.66])
+        return {"offset": request, "charge": float(q) * FC}
+    found, outside, runs = sp.find_zero(evaluate, 30 * PS)
+    assert len(runs) == 5 and found == pytest.approx(6.5 * PS, abs=0.01 * PS)
+    found, outside, runs = sp.find_zero(evaluate, 30 * PS, bend=1e9)
+    assert len(runs) == 3 and found == pytest.approx(7.04 * PS, abs=0.01 * PS)
+
+
 # slope at the zero
 
 def test_local_slope_of_the_pair_around_the_zero():

@@ -30,10 +30,10 @@ QUIET = 0.5e-9
 # extrapolated zero by half its distance from the nearest run, at least 5 ps, since the charge
 # curve flattens away from zero offset. The pair around the zero is taken when the zero lies within
 # 2 ps of one of its runs, or when the pair is at most 30 ps wide and the curve does not bend there.
-# Otherwise a run is aimed at the zero that the two runs nearest to it give or, where a neighbouring
-# pair's slope differs by more than 1.5 times, at the zero of the two sides of the bend, unless that
-# lies within 2 ps of a run: the kink near zero offset put a seed 7 ps off across a 27 ps pair.
-# Four further runs at most.
+# The curve bends where a neighbouring pair's slope differs by more than 1.5 times: the kink near
+# zero offset put a seed 7 ps off across a 27 ps pair. Otherwise a run is aimed at the zero of the
+# two sides of the bend, where that lies inside the pair and more than 2 ps from both runs, or else
+# at the zero that the two runs nearest to it give. Four further runs at most.
 SLOPE = 0.07e-15 / 1e-12  # 0.05 to 0.11 fC/ps near the zero at the three corners
 OVERSHOOT = (3e-12, 0.15)
 SPACING = (10e-12, 100e-12)
@@ -232,9 +232,9 @@ def find_zero(evaluate, first, slope=SLOPE, overshoot=OVERSHOOT, spacing=SPACING
     distance, and between spacing[0] and spacing[1] from the first. While the runs miss the zero, a
     further run is aimed past the zero extrapolated from the two nearest, by half its distance from
     the nearest run and at least `margin`. While the zero lies more than `close` from both runs of
-    its pair, and the pair lies more than `resolution` apart or the curve bends around it (see
-    bend_zero) with the bend's zero more than `close` from both, a further run is aimed at the
-    bend's zero, or else at the zero that the two runs nearest to it give.
+    its pair, and the pair lies more than `resolution` apart or the curve bends around it by
+    `bend`, a further run is aimed at the bend's zero (bend_zero) where that lies more than `close`
+    from both, or else at the zero that the two runs nearest to it give.
     Returns the zero, whether it was extrapolated, and the runs in order of offset.
     """
     slope = measure._number(slope, "slope", positive=True)
@@ -257,13 +257,15 @@ def find_zero(evaluate, first, slope=SLOPE, overshoot=OVERSHOOT, spacing=SPACING
         offsets = [run["offset"] for run in runs]
         root, outside = zero_offset(offsets, [run["charge"] for run in runs])
         k = int(np.searchsorted(offsets, root))
-        kink = None if outside else bend_zero(offsets, [run["charge"] for run in runs], k, bend)
-        if kink is not None and min(kink - offsets[k - 1], offsets[k] - kink) <= close:
-            kink = None
+        charges = [run["charge"] for run in runs]
+        bent = not outside and bends(offsets, charges, k, bend)
         wide = (not outside and min(root - offsets[k - 1], offsets[k] - root) > close
-                and (offsets[k] - offsets[k - 1] > resolution or kink is not None))
+                and (offsets[k] - offsets[k - 1] > resolution or bent))
         if not (outside or wide) or len(runs) >= tries + 2:
             return root, outside, runs
+        kink = bend_zero(offsets, charges, k, bend) if bent else None
+        if kink is not None and min(kink - offsets[k - 1], offsets[k] - kink) <= close:
+            kink = None
 
         # Aim past a zero outside the runs, or inside a wide pair where the two runs nearest to
         # the zero put it, or where the curve bends, at the zero of its two sides; the sources
@@ -282,13 +284,10 @@ def find_zero(evaluate, first, slope=SLOPE, overshoot=OVERSHOOT, spacing=SPACING
         runs.append(run_at(target - skew))
 
 
-def bend_zero(offsets, charges, k, bend=BEND):
-    """Where the curve bends around the pair (k - 1, k), the zero of the lines through the pairs on either side.
+def bends(offsets, charges, k, bend=BEND):
+    """Whether a pair next to the pair (k - 1, k) has a slope more than `bend` times above or below its own.
 
-    The curve bends when a neighbouring pair's slope differs from the pair's own by more than
-    `bend` times. The lines through the neighbouring pairs then meet at a kink, and the zero lies on
-    the upper line when the kink is below zero, else on the lower one. Returns None where the curve
-    does not bend or that zero falls outside the pair. Offsets increase and the charge rises.
+    Offsets increase and the charge rises.
     """
     x = measure._array(offsets, "offsets")
     q = measure._array(charges, "charges")
@@ -298,14 +297,27 @@ def bend_zero(offsets, charges, k, bend=BEND):
     slopes = np.diff(q) / np.diff(x)
     if not np.all(slopes > 0):
         raise ValueError("the net charge does not rise with the offset: wrong sign of correction")
-    own = slopes[k - 1]
+    ratios = slopes[max(k - 2, 0):k + 1] / slopes[k - 1]
+    return bool(np.any((ratios > bend) | (ratios < 1 / bend)))
+
+
+def bend_zero(offsets, charges, k, bend=BEND):
+    """Where the curve bends around the pair (k - 1, k), the zero of the lines through the pairs on either side.
+
+    The lines through the neighbouring pairs meet at a kink, and the zero lies on the upper line
+    when the kink is below zero, else on the lower one. Returns None where the curve does not bend
+    or that zero falls outside the pair.
+    """
+    if not bends(offsets, charges, k, bend):
+        return None
+    x = measure._array(offsets, "offsets")
+    q = measure._array(charges, "charges")
+    slopes = np.diff(q) / np.diff(x)
     lines = {}
     if k >= 2:
         lines["lower"] = (x[k - 1], q[k - 1], slopes[k - 2])
     if k + 1 < x.size:
         lines["upper"] = (x[k], q[k], slopes[k])
-    if not any(max(s / own, own / s) > bend for _, _, s in lines.values()):
-        return None
 
     side = next(iter(lines))
     if len(lines) == 2:
