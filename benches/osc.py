@@ -2,7 +2,10 @@
 
 import argparse
 import re
+import resource
 import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,28 +19,39 @@ SWEEP = [round(0.30 + 0.05 * k, 2) for k in range(9)]
 SWEEP_CODES = (0, 7, 15)
 EN_RISE = 30e-12
 SKIP, AVERAGE = 5, 5
-MAX_STEPS = (4e-12, 2.5e-12, 1.5e-12)
-RETRIED = re.compile(r"Timestep too small|simulation\(s\) aborted|Error: measure|Error: RHS|"
-                     r"no such variable|equals what")
+STEPS_PER_CYCLE = 50
+WORKERS = 2
 
+# Probe of code 0, which sets the first point's stop time and step
+PROBE_STOP = 2.5e-9
+PROBE_RISES = (3, 5)
+PROBE_DEFAULT = 0.3e-9
 
-def deck(corner, header, points):
-    """One deck that runs every (vctrl share, code) point in order, each from the rest state."""
-    vdd = corner.vdd
-    lines = ["* osc: vco and outbuf, clk_out frequency per band",
-             header, spice.cells(["ringstage", "vco", "outbuf"]), """
+# Stop times. With one period known, a point runs the skipped and averaged cycles, half a cycle
+# more, and a quarter for the start, from the period of the point before. With two, the period is
+# extrapolated along the chain and the point runs 12.5 of it: the eleventh rise comes within 12.1
+# periods of the start at every corner, and the extrapolation errs by under 1 %.
+STOP_CYCLES = 1.25 * (SKIP + AVERAGE + 1.5)
+PLANNED_CYCLES = 12.5
+SWEEP_START = 1.3
+
+# Steps between 4 and 2.5 ps: -40 C collapses 4 ps at tt and ff, but tt holds at 3.5 ps and ff at 3 ps.
+MAX_STEPS = (4e-12, 3.5e-12, 3e-12, 2.5e-12, 1.5e-12)
+FIRST_STEP = {("tt", -40.0): 3.5e-12, ("ff", -40.0): 3e-12}
+
+FIXTURE = """
 * supplies and control
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vctrl vsrc 0 0
+Vctrl vsrc 0 VCTRL
 Rctrl vsrc vctrl {1k*rspread}
 Cctrl vctrl 0 {1p*cspread}
 
 * band bits through inverters
-Vba0 ba0_in 0 0
-Vba1 ba1_in 0 0
-Vba2 ba2_in 0 0
-Vba3 ba3_in 0 0
+Vba0 ba0_in 0 BIT0
+Vba1 ba1_in 0 BIT1
+Vba2 ba2_in 0 BIT2
+Vba3 ba3_in 0 BIT3
 .subckt drv in out vdd vss
 Np out in vdd vdd pmos_lvt nfin=4 l=21n
 Nn out in vss vss nmos_lvt nfin=4 l=21n
@@ -82,58 +96,174 @@ Cload clk_out 0 50f
 * the frequency agrees with trap at 2 ps within 0.3 %. The OSDI models add no gmin, so stack
 * nodes left floating by the outbuf logic at -40 C fail the operating point without rshunt.
 .options method=gear abstol=1e-10 vntol=1e-5 rshunt=1e9
-""", ".control", "save clk_out vdd#branch"]
-
-    # run the points in order; each window follows the period of the point before
-    half = f"{vdd / 2:.6g}"
-    for index, (share, code, start) in enumerate(points):
-        lines += [f"alter vctrl dc={share * vdd:.6g}"]
-        lines += [f"alter vba{bit} dc={0 if (code >> bit) & 1 else vdd}" for bit in range(4)]
-        if start == "probe":
-            lines += ["set per = 0.3e-9", "tran 4p 2.5n 0 4p",
-                      "let tend = time[length(time) - 1]",
-                      "if tend > 2.499e-9",
-                      f"meas tran ta when v(clk_out)={half} rise=3",
-                      f"meas tran tb when v(clk_out)={half} rise=5",
-                      "let per = (tb - ta) / 2", "set per = $&per",
-                      "end", "destroy all"]
-        elif start is not None:
-            lines += [f"let per = 1.3 * ${start}", "set per = $&per"]
-        lines += [f"let tstop = {EN_RISE} + 1.25 * {SKIP + AVERAGE + 1.5} * $per",
-                  "set tstop = $&tstop"]
-        # ASAP7 logic can collapse the time step at large steps: rerun with a smaller maximum step
-        for attempt, step in enumerate(MAX_STEPS):
-            lines += [f"let tmax = min($per / 50, {step})",
-                      "tran $&tmax $&tstop 0 $&tmax",
-                      "let tend = time[length(time) - 1]",
-                      f"wrdata {data_file(index)} clk_out vdd#branch"]
-            if attempt < len(MAX_STEPS) - 1:
-                lines += ["if tend > 0.999 * $tstop", "let done = 1", "else"]
-        lines += ["end" for _ in MAX_STEPS[1:]]
-        lines += [f"meas tran ta when v(clk_out)={half} rise={SKIP}",
-                  f"meas tran tb when v(clk_out)={half} rise={SKIP + AVERAGE}",
-                  f"let per = (tb - ta) / {AVERAGE}",
-                  "set per = $&per",
-                  f"set per_{int(100 * share)}_{code} = $&per",
-                  "destroy all"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+"""
 
 
-def data_file(index):
-    return f"point{index:03d}.txt"
+def deck(header, cells, vdd, share, code, stop, tmax, data):
+    """One point from the rest state: en rises at a fixed control and band code."""
+    fixture = FIXTURE.replace("VCTRL", f"{share * vdd:.6g}")
+    for bit in range(4):
+        fixture = fixture.replace(f"BIT{bit}", "0" if (code >> bit) & 1 else f"{vdd:.6g}")
+    return "\n".join([
+        "* osc: vco and outbuf, clk_out frequency at one control and band",
+        header, cells, fixture,
+        ".control", "save clk_out vdd#branch",
+        f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}",
+        f"wrdata {data} clk_out vdd#branch",
+        ".endc", ".end", ""])
+
+
+def first_step(corner, temp):
+    """Largest step that a bench run at this process and temperature starts from."""
+    return FIRST_STEP.get((corner.process, float(temp)), MAX_STEPS[0])
+
+
+def rising_edges(time, wave, vdd):
+    """clk_out's rising vdd/2 crossings after en rises."""
+    edges = measure.crossings(time, wave, vdd / 2, rising=True)
+    return edges[edges > EN_RISE]
 
 
 def frequency(time, wave, vdd):
     """Mean frequency from rising vdd/2 crossings after the start-up cycles; None if too few."""
     try:
-        edges = measure.crossings(time, wave, vdd / 2, rising=True)
-        edges = edges[edges > EN_RISE]
+        edges = rising_edges(time, wave, vdd)
         if len(edges) < SKIP + AVERAGE + 1:
             return None
         return measure.frequency(edges, SKIP)
     except ValueError:
         return None
+
+
+def averaged_period(edges, first=SKIP, last=SKIP + AVERAGE):
+    """Period from rise `first` to rise `last`, counted from one; None if the record stops short."""
+    if len(edges) < last:
+        return None
+    return (edges[last - 1] - edges[first - 1]) / (last - first)
+
+
+def stop_time(period):
+    """Stop time of a point whose period is at most `period`."""
+    if not period > 0:
+        raise ValueError(f"no period to plan a run from: {period!r}")
+    return EN_RISE + STOP_CYCLES * period
+
+
+def planned_stop(periods):
+    """Stop time from the periods measured so far along a chain, the latest last."""
+    if len(periods) < 2:
+        return stop_time(periods[-1])
+    latest, before = periods[-1], periods[-2]
+    if not (latest > 0 and before > 0):
+        raise ValueError(f"no periods to plan a run from: {periods[-2:]!r}")
+    return EN_RISE + PLANNED_CYCLES * max(2 * latest - before, 0.5 * latest)
+
+
+def max_step(period, step):
+    """Maximum time step: 50 a cycle, within the step that the corner allows."""
+    return min(period / STEPS_PER_CYCLE, step)
+
+
+def chains(shares, sweep):
+    """Points in runs of one share or code, each planned from the period of the point before.
+
+    Returns (chains, sweeps). A chain is a list of (share, code); a chain of shares starts from a
+    probe of code 0. A sweep chain starts from SWEEP_START times its code's period at the low end
+    of the window, so it follows that chain.
+    """
+    window = [[(share, code) for code in CODES] for share in shares]
+    sweeps = []
+    if sweep:
+        for code in SWEEP_CODES:
+            sweeps.append([(share, code) for share in SWEEP if share == SWEEP[0] or share not in shares])
+    return window, sweeps
+
+
+class Bench:
+    """The runs of one temperature, in one folder; each point is a run of its own.
+
+    Each chain keeps its own steps, so a collapse drops the step for the chain's later points
+    whatever the order in which the workers finish.
+    """
+
+    def __init__(self, corner, header, cells, folder, first):
+        self.corner, self.header, self.cells = corner, header, cells
+        self.folder, self.first = folder, first
+        self.records = {}
+        self.periods = {}
+        self.decks = []
+        self.last_steps = {}
+
+    def simulate(self, name, share, code, stop, steps, period=None):
+        """One run at the largest step that holds; a run without a period takes the whole step."""
+        def make(step):
+            self.decks.append(name)
+            tmax = step if period is None else max_step(period, step)
+            return deck(self.header, self.cells, self.corner.vdd, share, code, stop, tmax, f"{name}.txt")
+
+        spice.run_stepped(make, steps, self.folder, name)
+        return spice.read_wrdata(self.folder / f"{name}.txt", ["clk_out", "idd"])
+
+    def probe(self, share, steps):
+        """Period of code 0 at a share from a short run; the default one if it shows too few rises."""
+        name = f"probe_{int(100 * share)}"
+        time, waves = self.simulate(name, share, 0, PROBE_STOP, steps)
+        edges = measure.crossings(time, waves["clk_out"], self.corner.vdd / 2, rising=True)
+        period = averaged_period(edges, *PROBE_RISES)
+        return PROBE_DEFAULT if period is None else period
+
+    def point(self, share, code, periods, steps):
+        """One point planned from the chain's periods; its record and its own period.
+
+        A record that stops short of the averaged cycles is run again with the stop time of one
+        known period, which covers any band step.
+        """
+        name = f"point_{int(100 * share)}_{code:02d}"
+        started = clock.monotonic()
+        period = periods[-1]
+        for stop in dict.fromkeys([planned_stop(periods), stop_time(period)]):
+            time, waves = self.simulate(name, share, code, stop, steps, period)
+            edges = measure.crossings(time, waves["clk_out"], self.corner.vdd / 2, rising=True)
+            measured = averaged_period(edges)
+            f = frequency(time, waves["clk_out"], self.corner.vdd)
+            if measured and f:
+                break
+            print(f"osc: share {share:.2f} code {code:2d}: too few cycles in {stop * 1e9:.3g} ns", flush=True)
+        else:
+            raise spice.SimulationError(f"{name}: fewer than {SKIP + AVERAGE + 1} rises in {stop:.3g} s")
+        self.records[(share, code)] = (time, waves)
+        self.periods[(share, code)] = measured
+        print(f"osc: share {share:.2f} code {code:2d}: {f / 1e9:.4f} GHz, {clock.monotonic() - started:.0f} s",
+              flush=True)
+        return measured
+
+    def run_chain(self, chain, period=None, extrapolate=True):
+        """The points of a chain in order; a chain of evenly spaced points extrapolates its periods."""
+        steps = spice.Steps(MAX_STEPS, self.first)
+        periods = [self.probe(chain[0][0], steps) if period is None else period]
+        for index, (share, code) in enumerate(chain):
+            known = periods[1:] if extrapolate and index >= 2 else periods[-1:]
+            periods.append(self.point(share, code, known, steps))
+        self.last_steps[chain[0]] = steps.first
+        print(f"osc: chain from share {chain[0][0]:.2f} code {chain[0][1]} ended at a "
+              f"{steps.first * 1e12:g} ps step", flush=True)
+
+    def run_sweep(self, chain):
+        share, code = chain[0]
+        self.run_chain(chain, SWEEP_START * self.periods[(WINDOW[0], code)], extrapolate=False)
+
+
+def power_mw(time, idd, vdd):
+    """Supply power over the second half of the record (mW)."""
+    late = time > time[-1] / 2
+    return -np.trapezoid(idd[late], time[late]) / np.ptp(time[late]) * vdd * 1e3
+
+
+def overlap_pct(freq, low, high):
+    """Overlap of each band with the next, as a share of the narrower span (%)."""
+    span = {code: freq[(high, code)] - freq[(low, code)] for code in CODES}
+    return [100 * (freq[(high, code + 1)] - freq[(low, code)]) / min(span[code], span[code + 1])
+            for code in CODES if code < CODES[-1]]
 
 
 def main():
@@ -142,49 +272,50 @@ def main():
                         help="add the control sweep 0.30..0.70 vdd of codes 0, 7 and 15 (tuning plot)")
     parser.add_argument("--mid", action="store_true", help="add 0.5 vdd for every code")
     parser.add_argument("--temp", type=float, help="temperature outside signoff (default: the header's)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
     args = parser.parse_args()
 
+    begun = clock.monotonic()
     corner = spice.Corner.from_environment()
     header = spice.header(corner, args.temp)
+    cells = spice.cells(["ringstage", "vco", "outbuf"])
     folder = spice.workdir("osc")
     vdd = corner.vdd
-    shares = list(WINDOW) + ([0.5] if args.mid else [])
-    points = [(share, code, "probe" if code == 0 else None) for share in shares for code in CODES]
-    if args.sweep:
-        for code in SWEEP_CODES:
-            points += [(share, code, f"per_{int(100 * WINDOW[0])}_{code}" if share == SWEEP[0] else None)
-                       for share in SWEEP if share == SWEEP[0] or share not in shares]
     temp = float(re.search(r"(?m)^\.temp\s+(\S+)", header).group(1))
-    print(f"osc: {corner.name} at {temp:g} C, {len(points)} points, folder {folder}", flush=True)
+    shares = list(WINDOW) + ([0.5] if args.mid else [])
+    window, sweeps = chains(shares, args.sweep)
+    first = first_step(corner, temp)
+    count = sum(len(chain) for chain in window + sweeps)
+    print(f"osc: {corner.name} at {temp:g} C, {count} points from a {first * 1e12:g} ps step, "
+          f"{args.workers} at a time, folder {folder}", flush=True)
+    for stale in list(folder.glob("point_*.txt")) + list(folder.glob("probe_*.txt")):
+        stale.unlink()
 
-    # simulate; a run aborted on a collapsed time step has been rerun inside the deck
+    # simulate: the chains of the window, then the sweeps that start from them
+    bench = Bench(corner, header, cells, folder, first)
     try:
-        spice.run(deck(corner, header, points), folder, "osc")
-    except spice.SimulationError as error:
-        log = (folder / "osc.log").read_text()
-        other = [line for line in log.splitlines() if spice.FATAL.search(line) and not RETRIED.search(line)]
-        if other:
-            print(f"osc: simulation failed: {error}", file=sys.stderr)
-            return 1
-        print(f"osc: {log.count('Timestep too small')} runs collapsed their time step and were rerun",
-              file=sys.stderr)
+        with ThreadPoolExecutor(max(1, args.workers)) as pool:
+            for job in [pool.submit(bench.run_chain, chain) for chain in window]:
+                job.result()
+            for job in [pool.submit(bench.run_sweep, chain) for chain in sweeps]:
+                job.result()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"osc: simulation failed: {error}", file=sys.stderr)
+        return 1
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"osc: {len(bench.decks)} runs, "
+          f"{clock.monotonic() - begun:.0f} s wall, {cpu.ru_utime + cpu.ru_stime:.0f} s ngspice CPU",
+          flush=True)
 
     # measure
     freq, power, failed = {}, {}, []
-    for index, (*point, start) in enumerate(points):
-        point = tuple(point)
-        try:
-            time, waves = spice.read_wrdata(folder / data_file(index), ["clk_out", "idd"])
-        except spice.SimulationError as error:
-            failed.append(f"{point}: {error}")
-            continue
+    for point, (time, waves) in bench.records.items():
         f = frequency(time, waves["clk_out"], vdd)
         if f is None:
             failed.append(f"{point}: fewer than {SKIP + AVERAGE + 1} cycles")
             continue
         freq[point] = f / 1e9
-        late = time > time[-1] / 2
-        power[point] = -np.trapezoid(waves["idd"][late], time[late]) / np.ptp(time[late]) * vdd * 1e3
+        power[point] = power_mw(time, waves["idd"], vdd)
     with open(folder / "tuning.csv", "w") as table:
         table.write("corner,temp,vctrl_share,code,f_ghz,p_mw\n")
         for point in sorted(freq):
@@ -197,20 +328,16 @@ def main():
 
     # report
     low, high = WINDOW
-    span = {code: freq[(high, code)] - freq[(low, code)] for code in CODES}
-    overlaps = []
     for code in CODES:
         print(f"f_lo_b{code:02d}_ghz = {freq[(low, code)]:.4f}")
         print(f"f_hi_b{code:02d}_ghz = {freq[(high, code)]:.4f}")
         if args.mid:
             print(f"f_mid_b{code:02d}_ghz = {freq[(0.5, code)]:.4f}")
-        print(f"kvco_b{code:02d}_ghz_per_v = {span[code] / ((high - low) * vdd):.4f}")
-        if code < 15:
-            overlap = freq[(high, code + 1)] - freq[(low, code)]
-            overlaps.append(100 * overlap / min(span[code], span[code + 1]))
+        span = freq[(high, code)] - freq[(low, code)]
+        print(f"kvco_b{code:02d}_ghz_per_v = {span / ((high - low) * vdd):.4f}")
     print(f"f_low_ghz = {min(freq[(low, code)] for code in CODES):.4f}")
     print(f"f_high_ghz = {max(freq[(high, code)] for code in CODES):.4f}")
-    print(f"overlap_min_pct = {min(overlaps):.2f}")
+    print(f"overlap_min_pct = {min(overlap_pct(freq, low, high)):.2f}")
     return 0
 
 
