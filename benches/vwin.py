@@ -20,6 +20,7 @@ POWER_RAMP_PS = 100
 FIRST_EDGE_PS = 3300
 PERIOD_PS = 600
 HIGH_PS = 300
+UNJUDGED = 1
 MAX_STEPS = (20e-12, 10e-12, 5e-12)
 
 # comparator: (reference, control under test, sign of the twin's distance, decision 1 above the trip)
@@ -36,7 +37,12 @@ LEVELS = re.compile(r"(?m)^levels (\S+) (\S+) (\S+)\s*$")
 
 
 def search(name):
-    """Control lines of one bisection, one clock cycle a decision."""
+    """Control lines of one bisection, one clock cycle a decision.
+
+    Each decision is echoed with the input that the comparator saw, the control less the reference
+    10 ps before the clock edge, since the precharge of the cycle before leaves the references
+    about 1 mV above the levels read before the first edge.
+    """
     reference, control, twin_sign, rising = COMPARATORS[name]
     twin = "b" if control == "a" else "a"
     lines = [f"* bisect {name}", f"set low = {-SEARCH_MV / 1e3}", f"set high = {SEARCH_MV / 1e3}",
@@ -46,9 +52,12 @@ def search(name):
              f"let v{twin} = v{control} + {twin_sign * TWIN_MV / 1e3}",
              "alter @vsa[dc] = va", "alter @vsb[dc] = vb",
              f"let read = read + {PERIOD_PS}e-12", "set read = $&read",
+             f"let edge = read - {HIGH_PS}e-12", "set edge = $&edge",
+             "stop when time = $edge", "resume",
+             f"let input = v(vctrl_{control})[length(time) - 1] - v({reference})[length(time) - 1]",
              "stop when time = $read", "resume",
              f"let q = v(xw.q{name})[length(time) - 1]",
-             f"echo decision {name} $x $&q",
+             f"echo decision {name} $&input $&q",
              "let n = length(time) - 1",
              "let ports = vector(6)",
              "let ports[0] = v(hi)[n]", "let ports[1] = v(lo)[n]",
@@ -65,9 +74,9 @@ def search(name):
 
 def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
     """bias ladder and vwin with one seed's draw; every comparator bisected in turn."""
-    cycles = 1 + DECISIONS * len(COMPARATORS)
+    cycles = UNJUDGED + DECISIONS * len(COMPARATORS)
     levels_read = FIRST_EDGE_PS - 10
-    first_read = FIRST_EDGE_PS + HIGH_PS - 10
+    first_read = FIRST_EDGE_PS + (UNJUDGED - 1) * PERIOD_PS + HIGH_PS - 10
     vdd = corner.vdd
     lines = [
         "* vwin: comparator trip points", mismatch.unseeded(header), mismatch.apply(cells), decks.DRIVER,
@@ -97,7 +106,7 @@ def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
         "* 11 V at ff -40 C, and no step converged from there.",
         ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-18 gmin=1e-15 rshunt=1e9",
         ".control",
-        "* the settled levels before the first edge, then a first cycle that is not judged",
+        "* the settled levels before the first edge, then cycles that are not judged",
         f"stop when time = {levels_read}e-12",
         f"tran {step:.3e} {FIRST_EDGE_PS + (cycles + 1) * PERIOD_PS}p 0 {step:.3e} uic",
         "let n = length(time) - 1",

@@ -222,3 +222,23 @@ def test_every_bench_net_carries_wire_load_and_a_tight_charge_tolerance():
     # the truncation check must see a node of a few tens of aC
     chgtol = re.search(r"(?m)^\.options\b.*\bchgtol=(\S+)", text)
     assert chgtol and float(chgtol[1]) <= 1e-17
+
+
+def test_each_input_is_read_just_before_its_clock_edge():
+    corner = spice.Corner("tt_0v70_25C", "tt", 0.7, 25, 1, 1)
+    text = vwin.deck(corner, ".temp 25\n", spice.cells(["bias", "vwin"]), 3)
+    pulse = re.search(r"(?m)^Vck ck0 0 pulse\(0 \S+ (\d+)p (\d+)p (\d+)p (\d+)p (\d+)p\)", text)
+    delay, rise, fall, width, period = (float(value) for value in pulse.groups())
+    first = float(re.search(r"(?m)^let read = (\S+)e-12$", text)[1])
+    step = float(re.search(r"(?m)^let read = read \+ (\S+)e-12$", text)[1])
+    back = float(re.search(r"(?m)^let edge = read - (\S+)e-12$", text)[1])
+    assert step == period
+
+    # every judged cycle: input 10 ps before the rise, decision 10 ps before the fall
+    for decision in range(vwin.DECISIONS * len(vwin.COMPARATORS)):
+        read = first + (decision + 1) * step
+        start = delay + (vwin.UNJUDGED + decision) * period
+        assert read - back == pytest.approx(start - 10)
+        assert read == pytest.approx(start + rise + width - 10)
+    assert "v(vctrl_a)[length(time) - 1] - v(vhi)[length(time) - 1]" in text
+    assert "v(vctrl_b)[length(time) - 1] - v(vlo)[length(time) - 1]" in text
