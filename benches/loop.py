@@ -3,6 +3,7 @@
 import json
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -214,19 +215,21 @@ def ring_fit(corner, netlist, folder, band, icp, v0, steps):
 
     The frequency is N ring cycles a divider period over the first DRIFT_CYCLES periods, the
     cycles in which the transistor run's drift is judged. The gain compares both runs' ring
-    edges over one early window, so the start-up of the ring cancels.
+    edges over one early window, so the start-up of the ring cancels. The two runs share no
+    state, so they run side by side.
     """
     started = clock.time()
-    stop = 1.03e-9 + (DRIFT_CYCLES + 0.5) * T_REF
-    taps, divider = free_run(corner, netlist, folder, "free0", band, icp, v0, steps, stop)
+    v1 = v0 + FIT_DV
+    runs = (("free0", v0, 1.03e-9 + (DRIFT_CYCLES + 0.5) * T_REF), ("free1", v1, GAIN_WINDOW[1] + 0.1e-9))
+    with ThreadPoolExecutor(len(runs)) as pool:
+        (taps, divider), (taps1, _) = pool.map(
+            lambda run: free_run(corner, netlist, folder, run[0], band, icp, run[1], steps, run[2]), runs)
     if len(divider) < DRIFT_CYCLES + 1:
-        raise spice.SimulationError(f"free run: {len(divider)} divider edges by {stop * 1e9:.2f} ns, "
+        raise spice.SimulationError(f"free run: {len(divider)} divider edges by {runs[0][2] * 1e9:.2f} ns, "
                                     f"{DRIFT_CYCLES + 1} needed (the first is due within T_REF / 2 of div_rst)")
     f0 = DRIFT_CYCLES * N / (divider[DRIFT_CYCLES] - divider[0])
     say(f"free run at {v0:.4f} V: {f0 / 1e9:.5f} GHz, first divider edge {divider[0] * 1e9:.4f} ns")
 
-    v1 = v0 + FIT_DV
-    taps1, _ = free_run(corner, netlist, folder, "free1", band, icp, v1, steps, GAIN_WINDOW[1] + 0.1e-9)
     early = [measure.frequency(e[(e >= GAIN_WINDOW[0]) & (e <= GAIN_WINDOW[1])]) for e in (taps, taps1)]
     k = (early[1] - early[0]) / (v1 - v0)
     say(f"free run at {v1:.4f} V: gain {k / 1e9:.4f} GHz/V; free runs {clock.time() - started:.0f} s")

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 import tomllib
 from pathlib import Path
 
@@ -128,6 +129,7 @@ class Steps:
 
     def __init__(self, steps, first=None):
         self.steps = sorted((float(s) for s in steps if first is None or s <= first * (1 + 1e-9)), reverse=True)
+        self._lock = threading.Lock()
         if not self.steps:
             raise SimulationError(f"no step of {list(steps)} at or below {first}")
 
@@ -140,8 +142,9 @@ class Steps:
 
     def drop(self, step):
         """Leave out a step that collapsed; the smallest always stays."""
-        if step in self.steps and len(self.steps) > 1:
-            self.steps.remove(step)
+        with self._lock:
+            if step in self.steps and len(self.steps) > 1:
+                self.steps.remove(step)
 
 
 def run_stepped(make_deck, steps, folder, name="run", timeout=3600):
