@@ -206,7 +206,7 @@ class Bench:
 
     def probe(self, share, steps):
         """Period of code 0 at a share from a short run; the default one if it shows too few rises."""
-        name = f"probe_{int(100 * share)}"
+        name = f"probe_{round(100 * share)}"
         time, waves = self.simulate(name, share, 0, PROBE_STOP, steps)
         edges = measure.crossings(time, waves["clk_out"], self.corner.vdd / 2, rising=True)
         period = averaged_period(edges, *PROBE_RISES)
@@ -218,7 +218,7 @@ class Bench:
         A record that stops short of the averaged cycles is run again with the stop time of one
         known period, which covers any band step.
         """
-        name = f"point_{int(100 * share)}_{code:02d}"
+        name = f"point_{round(100 * share)}_{code:02d}"
         started = clock.monotonic()
         period = periods[-1]
         for stop in dict.fromkeys([planned_stop(periods), stop_time(period)]):
