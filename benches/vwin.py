@@ -20,7 +20,6 @@ POWER_RAMP_PS = 100
 FIRST_EDGE_PS = 3300
 PERIOD_PS = 600
 HIGH_PS = 300
-UNJUDGED = 1
 MAX_STEPS = (20e-12, 10e-12, 5e-12)
 
 # comparator: (reference, control under test, sign of the twin's distance, decision 1 above the trip)
@@ -36,8 +35,25 @@ PORTS = re.compile(r"(?m)^ports" + r" (\S+)" * 6 + r"\s*$")
 LEVELS = re.compile(r"(?m)^levels (\S+) (\S+) (\S+)\s*$")
 
 
-def search(name):
-    """Control lines of one bisection, one clock cycle a decision.
+def decision_cycles():
+    """The clock cycles of each comparator's decisions, counted from the first edge.
+
+    A cycle goes unjudged before the first bisection and before each change of reference, because
+    the controls then jump by up to 0.3 vdd and settle through 50 Ohm and 1 pF for ten time
+    constants. Within one reference a decision follows the last.
+    """
+    cycles, cycle, reference = {}, 0, None
+    for name, (level, *_rest) in COMPARATORS.items():
+        if level != reference:
+            cycle += 1
+            reference = level
+        cycles[name] = list(range(cycle, cycle + DECISIONS))
+        cycle += DECISIONS
+    return cycles
+
+
+def search(name, cycles):
+    """Control lines of one bisection, a decision in each of the given clock cycles.
 
     Each decision is echoed with the input that the comparator saw, the control less the reference
     10 ps before the clock edge, since the precharge of the cycle before leaves the references
@@ -45,38 +61,37 @@ def search(name):
     """
     reference, control, twin_sign, rising = COMPARATORS[name]
     twin = "b" if control == "a" else "a"
-    lines = [f"* bisect {name}", f"set low = {-SEARCH_MV / 1e3}", f"set high = {SEARCH_MV / 1e3}",
-             f"repeat {DECISIONS}",
-             "let x = ($low + $high) / 2", "set x = $&x",
-             f"let v{control} = ${reference}_level + $x",
-             f"let v{twin} = v{control} + {twin_sign * TWIN_MV / 1e3}",
-             "alter @vsa[dc] = va", "alter @vsb[dc] = vb",
-             f"let read = read + {PERIOD_PS}e-12", "set read = $&read",
-             f"let edge = read - {HIGH_PS}e-12", "set edge = $&edge",
-             "stop when time = $edge", "resume",
-             f"let input = v(vctrl_{control})[length(time) - 1] - v({reference})[length(time) - 1]",
-             "stop when time = $read", "resume",
-             f"let q = v(xw.q{name})[length(time) - 1]",
-             f"echo decision {name} $&input $&q",
-             "let n = length(time) - 1",
-             "let ports = vector(6)",
-             "let ports[0] = v(hi)[n]", "let ports[1] = v(lo)[n]",
-             "let ports[2] = v(xw.qha)[n]", "let ports[3] = v(xw.qhb)[n]",
-             "let ports[4] = v(xw.qla)[n]", "let ports[5] = v(xw.qlb)[n]",
-             "echo ports $&ports",
-             "if q > $vdd_half"]
-    # move the bound on the side the decision excludes
-    lines += ["set high = $x", "else", "set low = $x", "end"] if rising else \
-             ["set low = $x", "else", "set high = $x", "end"]
-    lines += ["end"]
+    lines = [f"* bisect {name}", f"set low = {-SEARCH_MV / 1e3}", f"set high = {SEARCH_MV / 1e3}"]
+    for cycle in cycles:
+        edge = FIRST_EDGE_PS + cycle * PERIOD_PS
+        lines += [
+            "let x = ($low + $high) / 2", "set x = $&x",
+            f"let v{control} = ${reference}_level + $x",
+            f"let v{twin} = v{control} + {twin_sign * TWIN_MV / 1e3}",
+            "alter @vsa[dc] = va", "alter @vsb[dc] = vb",
+            f"stop when time = {edge - 10}e-12", "resume",
+            f"let input = v(vctrl_{control})[length(time) - 1] - v({reference})[length(time) - 1]",
+            f"stop when time = {edge + HIGH_PS - 10}e-12", "resume",
+            f"let q = v(xw.q{name})[length(time) - 1]",
+            f"echo decision {name} $&input $&q",
+            "let n = length(time) - 1",
+            "let ports = vector(6)",
+            "let ports[0] = v(hi)[n]", "let ports[1] = v(lo)[n]",
+            "let ports[2] = v(xw.qha)[n]", "let ports[3] = v(xw.qhb)[n]",
+            "let ports[4] = v(xw.qla)[n]", "let ports[5] = v(xw.qlb)[n]",
+            "echo ports $&ports",
+            "if q > $vdd_half"]
+        # move the bound on the side the decision excludes
+        lines += ["set high = $x", "else", "set low = $x", "end"] if rising else \
+                 ["set low = $x", "else", "set high = $x", "end"]
     return lines
 
 
 def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
     """bias ladder and vwin with one seed's draw; every comparator bisected in turn."""
-    cycles = UNJUDGED + DECISIONS * len(COMPARATORS)
+    schedule = decision_cycles()
+    last = max(cycle for cycles in schedule.values() for cycle in cycles)
     levels_read = FIRST_EDGE_PS - 10
-    first_read = FIRST_EDGE_PS + (UNJUDGED - 1) * PERIOD_PS + HIGH_PS - 10
     vdd = corner.vdd
     lines = [
         "* vwin: comparator trip points", mismatch.unseeded(header), mismatch.apply(cells), decks.DRIVER,
@@ -106,17 +121,15 @@ def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
         "* 11 V at ff -40 C, and no step converged from there.",
         ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-18 gmin=1e-15 rshunt=1e9",
         ".control",
-        "* the settled levels before the first edge, then cycles that are not judged",
+        "* the settled levels before the first edge",
         f"stop when time = {levels_read}e-12",
-        f"tran {step:.3e} {FIRST_EDGE_PS + (cycles + 1) * PERIOD_PS}p 0 {step:.3e} uic",
+        f"tran {step:.3e} {FIRST_EDGE_PS + (last + 2) * PERIOD_PS}p 0 {step:.3e} uic",
         "let n = length(time) - 1",
         "let vhi_level = v(vhi)[n]", "let vlo_level = v(vlo)[n]", "let vdd_half = v(vdd)[n] / 2",
         "set vhi_level = $&vhi_level", "set vlo_level = $&vlo_level", "set vdd_half = $&vdd_half",
-        "echo levels $vhi_level $vlo_level $vdd_half",
-        f"let read = {first_read}e-12",
-        "set read = $&read"]
-    for name in COMPARATORS:
-        lines += search(name)
+        "echo levels $vhi_level $vlo_level $vdd_half"]
+    for name, cycles in schedule.items():
+        lines += search(name, cycles)
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -224,21 +224,26 @@ def test_every_bench_net_carries_wire_load_and_a_tight_charge_tolerance():
     assert chgtol and float(chgtol[1]) <= 1e-17
 
 
+def test_a_cycle_goes_unjudged_before_each_reference():
+    assert vwin.decision_cycles() == {
+        "ha": [1, 2, 3, 4, 5], "hb": [6, 7, 8, 9, 10], "la": [12, 13, 14, 15, 16], "lb": [17, 18, 19, 20, 21]}
+
+
 def test_each_input_is_read_just_before_its_clock_edge():
     corner = spice.Corner("tt_0v70_25C", "tt", 0.7, 25, 1, 1)
     text = vwin.deck(corner, ".temp 25\n", spice.cells(["bias", "vwin"]), 3)
     pulse = re.search(r"(?m)^Vck ck0 0 pulse\(0 \S+ (\d+)p (\d+)p (\d+)p (\d+)p (\d+)p\)", text)
-    delay, rise, fall, width, period = (float(value) for value in pulse.groups())
-    first = float(re.search(r"(?m)^let read = (\S+)e-12$", text)[1])
-    step = float(re.search(r"(?m)^let read = read \+ (\S+)e-12$", text)[1])
-    back = float(re.search(r"(?m)^let edge = read - (\S+)e-12$", text)[1])
-    assert step == period
+    delay, rise, _fall, width, period = (float(value) for value in pulse.groups())
+    stops = [float(value) for value in re.findall(r"(?m)^stop when time = (\S+)e-12$", text)]
+    assert stops[0] == delay - 10
 
-    # every judged cycle: input 10 ps before the rise, decision 10 ps before the fall
-    for decision in range(vwin.DECISIONS * len(vwin.COMPARATORS)):
-        read = first + (decision + 1) * step
-        start = delay + (vwin.UNJUDGED + decision) * period
-        assert read - back == pytest.approx(start - 10)
+    # every decision: input 10 ps before the rise, decision 10 ps before the fall
+    cycles = [cycle for name in vwin.COMPARATORS for cycle in vwin.decision_cycles()[name]]
+    assert len(stops) == 1 + 2 * len(cycles)
+    for cycle, edge, read in zip(cycles, stops[1::2], stops[2::2]):
+        start = delay + cycle * period
+        assert edge == pytest.approx(start - 10)
         assert read == pytest.approx(start + rise + width - 10)
+    assert stops == sorted(stops)
     assert "v(vctrl_a)[length(time) - 1] - v(vhi)[length(time) - 1]" in text
     assert "v(vctrl_b)[length(time) - 1] - v(vlo)[length(time) - 1]" in text
