@@ -293,6 +293,20 @@ def test_search_splits_a_pair_where_the_curve_bends_both_ways():
     assert len(runs) == 3 and found == pytest.approx(7.04 * PS, abs=0.01 * PS)
 
 
+def test_search_aims_no_run_within_2_ps_of_another():
+    # a curve through a tt seed's runs: the secant of the two runs nearest the zero falls 0.8 ps
+    # from a run, so the run goes to the pair's own zero instead
+    x = np.array([-27.9, -17.4, -2.4, 2.1, 9.5, 30.3])
+    q = np.array([-0.749, -0.544, -0.149, 0.085, 0.916, 3.518])
+
+    def evaluate(request):
+        return {"offset": request, "charge": float(np.interp(request / PS, x, q)) * FC}
+    found, outside, runs = sp.find_zero(evaluate, 30 * PS)
+    offsets = np.array([run["offset"] for run in runs])
+    assert len(runs) == 6 and np.min(np.diff(offsets)) > 2 * PS
+    assert found == pytest.approx((-2.4 + 0.149 * 4.5 / 0.234) * PS, abs=0.1 * PS)
+
+
 # slope at the zero
 
 def test_local_slope_of_the_pair_around_the_zero():

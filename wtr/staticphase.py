@@ -32,8 +32,9 @@ QUIET = 0.5e-9
 # 2 ps of one of its runs, or when the pair is at most 30 ps wide and the curve does not bend there.
 # The curve bends where a neighbouring pair's slope differs by more than 1.5 times: the kink near
 # zero offset put a seed 7 ps off across a 27 ps pair. Otherwise a run is aimed at the zero of the
-# two sides of the bend, where that lies inside the pair and more than 2 ps from both runs, or else
-# at the zero that the two runs nearest to it give. Four further runs at most.
+# two sides of the bend, or else at the zero that the two runs nearest to it give, where that lies
+# inside the pair and more than 2 ps from both runs, and at the pair's own zero where it does not.
+# Four further runs at most.
 SLOPE = 0.07e-15 / 1e-12  # 0.05 to 0.11 fC/ps near the zero at the three corners
 OVERSHOOT = (3e-12, 0.15)
 SPACING = (10e-12, 100e-12)
@@ -233,8 +234,9 @@ def find_zero(evaluate, first, slope=SLOPE, overshoot=OVERSHOOT, spacing=SPACING
     further run is aimed past the zero extrapolated from the two nearest, by half its distance from
     the nearest run and at least `margin`. While the zero lies more than `close` from both runs of
     its pair, and the pair lies more than `resolution` apart or the curve bends around it by
-    `bend`, a further run is aimed at the bend's zero (bend_zero) where that lies more than `close`
-    from both, or else at the zero that the two runs nearest to it give.
+    `bend`, a further run is aimed at the bend's zero (bend_zero), or else at the zero that the two
+    runs nearest to it give, where that lies more than `close` inside the pair, and at the pair's
+    own zero where it does not.
     Returns the zero, whether it was extrapolated, and the runs in order of offset.
     """
     slope = measure._number(slope, "slope", positive=True)
@@ -277,7 +279,7 @@ def find_zero(evaluate, first, slope=SLOPE, overshoot=OVERSHOOT, spacing=SPACING
             near = sorted(runs, key=lambda run: abs(run["offset"] - root))[:2]
             (x0, q0), (x1, q1) = [(run["offset"], run["charge"]) for run in near]
             guess = x0 - q0 * (x1 - x0) / (q1 - q0) if q1 != q0 else root
-            target = guess if offsets[k - 1] < guess < offsets[k] else root
+            target = guess if offsets[k - 1] + close < guess < offsets[k] - close else root
         else:
             nearest = offsets[-1] if root > offsets[-1] else offsets[0]
             target = root + np.sign(root - nearest) * max(margin, abs(root - nearest) / 2)
