@@ -75,7 +75,7 @@ def test_the_bench_search_ends_where_six_halvings_of_40_mV_did(offset, rising):
 def test_the_bench_search_spans_the_row_limit():
     config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "wettwinring.toml").read_text())
     row = next(spec for spec in config["spec"] if spec["name"] == "vwin_offset")
-    # the outermost cell of the grid is never bracketed
+    # leave out the outermost cell, which no bisection brackets
     cell = 2 * vwin.SEARCH_MV / 2 ** vwin.DECISIONS
     assert cell <= 1.25
     assert vwin.SEARCH_MV - cell > row["max"]
