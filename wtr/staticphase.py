@@ -134,6 +134,7 @@ def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt
         f"Vhold_a c1node_a 0 {hold:.6f}",
         f"Vhold_b c1node_b 0 {hold:.6f}",
 
+        "* operating point of the search's first run" if nodesets else "",
         nodeset_lines(nodesets or {}),
         decks.SOLVER,
         f".tran 2p {stop:.6e} 0 {step:.3e}",
