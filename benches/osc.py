@@ -180,10 +180,10 @@ def chains(shares, sweep):
 
 
 class Bench:
-    """The runs of one temperature, in one folder; each point is a run of its own.
+    """The runs of one temperature; each point is a run of its own.
 
-    Each chain keeps its own steps, so a collapse drops the step for the chain's later points
-    whatever the order in which the workers finish.
+    Each chain runs in a folder of its own and keeps its own steps, so a collapse drops the step
+    for the chain's later points whatever the order in which the workers finish.
     """
 
     def __init__(self, corner, header, cells, folder, first):
@@ -194,25 +194,25 @@ class Bench:
         self.decks = []
         self.last_steps = {}
 
-    def simulate(self, name, share, code, stop, steps, period=None):
+    def simulate(self, folder, name, share, code, stop, steps, period=None):
         """One run at the largest step that holds; a run without a period takes the whole step."""
         def make(step):
             self.decks.append(name)
             tmax = step if period is None else max_step(period, step)
             return deck(self.header, self.cells, self.corner.vdd, share, code, stop, tmax, f"{name}.txt")
 
-        spice.run_stepped(make, steps, self.folder, name)
-        return spice.read_wrdata(self.folder / f"{name}.txt", ["clk_out", "idd"])
+        spice.run_stepped(make, steps, folder, name)
+        return spice.read_wrdata(folder / f"{name}.txt", ["clk_out", "idd"])
 
-    def probe(self, share, steps):
+    def probe(self, folder, share, steps):
         """Period of code 0 at a share from a short run; the default one if it shows too few rises."""
         name = f"probe_{round(100 * share)}"
-        time, waves = self.simulate(name, share, 0, PROBE_STOP, steps)
+        time, waves = self.simulate(folder, name, share, 0, PROBE_STOP, steps)
         edges = measure.crossings(time, waves["clk_out"], self.corner.vdd / 2, rising=True)
         period = averaged_period(edges, *PROBE_RISES)
         return PROBE_DEFAULT if period is None else period
 
-    def point(self, share, code, periods, steps):
+    def point(self, folder, share, code, periods, steps):
         """One point planned from the chain's periods; its record and its own period.
 
         A record that stops short of the averaged cycles is run again with the stop time of one
@@ -222,7 +222,7 @@ class Bench:
         started = clock.monotonic()
         period = periods[-1]
         for stop in dict.fromkeys([planned_stop(periods), stop_time(period)]):
-            time, waves = self.simulate(name, share, code, stop, steps, period)
+            time, waves = self.simulate(folder, name, share, code, stop, steps, period)
             edges = measure.crossings(time, waves["clk_out"], self.corner.vdd / 2, rising=True)
             measured = averaged_period(edges)
             f = frequency(time, waves["clk_out"], self.corner.vdd)
@@ -239,11 +239,14 @@ class Bench:
 
     def run_chain(self, chain, period=None, extrapolate=True):
         """The points of a chain in order; a chain of evenly spaced points extrapolates its periods."""
+        share, code = chain[0]
+        folder = self.folder / (f"share_{round(100 * share)}" if period is None else f"sweep_{code:02d}")
+        folder.mkdir(parents=True, exist_ok=True)
         steps = spice.Steps(MAX_STEPS, self.first)
-        periods = [self.probe(chain[0][0], steps) if period is None else period]
+        periods = [self.probe(folder, share, steps) if period is None else period]
         for index, (share, code) in enumerate(chain):
             known = periods[1:] if extrapolate and index >= 2 else periods[-1:]
-            periods.append(self.point(share, code, known, steps))
+            periods.append(self.point(folder, share, code, known, steps))
         self.last_steps[chain[0]] = steps.first
         print(f"osc: chain from share {chain[0][0]:.2f} code {chain[0][1]} ended at a "
               f"{steps.first * 1e12:g} ps step", flush=True)
@@ -288,7 +291,7 @@ def main():
     count = sum(len(chain) for chain in window + sweeps)
     print(f"osc: {corner.name} at {temp:g} C, {count} points from a {first * 1e12:g} ps step, "
           f"{args.workers} at a time, folder {folder}", flush=True)
-    for stale in list(folder.glob("point_*.txt")) + list(folder.glob("probe_*.txt")):
+    for stale in list(folder.glob("*/point_*.txt")) + list(folder.glob("*/probe_*.txt")):
         stale.unlink()
 
     # simulate: the chains of the window, then the sweeps that start from them

@@ -288,3 +288,21 @@ def test_the_bench_exits_non_zero_when_a_run_fails(monkeypatch, tmp_path, capsys
     monkeypatch.setattr("sys.argv", ["osc.py", "--workers", "2"])
     assert osc.main() == 1
     assert "simulation failed" in capsys.readouterr().err
+
+
+def test_each_chain_runs_in_a_folder_of_its_own(monkeypatch, tmp_path):
+    folders = {}
+    calls = []
+    fake_runs(monkeypatch, set(), lambda share, code: 0.3e-9, calls)
+    recorded = spice.run
+
+    def run(deck, folder, name="run", timeout=3600):
+        folders.setdefault(Path(folder).name, set()).add(name)
+        return recorded(deck, folder, name, timeout)
+    monkeypatch.setattr(spice, "run", run)
+    bench = make_bench(tmp_path)
+    bench.run_chain([(0.35, 0)])
+    bench.run_chain([(0.65, 0)])
+    bench.run_sweep([(0.30, 0)])
+    assert folders == {"share_35": {"probe_35", "point_35_00"}, "share_65": {"probe_65", "point_65_00"},
+                       "sweep_00": {"point_30_00"}}
