@@ -3,7 +3,8 @@
 
 Three runs from the idle operating point, each one 4 ns cycle: UP alone, DN alone, both together
 (as in lock). The charge into out over the cycle: UP and DN alone give the pulse charge and the
-effective current (charge / 100 ps); both together give the net charge, injection and mismatch.
+effective current (charge / 100 ps); both together give the net charge, injection and mismatch. The steering node's largest excursion from out over
+the three runs shows how well the follower holds it.
 Prints for code 7 (and 1, 15 with --codes) at 0.35, 0.5 and 0.65 vdd.
 Corner: $SIGNOFF_CORNER or $WTR_CORNER (default tt); `--all` runs the three locked corners.
 """
@@ -34,7 +35,9 @@ def deck(corner, code, mode):
                   "tran 2p 4.3n",
                   f"meas tran q{tag} integ i(vout) from=0.3n to=4.3n",
                   f"meas tran ulow{tag} min v(up_bp) from=0.3n to=1n",
-                  f"meas tran dhigh{tag} max v(dn_n) from=0.3n to=1n"]
+                  f"meas tran dhigh{tag} max v(dn_n) from=0.3n to=1n",
+                  f"meas tran xhi{tag} max v(xp.x) from=0.3n to=4.3n",
+                  f"meas tran xlo{tag} min v(xp.x) from=0.3n to=4.3n"]
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
@@ -46,6 +49,8 @@ def charges(corner, code):
         m = spice.measures(spice.run(deck(corner, code, mode), folder, "pump_tran"))
         out[mode] = {f: m[f"q{int(round(f * 100)):02d}"] for f in FRACS}
         out[mode + "_lev"] = {f: (m[f"ulow{int(round(f * 100)):02d}"], m[f"dhigh{int(round(f * 100)):02d}"]) for f in FRACS}
+        out[mode + "_swing"] = {f: max(m[f"xhi{int(round(f * 100)):02d}"] - f * corner.vdd,
+                                       f * corner.vdd - m[f"xlo{int(round(f * 100)):02d}"]) for f in FRACS}
     return out
 
 
@@ -65,6 +70,7 @@ def main():
                 print(f"pump_{short}_c{code}_ieff_dn_{t}_ua = {qd / WIDTH * 1e6:.2f}")
                 print(f"pump_{short}_c{code}_net_ps = {qn / (0.5 * (qu + qd)) * WIDTH * 1e12:.2f}" if f == 0.5 else
                       f"pump_{short}_c{code}_net_{t}_ps = {qn / (0.5 * (qu + qd)) * WIDTH * 1e12:.2f}")
+                print(f"pump_{short}_c{code}_x_swing_{t}_mv = {max(r[m + '_swing'][f] for m in PULSE) * 1e3:.2f}")
             lev = r["both_lev"][0.5]
             print(f"pump_{short}_up_bp_low_v = {lev[0]:.3f}")
             print(f"pump_{short}_dn_n_high_v = {lev[1]:.3f}")
