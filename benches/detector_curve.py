@@ -20,8 +20,10 @@ WORKERS = 2
 LOCK_BAND = {"tt": 2, "ss": 0, "ff": 7}
 CONTROL_V = {"tt": 0.327, "ss": 0.323, "ff": 0.364}
 
-# Every segment's slope must lie within this share of the DC current, and the last cycle must
-# repeat the one before it within REPEAT
+# A warm-up cycle, then two cycles that must give the same charge within REPEAT. The first cycle
+# after the detector is enabled is left out of the comparison, since the detector's own pulses
+# are then 2 to 3 ps shorter. Every segment's slope must lie within SHARE of the DC current.
+CYCLES = 3
 SHARE = (0.75, 1.25)
 REPEAT = 0.1e-15
 
@@ -70,12 +72,12 @@ def dc_current(up, dn):
     return float(0.5 * (i_up.sum() + i_dn.sum())), float(i_up.sum()), float(i_dn.sum())
 
 
-def cycle_charges(folder, level):
+def cycle_charges(folder, level, cycles=CYCLES):
     """Net charge of both pumps in each whole cycle of a detector run, from its data file."""
     t, w = spice.read_wrdata(Path(folder) / "detector.txt", ["refp", "divp", "up_bp", "dn_n", "i_a", "i_b"])
     ref = measure.crossings(t, w["refp"], level)
-    if ref.size != loopblocks.CYCLES:
-        raise spice.SimulationError(f"{folder}: {ref.size} reference edges, {loopblocks.CYCLES} wanted")
+    if ref.size != cycles:
+        raise spice.SimulationError(f"{folder}: {ref.size} reference edges, {cycles} wanted")
     bounds = np.append(ref - loopblocks.T_REF / 4, t[-1])
     try:
         return measure.cycle_charge(t, w["i_a"] + w["i_b"], bounds)
@@ -94,14 +96,14 @@ def offset_tag(offset):
 def run_offset(corner, code, v_out, source):
     folder = spice.workdir(f"detector_curve_{corner.name}/offset_{source * 1e12:+04.0f}ps")
     started = clock.time()
-    offset, charge, on_up, on_dn = loopblocks.detector_cycle(corner, folder, code, v_out, source)
-    first, last = cycle_charges(folder, corner.vdd / 2)[[0, -1]]
+    offset, charge, on_up, on_dn = loopblocks.detector_cycle(corner, folder, code, v_out, source, CYCLES)
+    before, last = cycle_charges(folder, corner.vdd / 2)[[-2, -1]]
     if abs(last - charge) > 1e-18:
         raise spice.SimulationError(f"{folder}: last cycle read {last:.4g} C here, {charge:.4g} C by the detector")
     say(f"source {source * 1e12:+.0f} ps: {offset * 1e12:+.1f} ps at the detector, {charge * 1e15:+.3f} fC "
-        f"(first cycle {first * 1e15:+.3f} fC), UP {on_up * 1e12:.1f} ps, DN {on_dn * 1e12:.1f} ps, "
+        f"(cycle before {before * 1e15:+.3f} fC), UP {on_up * 1e12:.1f} ps, DN {on_dn * 1e12:.1f} ps, "
         f"{clock.time() - started:.0f} s")
-    return {"offset": offset, "charge": charge, "first": first}
+    return {"offset": offset, "charge": charge, "before": before}
 
 
 def main():
@@ -131,7 +133,7 @@ def main():
     for x, slope, share in zip(middle, slopes, shares):
         say(f"segment about {x * 1e12:+.1f} ps: {slope * 1e3:.4f} fC/ps, {share:.3f} of DC")
     departure, worst = largest_departure(shares)
-    repeat = max(abs(run["charge"] - run["first"]) for run in runs)
+    repeat = max(abs(run["charge"] - run["before"]) for run in runs)
     met = SHARE[0] <= min(shares) and max(shares) <= SHARE[1] and repeat <= REPEAT
     say(f"{'within' if met else 'NOT within'} {SHARE[0]} to {SHARE[1]} of DC and {REPEAT * 1e15:.1f} fC "
         f"from cycle to cycle; {clock.time() - started:.0f} s")

@@ -1,10 +1,10 @@
 """Pump current against output voltage: bias + pump, out held by a source, switches driven by hinv.
 
-The replica trim settles at the operating point, with the follower holding the steering node at
-out. Each reading is its own run from that point: UP alone, DN alone, and both together (the net
+Between pulses the dummy path carries both currents and the replica trim settles (operating point).
+Each reading is its own run from that point: UP alone, DN alone, and both together (the net
 current is the mismatch), a 1 ns pulse read over 0.8..1.1 ns.
 Prints up/down currents at 0.35, 0.5, 0.65 vdd for codes 1, 7, 15, the up/down mismatch, the
-steering node's and the replica's offsets from out between pulses, the steering node's largest
+steering node's offset from out between pulses, the steering node's largest
 excursion from out during a lone UP or DN pulse, and the spread over 0.2..0.8 vdd against the
 0.5 vdd value.
 Corner: $SIGNOFF_CORNER or $WTR_CORNER (default tt); `--all` runs the three locked corners.
@@ -36,7 +36,6 @@ def deck(corner, code, mode):
                   f"meas tran i{tag} avg i(vout) from=0.8n to=1.1n",
                   f"meas tran iidle{tag} avg i(vout) from=0.0n to=0.15n",
                   f"meas tran vx{tag} avg v(xp.x) from=0.0n to=0.15n",
-                  f"meas tran vr{tag} avg v(xp.r) from=0.0n to=0.15n",
                   f"meas tran xhi{tag} max v(xp.x) from=0.2n to=1.2n",
                   f"meas tran xlo{tag} min v(xp.x) from=0.2n to=1.2n"]
     lines += [".endc", ".end"]
@@ -55,7 +54,6 @@ def sweep(corner, code):
         if mode == "both":
             out["idle"] = {f: m[f"iidle{int(round(f * 100)):02d}"] for f in FRACS}
             out["vx"] = {f: m[f"vx{int(round(f * 100)):02d}"] - f * corner.vdd for f in FRACS}
-            out["vr"] = {f: m[f"vr{int(round(f * 100)):02d}"] - f * corner.vdd for f in FRACS}
     return out
 
 
@@ -72,7 +70,6 @@ def main():
                 print(f"pump_{short}_c{code}_idn_{t}_ua = {dn[f] * 1e6:.3f}")
                 print(f"pump_{short}_c{code}_mismatch_{t}_pct = {200 * r['both'][f] / (up[f] + dn[f]):.2f}")
                 print(f"pump_{short}_c{code}_x_minus_out_{t}_mv = {r['vx'][f] * 1e3:.2f}")
-                print(f"pump_{short}_c{code}_replica_minus_out_{t}_mv = {r['vr'][f] * 1e3:.2f}")
                 print(f"pump_{short}_c{code}_x_swing_{t}_mv = {max(r['up_swing'][f], r['dn_swing'][f]) * 1e3:.2f}")
             win = [f for f in FRACS if 0.2 - 1e-9 <= f <= 0.8 + 1e-9]
             for side, cur in (("up", up), ("dn", dn)):

@@ -3,8 +3,8 @@
 
 Three runs from the idle operating point, each one 4 ns cycle: UP alone, DN alone, both together
 (as in lock). The charge into out over the cycle: UP and DN alone give the pulse charge and the
-effective current (charge / 100 ps); both together give the net charge, injection and mismatch. The steering node's largest excursion from out over
-the three runs shows how well the follower holds it.
+effective current (charge / 100 ps); both together give the net charge, injection and mismatch.
+The steering node's largest excursion from out over the three runs shows how far pulses move it.
 Prints for code 7 (and 1, 15 with --codes) at 0.35, 0.5 and 0.65 vdd.
 Corner: $SIGNOFF_CORNER or $WTR_CORNER (default tt); `--all` runs the three locked corners.
 """

@@ -4,7 +4,7 @@
 * steering switches
 Nsup  pu up_bp out vdd pmos_slvt nfin=40 l=21n  $ UP to out, gate only from up_bp; slvt and wide: up_bp falls only to about 0.15 V
 Nsupd pu up_i  x   vdd pmos_slvt nfin=40 l=21n  $ UP dummy, same size as the switch
-Nsdn  pd dn_n  out vss nmos_slvt nfin=16 l=21n  $ DN to out, gate only from dn_n (rises to about vdd - 0.15 V); slvt so it conducts from the middle of that swing
+Nsdn  pd dn_n  out vss nmos_slvt nfin=16 l=21n  $ DN to out, gate only from dn_n (rises to about vdd - 0.15 V); slvt for overdrive from that high
 Nsdnd pd dn_i  x   vss nmos_slvt nfin=16 l=21n  $ DN dummy, same size as the switch
 * dummy drive: each dummy gate is pulled to a held level near that of its switch's gate (a
 * p-driven low near |Vtp|, an n-driven high near vdd - Vtn), so pu and pd sit at the same voltage
@@ -18,7 +18,7 @@ Nidnu dn_i  dn_n  nhigh vdd pmos_lvt nfin=1 l=21n  $ 1 fin: loses to Nidnd while
 Nplb plow pgu vdd vdd pmos_lvt nfin=2 l=42n  $ one UP device's current (0.78 uA)
 Npld plow vss vss vdd pmos_slvt nfin=2 l=21n  $ diode of the hinv's slvt pull-down: the level of up_bp's low
 Nnhb nhigh ngu vss vss nmos_lvt nfin=2 l=42n  $ one DN device's current
-Nnhd nhigh vdd vdd vss nmos_slvt nfin=2 l=21n  $ diode of the hinv's slvt pull-up: the level of dn_n's high
+Nnhd nhigh vdd vdd vss nmos_slvt nfin=4 l=21n  $ diode of the hinv's slvt pull-up at half its current density: dn_n's high in lock
 Cpl plow vss {0.3p*cspread}  $ takes the dummy gate's charge at each switching
 Cnh nhigh vss {0.3p*cspread}
 
@@ -175,56 +175,15 @@ Nd3_5 pd ng3 vss vss nmos_lvt nfin=16 l=42n
 Nd3_6 pd ng3 vss vss nmos_lvt nfin=16 l=42n
 Nd3_7 pd ng3 vss vss nmos_lvt nfin=16 l=42n
 
-* steering-node buffer: a follower from out holds x, so the source that is steered away always
-* has a sink at the output's level and neither pu nor pd moves when the switches steer
-Nbt_u btail pgu vdd vdd pmos_lvt nfin=32 l=42n  $ tail 2 x the unit leg: sinks or sources the whole pump current at 0.55 of its tail
-Nbt_0 btail pg0 vdd vdd pmos_lvt nfin=32 l=42n  $ tail follows the code, so the follower's gm tracks Icp
-Nbt_1 btail pg1 vdd vdd pmos_lvt nfin=64 l=42n
-Nbt_2 btail pg2 vdd vdd pmos_lvt nfin=128 l=42n
-Nbt_3 btail pg3 vdd vdd pmos_lvt nfin=256 l=42n
-Nbia bda out btail vdd pmos_slvt nfin=16 l=21n  $ slvt and wide: tail headroom at 0.65 vdd with 100 uA a side
-Nbib x   x   btail vdd pmos_slvt nfin=16 l=21n  $ unity feedback: x on its own gate
-Nbla bda bda vss vss nmos_lvt nfin=16 l=42n  $ l=42n: small mirror error for x from 0.3 to 0.7 vdd
-Nblb x   bda vss vss nmos_lvt nfin=16 l=42n
-Cx x vss {0.5p*cspread}  $ takes a pulse's charge while the follower turns: 3 fC moves x 6 mV
+* steering node: the dummies steer the idle currents into x, which the trim holds at out. Cx takes
+* a lone pulse's charge (3 fC moves x 1.5 mV), so pu and pd barely move when the switches steer.
+* x is not driven by a follower: that would hide the legs' own DN to UP mismatch from the trim, and
+* a separate replica left 7.4 uA rms net current at code 4 under 15 mV offsets against 0.6 uA here.
+Cx x vss {2p*cspread}
 
-* replica: a UP unit over a DN unit, always on with en; the trim amplifier holds its middle at out
-Nru_0 r pgu vdd vdd pmos_lvt nfin=1 l=42n  $ 16 units of 1 fin: the unit legs' current density, half their offset
-Nru_1 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_2 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_3 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_4 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_5 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_6 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_7 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_8 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_9 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_10 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_11 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_12 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_13 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_14 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nru_15 r pgu vdd vdd pmos_lvt nfin=1 l=42n
-Nrd_0 r ngu vss vss nmos_lvt nfin=1 l=42n  $ DN replica, trimmed with every DN leg through ngate
-Nrd_1 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_2 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_3 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_4 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_5 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_6 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_7 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_8 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_9 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_10 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_11 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_12 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_13 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_14 r ngu vss vss nmos_lvt nfin=1 l=42n
-Nrd_15 r ngu vss vss nmos_lvt nfin=1 l=42n
-
-* trim amplifier: PMOS pair, out against the replica's middle; its output current trims ngate
+* replica amplifier: PMOS pair, out against x; its output current trims ngate
 Nat0 tail pgu vdd vdd pmos_lvt nfin=2 l=42n  $ tail one unit (0.78 uA), off with en
-Naia  ada r   tail vdd pmos_slvt nfin=4 l=42n  $ slvt pair: input range down to 0.3 vdd
+Naia  ada x   tail vdd pmos_slvt nfin=4 l=42n  $ slvt pair: input range down to 0.3 vdd
 Naib  ngate out tail vdd pmos_slvt nfin=4 l=42n
 Nala  ada ada vss vss nmos_lvt nfin=2 l=42n  $ mirror at the DN unit's gate voltage
 Nalb  ngate ada vss vss nmos_lvt nfin=2 l=42n
@@ -264,9 +223,6 @@ Cw_ng1 ng1 vss {cwire}
 Cw_ng2 ng2 vss {cwire}
 Cw_ng3 ng3 vss {cwire}
 Cw_tail tail vss {cwire}
-Cw_btail btail vss {cwire}
-Cw_bda bda vss {cwire}
-Cw_r r vss {cwire}
 Cw_ada ada vss {cwire}
 Cw_ngate ngate vss {cwire}
 Cw_out out vss {cwire}

@@ -88,13 +88,14 @@ def test_offset_tags():
         ["m100ps", "m010ps", "p000ps", "p060ps"]
 
 
-def write_run(folder, first, last, vdd=0.7):
+def write_run(folder, charges, vdd=0.7):
     """A detector data file: reference edges a period apart and a 1 ns current step in each cycle."""
-    t = np.arange(0.0, loopblocks.FIRST_EDGE + 20e-12 + (loopblocks.CYCLES - 0.25) * loopblocks.T_REF, 1e-12)
-    edges = loopblocks.FIRST_EDGE + 20e-12 + loopblocks.T_REF * np.arange(loopblocks.CYCLES)
+    cycles = len(charges)
+    t = np.arange(0.0, loopblocks.FIRST_EDGE + 20e-12 + (cycles - 0.25) * loopblocks.T_REF, 1e-12)
+    edges = loopblocks.FIRST_EDGE + 20e-12 + loopblocks.T_REF * np.arange(cycles)
     refp = np.where(np.any([(t >= e) & (t < e + loopblocks.T_REF / 2) for e in edges], axis=0), vdd, 0.0)
     current = np.zeros_like(t)
-    for edge, charge in zip(edges, (first, last)):
+    for edge, charge in zip(edges, charges):
         current[(t >= edge) & (t < edge + 1e-9)] = charge / 1e-9
     columns = [t, refp, t, refp, t, refp, t, refp, t, current / 2, t, current / 2]
     np.savetxt(folder / "detector.txt", np.column_stack(columns))
@@ -102,8 +103,10 @@ def write_run(folder, first, last, vdd=0.7):
 
 def test_cycle_charges_read_each_cycle(tmp_path):
     print("checking the charge of each detector cycle from a data file")
-    write_run(tmp_path, 2e-15, -3e-15)
-    np.testing.assert_allclose(curve.cycle_charges(tmp_path, 0.35), [2e-15, -3e-15], atol=2e-18)
+    write_run(tmp_path, [2e-15, -3e-15, 0.5e-15])
+    np.testing.assert_allclose(curve.cycle_charges(tmp_path, 0.35), [2e-15, -3e-15, 0.5e-15], atol=2e-18)
+    write_run(tmp_path, [2e-15, -3e-15])
+    np.testing.assert_allclose(curve.cycle_charges(tmp_path, 0.35, cycles=2), [2e-15, -3e-15], atol=2e-18)
 
 
 def test_a_missing_or_short_data_file_fails(tmp_path):
@@ -113,7 +116,10 @@ def test_a_missing_or_short_data_file_fails(tmp_path):
     (tmp_path / "detector.txt").write_text("1 2 3\n")
     with pytest.raises(spice.SimulationError):
         curve.cycle_charges(tmp_path, 0.35)
-    write_run(tmp_path, 2e-15, -3e-15)
+    write_run(tmp_path, [2e-15, -3e-15])
+    with pytest.raises(spice.SimulationError):
+        curve.cycle_charges(tmp_path, 0.35)
+    write_run(tmp_path, [2e-15, -3e-15, 1e-15])
     with pytest.raises(spice.SimulationError):
         curve.cycle_charges(tmp_path, 0.9)
     data = np.loadtxt(tmp_path / "detector.txt")

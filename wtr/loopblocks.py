@@ -86,10 +86,10 @@ def pump_table(codes, up, dn, both):
 
 # Detector lock offset and on-times
 
-def detector_deck(corner, code, v_out, source_offset, step):
-    """refbuf, pfd and both pumps into held outputs; the div pair comes from the divider's output
-    stage."""
-    last = FIRST_EDGE + (CYCLES - 1) * T_REF
+def detector_deck(corner, code, v_out, source_offset, step, cycles=CYCLES):
+    """refbuf, pfd and both pumps into held outputs, `cycles` reference cycles; the div pair comes
+    from the divider's output stage."""
+    last = FIRST_EDGE + (cycles - 1) * T_REF
     stop = last + 3 * T_REF / 4
     high = T_REF / 2 - EDGE
     return "\n".join([
@@ -177,18 +177,19 @@ def pulse_width(t, v, t0, t1, high):
     return float(ends[0] - starts[0])
 
 
-def detector_cycle(corner, folder, code, v_out, source_offset):
-    """(offset at the PFD inputs, net charge of both pumps, UP on-time, DN on-time) of the last cycle."""
-    spice.run_stepped(lambda step: detector_deck(corner, code, v_out, source_offset, step),
+def detector_cycle(corner, folder, code, v_out, source_offset, cycles=CYCLES):
+    """(offset at the PFD inputs, net charge of both pumps, UP on-time, DN on-time) of the last of
+    `cycles` cycles."""
+    spice.run_stepped(lambda step: detector_deck(corner, code, v_out, source_offset, step, cycles),
                       decks.MAX_STEPS, folder, "detector", timeout=3600)
     names = ["refp", "divp", "up_bp", "dn_n", "i_a", "i_b"]
     t, w = spice.read_wrdata(folder / "detector.txt", names)
     level = corner.vdd / 2
     ref = measure.crossings(t, w["refp"], level)
     div = measure.crossings(t, w["divp"], level)
-    if ref.size != CYCLES or div.size != CYCLES:
+    if ref.size != cycles or div.size != cycles:
         raise spice.SimulationError(f"{folder}: {ref.size} reference and {div.size} divider edges, "
-                                    f"{CYCLES} wanted")
+                                    f"{cycles} wanted")
     t0 = ref[-1] - T_REF / 4
     charge = measure.cycle_charge(t, w["i_a"] + w["i_b"], [t0, t[-1]])[0]
     try:
