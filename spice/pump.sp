@@ -4,20 +4,23 @@
 * steering switches
 Nsup  pu up_bp out vdd pmos_slvt nfin=40 l=21n  $ UP to out, gate only from up_bp; slvt and wide: up_bp falls only to about 0.15 V
 Nsupd pu up_i  x   vdd pmos_slvt nfin=40 l=21n  $ UP dummy, same size as the switch
-Nsdn  pd dn_n  out vss nmos_lvt nfin=16 l=21n  $ DN to out, gate only from dn_n (rises to about vdd - 0.12 V)
-Nsdnd pd dn_i  x   vss nmos_lvt nfin=16 l=21n  $ DN dummy, same size as the switch
-* dummy drive: split-output inverters, so each dummy gate takes the levels of its switch's gate
-* (a p-driven low near |Vtp|, an n-driven high near vdd - Vtn); pu and pd then sit at the same
-* voltage between pulses as during them. The held level is set by an rvt follower against an slvt
-* driver's leakage, so it stays there between pulses instead of creeping to the rail.
-Niupu up_i  up_bp vdd vdd pmos_slvt nfin=2 l=21n  $ strong pull-up: the dummy turns off early
-Niupd up_i  up_in vss vdd pmos_rvt nfin=1 l=21n  $ low holds near 0.15 V against Niupu's leakage
-Niunu up_in up_i  vdd vss nmos_slvt nfin=1 l=21n
-Niund up_in up_bp vss vss nmos_lvt nfin=1 l=21n
-Nidnd dn_i  dn_n  vss vss nmos_slvt nfin=2 l=21n  $ strong pull-down: the dummy turns off early
-Nidnu dn_i  dn_ip vdd vss nmos_rvt nfin=1 l=21n  $ high holds near vdd - 0.15 V against Nidnd's leakage
-Nidpd dn_ip dn_i  vss vdd pmos_slvt nfin=1 l=21n
-Nidpu dn_ip dn_n  vdd vdd pmos_lvt nfin=1 l=21n
+Nsdn  pd dn_n  out vss nmos_slvt nfin=16 l=21n  $ DN to out, gate only from dn_n (rises to about vdd - 0.15 V); slvt for overdrive from that high
+Nsdnd pd dn_i  x   vss nmos_slvt nfin=16 l=21n  $ DN dummy, same size as the switch
+* dummy drive: each dummy gate is pulled to a held level near that of its switch's gate (a
+* p-driven low near |Vtp|, an n-driven high near vdd - Vtn), so pu and pd sit at the same voltage
+* between pulses as during them. The levels come from diodes, not from followers, so the dummies
+* are back on within tens of ps after a pulse and no cycle carries the last one's state.
+Niupu up_i  up_bp vdd  vdd pmos_slvt nfin=2 l=21n  $ strong pull-up: the dummy turns off early
+Niupd up_i  up_bp plow vss nmos_lvt nfin=1 l=21n  $ 1 fin: loses to Niupu while up_bp falls
+Nidnd dn_i  dn_n  vss  vss nmos_slvt nfin=2 l=21n  $ strong pull-down: the dummy turns off early
+Nidnu dn_i  dn_n  nhigh vdd pmos_lvt nfin=1 l=21n  $ 1 fin: loses to Nidnd while dn_n rises
+* held levels
+Nplb plow pgu vdd vdd pmos_lvt nfin=2 l=42n  $ one UP device's current (0.78 uA)
+Npld plow vss vss vdd pmos_slvt nfin=2 l=21n  $ diode of the hinv's slvt pull-down: the level of up_bp's low
+Nnhb nhigh ngu vss vss nmos_lvt nfin=2 l=42n  $ one DN device's current
+Nnhd nhigh vdd vdd vss nmos_slvt nfin=4 l=21n  $ diode of the hinv's slvt pull-up at half its current density: dn_n's high in lock
+Cpl plow vss {0.3p*cspread}  $ takes the dummy gate's charge at each switching
+Cnh nhigh vss {0.3p*cspread}
 
 * leg enables: on = en and icp bit
 Nenbp onb_u en vdd vdd pmos_lvt nfin=1 l=21n
@@ -172,6 +175,12 @@ Nd3_5 pd ng3 vss vss nmos_lvt nfin=16 l=42n
 Nd3_6 pd ng3 vss vss nmos_lvt nfin=16 l=42n
 Nd3_7 pd ng3 vss vss nmos_lvt nfin=16 l=42n
 
+* steering node: the dummies steer the idle currents into x, which the trim holds at out. Cx takes
+* a lone pulse's charge (3 fC moves x 1.5 mV), so pu and pd barely move when the switches steer.
+* x is not driven by a follower: that would hide the legs' own DN to UP mismatch from the trim, and
+* a separate replica left 7.4 uA rms net current at code 4 under 15 mV offsets against 0.6 uA here.
+Cx x vss {2p*cspread}
+
 * replica amplifier: PMOS pair, out against x; its output current trims ngate
 Nat0 tail pgu vdd vdd pmos_lvt nfin=2 l=42n  $ tail one unit (0.78 uA), off with en
 Naia  ada x   tail vdd pmos_slvt nfin=4 l=42n  $ slvt pair: input range down to 0.3 vdd
@@ -186,9 +195,9 @@ Cw_pu pu vss {cwire}
 Cw_pd pd vss {cwire}
 Cw_x x vss {cwire}
 Cw_up_i up_i vss {cwire}
-Cw_up_in up_in vss {cwire}
+Cw_plow plow vss {cwire}
 Cw_dn_i dn_i vss {cwire}
-Cw_dn_ip dn_ip vss {cwire}
+Cw_nhigh nhigh vss {cwire}
 Cw_onb_u onb_u vss {cwire}
 Cw_on_u on_u vss {cwire}
 Cw_onb_0 onb_0 vss {cwire}
