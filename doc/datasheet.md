@@ -50,9 +50,13 @@ the clear directly. The detector's reset is held for four gate delays past its c
 shorter reset let mismatched flip-flops set again while their clock was still high.
 
 **Pumps and filters.** Each pump steers its UP and DN currents through dummy switches into a
-replica node between pulses. A replica amplifier trims the DN gate so that DN equals UP with the
-replica node at the output voltage. The legs are enabled by switching their source gates, and
-every leg is 8 parallel devices. Each pump drives its own R1-C1-C2 filter (4.7 kOhm, 30 pF,
+steering node between pulses. A replica amplifier trims the DN gate so that DN equals UP with the
+steering node at the output voltage. The steering node carries 2 pF, so that the current of a
+lone UP or DN pulse moves it by a few mV and neither source's drain moves when the switches
+steer, and the dummy gates are pulled to levels held by small diodes, so that the dummies are on
+again within tens of ps after a pulse. The net charge a cycle then follows the offset at 1.0 to
+1.4 times the DC current over -90 to +110 ps at every corner (`benches/detector_curve.py`). The
+legs are enabled by switching their source gates, and every leg is 8 parallel devices. Each pump drives its own R1-C1-C2 filter (4.7 kOhm, 30 pF,
 1 pF), and the two C1 nodes are tied by 10 kOhm, which bounds their difference under pump
 mismatch and is slow against a strike.
 

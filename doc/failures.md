@@ -66,6 +66,19 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   any step above 2 ps); the node ngspice names is misleading. Tolerances, trtol, KLU, gmin and
   rshunt alone did not fix it. Fix: gear with a maximum step of 4 ps (6 ps in the settling run,
   which has no ring or mux logic); gear at 4 ps agrees with trap at 2 ps within 0.3 % on frequency.
+- **Oscillator time step at -40 C.** At 4 ps about half the osc bench's points at tt -40 C and
+  nearly all at ff -40 C collapse the time step ("trouble with node vctrl"). Split RC-fed
+  controls, itl4, vntol and reltol did not help; the default abstol cured tt but not ff, and
+  chgtol 1e-16 needed 2.2 times the points. The cause is not found. Each chain of the bench now
+  starts at the step its corner needs (3.5 ps at tt -40 C, 3 ps at ff -40 C, 4 ps elsewhere), and
+  the shared retry goes smaller from there.
+- **The osc deck's own retry hid failures (fixed).** Its list of forgiven lines let "Error:
+  measure" and missing vectors pass, a collapsed probe left a 0.3 ns default period, and at ss
+  125 C a run that stopped 0.1 % short of its end was accepted. The bench now runs each point
+  through the shared retry, and any other error fails it.
+- **Parallel runs sharing a folder lost the model.** Each run rewrites `.spiceinit` in its folder,
+  so a second worker in the same folder read "Unknown model type bsimcmg_va". Each chain now runs
+  in a folder of its own.
 - **Operating point at -40 C with the output buffer.** Stack nodes that the logic leaves floating
   fail the operating point because the models add no gmin. Fix: `rshunt=1e9` in every deck with
   logic.
@@ -114,6 +127,28 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   at ff 25 C. The bench now powers up from zero with the references at the ladder's ratios. In
   the macro, the new comparators with vwin_clk low also stopped the operating point from
   converging at ff -40 C; the loop bench holds vwin_clk high.
+- **Window bench time step at ff -40 C (fixed).** Seed 8 still stopped at 4.6175 ns at 2, 1.5 and
+  1 ps ("Timestep too small" naming xb.enb). One point earlier the accepted solution had put the
+  bench's own inverter load on hi at 11 V: that node carried only 25 to 45 aF, mostly overlap to
+  hi, and with chgtol at 1 fC the truncation check let errors of a few aC through, hundreds of mV
+  on such a node. Fix: {cwire} on the bench's own nets and chgtol 1e-18; the step is then set by
+  the truncation check up to 20 ps.
+- **Window references off their levels at each decision (fixed).** With a 600 ps clock the
+  precharge kick of the cycle before (455 Ohm on 1 pF) had not decayed at the next edge, so vhi
+  and vlo sat 0.5 to 1.2 mV above the levels read before the first edge, and every offset read
+  about 1 mV low. Fix: each decision is judged on the control less the reference, both read 10 ps
+  before its clock edge, and a cycle goes unjudged before each reference. The worst offsets moved
+  from 11.9 to 12.7 mV (tt), 11.9 to 12.9 mV (ss) and 13.1 to 14.0 mV (ff).
+- **Static phase bench: the enable edge collapsed the step at ff.** The bench driver's own edge on
+  pfd_en collapsed the step at 6 and 4 ps. Fix: pfd_en through 1 kOhm like the other control bits.
+- **Static phase bench: DN set after the operating point.** With the detector enabled through the
+  operating point, a flip-flop could settle at its balance point and set DN 0.2 ns into the run
+  (tt seed 9 read 105.4 ps against 85 ps). The detector now stays cleared through the operating
+  point, and a run fails if a pump conducts before the first edge.
+- **Static phase bench: zero read across a bend.** A straight line through a pair of runs up to
+  30 ps apart crossed the kink of the charge curve near zero offset, so a seed read -7.5 ps where
+  the curve gives -0.7 ps and the tt nominal 19.2 ps against 16.8 ps. The search now splits a pair
+  where the neighbouring slopes differ by more than 1.5 times.
 - **Static phase error at ss with the first pump table.** The pfdcp bench read 187.6 ps at ss
   (seed 10 at vlo, pump code 2) against 100 ps, with 79.6 ps at tt (code 3) and 79.9 ps at ff
   (code 5). Causes, measured: while only DN conducts, the UP current still flows through its dummy
@@ -123,8 +158,27 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   charge offsets under mismatch (-0.44 and +2.24 fC for the two pumps of seed 10 at ss); and UP/DN
   width asymmetry of -31 to +55 ps over the seeds at tt. The present table gives the ss band code
   5, and the bench reads 99.2 ps at tt (code 4), 77.7 ps at ss (code 5) and 67.3 ps at ff (code 3).
-  tt is within 0.8 ps of the limit. A unity-gain buffer that drives the steering node from the
-  output would restore the pump's gain for both signs of offset; it is not made yet.
+  tt is within 0.8 ps of the limit. The steering node is mended below.
+- **Steering node undriven (fixed in part).** While only DN conducted, UP's current had no sink on
+  the steering node x, which rose from 0.34 to 0.77 V at ff, and pu dumped its charge into the
+  output when UP turned on. On the detector deck the slope of net charge against offset was 0.17
+  to 2.54 of the pumps' DC current over -90 to +110 ps, and each cycle carried 0.16 to 1.6 fC from
+  the one before. Cause: x had a few fF, and slow followers set the dummy gate levels, so the
+  dummies stayed half off for nanoseconds after each pulse. Fix: 2 pF on x and dummy gate levels
+  held by small diodes. The slope is now 1.02 to 1.43 of DC and a cycle repeats within 0.03 fC
+  (`benches/detector_curve.py` at the three corners). The nominal static phase error at tt fell
+  from 19.2 to 9.0 ps, and the net current over 10 mismatch seeds at tt code 4 from 1.30 to
+  0.65 uA rms.
+- **Follower on the steering node rejected.** A unity-gain follower holding x at the output, with
+  a replica branch for the trim, left 7.4 uA rms of net current over 10 seeds at tt code 4 (13.1 uA
+  worst), because the replica cannot see the legs' own mismatch, and added about 66 uA a pump. The
+  trim stays on x.
+- **Detector gain above 1.25 near zero offset (open).** Within about 20 ps of zero offset the
+  slope is 1.32 to 1.43 of the DC current. The PFD's own width gain there is 1.12 to 1.17, and pu
+  and pd follow the slowly settling low of up_bp and high of dn_n for the rest.
+- **Tilt of the net charge across the window.** With the held dummy levels the pump_tran net at
+  code 7 spreads over 10.7 ps from 0.35 to 0.65 vdd at tt, against 3.6 ps before, because the held
+  levels match the switch gates' levels only near the middle of the window.
 - **Pump top-end compliance at ss (open).** UP current falls 14 to 17 % at 0.8 vdd at ss against the
   10 % aim (pump_dc.py); tt and ff are 9 to 11 %. The control window ends at 0.65 vdd.
 
@@ -170,12 +224,25 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   and the divider's first edge after div_rst comes a few ps late, so the first transistor cycles
   wander by 3 to 7 ps. The fit averages it. Running ring and divider for several reference periods
   before the first reference edge is the next step; it is not made yet.
-- **Model against transistors at ff.** With the first pump-current table the model overshot the
-  settling run at ff (model_error_pct 29.45 %). In the settling runs the charge per ps of phase
-  error is 0.81 (ff) and 0.57 (ss) of the two pumps' DC current, so a model driven by DC currents
-  overstates the loop gain there. A measured detector gain in the model parameters is the likely
-  fix.
-
+- **Model against transistors at ff.** The row model_agreement (at most 20 %) was missed at ff
+  three times, each recorded here.
+  1. With the first pump-current table the model overshot the settling run at ff
+     (model_error_pct 29.45 %); with the present table it read 30.03 % at ff, 15.08 % at tt and
+     11.26 % at ss.
+  2. A single measured detector gain, scaling both pumps' currents in the model, was tried on the
+     same ff settling run: 30.0 % at a gain of 1.0, 36.5 % at 0.9, 44.2 % at 0.8 and 53.0 % at 0.7
+     (at tt 9.0 % at 0.9). No single gain fits, because the detector's slope was about 1.5 of the
+     DC current within 20 ps of lock and 0.2 to 0.6 of it beyond, so the transistor loop
+     undershot to -19 ps and crept back for tens of cycles.
+  3. The cause was the pump's undriven steering node (above). With x held, the ff settling run of
+     the first mended pump gave 11.83 %.
+- **Transistor run drifting at the start.** With the first pump the ff transistor run's error went
+  2.3, 2.8, 6.3, 8.4, 9.6 ps over its first cycles (2.03 ps a cycle against 2 ps), with -3.0 fC of
+  net charge in its first cycle. About -2 fC of it is the controls' share of the ring's start: at
+  vco_en both controls drop by 1 mV within 0.5 ns and recover through R1. The first cycle of a
+  pump whose dummies start half off added the rest, and the settling run at ff was still creeping
+  toward its balance point (1.1, 3.0, 4.3 ps at cycles 40, 50 and 60), so its lock offset sat
+  below the transistor loop's.
 ## Logic
 
 - **Icarus cannot read ICPTAB.** It rejects array parameters, packed and unpacked. The logic bench
