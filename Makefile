@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25C
 CORNERS := tt_0v70_25C ss_0v665_125C ff_0v735_m40C
 PYTHON ?= python3
 
-.PHONY: all loop deps test unit signoff osc blocks bench divider-wires2 noise tools clean
+.PHONY: all loop deps test unit signoff osc blocks detector bench divider-wires2 noise tools clean
 
 # the main job: the closed loop at one corner
 all: loop
@@ -37,6 +37,10 @@ osc: deps tools
 blocks: deps tools
 	for bench in pump_dc pump_tran bias_check preset_check; do \
 	  $(PYTHON) benches/$$bench.py --all || exit 1; done
+
+# net pump charge against the detector's offset, at the three corners
+detector: deps tools
+	for corner in $(CORNERS); do WTR_CORNER=$$corner $(PYTHON) benches/detector_curve.py || exit 1; done
 
 # one bench at one corner: make bench BENCH=pfdcp CORNER=ss_0v665_125C
 bench: deps tools

@@ -29,8 +29,8 @@ ref_in -> refbuf --> pfd ==up_bp, dn_n==> pump_a -> filter_a (vctrl_a) --+--> vw
 
 ## Results
 
-Figures are given as tt / ss / ff and come from one `signoff run` of the whole configuration on a
-clean clone (`.ci/run` on 8 cores, commit 589055b, 73 minutes), unless the row says otherwise.
+Figures are given as tt / ss / ff and come from one `signoff run` of the whole configuration on
+commit c741238 (8 cores, 48 minutes, in a checkout of its own), unless the row says otherwise.
 Each says whether it comes from the schematic (transistors) or the model. Rows not met and parts
 not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -39,45 +39,44 @@ not built yet are listed in `signoff/pending`, which CI prints.
 | range_low | at most 2.5 GHz | 1.62, 1.48 / 1.08, 1.00 / 2.34, 2.11 GHz (-40 C, 125 C) | osc bench | schematic |
 | range_high | at least 4.0 GHz | 6.19, 4.99 / 5.39, 4.38 / 6.75, 5.43 GHz (-40 C, 125 C) | osc bench | schematic |
 | band_overlap | at least 10 % | 66.8, 53.3 / 51.4, 34.4 / 78.9, 70.1 % (-40 C, 125 C) | osc bench | schematic |
-| bandwidth_min | at least 5 MHz | 9.41 / 6.53 / 10.78 MHz | model bench, N = 10 to 16 | model |
-| bandwidth_max | at most 20 MHz | 15.21 / 13.43 / 15.20 MHz | model bench, N = 10 to 16 | model |
-| phase_margin | at least 50 deg | 61.8 / 60.6 / 62.6 deg | model bench, N = 10 to 16 | model |
-| jitter | at most 5 ps | 1.32 / 1.94 / 1.04 ps rms, an estimate (BSIM-CMG's default flicker: the kit's models carry no noise parameters) | model bench, worst N | model, from .noise and the ISF on the schematic |
-| static_phase | at most 100 ps | 99.2 / 77.7 / 67.3 ps | pfdcp bench, 10 seeds at mid, the 3 worst at vlo and vhi | schematic |
-| pump_strike_phase | at most 150 ps | 27.6 / 25.9 / 29.2 ps | model bench, 10 fC on either pump | model |
+| bandwidth_min | at least 5 MHz | 9.26 / 6.45 / 10.56 MHz | model bench, N = 10 to 16 | model |
+| bandwidth_max | at most 20 MHz | 14.93 / 13.28 / 14.85 MHz | model bench, N = 10 to 16 | model |
+| phase_margin | at least 50 deg | 62.0 / 60.8 / 62.8 deg | model bench, N = 10 to 16 | model |
+| jitter | at most 5 ps | 1.33 / 1.61 / 1.05 ps rms, an estimate (BSIM-CMG's default flicker: the kit's models carry no noise parameters) | model bench, worst N | model, from .noise and the ISF on the schematic |
+| static_phase | at most 100 ps | 83.2 / 59.8 / 85.6 ps | pfdcp bench, 10 seeds at mid, the 3 worst at vlo and vhi | schematic |
+| pump_strike_phase | at most 150 ps | 27.7 / 25.9 / 29.3 ps | model bench, 10 fC on either pump | model |
 | pump_strike_settle | at most 5 ps | 0.0004 / 0.0074 / 0.00002 ps | model bench | model |
-| cold_lock | at most 5 us | 2.62 / 2.62 / 2.62 us (every N) | model bench with the RTL in Icarus; ff from the same co-simulation on that run's ff parameters with the search's end-code reach of commit af2f749 | model with the logic |
+| cold_lock | at most 5 us | 2.62 / 2.62 / 2.62 us (every N) | model bench with the RTL in Icarus | model with the logic |
 | temperature_ramp | 0 slips | 0 / 0 / 0 | as cold_lock: N = 10 and 16, -40 to 125 C and back, 100 us each | model with the logic |
-| lock_typical, lock_corners | at most 100 ps | 13.8 / 26.4 / 5.6 ps | loop bench, settling run, last 20 cycles | schematic (behavioural ring and divider) |
-| lock_hold | at most 10 ps | 1.45 / 2.71 / 2.58 ps | loop bench, settling run | schematic (behavioural ring and divider) |
+| lock_typical, lock_corners | at most 100 ps | 4.3 / 7.7 / 1.8 ps | loop bench, settling run, last 20 cycles | schematic (behavioural ring and divider) |
+| lock_hold | at most 10 ps | 2.09 / 1.63 / 3.51 ps | loop bench, settling run | schematic (behavioural ring and divider) |
 | lock_count | 0 | 0 / 0 / 0 | loop bench, transistor run | schematic |
-| lock_sign | 0 | 0 / 0 / 0 | loop bench, transistor run, judged as in commit 7ce945b on that run's cycles (the run itself judged with a 1 ps deadband and counted 0 / 2 / 1) | schematic |
-| power | at most 13 mW at tt | 1.78 mW (1.28 at ss, 2.76 at ff) | loop bench, transistor run, 4 cycles in lock | schematic |
-| model_agreement | at most 20 % | 15.1 / 11.3 / 30.0 %, not met at ff | loop bench, model against the settling run | model and schematic |
-| reference_spur (stretch) | at most -35 dBc | -70.9 / -61.6 / -60.5 dBc | loop bench, control ripple times the measured gain | schematic |
+| lock_sign | 0 | 0 / 0 / 0 | loop bench, transistor run, 4 / 5 / 4 cycles judged | schematic |
+| power | at most 13 mW at tt | 1.78 mW (1.27 at ss, 2.75 at ff) | loop bench, transistor run, 4 cycles in lock | schematic |
+| model_agreement | at most 20 % | 13.1 / 10.3 / 14.9 % | loop bench, model against the settling run | model and schematic |
+| reference_spur (stretch) | at most -35 dBc | -75.1 / -80.2 / -76.8 dBc | loop bench, control ripple times the measured gain | schematic |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 23 cases | logic bench | RTL with the model |
 | reset_unknowns | 0 | 0 of 69 output bits | logic bench, Icarus | RTL |
 | twin_start (project) | 0 | 0 at every corner and temperature | twin bench | schematic |
 | divider_count (project) | 0 | 0 / 0 / 0 (worst path with setup 116.3 / 135.7 / 93.9 ps) | divider bench | schematic |
 | bypass_pulse (project) | at least 100 ps | 108.8 / 110.8 / 110.2 ps | bypass bench | schematic |
 | bypass_handover (project) | at most 3 cycles | 2 / 2 / 2 | bypass bench | schematic |
-| vwin_offset (project) | at most 15 mV | 11.9 / 11.9 mV / no figure: the bench collapses its time step at ff -40 C | vwin bench | schematic |
+| vwin_offset (project) | at most 15 mV | 12.7 / 12.9 / 14.0 mV | vwin bench | schematic |
 | landing_margin (project) | at least 0 mV | 58.8 / 10.5 / 113.7 mV | model bench | model from the schematic's tables |
-| transistor_error (project) | at most 100 ps | 47.7 / 66.2 / 40.2 ps | loop bench, transistor run | schematic |
-| transistor_drift (project) | at most 2 ps | 0.84 / 1.06 / 2.03 ps, not met at ff | loop bench, transistor run, first 3 cycles | schematic |
+| transistor_error (project) | at most 100 ps | 36.9 / 42.9 / 35.3 ps | loop bench, transistor run | schematic |
+| transistor_drift (project) | at most 2 ps | 0.42 / 0.12 / 1.14 ps | loop bench, transistor run, first 3 cycles | schematic |
 | strike_edges, strike_recovery | 0, at most 4 cycles | not built yet | strike bench | pending |
 | flow_violations, flow_setup, flow_hold | | not built yet | flow script | pending |
 
-The run's verdict was SIGNOFF FAIL. Its failures were the rows above that were mended after it
-(cold lock and the ramp at ff, and the sign check), the three rows not met, and the rows not built
-yet, which the pending list of that commit did not yet name. The two mended rows were checked on
-that run's own data: the co-simulations on its three parameter files and the sign check on its
-transistor cycles. The planted faults were both caught in the run.
+The run's verdict was SIGNOFF FAIL, for two reasons: the rows not built yet, which
+`signoff/pending` names, and the pending rows of model_agreement and transistor_drift, which the
+run met and which were then taken off the list. Both planted faults were caught.
 
 With doubled wire loads the divider still counts every cycle at ss, with a worst path of 160.8 ps
-against 180 ps (`make divider-wires2`, schematic). The jitter estimate's sources at tt and N = 16
-are the rings 0.58 ps, the pumps 0.47 ps, R1 0.75 ps, refbuf, PFD and divider 0.66 ps and the
-reference 0.11 ps (`doc/phase_noise_tt.png`).
+against 180 ps (`make divider-wires2`, schematic, before the pump was changed). The jitter
+estimate's sources at tt and N = 16 are the rings 0.58 ps, the pumps 0.47 ps, R1 0.75 ps,
+refbuf, PFD and divider 0.66 ps and the reference 0.11 ps (`doc/phase_noise_tt.png`, from the
+noise bench before the pump's steering node was changed; it has not been run again since).
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
@@ -86,7 +85,7 @@ bench (`benches/osc.py --sweep`, schematic), drawn by `benches/plot_tuning.py`.
 
 ![lock transient at tt](doc/lock_tt.png)
 
-`doc/lock_tt.png`: the loop bench at tt with the first pump table (code 3): the settling run
+`doc/lock_tt.png`: the loop bench at tt in the run above (band 2, pump code 4): the settling run
 (schematic with behavioural ring and divider) and the transistor run, each beside the phase model
 started from its state, drawn by `benches/plot_lock.py`.
 
@@ -114,7 +113,8 @@ sign-off.
 
 Other targets: `make bench BENCH=pfdcp CORNER=ss_0v665_125C` (one bench at one corner),
 `make osc` (the oscillator bench at the three corners), `make blocks` (the pump, bias and preset
-benches at the three corners), `make divider-wires2` (the divider bench at ss with doubled wire
+benches at the three corners), `make detector` (both pumps' net charge a cycle against the
+detector's offset at the three corners), `make divider-wires2` (the divider bench at ss with doubled wire
 loads) and `make noise` (the noise estimates at one corner).
 
 ## Blocks
@@ -126,7 +126,7 @@ loads) and `make noise` (the noise estimates at one corner).
 | `spice/hdffdual.sp` | the same flip-flop with both output phases, for the divider |
 | `spice/refbuf.sp` | pad inverter to the split reference pair |
 | `spice/pfd.sp` | two hdff reset through an AND, the reset held four gates past its cause; up_bp from four hinv in parallel, dn_n through two stages |
-| `spice/pump.sp` | current-steering pump, 6.25 uA x (1 + icp), replica trim of DN to UP |
+| `spice/pump.sp` | current-steering pump, 6.25 uA x (1 + icp), replica trim of DN to UP, 2 pF on the steering node |
 | `spice/filter.sp` | R1 in series with C1, C2 at the output |
 | `spice/bias.sp` | reference current from 0.5 vdd over a resistor, one branch a pump, window ladder |
 | `spice/preset.sp` | transmission gates holding both C1 nodes at vpre |
@@ -187,26 +187,27 @@ to every run.
 
 ## Bench times
 
-Wall times in the clean-clone run on 8 cores, with signoff running eight bench jobs at a time and
-the benches' own workers sharing the cores. The whole run took 73 minutes (4394 s) against the
-60 that it must stay under, which stands in `signoff/pending` (ci_time).
+Wall times in the run above on 8 cores, with signoff running eight bench jobs at a time and the
+benches' own workers sharing the cores. The whole run took 48 minutes (2863 s), under the 60
+that it must stay under but not the 30 aimed at, which stands in `signoff/pending` (ci_time).
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| osc, at -40 C and 125 C | 14.8, 9.2 min | 11.9, 11.4 min | 15.1, 8.1 min |
-| twin, at -40 C and 125 C | 1.0, 0.9 min | 0.9, 1.1 min | 1.5, 1.2 min |
-| model | 16.1 min | 14.6 min | 20.2 min |
-| loop | 56.0 min | 53.2 min | 56.8 min |
-| pfdcp | 22.0 min | 19.6 min | 35.6 min |
-| divider | 7.4 min | 5.9 min | 5.9 min |
-| bypass | 4.7 min | 7.2 min | 6.5 min |
-| vwin | 13.3 min | 13.0 min | 16.0 min (fails) |
-| logic (no corner) | 2.8 min | | |
-| faults (both) | 55 s | | |
+| osc, at -40 C and 125 C | 8.4, 8.2 min | 10.4, 9.9 min | 7.9, 7.0 min |
+| twin, at -40 C and 125 C | 0.5, 0.6 min | 0.5, 0.5 min | 0.9, 0.4 min |
+| model | 20.2 min | 19.5 min | 16.6 min |
+| loop | 35.0 min | 33.3 min | 29.1 min |
+| pfdcp | 10.1 min | 9.8 min | 11.4 min |
+| divider | 3.7 min | 3.5 min | 3.5 min |
+| bypass | 3.1 min | 3.2 min | 3.0 min |
+| vwin | 4.7 min | 4.3 min | 4.8 min |
+| logic (no corner) | 1.6 min | | |
+| faults (both) | 39 s | | |
 
 The loop bench runs every macro transient at a 2.5 ps step, because at 4 ps the ring's frequency
-moves by 0.16 %, and its free runs, settling run and transistor run follow one another. It starts
-late in the run, after the osc, model and pfdcp jobs, and is the longest chain.
+moves by 0.16 %, and its free runs, settling run and transistor run follow one another. Its
+jobs start once the osc jobs and the first model and pfdcp jobs have made room, 10 to 18 minutes
+into the run, and the ff job is the longest chain.
 
 ## Layout and logic
 

@@ -115,8 +115,8 @@ temperature ramp.
 
 ## Characteristics
 
-Figures are tt / ss / ff from the clean-clone sign-off run named in the README, schematic unless
-marked model.
+Figures are tt / ss / ff from the sign-off run named in the README (commit c741238), schematic
+unless marked model.
 
 | item | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -124,22 +124,22 @@ marked model.
 | highest frequency in the window (-40 C, 125 C) | 6.19, 4.99 GHz | 5.39, 4.38 GHz | 6.75, 5.43 GHz | osc |
 | least band overlap (-40 C, 125 C) | 67, 53 % | 51, 34 % | 79, 70 % | osc |
 | band and pump code for 4.0 GHz, control | 2, 4, 0.327 V | 0, 5, 0.323 V | 7, 3, 0.364 V | loop |
-| gain of each control at 4.0 GHz | 3.07 GHz/V | 2.32 GHz/V | 3.02 GHz/V | loop |
-| pump current at that code, UP / DN | 32.2 / 32.1 uA | 32.9 / 32.6 uA | 32.8 / 32.5 uA | loop |
-| closed-loop bandwidth, N = 10 to 16 (model) | 9.4 to 15.2 MHz | 6.5 to 13.4 MHz | 10.8 to 15.2 MHz | model |
-| least phase margin (model) | 61.8 deg | 60.6 deg | 62.6 deg | model |
-| integrated jitter, 10 kHz to 125 MHz, worst N (model estimate) | 1.32 ps | 1.94 ps | 1.04 ps | model |
-| output phase moved by 10 fC on a pump (model) | 27.6 ps | 25.9 ps | 29.2 ps | model |
+| gain of each control at 4.0 GHz | 3.07 GHz/V | 2.47 GHz/V | 3.02 GHz/V | loop |
+| pump current at that code, UP / DN | 32.0 / 31.8 uA | 32.7 / 32.6 uA | 32.7 / 32.0 uA | loop |
+| closed-loop bandwidth, N = 10 to 16 (model) | 9.3 to 14.9 MHz | 6.5 to 13.3 MHz | 10.6 to 14.8 MHz | model |
+| least phase margin (model) | 62.0 deg | 60.8 deg | 62.8 deg | model |
+| integrated jitter, 10 kHz to 125 MHz, worst N (model estimate) | 1.33 ps | 1.61 ps | 1.05 ps | model |
+| output phase moved by 10 fC on a pump (model) | 27.7 ps | 25.9 ps | 29.3 ps | model |
 | cold lock, band search included (model with the logic) | 2.62 us | 2.62 us | 2.62 us | model |
-| static phase error, worst of 10 seeds over the window | 99.2 ps | 77.7 ps | 67.3 ps | pfdcp |
-| reset-loop on-time, UP / DN | 67.5 / 73.8 ps | 79.1 / 86.1 ps | 54.3 / 59.7 ps | pfdcp |
-| largest control difference over the seeds | 8.4 mV | 7.4 mV | 6.1 mV | pfdcp |
-| phase error in lock, last 20 cycles (behavioural ring) | 13.8 ps | 26.4 ps | 5.6 ps | loop, settling run |
-| supply power in lock at 4.0 GHz | 1.78 mW | 1.28 mW | 2.76 mW | loop, transistor run |
+| static phase error, worst of 10 seeds over the window | 83.2 ps | 59.8 ps | 85.6 ps | pfdcp |
+| reset-loop on-time, UP / DN | 67.7 / 73.9 ps | 79.1 / 86.3 ps | 54.6 / 60.1 ps | pfdcp |
+| largest control difference over the seeds | 11.0 mV | 8.9 mV | 13.0 mV | pfdcp |
+| phase error in lock, last 20 cycles (behavioural ring) | 4.3 ps | 7.7 ps | 1.8 ps | loop, settling run |
+| supply power in lock at 4.0 GHz | 1.78 mW | 1.27 mW | 2.75 mW | loop, transistor run |
 | divider worst path with setup (180 ps allowed) | 116.3 ps | 135.7 ps | 93.9 ps | divider |
 | divider latency, div_tap to divp | 97.5 ps | 115.7 ps | 79.1 ps | divider |
 | shortest clk_out pulse through a handover | 108.8 ps | 110.8 ps | 110.2 ps | bypass |
-| window comparator offset, worst of 10 seeds | 11.9 mV | 11.9 mV | not measured | vwin |
+| window comparator offset, worst of 10 seeds | 12.7 mV | 12.9 mV | 14.0 mV | vwin |
 | preset settling of the C1 nodes | 203 ns | 302 ns | 124 ns | model |
 
 Every local net carries 0.15 fF of wire load. Nothing analog is drawn on ASAP7. With doubled wire

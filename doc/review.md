@@ -19,7 +19,7 @@ cases of the second review of the plan are in `doc/design_review.rst`.
 | DR-7 | temperature inversion at low supply | osc rows at -40 and 125 C of every corner | osc bench (range_low, range_high, band_overlap at both temperatures); `make crossings` | osc bench met; crossings run not made yet (pending) |
 | DR-8 | single upsets in the logic reach the loop | triplicated state and control outputs, voter last, kept through synthesis | logic bench cases "one copy of each triplicated register flipped" mid-search, mid-drift and in lock; `tests/test_rtl.py` (three copies and a voter for every register after synthesis, a voter last before every macro pin) | pass |
 | DR-9 | divider too slow at ss with split-output flops | dual-phase flip-flops, registered borrows and terminal count | divider bench (row divider_count) at every corner; the doubled-wire run by hand (`make divider-wires2`) | met at every corner; 160.8 ps worst path at ss with doubled wires |
-| DR-10 | static phase error from the reset loop and mismatch | on-time budget, current sources of at least 8 unit devices, replica bias | pfdcp bench (row static_phase) over 10 seeds at mid and the three worst at vlo and vhi | met: 99.2 / 77.7 / 67.3 ps |
+| DR-10 | static phase error from the reset loop and mismatch | on-time budget, current sources of at least 8 unit devices, replica bias | pfdcp bench (row static_phase) over 10 seeds at mid and the three worst at vlo and vhi | met: 83.2 / 59.8 / 85.6 ps; the pump's steering node now holds the detector's gain near its DC value (`benches/detector_curve.py`) |
 | DR-11 | CI time far below transistor simulation cost | two-run loop form, measured bench times | the README's bench timing table, from a measured run | recorded in the README |
 | DR-12 | UP polarity at the pump's PMOS switch | PFD ends in an hinv giving up_bp | loop bench's transistor run, `sign_errors` (row lock_sign) | met |
 | DR-13 | divider clocked after the bypass mux | outbuf's div_tap ahead of the mux | logic bench cases "bypass entered and left" and "bypass entered with the ring stopped, then left" (a search after bypass locks) | pass |
@@ -32,13 +32,13 @@ cases of the second review of the plan are in `doc/design_review.rst`.
 
 | # | finding | fix in the design | test or run | status |
 |---|---|---|---|---|
-| DR-18 | a band step lands inside the comparators' offsets, so drift hunts | comparator input pairs of 16 units and latch pairs of 8; no step back within 20 us; codes hold at an end and never wrap | vwin bench (row vwin_offset, 15 mV, the bound that the landing margin takes); model bench `landing_margin_mv` (row landing_margin); logic bench cases "lock at code 0 with the window flag set" and "drift steps up and down in lock" | landing margin and logic cases met; vwin_offset met at tt and ss, no figure at ff (pending) |
+| DR-18 | a band step lands inside the comparators' offsets, so drift hunts | comparator input pairs of 16 units and latch pairs of 8; no step back within 20 us; codes hold at an end and never wrap | vwin bench (row vwin_offset, 15 mV, the bound that the landing margin takes); model bench `landing_margin_mv` (row landing_margin); logic bench cases "lock at code 0 with the window flag set" and "drift steps up and down in lock" | met: vwin_offset 12.7 / 12.9 / 14.0 mV, landing margin and logic cases |
 | DR-19 | a reset or disable in LOCKED cuts a clk_out pulse | ring select cleared only while rc is low, and a ring-enable latch that closes only while rc is low | bypass bench (rows bypass_pulse, bypass_handover) at ten rc phases and with the ring parked; logic bench cases "reset asserted in LOCKED" and "disable in LOCKED" | met at every corner |
-| DR-20 | model agreement judged run artefacts, not the model | comparison from the settling run's third cycle, each run from its own final phase; lock offset from separate UP and DN on-times; icp from ICPTAB | loop bench `model_error_pct` (row model_agreement); `tests/test_model_compare.py::test_closed_form_second_order_step_is_reproduced` | met at tt and ss (15.1, 11.3 %); 30.0 % at ff (pending) |
+| DR-20 | model agreement judged run artefacts, not the model | comparison from the settling run's third cycle, each run from its own final phase; lock offset from separate UP and DN on-times; icp from ICPTAB | loop bench `model_error_pct` (row model_agreement); `tests/test_model_compare.py::test_closed_form_second_order_step_is_reproduced` | met: 13.1 / 10.3 / 14.9 %, after the pump's steering node was held (30.0 % at ff before, doc/failures.md) |
 | DR-21 | a strike on the divider's CMOS copy reads as a slip | merge into div_clk sized for three times the strike's peak at ss (148 uA or more a device); loss of lock on a running error of two | logic bench case "one extra and one missing div_clk edge in lock"; the divider sweep judged at divp and div_clk | logic case passes; divider sweep not built yet (pending) |
 | DR-22 | CI time: the benches as sized need 75 to 165 minutes | CPU budget a bench, model table from slow sweeps at the lock bands, pfdcp at 10 seeds | the README's bench timing table | recorded in the README |
 | DR-23 | `vctrl_diff_mv` means nothing in a run without mismatch | printed by the pfdcp bench for each seed | pfdcp bench | runs at every corner |
 | DR-24 | the behavioural ring loaded each control with 2 fF | the settling run loads each control with the ring's own gate capacitance | loop bench settling run | in the bench |
 | DR-25 | outbuf, PFD and bias nodes outside the listed strikes | rows of the project's own | strike bench | not built yet (pending) |
-| DR-26 | the ten-cycle transistor run is not started in lock | the settling run's ring fitted to the free-running macro; the transistor run starts from the settling run's C1 voltages | loop bench rows transistor_error and transistor_drift | transistor_error met; transistor_drift met at tt and ss, 2.03 ps at ff (pending) |
+| DR-26 | the ten-cycle transistor run is not started in lock | the settling run's ring fitted to the free-running macro; the transistor run starts from the settling run's C1 voltages | loop bench rows transistor_error and transistor_drift | met: transistor_error 36.9 / 42.9 / 35.3 ps, transistor_drift 0.42 / 0.12 / 1.14 ps |
 | DR-27 | the divider's first period after div_rst is 15 whatever N is | q0 and the terminal count stored inverted, so the clear leaves the terminal state | divider bench `first_period_errors` at every N, counted in row divider_count | met at every corner |
