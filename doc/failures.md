@@ -236,6 +236,10 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
      undershot to -19 ps and crept back for tens of cycles.
   3. The cause was the pump's undriven steering node (above). With x held, the ff settling run of
      the first mended pump gave 11.83 %.
+- **Loop bench over its time budget (open).** The bench takes 29 to 35 minutes a corner against 30
+  CPU minutes, nearly all of it in three macro transients at a 2.5 ps step (about 58 ms a time
+  point for 896 devices). KLU made a free run 8 % faster, and the settling run collapses its step
+  at 10 ps, so neither was taken. The two free runs now run side by side.
 - **Transistor run drifting at the start.** With the first pump the ff transistor run's error went
   2.3, 2.8, 6.3, 8.4, 9.6 ps over its first cycles (2.03 ps a cycle against 2 ps), with -3.0 fC of
   net charge in its first cycle. About -2 fC of it is the controls' share of the ring's start: at
