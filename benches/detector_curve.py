@@ -36,16 +36,8 @@ def say(text):
 
 def segment_shares(offsets, charges, current):
     """Midpoints, slopes (C/s) and slopes as a share of `current` for each pair of neighbouring runs."""
-    x = measure._array(offsets, "offsets")
-    q = measure._array(charges, "charges")
     current = measure._number(current, "current", positive=True)
-    if x.size != q.size:
-        raise ValueError(f"{x.size} offsets against {q.size} charges")
-    if x.size < 2:
-        raise ValueError("two offsets are needed")
-    order = np.argsort(x)
-    x, q = x[order], q[order]
-    measure._increasing(x, "offsets")
+    x, q, _ = measure.charge_curve(offsets, charges)
     slopes = np.diff(q) / np.diff(x)
     return 0.5 * (x[1:] + x[:-1]), slopes, slopes / current
 

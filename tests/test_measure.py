@@ -326,3 +326,21 @@ GARBLED = [
 def test_garbled_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+def test_charge_curve_sorts_runs_by_offset():
+    x, q, order = m.charge_curve([30e-12, -10e-12, 5e-12], [2e-15, -1e-15, 0.5e-15])
+    assert list(x) == [-10e-12, 5e-12, 30e-12]
+    assert list(q) == [-1e-15, 0.5e-15, 2e-15]
+    assert list(order) == [1, 2, 0]
+
+
+@pytest.mark.parametrize("offsets, charges", [
+    ([1e-12, 2e-12], [1e-15]),
+    ([1e-12], [1e-15]),
+    ([1e-12, 1e-12], [1e-15, 2e-15]),
+    ([1e-12, float("nan")], [1e-15, 2e-15]),
+])
+def test_charge_curve_refuses_bad_runs(offsets, charges):
+    with pytest.raises(ValueError):
+        m.charge_curve(offsets, charges)

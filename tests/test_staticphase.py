@@ -413,7 +413,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_operating_point_from_a_log():
-    text = (CASES / "pfdcp_initial_solution.log").read_text()
+    text = (CASES / "pfdcp_initial_solution.txt").read_text()
     voltages = sp.operating_point(text)
     assert len(voltages) == 19
     assert voltages["icp2"] == pytest.approx(0.699999)
@@ -424,7 +424,7 @@ def test_operating_point_from_a_log():
 
 @pytest.mark.parametrize("damage", ["no table", "garbled row", "empty table"])
 def test_operating_point_of_a_damaged_log_fails(damage):
-    text = (CASES / "pfdcp_initial_solution.log").read_text()
+    text = (CASES / "pfdcp_initial_solution.txt").read_text()
     if damage == "no table":
         text = text.replace("Initial Transient Solution", "Initial Solution")
     elif damage == "garbled row":

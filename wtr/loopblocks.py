@@ -133,16 +133,7 @@ def detector_deck(corner, code, v_out, source_offset, step, cycles=CYCLES):
 def _bracket(offsets, charges):
     """Sorted offsets and charges, and the index k of the pair [k, k + 1] where the charge turns
     from negative to positive."""
-    x = measure._array(offsets, "offsets")
-    q = measure._array(charges, "charges")
-    if x.size != q.size:
-        raise ValueError(f"{x.size} offsets against {q.size} charges")
-    if x.size < 2:
-        raise ValueError("two offsets are needed")
-    order = np.argsort(x)
-    x, q = x[order], q[order]
-    if np.any(np.diff(x) <= 0):
-        raise ValueError("two runs share one offset")
+    x, q, order = measure.charge_curve(offsets, charges)
     turns = np.flatnonzero((q[:-1] <= 0) & (q[1:] > 0))
     if turns.size != 1 or np.any(np.diff(q) <= 0):
         raise ValueError(f"the net charge {q} does not rise through zero once as the divider lags: "

@@ -58,6 +58,23 @@ def _increasing(a, name):
     return a
 
 
+def charge_curve(offsets, charges):
+    """Offsets and net charges of separate runs, sorted by offset, and the order that sorts them.
+
+    Each offset must appear once, and both lists must be of one length of two or more.
+    """
+    x = _array(offsets, "offsets")
+    q = _array(charges, "charges")
+    if x.size != q.size:
+        raise ValueError(f"{x.size} offsets against {q.size} charges")
+    if x.size < 2:
+        raise ValueError("at least two offsets are needed")
+    order = np.argsort(x)
+    x, q = x[order], q[order]
+    _increasing(x, "offsets")
+    return x, q, order
+
+
 def _series(t, y, names=("t", "v")):
     """A waveform: strictly increasing time of at least two samples and values of the same length."""
     t = _increasing(_array(t, names[0]), names[0])

@@ -208,15 +208,7 @@ def zero_offset(offsets, charges):
     beyond the measured offsets is extrapolated from the nearest two, and the second value returned
     says so.
     """
-    x = measure._array(offsets, "offsets")
-    q = measure._array(charges, "charges")
-    if x.size != q.size:
-        raise ValueError(f"{x.size} offsets against {q.size} charges")
-    if x.size < 2:
-        raise ValueError("at least two offsets are needed")
-    order = np.argsort(x)
-    x, q = x[order], q[order]
-    measure._increasing(x, "offsets")
+    x, q, _ = measure.charge_curve(offsets, charges)
     if not np.all(np.diff(q) > 0):
         raise ValueError("the net charge does not rise with the offset: wrong sign of correction")
     k = int(np.clip(np.searchsorted(q, 0.0), 1, x.size - 1))
