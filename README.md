@@ -74,9 +74,9 @@ run met and which were then taken off the list. Both planted faults were caught.
 
 With doubled wire loads the divider still counts every cycle at ss, with a worst path of 160.8 ps
 against 180 ps (`make divider-wires2`, schematic, before the pump was changed). The jitter
-estimate's sources at tt and N = 16 are the rings 0.58 ps, the pumps 0.47 ps, R1 0.75 ps,
-refbuf, PFD and divider 0.66 ps and the reference 0.11 ps (`doc/phase_noise_tt.png`, from the
-noise bench before the pump's steering node was changed; it has not been run again since).
+estimate's sources at tt and N = 16 are the rings 0.54 ps, the pumps 0.59 ps, R1 0.68 ps,
+refbuf, PFD and divider 0.75 ps and the reference 0.12 ps, 1.29 ps in all
+(`doc/phase_noise_tt.png`).
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
@@ -91,9 +91,9 @@ started from its state, drawn by `benches/plot_lock.py`.
 
 ![phase noise at tt](doc/phase_noise_tt.png)
 
-`doc/phase_noise_tt.png`: the model's phase-noise estimate by source at 4.0 GHz and tt, from the
-model bench's tt parameters and `benches/noise.py` (schematic) before the pump table was changed,
-drawn by `benches/plot_noise.py`.
+`doc/phase_noise_tt.png`: the model's phase-noise estimate by source at 4.0 GHz and tt, N = 16,
+from the model bench's tt parameters in the run above (schematic .noise and ISF), drawn by
+`benches/plot_noise.py`.
 
 ## Getting started
 
