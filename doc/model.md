@@ -116,9 +116,8 @@ A 10 fC strike on either pump output moves clk_out by at most 25.8 ps (N = 16), 
 ![phase noise at tt](phase_noise_tt.png)
 
 `doc/phase_noise_tt.png`: phase noise of clk_out at 4.0 GHz (N = 16, band 2) by source, a model
-estimate. The loop parameters come from a run of `benches/model.py` at tt_0v70_25C and the noise
-section from a run of `benches/noise.py --json` at the same corner (both schematic). It is drawn by
-`python3 benches/plot_noise.py PARAMS doc/phase_noise_tt.png --noise NOISE`. The estimate is
-1.25 ps rms from 10 kHz to 125 MHz (rings 0.58, pumps 0.47, R1 0.75, refbuf, PFD and divider
-0.66, reference 0.11 ps), and the kit's models carry no noise parameters, so BSIM-CMG's default
-flicker applies.
+estimate. The loop parameters and the noise section both come from the run of `benches/model.py`
+at tt_0v70_25C in the sign-off run on commit c741238 (schematic .noise and ISF). It is drawn by
+`python3 benches/plot_noise.py PARAMS doc/phase_noise_tt.png`. The estimate is 1.29 ps rms from
+10 kHz to 125 MHz (rings 0.54, pumps 0.59, R1 0.68, refbuf, PFD and divider 0.75, reference
+0.12 ps), and the kit's models carry no noise parameters, so BSIM-CMG's default flicker applies.
