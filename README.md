@@ -70,7 +70,9 @@ not built yet are listed in `signoff/pending`, which CI prints.
 
 The run's verdict was SIGNOFF FAIL, for two reasons: the rows not built yet, which
 `signoff/pending` names, and the pending rows of model_agreement and transistor_drift, which the
-run met and which were then taken off the list. Both planted faults were caught.
+run met and which were then taken off the list. Both planted faults were caught. A clean-clone
+`.ci/run` of commit 22fbb21 (8 cores, empty HOME) then gave every figure of the table again and
+ended SIGNOFF OPEN in 47 minutes (2848 s), its only failures the rows not built yet.
 
 With doubled wire loads the divider still counts every cycle at ss, with a worst path of 160.8 ps
 against 180 ps (`make divider-wires2`, schematic, before the pump was changed). The jitter
