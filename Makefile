@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25C
 CORNERS := tt_0v70_25C ss_0v665_125C ff_0v735_m40C
 PYTHON ?= python3
 
-.PHONY: all loop deps test unit signoff osc blocks detector bench divider-wires2 noise tools clean
+.PHONY: all loop deps test unit signoff osc blocks detector bench wires2 divider-wires2 noise tools clean
 
 # the main job: the closed loop at one corner
 all: loop
@@ -45,6 +45,10 @@ detector: deps tools
 # one bench at one corner: make bench BENCH=pfdcp CORNER=ss_0v665_125C
 bench: deps tools
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# every bench, row and corner with doubled wire loads (0.30 fF a net)
+wires2: deps tools
+	signoff run $(CONFIG) -D wires=spice/wires2.sp
 
 # the divider with doubled wire loads at the slow corner
 divider-wires2: deps tools

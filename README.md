@@ -116,8 +116,9 @@ sign-off.
 Other targets: `make bench BENCH=pfdcp CORNER=ss_0v665_125C` (one bench at one corner),
 `make osc` (the oscillator bench at the three corners), `make blocks` (the pump, bias and preset
 benches at the three corners), `make detector` (both pumps' net charge a cycle against the
-detector's offset at the three corners), `make divider-wires2` (the divider bench at ss with doubled wire
-loads) and `make noise` (the noise estimates at one corner).
+detector's offset at the three corners), `make wires2` (the whole sign-off run with doubled wire
+loads), `make divider-wires2` (the divider bench at ss with doubled wire loads) and `make noise`
+(the noise estimates at one corner).
 
 ## Blocks
 
