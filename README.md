@@ -214,9 +214,47 @@ into the run, and the ff job is the longest chain.
 
 ## Layout and logic
 
-Nothing analog is drawn on ASAP7: the run with doubled wire loads (`cwire` of 0.30 fF) stands in
-for layout. It has been made for the divider alone so far (`make divider-wires2`); the run of every
-row is not made yet (`signoff/pending`, wires2). The control logic synthesises in Yosys with no
+Nothing analog is drawn on ASAP7: the run with doubled wire loads (`cwire` of 0.30 fF on every
+local net) stands in for layout. The table gives each row's worst figure over the three corners
+at 0.15 fF (the clean-clone run of commit 22fbb21) and at 0.30 fF (`make wires2` on commit
+71315b2, 48 minutes, SIGNOFF FAIL for the vwin bench at ss and the rows not built yet), with its margin to the limit, all from the schematic or
+from the model on figures measured on it.
+
+| row | limit | 0.15 fF | margin | 0.30 fF | margin |
+|---|---|---|---|---|---|
+| range_low | at most 2.5 GHz | 2.3378 | 0.1622 | 2.3348 | 0.1652 |
+| range_high | at least 4 GHz | 4.3774 | 0.3774 | 4.3242 | 0.3242 |
+| band_overlap | at least 10 % | 34.39 | 24.39 | 35.96 | 25.96 |
+| bandwidth_min | at least 5 MHz | 6.454 | 1.454 | 5.923 | 0.923 |
+| bandwidth_max | at most 20 MHz | 14.933 | 5.067 | 15.639 | 4.361 |
+| phase_margin | at least 50 deg | 60.77 | 10.77 | 58.26 | 8.26 |
+| jitter | at most 5 ps | 1.606 | 3.394 | 1.687 | 3.313 |
+| static_phase | at most 100 ps | 85.64 | 14.36 | 92.31 | 7.69 |
+| pump_strike_phase | at most 150 ps | 29.27 | 120.7 | 28.5 | 121.5 |
+| pump_strike_settle | at most 5 ps | 0.00736 | 4.993 | 0.0082 | 4.992 |
+| cold_lock | at most 5 us | 2.622 | 2.378 | 2.622 | 2.378 |
+| temperature_ramp | at most 0 | 0 | 0 | 0 | 0 |
+| power | at most 13 mW | 1.778 | 11.22 | 1.817 | 11.18 |
+| lock_typical | at most 100 ps | 4.3 | 95.7 | 1.75 | 98.25 |
+| lock_corners | at most 100 ps | 7.69 | 92.31 | 5.26 | 94.74 |
+| lock_hold | at most 10 ps | 3.51 | 6.49 | 3.56 | 6.44 |
+| lock_count | at most 0 | 0 | 0 | 0 | 0 |
+| lock_sign | at most 0 | 0 | 0 | 0 | 0 |
+| model_agreement | at most 20 % | 14.91 | 5.09 | 13.59 | 6.41 |
+| reference_spur (stretch) | at most -35 dBc | -75.1 | 40.1 | -71.2 | 36.2 |
+| logic_bench | at most 0 | 0 | 0 | 0 | 0 |
+| logic_cases | at least 6 | 23 | 17 | 23 | 17 |
+| reset_unknowns | at most 0 | 0 | 0 | 0 | 0 |
+| twin_start | at most 0 | 0 | 0 | 0 | 0 |
+| divider_count | at most 0 | 0 | 0 | 0 | 0 |
+| bypass_pulse | at least 100 ps | 108.8 | 8.8 | 110.6 | 10.6 |
+| bypass_handover | at most 3 cycles | 2 | 1 | 2 | 1 |
+| vwin_offset | at most 15 mV | 14.01 | 0.99 | no figure: at ss the bench's hi and lo outputs disagreed with their comparators once in seeds 8 and 9 (12.64 at tt, 13.99 at ff) | |
+| landing_margin | at least 0 mV | 10.52 | 10.52 | 14.01 | 14.01 |
+| transistor_error | at most 100 ps | 42.85 | 57.15 | 38.04 | 61.96 |
+| transistor_drift | at most 2 ps | 1.143 | 0.857 | 1.005 | 0.995 |
+
+The control logic synthesises in Yosys with no
 latch and with its triplicated registers and voters kept (`tests/test_rtl.py`); its OpenROAD flow
 is not built yet (`signoff/pending`, flow).
 

@@ -139,6 +139,11 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   about 1 mV low. Fix: each decision is judged on the control less the reference, both read 10 ps
   before its clock edge, and a cycle goes unjudged before each reference. The worst offsets moved
   from 11.9 to 12.7 mV (tt), 11.9 to 12.9 mV (ss) and 13.1 to 14.0 mV (ff).
+- **Window bench with doubled wire loads at ss (open).** With 0.30 fF on every net the vwin bench at
+  ss failed its port check: in seeds 8 and 9 the hi or lo output disagreed once with the comparator
+  that it follows when read. The offsets themselves were measured (12.6 mV at tt, 14.0 mV at ff).
+  The cause is not found yet; a slower output at ss 125 C with the heavier load, read before it
+  has resolved, is the first thing to look at.
 - **Static phase bench: the enable edge collapsed the step at ff.** The bench driver's own edge on
   pfd_en collapsed the step at 6 and 4 ps. Fix: pfd_en through 1 kOhm like the other control bits.
 - **Static phase bench: DN set after the operating point.** With the detector enabled through the
