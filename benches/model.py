@@ -2,7 +2,6 @@
 
 import json
 import os
-import resource
 import sys
 import time as clock
 from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, ThreadPoolExecutor, wait
@@ -268,8 +267,7 @@ def main():
         print(f"model: measurement failed: {error}", file=sys.stderr)
         return 1
     measuring = clock.time() - started
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    say(f"measurements: {measuring:.0f} s wall, {cpu.ru_utime + cpu.ru_stime:.0f} s of simulator CPU")
+    say(f"measurements: {measuring:.0f} s wall, {spice.simulator_cpu():.0f} s of simulator CPU")
 
     # Noise section at the lock point of N = 16, from its own runs
     plain = parameter_file(corner, measured)

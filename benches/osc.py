@@ -2,7 +2,6 @@
 
 import argparse
 import re
-import resource
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -305,9 +304,8 @@ def main():
     except (spice.SimulationError, ValueError) as error:
         print(f"osc: simulation failed: {error}", file=sys.stderr)
         return 1
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"osc: {len(bench.decks)} runs, "
-          f"{clock.monotonic() - begun:.0f} s wall, {cpu.ru_utime + cpu.ru_stime:.0f} s ngspice CPU",
+          f"{clock.monotonic() - begun:.0f} s wall, {spice.simulator_cpu():.0f} s ngspice CPU",
           flush=True)
 
     # measure

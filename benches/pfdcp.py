@@ -1,6 +1,5 @@
 """Static phase error over mismatch seeds"""
 
-import resource
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -31,12 +30,6 @@ LOCK_BAND = {"tt": 2, "ss": 0, "ff": 7}
 
 def say(text):
     print(f"# {text}", flush=True)
-
-
-def cpu_seconds():
-    """CPU time of every finished ngspice run of this bench."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_offset(corner, code, point, seed, offset, nodesets=None):
@@ -156,7 +149,7 @@ def main():
     every = [run for r in list(results.values()) + [nominal] for run in r["runs"]]
     say(f"worst run: seed {worst_run[1]} at {worst_run[0]}; "
         f"{sum(r['outside'] for r in results.values())} zeros extrapolated; {len(every)} runs, "
-        f"{cpu_seconds():.0f} s of ngspice CPU time, {clock.time() - started:.0f} s")
+        f"{spice.simulator_cpu():.0f} s of ngspice CPU time, {clock.time() - started:.0f} s")
     print(f"spe_max_ps = {abs(spe[worst_run]) * 1e12:.2f}")
     print(f"on_time_ps = {max(zero['up'], zero['dn']) * 1e12:.2f}")
     print(f"vctrl_diff_mv = {abs(vdiff[sp.worst_keys(vdiff, 1)[0]]) * 1e3:.3f}")

@@ -1,6 +1,5 @@
 """Window comparator offsets over mismatch seeds, the controls 20 mV apart."""
 
-import os
 import re
 import sys
 import time
@@ -188,7 +187,7 @@ def main():
     # simulate the seeds
     # A step that collapses one seed is dropped for the seeds after it, since each attempt costs minutes.
     steps = spice.Steps(MAX_STEPS)
-    started, cpu = time.monotonic(), os.times()
+    started, cpu = time.monotonic(), spice.simulator_cpu()
     worst = {}
     failed = False
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -212,9 +211,8 @@ def main():
                 print(f"vwin: seed {seed}: {unresolved} decisions still resolving when read", flush=True)
             for name, value in offsets.items():
                 worst[(seed, name)] = value
-    spent = os.times()
     print(f"vwin: {len(SEEDS)} seeds in {time.monotonic() - started:.0f} s, "
-          f"{spent.children_user + spent.children_system - cpu.children_user - cpu.children_system:.0f} s of CPU",
+          f"{spice.simulator_cpu() - cpu:.0f} s of CPU",
           flush=True)
     if failed:
         return 1

@@ -36,3 +36,12 @@ def test_filter_values_of_the_project_file():
 def test_filter_values_missing_or_garbled(netlist):
     with pytest.raises(spice.SimulationError):
         decks.filter_values(netlist)
+
+
+def test_simulator_cpu_counts_finished_child_processes():
+    import subprocess
+    from wtr import spice as simulator
+    before = simulator.simulator_cpu()
+    subprocess.run(["python3", "-c", "sum(range(3000000))"], check=True)
+    after = simulator.simulator_cpu()
+    assert before >= 0 and after > before

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 import tomllib
@@ -145,6 +146,12 @@ class Steps:
         with self._lock:
             if step in self.steps and len(self.steps) > 1:
                 self.steps.remove(step)
+
+
+def simulator_cpu():
+    """User and system CPU seconds of every finished child process, the simulator runs."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run_stepped(make_deck, steps, folder, name="run", timeout=3600):
