@@ -14,9 +14,9 @@ from model import compare, params as parameters  # noqa: E402
 from model.phase import run_cycles  # noqa: E402
 from wtr import decks, measure, spice  # noqa: E402
 from wtr.icptab import icp_for  # noqa: E402
+from wtr.lockpoint import find_band, find_control  # noqa: E402
 
 N = 16
-F_OUT = 4.0e9
 F_REF = 250e6
 T_REF = 1 / F_REF
 SETTLE_CYCLES = 70
@@ -44,45 +44,7 @@ def say(text):
     print(f"# {text}", flush=True)
 
 
-# Preset: band and control for 4.0 GHz on the oscillator deck
-
-def find_band(corner, folder):
-    """Band whose mid-window frequency is nearest to F_OUT: a binary search, then its neighbour."""
-    mid = 0.5 * corner.vdd
-    low, high, seen = 0, 15, {}
-
-    def f_at(code):
-        if code not in seen:
-            seen[code] = decks.osc_frequency(corner, folder / f"band{code:02d}", code, code, mid, mid)
-            say(f"band {code:2d} at mid window: {seen[code] / 1e9:.3f} GHz")
-        return seen[code]
-
-    while low < high:
-        code = (low + high) // 2
-        if f_at(code) > F_OUT:  # code 0 is fastest
-            low = code + 1
-        else:
-            high = code
-    best = min((c for c in (low - 1, low, low + 1) if 0 <= c <= 15), key=lambda c: abs(f_at(c) - F_OUT))
-    return best, f_at(best)
-
-
-def find_control(corner, folder, band):
-    """Control voltage (both controls equal) for F_OUT, by secant steps from the window's middle."""
-    v = [0.45 * corner.vdd, 0.55 * corner.vdd]
-    f = [decks.osc_frequency(corner, folder / f"ctl{k}", band, band, x, x) for k, x in enumerate(v)]
-    for k in range(2, 6):
-        slope = (f[-1] - f[-2]) / (v[-1] - v[-2])
-        if slope <= 0:
-            raise spice.SimulationError("frequency does not rise with the control voltage")
-        x = float(np.clip(v[-1] + (F_OUT - f[-1]) / slope, 0.2 * corner.vdd, 0.8 * corner.vdd))
-        v.append(x)
-        f.append(decks.osc_frequency(corner, folder / f"ctl{k}", band, band, x, x))
-        say(f"control {x:.4f} V: {f[-1] / 1e9:.4f} GHz")
-        if abs(f[-1] - F_OUT) < 2e6:
-            break
-    return v[-1], f[-1]
-
+# Ring gate load at the preset
 
 def gate_load(corner, folder, band, v):
     """Gate capacitance of the resting rings on each control (F), from a small-signal run."""
