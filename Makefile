@@ -4,7 +4,7 @@ CORNER ?= tt_0v70_25C
 CORNERS := tt_0v70_25C ss_0v665_125C ff_0v735_m40C
 PYTHON ?= python3
 
-.PHONY: all loop deps test unit signoff osc blocks detector bench wires2 divider-wires2 noise tools clean
+.PHONY: all loop deps test unit signoff osc blocks detector bench wires2 divider-wires2 noise pump-strike tools clean
 
 # the main job: the closed loop at one corner
 all: loop
@@ -57,6 +57,10 @@ divider-wires2: deps tools
 # noise estimates of the ring, pumps, R1, detector and divider at one corner
 noise: deps tools
 	WTR_CORNER=$(CORNER) $(PYTHON) benches/noise.py
+
+# a 10 fC strike on pump a's output, both polarities, on transistors in lock against the model
+pump-strike: deps tools
+	WTR_CORNER=tt_0v70_25C $(PYTHON) benches/pump_strike.py
 
 clean:
 	rm -rf build

@@ -5,6 +5,7 @@ import numpy as np
 from model import linear
 from model.oscillator import Oscillator
 from model.phase import Loop
+from wtr.icptab import icp_for
 
 CHARGE_C = 10e-15
 TAU_A_S = 150e-12
@@ -20,17 +21,30 @@ def current(t, charge=CHARGE_C, tau_a=TAU_A_S, tau_b=TAU_B_S):
     return np.where(t >= 0, charge / (tau_a - tau_b) * shape, 0.0)
 
 
-def sample_times(t_strike, t_ref):
-    """Dense just after the strike, then every reference period to 1 us."""
-    return np.concatenate([
+def sample_times(t_strike, t_ref, span=AFTER_S):
+    """Dense just after the strike, then every reference period, to `span` after it."""
+    times = np.concatenate([
         t_strike + np.arange(1, 400) * 25e-12,
         t_strike + 10e-9 + np.arange(0, 760) * 250e-12,
         t_strike + 200e-9 + np.arange(0, round(0.8e-6 / t_ref) + 1) * t_ref])
+    kept = times[times < t_strike + span * (1 - 1e-9)]
+    return np.append(kept, t_strike + span)
 
 
-def locked_pair(params, n, oscillator):
+def lock_row(params, n, oscillator, band=None):
+    """Band, lock control and pump code at N: the model's own choice, or the given band."""
+    if band is None:
+        return linear.loop_at(params, n, oscillator=oscillator)
+    target = n * params["f_ref_hz"]
+    v = oscillator.lock_control(target, band, band, params["temp_c"])
+    if v is None:
+        raise ValueError(f"band {band} does not reach {target / 1e9:g} GHz on the control grid")
+    return {"band": band, "vctrl_v": float(v), "icp_code": icp_for(band, band)}
+
+
+def locked_pair(params, n, oscillator, band=None):
     """Two identical loops in lock at N: one to strike, one to compare against."""
-    row = linear.loop_at(params, n, oscillator=oscillator)
+    row = lock_row(params, n, oscillator, band)
     v = row["vctrl_v"]
     loops = []
     for _ in range(2):
@@ -45,25 +59,56 @@ def locked_pair(params, n, oscillator):
     return loops, row
 
 
-def strike_case(params, n, node, sign, oscillator=None):
-    """Largest output phase excursion and the error left 1 us on, both in seconds at the output."""
+def landing(node, sign, charge):
+    """{pump: signed charge} for a strike on pump output a, b or both ("ab").
+
+    charge is one value for every pump named, or one value a pump in the order named.
+    """
+    pumps = list(node)
+    if not pumps or len(set(pumps)) != len(pumps) or any(pump not in "ab" for pump in pumps):
+        raise ValueError(f"a strike lands on pump 'a', 'b' or 'ab', not {node!r}")
+    if sign not in (1, -1):
+        raise ValueError(f"the sign of a strike is 1 or -1, not {sign!r}")
+    values = np.broadcast_to(np.asarray(charge, dtype=float), (len(pumps),)) \
+        if np.ndim(charge) == 0 else np.asarray(charge, dtype=float)
+    if values.shape != (len(pumps),) or not np.all(np.isfinite(values)):
+        raise ValueError(f"{charge!r} is not one finite charge for each pump of {node!r}")
+    return {pump: sign * float(q) for pump, q in zip(pumps, values)}
+
+
+def strike_case(params, n, node, sign, oscillator=None, charge=CHARGE_C, span=AFTER_S, band=None,
+                trace=False):
+    """Largest output phase excursion within `span` of a strike and the error left at its end, in seconds.
+
+    The strike lands on pump output a, b or both ("ab"), with `charge` on each (see landing). A
+    charge of zero on every pump is no strike and moves nothing.
+    """
+    charges = landing(node, sign, charge)
+    if not span > 0:
+        raise ValueError(f"the span after a strike must be positive, is {span!r}")
     oscillator = oscillator or Oscillator(params)
-    (struck, clean), row = locked_pair(params, n, oscillator)
+    (struck, clean), row = locked_pair(params, n, oscillator, band)
     t_ref = 1 / params["f_ref_hz"]
     t_strike = struck.t + 0.5 * t_ref
-    struck.add_strike(t_strike, node, sign * CHARGE_C, TAU_A_S, TAU_B_S)
+    for pump, q in charges.items():
+        if q != 0:
+            struck.add_strike(t_strike, pump, q, TAU_A_S, TAU_B_S)
     f0 = n * params["f_ref_hz"]
 
     # Follow both loops and take the ring phase difference as time at the output
+    times = sample_times(t_strike, t_ref, span)
     shifts = []
-    for t in sample_times(t_strike, t_ref):
+    for t in times:
         struck.advance(t)
         clean.advance(t)
         shifts.append((struck.phase - clean.phase) / f0)
     shifts = np.array(shifts)
-    return {"n": n, "band": row["band"], "node": node, "sign": sign,
+    case = {"n": n, "band": row["band"], "node": node, "sign": sign, "charge_c": charges,
             "excursion_s": float(np.abs(shifts).max()), "residual_s": float(abs(shifts[-1])),
             "peak_shift_s": float(shifts[np.argmax(np.abs(shifts))])}
+    if trace:
+        case |= {"t_s": times - t_strike, "shift_s": shifts}
+    return case
 
 
 def worst(cases):
