@@ -1,5 +1,7 @@
 """Lock point on the oscillator deck"""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 
 from wtr import decks, spice
@@ -14,11 +16,22 @@ def say(text):
     print(f"# {text}", flush=True)
 
 
-def nearest_band(frequency, f_out=F_OUT, bands=BANDS):
-    """Band whose frequency(code) is nearest to f_out: a binary search, then its neighbours."""
+def nearest_band(frequency, f_out=F_OUT, bands=BANDS, ahead=None):
+    """Band whose frequency(code) is nearest to f_out: a binary search, then its neighbours.
+
+    Before each comparison, ahead(codes) is given the code compared and every code that either
+    outcome asks for next, so that a caller may start those runs early.
+    """
+    def wanted(low, high):
+        if low < high:
+            return [(low + high) // 2]
+        return [c for c in (low - 1, low, low + 1) if 0 <= c < bands]
+
     low, high = 0, bands - 1
     while low < high:
         code = (low + high) // 2
+        if ahead:
+            ahead([code, *wanted(code + 1, high), *wanted(low, code)])
         if frequency(code) > f_out:  # code 0 is fastest
             low = code + 1
         else:
@@ -26,10 +39,13 @@ def nearest_band(frequency, f_out=F_OUT, bands=BANDS):
     return min((c for c in (low - 1, low, low + 1) if 0 <= c < bands), key=lambda c: abs(frequency(c) - f_out))
 
 
-def secant_control(frequency, start, limits, f_out=F_OUT):
-    """Control for f_out from frequency(k, v) of the k-th try, by secant steps from the two start points."""
+def secant_control(frequency, start, limits, f_out=F_OUT, mapper=map):
+    """Control for f_out from frequency(k, v) of the k-th try, by secant steps from the two start points.
+
+    The start points are run through mapper, a pool's map where they may run side by side.
+    """
     v = list(start)
-    f = [frequency(k, x) for k, x in enumerate(v)]
+    f = list(mapper(frequency, range(len(v)), v))
     for k in range(len(v), CONTROL_TRIES):
         if v[-1] == v[-2]:
             raise spice.SimulationError(f"no control within {limits[0]:.4f} .. {limits[1]:.4f} V "
@@ -46,25 +62,45 @@ def secant_control(frequency, start, limits, f_out=F_OUT):
     return v[-1], f[-1]
 
 
-def find_band(corner, folder, f_out=F_OUT):
-    """Band and its frequency at mid window on the oscillator deck, nearest to f_out."""
-    mid = 0.5 * corner.vdd
-    seen = {}
+def find_band(corner, folder, f_out=F_OUT, workers=1):
+    """Band and its frequency at mid window on the oscillator deck, nearest to f_out.
 
+    With more than one worker, the codes that the search may compare next run ahead of it.
+    """
+    mid = 0.5 * corner.vdd
+    seen, started = {}, {}
+
+    def run(code):
+        return decks.osc_frequency(corner, folder / f"band{code:02d}", code, code, mid, mid)
+
+    pool = ThreadPoolExecutor(workers)
+
+    def ahead(codes):
+        for code in codes:
+            if code not in started and code not in seen:
+                started[code] = pool.submit(run, code)
+
+    # Report a band only when the search reads it, so the log follows the search
     def frequency(code):
         if code not in seen:
-            seen[code] = decks.osc_frequency(corner, folder / f"band{code:02d}", code, code, mid, mid)
+            seen[code] = started.pop(code).result() if code in started else run(code)
             say(f"band {code:2d} at mid window: {seen[code] / 1e9:.3f} GHz")
         return seen[code]
 
-    best = nearest_band(frequency, f_out)
-    return best, frequency(best)
+    # Leave a run that the search never read to end on its own: a slow band can take three times longer.
+    try:
+        best = nearest_band(frequency, f_out, ahead=ahead if workers > 1 else None)
+    finally:
+        pool.shutdown(wait=False, cancel_futures=True)
+    return best, seen[best]
 
 
-def find_control(corner, folder, band, f_out=F_OUT):
+def find_control(corner, folder, band, f_out=F_OUT, workers=1):
     """Control voltage (both controls equal) for f_out on the oscillator deck, and its frequency."""
     def frequency(k, v):
         return decks.osc_frequency(corner, folder / f"ctl{k}", band, band, v, v)
 
-    return secant_control(frequency, (0.45 * corner.vdd, 0.55 * corner.vdd), (0.2 * corner.vdd, 0.8 * corner.vdd),
-                          f_out)
+    start = (0.45 * corner.vdd, 0.55 * corner.vdd)
+    limits = (0.2 * corner.vdd, 0.8 * corner.vdd)
+    with ThreadPoolExecutor(min(workers, len(start))) as pool:
+        return secant_control(frequency, start, limits, f_out, mapper=pool.map if workers > 1 else map)
