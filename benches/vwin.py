@@ -1,5 +1,6 @@
 """Window comparator offsets over mismatch seeds, the controls 20 mV apart."""
 
+import os
 import re
 import sys
 import time
@@ -10,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wtr import decks, mismatch, spice, trip  # noqa: E402
 
 SEEDS = range(1, 11)
-WORKERS = 2
+WORKERS = int(os.environ.get("WTR_WORKERS", "2"))
 TWIN_MV = 20.0
 # Five halvings of +-20 mV reach 18.75 mV and end on the 1.25 mV grid that six of +-40 mV gave.
 SEARCH_MV = 20.0
@@ -19,6 +20,11 @@ POWER_RAMP_PS = 100
 FIRST_EDGE_PS = 3300
 PERIOD_PS = 600
 HIGH_PS = 300
+# Judge each decision and read hi and lo just before the next edge. The logic samples hi and lo on
+# the reference edge after the one that raised vwin_clk, 4 ns later, and the SR latches hold them
+# through the clock's low phase. At ss with doubled wire loads a decision within a millivolt of its
+# trip was still passing through hi or lo 10 ps before the clock fell.
+PORTS_PS = PERIOD_PS - 20
 MAX_STEPS = (20e-12, 10e-12, 5e-12)
 
 # comparator: (reference, control under test, sign of the twin's distance, decision 1 above the trip)
@@ -29,6 +35,7 @@ COMPARATORS = {
     "la": ("vlo", "a", +1, False),
     "lb": ("vlo", "b", +1, False),
 }
+STEER = re.compile(r"(?m)^steer (\w+) (\S+)\s*$")
 DECISION = re.compile(r"(?m)^decision (\w+) (\S+) (\S+)\s*$")
 PORTS = re.compile(r"(?m)^ports" + r" (\S+)" * 6 + r"\s*$")
 LEVELS = re.compile(r"(?m)^levels (\S+) (\S+) (\S+)\s*$")
@@ -51,38 +58,76 @@ def decision_cycles():
     return cycles
 
 
-def search(name, cycles):
-    """Control lines of one bisection, a decision in each of the given clock cycles.
-
-    Each decision is echoed with the input that the comparator saw, the control less the reference
-    10 ps before the clock edge, since the precharge of the cycle before leaves the references
-    about 1 mV above the levels read before the first edge.
-    """
-    reference, control, twin_sign, rising = COMPARATORS[name]
+def set_controls(name):
+    """Control lines that set both controls for a comparator's next decision, midway between its bounds."""
+    reference, control, twin_sign, _rising = COMPARATORS[name]
     twin = "b" if control == "a" else "a"
-    lines = [f"* bisect {name}", f"set low = {-SEARCH_MV / 1e3}", f"set high = {SEARCH_MV / 1e3}"]
-    for cycle in cycles:
-        edge = FIRST_EDGE_PS + cycle * PERIOD_PS
-        lines += [
-            "let x = ($low + $high) / 2", "set x = $&x",
-            f"let v{control} = ${reference}_level + $x",
-            f"let v{twin} = v{control} + {twin_sign * TWIN_MV / 1e3}",
-            "alter @vsa[dc] = va", "alter @vsb[dc] = vb",
-            f"stop when time = {edge - 10}e-12", "resume",
-            f"let input = v(vctrl_{control})[length(time) - 1] - v({reference})[length(time) - 1]",
-            f"stop when time = {edge + HIGH_PS - 10}e-12", "resume",
-            f"let q = v(xw.q{name})[length(time) - 1]",
-            f"echo decision {name} $&input $&q",
-            "let n = length(time) - 1",
-            "let ports = vector(6)",
-            "let ports[0] = v(hi)[n]", "let ports[1] = v(lo)[n]",
-            "let ports[2] = v(xw.qha)[n]", "let ports[3] = v(xw.qhb)[n]",
-            "let ports[4] = v(xw.qla)[n]", "let ports[5] = v(xw.qlb)[n]",
-            "echo ports $&ports",
-            "if q > $vdd_half"]
-        # move the bound on the side the decision excludes
-        lines += ["set high = $x", "else", "set low = $x", "end"] if rising else \
-                 ["set low = $x", "else", "set high = $x", "end"]
+    return [
+        "let x = ($low + $high) / 2", "set x = $&x",
+        f"let v{control} = ${reference}_level + $x",
+        f"let v{twin} = v{control} + {twin_sign * TWIN_MV / 1e3}",
+        "alter @vsa[dc] = va", "alter @vsb[dc] = vb"]
+
+
+def begin_search(name):
+    return [f"* bisect {name}", f"set low = {-SEARCH_MV / 1e3}", f"set high = {SEARCH_MV / 1e3}"] + \
+        set_controls(name)
+
+
+def decide(name, cycle):
+    """Control lines that steer the bisection by the comparator's state before the clock falls.
+
+    The input is the control less the reference 10 ps before the clock edge, since the precharge of
+    the cycle before leaves the references about 1 mV above the levels read before the first edge.
+    """
+    reference, control, _twin_sign, rising = COMPARATORS[name]
+    edge = FIRST_EDGE_PS + cycle * PERIOD_PS
+    lines = [
+        f"stop when time = {edge - 10}e-12", "resume",
+        f"let input = v(vctrl_{control})[length(time) - 1] - v({reference})[length(time) - 1]",
+        f"stop when time = {edge + HIGH_PS - 10}e-12", "resume",
+        f"let early = v(xw.q{name})[length(time) - 1]",
+        f"echo steer {name} $&early",
+        "if early > $vdd_half"]
+
+    # move the bound on the side the decision excludes
+    lines += ["set high = $x", "else", "set low = $x", "end"] if rising else \
+             ["set low = $x", "else", "set high = $x", "end"]
+    return lines
+
+
+def read_outputs(name, cycle):
+    """Control lines that echo the decision as held at the end of its cycle, with hi, lo and every comparator."""
+    edge = FIRST_EDGE_PS + cycle * PERIOD_PS
+    return [
+        f"stop when time = {edge + PORTS_PS}e-12", "resume",
+        "let n = length(time) - 1",
+        f"let q = v(xw.q{name})[n]",
+        f"echo decision {name} $&input $&q",
+        "let ports = vector(6)",
+        "let ports[0] = v(hi)[n]", "let ports[1] = v(lo)[n]",
+        "let ports[2] = v(xw.qha)[n]", "let ports[3] = v(xw.qhb)[n]",
+        "let ports[4] = v(xw.qla)[n]", "let ports[5] = v(xw.qlb)[n]",
+        "echo ports $&ports"]
+
+
+def searches():
+    """Control lines of every bisection, a decision in each scheduled clock cycle.
+
+    The controls for the next decision are set as the clock falls, from the state read then, so
+    that they settle through the bench's 50 Ohm and 1 pF for the whole low phase. Each decision is
+    judged later, on the state held just before the next edge: one within tens of microvolts of its
+    trip resolves after the clock falls at ss, and the trip stays bracketed by the held states even
+    where such a decision steered the bisection the other way.
+    """
+    schedule = [(name, cycle) for name, cycles in decision_cycles().items() for cycle in cycles]
+    lines = begin_search(schedule[0][0])
+    for k, (name, cycle) in enumerate(schedule):
+        lines += decide(name, cycle)
+        if k + 1 < len(schedule):
+            following = schedule[k + 1][0]
+            lines += set_controls(following) if following == name else begin_search(following)
+        lines += read_outputs(name, cycle)
     return lines
 
 
@@ -127,8 +172,7 @@ def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
         "let vhi_level = v(vhi)[n]", "let vlo_level = v(vlo)[n]", "let vdd_half = v(vdd)[n] / 2",
         "set vhi_level = $&vhi_level", "set vlo_level = $&vlo_level", "set vdd_half = $&vdd_half",
         "echo levels $vhi_level $vlo_level $vdd_half"]
-    for name, cycles in schedule.items():
-        lines += search(name, cycles)
+    lines += searches()
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -171,6 +215,23 @@ def port_errors(log):
     return errors
 
 
+def late_decisions(log):
+    """Decisions held on the other side from the state that steered the bisection."""
+    steers = STEER.findall(log)
+    decisions = DECISION.findall(log)
+    levels = LEVELS.search(log)
+    expected = DECISIONS * len(COMPARATORS)
+    if not levels or len(steers) != expected or len(decisions) != expected:
+        raise ValueError(f"{len(steers)} steering reads and {len(decisions)} decisions, {expected} of each expected")
+    half = float(levels[3])
+    late = 0
+    for (steered, early), (name, _input, q) in zip(steers, decisions):
+        if steered != name:
+            raise ValueError(f"steering read of {steered} against a decision of {name}")
+        late += (float(early) > half) != (float(q) > half)
+    return late
+
+
 def run_seed(corner, header, cells, seed, steps=MAX_STEPS):
     folder = spice.workdir(f"vwin/seed{seed:02d}")
     started = time.monotonic()
@@ -197,6 +258,7 @@ def main():
                 _seed, log, seconds = job.result()
                 offsets, unresolved = offsets_from_log(log)
                 wrong = port_errors(log)
+                late = late_decisions(log)
             except (spice.SimulationError, ValueError) as error:
                 print(f"vwin: seed {seed}: {error}", file=sys.stderr, flush=True)
                 failed = True
@@ -207,6 +269,9 @@ def main():
                 print(f"vwin: seed {seed}: hi or lo disagrees with its comparators {wrong} times",
                       file=sys.stderr, flush=True)
                 failed = True
+            if late:
+                print(f"vwin: seed {seed}: {late} decisions resolved after the steering read, "
+                      "judged as held", flush=True)
             if unresolved:
                 print(f"vwin: seed {seed}: {unresolved} decisions still resolving when read", flush=True)
             for name, value in offsets.items():

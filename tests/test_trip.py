@@ -237,13 +237,63 @@ def test_each_input_is_read_just_before_its_clock_edge():
     stops = [float(value) for value in re.findall(r"(?m)^stop when time = (\S+)e-12$", text)]
     assert stops[0] == delay - 10
 
-    # every decision: input 10 ps before the rise, decision 10 ps before the fall
+    # every decision: input 10 ps before the rise, decision 10 ps before the fall, outputs before the next rise
     cycles = [cycle for name in vwin.COMPARATORS for cycle in vwin.decision_cycles()[name]]
-    assert len(stops) == 1 + 2 * len(cycles)
-    for cycle, edge, read in zip(cycles, stops[1::2], stops[2::2]):
+    assert len(stops) == 1 + 3 * len(cycles)
+    for cycle, edge, read, ports in zip(cycles, stops[1::3], stops[2::3], stops[3::3]):
         start = delay + cycle * period
         assert edge == pytest.approx(start - 10)
         assert read == pytest.approx(start + rise + width - 10)
+        assert start + rise + width < ports < start + period
     assert stops == sorted(stops)
     assert "v(vctrl_a)[length(time) - 1] - v(vhi)[length(time) - 1]" in text
     assert "v(vctrl_b)[length(time) - 1] - v(vlo)[length(time) - 1]" in text
+
+
+def test_the_controls_move_before_the_decision_is_judged():
+    corner = spice.Corner("tt_0v70_25C", "tt", 0.7, 25, 1, 1)
+    text = vwin.deck(corner, ".temp 25\n", spice.cells(["bias", "vwin"]), 3)
+    control = text.split(".control")[1].splitlines()
+
+    # each steering read is followed by the next alter, then the held decision and the outputs
+    steers = [k for k, line in enumerate(control) if line.startswith("echo steer")]
+    decisions = [k for k, line in enumerate(control) if line.startswith("echo decision")]
+    ports = [k for k, line in enumerate(control) if line.startswith("echo ports")]
+    alters = [k for k, line in enumerate(control) if line.startswith("alter @vsa")]
+    count = vwin.DECISIONS * len(vwin.COMPARATORS)
+    assert len(steers) == len(decisions) == len(ports) == len(alters) == count
+    for steer, alter, decision, port in zip(steers[:-1], alters[1:], decisions[:-1], ports[:-1]):
+        assert steer < alter < decision < port
+
+
+def steered_log(flips=()):
+    """A log of every decision steered and held alike, except the (name, index) pairs given."""
+    lines = ["levels 0.455 0.245 0.35"]
+    for name in vwin.COMPARATORS:
+        for k in range(vwin.DECISIONS):
+            held = 0.7 * (k % 2)
+            early = 0.7 - held if (name, k) in flips else held
+            lines += [f"steer {name} {early:g}", f"decision {name} 0.001 {held:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_a_decision_held_the_other_way_is_counted():
+    assert vwin.late_decisions(steered_log()) == 0
+
+    # a late rise and a late fall
+    assert vwin.late_decisions(steered_log({("ha", 0), ("lb", 3)})) == 2
+    assert vwin.late_decisions(steered_log({("la", 4)})) == 1
+
+    # a reading still moving is judged by its side of half the supply
+    text = steered_log().replace("steer ha 0\n", "steer ha 0.3\n", 1).replace("steer hb 0.7\n", "steer hb 0.4\n", 1)
+    assert vwin.late_decisions(text) == 0
+
+
+def test_a_missing_or_unpaired_steering_read_fails():
+    text = steered_log()
+    with pytest.raises(ValueError):
+        vwin.late_decisions(text.replace("steer lb 0.7\n", "", 1))
+    with pytest.raises(ValueError):
+        vwin.late_decisions(text.replace("steer hb", "steer ha", 1))
+    with pytest.raises(ValueError):
+        vwin.late_decisions(text.replace("levels 0.455 0.245 0.35\n", ""))
