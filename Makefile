@@ -54,6 +54,32 @@ wires2: deps tools
 divider-wires2: deps tools
 	signoff sim $(CONFIG) divider --corner ss_0v665_125C -D wires=spice/wires2.sp
 
+# each block's shortest bench once at the crossings of the specification's ranges, one at a time;
+# the divider holds no R or C, so it runs at the supply and temperature crossings only
+SS_COLD := --corner ss_0v665_125C --at temp=-40
+FF_HOT := --corner ff_0v735_m40C --at vdd=0.665 --at temp=125
+SS_RC_LOW := --corner ss_0v665_125C --at temp=125 --at rspread=0.8 --at cspread=0.8
+FF_RC_HIGH := --corner ff_0v735_m40C --at temp=-40 --at rspread=1.2 --at cspread=1.2
+
+crossings: deps tools
+	@failed=""; \
+	for run in "twin ss_cold $(SS_COLD)" "twin ff_hot $(FF_HOT)" \
+	    "twin ss_rc_low $(SS_RC_LOW)" "twin ff_rc_high $(FF_RC_HIGH)" \
+	    "divider ss_cold $(SS_COLD)" "divider ff_hot $(FF_HOT)" \
+	    "bypass ss_cold $(SS_COLD)" "bypass ff_hot $(FF_HOT)" \
+	    "bypass ss_rc_low $(SS_RC_LOW)" "bypass ff_rc_high $(FF_RC_HIGH)" \
+	    "vwin ss_cold $(SS_COLD)" "vwin ff_hot $(FF_HOT)" \
+	    "vwin ss_rc_low $(SS_RC_LOW)" "vwin ff_rc_high $(FF_RC_HIGH)" \
+	    "osc ss_cold $(SS_COLD)" "osc ff_hot $(FF_HOT)" \
+	    "osc ss_rc_low $(SS_RC_LOW)" "osc ff_rc_high $(FF_RC_HIGH)" \
+	    "pfdcp ss_cold $(SS_COLD)" "pfdcp ff_hot $(FF_HOT)" \
+	    "pfdcp ss_rc_low $(SS_RC_LOW)" "pfdcp ff_rc_high $(FF_RC_HIGH)"; do \
+	  set -- $$run; bench=$$1; crossing=$$2; shift 2; \
+	  echo "crossings: $$bench at $$crossing ($$*)"; \
+	  signoff sim $(CONFIG) $$bench "$$@" --out build/crossings/$${bench}_$$crossing || failed="$$failed $$bench/$$crossing"; \
+	done; \
+	test -z "$$failed" || { echo "crossings failed:$$failed"; exit 1; }
+
 # noise estimates of the ring, pumps, R1, detector and divider at one corner
 noise: deps tools
 	WTR_CORNER=$(CORNER) $(PYTHON) benches/noise.py
