@@ -80,6 +80,12 @@ crossings: deps tools
 	done; \
 	test -z "$$failed" || { echo "crossings failed:$$failed"; exit 1; }
 
+# every divider node struck at five instants a reference cycle (outside CI): CORNER=all for the three
+.PHONY: divider-sweep
+divider-sweep: WORKERS ?= 4
+divider-sweep: deps tools
+	$(PYTHON) benches/divider_sweep.py --corner $(CORNER) --workers $(WORKERS)
+
 # noise estimates of the ring, pumps, R1, detector and divider at one corner
 noise: deps tools
 	WTR_CORNER=$(CORNER) $(PYTHON) benches/noise.py
