@@ -122,3 +122,56 @@ def test_garbled_sense_fails():
         strikedeck.check_strikes(T, garbled, LISTED, 2e-9)
     with pytest.raises(ValueError):
         strikedeck.check_strikes(T[:-5000], sense(LISTED, T)[:-5000], LISTED, 2e-9)
+
+
+# Placement
+
+@pytest.mark.parametrize("count, instants, period", [(6, 10, 250e-12), (20, 5, 4.0e-9), (5, 10, 246e-12),
+                                                     (20, 5, 3.93e-9), (65, 10, 251.3e-12)])
+def test_slots_strike_each_target_at_spread_instants_2_to_4_ns_apart(count, instants, period):
+    placed = strikedeck.slots(count, instants, period, 2e-9)
+    assert len(placed) == count * instants
+    gaps = np.diff([position for _, _, position in placed]) * period
+    assert np.all(gaps >= 2e-9) and np.all(gaps <= 4e-9)
+    for target in range(count):
+        phases = sorted(position % 1 for t, _, position in placed if t == target)
+        assert np.diff(phases) == pytest.approx([1 / instants] * (instants - 1))
+        assert sorted(i for t, i, _ in placed if t == target) == list(range(instants))
+
+
+def test_slots_of_nothing_fail():
+    with pytest.raises(ValueError):
+        strikedeck.slots(0, 10, 250e-12, 2e-9)
+    with pytest.raises(ValueError):
+        strikedeck.slots(6, 10, -250e-12, 2e-9)
+
+
+# Target lists
+
+def write(tmp_path, text):
+    path = tmp_path / "list.txt"
+    path.write_text(text)
+    return path
+
+
+def test_a_target_list_reads_in_order(tmp_path):
+    path = write(tmp_path, "benches/divider_sweep.py at tt\nxdiv.c1 rise\nXDIV.q3p rise\n\ndiv_clk fall\n")
+    assert strikedeck.read_targets(path, 3) == [("xdiv.c1", "rise"), ("xdiv.q3p", "rise"), ("div_clk", "fall")]
+
+
+@pytest.mark.parametrize("text", [
+    "",                                               # empty
+    "xdiv.c1 rise\n",                                 # no generator line, so one node short
+    "generator\nxdiv.c1 rise\nxdiv.c2\n",            # no polarity
+    "generator\nxdiv.c1 rise\nxdiv.c2 up\n",         # no such polarity
+    "generator\nxdiv.c1 rise\nxdiv.c1 rise\n",       # twice
+    "generator\nxdiv.c1 rise\nxdiv.c2 rise 3\n",     # a field too many
+])
+def test_garbled_target_lists_fail(tmp_path, text):
+    with pytest.raises(ValueError):
+        strikedeck.read_targets(write(tmp_path, text), 2)
+
+
+def test_a_missing_target_list_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        strikedeck.read_targets(tmp_path / "none.txt", 20)

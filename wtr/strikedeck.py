@@ -1,6 +1,7 @@
 """Strike deck: the rings, outbuf and divider in open loop"""
 
 from collections import namedtuple
+from pathlib import Path
 
 import numpy as np
 
@@ -120,6 +121,44 @@ def run(corner, cells, lock, listed, stop, folder, name, steps, probes=(), timeo
     spice.run_stepped(lambda step: deck(corner, cells, lock, listed, stop, f"{name}.txt", step, probes),
                       steps, folder, name, timeout=timeout)
     return spice.read_wrdata(folder / f"{name}.txt", NAMES + list(probes))
+
+
+# Strike placement
+
+def slots(count, instants, period, spacing):
+    """Placement of `instants` strikes on each of `count` targets, packed `spacing` or a little more apart.
+
+    Slot p strikes target p mod count at p * step periods, where step = (c + 1 / instants) / count
+    with the least whole c that keeps step * period >= spacing. Each target's strikes then fall
+    1 / instants of a period apart in phase. Returns (target, instant, position in periods) a slot.
+    """
+    if count < 1 or instants < 1:
+        raise ValueError(f"{count} targets at {instants} instants place no strike")
+    if not (period > 0 and spacing > 0):
+        raise ValueError(f"period {period} and spacing {spacing} must be positive")
+    whole = int(np.ceil(spacing / period * count - 1 / instants - 1e-9))
+    step = (max(whole, 0) + 1 / instants) / count
+    return [(p % count, p // count, p * step) for p in range(count * instants)]
+
+
+def read_targets(path, count):
+    """(node, polarity) of each line after the first, which names the list's generator."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].strip():
+        raise ValueError(f"{path}: no first line naming the list's generator")
+    targets = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2 or words[1] not in strikes.POLARITY.values():
+            raise ValueError(f"{path}:{number}: not a node and its polarity: {line!r}")
+        targets.append((words[0].lower(), words[1]))
+    if len(set(targets)) != len(targets):
+        raise ValueError(f"{path}: a node and polarity is listed twice")
+    if len(targets) != count:
+        raise ValueError(f"{path}: {len(targets)} nodes, {count} expected")
+    return targets
 
 
 # Nodes of the flattened circuit

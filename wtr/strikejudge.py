@@ -145,4 +145,4 @@ def worst(values, labels):
     if len(labels) != v.size:
         raise ValueError(f"{v.size} values for {len(labels)} labels")
     k = int(np.argmax(v))
-    return v[k].item(), labels[k]
+    return list(values)[k], labels[k]

@@ -1,0 +1,133 @@
+"""Strike bench: its targets, its schedule and the judgement of one run on made-up waveforms"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.strike import current
+from wtr import spice, strikedeck
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import strike as bench  # noqa: E402
+
+PERIOD = 250e-12
+CELLS = strikedeck.netlist()
+
+
+# Targets
+
+def test_ring_classes_at_band_2():
+    targets = bench.ring_targets(CELLS, 2)
+    found = {(t.label, t.node, t.polarity) for t in targets}
+    assert found == {("out fall", "a0", "fall"), ("out rise", "a0", "rise"), ("x fall", "xvco.xa0.x", "fall"),
+                     ("tail fall", "xvco.xa0.tail", "fall"), ("c on (c1) fall", "xvco.xa0.c1", "fall"),
+                     ("c off (c3) fall", "xvco.xa0.c3", "fall")}
+
+
+@pytest.mark.parametrize("band, on, off", [(0, None, "c3"), (15, "c3", None), (7, "c2", "c3"), (8, "c3", "c2")])
+def test_band_nodes_follow_the_code(band, on, off):
+    labels = [t.label for t in bench.ring_targets(CELLS, band)]
+    assert any(label.startswith(f"c on ({on})") for label in labels) == (on is not None)
+    assert any(label.startswith(f"c off ({off})") for label in labels) == (off is not None)
+    assert len(labels) == 4 + (on is not None) + (off is not None)
+
+
+def test_outbuf_targets_name_the_ports_at_the_top():
+    targets = bench.outbuf_targets(CELLS)
+    nodes = {t.node for t in targets}
+    assert {"clk_out", "div_tap", "xout.m", "xout.qr", "xout.qf", "xout.mx"} <= nodes
+    assert "xout.clk_out" not in nodes
+    assert len(targets) == 65
+    text = strikedeck.circuit(spice.Corner.named("tt_0v70_25C"), CELLS, strikedeck.LockPoint(2, 0.327, 4e9))
+    strikedeck.check_nodes(text, [strikedeck.Strike(t.node, 1e-9, t.polarity) for t in targets])
+
+
+# Schedule
+
+LEAD = {"period": PERIOD, "divider_period": 16 * PERIOD, "divider_edge": 1.6e-9, "clk_edge": 1.55e-9}
+
+
+def test_plan_strikes_each_target_at_its_instants_2_to_4_ns_apart():
+    groups = {"ring": bench.ring_targets(CELLS, 2),
+              "divider": [bench.Target("divider", "divider", f"n{k}", "fall") for k in range(20)]}
+    runs = bench.plan(groups, LEAD)
+    seen = {}
+    for name, entries in runs:
+        times = np.array([e.time for e in entries])
+        assert times[0] >= LEAD["divider_edge"] + bench.FIRST_AFTER
+        assert np.all(np.diff(times) >= 2e-9) and np.all(np.diff(times) <= 4e-9)
+        for e in entries:
+            group = e.target.group
+            reference, period = (LEAD["divider_edge"], 16 * PERIOD) if group == "divider" else \
+                (LEAD["clk_edge"], PERIOD)
+            seen.setdefault((e.target.label, e.target.node, e.target.polarity), []).append(
+                ((e.time - reference) / period) % 1)
+    assert len(seen) == 6 + 20
+    for key, phases in seen.items():
+        instants = 5 if key[0] == "divider" else 10
+        assert len(phases) == instants
+        assert np.diff(sorted(phases)) == pytest.approx([1 / instants] * (instants - 1), abs=1e-6)
+
+
+# One run judged on made-up waveforms
+
+def square(edges, t, vdd=0.7, width=0.5 * PERIOD, rise=10e-12):
+    """A train of pulses rising at the given edges."""
+    v = np.zeros_like(t)
+    for e in edges:
+        v += np.clip((t - e + rise / 2) / rise, 0, 1) - np.clip((t - e - width + rise / 2) / rise, 0, 1)
+    return v * vdd
+
+
+def made_run(long_cycle=None, lost_tap=None):
+    """Ring edges every PERIOD, a divider edge every 16; optionally one long clock cycle and one lost count."""
+    t = np.arange(0, 30e-9, 1e-12)
+    ring = 1.0e-9 + PERIOD * np.arange(116)
+    if long_cycle is not None:
+        ring[long_cycle:] += 0.2 * PERIOD
+    taps = ring.copy()
+    counted = np.delete(ring, lost_tap) if lost_tap is not None else ring
+    divider = counted[1::16] + 100e-12
+    entries = [bench.Entry(bench.Target("ring", "out fall", "a0", "fall"), 0, 4.03e-9),
+               bench.Entry(bench.Target("ring", "out fall", "a0", "fall"), 1, 12.07e-9),
+               bench.Entry(bench.Target("ring", "out fall", "a0", "fall"), 2, 18.1e-9)]
+    listed = [strikedeck.Strike(e.target.node, e.time, e.target.polarity) for e in entries]
+    strike = sum(current(t - s.time) for s in listed)
+    waves = {"clk_out": square(ring, t), "div_tap": square(taps, t), "divp": square(divider, t),
+             "div_clk": square(divider + 3e-12, t), "strike": strike}
+    return entries, listed, t, waves
+
+
+def judged(**kwargs):
+    entries, listed, t, waves = made_run(**kwargs)
+    lead = dict(LEAD, divider_edge=1.35e-9)
+    return bench.judge(spice.Corner.named("tt_0v70_25C"), lead, "made", entries, listed, t, waves)
+
+
+def test_a_clean_run_loses_no_edge_and_needs_no_cycle():
+    records, missed = judged()
+    assert missed == 0
+    assert [r["edges"] for r in records] == [0, 0, 0]
+    assert [r["recovery"] for r in records] == [0, 0, 0]
+
+
+def test_a_long_cycle_after_the_second_strike_is_its_one_cycle():
+    records, missed = judged(long_cycle=45)
+    assert [r["recovery"] for r in records] == [0, 1, 0]
+    assert missed == 0
+
+
+def test_a_lost_count_is_charged_to_its_suspects():
+    # ring edge 44 (12.0 ns) is not counted: the period holding the second strike reads 17
+    records, missed = judged(lost_tap=44)
+    assert missed == 1
+    assert [r["edges"] for r in records] == [0, 1, 0]
+
+
+def test_a_strike_missing_from_the_waveform_fails():
+    entries, listed, t, waves = made_run()
+    waves["strike"] = sum(current(t - s.time) for s in listed[:2])
+    with pytest.raises(ValueError):
+        bench.judge(spice.Corner.named("tt_0v70_25C"), LEAD, "made", entries, listed, t, waves)
