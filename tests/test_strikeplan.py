@@ -35,17 +35,6 @@ def test_chunks_keep_order_and_bound_size():
         strikeplan.chunks(range(3), 0)
 
 
-def test_a_wrong_cycle_implicates_itself_and_the_one_before():
-    cycles = [[Strike(f"n{c}", "fall", 0), Strike(f"m{c}", "rise", 1)] for c in range(5)]
-    found = strikeplan.implicated(cycles, [3])
-    assert [s.node for s in found] == ["n2", "m2", "n3", "m3"]
-    assert [s.node for s in strikeplan.implicated(cycles, [0])] == ["n0", "m0"]
-    assert [s.node for s in strikeplan.implicated(cycles, [5])] == ["n4", "m4"]
-    assert [s.node for s in strikeplan.implicated(cycles, [2, 3])] == ["n1", "m1", "n2", "m2", "n3", "m3"]
-    with pytest.raises(ValueError):
-        strikeplan.implicated(cycles, [6])
-
-
 def test_lone_strikes_are_spaced_by_clean_cycles():
     strikes = [Strike("a", "fall", 0), Strike("b", "rise", 4)]
     assert strikeplan.lone(strikes, 2) == [[strikes[0]], [], [], [strikes[1]], [], []]

@@ -42,20 +42,6 @@ def chunks(items, size):
     return [items[k:k + size] for k in range(0, len(items), size)]
 
 
-def implicated(cycles, wrong):
-    """Strikes to rerun alone: those of each wrong cycle and of the cycle before it, in cycle order.
-
-    cycles are the struck cycles of one run, wrong the indices of cycles whose count went wrong
-    at either output (a cycle after the last struck one may be wrong too).
-    """
-    chosen = set()
-    for k in wrong:
-        if not 0 <= k <= len(cycles):
-            raise ValueError(f"cycle {k} lies outside the {len(cycles)} struck cycles and the one after")
-        chosen.update(c for c in (k - 1, k) if 0 <= c < len(cycles))
-    return [strike for c in sorted(chosen) for strike in cycles[c]]
-
-
 def lone(strikes, spacing):
     """Cycles of a rerun: each strike alone in its cycle, followed by `spacing` clean cycles."""
     if spacing < 1:

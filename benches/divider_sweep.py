@@ -1,0 +1,401 @@
+"""Divider strike sweep"""
+
+import argparse
+import concurrent.futures
+import csv
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from wtr import decks, measure, nodes, spice, strikedeck, strikejudge, strikeplan  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt_0v70_25C", "ss_0v665_125C", "ff_0v735_m40C"]
+TYPICAL = "tt_0v70_25C"
+WORST_FILE = ROOT / "tests" / "cases" / "divider_worst.txt"
+WORST = 20
+
+N = strikedeck.N
+INSTANTS = strikeplan.INSTANTS
+
+# Clean run: the divider's first period opens at its first divp edge; struck cycles start one
+# period later, and the period after that is the clean reference for each node's waveform.
+CLEAN_STOP = 18e-9
+FIRST = 1
+REFERENCE = 2
+
+# Screening packs 24 struck cycles into a run and adds two clean ones for the last strike's effect
+SCREEN_CYCLES = 24
+TAIL = 2
+
+# Lone reruns: two clean cycles after each strike, six where the count is still wrong by the next
+LONE_STRIKES = 8
+SPACING = 2
+LONG_SPACING = 6
+
+# Judging window after a strike: its charge is 99 % in by then, and the next instant is 0.8 ns on
+WINDOW = 0.75e-9
+CLOSE = 0.3e-9
+
+FIELDS = ["node", "polarity", "instant", "phase", "lost_divp", "added_divp", "lost_clk", "added_clk",
+          "cycles", "disturbance", "source"]
+
+
+def say(text):
+    print(f"# {text}", flush=True)
+
+
+class Timeline:
+    """The clean run's divider grid: struck cycle p, instant j at first + p T + j T / INSTANTS."""
+
+    def __init__(self, first, period, reference, t, waves):
+        self.first, self.period, self.reference = first, period, reference
+        self.t, self.waves = t, waves
+
+    def time(self, cycle, instant):
+        return self.first + cycle * self.period + instant * self.period / INSTANTS
+
+    def stop(self, cycles):
+        return self.first + cycles * self.period + CLOSE
+
+    def clean_extreme(self, node, instant, polarity):
+        """The node's highest (rise) or lowest (fall) level in the strike window of the clean period."""
+        start = self.reference + instant * self.period / INSTANTS
+        inside = (self.t >= start) & (self.t <= start + WINDOW)
+        if np.count_nonzero(inside) < 2:
+            raise spice.SimulationError(f"the clean run holds no window at {start:.4g} s")
+        v = self.waves[node][inside]
+        return float(v.max() if polarity == "rise" else v.min())
+
+
+def divider_targets(cells, corner, lock):
+    """Strike targets inside xdiv, with the deck's own nets on its ports."""
+    text = strikedeck.circuit(corner, cells, lock)
+    lines = [line.split() for line in text.splitlines() if line.lower().startswith("xdiv ")]
+    if len(lines) != 1:
+        raise spice.SimulationError(f"{len(lines)} xdiv instances in the strike deck")
+    targets = nodes.walk(cells, top="divider", path="xdiv", nets=lines[0][1:-1])
+    probes = [strikedeck.Strike(target.path, 1e-9, polarity) for target in targets for polarity in target.polarities]
+    strikedeck.check_nodes(text, probes)
+    return targets
+
+
+def edges(corner, t, waves):
+    level = corner.vdd / 2
+    return {name: measure.crossings(t, waves[name], level) for name in ("div_tap", "divp", "div_clk")}
+
+
+def periods(found, output, since):
+    """(starts, ends, counts) of the periods at an output from its edge before `since`."""
+    out = found[output]
+    out = out[out >= since - strikedeck.T_REF / 2]
+    return strikejudge.period_counts(out, found["div_tap"])
+
+
+def clean_run(corner, cells, lock, targets, folder, steps):
+    """Divider grid, each node's clean waveform and the simulator's rate, from a run without strikes."""
+    started = spice.simulator_cpu()
+    probes = [target.path for target in targets]
+    t, waves = strikedeck.run(corner, cells, lock, [], CLEAN_STOP, folder, "clean", steps, probes)
+    rate = (spice.simulator_cpu() - started) / (CLEAN_STOP * 1e9)
+
+    # Every period N at both outputs, and enough of them for the grid
+    found = edges(corner, t, waves)
+    for output in ("divp", "div_clk"):
+        if found[output].size < REFERENCE + 2:
+            raise spice.SimulationError(f"clean run: {found[output].size} {output} edges")
+        _, _, counts = periods(found, output, found[output][0])
+        if strikejudge.missed_edges(counts, N):
+            raise spice.SimulationError(f"clean run: {output} counts {list(counts)}, not {N}")
+    divp = found["divp"]
+    timeline = Timeline(divp[FIRST], divp[REFERENCE + 1] - divp[REFERENCE], divp[REFERENCE], t, waves)
+    say(f"clean run: divider period {timeline.period * 1e12:.1f} ps, first struck cycle at "
+        f"{timeline.first * 1e9:.3f} ns, {rate:.2f} CPU s a simulated ns")
+    return timeline, rate
+
+
+def struck_run(corner, cells, lock, timeline, cycles, folder, name, steps):
+    """Run struck cycles (lists of strikeplan.Strike, empty for a clean cycle).
+
+    Returns the listed strikes with their times, the periods at each output, the phase and
+    largest level of each struck node in its window, and the simulated time.
+    """
+    listed, planned = [], []
+    for cycle, strikes in enumerate(cycles):
+        for strike in strikes:
+            at = timeline.time(cycle, strike.instant)
+            listed.append(strikedeck.Strike(strike.node, at, strike.polarity))
+            planned.append(strike)
+    stop = timeline.stop(len(cycles))
+
+    # The struck node's extreme in its window, measured in the run to keep the data small
+    measures = [f"meas tran s{k} {'max' if s.polarity == 'rise' else 'min'} v({s.node}) "
+                f"from={s.time:.6e} to={s.time + WINDOW:.6e}" for k, s in enumerate(listed)]
+
+    def make(step):
+        text = strikedeck.deck(corner, cells, lock, listed, stop, f"{name}.txt", step)
+        head, tail = text.rsplit(".endc", 1)
+        return head + "\n".join(measures) + "\n.endc" + tail
+
+    log = spice.run_stepped(make, steps, folder, name, timeout=7200)
+    t, waves = spice.read_wrdata(folder / f"{name}.txt", strikedeck.NAMES)
+    strikedeck.check_strikes(t, waves["strike"], listed, WINDOW)
+    found_measures = spice.measures(log)
+    missing = [k for k in range(len(listed)) if f"s{k}" not in found_measures]
+    if missing:
+        raise spice.SimulationError(f"{name}: {len(missing)} window measures failed, first s{missing[0]}")
+
+    found = edges(corner, t, waves)
+    outputs = {output: periods(found, output, timeline.first - timeline.period) for output in ("divp", "div_clk")}
+    for output, (starts, _, counts) in outputs.items():
+        if starts[0] > timeline.first - timeline.period / 2 or counts[0] != N:
+            raise spice.SimulationError(f"{name}: the clean period before the strikes is missing or wrong at {output}")
+    results = []
+    for k, (strike, plan) in enumerate(zip(listed, planned)):
+        level = found_measures[f"s{k}"]
+        clean = timeline.clean_extreme(strike.node, plan.instant, strike.polarity)
+        disturbance = level - clean if strike.polarity == "rise" else clean - level
+        phase = strikejudge.phase(found["divp"], strike.time, timeline.period)
+        results.append((plan, strike.time, phase, max(disturbance, 0.0)))
+    return results, outputs, stop
+
+
+def wrong_suspects(outputs, times, period):
+    """Indices of the strikes that a wrong period at either output can be charged to.
+
+    A wrong period with no strike in it or the one before (a late effect in the clean tail) is
+    charged to every strike of the two periods before it.
+    """
+    times = np.asarray(times)
+    chosen = set()
+    for starts, ends, counts in outputs.values():
+        errors = strikejudge.edge_errors(counts, N)
+        for error, start, end, suspects in zip(errors, starts, ends, strikejudge.suspects(starts, ends, times)):
+            if error and not suspects.size:
+                suspects = np.flatnonzero((times >= start - 2 * period) & (times < end))
+                if not suspects.size:
+                    raise spice.SimulationError(f"the period from {start * 1e9:.3f} ns went wrong with no strike before it")
+            if error:
+                chosen.update(int(k) for k in suspects)
+    return sorted(chosen)
+
+
+def lone_outcome(outputs, strike_time, until):
+    """Lost and added edges at each output and the cycles until right, after one lone strike.
+
+    The last flag is set where a count is still wrong in the last period before `until`.
+    """
+    figures, cycles, open_end = {}, 0, False
+    for output, (starts, ends, counts) in outputs.items():
+        errors = strikejudge.edge_errors(counts, N)
+        kept = (ends > strike_time) & (ends <= until)
+        if not np.any(kept):
+            raise ValueError(f"no {output} period ends between {strike_time:.4g} and {until:.4g} s")
+        inside = errors[kept]
+        figures[output] = (int(-inside[inside < 0].sum()), int(inside[inside > 0].sum()))
+        cycles = max(cycles, strikejudge.count_recovery(starts, ends, counts, N, strike_time, until))
+        open_end = open_end or bool(inside[-1])
+    return figures["divp"], figures["div_clk"], cycles, open_end
+
+
+def record(plan, phase, disturbance, divp=(0, 0), clk=(0, 0), cycles=0, source="screen"):
+    return dict(node=plan.node, polarity=plan.polarity, instant=plan.instant, phase=round(phase, 4),
+                lost_divp=divp[0], added_divp=divp[1], lost_clk=clk[0], added_clk=clk[1], cycles=cycles,
+                disturbance=round(disturbance, 4), source=source)
+
+
+def worst_lines(records, command, commit):
+    """The worst node-polarity pairs as text, worst first, with its generator on the first line."""
+    ranked = strikeplan.rank(records)[:WORST]
+    if len(ranked) < WORST:
+        raise ValueError(f"{len(ranked)} struck pairs, {WORST} needed")
+    lines = [f"# generated by {command} (benches/divider_sweep.py) on commit {commit}, ranked by edges lost or "
+             "added at divp or div_clk, then cycles until right, then the struck node's excursion beyond its "
+             "clean waveform, each the worst of five instants"]
+    lines += [f"{node} {polarity}" for node, polarity, _ in ranked]
+    return "\n".join(lines) + "\n"
+
+
+def commit_name():
+    """The checkout's commit, marked dirty where a file that the sweep runs differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode:
+        raise RuntimeError("no git commit to name the run by")
+    used = ["benches/divider_sweep.py", "spice"] + [f"wtr/{name}.py" for name in (
+        "decks", "lockpoint", "measure", "nodes", "spice", "strikedeck", "strikejudge", "strikeplan", "strikes")]
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", *used],
+                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + ("-dirty" if dirty else "")
+
+
+class Results:
+    """Strike records as they come in, written out after each run so a stopped sweep leaves its state."""
+
+    def __init__(self, folder, corner, total_strikes, command, commit):
+        self.folder, self.corner = folder, corner
+        self.total, self.command, self.commit = total_strikes, command, commit
+        self.screen, self.lone, self.pending = {}, {}, set()
+        self.runs = {"screen": [0, 0], "lone": [0, 0]}
+        self.notes = []
+        self.lock = threading.Lock()
+
+    def key(self, plan):
+        return (plan.node, plan.polarity, plan.instant)
+
+    def final(self):
+        merged = {**{k: v for k, v in self.screen.items() if k not in self.pending}, **self.lone}
+        return [merged[k] for k in sorted(merged)]
+
+    def write(self, status):
+        with self.lock:
+            rows = self.final()
+            with open(self.folder / "results.csv", "w", newline="") as handle:
+                writer = csv.DictWriter(handle, fieldnames=FIELDS)
+                writer.writeheader()
+                writer.writerows(rows)
+            (self.folder / "summary.txt").write_text(self.summary(rows, status))
+
+    def summary(self, rows, status):
+        divp = sorted({(r["node"], r["polarity"]) for r in rows if r["lost_divp"] + r["added_divp"]})
+        clk = sorted({(r["node"], r["polarity"]) for r in rows if r["lost_clk"] + r["added_clk"]})
+        worst = max((r["cycles"] for r in rows), default=0)
+        lines = [
+            f"corner {self.corner}: {status}",
+            f"run by {self.command} on commit {self.commit}",
+            f"strikes judged {len(rows)} of {self.total}, waiting for a lone rerun {len(self.pending - set(self.lone))}",
+            f"screening runs {self.runs['screen'][0]} of {self.runs['screen'][1]}, "
+            f"lone reruns {self.runs['lone'][0]} of {self.runs['lone'][1]}",
+            "figures of struck cycles that counted right come from the packed screening runs, "
+            "those of every strike that a wrong cycle was charged to from its lone rerun",
+            f"pairs that miscount at divp: {len(divp)}",
+            *[f"  {node} {polarity}" for node, polarity in divp],
+            f"pairs that miscount at div_clk: {len(clk)}",
+            *[f"  {node} {polarity}" for node, polarity in clk],
+            f"worst cycles until right: {worst}",
+            *self.notes]
+        return "\n".join(lines) + "\n"
+
+
+def sweep(corner, workers, out, command, commit):
+    started, cpu = time.time(), spice.simulator_cpu()
+    folder = out / corner.name
+    runs = folder / "runs"
+    runs.mkdir(parents=True, exist_ok=True)
+    steps = spice.Steps(decks.MAX_STEPS)
+    say(f"corner {corner.name}, {workers} workers, commit {commit}")
+
+    # Lock point and targets
+    lock = strikedeck.lock_point(corner, runs / "lock", workers)
+    say(f"lock point: band {lock.band}, control {lock.control:.4f} V, {lock.frequency / 1e9:.4f} GHz")
+    cells = strikedeck.netlist()
+    targets = divider_targets(cells, corner, lock)
+    pairs = nodes.strike_pairs(targets)
+    say(f"{len(targets)} divider nodes, {len(pairs)} node-polarity pairs, {len(pairs) * INSTANTS} strikes")
+
+    timeline, rate = clean_run(corner, cells, lock, targets, runs / "clean", steps)
+    results = Results(folder, corner.name, len(pairs) * INSTANTS, command, commit)
+    results.notes.append(f"clean run {rate:.2f} CPU s a simulated ns, divider period {timeline.period * 1e12:.1f} ps")
+    simulated = [CLEAN_STOP]
+
+    # Screening: five strikes a cycle on different pairs
+    batches = strikeplan.chunks(strikeplan.pack(pairs), SCREEN_CYCLES)
+    results.runs["screen"][1] = len(batches)
+    results.write("screening")
+    say(f"screening: {len(batches)} runs of up to {SCREEN_CYCLES} struck cycles")
+
+    def screen(index):
+        cycles = batches[index] + [[] for _ in range(TAIL)]
+        found, outputs, stop = struck_run(corner, cells, lock, timeline, cycles,
+                                          runs / f"screen{index:02d}", "screen", steps)
+        suspects = wrong_suspects(outputs, [at for _, at, _, _ in found], timeline.period)
+        with results.lock:
+            for k, (plan, _, phase, disturbance) in enumerate(found):
+                results.screen[results.key(plan)] = record(plan, phase, disturbance)
+                if k in suspects:
+                    results.pending.add(results.key(plan))
+            results.runs["screen"][0] += 1
+            simulated.append(stop)
+        results.write("screening")
+        say(f"screen {index}: {len(found)} strikes, {len(suspects)} charged to a wrong cycle, "
+            f"{time.time() - started:.0f} s")
+        return [found[k][0] for k in suspects]
+
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        rerun = [strike for found in pool.map(screen, range(len(batches))) for strike in found]
+
+    # Lone reruns of every strike charged to a wrong cycle, then longer ones where needed
+    def lone(job):
+        index, strikes, spacing, source = job
+        cycles = strikeplan.lone(strikes, spacing)
+        found, outputs, stop = struck_run(corner, cells, lock, timeline, cycles,
+                                          runs / f"{source}{index:02d}", source, steps)
+        times = [at for _, at, _, _ in found] + [stop]
+        longer = []
+        with results.lock:
+            for k, (plan, at, phase, disturbance) in enumerate(found):
+                divp, clk, cycles_right, open_end = lone_outcome(outputs, at, times[k + 1])
+                results.lone[results.key(plan)] = record(plan, phase, disturbance, divp, clk, cycles_right, source)
+                if open_end and spacing < LONG_SPACING:
+                    longer.append(plan)
+            results.runs["lone"][0] += 1
+            simulated.append(stop)
+        results.write("lone reruns")
+        say(f"{source} {index}: {len(found)} strikes, {len(longer)} still wrong at the next strike")
+        return longer
+
+    def rerun_alone(queue, spacing, source, size):
+        groups = strikeplan.chunks(queue, size)
+        with results.lock:
+            results.runs["lone"][1] += len(groups)
+        say(f"{source}: {len(queue)} strikes in {len(groups)} runs")
+        jobs = [(k, group, spacing, source) for k, group in enumerate(groups)]
+        with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+            return [plan for found in pool.map(lone, jobs) for plan in found]
+
+    longer = rerun_alone(rerun, SPACING, "lone", LONE_STRIKES) if rerun else []
+    still = rerun_alone(longer, LONG_SPACING, "lone_long", 2) if longer else []
+    if still:
+        results.notes.append(f"{len(still)} strikes still miscount {LONG_SPACING} cycles on: their cycles are a floor")
+
+    spent = spice.simulator_cpu() - cpu
+    results.notes.append(f"{len(simulated)} runs, {sum(simulated) * 1e9:.0f} simulated ns, "
+                         f"{spent:.0f} CPU s, {time.time() - started:.0f} s wall with {workers} workers")
+    results.write("complete")
+    rows = results.final()
+    if len(rows) != results.total:
+        raise spice.SimulationError(f"{len(rows)} strikes judged of {results.total}")
+    print((folder / "summary.txt").read_text(), end="", flush=True)
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=TYPICAL, help="a corner name, or all")
+    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "divider_sweep")
+    args = parser.parse_args()
+    names = CORNERS if args.corner == "all" else [args.corner]
+    command = f"make divider-sweep CORNER={args.corner} WORKERS={args.workers}"
+    commit = commit_name()
+
+    for name in names:
+        corner = spice.Corner.named(name)
+        rows = sweep(corner, args.workers, args.out, command, commit)
+        miscounts = [r for r in rows if r["lost_divp"] + r["added_divp"] + r["lost_clk"] + r["added_clk"]]
+        print(f"{name}: miscounting_strikes = {len(miscounts)}")
+        print(f"{name}: worst_cycles_until_right = {max(r['cycles'] for r in rows)}")
+
+        # The typical corner names the strike bench's divider nodes
+        if name == TYPICAL:
+            WORST_FILE.write_text(worst_lines(rows, f"`{command}`", commit))
+            say(f"wrote {WORST_FILE.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
