@@ -1,5 +1,6 @@
 """Pump-output strike on transistors against the model"""
 
+import importlib.util
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -9,13 +10,16 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import loop as loop_bench  # noqa: E402
 from model import compare, strike  # noqa: E402
 from wtr import decks, measure, spice, strikes  # noqa: E402
 from wtr.icptab import icp_for  # noqa: E402
 from wtr.lockpoint import find_band, find_control  # noqa: E402
+
+# The loop bench builds the lock point and the transistor deck
+_SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop_bench = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(loop_bench)
 
 N = loop_bench.N
 T_REF = loop_bench.T_REF

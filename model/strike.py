@@ -133,3 +133,20 @@ def pump_strikes(params, ns=(16,), report=print):
                        f"{case['residual_s'] * 1e12:.3f} ps")
                 cases.append(case)
     return worst(cases)
+
+
+def largest_charges(charges, count=3):
+    """Indices of the added charge pairs (on pump a, on pump b) worth converting: the `count` of
+    largest sum and the `count` of largest single charge."""
+    pairs = [tuple(float(q) for q in pair) for pair in charges]
+    if not pairs or any(len(pair) != 2 or not np.all(np.isfinite(pair)) for pair in pairs):
+        raise ValueError("added charges must be finite pairs, at least one")
+    by_sum = sorted(range(len(pairs)), key=lambda k: -abs(sum(pairs[k])))[:count]
+    by_single = sorted(range(len(pairs)), key=lambda k: -max(abs(q) for q in pairs[k]))[:count]
+    return sorted(set(by_sum) | set(by_single))
+
+
+def charge_strikes(params, charges, n, oscillator=None):
+    """The strike case of each added charge pair (on pump a, on pump b) at N."""
+    oscillator = oscillator or Oscillator(params)
+    return [strike_case(params, n, "ab", 1, oscillator, charge=pair) for pair in charges]

@@ -61,3 +61,50 @@ def test_worst_strike_in_both_orders(order):
     assert result["pump_strike_residual_ps"] == pytest.approx(3.0)
     with pytest.raises(ValueError):
         strike.worst([])
+
+
+def test_added_charge_turns_into_phase_in_proportion(typical):
+    print("added charges of 3, 6, -3 and 0 fC on both pumps at N = 16")
+    one = strike.strike_case(typical, 16, "ab", 1, charge=(3e-15, 3e-15), span=100e-9)
+    two = strike.strike_case(typical, 16, "ab", 1, charge=(6e-15, 6e-15), span=100e-9)
+    back = strike.strike_case(typical, 16, "ab", 1, charge=(-3e-15, -3e-15), span=100e-9)
+    none = strike.strike_case(typical, 16, "ab", 1, charge=(0.0, 0.0), span=100e-9)
+    assert one["peak_shift_s"] > 0 > back["peak_shift_s"]
+    assert two["excursion_s"] == pytest.approx(2 * one["excursion_s"], rel=0.02)
+    assert back["excursion_s"] == pytest.approx(one["excursion_s"], rel=0.05)
+    assert none["excursion_s"] == 0.0 and none["residual_s"] == 0.0
+
+    # 3 fC on each pump moves the ring as 6 fC on one, within the twins' difference
+    single = strike.strike_case(typical, 16, "a", 1, charge=6e-15, span=100e-9)
+    assert one["excursion_s"] == pytest.approx(single["excursion_s"], rel=0.05)
+
+
+def test_a_charge_on_one_pump_is_the_strike_of_that_size(typical):
+    lone = strike.strike_case(typical, 16, "b", -1, charge=4e-15, span=20e-9)
+    pair = strike.strike_case(typical, 16, "ab", 1, charge=(0.0, -4e-15), span=20e-9)
+    assert pair["charge_c"] == {"a": 0.0, "b": -4e-15}
+    assert pair["excursion_s"] == pytest.approx(lone["excursion_s"], rel=1e-9)
+
+
+@pytest.mark.parametrize("node, charge", [("c", 1e-15), ("aa", 1e-15), ("ab", (1e-15,)), ("ab", (1e-15, np.nan))])
+def test_a_strike_on_no_pump_or_a_garbled_charge_fails(node, charge):
+    with pytest.raises(ValueError):
+        strike.landing(node, 1, charge)
+
+
+def test_span_must_be_positive(typical):
+    with pytest.raises(ValueError):
+        strike.strike_case(typical, 16, "a", 1, span=0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_charges_in_both_orders(order):
+    charges = [(1e-15, 1e-15), (-3e-15, 0.0), (0.5e-15, 0.4e-15), (2e-15, -2.1e-15)][::order]
+    chosen = {charges[k] for k in strike.largest_charges(charges, count=1)}
+    assert chosen == {(-3e-15, 0.0)}
+    chosen = {charges[k] for k in strike.largest_charges(charges, count=2)}
+    assert chosen == {(-3e-15, 0.0), (1e-15, 1e-15), (2e-15, -2.1e-15)}
+    with pytest.raises(ValueError):
+        strike.largest_charges([])
+    with pytest.raises(ValueError):
+        strike.largest_charges([(1e-15,)])
