@@ -325,8 +325,21 @@ def sweep(corner, workers, out, command, commit):
             f"{time.time() - started:.0f} s")
         return [found[k][0] for k in suspects]
 
+    def guarded(job, label):
+        """Run one job; a failed run is noted and its strikes stay unjudged, so the sweep fails at its end."""
+        def call(item):
+            try:
+                return job(item)
+            except (spice.SimulationError, ValueError) as error:
+                with results.lock:
+                    results.notes.append(f"failed: {label} {item if isinstance(item, int) else item[0]}: {error}")
+                results.write("running, with a failed run")
+                say(f"{label} failed: {error}")
+                return []
+        return call
+
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        rerun = [strike for found in pool.map(screen, range(len(batches))) for strike in found]
+        rerun = [strike for found in pool.map(guarded(screen, "screen"), range(len(batches))) for strike in found]
 
     # Lone reruns of every strike charged to a wrong cycle, then longer ones where needed
     def lone(job):
@@ -355,7 +368,7 @@ def sweep(corner, workers, out, command, commit):
         say(f"{source}: {len(queue)} strikes in {len(groups)} runs")
         jobs = [(k, group, spacing, source) for k, group in enumerate(groups)]
         with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-            return [plan for found in pool.map(lone, jobs) for plan in found]
+            return [plan for found in pool.map(guarded(lone, source), jobs) for plan in found]
 
     longer = rerun_alone(rerun, SPACING, "lone", LONE_STRIKES) if rerun else []
     still = rerun_alone(longer, LONG_SPACING, "lone_long", 2) if longer else []
@@ -365,10 +378,10 @@ def sweep(corner, workers, out, command, commit):
     spent = spice.simulator_cpu() - cpu
     results.notes.append(f"{len(simulated)} runs, {sum(simulated) * 1e9:.0f} simulated ns, "
                          f"{spent:.0f} CPU s, {time.time() - started:.0f} s wall with {workers} workers")
-    results.write("complete")
     rows = results.final()
+    results.write("complete" if len(rows) == results.total else f"incomplete, {results.total - len(rows)} strikes unjudged")
     if len(rows) != results.total:
-        raise spice.SimulationError(f"{len(rows)} strikes judged of {results.total}")
+        raise spice.SimulationError(f"{len(rows)} strikes judged of {results.total}; see {folder / 'summary.txt'}")
     print((folder / "summary.txt").read_text(), end="", flush=True)
     return rows
 
