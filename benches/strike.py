@@ -159,11 +159,14 @@ def judge(corner, lead, name, entries, listed, t, w):
     clk = measure.crossings(t, w["clk_out"], level)
     taps = measure.crossings(t, w["div_tap"], level)
 
-    # Counts at both outputs, charged to the strikes that can have set them
-    charged, totals, divider_edges = [], {}, None
-    for output in ("divp", "div_clk"):
-        out = measure.crossings(t, w[output], level)
+    # Counts at the detector's split pair and at div_clk, each wrong period charged to a strike.
+    # The detector's hardened flip-flop takes an edge only once divp and divn have both moved.
+    outputs = {"divp": strikejudge.pair_edges(t, w["divp"], w["divn"], level),
+               "div_clk": measure.crossings(t, w["div_clk"], level)}
+    charged, totals = [], {}
+    for output, out in outputs.items():
         out = out[out > strikedeck.RELEASE_AT]
+        outputs[output] = out
         starts, ends, counts = strikejudge.period_counts(out, taps)
         before = ends <= times[0]
         if np.any(counts[before] != N):
@@ -173,10 +176,9 @@ def judge(corner, lead, name, entries, listed, t, w):
         after = ~before
         totals[output] = strikejudge.missed_edges(counts[after], N)
         charged.append(strikejudge.charged_edges(starts[after], ends[after], counts[after], N, times))
-        if np.any(counts[after] != N):
-            say(f"{name}: {output} periods of {', '.join(str(c) for c in counts[after] if c != N)} ring edges")
-        if output == "divp":
-            divider_edges = out
+        for start, count in zip(starts[after], counts[after]):
+            if count != N:
+                say(f"{name}: {output} period from {start * 1e9:.3f} ns holds {count} ring edges")
     charged = np.maximum(*charged)
 
     # Recovery on clk_out, each strike followed to the next
@@ -186,8 +188,9 @@ def judge(corner, lead, name, entries, listed, t, w):
         records.append({
             "entry": entry, "run": name, "edges": int(charged[k]),
             "recovery": strikejudge.recovery_cycles(clk, entry.time, lead["period"], until[k]),
+            "deviation": strikejudge.largest_deviation(clk, entry.time, lead["period"], until[k]),
             "phase": strikejudge.phase(clk, entry.time, lead["period"]),
-            "divider_phase": strikejudge.phase(divider_edges, entry.time, lead["divider_period"])})
+            "divider_phase": strikejudge.phase(outputs["divp"], entry.time, lead["divider_period"])})
     return records, max(totals.values())
 
 
@@ -219,6 +222,8 @@ def report(prefix, records, missed):
         cycle, cycle_at = strikejudge.worst([cycles[k] for k in kept], [labels[k] for k in kept])
         say(f"class {label}: worst {edge} edges, {edge_at}")
         say(f"class {label}: worst {cycle} cycles, {cycle_at}")
+        change, change_at = strikejudge.worst([records[k]["deviation"] for k in kept], [labels[k] for k in kept])
+        say(f"class {label}: largest period change {100 * change:.2f} %, {change_at}")
 
 
 def main():
@@ -263,7 +268,8 @@ def main():
     # Each strike's record
     for records, _ in results:
         for r in records:
-            say(f"{describe(r)}: clk_out phase {r['phase']:.2f}, {r['edges']} edges, {r['recovery']} cycles")
+            say(f"{describe(r)}: clk_out phase {r['phase']:.2f}, {r['edges']} edges, {r['recovery']} cycles, "
+                f"period change {100 * r['deviation']:.2f} %")
 
     # Rows: the listed strikes, then the outbuf's own
     for prefix, kept in (("", ("ring", "divider")), ("outbuf_", ("outbuf",))):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from model.strike import current
-from wtr import spice, strikedeck
+from wtr import decks, spice, strikedeck, strikes
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import strike as bench  # noqa: E402
@@ -81,8 +81,12 @@ def square(edges, t, vdd=0.7, width=0.5 * PERIOD, rise=10e-12):
     return v * vdd
 
 
-def made_run(long_cycle=None, lost_tap=None):
-    """Ring edges every PERIOD, a divider edge every 16; optionally one long clock cycle and one lost count."""
+def made_run(long_cycle=None, lost_tap=None, extra=None, alone=False):
+    """Ring edges every PERIOD, a divider edge every 16.
+
+    Optionally one long clock cycle, one lost count, or an extra divider pulse at `extra`, on divp
+    alone or on both nodes of the pair.
+    """
     t = np.arange(0, 30e-9, 1e-12)
     ring = 1.0e-9 + PERIOD * np.arange(116)
     if long_cycle is not None:
@@ -95,8 +99,13 @@ def made_run(long_cycle=None, lost_tap=None):
                bench.Entry(bench.Target("ring", "out fall", "a0", "fall"), 2, 18.1e-9)]
     listed = [strikedeck.Strike(e.target.node, e.time, e.target.polarity) for e in entries]
     strike = sum(current(t - s.time) for s in listed)
-    waves = {"clk_out": square(ring, t), "div_tap": square(taps, t), "divp": square(divider, t),
-             "div_clk": square(divider + 3e-12, t), "strike": strike}
+    waves = {"clk_out": square(ring, t), "div_tap": square(taps, t), "divp": square(divider, t, width=8 * PERIOD),
+             "divn": square(divider + 2e-12, t, width=8 * PERIOD), "div_clk": square(divider + 3e-12, t, width=8 * PERIOD),
+             "strike": strike}
+    if extra is not None:
+        nodes = ["divp"] if alone else ["divp", "divn"]
+        for node in nodes:
+            waves[node] = np.maximum(waves[node], square([extra], t, width=300e-12))
     return entries, listed, t, waves
 
 
@@ -119,11 +128,23 @@ def test_a_long_cycle_after_the_second_strike_is_its_one_cycle():
     assert missed == 0
 
 
-def test_a_lost_count_is_charged_to_its_suspects():
+def test_a_lost_count_is_charged_to_the_last_strike_before_the_wrong_period_ends():
     # ring edge 44 (12.0 ns) is not counted: the period holding the second strike reads 17
     records, missed = judged(lost_tap=44)
     assert missed == 1
     assert [r["edges"] for r in records] == [0, 1, 0]
+
+
+def test_a_pulse_on_divp_alone_is_no_edge_for_the_detector():
+    records, missed = judged(extra=20.0e-9, alone=True)
+    assert missed == 0
+
+
+def test_a_pulse_on_both_nodes_adds_an_edge():
+    # the added edge splits a period in two, 16 ring edges out of place, charged to the third strike
+    records, missed = judged(extra=20.0e-9)
+    assert missed == 16
+    assert [r["edges"] for r in records] == [0, 0, 16]
 
 
 def test_a_strike_missing_from_the_waveform_fails():
@@ -131,3 +152,24 @@ def test_a_strike_missing_from_the_waveform_fails():
     waves["strike"] = sum(current(t - s.time) for s in listed[:2])
     with pytest.raises(ValueError):
         bench.judge(spice.Corner.named("tt_0v70_25C"), LEAD, "made", entries, listed, t, waves)
+
+
+def test_the_detector_takes_no_edge_from_a_strike_on_divp_alone(tmp_path):
+    # divp is driven to 0.6 V by the strike while divn stays low: DN must stay off until the real edge
+    corner = spice.Corner.named("tt_0v70_25C")
+    deck = "\n".join([
+        "* detector against a strike on divp alone", spice.header(corner),
+        spice.cells(["hinv", "hnand2", "hnor2", "hdff", "pfd"]), decks.DRIVER,
+        "Vdd vdd 0 {vdd}", "Vdd_bench vdd_bench 0 {vdd}", "Ven en 0 {vdd}", "Rrp refp 0 1k", "Rrn refn 0 1k",
+        "Vd d_src 0 pwl(0 {vdd} 2.5n {vdd} 2.53n 0)", "Xd d_src d_mid vdd_bench 0 benchdrv",
+        "Xo2 d_mid d_mid divp divn vdd 0 hinv",
+        "Xpfd refp refn divp divn en up_bp dn_n up_p up_n dn_p vdd 0 pfd",
+        strikes.source("s", "divp", 0.8e-9, "rise"),
+        decks.SOLVER, ".tran 2p 3.5n 0 2e-12", ".control", "run",
+        "meas tran divp_peak max v(divp) from=0.8n to=1.4n",
+        "meas tran dn_before max v(dn_n) from=0.5n to=2.4n",
+        "meas tran dn_after find v(dn_n) at=3.4n", ".endc", ".end", ""])
+    found = spice.measures(spice.run(deck, tmp_path, "pfd"))
+    assert found["divp_peak"] > 0.5 * corner.vdd
+    assert found["dn_before"] < 0.1 * corner.vdd
+    assert found["dn_after"] > 0.9 * corner.vdd

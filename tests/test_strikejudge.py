@@ -82,6 +82,12 @@ def test_charges_in_both_orders_of_the_errors():
         assert list(judge.charged_edges(starts, ends, counts, 16, times)) == expected
 
 
+def test_a_wrong_period_before_any_strike_fails():
+    starts, ends, counts = counts_of([15, 16, 16])
+    with pytest.raises(ValueError):
+        judge.charged_edges(starts, ends, counts, 16, [starts[1] + 1e-9])
+
+
 def test_count_recovery_in_divider_periods():
     starts, ends, counts = counts_of([16, 15, 17, 16, 16, 16])
     strike = starts[1] + 1e-9
@@ -144,6 +150,49 @@ def test_a_clock_that_stops_never_recovers():
 
 def test_a_clock_still_out_at_the_window_end_never_recovers():
     assert recovery([PERIOD] * 4 + [PERIOD * 1.2] * 12) > 4
+
+
+def test_the_largest_period_change_keeps_its_size():
+    edges = clock([PERIOD] * 4 + [270e-12, 240e-12] + [PERIOD] * 10)
+    assert judge.largest_deviation(edges, STRIKE, PERIOD, edges[-1]) == pytest.approx(0.08)
+    edges = clock([PERIOD] * 4 + [260e-12, 220e-12] + [PERIOD] * 10)
+    assert judge.largest_deviation(edges, STRIKE, PERIOD, edges[-1]) == pytest.approx(0.12)
+
+
+# Split pairs
+
+T = np.arange(0, 10e-9, 1e-12)
+
+
+def pulses(edges, width=1e-9):
+    v = np.zeros_like(T)
+    for e in edges:
+        v += np.clip((T - e + 5e-12) / 10e-12, 0, 1) - np.clip((T - e - width + 5e-12) / 10e-12, 0, 1)
+    return 0.7 * v
+
+
+def test_a_pair_rises_at_the_later_node():
+    high, low = pulses([1e-9, 4e-9]), pulses([1.02e-9, 3.97e-9])
+    assert judge.pair_edges(T, high, low, 0.35) == pytest.approx([1.02e-9, 4e-9], abs=1e-13)
+    assert judge.pair_edges(T, low, high, 0.35) == pytest.approx([1.02e-9, 4e-9], abs=1e-13)
+
+
+def test_one_node_alone_is_no_edge():
+    high = pulses([1e-9, 4e-9]) + pulses([2.5e-9], 0.3e-9)
+    low = pulses([1e-9, 4e-9, 6e-9])
+    assert judge.pair_edges(T, high, low, 0.35) == pytest.approx([1e-9, 4e-9], abs=1e-13)
+
+
+def test_a_node_that_dips_alone_does_not_end_the_pulse():
+    high = pulses([1e-9]) - pulses([1.4e-9], 0.1e-9)
+    assert judge.pair_edges(T, high, pulses([1e-9]), 0.35) == pytest.approx([1e-9], abs=1e-13)
+
+
+def test_garbled_pairs_fail():
+    with pytest.raises(ValueError):
+        judge.pair_edges(T, pulses([1e-9]), pulses([1e-9])[:-1], 0.35)
+    with pytest.raises(ValueError):
+        judge.pair_edges(T, np.full_like(T, 0.7), np.zeros_like(T), 0.35)
 
 
 def test_nominal_period_and_phase():

@@ -21,7 +21,7 @@ REF_FIRST = 0.5e-9
 RETURN = "strike_return"
 SENSE = "vstrike"
 
-PROBES = ["clk_out", "div_tap", "divp", "div_clk"]
+PROBES = ["clk_out", "div_tap", "divp", "divn", "div_clk"]
 NAMES = PROBES + ["strike"]
 
 CELLS = ("vco", "outbuf", "divider")
@@ -142,14 +142,17 @@ def slots(count, instants, period, spacing):
 
 
 def read_targets(path, count):
-    """(node, polarity) of each line after the first, which names the list's generator."""
+    """(node, polarity) of each line after the first, which names the list's generator.
+
+    Later lines that start with '#' are comments.
+    """
     lines = Path(path).read_text().splitlines()
     if not lines or not lines[0].strip():
         raise ValueError(f"{path}: no first line naming the list's generator")
     targets = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("#"):
             continue
         if len(words) != 2 or words[1] not in strikes.POLARITY.values():
             raise ValueError(f"{path}:{number}: not a node and its polarity: {line!r}")

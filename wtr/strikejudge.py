@@ -54,13 +54,25 @@ def suspects(starts, ends, strike_times):
 
 
 def charged_edges(starts, ends, counts, n, strike_times):
-    """Edges lost or added charged to each strike, the sum over the periods it is a suspect of."""
+    """Edges lost or added charged to each strike: each wrong period to the last strike before its end.
+
+    Of the suspects, the last one is the nearest to the edge that went wrong. The charges add up to
+    the edges lost or added over the periods.
+    """
+    starts = _edges(starts, "starts")
+    ends = _edges(ends, "ends")
     errors = np.abs(edge_errors(counts, n))
-    if errors.size != np.size(starts):
-        raise ValueError(f"{errors.size} counts for {np.size(starts)} periods")
-    charged = np.zeros(np.size(strike_times), dtype=int)
-    for error, found in zip(errors, suspects(starts, ends, strike_times)):
-        charged[found] += error
+    if not starts.size == ends.size == errors.size:
+        raise ValueError(f"{errors.size} counts for {starts.size} periods")
+    times = measure._array(strike_times, "strike_times")
+    order = np.argsort(times, kind="stable")
+    charged = np.zeros(times.size, dtype=int)
+    for error, end in zip(errors, ends):
+        if error:
+            before = np.searchsorted(times[order], end) - 1
+            if before < 0:
+                raise ValueError(f"a period ending at {end:.4g} s is wrong before any strike")
+            charged[order[before]] += error
     return charged
 
 
@@ -83,6 +95,46 @@ def count_recovery(starts, ends, counts, n, strike, until=None):
         raise ValueError(f"no divider period ends between {strike:.4g} and {until:.4g} s")
     wrong = np.flatnonzero(errors[kept] != 0)
     return int(wrong[-1] + 1) if wrong.size else 0
+
+
+def pair_edges(t, high, low, level):
+    """Rising edges of a split pair as a hardened input sees them: once both nodes have crossed.
+
+    The pair rises when both nodes are above level after both were below it, at the later of the two
+    crossings, and falls back only when both are below. One node alone moving is no edge.
+    """
+    t, p = measure._series(t, high, ("t", "high"))
+    t, q = measure._series(t, low, ("t", "low"))
+    level = measure._number(level, "level")
+    up = (p > level) & (q > level)
+    down = (p <= level) & (q <= level)
+    decided = np.flatnonzero(up | down)
+    if decided.size == 0:
+        raise ValueError("the pair never has both nodes on one side of the level")
+    rises = decided[1:][up[decided[1:]] & down[decided[:-1]]]
+    edges = []
+    for k in rises:
+        crossed = []
+        for v in (p, q):
+            j = np.flatnonzero(v[:k] <= level)[-1] + 1
+            crossed.append(t[j - 1] + (level - v[j - 1]) * (t[j] - t[j - 1]) / (v[j] - v[j - 1]))
+        edges.append(max(crossed))
+    return np.array(edges)
+
+
+def largest_deviation(edges, strike, nominal, until):
+    """Largest period change, as a share of nominal, from the period holding the strike to `until`."""
+    e = _edges(edges, "edges", 2)
+    strike, until = _time(strike, "strike"), _time(until, "until")
+    nominal = measure._number(nominal, "nominal", positive=True)
+    before = np.flatnonzero(e <= strike)
+    if before.size == 0:
+        raise ValueError(f"no edge at or before the strike at {strike:.4g} s")
+    window = e[before[-1]:]
+    window = window[window <= until]
+    if window.size < 2:
+        raise ValueError(f"no whole period between {strike:.4g} and {until:.4g} s")
+    return float(np.max(np.abs(np.diff(window) / nominal - 1)))
 
 
 def nominal_period(edges, t0, t1):
