@@ -94,5 +94,10 @@ noise: deps tools
 pump-strike: deps tools
 	WTR_CORNER=tt_0v70_25C $(PYTHON) benches/pump_strike.py
 
+# the outbuf's own strike row at one corner (outside CI): every merge, mux and select node
+.PHONY: strike-outbuf
+strike-outbuf: deps tools
+	WTR_CORNER=$(CORNER) SIGNOFF_DIR=build/strike-outbuf/$(CORNER) $(PYTHON) benches/strike.py --groups outbuf
+
 clean:
 	rm -rf build
