@@ -57,6 +57,12 @@ def test_the_deck_knows_its_ring_divider_and_outbuf_nodes():
             strikedeck.check_nodes(text, [Strike(wrong, 1e-9, "fall")])
 
 
+def test_the_deck_ties_the_filters_as_the_macro_does():
+    text = strikedeck.circuit(spice.Corner.named("tt_0v70_25C"), strikedeck.netlist(), LOCK)
+    assert "Rtie c1node_a c1node_b {10k*rspread}" in text.splitlines()
+    assert "Xfilter_a vctrl_a c1node_a vdd 0 filter" in text.splitlines()
+
+
 def test_sources_return_through_the_sense():
     lines = strikedeck.strike_lines([Strike("xdiv.q3p", 2e-9, "fall"), Strike("a0", 4e-9, "rise")])
     assert lines[0].split()[:3] == ["vstrike", "strike_return", "0"]

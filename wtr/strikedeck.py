@@ -35,6 +35,17 @@ def netlist():
     return decks.netlist(*CELLS)
 
 
+def tie():
+    """The macro's own r_tie line, so the deck follows its value."""
+    lines = [line for line in spice.cells(["wettwinring"]).splitlines() if line.lower().startswith("rtie ")]
+    if len(lines) != 1:
+        raise spice.SimulationError(f"the macro has {len(lines)} Rtie lines, one expected")
+    words = lines[0].split()
+    if words[1:3] != ["c1node_a", "c1node_b"]:
+        raise spice.SimulationError(f"the macro's Rtie joins {words[1:3]}, not the C1 nodes")
+    return lines[0].split("$")[0].strip()
+
+
 def lock_point(corner, folder, workers=1):
     """Band and control voltage for F_OUT on the oscillator deck, by the loop bench's search."""
     band, _ = lockpoint.find_band(corner, folder, F_OUT, workers)
@@ -69,7 +80,7 @@ def circuit(corner, cells, lock, listed=()):
         "* filters and tie, charged to the lock control",
         "Xfilter_a vctrl_a c1node_a vdd 0 filter",
         "Xfilter_b vctrl_b c1node_b vdd 0 filter",
-        "Rtie c1node_a c1node_b {10k*rspread}",
+        tie(),
         f".ic v(vctrl_a)={v:.6f} v(vctrl_b)={v:.6f} v(c1node_a)={v:.6f} v(c1node_b)={v:.6f}",
         "",
         "* en, reference and div_rst through bench drivers",
