@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import csv
+import re
 import subprocess
 import sys
 import threading
@@ -33,9 +34,9 @@ REFERENCE = 2
 SCREEN_CYCLES = 24
 TAIL = 2
 
-# Lone reruns: two clean cycles after each strike, six where the count is still wrong by the next
+# Lone reruns: one clean cycle after each strike, six where the count is still wrong by the next
 LONE_STRIKES = 8
-SPACING = 2
+SPACING = 1
 LONG_SPACING = 6
 
 # Judging window after a strike: its charge is 99 % in by then, and the next instant is 0.8 ns on
@@ -97,12 +98,49 @@ def periods(found, output, since):
     return strikejudge.period_counts(out, found["div_tap"])
 
 
-def clean_run(corner, cells, lock, targets, folder, steps):
-    """Divider grid, each node's clean waveform and the simulator's rate, from a run without strikes."""
-    started = spice.simulator_cpu()
+def finished(folder, name, make):
+    """The log of a finished run of the deck that make(step) gives, left in folder by an earlier sweep, or None.
+
+    The decks are compared at the saved run's own step, leaving out the wrdata line, which only
+    chooses what is written.
+    """
+    deck, log, data = (folder / f"{name}{ext}" for ext in (".sp", ".log", ".txt"))
+    if not (deck.exists() and log.exists() and data.exists()):
+        return None
+    saved, text = deck.read_text(), log.read_text()
+    step = re.search(r"(?m)^\.tran\s+\S+\s+\S+\s+\S+\s+(\S+)", saved)
+    if not step or spice.FATAL.search(text):
+        return None
+
+    def kept(deck_text):
+        return [line for line in deck_text.splitlines() if not line.startswith("wrdata ")]
+    return text if kept(saved) == kept(make(spice.number(step[1]))) else None
+
+
+def simulate(make, folder, name, steps, simulated):
+    """Log, time and waveforms of a run: an earlier sweep's finished run of the same deck, or a new one.
+
+    Waveforms are named as the run's own wrdata line names them, the strike current as "strike".
+    """
+    log = finished(folder, name, make)
+    if log is None:
+        started = time.time()
+        log = spice.run_stepped(make, steps, folder, name, timeout=7200)
+        (folder / f"{name}.wall").write_text(f"{time.time() - started:.0f}\n")
+        simulated.append(str(folder))
+    else:
+        say(f"{folder.name}: a finished run of the same deck is read again")
+    line = re.search(r"(?m)^wrdata\s+\S+\s+(.*)$", (folder / f"{name}.sp").read_text())
+    names = ["strike" if word.lower() == f"i({strikedeck.SENSE})" else word[2:-1] for word in line[1].split()]
+    t, waves = spice.read_wrdata(folder / f"{name}.txt", names)
+    return log, t, waves
+
+
+def clean_run(corner, cells, lock, targets, folder, steps, simulated):
+    """Divider grid and each node's clean waveform, from a run without strikes."""
     probes = [target.path for target in targets]
-    t, waves = strikedeck.run(corner, cells, lock, [], CLEAN_STOP, folder, "clean", steps, probes)
-    rate = (spice.simulator_cpu() - started) / (CLEAN_STOP * 1e9)
+    _, t, waves = simulate(lambda step: strikedeck.deck(corner, cells, lock, [], CLEAN_STOP, "clean.txt", step, probes),
+                           folder, "clean", steps, simulated)
 
     # Every period N at both outputs, and enough of them for the grid
     found = edges(corner, t, waves)
@@ -114,12 +152,11 @@ def clean_run(corner, cells, lock, targets, folder, steps):
             raise spice.SimulationError(f"clean run: {output} counts {list(counts)}, not {N}")
     divp = found["divp"]
     timeline = Timeline(divp[FIRST], divp[REFERENCE + 1] - divp[REFERENCE], divp[REFERENCE], t, waves)
-    say(f"clean run: divider period {timeline.period * 1e12:.1f} ps, first struck cycle at "
-        f"{timeline.first * 1e9:.3f} ns, {rate:.2f} CPU s a simulated ns")
-    return timeline, rate
+    say(f"clean run: divider period {timeline.period * 1e12:.1f} ps, first struck cycle at {timeline.first * 1e9:.3f} ns")
+    return timeline
 
 
-def struck_run(corner, cells, lock, timeline, cycles, folder, name, steps):
+def struck_run(corner, cells, lock, timeline, cycles, folder, name, steps, simulated):
     """Run struck cycles (lists of strikeplan.Strike, empty for a clean cycle).
 
     Returns the listed strikes with their times, the periods at each output, the phase and
@@ -142,8 +179,7 @@ def struck_run(corner, cells, lock, timeline, cycles, folder, name, steps):
         head, tail = text.rsplit(".endc", 1)
         return head + "\n".join(measures) + "\n.endc" + tail
 
-    log = spice.run_stepped(make, steps, folder, name, timeout=7200)
-    t, waves = spice.read_wrdata(folder / f"{name}.txt", strikedeck.NAMES)
+    log, t, waves = simulate(make, Path(folder), name, steps, simulated)
     strikedeck.check_strikes(t, waves["strike"], listed, WINDOW)
     found_measures = spice.measures(log)
     missing = [k for k in range(len(listed)) if f"s{k}" not in found_measures]
@@ -166,23 +202,26 @@ def struck_run(corner, cells, lock, timeline, cycles, folder, name, steps):
 
 
 def wrong_suspects(outputs, times, period):
-    """Indices of the strikes that a wrong period at either output can be charged to.
+    """{strike index: place} of the strikes that a wrong period at either output is charged to.
 
-    A wrong period with no strike in it or the one before (a late effect in the clean tail) is
-    charged to every strike of the two periods before it.
+    The place counts back from the period's end: 0 for the last strike before it. A wrong period
+    with no strike in it or the one before (a late effect in the clean tail) is charged to every
+    strike of the two periods before it.
     """
     times = np.asarray(times)
-    chosen = set()
+    chosen = {}
     for starts, ends, counts in outputs.values():
         errors = strikejudge.edge_errors(counts, N)
         for error, start, end, suspects in zip(errors, starts, ends, strikejudge.suspects(starts, ends, times)):
-            if error and not suspects.size:
+            if not error:
+                continue
+            if not suspects.size:
                 suspects = np.flatnonzero((times >= start - 2 * period) & (times < end))
                 if not suspects.size:
                     raise spice.SimulationError(f"the period from {start * 1e9:.3f} ns went wrong with no strike before it")
-            if error:
-                chosen.update(int(k) for k in suspects)
-    return sorted(chosen)
+            for place, k in enumerate(sorted(suspects, key=lambda k: -times[k])):
+                chosen[int(k)] = min(place, chosen.get(int(k), place))
+    return chosen
 
 
 def lone_outcome(outputs, strike_time, until):
@@ -236,8 +275,8 @@ def commit_name():
 class Results:
     """Strike records as they come in, written out after each run so a stopped sweep leaves its state."""
 
-    def __init__(self, folder, corner, total_strikes, command, commit):
-        self.folder, self.corner = folder, corner
+    def __init__(self, folder, corner, total_strikes, command, commit, worst=None):
+        self.folder, self.corner, self.worst = folder, corner, worst
         self.total, self.command, self.commit = total_strikes, command, commit
         self.screen, self.lone, self.pending = {}, {}, set()
         self.runs = {"screen": [0, 0], "lone": [0, 0]}
@@ -259,6 +298,16 @@ class Results:
                 writer.writeheader()
                 writer.writerows(rows)
             (self.folder / "summary.txt").write_text(self.summary(rows, status))
+
+            # The worst list once every strike has a screening figure, again after each lone run
+            judged_pairs = {(r["node"], r["polarity"]) for r in rows}
+            if self.worst and self.runs["screen"][0] == self.runs["screen"][1] and len(judged_pairs) >= WORST:
+                waiting = len(self.pending - set(self.lone))
+                state = "complete" if len(rows) == self.total else (
+                    f"{len(self.pending) - waiting} of {len(self.pending)} strikes charged to a wrong cycle rerun alone")
+                text = worst_lines(rows, f"`{self.command}`", f"{self.commit} ({state})")
+                self.worst.write_text(text)
+                (self.folder / "worst.txt").write_text(text)
 
     def summary(self, rows, status):
         divp = sorted({(r["node"], r["polarity"]) for r in rows if r["lost_divp"] + r["added_divp"]})
@@ -287,6 +336,7 @@ def sweep(corner, workers, out, command, commit):
     runs = folder / "runs"
     runs.mkdir(parents=True, exist_ok=True)
     steps = spice.Steps(decks.MAX_STEPS)
+    ran, spans = [], {}
     say(f"corner {corner.name}, {workers} workers, commit {commit}")
 
     # Lock point and targets
@@ -297,33 +347,11 @@ def sweep(corner, workers, out, command, commit):
     pairs = nodes.strike_pairs(targets)
     say(f"{len(targets)} divider nodes, {len(pairs)} node-polarity pairs, {len(pairs) * INSTANTS} strikes")
 
-    timeline, rate = clean_run(corner, cells, lock, targets, runs / "clean", steps)
-    results = Results(folder, corner.name, len(pairs) * INSTANTS, command, commit)
-    results.notes.append(f"clean run {rate:.2f} CPU s a simulated ns, divider period {timeline.period * 1e12:.1f} ps")
-    simulated = [CLEAN_STOP]
-
-    # Screening: five strikes a cycle on different pairs
-    batches = strikeplan.chunks(strikeplan.pack(pairs), SCREEN_CYCLES)
-    results.runs["screen"][1] = len(batches)
-    results.write("screening")
-    say(f"screening: {len(batches)} runs of up to {SCREEN_CYCLES} struck cycles")
-
-    def screen(index):
-        cycles = batches[index] + [[] for _ in range(TAIL)]
-        found, outputs, stop = struck_run(corner, cells, lock, timeline, cycles,
-                                          runs / f"screen{index:02d}", "screen", steps)
-        suspects = wrong_suspects(outputs, [at for _, at, _, _ in found], timeline.period)
-        with results.lock:
-            for k, (plan, _, phase, disturbance) in enumerate(found):
-                results.screen[results.key(plan)] = record(plan, phase, disturbance)
-                if k in suspects:
-                    results.pending.add(results.key(plan))
-            results.runs["screen"][0] += 1
-            simulated.append(stop)
-        results.write("screening")
-        say(f"screen {index}: {len(found)} strikes, {len(suspects)} charged to a wrong cycle, "
-            f"{time.time() - started:.0f} s")
-        return [found[k][0] for k in suspects]
+    timeline = clean_run(corner, cells, lock, targets, runs / "clean", steps, ran)
+    spans[str(runs / "clean")] = CLEAN_STOP
+    worst = WORST_FILE if corner.name == TYPICAL else None
+    results = Results(folder, corner.name, len(pairs) * INSTANTS, command, commit, worst)
+    results.notes.append(f"divider period {timeline.period * 1e12:.1f} ps in the clean run")
 
     def guarded(job, label):
         """Run one job; a failed run is noted and its strikes stay unjudged, so the sweep fails at its end."""
@@ -335,30 +363,62 @@ def sweep(corner, workers, out, command, commit):
                     results.notes.append(f"failed: {label} {item if isinstance(item, int) else item[0]}: {error}")
                 results.write("running, with a failed run")
                 say(f"{label} failed: {error}")
-                return []
+                return {}
         return call
 
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        rerun = [strike for found in pool.map(guarded(screen, "screen"), range(len(batches))) for strike in found]
+    # Screening: five strikes a cycle on different pairs
+    batches = strikeplan.chunks(strikeplan.pack(pairs), SCREEN_CYCLES)
+    results.runs["screen"][1] = len(batches)
+    results.write("screening")
+    say(f"screening: {len(batches)} runs of up to {SCREEN_CYCLES} struck cycles")
 
-    # Lone reruns of every strike charged to a wrong cycle, then longer ones where needed
+    def screen(index):
+        cycles = batches[index] + [[] for _ in range(TAIL)]
+        name = f"screen{index:02d}"
+        found, outputs, stop = struck_run(corner, cells, lock, timeline, cycles, runs / name, "screen", steps, ran)
+        suspects = wrong_suspects(outputs, [at for _, at, _, _ in found], timeline.period)
+        with results.lock:
+            for k, (plan, _, phase, disturbance) in enumerate(found):
+                results.screen[results.key(plan)] = record(plan, phase, disturbance)
+                if k in suspects:
+                    results.pending.add(results.key(plan))
+            results.runs["screen"][0] += 1
+            spans[str(runs / name)] = stop
+        results.write("screening")
+        say(f"screen {index}: {len(found)} strikes, {len(suspects)} charged to a wrong cycle, "
+            f"{time.time() - started:.0f} s")
+        return {found[k][0]: position for k, position in suspects.items()}
+
+    suspected = {}
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        for found in pool.map(guarded(screen, "screen"), range(len(batches))):
+            suspected.update(found)
+
+    # Lone reruns: the strike nearest before each wrong period's end first, then the next nearest,
+    # pairs suspected at more instants ahead within each round
+    multiplicity = {}
+    for strike in suspected:
+        multiplicity[strike.pair] = multiplicity.get(strike.pair, 0) + 1
+    rerun = sorted(suspected, key=lambda s: (suspected[s], -multiplicity[s.pair], s.node, s.polarity, s.instant))
+
     def lone(job):
         index, strikes, spacing, source = job
         cycles = strikeplan.lone(strikes, spacing)
-        found, outputs, stop = struck_run(corner, cells, lock, timeline, cycles,
-                                          runs / f"{source}{index:02d}", source, steps)
+        name = f"{source}{index:02d}"
+        found, outputs, stop = struck_run(corner, cells, lock, timeline, cycles, runs / name, source, steps, ran)
         times = [at for _, at, _, _ in found] + [stop]
-        longer = []
+        longer = {}
         with results.lock:
             for k, (plan, at, phase, disturbance) in enumerate(found):
                 divp, clk, cycles_right, open_end = lone_outcome(outputs, at, times[k + 1])
                 results.lone[results.key(plan)] = record(plan, phase, disturbance, divp, clk, cycles_right, source)
                 if open_end and spacing < LONG_SPACING:
-                    longer.append(plan)
+                    longer[plan] = 0
             results.runs["lone"][0] += 1
-            simulated.append(stop)
+            spans[str(runs / name)] = stop
         results.write("lone reruns")
-        say(f"{source} {index}: {len(found)} strikes, {len(longer)} still wrong at the next strike")
+        say(f"{source} {index}: {len(found)} strikes, {len(longer)} still wrong at the next strike, "
+            f"{time.time() - started:.0f} s")
         return longer
 
     def rerun_alone(queue, spacing, source, size):
@@ -367,8 +427,11 @@ def sweep(corner, workers, out, command, commit):
             results.runs["lone"][1] += len(groups)
         say(f"{source}: {len(queue)} strikes in {len(groups)} runs")
         jobs = [(k, group, spacing, source) for k, group in enumerate(groups)]
+        longer = []
         with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-            return [plan for found in pool.map(guarded(lone, source), jobs) for plan in found]
+            for found in pool.map(guarded(lone, source), jobs):
+                longer += list(found)
+        return longer
 
     longer = rerun_alone(rerun, SPACING, "lone", LONE_STRIKES) if rerun else []
     still = rerun_alone(longer, LONG_SPACING, "lone_long", 2) if longer else []
@@ -376,8 +439,10 @@ def sweep(corner, workers, out, command, commit):
         results.notes.append(f"{len(still)} strikes still miscount {LONG_SPACING} cycles on: their cycles are a floor")
 
     spent = spice.simulator_cpu() - cpu
-    results.notes.append(f"{len(simulated)} runs, {sum(simulated) * 1e9:.0f} simulated ns, "
-                         f"{spent:.0f} CPU s, {time.time() - started:.0f} s wall with {workers} workers")
+    simulated = sum(spans.get(run, 0.0) for run in ran)
+    results.notes.append(f"{len(ran)} runs simulated here, {simulated * 1e9:.0f} simulated ns, {spent:.0f} CPU s"
+                         + (f" ({spent / (simulated * 1e9):.2f} CPU s a simulated ns)" if simulated else "")
+                         + f", {time.time() - started:.0f} s wall with {workers} workers")
     rows = results.final()
     results.write("complete" if len(rows) == results.total else f"incomplete, {results.total - len(rows)} strikes unjudged")
     if len(rows) != results.total:
@@ -403,10 +468,6 @@ def main():
         print(f"{name}: miscounting_strikes = {len(miscounts)}")
         print(f"{name}: worst_cycles_until_right = {max(r['cycles'] for r in rows)}")
 
-        # The typical corner names the strike bench's divider nodes
-        if name == TYPICAL:
-            WORST_FILE.write_text(worst_lines(rows, f"`{command}`", commit))
-            say(f"wrote {WORST_FILE.relative_to(ROOT)}")
     return 0
 
 

@@ -29,19 +29,25 @@ def outputs(divp_counts, clk_counts, start=1e-9):
 def test_a_wrong_period_charges_its_strikes_and_those_before():
     found = outputs([16, 16, 17, 16, 16], [16] * 5)
     times = [1e-9 + PERIOD * k + 1e-9 for k in range(5)]
-    assert bench.wrong_suspects(found, times, PERIOD) == [1, 2]
+    assert bench.wrong_suspects(found, times, PERIOD) == {2: 0, 1: 1}
+
+
+def test_a_strike_keeps_its_nearest_place():
+    found = outputs([16, 17, 17, 16, 16], [16] * 5)
+    times = [1e-9 + PERIOD * k + 1e-9 for k in range(4)]
+    assert bench.wrong_suspects(found, times, PERIOD) == {1: 0, 0: 1, 2: 0}
 
 
 def test_either_output_charges():
     found = outputs([16] * 5, [16, 16, 16, 16, 15])
     times = [1e-9 + PERIOD * k + 1e-9 for k in range(4)]
-    assert bench.wrong_suspects(found, times, PERIOD) == [3]
+    assert bench.wrong_suspects(found, times, PERIOD) == {3: 0}
 
 
 def test_a_late_wrong_period_reaches_back_two_periods():
     found = outputs([16, 16, 16, 16, 17], [16] * 5)
     times = [1e-9 + 1e-9, 1e-9 + PERIOD * 2 + 1e-9]
-    assert bench.wrong_suspects(found, times, PERIOD) == [1]
+    assert bench.wrong_suspects(found, times, PERIOD) == {1: 0}
 
 
 def test_a_wrong_period_with_no_strike_fails():
@@ -115,3 +121,34 @@ def test_worst_lines_of_too_few_pairs_fail():
     records = [bench.record(Strike(f"xdiv.n{k}", "fall", 0), 0.0, 0.0) for k in range(5)]
     with pytest.raises(ValueError):
         bench.worst_lines(records, "x", "y")
+
+
+# runs left by an earlier sweep
+
+def deck_text(step, strike="Istrike0 xdiv.q3p strike_return EXP(0 1 2 3 4 5)", written="v(divp)"):
+    return "\n".join(["* deck", strike, f".tran 2p 1e-08 0 {step:.3e}", ".control", "run",
+                      f"wrdata run.txt {written}", ".endc", ".end", ""])
+
+
+def leave(folder, text, log="done\n"):
+    (folder / "run.sp").write_text(text)
+    (folder / "run.log").write_text(log)
+    (folder / "run.txt").write_text("0 0\n1 1\n")
+
+
+def test_a_finished_run_of_the_same_deck_is_read_again(tmp_path):
+    leave(tmp_path, deck_text(2.5e-12, written="v(divp) v(divn)"))
+    assert bench.finished(tmp_path, "run", lambda step: deck_text(step)) == "done\n"
+
+
+@pytest.mark.parametrize("text, log", [
+    (deck_text(2.5e-12, strike="Istrike0 xdiv.q2p strike_return EXP(0 1 2 3 4 5)"), "done\n"),
+    (deck_text(2.5e-12), "Error: Timestep too small\n"),
+])
+def test_another_deck_or_a_failed_run_is_not_read(tmp_path, text, log):
+    leave(tmp_path, text, log)
+    assert bench.finished(tmp_path, "run", lambda step: deck_text(step)) is None
+
+
+def test_a_missing_run_is_not_read(tmp_path):
+    assert bench.finished(tmp_path, "run", lambda step: deck_text(step)) is None
