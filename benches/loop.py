@@ -461,7 +461,7 @@ def main():
     # Band, control and pump code on the oscillator deck
     started = clock.time()
     band, f_mid = find_band(corner, folder)
-    v0, f_osc = find_control(corner, folder, band)
+    v0, f_osc = find_control(corner, folder, band, workers=2)
     icp = icp_for(band, band)
     loads = gate_load(corner, folder / "gate_load", band, v0)
     print(f"preset_band = {band}")
@@ -504,6 +504,8 @@ def main():
     print(f"model_error_pct = {agreement:.2f}")
 
     # Whole loop on transistors
+    # The run starts from the settling run's C1 voltages, lock offset and reference delay, so the
+    # two can't run side by side; neither can the free runs and the settling run, whose ring they fit.
     figures = transistors(corner, netlist, folder, band, icp, record, fit, ring, params, steps)
     print(f"transistor_error_ps = {figures['transistor_error'] * 1e12:.2f}")
     print(f"transistor_drift_ps = {figures['transistor_drift'] * 1e12:.3f}")
@@ -522,7 +524,7 @@ def main():
                        "step_error_s": STEP_ERROR,
                        "model_error_s": figures["model"].tolist()},
     }, indent=1) + "\n")
-    say(f"bench: {clock.time() - begun:.0f} s")
+    say(f"bench: {clock.time() - begun:.0f} s, {spice.simulator_cpu():.0f} s of ngspice CPU time")
 
 
 if __name__ == "__main__":

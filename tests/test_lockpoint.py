@@ -35,19 +35,6 @@ def test_band_search_takes_few_runs_and_defaults_to_four_gigahertz():
     assert len({call[0] for call in calls}) <= 6
 
 
-@pytest.mark.parametrize("f_out", [4.0e9, 4.11e9, 5.3e9, 1.0e9, 2.15e9])
-def test_band_search_announces_every_code_before_reading_it(f_out):
-    announced, read = set(), []
-
-    def frequency(code):
-        read.append(code)
-        return TABLE[code]
-
-    best = lockpoint.nearest_band(frequency, f_out, ahead=announced.update)
-    assert best == lockpoint.nearest_band(lambda code: TABLE[code], f_out)
-    assert set(read) <= announced
-
-
 def test_band_search_passes_a_missing_frequency_on():
     def missing(code):
         raise spice.SimulationError(f"band {code}: no clk_out edges")
@@ -112,7 +99,7 @@ class Corner:
 @pytest.fixture
 def deck(monkeypatch):
     """osc_frequency from TABLE by band and from ring() by control, with the peak count of runs at once."""
-    state = {"running": 0, "peak": 0, "folders": [], "fails": {15}}
+    state = {"running": 0, "peak": 0, "folders": []}
     lock = threading.Lock()
 
     def osc_frequency(corner, folder, band_a, band_b, va, vb):
@@ -123,8 +110,8 @@ def deck(monkeypatch):
         time.sleep(0.05)
         with lock:
             state["running"] -= 1
-        if band_a in state["fails"]:
-            raise spice.SimulationError(f"band {band_a}: no clk_out edges")
+        if band_a == 15:
+            raise spice.SimulationError("band 15: no clk_out edges")
         return TABLE[band_a] if va == vb == 0.35 else ring(va)
 
     monkeypatch.setattr(decks, "osc_frequency", osc_frequency)
@@ -132,26 +119,18 @@ def deck(monkeypatch):
 
 
 @pytest.mark.parametrize("f_out, band", [(4.0e9, 5), (4.11e9, 4), (5.3e9, 0), (2.45e9, 13)])
-def test_band_runs_ahead_with_the_same_result_and_log(deck, capsys, tmp_path, f_out, band):
+def test_band_on_the_deck_and_its_log(deck, capsys, tmp_path, f_out, band):
     assert lockpoint.find_band(Corner, tmp_path, f_out) == (band, TABLE[band])
-    alone = capsys.readouterr().out
-    assert deck["peak"] == 1
-    deck["peak"] = 0
-    assert lockpoint.find_band(Corner, tmp_path, f_out, workers=3) == (band, TABLE[band])
-    assert capsys.readouterr().out == alone
-    assert deck["peak"] == 3
-    assert f"band {band:2d} at mid window: {TABLE[band] / 1e9:.3f} GHz" in alone
+    log = capsys.readouterr().out
+    assert f"# band {band:2d} at mid window: {TABLE[band] / 1e9:.3f} GHz\n" in log
+    assert log.count("# band  7 at mid window") == 1
+    assert deck["folders"][0] == "band07"
+    assert len(deck["folders"]) == len(set(deck["folders"])) <= 6
 
 
-def test_band_read_from_a_failed_run_fails(deck, tmp_path):
+def test_band_from_a_failed_run_fails(deck, tmp_path):
     with pytest.raises(spice.SimulationError, match="band 15"):
-        lockpoint.find_band(Corner, tmp_path, 1.0e9, workers=3)
-
-
-def test_band_run_ahead_but_never_read_may_fail(deck, tmp_path):
-    deck["fails"] = {11}
-    assert lockpoint.find_band(Corner, tmp_path, 4.0e9, workers=3) == (5, TABLE[5])
-    assert "band11" in deck["folders"]
+        lockpoint.find_band(Corner, tmp_path, 1.0e9)
 
 
 def test_control_starts_side_by_side_with_the_same_result(deck, capsys, tmp_path):

@@ -16,22 +16,11 @@ def say(text):
     print(f"# {text}", flush=True)
 
 
-def nearest_band(frequency, f_out=F_OUT, bands=BANDS, ahead=None):
-    """Band whose frequency(code) is nearest to f_out: a binary search, then its neighbours.
-
-    Before each comparison, ahead(codes) is given the code compared and every code that either
-    outcome asks for next, so that a caller may start those runs early.
-    """
-    def wanted(low, high):
-        if low < high:
-            return [(low + high) // 2]
-        return [c for c in (low - 1, low, low + 1) if 0 <= c < bands]
-
+def nearest_band(frequency, f_out=F_OUT, bands=BANDS):
+    """Band whose frequency(code) is nearest to f_out: a binary search, then its neighbours."""
     low, high = 0, bands - 1
     while low < high:
         code = (low + high) // 2
-        if ahead:
-            ahead([code, *wanted(code + 1, high), *wanted(low, code)])
         if frequency(code) > f_out:  # code 0 is fastest
             low = code + 1
         else:
@@ -62,37 +51,19 @@ def secant_control(frequency, start, limits, f_out=F_OUT, mapper=map):
     return v[-1], f[-1]
 
 
-def find_band(corner, folder, f_out=F_OUT, workers=1):
-    """Band and its frequency at mid window on the oscillator deck, nearest to f_out.
-
-    With more than one worker, the codes that the search may compare next run ahead of it.
-    """
+def find_band(corner, folder, f_out=F_OUT):
+    """Band and its frequency at mid window on the oscillator deck, nearest to f_out."""
     mid = 0.5 * corner.vdd
-    seen, started = {}, {}
+    seen = {}
 
-    def run(code):
-        return decks.osc_frequency(corner, folder / f"band{code:02d}", code, code, mid, mid)
-
-    pool = ThreadPoolExecutor(workers)
-
-    def ahead(codes):
-        for code in codes:
-            if code not in started and code not in seen:
-                started[code] = pool.submit(run, code)
-
-    # Report a band only when the search reads it, so the log follows the search
     def frequency(code):
         if code not in seen:
-            seen[code] = started.pop(code).result() if code in started else run(code)
+            seen[code] = decks.osc_frequency(corner, folder / f"band{code:02d}", code, code, mid, mid)
             say(f"band {code:2d} at mid window: {seen[code] / 1e9:.3f} GHz")
         return seen[code]
 
-    # Leave a run that the search never read to end on its own: a slow band can take three times longer.
-    try:
-        best = nearest_band(frequency, f_out, ahead=ahead if workers > 1 else None)
-    finally:
-        pool.shutdown(wait=False, cancel_futures=True)
-    return best, seen[best]
+    best = nearest_band(frequency, f_out)
+    return best, frequency(best)
 
 
 def find_control(corner, folder, band, f_out=F_OUT, workers=1):
