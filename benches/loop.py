@@ -505,7 +505,7 @@ def main():
 
     # Whole loop on transistors
     # The run starts from the settling run's C1 voltages, lock offset and reference delay, so the
-    # two can't run side by side; neither can the free runs and the settling run, whose ring they fit.
+    # two can't run side by side. The settling run waits for the free runs in the same way, for its ring.
     figures = transistors(corner, netlist, folder, band, icp, record, fit, ring, params, steps)
     print(f"transistor_error_ps = {figures['transistor_error'] * 1e12:.2f}")
     print(f"transistor_drift_ps = {figures['transistor_drift'] * 1e12:.3f}")
