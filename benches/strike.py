@@ -98,6 +98,10 @@ def outbuf_targets(cells):
 
 def lead_in(corner, cells, lock, folder, steps):
     t, w = strikedeck.run(corner, cells, lock, [], LEAD_STOP, folder, "lead_in", steps)
+    return lead_figures(corner, t, w)
+
+
+def lead_figures(corner, t, w):
     level = corner.vdd / 2
     clk = measure.crossings(t, w["clk_out"], level)
     clk = clk[clk > strikedeck.RELEASE_AT]
@@ -175,7 +179,7 @@ def judge(corner, lead, name, entries, listed, t, w):
             raise spice.SimulationError(f"{name}: {output} ends before the period after the last strike")
         after = ~before
         totals[output] = strikejudge.missed_edges(counts[after], N)
-        charged.append(strikejudge.charged_edges(starts[after], ends[after], counts[after], N, times))
+        charged.append(strikejudge.charged_edges(starts[after], ends[after], counts[after], N, times, taps))
         for start, count in zip(starts[after], counts[after]):
             if count != N:
                 say(f"{name}: {output} period from {start * 1e9:.3f} ns holds {count} ring edges")

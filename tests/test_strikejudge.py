@@ -61,31 +61,35 @@ def test_garbled_counts_fail(counts):
         judge.missed_edges(counts, 16)
 
 
-# Strikes charged with the periods that they can reach
+# Strikes charged with the periods that went wrong
 
-def test_each_wrong_period_is_charged_to_its_suspects():
-    starts, ends, counts = counts_of([16, 16, 15, 16, 16, 16])
-    period = 16 * PERIOD
-    times = [starts[0] + 0.5 * period, starts[2] + 0.3 * period, starts[4] + 0.5 * period]
-    assert list(judge.charged_edges(starts, ends, counts, 16, times)) == [0, 1, 0]
-    # a strike late in the period before is a suspect too
-    times = [starts[1] + 0.9 * period, starts[3] + 0.5 * period, starts[4] + 0.5 * period]
-    assert list(judge.charged_edges(starts, ends, counts, 16, times)) == [1, 0, 0]
+def charged(lengths, times_at):
+    """Charges for strikes placed at (period, share of the period) of the made-up counts."""
+    starts, ends, counts = counts_of(lengths)
+    times = [starts[k] + share * 16 * PERIOD for k, share in times_at]
+    return list(judge.charged_edges(starts, ends, counts, 16, times, taps()))
+
+
+def test_a_short_period_is_charged_to_the_last_strike_before_its_end():
+    assert charged([16, 16, 15, 16, 16, 16], [(0, 0.5), (2, 0.3), (4, 0.5)]) == [0, 1, 0]
+    # a strike late in the period before is charged when none follows it
+    assert charged([16, 16, 15, 16, 16, 16], [(1, 0.9), (3, 0.5), (4, 0.5)]) == [1, 0, 0]
+
+
+def test_a_long_period_is_charged_to_the_last_strike_before_its_edge_failed():
+    # the 17-edge period's own edge was due after its 16th tap: a strike after that is innocent
+    assert charged([16, 16, 17, 16, 16], [(2, 0.5), (2, 1.045), (4, 0.5)]) == [1, 0, 0]
+    assert charged([16, 16, 17, 16, 16], [(2, 0.5), (2, 0.9), (4, 0.5)]) == [0, 1, 0]
 
 
 def test_charges_in_both_orders_of_the_errors():
-    period = 16 * PERIOD
-    for lengths, expected in (([16, 15, 16, 18, 14, 16], [1, 4]), ([16, 18, 14, 16, 15, 16], [4, 1])):
-        starts, ends, counts = counts_of(lengths)
-        times = [starts[1] + 0.5 * period, starts[3] + 0.5 * period] if expected == [1, 4] else \
-            [starts[1] + 0.5 * period, starts[4] + 0.5 * period]
-        assert list(judge.charged_edges(starts, ends, counts, 16, times)) == expected
+    assert charged([16, 15, 16, 18, 14, 16], [(1, 0.5), (3, 0.5)]) == [1, 4]
+    assert charged([16, 18, 14, 16, 15, 16], [(1, 0.5), (4, 0.5)]) == [4, 1]
 
 
 def test_a_wrong_period_before_any_strike_fails():
-    starts, ends, counts = counts_of([15, 16, 16])
     with pytest.raises(ValueError):
-        judge.charged_edges(starts, ends, counts, 16, [starts[1] + 1e-9])
+        charged([15, 16, 16], [(1, 0.1)])
 
 
 def test_count_recovery_in_divider_periods():

@@ -19,8 +19,9 @@ def period_counts(out_edges, tap_edges):
     """(start, end, count) of each divider period: the tap edges in [start, end)."""
     out = _edges(out_edges, "out_edges", 2)
     taps = _edges(tap_edges, "tap_edges")
-    if taps[0] > out[0] or taps[-1] < out[-1]:
-        raise ValueError("the tap edges do not span the divider periods")
+    # The last divider edge may follow the last tap edge by the divider's delay, so only the start is checked
+    if taps[0] > out[0]:
+        raise ValueError("the tap edges start after the first divider edge")
     return out[:-1], out[1:], measure.counts_between(out, taps)
 
 
@@ -53,26 +54,32 @@ def suspects(starts, ends, strike_times):
     return [np.flatnonzero((times >= before) & (times < end)) for before, end in zip(previous, ends)]
 
 
-def charged_edges(starts, ends, counts, n, strike_times):
-    """Edges lost or added charged to each strike: each wrong period to the last strike before its end.
+def charged_edges(starts, ends, counts, n, strike_times, tap_edges):
+    """Edges lost or added charged to each strike, each wrong period to the strike nearest before it went wrong.
 
-    Of the suspects, the last one is the nearest to the edge that went wrong. The charges add up to
-    the edges lost or added over the periods.
+    A short period went wrong at its end, where an edge came early. A long one went wrong when its
+    edge failed to come, before the tap edge after its Nth. The charges add up to the edges lost or
+    added over the periods.
     """
     starts = _edges(starts, "starts")
     ends = _edges(ends, "ends")
-    errors = np.abs(edge_errors(counts, n))
+    errors = edge_errors(counts, n)
     if not starts.size == ends.size == errors.size:
         raise ValueError(f"{errors.size} counts for {starts.size} periods")
+    taps = _edges(tap_edges, "tap_edges")
     times = measure._array(strike_times, "strike_times")
     order = np.argsort(times, kind="stable")
     charged = np.zeros(times.size, dtype=int)
-    for error, end in zip(errors, ends):
-        if error:
-            before = np.searchsorted(times[order], end) - 1
-            if before < 0:
-                raise ValueError(f"a period ending at {end:.4g} s is wrong before any strike")
-            charged[order[before]] += error
+    for error, start, end in zip(errors, starts, ends):
+        if error == 0:
+            continue
+        wrong = end
+        if error > 0:
+            wrong = taps[np.searchsorted(taps, start) + n]
+        before = np.searchsorted(times[order], wrong) - 1
+        if before < 0:
+            raise ValueError(f"the period from {start:.4g} s went wrong before any strike")
+        charged[order[before]] += abs(error)
     return charged
 
 
