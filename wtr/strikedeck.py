@@ -48,8 +48,8 @@ def tie():
 
 def lock_point(corner, folder, workers=1):
     """Band and control voltage for F_OUT on the oscillator deck, by the loop bench's search."""
-    band, _ = lockpoint.find_band(corner, folder, F_OUT, workers)
-    control, frequency = lockpoint.find_control(corner, folder, band, F_OUT, workers)
+    band, _ = lockpoint.find_band(corner, folder, f_out=F_OUT)
+    control, frequency = lockpoint.find_control(corner, folder, band, f_out=F_OUT, workers=workers)
     return LockPoint(band, control, frequency)
 
 
