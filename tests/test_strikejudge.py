@@ -82,6 +82,11 @@ def test_a_long_period_is_charged_to_the_last_strike_before_its_edge_failed():
     assert charged([16, 16, 17, 16, 16], [(2, 0.5), (2, 0.9), (4, 0.5)]) == [0, 1, 0]
 
 
+def test_wrong_periods_in_a_row_are_charged_to_the_strike_that_began_them():
+    # the second strike falls inside the second wrong period, yet the counter was already wrong
+    assert charged([16, 9, 10, 16, 16], [(1, 0.3), (2, 0.4), (4, 0.5)]) == [13, 0, 0]
+
+
 def test_charges_in_both_orders_of_the_errors():
     assert charged([16, 15, 16, 18, 14, 16], [(1, 0.5), (3, 0.5)]) == [1, 4]
     assert charged([16, 18, 14, 16, 15, 16], [(1, 0.5), (4, 0.5)]) == [4, 1]

@@ -55,11 +55,12 @@ def suspects(starts, ends, strike_times):
 
 
 def charged_edges(starts, ends, counts, n, strike_times, tap_edges):
-    """Edges lost or added charged to each strike, each wrong period to the strike nearest before it went wrong.
+    """Edges lost or added charged to each strike: each run of wrong periods to the strike that began it.
 
     A short period went wrong at its end, where an edge came early. A long one went wrong when its
-    edge failed to come, before the tap edge after its Nth. The charges add up to the edges lost or
-    added over the periods.
+    edge failed to come, before the tap edge after its Nth. A counter left wrong by a strike can
+    miscount the next period too, so wrong periods that follow one another are charged together.
+    The charges add up to the edges lost or added over the periods.
     """
     starts = _edges(starts, "starts")
     ends = _edges(ends, "ends")
@@ -70,16 +71,18 @@ def charged_edges(starts, ends, counts, n, strike_times, tap_edges):
     times = measure._array(strike_times, "strike_times")
     order = np.argsort(times, kind="stable")
     charged = np.zeros(times.size, dtype=int)
+    culprit = None
     for error, start, end in zip(errors, starts, ends):
         if error == 0:
+            culprit = None
             continue
-        wrong = end
-        if error > 0:
-            wrong = taps[np.searchsorted(taps, start) + n]
-        before = np.searchsorted(times[order], wrong) - 1
-        if before < 0:
-            raise ValueError(f"the period from {start:.4g} s went wrong before any strike")
-        charged[order[before]] += abs(error)
+        if culprit is None:
+            wrong = end if error < 0 else taps[np.searchsorted(taps, start) + n]
+            before = np.searchsorted(times[order], wrong) - 1
+            if before < 0:
+                raise ValueError(f"the period from {start:.4g} s went wrong before any strike")
+            culprit = order[before]
+        charged[culprit] += abs(error)
     return charged
 
 
