@@ -52,9 +52,10 @@ def test_pfd_nodes_are_one_way_and_one_flip_flop_stands_for_both():
 
 def test_bias_nodes_include_the_pump_biases_in_both_polarities():
     pairs = pfdstrike.bias_pairs(sp.netlist(), BIAS_NETS)
-    for node in ("pbias_a", "nbias_a", "pbias_b", "nbias_b", "xbias.pm"):
+    for node in ("pbias_a", "nbias_a", "xbias.pm"):
         assert (node, "rise") in pairs and (node, "fall") in pairs
     assert ("xbias.kx_a", "fall") in pairs and ("xbias.kx_a", "rise") not in pairs
+    assert len(pairs) == 7
 
 
 def test_schedule_takes_the_instants_in_turn_and_refuses_repeats():
@@ -81,7 +82,7 @@ def test_plan_puts_each_group_in_runs_of_its_own():
     runs = pfdstrike.plan(sp.netlist(), 3, 1)
     assert len(runs) == 4
     assert [{strike.group for strike in run} for run in runs] == [{"pfd"}] * 3 + [{"bias"}]
-    assert sum(len(run) for run in runs) == 40 + 19
+    assert sum(len(run) for run in runs) == 40 + 7
 
 
 @pytest.mark.parametrize("window", [2, 10])

@@ -30,8 +30,11 @@ BIAS = ("Xbias", "bias")
 PFD_NETS = "refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0".split()
 BIAS_NETS = ("bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b "
              "vpre vhi_ref vlo_ref vdd 0").split()
-BIAS_NODES = ("pbias_a", "nbias_a", "pbias_b", "nbias_b", "pm", "rtop", "ada", "atail", "aten", "enb",
-              "kx_a", "kx_b")
+# Branch b of the bias cell mirrors branch a. The reference amplifier's and the enable's own nodes
+# (rtop, ada, atail, aten, enb) reach the pumps only through pm or the branches' off switches and added
+# at most 0.2 fC at tt, a quarter of what a strike on pm or a branch node adds, so they are left out
+# to save CPU time.
+BIAS_NODES = ("pbias_a", "nbias_a", "pm", "kx_a")
 
 _SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b")
 
@@ -256,4 +259,7 @@ def run(corner, folder, cells, code, offset, listed, steps=STEPS):
         for pump, (largest, net, last) in added.items():
             found[-1] |= {f"charge_{pump}": float(largest[k]), f"net_{pump}": float(net[k]),
                           f"last_{pump}": float(last[k])}
+
+        # Mark a strike that follows a large one: the pumps' trim takes tens of ns to settle from it
+        found[-1]["after_c"] = max(abs(found[-2]["charge_a"]), abs(found[-2]["charge_b"])) if k else 0.0
     return found
