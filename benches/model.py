@@ -233,7 +233,8 @@ def measure_blocks(corner, folder, pieces):
 
 def report_struck(struck):
     for hit in struck:
-        after = f" (follows one of {hit['after_c'] * 1e15:.1f} fC)" if hit["after_c"] > UPSET_C else ""
+        after = (f" (within {pfdstrike.TRIM_SETTLE * 1e9:g} ns of one of {hit['after_c'] * 1e15:.1f} fC)"
+                 if hit["after_c"] > UPSET_C else "")
         say(f"{hit['group']} strike {hit['node']} {hit['polarity']} {hit['instant_s'] * 1e9:+.2f} ns from the "
             f"reference edge: added {hit['charge_a'] * 1e15:+.4f} fC on pump a, {hit['charge_b'] * 1e15:+.4f} fC "
             f"on pump b at most; {hit['net_a'] * 1e15:+.4f} and {hit['net_b'] * 1e15:+.4f} fC over the window, "

@@ -182,3 +182,16 @@ def test_garbled_runs_fail():
         pfdstrike.added_charges(t, i, v, c_out, bounds[::-1], 1, 2)
     with pytest.raises(ValueError):
         pfdstrike.added_charges(t, i, v, c_out, bounds + 10e-9, 1, 2)
+
+
+def test_a_strike_soon_after_a_large_one_is_marked_in_both_orders():
+    times = np.array([10e-9, 18e-9, 26e-9, 60e-9])
+    sizes = np.array([100e-15, 0.5e-15, 2e-15, 0.1e-15])
+    before = pfdstrike.largest_before(times, sizes)
+    assert before == pytest.approx([0.0, 100e-15, 100e-15, 2e-15])
+    before = pfdstrike.largest_before(times, sizes[[2, 1, 0, 3]])
+    assert before == pytest.approx([0.0, 2e-15, 2e-15, 100e-15])
+    with pytest.raises(ValueError):
+        pfdstrike.largest_before(times[::-1], sizes)
+    with pytest.raises(ValueError):
+        pfdstrike.largest_before(times, sizes[:3])

@@ -22,6 +22,9 @@ CLEAN_CYCLES = 3
 # and the pump's trim recover, and swings back over the next fifteen.
 WINDOW = {"pfd": 2, "bias": 10}
 
+# A strike within this time of a large one carries some of its tail
+TRIM_SETTLE = 40e-9
+
 STEPS = (6e-12, 5e-12, 4e-12, 2.5e-12)
 DATA_NAMES = sp.DATA_NAMES
 
@@ -31,9 +34,9 @@ PFD_NETS = "refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0".split()
 BIAS_NETS = ("bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b "
              "vpre vhi_ref vlo_ref vdd 0").split()
 # Branch b of the bias cell mirrors branch a. The reference amplifier's and the enable's own nodes
-# (rtop, ada, atail, aten, enb) reach the pumps only through pm or the branches' off switches and added
-# at most 0.2 fC at tt, a quarter of what a strike on pm or a branch node adds, so they are left out
-# to save CPU time.
+# (rtop, ada, atail, aten, enb) act on the pumps only through pm or the branch nodes, and a run at
+# tt found them adding about 0.2 fC at most, no more than a strike on pm, so they are left out to
+# save CPU time.
 BIAS_NODES = ("pbias_a", "nbias_a", "pm", "kx_a")
 
 _SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b")
@@ -252,14 +255,27 @@ def run(corner, folder, cells, code, offset, listed, steps=STEPS):
     times = strike_times(offset, [strike.instant for strike in listed], window)
     added = {pump: added_charges(t, w[f"ihold_{pump}"], w[f"vctrl_{pump}"], c_out, bounds, len(listed), window)
              for pump in ("a", "b")}
+    sizes = np.maximum(np.abs(added["a"][0]), np.abs(added["b"][0]))
+    before = largest_before(times, sizes)
     found = []
     for k, (strike, at) in enumerate(zip(listed, times)):
         found.append({"group": strike.group, "node": strike.node, "polarity": strike.polarity,
-                      "instant_s": strike.instant, "time_s": float(at)})
+                      "instant_s": strike.instant, "time_s": float(at), "after_c": float(before[k])})
         for pump, (largest, net, last) in added.items():
             found[-1] |= {f"charge_{pump}": float(largest[k]), f"net_{pump}": float(net[k]),
                           f"last_{pump}": float(last[k])}
-
-        # Mark a strike that follows a large one: the pumps' trim takes tens of ns to settle from it
-        found[-1]["after_c"] = max(abs(found[-2]["charge_a"]), abs(found[-2]["charge_b"])) if k else 0.0
     return found
+
+
+def largest_before(times, sizes, settle=TRIM_SETTLE):
+    """For each strike, the largest charge that an earlier strike within `settle` added, or 0.
+
+    The pumps' trim takes tens of ns to settle from a large added charge, so a strike soon after
+    one carries some of its tail.
+    """
+    times = measure._increasing(measure._array(times, "times"), "times")
+    sizes = measure._array(sizes, "sizes")
+    if sizes.size != times.size:
+        raise ValueError(f"{times.size} strike times against {sizes.size} charges")
+    return np.array([max((sizes[j] for j in range(k) if times[k] - times[j] < settle), default=0.0)
+                     for k in range(times.size)])
