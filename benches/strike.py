@@ -22,9 +22,9 @@ SPACING = 2e-9
 RUN_LENGTH = 125e-9
 STEPS = (4e-12, 3.5e-12, 2.5e-12, 1.5e-12)
 
-# At ff -40 C a 4 ps step collapses at the rings' first edges, so ff starts at 3.5 ps. A strike
-# on a0 there has collapsed 3.5 ps too; a run that collapses is rerun at the next step.
-FIRST_STEP = {"ff": 3.5e-12}
+# At ff -40 C a 4 ps step collapses at the rings' first edges, and 3.5 ps where some strikes land
+# (a0 at 1.8 ns, divider nodes past 100 ns), so ff starts at 2.5 ps rather than lose whole runs.
+FIRST_STEP = {"ff": 2.5e-12}
 
 # The lead-in holds two divider edges after release; strikes start just after the first
 LEAD_STOP = 6.5e-9
