@@ -245,11 +245,12 @@ def submit_strikes(submit, corner, folder, code, offset):
     """The packed PFD and bias strike runs on the static phase deck."""
     cells = staticphase.netlist()
     runs = pfdstrike.plan(cells, PFD_STRIKE_RUNS, BIAS_STRIKE_RUNS)
+    steps = spice.Steps(pfdstrike.STEPS)
     say(f"{sum(len(run) for run in runs)} PFD and bias strikes in {len(runs)} runs at {offset * 1e12:.2f} ps, "
         f"icp code {code}")
     for k, listed in enumerate(runs):
         submit(("struck", k), f"strike run {k} ({listed[0].group}, {len(listed)} strikes)", pfdstrike.run,
-               corner, folder / f"strike_{k}", cells, code, offset, listed)
+               corner, folder / f"strike_{k}", cells, code, offset, listed, steps)
 
 
 def parameter_file(corner, measured, noise=None, generator=None):

@@ -48,10 +48,11 @@ def main(argv):
     runs = pfdstrike.plan(cells, model_bench.PFD_STRIKE_RUNS, model_bench.BIAS_STRIKE_RUNS)
     say(f"corner {corner.name}: {sum(len(run) for run in runs)} strikes in {len(runs)} runs at "
         f"{offset * 1e12:.2f} ps, icp code {code}, {WORKERS} workers")
+    steps = spice.Steps(pfdstrike.STEPS)
     try:
         with ThreadPoolExecutor(WORKERS) as pool:
             found = list(pool.map(lambda item: pfdstrike.run(corner, folder / f"strike_{item[0]}", cells, code,
-                                                             offset, item[1]), enumerate(runs)))
+                                                             offset, item[1], steps), enumerate(runs)))
     except (spice.SimulationError, ValueError) as error:
         print(f"pfd_strike: {error}", file=sys.stderr)
         return 1
