@@ -1,6 +1,7 @@
 """Strike bench: listed strikes on the ring, divider and outbuf nodes"""
 
 import argparse
+import re
 import sys
 import time as clock
 from collections import namedtuple
@@ -56,8 +57,14 @@ def say(text):
 # Targets
 
 def cell_polarities(cells, name):
-    """{node: polarities} of the devices of one subcircuit of the netlist."""
-    return strikes.polarities("\n".join(nodes.subcircuits(cells)[name].devices))
+    """{node: polarities} of the devices of one subcircuit of the netlist.
+
+    signoff's netlist may define a cell twice (hinv, hnand2); each copy must be the same.
+    """
+    blocks = re.findall(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b", cells)
+    if not blocks or len({block.strip() for block in blocks}) != 1:
+        raise ValueError(f"{len(blocks)} differing definitions of subcircuit {name}")
+    return strikes.polarities("\n".join(nodes.subcircuits(blocks[0])[name].devices))
 
 
 def ring_targets(cells, band):

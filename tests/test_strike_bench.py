@@ -173,3 +173,10 @@ def test_the_detector_takes_no_edge_from_a_strike_on_divp_alone(tmp_path):
     assert found["divp_peak"] > 0.5 * corner.vdd
     assert found["dn_before"] < 0.1 * corner.vdd
     assert found["dn_after"] > 0.9 * corner.vdd
+
+
+def test_a_cell_given_twice_reads_once_and_differing_copies_fail():
+    ring = (Path(__file__).resolve().parent.parent / "spice" / "ringstage.sp").read_text()
+    assert bench.cell_polarities(ring + ring, "ringstage")["out"] == {"fall", "rise"}
+    with pytest.raises(ValueError):
+        bench.cell_polarities(ring + ring.replace("nfin=64", "nfin=32"), "ringstage")
