@@ -65,7 +65,10 @@ not built yet are listed in `signoff/pending`, which CI prints.
 | landing_margin (project) | at least 0 mV | 58.8 / 10.5 / 113.7 mV | model bench | model from the schematic's tables |
 | transistor_error (project) | at most 100 ps | 36.9 / 42.9 / 35.3 ps | loop bench, transistor run | schematic |
 | transistor_drift (project) | at most 2 ps | 0.42 / 0.12 / 1.14 ps | loop bench, transistor run, first 3 cycles | schematic |
-| strike_edges, strike_recovery | 0, at most 4 cycles | not built yet | strike bench | pending |
+| strike_edges | 0 | missed: 20 at tt with the twenty listed divider nodes; 35 at ss and 0 at ff with an earlier node list | strike bench, outside the sign-off run (see Strikes) | schematic, pending |
+| strike_recovery | at most 4 cycles | 0 / 0 / 0 cycles (largest period change 0.67 / 0.90 / 0.53 %) | strike bench, outside the sign-off run | schematic, pending |
+| pfd_strike (project) | at most 150 ps | missed: 564 / 652 / 706 ps | model bench, PFD strikes on the static phase deck (ss and ff from `benches/pfd_strike.py`) | model from the schematic's added charge, pending |
+| bias_strike (project) | at most 150 ps | 3.55 / 3.59 / 1.86 ps | as pfd_strike | model from the schematic's added charge |
 | flow_violations, flow_setup, flow_hold | | not built yet | flow script | pending |
 
 The run's verdict was SIGNOFF FAIL, for two reasons: the rows not built yet, which
@@ -97,6 +100,53 @@ started from its state, drawn by `benches/plot_lock.py`.
 from the model bench's tt parameters in the run above (schematic .noise and ISF), drawn by
 `benches/plot_noise.py`.
 
+## Strikes
+
+A strike is the specification's double exponential (tau_a 150 ps, tau_b 38 ps, 10 fC, a 41.8 uA
+peak) as a plain current source on one node (`wtr/strikes.py`). A strike on an NMOS drain pulls
+its node down and one on a PMOS drain pulls it up, so each node is struck in the polarities that
+its devices allow.
+
+The strike bench (`benches/strike.py`) holds the vco, the outbuf and the divider in open loop,
+with both filters and r_tie holding the controls at the corner's lock point for 4.0 GHz at N = 16
+(`wtr/strikedeck.py`). It strikes each ring node class of one stage at ten instants of the
+output period, and the twenty divider nodes of `tests/cases/divider_worst.txt` at five instants of
+the reference cycle, 2 ns apart in three runs. It counts the ring edges in each divider period at
+the divp and divn pair (an edge counts once both have crossed, as the PFD sees it) and at div_clk,
+and counts clk_out's cycles until its period is back within 5 % (`wtr/strikejudge.py`). All its
+figures are from the schematic.
+
+| corner | run | divider nodes | edges lost or added | recovery | largest period change (ring) |
+|---|---|---|---|---|---|
+| tt | `signoff sim ... strike --corner tt_0v70_25C` on commit 8fa98c5 | the listed twenty | 20 (xdiv.xf0.kn fall 11, xdiv.xfu.o4p rise 8) | 0 cycles | 0.67 % |
+| ss | direct run of commit 6d658cc, judged again by commit 7adc96e | an earlier list of twenty | 35 (xdiv.q0p rise, xdiv.xz2.o1n fall, divn fall) | 0 cycles | 0.90 % |
+| ff | direct run of commit bd12b87 | an earlier list of twenty | 0 | 0 cycles | 0.53 % |
+
+No ring strike moves a divider edge or clk_out's period by more than 0.9 %, and no divider strike
+moves clk_out. The divider's flip-flops lose or add edges: a strike toward a split pair's weak
+level (an n-node pulled down against its NMOS follower, a p-node pulled up against its PMOS
+follower) holds one half of the pair off for hundreds of picoseconds across a clock edge
+(`doc/failures.md`). strike_edges therefore stays in `signoff/pending`. The bench takes 57 CPU
+minutes at tt and about 87 at ff under load, against the 40 budgeted, so it is not yet part of the
+sign-off run, which must stay under 60 minutes.
+
+![clk_out period through a ring strike](doc/strike_tt.png)
+
+`doc/strike_tt.png`: clk_out's period through the ring strike that moved it most at tt (a0 rising
+at 0.39 of the output period) in the tt run above, as a change from the median period of the 2 ns
+before the strike, with the strike currents below. It is drawn by `benches/plot_strike.py` from
+that run's waveforms.
+
+The model bench strikes every PFD node and the bias nodes of branch a on the static phase deck
+(refbuf, PFD, both pumps, filters and r_tie, controls at mid window, ref and div at the lock
+offset) and turns the charge that each adds to the pumps into an output phase with the model at
+the corner (`wtr/pfdstrike.py`). A rising strike on the clear pair of the PFD's reference
+flip-flop (xpfd.xfu.kp) 0.1 ns before the reference edge sets it again for most of a cycle:
+about 120 fC on each pump, 564 / 652 / 706 ps against 150 ps. The bias nodes give at most 3.6 ps.
+A strike on a pump output, run on transistors with the filters and the ring in lock
+(`make pump-strike`, tt), moves the output by 25.83 ps against the model's 26.76 ps for the same
+strike, so the model's pump_strike figure holds.
+
 ## Getting started
 
 The project needs `signoff` (the sign-off command of this machine; read `signoff help`), ngspice
@@ -117,8 +167,11 @@ Other targets: `make bench BENCH=pfdcp CORNER=ss_0v665_125C` (one bench at one c
 `make osc` (the oscillator bench at the three corners), `make blocks` (the pump, bias and preset
 benches at the three corners), `make detector` (both pumps' net charge a cycle against the
 detector's offset at the three corners), `make wires2` (the whole sign-off run with doubled wire
-loads), `make divider-wires2` (the divider bench at ss with doubled wire loads) and `make noise`
-(the noise estimates at one corner).
+loads), `make divider-wires2` (the divider bench at ss with doubled wire loads), `make noise`
+(the noise estimates at one corner), `make crossings` (each block's shortest bench where the
+corners' ranges cross), `make divider-sweep` (every divider node struck, `CORNER=all` for the
+three corners), `make strike-outbuf` (the outbuf's own strike row at one corner) and
+`make pump-strike` (a pump-output strike on transistors at tt, against the model).
 
 ## Blocks
 
@@ -154,7 +207,8 @@ transistor instance draws its own threshold offset (`wtr/mismatch.py`, 15 mV sig
 |---|---|---|
 | osc (`benches/osc.py`) | vco and outbuf, clk_out into 50 fF, every code at 0.35 and 0.65 vdd, at -40 and 125 C of each corner | range_low, range_high, band_overlap |
 | twin (`benches/twin_start.py`) | the rings started from A = 111, B = 000 at 0.35 vdd, code 15, at -40 and 125 C of each corner | twin_start |
-| model (`benches/model.py`) | oscillator table by slow control sweeps at -40, 25 and 125 C, pump currents at the table's codes, detector lock offset and on-times, window and preset levels, noise (`wtr/noise.py`); then the model, and the RTL against the model in Icarus (cold lock at every N, four 100 us temperature ramps) | bandwidth_min, bandwidth_max, phase_margin, jitter, pump_strike_phase, pump_strike_settle, cold_lock, temperature_ramp, landing_margin |
+| model (`benches/model.py`) | oscillator table by slow control sweeps at -40, 25 and 125 C, pump currents at the table's codes, detector lock offset and on-times, window and preset levels, noise (`wtr/noise.py`); then the model, and the RTL against the model in Icarus (cold lock at every N, four 100 us temperature ramps) | bandwidth_min, bandwidth_max, phase_margin, jitter, pump_strike_phase, pump_strike_settle, cold_lock, temperature_ramp, landing_margin; with the PFD and bias strikes on the static phase deck, pfd_strike and bias_strike |
+| strike (`benches/strike.py`, outside the sign-off run for its CPU time) | vco, outbuf and divider with both filters at the lock point: ring node classes at ten instants, the twenty listed divider nodes at five | strike_edges, strike_recovery |
 | loop (`benches/loop.py`) | the macro running free to fit the settling run's ring, a settling run, ten reference cycles with every block on transistors, and the model against the settling run | lock rows, power, model_agreement, transistor_error, transistor_drift, reference_spur |
 | pfdcp (`benches/pfdcp.py`) | refbuf, PFD, both pumps, both filters, r_tie and bias at held controls; the zero-charge offset for 10 seeds at mid window and the three worst again at vlo and vhi | static_phase |
 | divider (`benches/divider.py`) | the divider clocked through the outbuf's tap with one 180 ps cycle in a burst, and the first period after div_rst, at every N from 10 to 16 | divider_count |
@@ -182,6 +236,7 @@ to the model bench.
 | fault | slip | caught by |
 |---|---|---|
 | `tests/faults/logic_running_count.patch` | the lock detector keeps its running count after a window with an error while unlocked in band-hold | logic bench (row logic_bench) |
+| `tests/faults/twin_wrong_node.patch` | ring B's first stage takes its twin input from a0, the twin of its own output, where the design takes a2 | twin bench (row twin_start): the rings no longer run in step at any corner or temperature, skew 38 to 87 ps against 2 % of the period |
 | `tests/faults/filter_c2_ratio.patch` | the filter's C2 is C1/6 where the design takes C1/30 | the model's loop analysis of the filter as drawn with the measured tt loop (`tests/test_filter_margin.py`, run as the fault's own command): phase margin 36 deg against 50 |
 
 The filter fault is checked by the model's linear analysis with the typical measured parameters,
@@ -217,8 +272,12 @@ into the run, and the ff job is the longest chain.
 Nothing analog is drawn on ASAP7: the run with doubled wire loads (`cwire` of 0.30 fF on every
 local net) stands in for layout. The table gives each row's worst figure over the three corners
 at 0.15 fF (the clean-clone run of commit 22fbb21) and at 0.30 fF (`make wires2` on commit
-71315b2, 48 minutes, SIGNOFF FAIL for the vwin bench at ss and the rows not built yet), with its margin to the limit, all from the schematic or
-from the model on figures measured on it.
+71315b2, 48 minutes, SIGNOFF FAIL for the vwin bench at ss and the rows not built yet), with its
+margin to the limit, all from the schematic or from the model on figures measured on it. The vwin
+bench read hi and lo 10 ps before the clock fell, while a decision within 0.6 mV of its trip was
+still passing through them; it now reads them just before the next edge, as the logic does 4 ns
+later, and gives 12.83 mV at ss with doubled wires (`signoff sim ... vwin --corner ss_0v665_125C
+-D wires=spice/wires2.sp` on commit aa5661b).
 
 | row | limit | 0.15 fF | margin | 0.30 fF | margin |
 |---|---|---|---|---|---|
@@ -249,7 +308,7 @@ from the model on figures measured on it.
 | divider_count | at most 0 | 0 | 0 | 0 | 0 |
 | bypass_pulse | at least 100 ps | 108.8 | 8.8 | 110.6 | 10.6 |
 | bypass_handover | at most 3 cycles | 2 | 1 | 2 | 1 |
-| vwin_offset | at most 15 mV | 14.01 | 0.99 | no figure: at ss the bench's hi and lo outputs disagreed with their comparators once in seeds 8 and 9 (12.64 at tt, 13.99 at ff) | |
+| vwin_offset | at most 15 mV | 14.01 | 0.99 | 13.99 (ff; 12.83 at ss with the bench of commit aa5661b, which reads hi and lo just before the next clock edge) | 1.01 |
 | landing_margin | at least 0 mV | 10.52 | 10.52 | 14.01 | 14.01 |
 | transistor_error | at most 100 ps | 42.85 | 57.15 | 38.04 | 61.96 |
 | transistor_drift | at most 2 ps | 1.143 | 0.857 | 1.005 | 0.995 |
@@ -257,6 +316,19 @@ from the model on figures measured on it.
 The control logic synthesises in Yosys with no
 latch and with its triplicated registers and voters kept (`tests/test_rtl.py`); its OpenROAD flow
 is not built yet (`signoff/pending`, flow).
+
+## Crossings
+
+`make crossings` runs each block's shortest bench where the corners' ranges cross: ss transistors
+at 0.665 V and -40 C, ff transistors at 0.665 V and 125 C, and the passives against the
+transistors (ss with R and C at 0.8 of nominal, ff with them at 1.2). The run of commit cfc1030
+(schematic, `doc/crossings.md`) holds every row of the twin, bypass, vwin and osc benches at every
+crossing; the least margins are 0.35 mV of vwin_offset at ss cold and 8.9 ps of bypass_pulse at ff
+with R and C at 1.2. static_phase is missed at both cold crossings, 142.86 ps at ss cold and
+151.80 ps at ff with R and C at 1.2, where the pump's trim loses its steering node. The divider
+bench stops at ff hot because div_rst crosses half supply twice at power-up, a fault of the bench;
+with its edges counted after 50 ps the divider counts every cycle. Both stand in
+`signoff/pending` (crossings).
 
 ## Design documents
 
@@ -266,3 +338,5 @@ is not built yet (`signoff/pending`, flow).
 - `doc/failures.md`: each design failure, its cause and its fix.
 - `doc/registers.md`: the APB register map of wtr_ctrl.
 - `doc/model.md`: the phase model and its bench.
+- `doc/crossings.md`: the crossings of the corners' ranges.
+- `doc/divider_sweep.md`: the divider strike sweep.

@@ -139,11 +139,29 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   about 1 mV low. Fix: each decision is judged on the control less the reference, both read 10 ps
   before its clock edge, and a cycle goes unjudged before each reference. The worst offsets moved
   from 11.9 to 12.7 mV (tt), 11.9 to 12.9 mV (ss) and 13.1 to 14.0 mV (ff).
-- **Window bench with doubled wire loads at ss (open).** With 0.30 fF on every net the vwin bench at
-  ss failed its port check: in seeds 8 and 9 the hi or lo output disagreed once with the comparator
-  that it follows when read. The offsets themselves were measured (12.6 mV at tt, 14.0 mV at ff).
-  The cause is not found yet; a slower output at ss 125 C with the heavier load, read before it
-  has resolved, is the first thing to look at.
+- **Window bench with doubled wire loads at ss.** With 0.30 fF on every net the vwin bench at ss
+  failed its port check: in seeds 8 and 9 the hi or lo output disagreed once with the comparator
+  that it follows. Cause: the bench read hi and lo 10 ps before the clock fell, while a decision
+  within about 0.6 mV of its trip was still passing through them (seed 8, comparator la: qla
+  crossed half supply 269 ps after the edge and lo 299 ps, read at 290 ps). Fix: each decision is
+  judged, and hi and lo read, 20 ps before the next edge, as the logic samples them 4 ns later;
+  the state before the clock falls only steers the bisection. ss with doubled wires gives 12.83 mV.
+- **Static phase at the cold crossings (open).** At ss transistors, 0.665 V and -40 C the static
+  phase bench reads 142.86 ps (seed 9 at vhi), and at ff transistors, -40 C, R and C at 1.2 it reads
+  151.80 ps (seed 10 at vlo), against 100 ps (`make crossings`, commit cfc1030). At ss cold pump A's
+  steering node sits at 0.043 V with the output at 0.332 V: DN's idle current exceeds UP's by more
+  than the trim removes, since its tail is one 2-fin device carrying 0.22 uA there, and DN's drain
+  swings about 0.3 V onto the output at every pulse, about 5 fC a cycle. At ff with R at 1.2 every
+  pump current falls by 1.2, both pumps lose their trim and the controls differ by 21.3 mV. A trim
+  resistor of 60 kOhm and a tail of 8 fins together bring the ss cold estimate on seed 9's deck to
+  71 ps, at about 2.3 uA a pump and a trim settling of 150 ns; this mend is not applied yet.
+- **Divider bench at ff, 0.665 V and 125 C (open, bench).** The bench stops with 5 releases and 5
+  resets for 4 values of N: the deck starts from zero and div_rst's first point, 0.334 V against a
+  0.3325 V threshold, crosses half supply twice in the first 4 ps. With div_rst's edges counted
+  after 50 ps the divider counts every cycle (worst path 100.4 ps). Mend: count div_rst's edges only
+  after its first driven edge.
+- **Divider at ss cold with doubled wires.** It counts every cycle, but its worst path with setup is
+  180.0 ps, no margin against the 180 ps short cycle (160.8 ps at the ss corner).
 - **Static phase bench: the enable edge collapsed the step at ff.** The bench driver's own edge on
   pfd_en collapsed the step at 6 and 4 ps. Fix: pfd_en through 1 kOhm like the other control bits.
 - **Static phase bench: DN set after the operating point.** With the detector enabled through the
@@ -244,7 +262,11 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
 - **Loop bench over its time budget (open).** The bench takes 29 to 35 minutes a corner against 30
   CPU minutes, nearly all of it in three macro transients at a 2.5 ps step (about 58 ms a time
   point for 896 devices). KLU made a free run 8 % faster, and the settling run collapses its step
-  at 10 ps, so neither was taken. The two free runs now run side by side.
+  at 10 ps, so neither was taken. The two free runs now run side by side, and so do the control
+  search's first two runs. The settling and transistor runs cannot overlap, since the transistor
+  run starts from the settling run's state. Running band codes ahead cost more CPU than it saved.
+  A 5 ps first step for the static phase bench at ff was tried and not taken: 9 of 42 runs still
+  collapsed at 5 ps, its CPU rose 26 % and its figures moved by up to 0.55 ps.
 - **Transistor run drifting at the start.** With the first pump the ff transistor run's error went
   2.3, 2.8, 6.3, 8.4, 9.6 ps over its first cycles (2.03 ps a cycle against 2 ps), with -3.0 fC of
   net charge in its first cycle. About -2 fC of it is the controls' share of the ring's start: at
@@ -318,3 +340,41 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   the step at every corner (each with the right sign in that run) and would catch any cycle before
   it that strays as far.
 
+
+## Strikes
+
+- **Divider flip-flops miscount after a single strike (open).** The strike bench at tt with the
+  twenty listed divider nodes (commit 8fa98c5) lost or added 20 edges: a falling strike on
+  xdiv.xf0.kn, the n-node of bit 0's clear pair, gave periods of 17 and 5 ring edges at both divp
+  and div_clk, and a rising strike on xdiv.xfu.o4p, a steering node of the terminal-count twin, a
+  period of 8. At ss, with an earlier list, a rising strike on xdiv.q0p 11 ps after a clock edge left
+  bit 0's output latch mid-rail (b0p 0.49 V, b0n 0.31 V at the next edge), and xdiv.xz2.o1n falling
+  gave a period of 20. The divider sweep at tt adds the steering nodes o3p and o2p of bits 0 and 1
+  and of the borrow flop z2, and z2's clear node kn. Cause: a split-output node's weak level is held
+  only by a follower (an NMOS pulling an n-node up, a PMOS pulling a p-node down), so a strike toward
+  that side holds one half of a pair off for hundreds of picoseconds; when that spans a clock edge,
+  the flip-flop takes a wrong state or settles mid-rail. A mend is in hand (attempt 1).
+- **A strike on divp alone is no edge for the PFD.** The sweep first ranked divp rising worst: the
+  strike lifts divp above 0.6 V, but the PFD takes divp and divn as a pair and DN stays off until the
+  real edge. The strike bench counts an edge at the pair only once both have crossed.
+- **PFD flip-flop set by a single strike (open).** A rising strike on xpfd.xfu.kp, the p-node of the
+  reference flip-flop's clear pair, 0.1 ns before the reference edge lets the UP pulse through, then
+  sets UP again 0.32 ns after the edge while the clock is high, until the next reset 3.85 ns later:
+  about 119 fC on each pump, 564 ps at tt (model bench on commit 876156c). At ss kn falling does the
+  same (652 ps), and with the clock high o1p, o2n and o4n set the flip-flop outright (about 97 fC
+  each); at ff only kp does (706 ps). The steering gates' clear and state do not hold against an
+  upset of one half of their pairs. A mend is in hand (attempt 1).
+- **Bias strikes act slowly.** A strike on a bias node rings through the pump trim for about 25
+  cycles, so a two-cycle window caught a third of its largest running charge. The bias strikes are
+  judged over ten cycles; the largest gives 3.6 ps.
+- **Strike deck step at ff.** The ff runs collapsed the step at 4 ps as the ring started and at
+  3.5 ps where some strikes land (a0 at 1.8 ns, divider nodes past 100 ns). The deck carries 5 fF on
+  each band bit and starts ff at 2.5 ps, which makes the ff bench cost about 87 CPU minutes.
+- **A strike source on an instance's port.** ngspice accepts a top-level source on a node inside an
+  instance (xdiv.xf1.o2p), but a port name such as xvco.xa0.out silently makes a new floating node.
+  The deck checks every strike node against the flattened circuit, and each run reads every strike's
+  charge and timing back from one current-sense source.
+- **Strike bench over its CPU budget.** The listed strikes take about 360 simulated ns a corner:
+  57 CPU minutes at tt under load (29 on a light machine) and about 87 at ff, against 40. The
+  outbuf's own row is 650 strikes, about 110 CPU minutes a corner. Both are outside the sign-off run
+  until they fit the CI time.
