@@ -16,7 +16,7 @@ cases of the second review of the plan are in `doc/design_review.rst`.
 | DR-4 | lock detector samples where a locked divider edge sits | counts read on the falling edge of clk_ref; loss of lock on a running error | logic bench cases "cold lock at N = 10, 13, 16", "drift steps up and down in lock", "one extra and one missing div_clk edge in lock" | pass |
 | DR-5 | r_tie too large; window watched one control | r_tie 10 kOhm; comparators on both controls | pfdcp bench prints `vctrl_diff_mv` over its seeds; vwin bench runs both controls 20 mV apart | both run at every corner |
 | DR-6 | the model needs oscillator data no bench measured | the model bench makes its own table (`wtr/osctable.py`) | the table at every corner; `tests/test_model_params.py::test_grid_point_is_returned_exactly` | runs at every corner; unit test passes |
-| DR-7 | temperature inversion at low supply | osc rows at -40 and 125 C of every corner | osc bench (range_low, range_high, band_overlap at both temperatures); `make crossings` | osc bench met; crossings run not made yet (pending) |
+| DR-7 | temperature inversion at low supply | osc rows at -40 and 125 C of every corner | osc bench (range_low, range_high, band_overlap at both temperatures); `make crossings` | osc bench met; `make crossings` on commit cfc1030 holds the osc rows at every crossing (least range_high 4.37 GHz at ss with R and C at 0.8) |
 | DR-8 | single upsets in the logic reach the loop | triplicated state and control outputs, voter last, kept through synthesis | logic bench cases "one copy of each triplicated register flipped" mid-search, mid-drift and in lock; `tests/test_rtl.py` (three copies and a voter for every register after synthesis, a voter last before every macro pin) | pass |
 | DR-9 | divider too slow at ss with split-output flops | dual-phase flip-flops, registered borrows and terminal count | divider bench (row divider_count) at every corner; the doubled-wire run by hand (`make divider-wires2`) | met at every corner; 160.8 ps worst path at ss with doubled wires |
 | DR-10 | static phase error from the reset loop and mismatch | on-time budget, current sources of at least 8 unit devices, replica bias | pfdcp bench (row static_phase) over 10 seeds at mid and the three worst at vlo and vhi | met: 83.2 / 59.8 / 85.6 ps; the pump's steering node now holds the detector's gain near its DC value (`benches/detector_curve.py`) |
@@ -24,7 +24,7 @@ cases of the second review of the plan are in `doc/design_review.rst`.
 | DR-12 | UP polarity at the pump's PMOS switch | PFD ends in an hinv giving up_bp | loop bench's transistor run, `sign_errors` (row lock_sign) | met |
 | DR-13 | divider clocked after the bypass mux | outbuf's div_tap ahead of the mux | logic bench cases "bypass entered and left" and "bypass entered with the ring stopped, then left" (a search after bypass locks) | pass |
 | DR-14 | preset through R1 into C1, too late | preset gates on the C1 nodes from BIAS on | the model bench prints `preset_settle_ns`; row cold_lock | runs at every corner |
-| DR-15 | bare bias nodes swing under a strike | at least 2.5 pF on each bias node | bias nodes in the strike list | strike bench not built yet (pending) |
+| DR-15 | bare bias nodes swing under a strike | at least 2.5 pF on each bias node | bias strikes on the static phase deck, judged by the charge that they add, in the model bench (row bias_strike) | 3.55 / 3.59 / 1.86 ps against 150 ps (model from the schematic) |
 | DR-16 | cold-lock budget left out the lock windows | recounted to 3.5 us | row cold_lock (model with the logic) | runs at every corner |
 | DR-17 | bypass exit, NDIV write while locked, missing macro ports | defined in the logic | logic bench cases "NDIV write while locked", "bypass entered and left", "reset asserted in LOCKED", "disable in LOCKED", "mode changes in lock" | pass |
 
@@ -35,10 +35,10 @@ cases of the second review of the plan are in `doc/design_review.rst`.
 | DR-18 | a band step lands inside the comparators' offsets, so drift hunts | comparator input pairs of 16 units and latch pairs of 8; no step back within 20 us; codes hold at an end and never wrap | vwin bench (row vwin_offset, 15 mV, the bound that the landing margin takes); model bench `landing_margin_mv` (row landing_margin); logic bench cases "lock at code 0 with the window flag set" and "drift steps up and down in lock" | met: vwin_offset 12.7 / 12.9 / 14.0 mV, landing margin and logic cases |
 | DR-19 | a reset or disable in LOCKED cuts a clk_out pulse | ring select cleared only while rc is low, and a ring-enable latch that closes only while rc is low | bypass bench (rows bypass_pulse, bypass_handover) at ten rc phases and with the ring parked; logic bench cases "reset asserted in LOCKED" and "disable in LOCKED" | met at every corner |
 | DR-20 | model agreement judged run artefacts, not the model | comparison from the settling run's third cycle, each run from its own final phase; lock offset from separate UP and DN on-times; icp from ICPTAB | loop bench `model_error_pct` (row model_agreement); `tests/test_model_compare.py::test_closed_form_second_order_step_is_reproduced` | met: 13.1 / 10.3 / 14.9 %, after the pump's steering node was held (30.0 % at ff before, doc/failures.md) |
-| DR-21 | a strike on the divider's CMOS copy reads as a slip | merge into div_clk sized for three times the strike's peak at ss (148 uA or more a device); loss of lock on a running error of two | logic bench case "one extra and one missing div_clk edge in lock"; the divider sweep judged at divp and div_clk | logic case passes; divider sweep not built yet (pending) |
-| DR-22 | CI time: the benches as sized need 75 to 165 minutes | CPU budget a bench, model table from slow sweeps at the lock bands, pfdcp at 10 seeds | the README's bench timing table | recorded in the README |
+| DR-21 | a strike on the divider's CMOS copy reads as a slip | merge into div_clk sized for three times the strike's peak at ss (148 uA or more a device); loss of lock on a running error of two | logic bench case "one extra and one missing div_clk edge in lock"; the divider sweep judged at divp and div_clk | logic case passes; `make divider-sweep` run at tt (`doc/divider_sweep.md`): divider nodes miscount at both outputs, so strike_edges stays pending; ss and ff sweeps not run |
+| DR-22 | CI time: the benches as sized need 75 to 165 minutes | CPU budget a bench, model table from slow sweeps at the lock bands, pfdcp at 10 seeds | the README's bench timing table; the strike bench timed before it was sized | recorded in the README; the strike bench (57 CPU minutes at tt, about 87 at ff) does not fit its 40 and stays outside the sign-off run (pending) |
 | DR-23 | `vctrl_diff_mv` means nothing in a run without mismatch | printed by the pfdcp bench for each seed | pfdcp bench | runs at every corner |
 | DR-24 | the behavioural ring loaded each control with 2 fF | the settling run loads each control with the ring's own gate capacitance | loop bench settling run | in the bench |
-| DR-25 | outbuf, PFD and bias nodes outside the listed strikes | rows of the project's own | strike bench | not built yet (pending) |
+| DR-25 | outbuf, PFD and bias nodes outside the listed strikes | rows of the project's own | PFD and bias strikes in the model bench (rows pfd_strike, bias_strike); the outbuf's row `make strike-outbuf` | bias met; pfd_strike missed (564 / 652 / 706 ps, pending); the outbuf row not run yet (pending, strike) |
 | DR-26 | the ten-cycle transistor run is not started in lock | the settling run's ring fitted to the free-running macro; the transistor run starts from the settling run's C1 voltages | loop bench rows transistor_error and transistor_drift | met: transistor_error 36.9 / 42.9 / 35.3 ps, transistor_drift 0.42 / 0.12 / 1.14 ps |
 | DR-27 | the divider's first period after div_rst is 15 whatever N is | q0 and the terminal count stored inverted, so the clear leaves the terminal state | divider bench `first_period_errors` at every N, counted in row divider_count | met at every corner |
