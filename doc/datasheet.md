@@ -130,6 +130,11 @@ unless marked model.
 | least phase margin (model) | 62.0 deg | 60.8 deg | 62.8 deg | model |
 | integrated jitter, 10 kHz to 125 MHz, worst N (model estimate) | 1.33 ps | 1.61 ps | 1.05 ps | model |
 | output phase moved by 10 fC on a pump (model) | 27.7 ps | 25.9 ps | 29.3 ps | model |
+| output phase moved by 10 fC on a pump, transistors (make pump-strike) | 25.8 ps | | | pump_strike |
+| output phase moved by a 10 fC strike on a PFD node (model from the added charge) | 564 ps | 652 ps | 706 ps | model, limit 150 ps, not met |
+| output phase moved by a 10 fC strike on a bias node (model from the added charge) | 3.6 ps | 3.6 ps | 1.9 ps | model |
+| clk_out cycles to recover after a listed strike, largest ring-strike period change | 0, 0.67 % | 0, 0.90 % | 0, 0.53 % | strike (outside the sign-off run) |
+| divider edges lost or added after the listed strikes | 20 | 35 (earlier node list) | 0 (earlier node list) | strike, limit 0, not met |
 | cold lock, band search included (model with the logic) | 2.62 us | 2.62 us | 2.62 us | model |
 | static phase error, worst of 10 seeds over the window | 83.2 ps | 59.8 ps | 85.6 ps | pfdcp |
 | reset-loop on-time, UP / DN | 67.7 / 73.9 ps | 79.1 / 86.3 ps | 54.6 / 60.1 ps | pfdcp |
@@ -142,6 +147,8 @@ unless marked model.
 | window comparator offset, worst of 10 seeds | 12.7 mV | 12.9 mV | 14.0 mV | vwin |
 | preset settling of the C1 nodes | 203 ns | 302 ns | 124 ns | model |
 
-Every local net carries 0.15 fF of wire load. Nothing analog is drawn on ASAP7. With doubled wire
-loads the divider's worst path at ss is 160.8 ps; the run of every row with doubled loads has not
-been made yet.
+Every local net carries 0.15 fF of wire load. Nothing analog is drawn on ASAP7. The README gives
+every row's figure and margin with doubled wire loads (0.30 fF), from `make wires2`, and the
+figures where the corners' ranges cross, from `make crossings`. The strike figures come from the
+runs that the README's Strikes section names, and `doc/strike_tt.png` shows clk_out's period
+through the ring strike that moved it most at tt.
