@@ -130,7 +130,7 @@ unless marked model.
 | least phase margin (model) | 62.0 deg | 60.8 deg | 62.8 deg | model |
 | integrated jitter, 10 kHz to 125 MHz, worst N (model estimate) | 1.33 ps | 1.61 ps | 1.05 ps | model |
 | output phase moved by 10 fC on a pump (model) | 27.7 ps | 25.9 ps | 29.3 ps | model |
-| output phase moved by 10 fC on a pump, transistors (make pump-strike) | 25.8 ps | | | pump_strike |
+| output phase moved by 10 fC on a pump, transistors (make pump-strike) | 25.8 ps | | | benches/pump_strike.py |
 | output phase moved by a 10 fC strike on a PFD node (model from the added charge) | 564 ps | 652 ps | 706 ps | model, limit 150 ps, not met |
 | output phase moved by a 10 fC strike on a bias node (model from the added charge) | 3.6 ps | 3.6 ps | 1.9 ps | model |
 | clk_out cycles to recover after a listed strike, largest ring-strike period change | 0, 0.67 % | 0, 0.90 % | 0, 0.53 % | strike (outside the sign-off run) |
