@@ -20,6 +20,10 @@ Nmp yp ap vdd vdd pmos_slvt nfin=2 l=21n    $ static clear, minimum split invert
 Nmpd yp yn vss vdd pmos_slvt nfin=2 l=21n
 Nmn yn an vss vss nmos_slvt nfin=2 l=21n
 Nmnu yn yp vdd vss nmos_slvt nfin=2 l=21n
+* A strike on kn cut the steering stacks for about 300 ps while the follower alone held it
+* high, so kn also gets a PMOS from the clear's p phase. A strike can then lift kn only while
+* the clear is held, when the output gates clear the flop as well.
+Nmk yn ap vdd vdd pmos_slvt nfin=6 l=21n    $ 129 uA at ss, drain at vdd/2: three strike peaks
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 .ends hdffdual_inv
