@@ -46,7 +46,9 @@ Cw_x x vss {cwire}
 Nmpa yp ap vdd vdd pmos_slvt nfin=4 l=21n   $ parallel pull-ups, 4 fins against the wire load
 Nmpb yp bp vdd vdd pmos_slvt nfin=4 l=21n
 Nmpc yp cp vdd vdd pmos_slvt nfin=4 l=21n
-Nmpd yp yn vss vdd pmos_slvt nfin=3 l=21n  $ pull-down follows yn
+* Size the follower at 8 fins, twice the pull-ups: it alone brings o2p and o3p low at the clock
+* edge, and with 3 fins a strike held o3p near 0.55 V through the high phase, so q kept its value.
+Nmpd yp yn vss vdd pmos_slvt nfin=8 l=21n  $ pull-down follows yn
 Nmna yn an x1 vss nmos_slvt nfin=6 l=21n    $ stack of three, 6 fins
 Nmnb x1 bn x2 vss nmos_slvt nfin=6 l=21n
 Nmnc x2 cn vss vss nmos_slvt nfin=6 l=21n
