@@ -20,6 +20,10 @@ Nmp yp ap vdd vdd pmos_slvt nfin=2 l=21n    $ static clear, minimum split invert
 Nmpd yp yn vss vdd pmos_slvt nfin=2 l=21n
 Nmn yn an vss vss nmos_slvt nfin=2 l=21n
 Nmnu yn yp vdd vss nmos_slvt nfin=2 l=21n
+* A strike on kn cut the steering stacks for about 300 ps while the follower alone held it
+* high, so kn also gets a PMOS from the clear's p phase. A strike can then lift kn only while
+* the clear is held, when the output gates clear the flop as well.
+Nmk yn ap vdd vdd pmos_slvt nfin=6 l=21n    $ 129 uA at ss, drain at vdd/2: three strike peaks
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 .ends hdffdual_inv
@@ -42,7 +46,9 @@ Cw_x x vss {cwire}
 Nmpa yp ap vdd vdd pmos_slvt nfin=4 l=21n   $ parallel pull-ups, 4 fins against the wire load
 Nmpb yp bp vdd vdd pmos_slvt nfin=4 l=21n
 Nmpc yp cp vdd vdd pmos_slvt nfin=4 l=21n
-Nmpd yp yn vss vdd pmos_slvt nfin=3 l=21n  $ pull-down follows yn
+* Size the follower at 8 fins, twice the pull-ups: it alone brings o2p and o3p low at the clock
+* edge, and with 3 fins a strike held o3p near 0.55 V through the high phase, so q kept its value.
+Nmpd yp yn vss vdd pmos_slvt nfin=8 l=21n  $ pull-down follows yn
 Nmna yn an x1 vss nmos_slvt nfin=6 l=21n    $ stack of three, 6 fins
 Nmnb x1 bn x2 vss nmos_slvt nfin=6 l=21n
 Nmnc x2 cn vss vss nmos_slvt nfin=6 l=21n
