@@ -434,7 +434,8 @@ def sweep(corner, workers, out, command, commit):
         return longer
 
     longer = rerun_alone(rerun, SPACING, "lone", LONE_STRIKES) if rerun else []
-    still = rerun_alone(longer, LONG_SPACING, "lone_long", 2) if longer else []
+    # One strike a run here: a strike that miscounts moves the phase of any strike after it
+    still = rerun_alone(longer, LONG_SPACING, "lone_long", 1) if longer else []
     if still:
         results.notes.append(f"{len(still)} strikes still miscount {LONG_SPACING} cycles on: their cycles are a floor")
 
