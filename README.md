@@ -126,7 +126,10 @@ No ring strike moves a divider edge or clk_out's period by more than 0.9 %, and 
 moves clk_out. The divider's flip-flops lose or add edges: a strike toward a split pair's weak
 level (an n-node pulled down against its NMOS follower, a p-node pulled up against its PMOS
 follower) holds one half of the pair off for hundreds of picoseconds across a clock edge
-(`doc/failures.md`). strike_edges therefore stays in `signoff/pending`. The bench takes 57 CPU
+(`doc/failures.md`). A PMOS restore on each flip-flop's kn and 8-fin followers on its steering
+p-nodes (commit 48d4923) clear the kn, o2p and o3p failures: the divider group at tt then loses
+16 edges, all from a falling strike on xdiv.s3, a static decode of N held by 1-fin devices.
+strike_edges therefore stays in `signoff/pending`. The bench takes 57 CPU
 minutes at tt and about 87 at ff under load, against the 40 budgeted, so it is not yet part of the
 sign-off run, which must stay under 60 minutes.
 

@@ -353,7 +353,17 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   and of the borrow flop z2, and z2's clear node kn. Cause: a split-output node's weak level is held
   only by a follower (an NMOS pulling an n-node up, a PMOS pulling a p-node down), so a strike toward
   that side holds one half of a pair off for hundreds of picoseconds; when that spans a clock edge,
-  the flip-flop takes a wrong state or settles mid-rail. A mend is in hand (attempt 1).
+  the flip-flop takes a wrong state or settles mid-rail. A strike on kn held it below half supply for
+  248 ps across a clock edge with only a 2-fin NMOS follower restoring it, and one on o3p held it
+  near 0.55 V through the clock's high phase with a 3-fin PMOS follower. Fix (spice/hdffdual.sp,
+  commit 48d4923): kn also gets a 6-fin PMOS gated by the clear's p phase (129 uA at ss, three strike
+  peaks; kn is static while the divider counts), and the steering gates' p-node followers grow from
+  3 to 8 fins, as much as the 180 ps path allows. The kn, o2p and o3p strikes then lose no edge,
+  alone or in the strike bench at tt; the divider's worst path at ss with doubled wires goes from
+  160.8 to 167.5 ps and its power rises by 20 uW. Still open: a falling strike on xdiv.s3, the
+  static decode of N for bit 3 (1-fin devices, a series 1-fin PMOS pull-up), holds it low across
+  the load edge and bit 3 loads wrong by 8, a 24-edge period. Sizing the static decodes s2, s3 and
+  n0b to three strike peaks is the next step.
 - **A strike on divp alone is no edge for the PFD.** The sweep first ranked divp rising worst: the
   strike lifts divp above 0.6 V, but the PFD takes divp and divn as a pair and DN stays off until the
   real edge. The strike bench counts an edge at the pair only once both have crossed.
