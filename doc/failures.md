@@ -373,7 +373,17 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   about 119 fC on each pump, 564 ps at tt (model bench on commit 876156c). At ss kn falling does the
   same (652 ps), and with the clock high o1p, o2n and o4n set the flip-flop outright (about 97 fC
   each); at ff only kp does (706 ps). The steering gates' clear and state do not hold against an
-  upset of one half of their pairs. A mend is in hand (attempt 1).
+  upset of one half of their pairs: the clear of the steering gates rests on kp alone, and kp's only
+  pull-down is its follower, which got it to 0.36 to 0.49 V during the clear against the strike's
+  tail. With the clock high o2 and o4 are held high by their first input alone, and a strike on
+  o1p, o2n or o4n opens a stack against a follower at cut-off. Attempt 1 (branch pfd-hard, commit
+  effbbd2, in spice/hdff.sp and spice/pfd.sp): both clear phases get a pull-up and a pull-down of
+  about two strike peaks, the set and clear steering gates a 6-fin PMOS holder on yn from their
+  first input's p phase, and the reset NAND is upsized to win back the on-time. The listed
+  strikes then add at most 0.06 fC at ss and tt (kp 121 fC before). A rising strike on o2p still
+  adds 12 fC, and on o2n, now reached by both device types, 8.7 fC at ss. The on-time grew from
+  67.7 / 73.9 to 70.5 / 75.5 ps at tt and the static phase bench read 101.38 ps against 100, so the
+  mend was not taken. The next attempt must keep the on-time or add less load on rp and rn.
 - **Bias strikes act slowly.** A strike on a bias node rings through the pump trim for about 25
   cycles, so a two-cycle window caught a third of its largest running charge. The bias strikes are
   judged over ten cycles; the largest gives 3.6 ps.
