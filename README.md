@@ -145,7 +145,9 @@ The model bench strikes every PFD node and the bias nodes of branch a on the sta
 offset) and turns the charge that each adds to the pumps into an output phase with the model at
 the corner (`wtr/pfdstrike.py`). A rising strike on the clear pair of the PFD's reference
 flip-flop (xpfd.xfu.kp) 0.1 ns before the reference edge sets it again for most of a cycle:
-about 120 fC on each pump, 564 / 652 / 706 ps against 150 ps. The bias nodes give at most 3.6 ps.
+about 120 fC on each pump, 564 / 652 / 706 ps against 150 ps. A first mend of the flip-flop took
+those strikes below 0.1 fC but lengthened the on-time until the static phase bench read 101.38 ps
+at tt, so it was not taken (`doc/failures.md`). The bias nodes give at most 3.6 ps.
 A strike on a pump output, run on transistors with the filters and the ring in lock
 (`make pump-strike`, tt), moves the output by 25.83 ps against the model's 26.76 ps for the same
 strike, so the model's pump_strike figure holds.
