@@ -1,0 +1,157 @@
+# Divider strike sweep
+
+The sweep strikes every node of the divider, in each polarity that its devices allow, at five
+instants of the reference cycle, and counts the ring edges in each divider period at divp and at
+div_clk. It is a schematic result on the strike deck, run outside CI with `make divider-sweep`. Its
+twenty worst node-polarity pairs at typical are the divider's listed strikes, which the strike
+bench reads from `tests/cases/divider_worst.txt`.
+
+## Deck
+
+The deck is the strike bench's own (`wtr/strikedeck.py`): both rings, the outbuf and the divider in
+open loop, with both filters charged to the corner's lock control for 4.0 GHz on the band that the
+loop bench's search finds, and N = 16. The divider is clocked through the outbuf's div_tap as in the
+macro, divp and divn load a detector flip-flop and div_clk carries 2 fF. Each strike is the
+double exponential of 10 fC (tau_a 150 ps, tau_b 38 ps) as a plain current source, which pulls the
+node down when an NMOS drain is struck and up when a PMOS drain is struck. All strike currents
+return through one sense source, and each run checks that every strike delivered its charge on
+time and that nothing else flowed.
+
+## Targets
+
+`wtr/nodes.py` walks the divider's netlist (the divider, hdffdual and its private gates, the
+divider's own gates and hinv) and lists every net that a transistor's drain or source reaches, by
+the name that ngspice gives it in the flattened deck (`xdiv.xf1.xn2.x1`). A port is the net of the
+level above, so each net is struck once, under its highest name (`xdiv.q3p` rather than
+`xdiv.xf3.qp`, and `div_clk` for the merge output). Nets that only gates reach are no targets.
+Nothing else is folded as symmetric: the flops hold different states, the twin terminal-count flops
+drive different loads, and the p and n sides of a split pair take strikes of opposite sign.
+
+The divider has 278 struck nets. Split-output nets are reached by one device type only, so they
+take one polarity, and seven static nets (the decodes of N, the merge into div_clk) take both:
+285 node-polarity pairs and 1425 strikes in all.
+
+## Schedule
+
+A strike on its own in each reference cycle would take 1425 cycles, 5.7 us of simulated time and
+about 11 CPU hours at tt (6.8 CPU s a simulated ns on one thread), so the sweep screens first.
+
+1. A clean run gives the divider's period at the corner (4006 ps at tt) and the time of its divp
+   edges. Instant j of a struck cycle lies j/5 of a period after the cycle's divp rising edge, so
+   the instants are 0.8 ns apart and fall at five different phases of the ring cycle.
+2. Screening packs five strikes into each cycle, one at each instant, on five different pairs far
+   apart in the netlist. Each pair is struck once at each instant over 285 cycles, in runs of 24
+   struck cycles followed by two clean ones.
+3. A period whose count is wrong at divp or at div_clk is charged to every strike in it and in the
+   period before. Each charged strike is rerun alone, followed by one clean cycle. A strike whose
+   count is still wrong at the next strike is rerun again with six clean cycles after it.
+4. The figures of a strike come from its lone rerun where it was charged, and from screening
+   otherwise. A strike in screening counted right in its own period and the next one, so its
+   figures are zero lost and added edges and zero cycles until right.
+
+Lone reruns start with the strike nearest before the end of each wrong period, then the next
+nearest, so that the strikes that set the count come first if a sweep is stopped. Runs that an
+earlier sweep finished with the same deck are read again rather than repeated. The sweep has no
+random input, so a rerun of the same commit gives the same figures.
+
+The disturbance figure is the struck node's excursion beyond its clean waveform, in volts: the
+highest level (rise) or lowest level (fall) within 0.75 ns of the strike, less that of the same
+node at the same instant in a clean period. It ranks the pairs that never miscount.
+
+## Running it
+
+```
+make divider-sweep                     # tt_0v70_25C, 4 workers
+make divider-sweep CORNER=all WORKERS=3
+```
+
+Each corner writes `build/divider_sweep/CORNER/results.csv` and `summary.txt`, which are rewritten
+after each run, so a stopped sweep leaves its state. At typical it also writes the worst list.
+
+| column | meaning |
+|---|---|
+| node, polarity | the struck net and the strike's sign (fall or rise) |
+| instant | 0 to 4, the planned fifth of the period |
+| phase | the strike's measured place in its divider period |
+| lost_divp, added_divp | ring edges lost or added at divp over the periods from the strike to the next one |
+| lost_clk, added_clk | the same at div_clk |
+| cycles | divider periods from the one holding the strike until the count is N at both outputs and stays so |
+| disturbance | the struck node's excursion beyond its clean waveform (V) |
+| source | screen, lone or lone_long |
+
+A strike on divp or divn alone is counted at divp even though the detector's split input would
+not take one side's move as an edge, so the divp figures are the harsher reading.
+
+The worst list ranks each pair by its worst instant: first by the edges lost or added at divp or
+at div_clk, then by the cycles until right, then by the disturbance.
+
+## Results
+
+The results below are for the divider of commit 347440a. The flip-flop has since been changed
+against strikes (a PMOS restore on the clear phase kn in 71778a5, an 8-fin follower on the steering
+p-nodes in 48d4923), so they describe the flop before those changes, and the sweep is to be run
+again on the present one.
+
+### tt_0v70_25C
+
+Run: `make divider-sweep CORNER=tt_0v70_25C WORKERS=4` on commit 347440a (schematic). The lock point
+is band 2 at 0.3267 V (3.999 GHz on the oscillator deck), and the divider period in the strike deck
+is 4006.1 ps. The twelve screening runs were made by the same command on commit 5b26c3f, whose lone
+reruns were set two clean cycles apart and would have taken about three hours. That sweep was
+stopped when screening ended. The sweep on 347440a read its twelve screening runs again (their
+decks are the same line for line, apart from the list of written vectors) and made the lone reruns.
+
+All 1425 strikes were judged. Screening found 16 wrong events in 9 of its 12 runs and charged 165
+strikes to them. Rerun alone, 9 strikes on 7 pairs miscount.
+
+| node | polarity | instants | lost / added at divp | lost / added at div_clk | cycles until right |
+|---|---|---|---|---|---|
+| `divp` | rise | 3, 4 | 16 / 0 | 0 / 0 | 2 |
+| `xdiv.xf0.kn` | fall | 2 | 11 / 0 | 11 / 0 | 2 |
+| `xdiv.xf2.o3p` | rise | 1 | 0 / 4 | 0 / 4 | 1 |
+| `xdiv.xz2.kn` | fall | 2 | 4 / 0 | 4 / 0 | 1 |
+| `xdiv.xz2.o2p` | rise | 2 | 4 / 0 | 4 / 0 | 1 |
+| `xdiv.xf1.o3p` | rise | 3 | 0 / 2 | 0 / 2 | 1 |
+| `xdiv.xf0.o3p` | rise | 1, 3 | 1 / 0 | 1 / 0 | 2 |
+| `xdiv.xf1.o3p` | rise | 3 | 0 / 2 | 0 / 2 | still wrong at the next strike |
+
+A strike on divp itself splits a divider period in two, whose counts add up to 16, so it reads as
+16 ring edges lost over two periods at divp and nothing at div_clk. The other pairs are nodes of the
+count and borrow flops (`xf0`, `xf1`, `xf2`, `xz2`) where the strike flips the stored state. The
+count is then off by 2, 3, 4 or 11 in one or two periods and is right again after the next load. No
+strike on div_clk, c1, c2, the clock and clear buffers or the static decodes miscounts. The worst
+recovery is 2 divider periods.
+
+`xdiv.xf1.o3p` rise at instant 3 added 2 edges at both outputs in its first lone rerun and was
+still wrong at the next strike. Its rerun with six clean cycles shared a run with another
+miscounting strike, which moved its phase from 0.60 to 0.41 of the period, and it counted right
+there. The results file keeps that later rerun, so the worst list of 347440a leaves the pair out.
+Commit 5df7c95 gives each longer rerun a run of its own.
+
+About half of the screening's wrong events did not come back when their strikes ran alone. Each
+came later in its run than an event that had moved the divider's phase by whole ring cycles, so its
+strikes met other counter states than those of the planned instants, which the lone reruns keep.
+
+The worst list (`tests/cases/divider_worst.txt`) names the six pairs that miscount in the results
+file, then the fourteen with the largest disturbance. These are the static decodes of N
+(`xdiv.s2`, `xdiv.s3` and `xdiv.n0b`, whose single-fin devices let a strike swing them about 1.1 V)
+and then flop and gate nodes that move 0.4 to 0.6 V.
+
+The machine carried 10 to 12 runs on its 8 cores. Screening (twelve runs of 110 ns) took 4240 s of
+wall time with four runs side by side. The lone reruns (22 runs, 1508 ns) took 5880 s and
+12990 CPU s, which is 8.6 CPU s a simulated ns.
+
+### ss_0v665_125C
+
+Run: `make divider-sweep CORNER=ss_0v665_125C WORKERS=3` on commit 347440a (schematic), started at
+02:56 UTC and stopped at 03:30 UTC. The lock point is band 0 at 0.3227 V, and the divider period in
+the strike deck is 4015.9 ps. The clean run counted 16 at both outputs. Six of the twelve screening
+runs finished (about 16 minutes each with three side by side), and three more were stopped
+unfinished. Every one of the six finished runs had wrong periods, and they charged 285 of their
+720 strikes, against 165 of 1425 at tt. No lone rerun was made, so no strike at ss has its own
+figures yet, and no pair is named as miscounting at this corner.
+
+### ff_0v735_m40C
+
+This corner was not run. The typical sweep held four cores until 02:55 UTC, and the slow corner
+took the time that was left.
