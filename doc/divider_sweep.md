@@ -146,7 +146,7 @@ wall time with four runs side by side. The lone reruns (22 runs, 1508 ns) took 5
 Run: `make divider-sweep CORNER=ss_0v665_125C WORKERS=3` on commit 347440a (schematic), started at
 02:56 UTC and stopped at 03:30 UTC. The lock point is band 0 at 0.3227 V, and the divider period in
 the strike deck is 4015.9 ps. The clean run counted 16 at both outputs. Six of the twelve screening
-runs finished (about 16 minutes each with three side by side), and three more were stopped
+runs finished (about 13 minutes each with three side by side), and three more were stopped
 unfinished. Every one of the six finished runs had wrong periods, and they charged 285 of their
 720 strikes, against 165 of 1425 at tt. No lone rerun was made, so no strike at ss has its own
 figures yet, and no pair is named as miscounting at this corner.
