@@ -35,7 +35,7 @@ cases of the second review of the plan are in `doc/design_review.rst`.
 | DR-18 | a band step lands inside the comparators' offsets, so drift hunts | comparator input pairs of 16 units and latch pairs of 8; no step back within 20 us; codes hold at an end and never wrap | vwin bench (row vwin_offset, 15 mV, the bound that the landing margin takes); model bench `landing_margin_mv` (row landing_margin); logic bench cases "lock at code 0 with the window flag set" and "drift steps up and down in lock" | met: vwin_offset 12.7 / 12.9 / 14.0 mV, landing margin and logic cases |
 | DR-19 | a reset or disable in LOCKED cuts a clk_out pulse | ring select cleared only while rc is low, and a ring-enable latch that closes only while rc is low | bypass bench (rows bypass_pulse, bypass_handover) at ten rc phases and with the ring parked; logic bench cases "reset asserted in LOCKED" and "disable in LOCKED" | met at every corner |
 | DR-20 | model agreement judged run artefacts, not the model | comparison from the settling run's third cycle, each run from its own final phase; lock offset from separate UP and DN on-times; icp from ICPTAB | loop bench `model_error_pct` (row model_agreement); `tests/test_model_compare.py::test_closed_form_second_order_step_is_reproduced` | met: 13.1 / 10.3 / 14.9 %, after the pump's steering node was held (30.0 % at ff before, doc/failures.md) |
-| DR-21 | a strike on the divider's CMOS copy reads as a slip | merge into div_clk sized for three times the strike's peak at ss (148 uA or more a device); loss of lock on a running error of two | logic bench case "one extra and one missing div_clk edge in lock"; the divider sweep judged at divp and div_clk | logic case passes; `make divider-sweep` run at tt (`doc/divider_sweep.md`): divider nodes miscount at both outputs, so strike_edges stays pending; ss and ff sweeps not run |
+| DR-21 | a strike on the divider's CMOS copy reads as a slip | merge into div_clk sized for three times the strike's peak at ss (148 uA or more a device); loss of lock on a running error of two | logic bench case "one extra and one missing div_clk edge in lock"; the divider sweep judged at divp and div_clk | logic case passes; `make divider-sweep` run at tt on the divider before its flip-flop mend (`doc/divider_sweep.md`): no strike on div_clk's merge miscounts, seven flip-flop pairs do at both outputs, so strike_edges stays pending; ss stopped half way, ff not run, and the sweep is not yet repeated on the mended flip-flop |
 | DR-22 | CI time: the benches as sized need 75 to 165 minutes | CPU budget a bench, model table from slow sweeps at the lock bands, pfdcp at 10 seeds | the README's bench timing table; the strike bench timed before it was sized | recorded in the README; the strike bench (57 CPU minutes at tt, about 87 at ff) does not fit its 40 and stays outside the sign-off run (pending) |
 | DR-23 | `vctrl_diff_mv` means nothing in a run without mismatch | printed by the pfdcp bench for each seed | pfdcp bench | runs at every corner |
 | DR-24 | the behavioural ring loaded each control with 2 fF | the settling run loads each control with the ring's own gate capacitance | loop bench settling run | in the bench |
