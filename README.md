@@ -133,6 +133,15 @@ strike_edges therefore stays in `signoff/pending`. The bench takes 57 CPU
 minutes at tt and about 87 at ff under load, against the 40 budgeted, so it is not yet part of the
 sign-off run, which must stay under 60 minutes.
 
+`make divider-sweep` strikes every divider node (278 nets, 285 node polarities) at five instants
+of the reference cycle on the same deck, screening them packed five to a cycle and rerunning alone
+every strike charged to a wrong period (`benches/divider_sweep.py`, `doc/divider_sweep.md`). At tt,
+on the divider before its flip-flop mend (commit 347440a, schematic), seven pairs miscount, all on
+the flip-flops' clear and steering nodes and on divp alone, which the PFD does not take as an edge;
+no strike on div_clk's merge does. Its twenty worst pairs are `tests/cases/divider_worst.txt`. The
+ss sweep was stopped half way and ff was not run, and the sweep has not yet been repeated on the
+mended flip-flop.
+
 ![clk_out period through a ring strike](doc/strike_tt.png)
 
 `doc/strike_tt.png`: clk_out's period through the ring strike that moved it most at tt (a0 rising

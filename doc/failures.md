@@ -398,3 +398,13 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   57 CPU minutes at tt under load (29 on a light machine) and about 87 at ff, against 40. The
   outbuf's own row is 650 strikes, about 110 CPU minutes a corner. Both are outside the sign-off run
   until they fit the CI time.
+- **A miscounting pair left out of the worst list.** In the tt divider sweep, xdiv.xf1.o3p rising
+  miscounts alone (2 edges added), but its longer rerun shared a run with another miscounting strike,
+  which moved its phase from 0.60 to 0.41 of the period, and the results kept that later run. Fix
+  (commit 5df7c95): each longer rerun gets a run of its own. tests/cases/divider_worst.txt of commit
+  347440a lacks that pair; the next sweep writes the list again.
+- **Screening errors that a lone strike does not repeat.** About half of the tt sweep's wrong periods
+  did not come back when their strikes ran alone. Each came later in its run than an earlier
+  miscount that had moved the divider's phase by whole ring cycles, so its strike landed at another
+  phase than planned. The lone reruns cover only the planned instants; this explanation is not
+  proven.
