@@ -94,6 +94,13 @@ noise: deps tools
 pump-strike: deps tools
 	WTR_CORNER=tt_0v70_25C $(PYTHON) benches/pump_strike.py
 
+# the PFD and bias strikes at one corner (outside CI): the model bench, then the strikes from its parameters
+.PHONY: pfd-strike
+pfd-strike: deps tools
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/pfd-strike/$(CORNER)/model
+	WTR_CORNER=$(CORNER) SIGNOFF_DIR=build/pfd-strike/$(CORNER) $(PYTHON) benches/pfd_strike.py \
+	  build/pfd-strike/$(CORNER)/model/spec/model/$(CORNER)/model/params.json
+
 # the outbuf's own strike row at one corner (outside CI): every merge, mux and select node
 .PHONY: strike-outbuf
 strike-outbuf: deps tools

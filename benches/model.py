@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import linear, noise as budget, params as parameters, strike  # noqa: E402
 from model.oscillator import Oscillator  # noqa: E402
 from tb import cosim  # noqa: E402
-from wtr import decks, loopblocks, noise as noise_runs, osctable, pfdstrike, spice, staticphase  # noqa: E402
+from wtr import decks, loopblocks, noise as noise_runs, osctable, spice  # noqa: E402
 from wtr.icptab import ICPTAB  # noqa: E402
 
 N_RANGE = range(10, 17)
@@ -28,13 +28,6 @@ RAMP_NS = (10, 16)
 NOISE_N = 16
 # The ring is at most this much slower at the other temperatures than at the corner's own
 TEMPERATURE_MARGIN = 1.5
-# Packed runs of the PFD's strikes and of the bias cell's
-PFD_STRIKE_RUNS = 3
-BIAS_STRIKE_RUNS = 2
-# Added charges converted by the model at every N: the largest sums and single charges
-CONVERTED = 3
-# A strike that follows one adding more than this carries some of its tail
-UPSET_C = 5e-15
 
 
 def say(text):
@@ -164,11 +157,6 @@ def measure_blocks(corner, folder, pieces):
                     continue
                 if key[0] != "mid":
                     other[key] = value
-
-                    # The strikes hold ref and div at the detector's lock offset, with its pump code
-                    if key == ("detector",):
-                        submit_strikes(submit, corner, folder, ICPTAB[bands[corner.temp][max(N_RANGE)]],
-                                       value["lock_offset_s"])
                     continue
                 temp = key[1]
                 mids[temp] = value
@@ -209,10 +197,6 @@ def measure_blocks(corner, folder, pieces):
            "f_mid_hz": [[float(f) for f in mids[temp]] for temp in TEMPS],
            "c_ctrl_f": other[("load",)]}
 
-    # Added charges of the PFD and bias strikes
-    struck = [hit for key in sorted(k for k in other if k[0] == "struck") for hit in other[key]]
-    report_struck(struck)
-
     # Pump and detector sections
     pump = loopblocks.pump_table(sorted(other[("pump", "up")]), other[("pump", "up")],
                                  other[("pump", "dn")], other[("pump", "both")])
@@ -227,30 +211,7 @@ def measure_blocks(corner, folder, pieces):
         "window": {"vlo_v": level["vlo_v"], "vhi_v": level["vhi_v"], "preset_v": v_preset,
                    "preset_ohm": level["preset_ohm"], "comparator_offset_v": COMPARATOR_OFFSET_V},
         "preset_settling_s": other[("settling",)],
-        "struck": struck,
     }
-
-
-def report_struck(struck):
-    for hit in struck:
-        after = (f" (within {pfdstrike.TRIM_SETTLE * 1e9:g} ns of one of {hit['after_c'] * 1e15:.1f} fC)"
-                 if hit["after_c"] > UPSET_C else "")
-        say(f"{hit['group']} strike {hit['node']} {hit['polarity']} {hit['instant_s'] * 1e9:+.2f} ns from the "
-            f"reference edge: added {hit['charge_a'] * 1e15:+.4f} fC on pump a, {hit['charge_b'] * 1e15:+.4f} fC "
-            f"on pump b at most; {hit['net_a'] * 1e15:+.4f} and {hit['net_b'] * 1e15:+.4f} fC over the window, "
-            f"{hit['last_a'] * 1e15:+.4f} and {hit['last_b'] * 1e15:+.4f} fC in its last cycle{after}")
-
-
-def submit_strikes(submit, corner, folder, code, offset):
-    """The packed PFD and bias strike runs on the static phase deck."""
-    cells = staticphase.netlist()
-    runs = pfdstrike.plan(cells, PFD_STRIKE_RUNS, BIAS_STRIKE_RUNS)
-    steps = spice.Steps(pfdstrike.STEPS)
-    say(f"{sum(len(run) for run in runs)} PFD and bias strikes in {len(runs)} runs at {offset * 1e12:.2f} ps, "
-        f"icp code {code}")
-    for k, listed in enumerate(runs):
-        submit(("struck", k), f"strike run {k} ({listed[0].group}, {len(listed)} strikes)", pfdstrike.run,
-               corner, folder / f"strike_{k}", cells, code, offset, listed, steps)
 
 
 def parameter_file(corner, measured, noise=None, generator=None):
@@ -267,37 +228,13 @@ def parameter_file(corner, measured, noise=None, generator=None):
 
 # Model and co-simulation
 
-def converted(struck, group):
-    """The strikes of a group whose added charges the model converts."""
-    hits = [hit for hit in struck if hit["group"] == group]
-    if not hits:
-        raise ValueError(f"no {group} strike was run")
-    chosen = strike.largest_charges([(hit["charge_a"], hit["charge_b"]) for hit in hits], CONVERTED)
-    return [hits[k] for k in chosen]
-
-
-def strike_figure(group, chosen, cases):
-    """Print the worst excursion of a group's converted strikes, cases[n] holding them in order at N."""
-    pairs = [(case, hit) for n in sorted(cases) for case, hit in zip(cases[n], chosen, strict=True)]
-    case, hit = max(pairs, key=lambda pair: pair[0]["excursion_s"])
-    say(f"worst {group} strike: {hit['node']} {hit['polarity']} {hit['instant_s'] * 1e9:+.2f} ns from the "
-        f"reference edge, {hit['charge_a'] * 1e15:+.4f} fC on pump a and {hit['charge_b'] * 1e15:+.4f} fC on "
-        f"pump b, at N {case['n']}: excursion {case['excursion_s'] * 1e12:.2f} ps")
-    print(f"{group}_strike_ps = {case['excursion_s'] * 1e12:.2f}")
-
-
-def model_runs(params, path, folder, struck):
-    """Pump strikes at every N, the PFD and bias strikes' added charges at every N, cold lock at
-    every N and the temperature ramps, in parallel workers.
+def model_runs(params, path, folder):
+    """Pump strikes at every N, cold lock at every N and the temperature ramps, in parallel workers.
 
     A run that raises is kept as its error, so that the other runs still give their figures.
     """
     jobs = {}
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        for group in ("pfd", "bias"):
-            pairs = [(hit["charge_a"], hit["charge_b"]) for hit in converted(struck, group)]
-            for n in N_RANGE:
-                jobs[pool.submit(strike.charge_strikes, params, pairs, n)] = ("added", group, n)
         for n in N_RANGE:
             jobs[pool.submit(cosim.cold_lock, str(path), n, str(folder / f"cold_{n}"))] = ("cold", n)
         for n in RAMP_NS:
@@ -312,7 +249,7 @@ def model_runs(params, path, folder, struck):
                 results[key] = future.result()
             except RuntimeError as error:
                 results[key] = error
-            if key[0] not in ("strike", "added"):
+            if key[0] != "strike":
                 say(f"{' '.join(f'{k:g}' if isinstance(k, float) else str(k) for k in key)}: {results[key]}")
     return results
 
@@ -383,7 +320,7 @@ def main():
     print(f"jitter_rms_ps = {jitter['jitter_rms_ps']:.3f}")
 
     # Pump strikes, cold lock and temperature ramps with the logic
-    results = pieces.run("strikes and co-simulation", model_runs, params, path, folder, measured["struck"])
+    results = pieces.run("strikes and co-simulation", model_runs, params, path, folder)
     # A loop that never locks is a result: its figure is left out and its row fails unmeasured
     failed = {key: value for key, value in results.items() if isinstance(value, Exception)}
     for key, error in failed.items():
@@ -393,11 +330,6 @@ def main():
         strikes = [results[("strike", n)] for n in N_RANGE]
         print(f"pump_strike_ps = {max(s['pump_strike_ps'] for s in strikes):.2f}")
         print(f"pump_strike_residual_ps = {max(s['pump_strike_residual_ps'] for s in strikes):.3g}")
-    for group in ("pfd", "bias"):
-        if any(key[:2] == ("added", group) for key in failed):
-            continue
-        strike_figure(group, converted(measured["struck"], group),
-                      {n: results[("added", group, n)] for n in N_RANGE})
     if not any(key[0] == "cold" for key in failed):
         cold = max((results[("cold", n)], n) for n in N_RANGE)
         say(f"slowest cold lock at N {cold[1]}")

@@ -19,10 +19,46 @@ model_bench = importlib.util.module_from_spec(_SPEC)
 _SPEC.loader.exec_module(model_bench)
 
 WORKERS = model_bench.WORKERS
+# Packed runs of the PFD's strikes and of the bias cell's
+PFD_STRIKE_RUNS = 3
+BIAS_STRIKE_RUNS = 2
+# Added charges converted by the model at every N: the largest sums and single charges
+CONVERTED = 3
+# A strike that follows one adding more than this carries some of its tail
+UPSET_C = 5e-15
 
 
 def say(text):
     print(f"# {text}", flush=True)
+
+
+def report_struck(struck):
+    for hit in struck:
+        after = (f" (within {pfdstrike.TRIM_SETTLE * 1e9:g} ns of one of {hit['after_c'] * 1e15:.1f} fC)"
+                 if hit["after_c"] > UPSET_C else "")
+        say(f"{hit['group']} strike {hit['node']} {hit['polarity']} {hit['instant_s'] * 1e9:+.2f} ns from the "
+            f"reference edge: added {hit['charge_a'] * 1e15:+.4f} fC on pump a, {hit['charge_b'] * 1e15:+.4f} fC "
+            f"on pump b at most; {hit['net_a'] * 1e15:+.4f} and {hit['net_b'] * 1e15:+.4f} fC over the window, "
+            f"{hit['last_a'] * 1e15:+.4f} and {hit['last_b'] * 1e15:+.4f} fC in its last cycle{after}")
+
+
+def converted(struck, group):
+    """The strikes of a group whose added charges the model converts."""
+    hits = [hit for hit in struck if hit["group"] == group]
+    if not hits:
+        raise ValueError(f"no {group} strike was run")
+    chosen = strike.largest_charges([(hit["charge_a"], hit["charge_b"]) for hit in hits], CONVERTED)
+    return [hits[k] for k in chosen]
+
+
+def strike_figure(group, chosen, cases):
+    """Print the worst excursion of a group's converted strikes, cases[n] holding them in order at N."""
+    pairs = [(case, hit) for n in sorted(cases) for case, hit in zip(cases[n], chosen, strict=True)]
+    case, hit = max(pairs, key=lambda pair: pair[0]["excursion_s"])
+    say(f"worst {group} strike: {hit['node']} {hit['polarity']} {hit['instant_s'] * 1e9:+.2f} ns from the "
+        f"reference edge, {hit['charge_a'] * 1e15:+.4f} fC on pump a and {hit['charge_b'] * 1e15:+.4f} fC on "
+        f"pump b, at N {case['n']}: excursion {case['excursion_s'] * 1e12:.2f} ps")
+    print(f"{group}_strike_ps = {case['excursion_s'] * 1e12:.2f}")
 
 
 def main(argv):
@@ -45,7 +81,7 @@ def main(argv):
 
     # Packed runs side by side
     cells = staticphase.netlist()
-    runs = pfdstrike.plan(cells, model_bench.PFD_STRIKE_RUNS, model_bench.BIAS_STRIKE_RUNS)
+    runs = pfdstrike.plan(cells, PFD_STRIKE_RUNS, BIAS_STRIKE_RUNS)
     say(f"corner {corner.name}: {sum(len(run) for run in runs)} strikes in {len(runs)} runs at "
         f"{offset * 1e12:.2f} ps, icp code {code}, {WORKERS} workers")
     steps = spice.Steps(pfdstrike.STEPS)
@@ -57,19 +93,19 @@ def main(argv):
         print(f"pfd_strike: {error}", file=sys.stderr)
         return 1
     struck = [hit for run in found for hit in run]
-    model_bench.report_struck(struck)
+    report_struck(struck)
     say(f"struck runs: {spice.simulator_cpu():.0f} s of simulator CPU, {clock.time() - begun:.0f} s")
 
     # Added charges into output phase at every N
     with ProcessPoolExecutor(WORKERS) as pool:
         jobs = {}
         for group in ("pfd", "bias"):
-            pairs = [(hit["charge_a"], hit["charge_b"]) for hit in model_bench.converted(struck, group)]
+            pairs = [(hit["charge_a"], hit["charge_b"]) for hit in converted(struck, group)]
             for n in model_bench.N_RANGE:
                 jobs[(group, n)] = pool.submit(strike.charge_strikes, params, pairs, n)
         cases = {key: job.result() for key, job in jobs.items()}
     for group in ("pfd", "bias"):
-        model_bench.strike_figure(group, model_bench.converted(struck, group),
+        strike_figure(group, converted(struck, group),
                                   {n: cases[(group, n)] for n in model_bench.N_RANGE})
     say(f"whole bench: {clock.time() - begun:.0f} s")
     return 0
