@@ -67,8 +67,8 @@ not built yet are listed in `signoff/pending`, which CI prints.
 | transistor_drift (project) | at most 2 ps | 0.42 / 0.12 / 1.14 ps | loop bench, transistor run, first 3 cycles | schematic |
 | strike_edges | 0 | missed: 20 at tt with the twenty listed divider nodes; 35 at ss and 0 at ff with an earlier node list | strike bench, outside the sign-off run (see Strikes) | schematic, pending |
 | strike_recovery | at most 4 cycles | 0 / 0 / 0 cycles (largest period change 0.67 / 0.90 / 0.53 %) | strike bench, outside the sign-off run | schematic, pending |
-| pfd_strike (project) | at most 150 ps | missed: 564 / 652 / 706 ps | model bench, PFD strikes on the static phase deck (ss and ff from `benches/pfd_strike.py`) | model from the schematic's added charge, pending |
-| bias_strike (project) | at most 150 ps | 3.55 / 3.59 / 1.86 ps | as pfd_strike | model from the schematic's added charge |
+| pfd_strike (project) | at most 150 ps | missed: 564 / 652 / 706 ps | PFD strikes on the static phase deck, `make pfd-strike` outside the sign-off run (tt in the model bench of commit 876156c, ss and ff from `benches/pfd_strike.py`) | model from the schematic's added charge, pending |
+| bias_strike (project) | at most 150 ps | 3.55 / 3.59 / 1.86 ps | as pfd_strike | model from the schematic's added charge, pending while outside the sign-off run |
 | flow_violations, flow_setup, flow_hold | | not built yet | flow script | pending |
 
 The run's verdict was SIGNOFF FAIL, for two reasons: the rows not built yet, which
@@ -149,10 +149,12 @@ at 0.39 of the output period) in the tt run above, as a change from the median p
 before the strike, with the strike currents below. It is drawn by `benches/plot_strike.py` from
 that run's waveforms.
 
-The model bench strikes every PFD node and the bias nodes of branch a on the static phase deck
+`make pfd-strike` strikes every PFD node and the bias nodes of branch a on the static phase deck
 (refbuf, PFD, both pumps, filters and r_tie, controls at mid window, ref and div at the lock
 offset) and turns the charge that each adds to the pumps into an output phase with the model at
-the corner (`wtr/pfdstrike.py`). A rising strike on the clear pair of the PFD's reference
+the corner (`benches/pfd_strike.py`, `wtr/pfdstrike.py`). In the model bench these runs added about
+20 CPU minutes a corner, which took the clean-clone CI past 60 minutes, so they run outside it.
+A rising strike on the clear pair of the PFD's reference
 flip-flop (xpfd.xfu.kp) 0.1 ns before the reference edge sets it again for most of a cycle:
 about 120 fC on each pump, 564 / 652 / 706 ps against 150 ps. A first mend of the flip-flop took
 those strikes below 0.1 fC but lengthened the on-time until the static phase bench read 101.38 ps
@@ -185,7 +187,8 @@ loads), `make divider-wires2` (the divider bench at ss with doubled wire loads),
 (the noise estimates at one corner), `make crossings` (each block's shortest bench where the
 corners' ranges cross), `make divider-sweep` (every divider node struck, `CORNER=all` for the
 three corners), `make strike-outbuf` (the outbuf's own strike row at one corner) and
-`make pump-strike` (a pump-output strike on transistors at tt, against the model).
+`make pump-strike` (a pump-output strike on transistors at tt, against the model) and
+`make pfd-strike` (the PFD and bias strikes at one corner).
 
 ## Blocks
 
@@ -221,7 +224,8 @@ transistor instance draws its own threshold offset (`wtr/mismatch.py`, 15 mV sig
 |---|---|---|
 | osc (`benches/osc.py`) | vco and outbuf, clk_out into 50 fF, every code at 0.35 and 0.65 vdd, at -40 and 125 C of each corner | range_low, range_high, band_overlap |
 | twin (`benches/twin_start.py`) | the rings started from A = 111, B = 000 at 0.35 vdd, code 15, at -40 and 125 C of each corner | twin_start |
-| model (`benches/model.py`) | oscillator table by slow control sweeps at -40, 25 and 125 C, pump currents at the table's codes, detector lock offset and on-times, window and preset levels, noise (`wtr/noise.py`); then the model, and the RTL against the model in Icarus (cold lock at every N, four 100 us temperature ramps) | bandwidth_min, bandwidth_max, phase_margin, jitter, pump_strike_phase, pump_strike_settle, cold_lock, temperature_ramp, landing_margin; with the PFD and bias strikes on the static phase deck, pfd_strike and bias_strike |
+| model (`benches/model.py`) | oscillator table by slow control sweeps at -40, 25 and 125 C, pump currents at the table's codes, detector lock offset and on-times, window and preset levels, noise (`wtr/noise.py`); then the model, and the RTL against the model in Icarus (cold lock at every N, four 100 us temperature ramps) | bandwidth_min, bandwidth_max, phase_margin, jitter, pump_strike_phase, pump_strike_settle, cold_lock, temperature_ramp, landing_margin |
+| pfd strikes (`benches/pfd_strike.py`, `make pfd-strike`, outside the sign-off run for its CPU time) | the model bench at the corner, then every PFD node and the bias nodes of branch a struck on the static phase deck, each added charge turned into output phase by the model | pfd_strike, bias_strike |
 | strike (`benches/strike.py`, outside the sign-off run for its CPU time) | vco, outbuf and divider with both filters at the lock point: ring node classes at ten instants, the twenty listed divider nodes at five | strike_edges, strike_recovery |
 | loop (`benches/loop.py`) | the macro running free to fit the settling run's ring, a settling run, ten reference cycles with every block on transistors, and the model against the settling run | lock rows, power, model_agreement, transistor_error, transistor_drift, reference_spur |
 | pfdcp (`benches/pfdcp.py`) | refbuf, PFD, both pumps, both filters, r_tie and bias at held controls; the zero-charge offset for 10 seeds at mid window and the three worst again at vlo and vhi | static_phase |

@@ -24,7 +24,7 @@ cases of the second review of the plan are in `doc/design_review.rst`.
 | DR-12 | UP polarity at the pump's PMOS switch | PFD ends in an hinv giving up_bp | loop bench's transistor run, `sign_errors` (row lock_sign) | met |
 | DR-13 | divider clocked after the bypass mux | outbuf's div_tap ahead of the mux | logic bench cases "bypass entered and left" and "bypass entered with the ring stopped, then left" (a search after bypass locks) | pass |
 | DR-14 | preset through R1 into C1, too late | preset gates on the C1 nodes from BIAS on | the model bench prints `preset_settle_ns`; row cold_lock | runs at every corner |
-| DR-15 | bare bias nodes swing under a strike | at least 2.5 pF on each bias node | bias strikes on the static phase deck, judged by the charge that they add, in the model bench (row bias_strike) | 3.55 / 3.59 / 1.86 ps against 150 ps (model from the schematic) |
+| DR-15 | bare bias nodes swing under a strike | at least 2.5 pF on each bias node | bias strikes on the static phase deck, judged by the charge that they add (row bias_strike, `make pfd-strike`, outside the sign-off run for its CPU time) | 3.55 / 3.59 / 1.86 ps against 150 ps (model from the schematic) |
 | DR-16 | cold-lock budget left out the lock windows | recounted to 3.5 us | row cold_lock (model with the logic) | runs at every corner |
 | DR-17 | bypass exit, NDIV write while locked, missing macro ports | defined in the logic | logic bench cases "NDIV write while locked", "bypass entered and left", "reset asserted in LOCKED", "disable in LOCKED", "mode changes in lock" | pass |
 
@@ -39,6 +39,6 @@ cases of the second review of the plan are in `doc/design_review.rst`.
 | DR-22 | CI time: the benches as sized need 75 to 165 minutes | CPU budget a bench, model table from slow sweeps at the lock bands, pfdcp at 10 seeds | the README's bench timing table; the strike bench timed before it was sized | recorded in the README; the strike bench (57 CPU minutes at tt, about 87 at ff) does not fit its 40 and stays outside the sign-off run (pending) |
 | DR-23 | `vctrl_diff_mv` means nothing in a run without mismatch | printed by the pfdcp bench for each seed | pfdcp bench | runs at every corner |
 | DR-24 | the behavioural ring loaded each control with 2 fF | the settling run loads each control with the ring's own gate capacitance | loop bench settling run | in the bench |
-| DR-25 | outbuf, PFD and bias nodes outside the listed strikes | rows of the project's own | PFD and bias strikes in the model bench (rows pfd_strike, bias_strike); the outbuf's row `make strike-outbuf` | bias met; pfd_strike missed (564 / 652 / 706 ps, pending); the outbuf row not run yet (pending, strike) |
+| DR-25 | outbuf, PFD and bias nodes outside the listed strikes | rows of the project's own | PFD and bias strikes on the static phase deck (rows pfd_strike, bias_strike, `make pfd-strike`); the outbuf's row `make strike-outbuf` | bias met; pfd_strike missed (564 / 652 / 706 ps, pending); the outbuf row not run yet (pending, strike) |
 | DR-26 | the ten-cycle transistor run is not started in lock | the settling run's ring fitted to the free-running macro; the transistor run starts from the settling run's C1 voltages | loop bench rows transistor_error and transistor_drift | met: transistor_error 36.9 / 42.9 / 35.3 ps, transistor_drift 0.42 / 0.12 / 1.14 ps |
 | DR-27 | the divider's first period after div_rst is 15 whatever N is | q0 and the terminal count stored inverted, so the clear leaves the terminal state | divider bench `first_period_errors` at every N, counted in row divider_count | met at every corner |
