@@ -76,7 +76,7 @@ def struck_run(corner, netlist, folder, band, icp, c1, edges, at, polarity, step
 
 
 def differential_shift(rise, fall, at, span=SPAN):
-    """(time after the strike, output shift) of each ring edge: half the lead of the rising strike's
+    """(time after the strike, output shift) of each ring edge: half the advance of the rising strike's
     edge over the falling one's, so that whatever both runs share cancels.
 
     The edges before `at` must agree, since the runs differ only in the strike.

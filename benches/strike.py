@@ -27,7 +27,7 @@ STEPS = (4e-12, 3.5e-12, 2.5e-12, 1.5e-12)
 # (a0 at 1.8 ns, divider nodes past 100 ns), so ff starts at 2.5 ps rather than lose whole runs.
 FIRST_STEP = {"ff": 2.5e-12}
 
-# The lead-in holds two divider edges after release; strikes start just after the first
+# The opening run holds two divider edges after release; strikes start just after the first
 LEAD_STOP = 6.5e-9
 FIRST_AFTER = 0.1e-9
 
@@ -143,7 +143,7 @@ def plan(groups, lead):
         length = placed[-1][2] * period if len(placed) > 1 else 0.0
         pieces = max(1, int(np.ceil(length / RUN_LENGTH)))
         for k, chunk in enumerate(np.array_split(np.arange(len(placed)), pieces)):
-            # Shift each run by whole periods, so every run starts striking just after the lead-in
+            # Shift each run by whole periods, so every run starts striking just after the opening run
             start = placed[chunk[0]][2] + OFFSET[group]
             shift = np.floor(start - (first - reference) / period)
             entries = [Entry(targets[placed[p][0]], placed[p][1],
