@@ -14,6 +14,8 @@ PERIOD = 250e-12
 SHORT = 180e-12
 EDGE = 20e-12
 HOLD = 2
+# div_rst's first driven edge comes half a cycle after two held cycles, 0.7 ns in
+POWER_UP = 0.2e-9
 
 # Gear from 3.5 ps: at ff -40 C the outbuf collapses a 4 ps step at the first ring edge
 MAX_STEPS = (3.5e-12, 2.5e-12, 1.5e-12)
@@ -31,6 +33,12 @@ SHORT_STATE = {10: 1, 11: 8, 12: 2, 13: 4, 14: 1, 15: 8, 16: 0}
 # Setup search on one flip-flop: offsets of the D edge before the clock edge
 SETUP_SPAN = (0.0, 80e-12)
 SETUP_STEPS = 6
+
+
+def driven(edges):
+    """Edges after the power-up. At 0.665 V and 125 C on ff devices div_rst's first point sits at
+    half supply, so the deck's start crossed it twice before any driven edge."""
+    return edges[edges > POWER_UP]
 
 
 def say(text):
@@ -139,8 +147,8 @@ def count_group(corner, group, folder):
 
     level = corner.vdd / 2
     taps = measure.crossings(t, w["div_tap"], level)
-    releases = measure.crossings(t, w["div_rst"], level, rising=False)
-    asserts = measure.crossings(t, w["div_rst"], level)
+    releases = driven(measure.crossings(t, w["div_rst"], level, rising=False))
+    asserts = driven(measure.crossings(t, w["div_rst"], level))
     asserts = asserts[asserts > releases[0]] if releases.size else asserts
     if releases.size != len(group) or asserts.size != len(group):
         raise spice.SimulationError(f"{name}: {releases.size} releases and {asserts.size} resets for {len(group)} N")

@@ -155,3 +155,10 @@ def test_garbled_data_file_fails(tmp_path):
     path.write_text("1e-12 0.1 1e-12 0.2\n2e-12 0.1 2e-12 0.3\n")
     with pytest.raises(spice.SimulationError):
         spice.read_wrdata(path, ["a", "b", "c"])
+
+
+def test_power_up_crossings_are_dropped():
+    edges = np.array([1e-12, 3e-12, 0.725e-9, 5.1e-9])
+    assert list(bench.driven(edges)) == [0.725e-9, 5.1e-9]
+    assert bench.driven(np.array([])).size == 0
+    assert list(bench.driven(edges[::-1])) == [5.1e-9, 0.725e-9]

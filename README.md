@@ -352,9 +352,11 @@ transistors (ss with R and C at 0.8 of nominal, ff with them at 1.2). The run of
 crossing; the least margins are 0.35 mV of vwin_offset at ss cold and 8.9 ps of bypass_pulse at ff
 with R and C at 1.2. static_phase is missed at both cold crossings, 142.86 ps at ss cold and
 151.80 ps at ff with R and C at 1.2, where the pump's trim loses its steering node. The divider
-bench stops at ff hot because div_rst crosses half supply twice at power-up, a fault of the bench;
-with its edges counted after 50 ps the divider counts every cycle. Both stand in
-`signoff/pending` (crossings).
+bench stopped at ff hot because div_rst crossed half supply twice at power-up, a fault of the bench.
+static_phase stands in
+`signoff/pending` (crossings). The bench now counts only driven div_rst edges, and the divider
+meets its row there (0 miscounts, worst path 103.4 ps, `signoff sim ... divider --corner
+ff_0v735_m40C --at vdd=0.665 --at temp=125` on the mended flip-flop).
 
 ## Design documents
 

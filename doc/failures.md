@@ -155,11 +155,12 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   pump current falls by 1.2, both pumps lose their trim and the controls differ by 21.3 mV. A trim
   resistor of 60 kOhm and a tail of 8 fins together bring the ss cold estimate on seed 9's deck to
   71 ps, at about 2.3 uA a pump and a trim settling of 150 ns; this mend is not applied yet.
-- **Divider bench at ff, 0.665 V and 125 C (open, bench).** The bench stops with 5 releases and 5
+- **Divider bench at ff, 0.665 V and 125 C.** The bench stopped with 5 releases and 5
   resets for 4 values of N: the deck starts from zero and div_rst's first point, 0.334 V against a
   0.3325 V threshold, crosses half supply twice in the first 4 ps. With div_rst's edges counted
-  after 50 ps the divider counts every cycle (worst path 100.4 ps). Mend: count div_rst's edges only
-  after its first driven edge.
+  after 50 ps the divider counts every cycle (worst path 100.4 ps). Fix: the bench counts div_rst's
+  edges only after 0.2 ns, before its first driven edge at 0.725 ns; the divider then meets its row
+  there with the mended flip-flop (0 miscounts, worst path 103.4 ps), and tt is unchanged (115.9 ps).
 - **Divider at ss cold with doubled wires.** It counts every cycle, but its worst path with setup is
   180.0 ps, no margin against the 180 ps short cycle (160.8 ps at the ss corner).
 - **Static phase bench: the enable edge collapsed the step at ff.** The bench driver's own edge on
