@@ -1,6 +1,5 @@
 """PFD and bias strikes at one corner, from a model parameter file of that corner"""
 
-import importlib.util
 import sys
 import time as clock
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
@@ -13,10 +12,8 @@ from model import params as parameters, strike  # noqa: E402
 from wtr import pfdstrike, spice, staticphase  # noqa: E402
 from wtr.icptab import ICPTAB  # noqa: E402
 
-# The model bench's script shares its name with the model package, so it is loaded from its path
-_SPEC = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-model_bench = importlib.util.module_from_spec(_SPEC)
-_SPEC.loader.exec_module(model_bench)
+# The model bench gives the lock bands, the range of N and its workers
+model_bench = spice.load_bench("model")
 
 WORKERS = model_bench.WORKERS
 # Packed runs of the PFD's strikes and of the bias cell's

@@ -1,6 +1,5 @@
 """Pump-output strike on transistors against the model"""
 
-import importlib.util
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -17,9 +16,7 @@ from wtr.icptab import icp_for  # noqa: E402
 from wtr.lockpoint import find_band, find_control  # noqa: E402
 
 # The loop bench builds the lock point and the transistor deck
-_SPEC = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-loop_bench = importlib.util.module_from_spec(_SPEC)
-_SPEC.loader.exec_module(loop_bench)
+loop_bench = spice.load_bench("loop")
 
 N = loop_bench.N
 T_REF = loop_bench.T_REF

@@ -45,3 +45,12 @@ def test_simulator_cpu_counts_finished_child_processes():
     subprocess.run(["python3", "-c", "sum(range(3000000))"], check=True)
     after = simulator.simulator_cpu()
     assert before >= 0 and after > before
+
+
+def test_load_bench_gives_the_script_as_a_module():
+    from wtr import spice
+    bench = spice.load_bench("divider")
+    assert bench.__name__ == "divider_bench"
+    assert bench.HOLD == 2
+    with pytest.raises(FileNotFoundError):
+        spice.load_bench("nokit_bench")

@@ -1,5 +1,6 @@
 """ngspice runs for the project's command benches."""
 
+import importlib.util
 import os
 import re
 import resource
@@ -203,3 +204,19 @@ def read_wrdata(path, names):
     keep = np.concatenate([[True], np.diff(data[:, 0]) > 0])
     data = data[keep]
     return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def load_bench(name):
+    """A bench script of benches/ as a module, for another bench that reuses its pieces.
+
+    The scripts are no package, and model.py shares its name with the model package, so each is
+    loaded from its path under the name NAME_bench.
+    """
+    path = ROOT / "benches" / f"{name}.py"
+    if not path.exists():
+        raise FileNotFoundError(f"no bench script {path}")
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
