@@ -54,3 +54,9 @@ def test_load_bench_gives_the_script_as_a_module():
     assert bench.HOLD == 2
     with pytest.raises(FileNotFoundError):
         spice.load_bench("nokit_bench")
+
+
+def test_print_cpu_gives_minutes(capsys, monkeypatch):
+    monkeypatch.setattr(spice, "simulator_cpu", lambda: 150.0)
+    spice.print_cpu(30.0)
+    assert capsys.readouterr().out.strip() == "cpu_min = 2.00"

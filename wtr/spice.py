@@ -155,6 +155,11 @@ def simulator_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def print_cpu(started=0.0):
+    """Print the bench's ngspice CPU time as a figure, in minutes since `started` (seconds)."""
+    print(f"cpu_min = {(simulator_cpu() - started) / 60:.2f}", flush=True)
+
+
 def run_stepped(make_deck, steps, folder, name="run", timeout=3600):
     """Run make_deck(max step in s) at each step in turn until one does not collapse its time step.
 
