@@ -258,7 +258,7 @@ def main():
     corner = spice.Corner.from_environment()
     folder = spice.workdir("model")
     pieces = Pieces()
-    started = clock.time()
+    started, start_cpu = clock.time(), spice.simulator_cpu()
     say(f"corner {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp:g} C, {WORKERS} workers")
 
     try:
@@ -338,6 +338,8 @@ def main():
         print(f"ramp_slips = {sum(results[key]['slips'] for key in results if key[0] == 'ramp')}")
 
     say(f"whole bench: {clock.time() - started:.0f} s wall")
+    # The co-simulation workers have ended by now, so their CPU time is in the figure too
+    spice.print_cpu(start_cpu)
     return 1 if crashed else 0
 
 

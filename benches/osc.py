@@ -277,7 +277,7 @@ def main():
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
     args = parser.parse_args()
 
-    begun = clock.monotonic()
+    begun, start_cpu = clock.monotonic(), spice.simulator_cpu()
     corner = spice.Corner.from_environment()
     header = spice.header(corner, args.temp)
     cells = spice.cells(["ringstage", "vco", "outbuf"])
@@ -339,6 +339,7 @@ def main():
     print(f"f_low_ghz = {min(freq[(low, code)] for code in CODES):.4f}")
     print(f"f_high_ghz = {max(freq[(high, code)] for code in CODES):.4f}")
     print(f"overlap_min_pct = {min(overlap_pct(freq, low, high)):.2f}")
+    spice.print_cpu(start_cpu)
     return 0
 
 

@@ -23,8 +23,10 @@ class Curve:
         self.shape = PchipInterpolator(grid, table.T, axis=0)
         self.slope = self.shape.derivative()
         self.low_slope, self.high_slope = self.slope(grid[0]), self.slope(grid[-1])
-        self.floor = FLOOR_SHARE * table.min()
+        self.floor = float(FLOOR_SHARE * table.min())
+        self.points = [float(x) for x in grid]
         self.weights = {}
+        self.blends = {}
 
     def _temperature_weights(self, temp_c):
         if temp_c not in self.weights:
@@ -38,16 +40,45 @@ class Curve:
             self.weights[temp_c] = weights
         return self.weights[temp_c]
 
+    def _blend(self, temp_c):
+        """Polynomial pieces and end slopes of the curve at temp_c, the temperatures' weights applied."""
+        if temp_c not in self.blends:
+            weights = self._temperature_weights(temp_c)
+            if len(self.blends) > 1000:
+                self.blends.clear()
+            pieces = (self.shape.c @ weights).T.copy()
+            self.blends[temp_c] = (pieces, [tuple(float(x) for x in row) for row in pieces],
+                                   float(self.low_slope @ weights), float(self.high_slope @ weights))
+        return self.blends[temp_c]
+
     def f(self, v, temp_c):
+        # Evaluate the weighted pieces directly: the sum over temperatures is linear, so it
+        # commutes with the cubic, and one Horner pass replaces an interpolator call per point.
+        pieces, rows, low_slope, high_slope = self._blend(temp_c)
+        grid = self.grid
+        if np.ndim(v) == 0:
+            return self._point(float(v), rows, low_slope, high_slope)
         v = np.asarray(v, dtype=float)
-        inside = np.clip(v, self.grid[0], self.grid[-1])
-        per_temp = self.shape(inside)
-        if np.any(v != inside):
-            per_temp = per_temp + np.where((v < self.grid[0])[..., None], self.low_slope, 0.0) * \
-                (v - inside)[..., None]
-            per_temp = per_temp + np.where((v > self.grid[-1])[..., None], self.high_slope, 0.0) * \
-                (v - inside)[..., None]
-        return np.maximum(per_temp @ self._temperature_weights(temp_c), self.floor)
+        inside = np.minimum(np.maximum(v, grid[0]), grid[-1])
+        index = np.minimum(np.searchsorted(grid, inside, side="right") - 1, len(grid) - 2)
+        dx = inside - grid[index]
+        a, b, c, d = pieces[index].T
+        f = ((a * dx + b) * dx + c) * dx + d
+        f = f + np.minimum(v - grid[0], 0.0) * low_slope + np.maximum(v - grid[-1], 0.0) * high_slope
+        return np.maximum(f, self.floor)
+
+    def _point(self, v, rows, low_slope, high_slope):
+        """f at one control, in plain floats."""
+        grid = self.points
+        inside = min(max(v, grid[0]), grid[-1])
+        index = len(grid) - 2
+        while index > 0 and inside < grid[index]:
+            index -= 1
+        a, b, c, d = rows[index]
+        dx = inside - grid[index]
+        f = ((a * dx + b) * dx + c) * dx + d
+        f += min(v - grid[0], 0.0) * low_slope + max(v - grid[-1], 0.0) * high_slope
+        return np.float64(max(f, self.floor))
 
     def gain(self, v, temp_c):
         v = np.asarray(v, dtype=float)

@@ -65,6 +65,8 @@ class Filters:
         root = np.sqrt(cap)
         rates, q = np.linalg.eigh(g / np.outer(root, root))
         self.rates = np.maximum(rates, 0.0)
+        self.safe_rates = np.where(self.rates > 0, self.rates, 1.0)
+        self.rate_list = [float(rate) for rate in self.rates]
         self.to_modes = q.T * root[None, :]
         self.input_to_modes = q.T / root[None, :]
         self.from_modes = q / root[:, None]
@@ -74,13 +76,33 @@ class Filters:
 
         decays holds (node current vector at the interval start, decay rate) pairs.
         """
-        taus = np.atleast_1d(np.asarray(taus, dtype=float))[:, None]
-        lam = self.rates[None, :]
-        z = np.exp(-lam * taus) * (self.to_modes @ x0)[None, :]
-        z = z + _phi(lam, taus) * (self.input_to_modes @ (current + self.source))[None, :]
+        taus = np.asarray(taus, dtype=float).reshape(-1, 1)
+        x = self.rates * taus
+        decay = np.exp(-x)
+
+        # The modes' rates are never negative, so _phi reduces to one division by a safe rate
+        small = np.abs(x) < 1e-9
+        phi = np.where(small, taus * (1 - 0.5 * x), -np.expm1(-x) / self.safe_rates)
+        z = decay * (self.to_modes @ x0) + phi * (self.input_to_modes @ (current + self.source))
         for vector, rate in decays:
-            z = z + np.exp(-lam * taus) * _phi(rate - lam, taus) * (self.input_to_modes @ vector)[None, :]
+            z = z + decay * _phi(rate - self.rates, taus) * (self.input_to_modes @ vector)
         return z @ self.from_modes.T
+
+    def state_after(self, x0, tau, current, decays=()):
+        """The state at one offset tau from x0, as propagate gives it."""
+        if decays:
+            return self.propagate(x0, [tau], current, decays)[0]
+
+        # Step the four modes in plain floats: at one offset, numpy's call overhead is most of the cost
+        tau = float(tau)
+        start = self.to_modes @ x0
+        drive = self.input_to_modes @ (current + self.source)
+        z = np.empty(4)
+        for k, rate in enumerate(self.rate_list):
+            x = rate * tau
+            phi = tau * (1 - 0.5 * x) if abs(x) < 1e-9 else -math.expm1(-x) / rate
+            z[k] = math.exp(-x) * start[k] + phi * drive[k]
+        return self.from_modes @ z
 
 
 class Loop:
@@ -235,8 +257,8 @@ class Loop:
                 low = tau
             if abs(error) < 1e-9 or high - low < 1e-17:
                 break
-            states = self.filters[bool(self.pre)].propagate(self.x, [tau], current, decays)
-            step = tau - error / max(self.frequency(states[0]), 1.0)
+            state = self.filters[bool(self.pre)].state_after(self.x, tau, current, decays)
+            step = tau - error / max(self.frequency(state), 1.0)
             tau = step if low < step < high else 0.5 * (low + high)
         return tau
 
@@ -391,7 +413,7 @@ class Loop:
                 divided = True
 
             # Step the filters and the ring
-            self.x = self.filters[bool(self.pre)].propagate(self.x, [tau], current, decays)[0]
+            self.x = self.filters[bool(self.pre)].state_after(self.x, tau, current, decays)
             if divided:
                 self.phase = self.div_target
                 self.div_target += self.n

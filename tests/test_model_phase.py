@@ -49,6 +49,21 @@ def test_filters_keep_charge_and_share_it(typical):
     assert 1 / sorted(filters.rates)[1] == pytest.approx(tau, rel=0.01)
 
 
+@pytest.mark.parametrize("preset", [False, True])
+def test_one_offset_matches_the_vector_form(typical, preset):
+    filters = Filters(typical, preset=preset)
+    x0 = np.array([0.30, 0.32, 0.40, 0.36])
+    current = np.array([25e-6, 0, -12e-6, 0])
+    for tau in (0.0, 1e-15, 3e-12, 4e-9, 50e-6):
+        np.testing.assert_allclose(filters.state_after(x0, tau, current),
+                                   filters.propagate(x0, [tau], current)[0], rtol=1e-12, atol=1e-15)
+
+    # A decaying term takes the vector form
+    decays = [(np.array([1e-4, 0, 0, 0]), 1 / 50e-12)]
+    np.testing.assert_array_equal(filters.state_after(x0, 1e-10, current, decays),
+                                  filters.propagate(x0, [1e-10], current, decays)[0])
+
+
 def test_preset_pulls_c1_to_its_level(typical):
     filters = Filters(typical, preset=True)
     x = filters.propagate(np.array([0.2, 0.2, 0.5, 0.5]), [2e-6], np.zeros(4))[0]
