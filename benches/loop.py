@@ -1,6 +1,7 @@
 """Closed loop at one corner: preset from block runs, a settling run, then ten cycles on transistors."""
 
 import json
+import re
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import compare, params as parameters  # noqa: E402
 from model.phase import run_cycles  # noqa: E402
-from wtr import decks, measure, spice  # noqa: E402
+from wtr import decks, measure, spice, stepbound  # noqa: E402
 from wtr.icptab import icp_for  # noqa: E402
 from wtr.lockpoint import find_band, find_control  # noqa: E402
 
@@ -32,8 +33,18 @@ GAIN_WINDOW = (0.75e-9, 3.5e-9)
 SIGN_DEADBAND = STEP_ERROR / 2
 COMPARATOR_OFFSET = 0.025
 
+# KLU for the transients; the decks run no .noise, which KLU breaks
+KLU = ".options klu"
+
 # The settling run has no ring or mux logic, so it takes a longer step than the whole loop
 SETTLE_STEPS = (6e-12, 4e-12, 2.5e-12)
+
+# The settling run holds that step only from EDGE_BEFORE ahead of each reference edge, rising
+# and falling, to EDGE_AFTER behind it, where the divider edge, the detector and the pump
+# pulses fall; the quiet time between takes up to QUIET_STEP.
+EDGE_BEFORE = 200e-12
+EDGE_AFTER = 400e-12
+QUIET_STEP = 50e-12
 
 # The ring in the macro runs 0.17 % faster at a 4 ps step than at 2.5 ps, and its period wanders
 # by 0.1 % at 4 ps, so the free runs and the transistor run start at 2.5 ps at every corner.
@@ -132,11 +143,10 @@ def tie_resistance(netlist):
 
 # Whole macro on transistors
 
-def macro_deck(corner, netlist, band, icp, c1, stop, data, step, edges=None, pumps=True):
+def macro_circuit(corner, netlist, band, icp, c1, edges=None, pumps=True):
     """The macro from the C1 voltages c1 = (a, b), vco_en at 0.1 ns, div_rst released at 1 ns."""
     c1a, c1b = c1
-    return "\n".join([
-        "* whole loop on transistors",
+    return [
         spice.header(corner), netlist, decks.DRIVER,
         "Vdd vdd 0 {vdd}",
         controls(band, icp),
@@ -150,8 +160,16 @@ def macro_deck(corner, netlist, band, icp, c1, stop, data, step, edges=None, pum
         "+ band_a0 band_a1 band_a2 band_a3 band_b0 band_b1 band_b2 band_b3 icp0 icp1 icp2 icp3",
         "+ bias_en vco_en pre pfd_en div_rst bypass vwin_clk vhi vlo vdd 0 wettwinring",
         "Cclk clk_out 0 50f", "Cdiv div_clk 0 2f",
-        f".ic v(xdut.vctrl_a)={c1a:.6f} v(xdut.vctrl_b)={c1b:.6f} v(xdut.c1node_a)={c1a:.6f} v(xdut.c1node_b)={c1b:.6f}",
-        decks.SOLVER,
+        f".ic v(xdut.vctrl_a)={c1a:.6f} v(xdut.vctrl_b)={c1b:.6f} v(xdut.c1node_a)={c1a:.6f} v(xdut.c1node_b)={c1b:.6f}"]
+
+
+def macro_deck(corner, netlist, band, icp, c1, stop, data, step, edges=None, pumps=True, nodeset=()):
+    """The macro's transient, its operating point started from the nodeset lines where given."""
+    return "\n".join([
+        "* whole loop on transistors",
+        *macro_circuit(corner, netlist, band, icp, c1, edges, pumps),
+        *nodeset,
+        decks.SOLVER, KLU,
         f".tran 2p {stop:.6e} 0 {step:.3e}",
         ".control", "run",
         f"wrdata {data} v(xdut.refp) v(xdut.divp) v(xdut.div_tap) v(xdut.vctrl_a) v(xdut.vctrl_b)"
@@ -159,20 +177,66 @@ def macro_deck(corner, netlist, band, icp, c1, stop, data, step, edges=None, pum
         ".endc", ".end", ""])
 
 
+# The C1 nodes and controls are set by each run's .ic, so their nodeset would contradict it
+HELD_NODES = ("xdut.vctrl_a", "xdut.vctrl_b", "xdut.c1node_a", "xdut.c1node_b")
+
+
+def nodeset_lines(text, held=HELD_NODES):
+    """.nodeset lines from ngspice wrnodev output (.ic v(node) = value), less the held nodes.
+
+    Device-internal nodes (names with #) can't be named in a deck, so they are left out.
+    """
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line, re.I)
+        if not match:
+            raise spice.SimulationError(f"not a node voltage line: {line!r}")
+        node, value = match[1], spice.number(match[2])
+        if "#" in node or node.lower() in held:
+            continue
+        lines.append(f".nodeset v({node})={value:.6g}")
+    if not lines:
+        raise spice.SimulationError("no node voltages to start from")
+    return lines
+
+
+def rest_point(corner, netlist, folder, band, icp, v):
+    """The macro's operating point with both C1 nodes at v, as .nodeset lines for its later runs.
+
+    The macro's operating point alone takes about half a minute of Newton iterations; started
+    from these voltages, each later run's converges in a few.
+    """
+    deck = "\n".join([
+        "* whole loop on transistors: operating point",
+        *macro_circuit(corner, netlist, band, icp, (v, v)),
+        decks.SOLVER, KLU,
+        # A transient of one step keeps the .ic of the C1 nodes, which a plain op would drop
+        ".tran 1p 1p",
+        ".control", "run", "wrnodev rest.ic", ".endc", ".end", ""])
+    spice.run(deck, folder, "rest", timeout=3600)
+    path = Path(folder) / "rest.ic"
+    if not path.exists():
+        raise spice.SimulationError(f"the operating point run wrote no {path}")
+    return nodeset_lines(path.read_text())
+
+
 MACRO_NAMES = ["refp", "divp", "div_tap", "vctrl_a", "vctrl_b", "c1node_a", "c1node_b", "idd"]
 
 
-def free_run(corner, netlist, folder, name, band, icp, v, steps, stop):
+def free_run(corner, netlist, folder, name, band, icp, v, steps, stop, nodeset=()):
     """Macro with the pumps off from the C1 voltage v: ring edges at div_tap and divider edges."""
     spice.run_stepped(lambda step: macro_deck(corner, netlist, band, icp, (v, v), stop, f"{name}.txt", step,
-                                              pumps=False),
+                                              pumps=False, nodeset=nodeset),
                       steps, folder, name, timeout=7200)
     t, w = spice.read_wrdata(folder / f"{name}.txt", MACRO_NAMES)
     divider = measure.crossings(t, w["divp"], corner.vdd / 2)
     return measure.crossings(t, w["div_tap"], corner.vdd / 2), divider[divider > 1.03e-9]
 
 
-def ring_fit(corner, netlist, folder, band, icp, v0, steps):
+def ring_fit(corner, netlist, folder, band, icp, v0, steps, nodeset=()):
     """Ring in the macro: frequency at v0 over the drift cycles, and the gain from a second run.
 
     The frequency is N ring cycles a divider period over the first DRIFT_CYCLES periods, the
@@ -185,7 +249,7 @@ def ring_fit(corner, netlist, folder, band, icp, v0, steps):
     runs = (("free0", v0, 1.03e-9 + (DRIFT_CYCLES + 0.5) * T_REF), ("free1", v1, GAIN_WINDOW[1] + 0.1e-9))
     with ThreadPoolExecutor(len(runs)) as pool:
         (taps, divider), (taps1, _) = pool.map(
-            lambda run: free_run(corner, netlist, folder, run[0], band, icp, run[1], steps, run[2]), runs)
+            lambda run: free_run(corner, netlist, folder, run[0], band, icp, run[1], steps, run[2], nodeset), runs)
     if len(divider) < DRIFT_CYCLES + 1:
         raise spice.SimulationError(f"free run: {len(divider)} divider edges by {runs[0][2] * 1e9:.2f} ns, "
                                     f"{DRIFT_CYCLES + 1} needed (the first is due within T_REF / 2 of div_rst)")
@@ -235,7 +299,13 @@ SETTLE_ORIGIN = 0.0
 SETTLE_FIRST_REF = SETTLE_ORIGIN + T_REF / 4 - SETTLE_ERROR
 
 
-def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step):
+def settle_spans():
+    """Spans around each reference edge, rising and falling, where the settling run holds its step."""
+    rising = SETTLE_FIRST_REF + T_REF * np.arange(SETTLE_CYCLES + 1)
+    return stepbound.windows(np.concatenate([rising, rising + T_REF / 2]), EDGE_BEFORE, EDGE_AFTER)
+
+
+def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step, osdi):
     stop = SETTLE_FIRST_REF + SETTLE_CYCLES * T_REF
     v0 = ring["v0"]
     vco = BEHAVIOURAL_VCO.format(ka=ring["ka"], kb=ring["kb"], v0=v0, n=N, f0=ring["f0"], t0=SETTLE_ORIGIN,
@@ -256,17 +326,20 @@ def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step):
         f"Rtie c1node_a c1node_b {{{r_tie:.6g}*rspread}}",
         "Xpreset pre vpre c1node_a c1node_b vdd 0 preset",
         vco,
+        *stepbound.deck_lines(settle_spans(), step, QUIET_STEP),
         f".ic v(vctrl_a)={v0:.6f} v(vctrl_b)={v0:.6f} v(c1node_a)={v0:.6f} v(c1node_b)={v0:.6f} v(xph)=0",
-        decks.SOLVER,
-        f".tran 2p {stop:.6e} 0 {step:.3e}",
-        ".control", "run",
+        decks.SOLVER, KLU,
+        f".tran 2p {stop:.6e} 0 {QUIET_STEP:.3e}",
+        ".control", stepbound.control_line(osdi), "run",
         f"wrdata {data} " + " ".join(f"v({name})" for name in SETTLE_NAMES),
         ".endc", ".end", ""])
 
 
 def settle(corner, netlist, folder, band, icp, ring, loads, r_tie):
     started = clock.time()
-    spice.run_stepped(lambda step: settle_deck(corner, netlist, band, icp, ring, loads, r_tie, "settle.txt", step),
+    osdi = stepbound.compile_model(folder)
+    spice.run_stepped(lambda step: settle_deck(corner, netlist, band, icp, ring, loads, r_tie, "settle.txt", step,
+                                               osdi),
                       SETTLE_STEPS, folder, "settle", timeout=7200)
     seconds = clock.time() - started
     say(f"settling run: {seconds:.0f} s")
@@ -382,14 +455,15 @@ def transistor_edges(first_div, record):
     return edges
 
 
-def transistors(corner, netlist, folder, band, icp, record, fit, ring, params, steps):
+def transistors(corner, netlist, folder, band, icp, record, fit, ring, params, steps, nodeset=()):
     level = corner.vdd / 2
     c1 = record["c1"]
     first_div = first_edge_at(fit, float(np.mean(c1)))
     edges = transistor_edges(first_div, record)
     stop = edges[-1] + T_REF / 2
     started = clock.time()
-    spice.run_stepped(lambda step: macro_deck(corner, netlist, band, icp, c1, stop, "loop.txt", step, edges),
+    spice.run_stepped(lambda step: macro_deck(corner, netlist, band, icp, c1, stop, "loop.txt", step, edges,
+                                              nodeset=nodeset),
                       steps, folder, "loop", timeout=7200)
     seconds = clock.time() - started
     say(f"transistor run: {seconds:.0f} s")
@@ -450,7 +524,7 @@ def transistors(corner, netlist, folder, band, icp, record, fit, ring, params, s
 
 
 def main():
-    begun = clock.time()
+    begun, start_cpu = clock.time(), spice.simulator_cpu()
     corner = spice.Corner.from_environment()
     folder = spice.workdir("loop")
     netlist = decks.netlist("refbuf", "pfd", "divider", "vco", "outbuf", "wettwinring")
@@ -461,8 +535,13 @@ def main():
     # Band, control and pump code on the oscillator deck
     started = clock.time()
     band, f_mid = find_band(corner, folder)
-    v0, f_osc = find_control(corner, folder, band, workers=2)
     icp = icp_for(band, band)
+
+    # Find the macro's operating point beside the control search, which then runs one deck at a time
+    with ThreadPoolExecutor(1) as pool:
+        rest = pool.submit(rest_point, corner, netlist, folder / "rest", band, icp, 0.5 * corner.vdd)
+        v0, f_osc = find_control(corner, folder, band, workers=1)
+        nodeset = rest.result()
     loads = gate_load(corner, folder / "gate_load", band, v0)
     print(f"preset_band = {band}")
     print(f"preset_icp = {icp}")
@@ -472,7 +551,7 @@ def main():
     say(f"oscillator deck: {clock.time() - started:.0f} s")
 
     # Ring as loaded in the macro; the rings are mirror images, so each control has half the gain
-    fit = ring_fit(corner, netlist, folder, band, icp, v0, steps)
+    fit = ring_fit(corner, netlist, folder, band, icp, v0, steps, nodeset)
     ring = {"v0": v0, "f0": fit["f0"], "ka": fit["k"] / 2, "kb": fit["k"] / 2}
     print(f"macro_f_ghz = {ring['f0'] / 1e9:.5f}")
     print(f"macro_offset_pct = {100 * (ring['f0'] / f_osc - 1):.3f}")
@@ -506,7 +585,7 @@ def main():
     # Whole loop on transistors
     # The run starts from the settling run's C1 voltages, lock offset and reference delay, so the
     # two can't run side by side. The settling run waits for the free runs in the same way, for its ring.
-    figures = transistors(corner, netlist, folder, band, icp, record, fit, ring, params, steps)
+    figures = transistors(corner, netlist, folder, band, icp, record, fit, ring, params, steps, nodeset)
     print(f"transistor_error_ps = {figures['transistor_error'] * 1e12:.2f}")
     print(f"transistor_drift_ps = {figures['transistor_drift'] * 1e12:.3f}")
     print(f"transistor_model_diff_ps = {figures['model_diff'] * 1e12:.2f}")
@@ -525,6 +604,7 @@ def main():
                        "model_error_s": figures["model"].tolist()},
     }, indent=1) + "\n")
     say(f"bench: {clock.time() - begun:.0f} s, {spice.simulator_cpu():.0f} s of ngspice CPU time")
+    spice.print_cpu(start_cpu)
 
 
 if __name__ == "__main__":

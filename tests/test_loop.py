@@ -168,6 +168,44 @@ def test_first_edge_moves_with_the_ring_speed():
     assert loop.first_edge_at(fit, 0.299) > 5.13e-9
 
 
+def test_settle_deck_holds_its_step_around_every_edge_only():
+    ring = {"v0": 0.33, "f0": 4e9, "ka": 3e9, "kb": 3e9}
+    corner = spice.Corner("tt_x", "tt", 0.7, 25, 1, 1)
+    deck = loop.settle_deck(corner, "", 2, 4, ring, (2e-14, 2e-14), 10e3, "settle.txt", 6e-12, "/x/stepbound.osdi")
+    assert "pre_osdi /x/stepbound.osdi\nrun" in deck
+    assert ".model bound_model stepbound unit=1e-12" in deck
+    assert f"{loop.SETTLE_FIRST_REF - loop.EDGE_BEFORE:.6e} 6 " in deck
+    assert re.search(r"(?m)^\.tran 2p \S+ 0 5\.000e-11$", deck)
+
+    # One span around each rising and each falling reference edge
+    spans = loop.settle_spans()
+    assert len(spans) == 2 * (loop.SETTLE_CYCLES + 1)
+    first = loop.SETTLE_FIRST_REF
+    assert spans[0] == pytest.approx((first - loop.EDGE_BEFORE, first + loop.EDGE_AFTER), abs=1e-18)
+    assert spans[1][0] == pytest.approx(first + T / 2 - loop.EDGE_BEFORE, abs=1e-18)
+
+
+WRNODEV = """* Intermediate Transient Solution
+* Circuit: * whole loop
+* Recorded at simulation time: 1e-12
+.ic v(vdd) = 0.7
+.ic v(xdut.vctrl_a) = 0.35
+.ic v(xdut.xvco.n1) = 0.123456789
+.ic v(n.xdut.xvco.xb2.ncp#di) = 0.2
+"""
+
+
+def test_nodeset_keeps_named_nodes_and_drops_held_and_internal_ones():
+    lines = loop.nodeset_lines(WRNODEV)
+    assert lines == [".nodeset v(vdd)=0.7", ".nodeset v(xdut.xvco.n1)=0.123457"]
+
+
+@pytest.mark.parametrize("text", ["", "* only a comment\n", ".ic v(a) = x\n", "v(a) = 0.3\n"])
+def test_nodeset_refuses_garbled_or_empty_input(text):
+    with pytest.raises(spice.SimulationError):
+        loop.nodeset_lines(text)
+
+
 def test_tie_resistance_is_read_from_the_macro():
     assert loop.tie_resistance("Xvco a b vco\nRtie c1node_a c1node_b {10k*rspread}\n") == 10e3
     assert loop.tie_resistance(spice.cells(["wettwinring"])) > 0
