@@ -1,6 +1,7 @@
 """Oscillator bench: vco and outbuf, clk_out frequency per band at the window ends."""
 
 import argparse
+import os
 import re
 import sys
 import time as clock
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from wtr import measure, spice  # noqa: E402
+from wtr import measure, spice, stepbound  # noqa: E402
 
 WINDOW = (0.35, 0.65)
 CODES = range(16)
@@ -19,7 +20,7 @@ SWEEP_CODES = (0, 7, 15)
 EN_RISE = 30e-12
 SKIP, AVERAGE = 5, 5
 STEPS_PER_CYCLE = 50
-WORKERS = 2
+WORKERS = int(os.environ.get("WTR_WORKERS", "2"))
 
 # Probe of code 0, which sets the first point's stop time and step
 PROBE_STOP = 2.5e-9
@@ -33,6 +34,17 @@ PROBE_DEFAULT = 0.3e-9
 STOP_CYCLES = 1.25 * (SKIP + AVERAGE + 1.5)
 PLANNED_CYCLES = 12.5
 SWEEP_START = 1.3
+
+# Stepped chains: every code of a share in one transient from one operating point. A code step
+# comes through the band drivers with STEP_EDGE edges; its first SETTLE rises are left out.
+# Each code runs for a period bound that grows by BOUND_GROWTH of code 0's period a code, over
+# the 0.12 that the bands grow by at every corner and temperature, and the step follows
+# STEP_GROWTH, under it. A code slower than its bound runs again on its own.
+SETTLE = 3
+STEP_EDGE = 30e-12
+BOUND_GROWTH = 0.13
+BOUND_SLACK = 1.05
+STEP_GROWTH = 0.10
 
 # Steps between 4 and 2.5 ps: -40 C collapses 4 ps at tt and ff, but tt holds at 3.5 ps and ff at 3 ps.
 MAX_STEPS = (4e-12, 3.5e-12, 3e-12, 2.5e-12, 1.5e-12)
@@ -98,18 +110,75 @@ Cload clk_out 0 50f
 """
 
 
-def deck(header, cells, vdd, share, code, stop, tmax, data):
-    """One point from the rest state: en rises at a fixed control and band code."""
+def bit_level(code, bit, vdd):
+    """The driver input for one band bit: the drivers invert."""
+    return 0.0 if (code >> bit) & 1 else vdd
+
+
+def deck(header, cells, vdd, share, code, stop, tmax, data, bits=None, extra=(), control=()):
+    """One point from the rest state: en rises at a fixed control and band code.
+
+    bits replaces the static band bit sources with the given source values, one a bit.
+    """
     fixture = FIXTURE.replace("VCTRL", f"{share * vdd:.6g}")
     for bit in range(4):
-        fixture = fixture.replace(f"BIT{bit}", "0" if (code >> bit) & 1 else f"{vdd:.6g}")
+        fixture = fixture.replace(f"BIT{bit}", bits[bit] if bits else f"{bit_level(code, bit, vdd):.6g}")
     return "\n".join([
         "* osc: vco and outbuf, clk_out frequency at one control and band",
-        header, cells, fixture,
-        ".control", "save clk_out vdd#branch",
+        header, cells, fixture, *extra,
+        ".control", *control, "save clk_out vdd#branch",
         f"tran {tmax:.6e} {stop:.6e} 0 {tmax:.6e}",
         f"wrdata {data} clk_out vdd#branch",
         ".endc", ".end", ""])
+
+
+def stepped_plan(period0, codes):
+    """[(code, start, end)]: each code's span in one transient, from code 0's period period0.
+
+    The first code starts with en and skips SKIP rises, the later ones SETTLE after their step.
+    """
+    if not period0 > 0:
+        raise ValueError(f"no period to plan a stepped run from: {period0!r}")
+    plan, start = [], EN_RISE
+    for index, code in enumerate(codes):
+        skipped = SKIP if index == 0 else SETTLE
+        span = (skipped + AVERAGE + 1.5) * BOUND_SLACK * period0 * (1 + BOUND_GROWTH * code)
+        plan.append((code, start, start + span))
+        start += span
+    return plan
+
+
+def stepped_bits(plan, vdd):
+    """PWL values of the four band bit sources that step through the plan's codes."""
+    sources = []
+    for bit in range(4):
+        points = [f"0 {bit_level(plan[0][0], bit, vdd):.6g}"]
+        for (before, _, _), (code, start, _) in zip(plan[:-1], plan[1:]):
+            points += [f"{start:.6e} {bit_level(before, bit, vdd):.6g}",
+                       f"{start + STEP_EDGE:.6e} {bit_level(code, bit, vdd):.6g}"]
+        sources.append("pwl(" + " ".join(points) + ")")
+    return sources
+
+
+def stepped_profile(plan, period0, step):
+    """Step bound of each code's span: 50 steps a cycle of its period, within the corner's step."""
+    points = []
+    for code, start, _ in plan:
+        points.append((0.0 if not points else start, max_step(period0 * (1 + STEP_GROWTH * code), step)))
+    return points
+
+
+def span_figures(time, waves, vdd, start, end, skipped):
+    """(f, power mW) of one code's span: the rises after the skipped ones; None if too few."""
+    inside = (time >= start) & (time <= end)
+    edges = measure.crossings(time[inside], waves["clk_out"][inside], vdd / 2, rising=True)
+    edges = edges[edges > start + STEP_EDGE]
+    if len(edges) < skipped + AVERAGE + 1:
+        return None
+    measured = edges[skipped:]
+    late = (time >= measured[0]) & (time <= measured[-1])
+    power = -np.trapezoid(waves["idd"][late], time[late]) / np.ptp(time[late]) * vdd * 1e3
+    return measure.frequency(measured), power
 
 
 def first_step(corner, temp):
@@ -189,7 +258,9 @@ class Bench:
         self.corner, self.header, self.cells = corner, header, cells
         self.folder, self.first = folder, first
         self.records = {}
+        self.results = {}
         self.periods = {}
+        self.osdi = None
         self.decks = []
         self.last_steps = {}
 
@@ -231,6 +302,7 @@ class Bench:
         else:
             raise spice.SimulationError(f"{name}: fewer than {SKIP + AVERAGE + 1} rises in {stop:.3g} s")
         self.records[(share, code)] = (time, waves)
+        self.results[(share, code)] = (f, power_mw(time, waves["idd"], self.corner.vdd))
         self.periods[(share, code)] = measured
         print(f"osc: share {share:.2f} code {code:2d}: {f / 1e9:.4f} GHz, {clock.monotonic() - started:.0f} s",
               flush=True)
@@ -249,6 +321,50 @@ class Bench:
         self.last_steps[chain[0]] = steps.first
         print(f"osc: chain from share {chain[0][0]:.2f} code {chain[0][1]} ended at a "
               f"{steps.first * 1e12:g} ps step", flush=True)
+
+    def run_stepped(self, chain):
+        """A chain of one share in one transient, from a probe of code 0.
+
+        A code whose span shows too few rises runs again on its own from rest.
+        """
+        share = chain[0][0]
+        folder = self.folder / f"share_{round(100 * share)}"
+        folder.mkdir(parents=True, exist_ok=True)
+        steps = spice.Steps(MAX_STEPS, self.first)
+        period0 = self.probe(folder, share, steps)
+        codes = [code for _, code in chain]
+        plan = stepped_plan(period0, codes)
+        name = f"stepped_{round(100 * share)}"
+        vdd = self.corner.vdd
+        started = clock.monotonic()
+
+        def make(step):
+            self.decks.append(name)
+            profile = stepbound.profile_lines(stepped_profile(plan, period0, step))
+            return deck(self.header, self.cells, vdd, share, codes[0], plan[-1][2], step, f"{name}.txt",
+                        bits=stepped_bits(plan, vdd), extra=profile, control=[stepbound.control_line(self.osdi)])
+
+        spice.run_stepped(make, steps, folder, name)
+        time, waves = spice.read_wrdata(folder / f"{name}.txt", ["clk_out", "idd"])
+        print(f"osc: share {share:.2f}: {len(codes)} codes in {plan[-1][2] * 1e9:.1f} ns, "
+              f"{clock.monotonic() - started:.0f} s", flush=True)
+
+        # measure each code's span
+        period = period0
+        for index, (code, start, end) in enumerate(plan):
+            figures = span_figures(time, waves, vdd, start, end, SKIP if index == 0 else SETTLE)
+            if figures is None:
+                print(f"osc: share {share:.2f} code {code:2d}: too few rises in its span, run on its own",
+                      flush=True)
+                # The span showed the code slower than its bound, so the run is planned well beyond it
+                bound = (end - start) / ((SKIP if index == 0 else SETTLE) + AVERAGE + 1.5)
+                self.point(folder, share, code, [max(period, 1.5 * bound)], steps)
+            else:
+                self.results[(share, code)] = figures
+                self.periods[(share, code)] = 1 / figures[0]
+                print(f"osc: share {share:.2f} code {code:2d}: {figures[0] / 1e9:.4f} GHz", flush=True)
+            period = self.periods[(share, code)]
+        self.last_steps[chain[0]] = steps.first
 
     def run_sweep(self, chain):
         share, code = chain[0]
@@ -286,18 +402,21 @@ def main():
     temp = float(re.search(r"(?m)^\.temp\s+(\S+)", header).group(1))
     shares = list(WINDOW) + ([0.5] if args.mid else [])
     window, sweeps = chains(shares, args.sweep)
+    window_points = [point for chain in window for point in chain]
+    sweep_points = [point for chain in sweeps for point in chain]
     first = first_step(corner, temp)
     count = sum(len(chain) for chain in window + sweeps)
     print(f"osc: {corner.name} at {temp:g} C, {count} points from a {first * 1e12:g} ps step, "
           f"{args.workers} at a time, folder {folder}", flush=True)
-    for stale in list(folder.glob("*/point_*.txt")) + list(folder.glob("*/probe_*.txt")):
+    for stale in [*folder.glob("*/point_*.txt"), *folder.glob("*/probe_*.txt"), *folder.glob("*/stepped_*.txt")]:
         stale.unlink()
 
     # simulate: the chains of the window, then the sweeps that start from them
     bench = Bench(corner, header, cells, folder, first)
     try:
+        bench.osdi = stepbound.compile_model(folder)
         with ThreadPoolExecutor(max(1, args.workers)) as pool:
-            for job in [pool.submit(bench.run_chain, chain) for chain in window]:
+            for job in [pool.submit(bench.run_stepped, chain) for chain in window]:
                 job.result()
             for job in [pool.submit(bench.run_sweep, chain) for chain in sweeps]:
                 job.result()
@@ -310,13 +429,13 @@ def main():
 
     # measure
     freq, power, failed = {}, {}, []
-    for point, (time, waves) in bench.records.items():
-        f = frequency(time, waves["clk_out"], vdd)
-        if f is None:
-            failed.append(f"{point}: fewer than {SKIP + AVERAGE + 1} cycles")
+    for point in window_points + sweep_points:
+        if point not in bench.results:
+            failed.append(f"{point}: no figure")
             continue
+        f, p = bench.results[point]
         freq[point] = f / 1e9
-        power[point] = power_mw(time, waves["idd"], vdd)
+        power[point] = p
     with open(folder / "tuning.csv", "w") as table:
         table.write("corner,temp,vctrl_share,code,f_ghz,p_mw\n")
         for point in sorted(freq):

@@ -306,3 +306,92 @@ def test_each_chain_runs_in_a_folder_of_its_own(monkeypatch, tmp_path):
     bench.run_sweep([(0.30, 0)])
     assert folders == {"share_35": {"probe_35", "point_35_00"}, "share_65": {"probe_65", "point_65_00"},
                        "sweep_00": {"point_30_00"}}
+
+
+# Stepped chains
+
+def test_stepped_plan_spans_follow_each_other_and_grow_with_the_code():
+    plan = osc.stepped_plan(0.2e-9, range(16))
+    assert [code for code, _, _ in plan] == list(range(16))
+    assert plan[0][1] == osc.EN_RISE
+    for (_, _, end), (_, start, _) in zip(plan[:-1], plan[1:]):
+        assert start == end
+    first = plan[0][2] - plan[0][1]
+    assert first == pytest.approx((osc.SKIP + osc.AVERAGE + 1.5) * osc.BOUND_SLACK * 0.2e-9, rel=1e-12)
+    last = plan[-1][2] - plan[-1][1]
+    assert last == pytest.approx((osc.SETTLE + osc.AVERAGE + 1.5) * osc.BOUND_SLACK * 0.2e-9
+                                 * (1 + 15 * osc.BOUND_GROWTH), rel=1e-12)
+
+
+@pytest.mark.parametrize("period", [0.0, -1e-10, float("nan")])
+def test_stepped_plan_rejects_a_missing_period(period):
+    with pytest.raises(ValueError):
+        osc.stepped_plan(period, range(16))
+
+
+def test_stepped_bits_hold_each_code_through_its_span():
+    plan = osc.stepped_plan(0.2e-9, [0, 5, 10, 15])
+    sources = osc.stepped_bits(plan, VDD)
+    for code, start, end in plan:
+        for bit, source in enumerate(sources):
+            values = source[4:-1].split()
+            times = np.array([float(x) for x in values[0::2]])
+            levels = np.array([float(x) for x in values[1::2]])
+            # the drivers invert: a set bit is driven from 0 V
+            assert np.interp(0.5 * (start + end), times, levels) == pytest.approx(osc.bit_level(code, bit, VDD))
+            assert np.interp(start + osc.STEP_EDGE, times, levels) == pytest.approx(osc.bit_level(code, bit, VDD))
+
+
+def test_stepped_profile_is_fifty_a_cycle_within_the_corner_step():
+    plan = osc.stepped_plan(0.1e-9, [0, 15])
+    profile = osc.stepped_profile(plan, 0.1e-9, 4e-12)
+    assert profile[0] == (0.0, pytest.approx(2e-12))
+    assert profile[1] == (plan[1][1], 4e-12)
+
+
+def stepped_record(spans, vdd=VDD, step=1e-12):
+    """clk_out rising every period within each (start, end, period) span, from its start."""
+    rises = np.concatenate([np.arange(start, end, period) for start, end, period in spans])
+    return square(rises, spans[-1][1], step=step, vdd=vdd)
+
+
+def test_span_figures_measure_each_code_after_its_settling_rises():
+    # the ring's first rise at the new code comes a little after the step
+    spans = [(0.03e-9, 3.0e-9, 0.25e-9), (3.05e-9, 6.0e-9, 0.30e-9), (6.1e-9, 7.0e-9, 0.2e-9)]
+    time, wave = stepped_record(spans)
+    waves = {"clk_out": wave, "idd": np.full_like(time, -2e-3)}
+    f0, p0 = osc.span_figures(time, waves, VDD, 0.03e-9, 3.0e-9, osc.SKIP)
+    f1, p1 = osc.span_figures(time, waves, VDD, 3.0e-9, 6.0e-9, osc.SETTLE)
+    assert osc.span_figures(time, waves, VDD, 3.0e-9, 6.0e-9, osc.SETTLE + 1)[0] == pytest.approx(f1, rel=1e-3)
+    assert f0 == pytest.approx(4e9, rel=1e-3)
+    assert f1 == pytest.approx(1 / 0.3e-9, rel=1e-3)
+    assert p0 == pytest.approx(1.4, rel=1e-6) and p1 == pytest.approx(1.4, rel=1e-6)
+
+    # a span with fewer rises than the settling and averaged ones has no figure
+    assert osc.span_figures(time, waves, VDD, 3.0e-9, 5.0e-9, osc.SETTLE) is None
+
+
+def test_a_stepped_chain_falls_back_to_a_point_for_a_short_span(monkeypatch, tmp_path):
+    """Code 2 runs slower than its bound: it alone runs on its own, the others come from the span."""
+    true = {0: 0.2e-9, 1: 0.22e-9, 2: 0.38e-9}
+    calls = []
+    fake_runs(monkeypatch, set(), lambda share, code: true[code], calls)
+    fake = spice.run
+
+    def run(deck, folder, name="run", timeout=3600):
+        if not name.startswith("stepped"):
+            return fake(deck, folder, name, timeout)
+        calls.append((name,))
+        plan = osc.stepped_plan(true[0], [0, 1, 2])
+        spans = [(start + 0.05e-9, end, true[code]) for code, start, end in plan]
+        time, wave = stepped_record(spans + [(plan[-1][2] + 0.05e-9, plan[-1][2] + 1e-9, 0.2e-9)])
+        data = np.column_stack([time, wave, time, np.full_like(time, -1e-3)])
+        np.savetxt(Path(folder) / re.search(r"(?m)^wrdata (\S+)", deck)[1], data)
+        return "log"
+    monkeypatch.setattr(spice, "run", run)
+    bench = make_bench(tmp_path)
+    bench.osdi = tmp_path / "stepbound.osdi"
+    bench.run_stepped([(0.35, code) for code in range(3)])
+    assert [call[0] for call in calls] == ["probe_35", "stepped_35", "point_35_02"]
+    for code in range(3):
+        assert bench.results[(0.35, code)][0] == pytest.approx(1 / true[code], rel=2e-3)
