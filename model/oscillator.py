@@ -149,6 +149,14 @@ class Oscillator:
     def f(self, vctrl_a, vctrl_b, band_a, band_b, temp_c):
         return self.curve(band_a, band_b).f(self.control(vctrl_a, vctrl_b), temp_c)
 
+    def f_points(self, controls, band_a, band_b, temp_c):
+        """f at each (vctrl_a, vctrl_b) pair, as floats."""
+        curve = self.curve(band_a, band_b)
+        _, rows, low_slope, high_slope = curve._blend(temp_c)
+        share = self.share_a
+        return [float(curve._point(share * va + (1 - share) * vb, rows, low_slope, high_slope))
+                for va, vb in controls]
+
     def kvco(self, vctrl_a, vctrl_b, band_a, band_b, temp_c):
         """(dF/dvctrl_a, dF/dvctrl_b) in Hz/V."""
         slope = self.curve(band_a, band_b).gain(self.control(vctrl_a, vctrl_b), temp_c)

@@ -8,6 +8,7 @@ from model.oscillator import Oscillator
 
 # Gauss-Legendre nodes for the ring's phase over one interval
 GAUSS_X, GAUSS_W = np.polynomial.legendre.leggauss(6)
+GAUSS_POINTS = [(0.5 * (float(x) + 1), float(w)) for x, w in zip(GAUSS_X, GAUSS_W)]
 
 # A pump stops sourcing within this distance of its rail.
 COMPLIANCE_V = 0.05
@@ -70,6 +71,7 @@ class Filters:
         self.to_modes = q.T * root[None, :]
         self.input_to_modes = q.T / root[None, :]
         self.from_modes = q / root[:, None]
+        self.from_rows = [[float(m) for m in row] for row in self.from_modes]
 
     def propagate(self, x0, taus, current, decays=()):
         """States at offsets taus from x0 under a constant node current plus decaying terms.
@@ -87,6 +89,21 @@ class Filters:
         for vector, rate in decays:
             z = z + decay * _phi(rate - self.rates, taus) * (self.input_to_modes @ vector)
         return z @ self.from_modes.T
+
+    def controls_at(self, x0, taus, current):
+        """(vctrl_a, vctrl_b) at each offset of taus from x0 under a constant current, as floats."""
+        start = [float(z) for z in self.to_modes @ x0]
+        drive = [float(z) for z in self.input_to_modes @ (current + self.source)]
+        rows = (self.from_rows[0], self.from_rows[2])
+        out = []
+        for tau in taus:
+            z = []
+            for rate, z0, d in zip(self.rate_list, start, drive):
+                x = rate * tau
+                phi = tau * (1 - 0.5 * x) if abs(x) < 1e-9 else -math.expm1(-x) / rate
+                z.append(math.exp(-x) * z0 + phi * d)
+            out.append(tuple(sum(r * m for r, m in zip(row, z)) for row in rows))
+        return out
 
     def state_after(self, x0, tau, current, decays=()):
         """The state at one offset tau from x0, as propagate gives it."""
@@ -240,10 +257,21 @@ class Loop:
         """Ring cycles from the present state over tau seconds."""
         if tau <= 0 or not self.ring_running():
             return 0.0
-        nodes = 0.5 * tau * (GAUSS_X + 1)
-        states = self.filters[bool(self.pre)].propagate(self.x, nodes, current, decays)
-        f = self.oscillator.f(states[:, 0], states[:, 2], self.band_a, self.band_b, self.temp_c)
-        return float(0.5 * tau * np.dot(GAUSS_W, f))
+        if decays:
+            nodes = 0.5 * tau * (GAUSS_X + 1)
+            states = self.filters[bool(self.pre)].propagate(self.x, nodes, current, decays)
+            f = self.oscillator.f(states[:, 0], states[:, 2], self.band_a, self.band_b, self.temp_c)
+            return float(0.5 * tau * np.dot(GAUSS_W, f))
+
+        # Without strike terms the six nodes are stepped in plain floats, which costs less than
+        # numpy's call overhead on arrays this small
+        controls = self.filters[bool(self.pre)].controls_at(self.x, [x * tau for x, _ in GAUSS_POINTS], current)
+        if hasattr(self.oscillator, "f_points"):
+            f = self.oscillator.f_points(controls, self.band_a, self.band_b, self.temp_c)
+        else:
+            va, vb = np.array(controls).T
+            f = self.oscillator.f(va, vb, self.band_a, self.band_b, self.temp_c)
+        return 0.5 * tau * sum(w * float(fk) for (_, w), fk in zip(GAUSS_POINTS, f))
 
     def _crossing(self, remaining, tau_max, current, decays):
         """Offset within the interval at which the ring has run `remaining` cycles."""

@@ -54,3 +54,11 @@ def test_curve_rises_and_cools_faster():
 
     # Below the grid the end slope carries on down to the floor
     assert curve.f(-10.0, 25.0) == pytest.approx(0.05 * 2.5e9, rel=1e-12)
+
+
+def test_points_match_the_vector_form(design):
+    controls = [(0.20, 0.21), (0.33, 0.30), (0.46, 0.47), (0.5, 0.2)]
+    va, vb = np.array(controls).T
+    for temp_c in (-40.0, 60.0):
+        expected = design.f(va, vb, 7, 8, temp_c)
+        np.testing.assert_allclose(design.f_points(controls, 7, 8, temp_c), expected, rtol=1e-12)

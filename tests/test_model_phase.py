@@ -64,6 +64,27 @@ def test_one_offset_matches_the_vector_form(typical, preset):
                                   filters.propagate(x0, [1e-10], current, decays)[0])
 
 
+def test_controls_at_match_the_vector_form(typical):
+    filters = Filters(typical, preset=False)
+    x0 = np.array([0.30, 0.32, 0.40, 0.36])
+    current = np.array([25e-6, 0, -12e-6, 0])
+    taus = [0.0, 1e-12, 0.7e-9, 4e-9]
+    states = filters.propagate(x0, taus, current)
+    np.testing.assert_allclose(filters.controls_at(x0, taus, current), states[:, [0, 2]], rtol=1e-12)
+
+
+def test_ring_cycles_match_the_quadrature_of_the_vector_form(typical):
+    loop = Loop(typical, n=16, band_a=7, band_b=8, icp=3, controls=(0.33, 0.36), c1_voltages=(0.34, 0.35))
+    current = np.array([30e-6, 0, 30e-6, 0])
+    tau = 1.3e-9
+    states = loop.filters[False].propagate(loop.x, 0.5 * tau * (np.polynomial.legendre.leggauss(6)[0] + 1),
+                                           current)
+    f = loop.oscillator.f(states[:, 0], states[:, 2], 7, 8, loop.temp_c)
+    expected = 0.5 * tau * np.dot(np.polynomial.legendre.leggauss(6)[1], f)
+    assert loop._cycles(tau, current, ()) == pytest.approx(expected, rel=1e-12)
+    assert 0.9 * tau * f.min() < loop._cycles(tau, current, ()) < 1.1 * tau * f.max()
+
+
 def test_preset_pulls_c1_to_its_level(typical):
     filters = Filters(typical, preset=True)
     x = filters.propagate(np.array([0.2, 0.2, 0.5, 0.5]), [2e-6], np.zeros(4))[0]
