@@ -305,8 +305,10 @@ def settle_spans():
     return stepbound.windows(np.concatenate([rising, rising + T_REF / 2]), EDGE_BEFORE, EDGE_AFTER)
 
 
-def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step, osdi):
+def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step, osdi, quiet=QUIET_STEP):
+    """The settling run at step around the edges and up to quiet between them (one step if equal)."""
     stop = SETTLE_FIRST_REF + SETTLE_CYCLES * T_REF
+    bound = stepbound.deck_lines(settle_spans(), step, quiet) if quiet > step else []
     v0 = ring["v0"]
     vco = BEHAVIOURAL_VCO.format(ka=ring["ka"], kb=ring["kb"], v0=v0, n=N, f0=ring["f0"], t0=SETTLE_ORIGIN,
                                  load_a=loads[0], load_b=loads[1])
@@ -326,11 +328,11 @@ def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step, osdi
         f"Rtie c1node_a c1node_b {{{r_tie:.6g}*rspread}}",
         "Xpreset pre vpre c1node_a c1node_b vdd 0 preset",
         vco,
-        *stepbound.deck_lines(settle_spans(), step, QUIET_STEP),
+        *bound,
         f".ic v(vctrl_a)={v0:.6f} v(vctrl_b)={v0:.6f} v(c1node_a)={v0:.6f} v(c1node_b)={v0:.6f} v(xph)=0",
         decks.SOLVER, KLU,
-        f".tran 2p {stop:.6e} 0 {QUIET_STEP:.3e}",
-        ".control", stepbound.control_line(osdi), "run",
+        f".tran 2p {stop:.6e} 0 {max(quiet, step):.3e}",
+        ".control", *([stepbound.control_line(osdi)] if bound else []), "run",
         f"wrdata {data} " + " ".join(f"v({name})" for name in SETTLE_NAMES),
         ".endc", ".end", ""])
 
@@ -338,9 +340,18 @@ def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step, osdi
 def settle(corner, netlist, folder, band, icp, ring, loads, r_tie):
     started = clock.time()
     osdi = stepbound.compile_model(folder)
-    spice.run_stepped(lambda step: settle_deck(corner, netlist, band, icp, ring, loads, r_tie, "settle.txt", step,
-                                               osdi),
-                      SETTLE_STEPS, folder, "settle", timeout=7200)
+    try:
+        spice.run_stepped(lambda step: settle_deck(corner, netlist, band, icp, ring, loads, r_tie, "settle.txt",
+                                                   step, osdi),
+                          SETTLE_STEPS, folder, "settle", timeout=7200)
+    except spice.SimulationError as error:
+        # A collapse that every step around the edges keeps comes from the quiet time: hold one step
+        if "Timestep too small" not in str(error):
+            raise
+        say("settling run: the time step collapsed at every step with a quiet time, rerun at one step")
+        spice.run_stepped(lambda step: settle_deck(corner, netlist, band, icp, ring, loads, r_tie, "settle.txt",
+                                                   step, osdi, quiet=step),
+                          SETTLE_STEPS, folder, "settle", timeout=7200)
     seconds = clock.time() - started
     say(f"settling run: {seconds:.0f} s")
     t, w = spice.read_wrdata(folder / "settle.txt", SETTLE_NAMES)

@@ -185,6 +185,34 @@ def test_settle_deck_holds_its_step_around_every_edge_only():
     assert spans[1][0] == pytest.approx(first + T / 2 - loop.EDGE_BEFORE, abs=1e-18)
 
 
+def test_settle_deck_at_one_step_has_no_bound():
+    ring = {"v0": 0.33, "f0": 4e9, "ka": 3e9, "kb": 3e9}
+    corner = spice.Corner("tt_x", "tt", 0.7, 25, 1, 1)
+    deck = loop.settle_deck(corner, "", 2, 4, ring, (2e-14, 2e-14), 10e3, "settle.txt", 6e-12, "/x/stepbound.osdi",
+                            quiet=6e-12)
+    assert "pre_osdi" not in deck and "Vbound" not in deck
+    assert re.search(r"(?m)^\.tran 2p \S+ 0 6\.000e-12$", deck)
+
+
+def test_a_collapse_in_the_quiet_time_reruns_the_settling_run_at_one_step(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, folder, name="run", timeout=3600):
+        decks.append(deck)
+        if "Vbound" in deck:
+            raise spice.SimulationError(f"{name}.sp: ['Timestep too small']; see {name}.log")
+        raise spice.SimulationError(f"{name}.sp: done")
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(loop.stepbound, "compile_model", lambda folder: "/x/stepbound.osdi")
+    ring = {"v0": 0.33, "f0": 4e9, "ka": 3e9, "kb": 3e9}
+    corner = spice.Corner("tt_x", "tt", 0.7, 25, 1, 1)
+    with pytest.raises(spice.SimulationError, match="done"):
+        loop.settle(corner, "", tmp_path, 2, 4, ring, (2e-14, 2e-14), 10e3)
+    bounded = [deck for deck in decks if "Vbound" in deck]
+    assert len(bounded) == len(loop.SETTLE_STEPS)
+    assert "Vbound" not in decks[-1]
+
+
 WRNODEV = """* Intermediate Transient Solution
 * Circuit: * whole loop
 * Recorded at simulation time: 1e-12
