@@ -37,14 +37,14 @@ SWEEP_START = 1.3
 
 # Stepped chains: every code of a share in one transient from one operating point. A code step
 # comes through the band drivers with STEP_EDGE edges; its first SETTLE rises are left out.
-# Each code runs for a period bound that grows by BOUND_GROWTH of code 0's period a code, over
-# the 0.12 that the bands grow by at every corner and temperature, and the step follows
-# STEP_GROWTH, under it. A code slower than its bound runs again on its own.
+# Probes of the chain's first and last codes bound the periods between, which rise nearly in
+# line with the code (within 1 % at tt), so each code runs BOUND_SLACK over its point on that
+# line. The last code's probe runs for LAST_RATIO times the first code's period a rise, above
+# the 3.4 that ss reaches. A code slower than its bound runs again on its own.
 SETTLE = 3
 STEP_EDGE = 30e-12
-BOUND_GROWTH = 0.13
 BOUND_SLACK = 1.05
-STEP_GROWTH = 0.10
+LAST_RATIO = 4.0
 
 # Steps between 4 and 2.5 ps: -40 C collapses 4 ps at tt and ff, but tt holds at 3.5 ps and ff at 3 ps.
 MAX_STEPS = (4e-12, 3.5e-12, 3e-12, 2.5e-12, 1.5e-12)
@@ -132,17 +132,25 @@ def deck(header, cells, vdd, share, code, stop, tmax, data, bits=None, extra=(),
         ".endc", ".end", ""])
 
 
-def stepped_plan(period0, codes):
-    """[(code, start, end)]: each code's span in one transient, from code 0's period period0.
+def code_periods(first, last, codes):
+    """Period of each code on the line from the first code's period to the last one's."""
+    if not (first > 0 and last > 0):
+        raise ValueError(f"no periods to plan a stepped run from: {first!r}, {last!r}")
+    low, high = codes[0], codes[-1]
+    if high == low:
+        return {code: first for code in codes}
+    return {code: first + (last - first) * (code - low) / (high - low) for code in codes}
+
+
+def stepped_plan(periods, codes):
+    """[(code, start, end)]: each code's span in one transient, from its period on the line.
 
     The first code starts with en and skips SKIP rises, the later ones SETTLE after their step.
     """
-    if not period0 > 0:
-        raise ValueError(f"no period to plan a stepped run from: {period0!r}")
     plan, start = [], EN_RISE
     for index, code in enumerate(codes):
         skipped = SKIP if index == 0 else SETTLE
-        span = (skipped + AVERAGE + 1.5) * BOUND_SLACK * period0 * (1 + BOUND_GROWTH * code)
+        span = (skipped + AVERAGE + 1.5) * BOUND_SLACK * periods[code]
         plan.append((code, start, start + span))
         start += span
     return plan
@@ -160,11 +168,13 @@ def stepped_bits(plan, vdd):
     return sources
 
 
-def stepped_profile(plan, period0, step):
-    """Step bound of each code's span: 50 steps a cycle of its period, within the corner's step."""
-    points = []
+def stepped_profile(plan, periods, step):
+    """Step bound of each code's span: 50 steps a cycle of the code before's period, within the
+    corner's step, as the runs of one point take it."""
+    points, before = [], plan[0][0]
     for code, start, _ in plan:
-        points.append((0.0 if not points else start, max_step(period0 * (1 + STEP_GROWTH * code), step)))
+        points.append((0.0 if not points else start, max_step(periods[before], step)))
+        before = code
     return points
 
 
@@ -274,13 +284,13 @@ class Bench:
         spice.run_stepped(make, steps, folder, name)
         return spice.read_wrdata(folder / f"{name}.txt", ["clk_out", "idd"])
 
-    def probe(self, folder, share, steps):
-        """Period of code 0 at a share from a short run; the default one if it shows too few rises."""
-        name = f"probe_{round(100 * share)}"
-        time, waves = self.simulate(folder, name, share, 0, PROBE_STOP, steps)
+    def probe(self, folder, share, steps, code=0, stop=PROBE_STOP, default=PROBE_DEFAULT):
+        """Period of a code at a share from a short run; the default one if it shows too few rises."""
+        name = f"probe_{round(100 * share)}" + ("" if code == 0 else f"_{code:02d}")
+        time, waves = self.simulate(folder, name, share, code, stop, steps)
         edges = measure.crossings(time, waves["clk_out"], self.corner.vdd / 2, rising=True)
         period = averaged_period(edges, *PROBE_RISES)
-        return PROBE_DEFAULT if period is None else period
+        return default if period is None else period
 
     def point(self, folder, share, code, periods, steps):
         """One point planned from the chain's periods; its record and its own period.
@@ -331,16 +341,21 @@ class Bench:
         folder = self.folder / f"share_{round(100 * share)}"
         folder.mkdir(parents=True, exist_ok=True)
         steps = spice.Steps(MAX_STEPS, self.first)
-        period0 = self.probe(folder, share, steps)
         codes = [code for _, code in chain]
-        plan = stepped_plan(period0, codes)
+        period0 = self.probe(folder, share, steps)
+        last = period0
+        if len(codes) > 1:
+            longest = LAST_RATIO * period0
+            last = self.probe(folder, share, steps, codes[-1], EN_RISE + (PROBE_RISES[1] + 1) * longest, longest)
+        periods = code_periods(period0, last, codes)
+        plan = stepped_plan(periods, codes)
         name = f"stepped_{round(100 * share)}"
         vdd = self.corner.vdd
         started = clock.monotonic()
 
         def make(step):
             self.decks.append(name)
-            profile = stepbound.profile_lines(stepped_profile(plan, period0, step))
+            profile = stepbound.profile_lines(stepped_profile(plan, periods, step))
             return deck(self.header, self.cells, vdd, share, codes[0], plan[-1][2], step, f"{name}.txt",
                         bits=stepped_bits(plan, vdd), extra=profile, control=[stepbound.control_line(self.osdi)])
 

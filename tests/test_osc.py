@@ -310,8 +310,22 @@ def test_each_chain_runs_in_a_folder_of_its_own(monkeypatch, tmp_path):
 
 # Stepped chains
 
+def test_code_periods_lie_on_the_line_between_the_probes():
+    periods = osc.code_periods(0.2e-9, 0.5e-9, list(range(16)))
+    assert periods[0] == 0.2e-9 and periods[15] == pytest.approx(0.5e-9, rel=1e-12)
+    assert periods[5] == pytest.approx(0.3e-9, rel=1e-12)
+    assert osc.code_periods(0.2e-9, 0.5e-9, [7]) == {7: 0.2e-9}
+
+
+@pytest.mark.parametrize("first, last", [(0.0, 1e-10), (1e-10, -1e-10), (float("nan"), 1e-10)])
+def test_code_periods_reject_missing_periods(first, last):
+    with pytest.raises(ValueError):
+        osc.code_periods(first, last, list(range(16)))
+
+
 def test_stepped_plan_spans_follow_each_other_and_grow_with_the_code():
-    plan = osc.stepped_plan(0.2e-9, range(16))
+    periods = osc.code_periods(0.2e-9, 0.56e-9, list(range(16)))
+    plan = osc.stepped_plan(periods, range(16))
     assert [code for code, _, _ in plan] == list(range(16))
     assert plan[0][1] == osc.EN_RISE
     for (_, _, end), (_, start, _) in zip(plan[:-1], plan[1:]):
@@ -319,18 +333,12 @@ def test_stepped_plan_spans_follow_each_other_and_grow_with_the_code():
     first = plan[0][2] - plan[0][1]
     assert first == pytest.approx((osc.SKIP + osc.AVERAGE + 1.5) * osc.BOUND_SLACK * 0.2e-9, rel=1e-12)
     last = plan[-1][2] - plan[-1][1]
-    assert last == pytest.approx((osc.SETTLE + osc.AVERAGE + 1.5) * osc.BOUND_SLACK * 0.2e-9
-                                 * (1 + 15 * osc.BOUND_GROWTH), rel=1e-12)
-
-
-@pytest.mark.parametrize("period", [0.0, -1e-10, float("nan")])
-def test_stepped_plan_rejects_a_missing_period(period):
-    with pytest.raises(ValueError):
-        osc.stepped_plan(period, range(16))
+    assert last == pytest.approx((osc.SETTLE + osc.AVERAGE + 1.5) * osc.BOUND_SLACK * 0.56e-9, rel=1e-12)
 
 
 def test_stepped_bits_hold_each_code_through_its_span():
-    plan = osc.stepped_plan(0.2e-9, [0, 5, 10, 15])
+    codes = [0, 5, 10, 15]
+    plan = osc.stepped_plan(osc.code_periods(0.2e-9, 0.5e-9, codes), codes)
     sources = osc.stepped_bits(plan, VDD)
     for code, start, end in plan:
         for bit, source in enumerate(sources):
@@ -342,11 +350,14 @@ def test_stepped_bits_hold_each_code_through_its_span():
             assert np.interp(start + osc.STEP_EDGE, times, levels) == pytest.approx(osc.bit_level(code, bit, VDD))
 
 
-def test_stepped_profile_is_fifty_a_cycle_within_the_corner_step():
-    plan = osc.stepped_plan(0.1e-9, [0, 15])
-    profile = osc.stepped_profile(plan, 0.1e-9, 4e-12)
+def test_stepped_profile_takes_the_code_befores_period_within_the_corner_step():
+    codes = [0, 1, 15]
+    periods = osc.code_periods(0.1e-9, 0.4e-9, codes)
+    plan = osc.stepped_plan(periods, codes)
+    profile = osc.stepped_profile(plan, periods, 4e-12)
     assert profile[0] == (0.0, pytest.approx(2e-12))
-    assert profile[1] == (plan[1][1], 4e-12)
+    assert profile[1] == (plan[1][1], pytest.approx(2e-12))
+    assert profile[2] == (plan[2][1], pytest.approx(2.4e-12))
 
 
 def stepped_record(spans, vdd=VDD, step=1e-12):
@@ -374,15 +385,17 @@ def test_span_figures_measure_each_code_after_its_settling_rises():
 def test_a_stepped_chain_falls_back_to_a_point_for_a_short_span(monkeypatch, tmp_path):
     """Code 2 runs slower than its bound: it alone runs on its own, the others come from the span."""
     true = {0: 0.2e-9, 1: 0.22e-9, 2: 0.38e-9}
+    # the probe of code 2 sees it at 0.7 of its period, as a start-up might show it
     calls = []
-    fake_runs(monkeypatch, set(), lambda share, code: true[code], calls)
+    fake_runs(monkeypatch, set(), lambda share, code: true[code] * (0.7 if calls[-1][0] == "probe_35_02" else 1), calls)
     fake = spice.run
 
     def run(deck, folder, name="run", timeout=3600):
         if not name.startswith("stepped"):
             return fake(deck, folder, name, timeout)
         calls.append((name,))
-        plan = osc.stepped_plan(true[0], [0, 1, 2])
+        plan = osc.stepped_plan(osc.code_periods(true[0], true[2] * 0.7, [0, 1, 2]), [0, 1, 2])
+        assert re.search(rf"(?m)^tran \S+ {plan[-1][2]:.6e} ", deck)
         spans = [(start + 0.05e-9, end, true[code]) for code, start, end in plan]
         time, wave = stepped_record(spans + [(plan[-1][2] + 0.05e-9, plan[-1][2] + 1e-9, 0.2e-9)])
         data = np.column_stack([time, wave, time, np.full_like(time, -1e-3)])
@@ -392,6 +405,6 @@ def test_a_stepped_chain_falls_back_to_a_point_for_a_short_span(monkeypatch, tmp
     bench = make_bench(tmp_path)
     bench.osdi = tmp_path / "stepbound.osdi"
     bench.run_stepped([(0.35, code) for code in range(3)])
-    assert [call[0] for call in calls] == ["probe_35", "stepped_35", "point_35_02"]
+    assert [call[0] for call in calls] == ["probe_35", "probe_35_02", "stepped_35", "point_35_02"]
     for code in range(3):
         assert bench.results[(0.35, code)][0] == pytest.approx(1 / true[code], rel=2e-3)
