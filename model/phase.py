@@ -22,6 +22,9 @@ TIME_EPS = 1e-16
 # A bench may round its time this much below the last one it asked for.
 TIME_SLACK = 1e-15
 
+# A run from a given state starts this long before its first edge.
+HEAD_START_S = 1e-12
+
 
 def _phi(rate, tau):
     """(1 - exp(-rate tau)) / rate, tau where rate tau is tiny; broadcasts."""
@@ -413,7 +416,13 @@ def run_cycles(params, cycles, n, band_a, band_b, icp, controls, c1_voltages, ph
     strike: (t_s, node 'a' or 'b', charge_c, tau_a_s, tau_b_s) or None.
     """
     t_ref = 1 / params["f_ref_hz"]
-    t0 = min(0.0, phase_error_s) - 1e-12
+    oscillator = oscillator or Oscillator(params)
+
+    # Start before the reference as the detector sees it and before the first divider edge,
+    # whichever is earlier: a start after either loses that edge and pairs the other with the
+    # next cycle's
+    shift = Loop(params, n=n, icp=icp, oscillator=oscillator).ref_shift()
+    t0 = min(0.0, shift, phase_error_s) - HEAD_START_S
     loop = Loop(params, n=n, band_a=band_a, band_b=band_b, icp=icp, temp_c=temp_c, t0=t0,
                 controls=controls, c1_voltages=c1_voltages, oscillator=oscillator)
 

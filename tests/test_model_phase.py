@@ -8,7 +8,7 @@ from scipy import signal
 
 from model import linear
 from model.params import check, load
-from model.phase import Filters, Loop, run_cycles
+from model.phase import HEAD_START_S, Filters, Loop, run_cycles
 
 T_REF = 4e-9
 
@@ -82,6 +82,27 @@ def test_lock_lands_where_net_charge_is_zero(typical, lock16, lock_offset):
     # Settled: the controls no longer move from cycle to cycle
     assert abs(run["vc1_a"][-1] - run["vc1_a"][-2]) < 1e-8
     assert run["vc1_a"][-1] == pytest.approx(v, abs=1e-3)
+
+
+@pytest.mark.parametrize("on_up, on_dn", [
+    (68.4e-12, 71.1e-12),   # reference seen 2.7 ps early, as at N = 10 and 13 at tt
+    (71.1e-12, 68.4e-12),   # seen 2.7 ps late
+    (60e-12, 75e-12),       # 15 ps early
+    (75e-12, 60e-12),       # 15 ps late
+])
+def test_a_run_in_lock_keeps_its_first_edges_whatever_the_shift(typical, lock16, on_up, on_dn):
+    data = changed(typical, on_up_s=on_up, on_dn_s=on_dn)
+    icp = lock16["icp_code"]
+    shift = Loop(data, icp=icp).ref_shift()
+    print(f"on-times {on_up * 1e12:g} / {on_dn * 1e12:g} ps: reference shift {shift * 1e12:+.2f} ps")
+    assert abs(shift) > 2 * HEAD_START_S
+
+    # Started in lock, every cycle pairs its own edges from the first
+    v = lock16["vctrl_v"]
+    offset = data["pfd"]["lock_offset_s"]
+    run = run_cycles(data, 8, 16, 2, 2, icp, (v, v), (v, v), offset)
+    assert np.all(np.isfinite(run["error_s"]))
+    np.testing.assert_allclose(run["error_s"], offset, atol=0.1e-12)
 
 
 def test_pump_mismatch_sets_the_twin_difference(typical, lock16):
