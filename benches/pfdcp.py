@@ -1,5 +1,6 @@
 """Static phase error over mismatch seeds"""
 
+import os
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +16,7 @@ from wtr.icptab import icp_for  # noqa: E402
 
 SEEDS = range(1, 11)
 WORST = 3
-WORKERS = 4
+WORKERS = int(os.environ.get("WTR_WORKERS", "4"))
 
 # Each run steps down on its own when its time step collapses, so that a seed's figure does not
 # depend on which worker's run failed first.
@@ -124,6 +125,7 @@ def main():
     code = icp_for(band, band)
     say(f"corner {corner.name}: band {band}, icp code {code}, {WORKERS} workers")
     started = clock.time()
+    start_cpu = spice.simulator_cpu()
 
     # Nominal and every seed at mid window
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -159,6 +161,7 @@ def main():
     for point in sp.POINTS:
         print(f"spe_{point}_max_ps = {max(abs(v) for (p, _), v in spe.items() if p == point) * 1e12:.2f}")
     print(f"icp_code = {code}")
+    spice.print_cpu(start_cpu)
 
 
 if __name__ == "__main__":

@@ -473,11 +473,38 @@ def test_deck_starts_cleared_and_stops_after_the_last_cut(tmp_path, monkeypatch,
     tran = [line.split() for line in lines if line.startswith(".tran")]
     assert len(tran) == 1
     assert float(tran[0][2]) == pytest.approx(sp.cycle_bounds(offset)[-1] + 50 * PS, abs=1e-15)
-    assert float(tran[0][4]) == pytest.approx(6 * PS)
+    assert float(tran[0][4]) == pytest.approx(sp.QUIET_STEPS * 6 * PS)
     assert float(tran[0][2]) < 9.2e-9
     assert not [line for line in lines if line.startswith(".nodeset")]
     seeded = sp.deck(corner, "* cells", 3, 0.65, offset, 6 * PS, nodesets={"vctrl_a": 0.455}).splitlines()
     assert seeded.index(".nodeset v(vctrl_a)=0.455") < seeded.index(tran_line(seeded))
+
+
+def test_breakpoints_span_the_enable_and_each_window_at_the_spacing(tmp_path, monkeypatch):
+    print("breakpoints across the enable and two windows")
+    line = sp.breakpoints(6 * PS, [(3e-9, 3.1e-9), (3.05e-9, 3.2e-9)]).splitlines()[0]
+    values = line[line.index("pwl(") + 4:-1].split()
+    times = np.array([float(t) for t in values[2::2]])
+    assert times[-1] == pytest.approx(3.05e-9 + 9 * 15 * PS)
+    assert np.all(np.diff(times) > 7.5 * PS)
+    assert np.count_nonzero((times >= 3e-9) & (times < 3.2e-9)) >= 13
+    with pytest.raises(ValueError):
+        sp.breakpoints(6 * PS, [(3e-9, 2e-9)])
+    line = sp.breakpoints(6 * PS).splitlines()[0]
+    values = line[line.index("pwl(") + 4:-1].split()
+    times = np.array([float(t) for t in values[2::2]])
+    assert times[0] == pytest.approx(sp.ENABLE + sp.ENABLE_WINDOW[0])
+    assert times[-1] < sp.ENABLE + sp.ENABLE_WINDOW[1] <= times[-1] + sp.BREAK_STEPS * 6 * PS
+    assert np.diff(times) == pytest.approx(sp.BREAK_STEPS * 6 * PS)
+    assert len(set(values[3::2])) == 2
+    with pytest.raises(ValueError):
+        sp.breakpoints(0.0)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    corner = spice.Corner("tt_0v70_25C", "tt", 0.7, 25, 1, 1)
+    lines = sp.deck(corner, "* cells", 3, 0.5, 0.0, 6 * PS).splitlines()
+    assert line in lines and any(option.startswith(".options") and "klu" in option for option in lines)
 
 
 def tran_line(lines):

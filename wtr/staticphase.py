@@ -44,6 +44,24 @@ CLOSE = 2e-12
 BEND = 1.5
 EXTRA_TRIES = 4
 
+# Time steps. A run's largest step is QUIET_STEPS times its nominal step, which the quiet time
+# between edges takes. Around the edges the step follows the truncation error of the nodes'
+# charge: CHGTOL at 0.1 fC lets a gate's 1 fF node limit it, where the default 10 fC let gear
+# step into an edge too far and collapse the step. TRTOL is held at 2: at 5 one seed in ten
+# collapsed at every step size in a pulse's reset. Each source edge's two corners are
+# breakpoints at which the step restarts small. At tt these settings took 30 % fewer Newton
+# iterations than a 6 ps step everywhere, and a run's net charge came within 0.024 fC of a run
+# at 0.6 ps steps around the edges, where the 6 ps step gave 0.068 fC.
+QUIET_STEPS = 16
+TRAN_OPTIONS = "klu trtol=2 chgtol=1e-16 itl4=100"
+
+# The enable wakes the detector's clear and both flip-flops at once, and some seeds collapsed the
+# step there at every step size; so did strikes at a large step. A breakpoint every BREAK_STEPS
+# steps across ENABLE_WINDOW, and across each window that a deck adds, keeps the step small
+# there: ngspice restarts at a tenth of the spacing after a breakpoint.
+ENABLE_WINDOW = (-20e-12, 300e-12)
+BREAK_STEPS = 2.5
+
 # Control window points as fractions of vdd
 POINTS = {"vlo": 0.35, "mid": 0.5, "vhi": 0.65}
 
@@ -87,9 +105,12 @@ def netlist(seed=None):
     return mismatch.apply(text) if seed is not None else text
 
 
-def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt", nodesets=None):
-    ref, div = schedule(offset)
-    stop = cycle_bounds(offset)[-1] + 50e-12
+def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt", nodesets=None, cycles=CYCLES,
+         windows=()):
+    """The deck at one offset for `cycles` detector events, its largest step QUIET_STEPS times
+    `step`; windows: (start, stop) spans of small steps besides the enable's."""
+    ref, div = schedule(offset, cycles)
+    stop = cycle_bounds(offset, cycles)[-1] + 50e-12
     hold = fraction * corner.vdd
 
     header = mismatch.unseeded(spice.header(corner))
@@ -136,11 +157,31 @@ def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt
 
         "* operating point of the search's first run" if nodesets else "",
         nodeset_lines(nodesets or {}),
-        decks.SOLVER,
-        f".tran 2p {stop:.6e} 0 {step:.3e}",
+        "* small steps through the enable and the deck's windows",
+        breakpoints(step, windows),
+        f"{decks.SOLVER} {TRAN_OPTIONS}",
+        f".tran 2p {stop:.6e} 0 {QUIET_STEPS * step:.3e}",
         ".control", "run",
         f"wrdata {data} v(refp) v(divp) v(up_bp) v(dn_n) v(vctrl_a) v(vctrl_b) i(vhold_a) i(vhold_b)",
         ".endc", ".end", ""])
+
+
+def breakpoints(step, windows=()):
+    """A source alone on a resistor whose corners put a breakpoint every BREAK_STEPS steps across
+    the enable's window and each of `windows` (start, stop); its value alternates by a microvolt
+    so that each is a corner."""
+    step = measure._number(step, "step", positive=True)
+    spans = [(ENABLE + ENABLE_WINDOW[0], ENABLE + ENABLE_WINDOW[1])]
+    for start, stop in windows:
+        start, stop = measure._number(start, "start"), measure._number(stop, "stop")
+        if not stop > start >= 0:
+            raise ValueError(f"a window from {start:.4g} s to {stop:.4g} s")
+        spans.append((start, stop))
+    grid = np.concatenate([np.arange(start, stop - 1e-15, BREAK_STEPS * step) for start, stop in spans])
+    times = np.unique(grid)
+    times = times[np.concatenate([[True], np.diff(times) > BREAK_STEPS * step / 2])]
+    points = " ".join(f"{t:.6e} {k % 2}u" for k, t in enumerate(times))
+    return f"Vbreak breaks 0 pwl(0 0 {points})\nRbreak breaks 0 1meg"
 
 
 def nodeset_lines(voltages):
