@@ -1,4 +1,4 @@
-"""PFD and bias strikes at one corner, from a model parameter file of that corner"""
+"""PFD, pump-node and bias strikes at one corner, from a model parameter file of that corner"""
 
 import sys
 import time as clock
@@ -12,17 +12,15 @@ from model import params as parameters, strike  # noqa: E402
 from wtr import pfdstrike, spice, staticphase  # noqa: E402
 from wtr.icptab import ICPTAB  # noqa: E402
 
-# The model bench gives the lock bands, the range of N and its workers
-model_bench = spice.load_bench("model")
-
-WORKERS = model_bench.WORKERS
-# Packed runs of the PFD's strikes and of the bias cell's
-PFD_STRIKE_RUNS = 3
-BIAS_STRIKE_RUNS = 2
+# Strikes a packed run at most
+MOST = 12
 # Added charges converted by the model at every N: the largest sums and single charges
 CONVERTED = 3
 # A strike that follows one adding more than this carries some of its tail
 UPSET_C = 5e-15
+# Figure of each group
+FIGURES = {"pfd": "pfd_strike_ps", "pump": "pump_node_strike_ps", "bias": "bias_strike_ps"}
+N_RANGE = range(10, 17)
 
 
 def say(text):
@@ -55,57 +53,68 @@ def strike_figure(group, chosen, cases):
     say(f"worst {group} strike: {hit['node']} {hit['polarity']} {hit['instant_s'] * 1e9:+.2f} ns from the "
         f"reference edge, {hit['charge_a'] * 1e15:+.4f} fC on pump a and {hit['charge_b'] * 1e15:+.4f} fC on "
         f"pump b, at N {case['n']}: excursion {case['excursion_s'] * 1e12:.2f} ps")
-    print(f"{group}_strike_ps = {case['excursion_s'] * 1e12:.2f}")
+    print(f"{FIGURES[group]} = {case['excursion_s'] * 1e12:.2f}")
+
+
+def strike_rows(corner, params, code, folder, workers):
+    """Strike the PFD's, pump a's and the bias cell's nodes on the static phase deck at the
+    detector's lock offset and the pump code, turn each group's largest added charges into output
+    phase at every N and print the figures. Returns False when a run failed."""
+    begun = clock.time()
+    start_cpu = spice.simulator_cpu()
+    offset = params["pfd"]["lock_offset_s"]
+
+    # Packed runs side by side
+    cells = staticphase.netlist()
+    runs = pfdstrike.plan(cells, MOST)
+    say(f"strikes at {corner.name}: {sum(len(run) for run in runs)} in {len(runs)} runs at "
+        f"{offset * 1e12:.2f} ps, icp code {code}, {workers} workers")
+    steps = spice.Steps(pfdstrike.STEPS)
+    try:
+        with ThreadPoolExecutor(workers) as pool:
+            found = list(pool.map(lambda item: pfdstrike.run(corner, folder / f"strike_{item[0]:02d}", cells, code,
+                                                             offset, item[1], steps), enumerate(runs)))
+    except (spice.SimulationError, ValueError) as error:
+        print(f"pfd_strike: {error}", file=sys.stderr)
+        return False
+    struck = [hit for run in found for hit in run]
+    report_struck(struck)
+    say(f"struck runs: {(spice.simulator_cpu() - start_cpu) / 60:.1f} CPU minutes of the simulator, "
+        f"{clock.time() - begun:.0f} s")
+
+    # Added charges into output phase at every N
+    with ProcessPoolExecutor(workers) as pool:
+        jobs = {}
+        for group in FIGURES:
+            pairs = [(hit["charge_a"], hit["charge_b"]) for hit in converted(struck, group)]
+            for n in N_RANGE:
+                jobs[(group, n)] = pool.submit(strike.charge_strikes, params, pairs, n)
+        cases = {key: job.result() for key, job in jobs.items()}
+    for group in FIGURES:
+        strike_figure(group, converted(struck, group), {n: cases[(group, n)] for n in N_RANGE})
+    say(f"strikes and their conversion: {clock.time() - begun:.0f} s")
+    return True
 
 
 def main(argv):
     if len(argv) != 2:
         print("usage: pfd_strike.py PARAMS.json (the model bench's parameter file of the corner)", file=sys.stderr)
         return 2
-    begun = clock.time()
     corner = spice.Corner.from_environment()
     params = parameters.load(argv[1])
     if params["corner"] != corner.name:
         print(f"pfd_strike: the parameter file is of {params['corner']}, not {corner.name}", file=sys.stderr)
         return 2
-    folder = spice.workdir("pfd_strike")
+    start_cpu = spice.simulator_cpu()
 
-    # Lock offset and pump code as the model bench's detector run took them
+    # Pump code as the model bench's detector run took it
+    model_bench = spice.load_bench("model")
     osc = params["osc"]
     mids = osc["f_mid_hz"][osc["temps_c"].index(corner.temp)]
-    code = ICPTAB[model_bench.lock_bands(mids)[max(model_bench.N_RANGE)]]
-    offset = params["pfd"]["lock_offset_s"]
-
-    # Packed runs side by side
-    cells = staticphase.netlist()
-    runs = pfdstrike.plan(cells, PFD_STRIKE_RUNS, BIAS_STRIKE_RUNS)
-    say(f"corner {corner.name}: {sum(len(run) for run in runs)} strikes in {len(runs)} runs at "
-        f"{offset * 1e12:.2f} ps, icp code {code}, {WORKERS} workers")
-    steps = spice.Steps(pfdstrike.STEPS)
-    try:
-        with ThreadPoolExecutor(WORKERS) as pool:
-            found = list(pool.map(lambda item: pfdstrike.run(corner, folder / f"strike_{item[0]}", cells, code,
-                                                             offset, item[1], steps), enumerate(runs)))
-    except (spice.SimulationError, ValueError) as error:
-        print(f"pfd_strike: {error}", file=sys.stderr)
-        return 1
-    struck = [hit for run in found for hit in run]
-    report_struck(struck)
-    say(f"struck runs: {spice.simulator_cpu():.0f} s of simulator CPU, {clock.time() - begun:.0f} s")
-
-    # Added charges into output phase at every N
-    with ProcessPoolExecutor(WORKERS) as pool:
-        jobs = {}
-        for group in ("pfd", "bias"):
-            pairs = [(hit["charge_a"], hit["charge_b"]) for hit in converted(struck, group)]
-            for n in model_bench.N_RANGE:
-                jobs[(group, n)] = pool.submit(strike.charge_strikes, params, pairs, n)
-        cases = {key: job.result() for key, job in jobs.items()}
-    for group in ("pfd", "bias"):
-        strike_figure(group, converted(struck, group),
-                                  {n: cases[(group, n)] for n in model_bench.N_RANGE})
-    say(f"whole bench: {clock.time() - begun:.0f} s")
-    return 0
+    code = ICPTAB[model_bench.lock_bands(mids)[max(N_RANGE)]]
+    done = strike_rows(corner, params, code, spice.workdir("pfd_strike"), model_bench.WORKERS)
+    spice.print_cpu(start_cpu)
+    return 0 if done else 1
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""PFD and bias strikes: nodes, schedule, deck and the added charge"""
+"""PFD, pump-node and bias strikes: nodes, schedule, deck and the added charge"""
 
 import numpy as np
 import pytest
@@ -58,70 +58,127 @@ def test_bias_nodes_include_the_pump_biases_in_both_polarities():
     assert len(pairs) == 7
 
 
-def test_schedule_takes_the_instants_in_turn_and_refuses_repeats():
-    pairs = [("n1", "rise"), ("n2", "fall"), ("n3", "fall"), ("n4", "rise"), ("n5", "rise")]
-    listed = pfdstrike.schedule("pfd", pairs, instants=(1e-9, 2e-9))
-    assert [strike.instant for strike in listed] == [1e-9, 2e-9, 1e-9, 2e-9, 1e-9]
-    assert {strike.group for strike in listed} == {"pfd"}
+def test_bias_pump_nodes_are_pump_a_only_and_both_ways_where_both_devices_drive():
+    pairs = pfdstrike.pump_pairs(sp.netlist(), pfdstrike.PUMP_NETS)
+    nodes = {node for node, _ in pairs}
+    assert all(node.startswith("xpump_a.") for node in nodes)
+    for name in ("pg2", "ng2", "x", "plow", "nhigh", "ngate"):
+        assert (f"xpump_a.{name}", "rise") in pairs and (f"xpump_a.{name}", "fall") in pairs
+    assert len(nodes) == len(pfdstrike.PUMP_NODES)
+
+
+def test_schedule_puts_every_pair_at_each_of_its_instants_and_refuses_repeats():
+    print("scheduling made-up pairs")
+    pairs = [("xpfd.n1", "rise"), ("xpfd.n2", "fall")]
+    listed = pfdstrike.schedule("pfd", pairs)
+    assert len(listed) == 2 * len(pfdstrike.INSTANTS["pfd"])
+    assert {(strike.node, strike.instant) for strike in listed} == {
+        (node, instant) for node, _ in pairs for instant in pfdstrike.INSTANTS["pfd"]}
+    # a slow pump node takes its one instant, a leg gate each of the pump's
+    pump = pfdstrike.schedule("pump", [("xpump_a.pg2", "fall"), ("xpump_a.ngate", "rise")])
+    assert sorted(s.instant for s in pump if s.node.endswith("ngate")) == sorted(pfdstrike.SLOW_INSTANTS)
+    assert sorted(s.instant for s in pump if s.node.endswith("pg2")) == sorted(pfdstrike.INSTANTS["pump"])
     with pytest.raises(ValueError):
         pfdstrike.schedule("pfd", pairs + pairs[:1])
     with pytest.raises(ValueError):
         pfdstrike.schedule("pfd", [])
+    with pytest.raises(ValueError):
+        pfdstrike.schedule("ring", pairs)
 
 
-def test_packing_keeps_order_and_balances_the_runs():
+def test_slow_nodes_and_the_parts_of_a_cycle():
+    strike = pfdstrike.Strike
+    assert pfdstrike.slow("pump", "xpump_a.ngate") and pfdstrike.slow("bias", "xbias.pm")
+    assert not pfdstrike.slow("pump", "xpump_a.pg3") and not pfdstrike.slow("pfd", "xpfd.xfu.kp")
+    assert pfdstrike.at_edges(strike("pfd", "n", "rise", -0.1e-9))
+    assert pfdstrike.at_edges(strike("pfd", "n", "rise", 0.03e-9))
+    assert not pfdstrike.at_edges(strike("pfd", "n", "rise", 1e-9))
+    assert not pfdstrike.at_edges(strike("pfd", "n", "rise", 3e-9))
+    for outside in (-0.3e-9, 3.9e-9):
+        with pytest.raises(ValueError):
+            pfdstrike.at_edges(strike("pfd", "n", "rise", outside))
+
+
+def test_packing_pairs_an_edge_strike_with_a_quiet_one_on_another_node():
     listed = pfdstrike.schedule("pfd", [(f"n{k}", "fall") for k in range(7)])
-    runs = pfdstrike.pack(listed, 3)
-    assert [len(run) for run in runs] in ([2, 3, 2], [3, 2, 2], [2, 2, 3])
-    assert [strike for run in runs for strike in run] == listed
+    runs = pfdstrike.pack(listed, 5)
+    assert len(runs) == 3 and not any(run.slow for run in runs)
+    assert sorted(map(str, (strike for run in runs for strike in run.strikes))) == sorted(map(str, listed))
+    for run in runs:
+        cycles = {}
+        for strike, cycle in run.slots:
+            cycles.setdefault(cycle, []).append(strike)
+        for pair in cycles.values():
+            assert len(pair) == 2 and pair[0].node != pair[1].node
+            assert pfdstrike.at_edges(pair[0]) != pfdstrike.at_edges(pair[1])
+        assert run.cycles == pfdstrike.CLEAN_CYCLES + len(cycles) + 1
     with pytest.raises(ValueError):
-        pfdstrike.pack(listed[:2], 3)
+        pfdstrike.pack(listed, 0)
 
 
-def test_plan_puts_each_group_in_runs_of_its_own():
-    runs = pfdstrike.plan(sp.netlist(), 3, 1)
-    assert len(runs) == 4
-    assert [{strike.group for strike in run} for run in runs] == [{"pfd"}] * 3 + [{"bias"}]
-    assert sum(len(run) for run in runs) == 40 + 7
+def test_packing_gives_a_slow_strike_its_window_alone():
+    listed = pfdstrike.schedule("bias", [("xbias.pm", "rise"), ("xbias.pm", "fall"), ("xbias.kx_a", "fall")])
+    runs = pfdstrike.pack(listed, 2 * pfdstrike.SLOW_WINDOW)
+    assert [len(run.slots) for run in runs] in ([1, 2], [2, 1]) and all(run.slow for run in runs)
+    for run in runs:
+        assert [cycle for _, cycle in run.slots] == [pfdstrike.SLOW_WINDOW * k for k in range(len(run.slots))]
 
 
-@pytest.mark.parametrize("window", [2, 10])
-def test_each_strike_lies_in_the_first_cycle_of_its_window(window):
-    offset = 5e-12
-    times = pfdstrike.strike_times(offset, pfdstrike.INSTANTS, window)
-    bounds = sp.cycle_bounds(offset, pfdstrike.cycles_for(len(times), window))
-    for k, t in enumerate(times):
-        cycle = pfdstrike.CLEAN_CYCLES + window * k
-        assert bounds[cycle] < t < bounds[cycle + 1]
-    # the edge instant sits just before the reference edge that ends the cycle
-    ref, _ = sp.schedule(offset, pfdstrike.cycles_for(len(times), window))
-    assert times[0] == pytest.approx(ref[pfdstrike.CLEAN_CYCLES + 1] - 0.1e-9)
-    assert times[1] - times[0] == pytest.approx(window * 4e-9 + 0.13e-9)
-    with pytest.raises(ValueError):
-        pfdstrike.strike_times(offset, [4.6e-9], window)
+def test_plan_covers_every_pair_at_its_instants():
+    cells = sp.netlist()
+    runs = pfdstrike.plan(cells, 20)
+    listed = [strike for run in runs for strike in run.strikes]
+    groups = {group: sum(strike.group == group for strike in listed) for group in ("pfd", "pump", "bias")}
+    pump = pfdstrike.pump_pairs(cells, pfdstrike.PUMP_NETS)
+    slow = sum(1 for node, _ in pump if node.split(".")[-1] in pfdstrike.SLOW_PUMP_NODES)
+    assert groups == {"pfd": 40 * 4, "pump": (len(pump) - slow) * 2 + slow, "bias": 7}
+    assert len({(s.node, s.polarity, s.instant) for s in listed}) == len(listed)
 
 
-def test_a_run_holds_one_group():
-    mixed = pfdstrike.schedule("pfd", [("n1", "rise")]) + pfdstrike.schedule("bias", [("n2", "fall")])
-    with pytest.raises(ValueError):
-        pfdstrike.window_of(mixed)
-    with pytest.raises(ValueError):
-        pfdstrike.window_of(pfdstrike.schedule("ring", [("n1", "rise")]))
-    assert pfdstrike.window_of(mixed[1:]) == pfdstrike.WINDOW["bias"]
+@pytest.mark.parametrize("offset", [5e-12, -40e-12])
+def test_layout_of_a_fast_run_puts_each_strike_in_its_part(offset):
+    listed = pfdstrike.schedule("pfd", [("n1", "rise"), ("n2", "fall")])
+    run = pfdstrike.pack(listed, 10)[0]
+    times, bounds, parts, spans = pfdstrike.layout(offset, run)
+    assert parts == 2 and bounds.size == 2 * run.cycles + 1
+    ref, _ = sp.schedule(offset, run.cycles + 1)
+    assert bounds[::2] == pytest.approx(ref + pfdstrike.EDGE_START)
+    assert bounds[1::2] == pytest.approx(ref[:-1] + pfdstrike.SPLIT)
+    for (strike, cycle), t, (first, count) in zip(run.slots, times, spans):
+        assert t == pytest.approx(ref[pfdstrike.CLEAN_CYCLES + cycle] + strike.instant)
+        assert bounds[first] < t < bounds[first + 1]
+        assert count == (pfdstrike.EDGE_PARTS if pfdstrike.at_edges(strike) else pfdstrike.QUIET_PARTS)
+        assert first + count <= bounds.size - 1
+
+
+def test_layout_of_a_slow_run_starts_each_window_before_its_strike():
+    listed = pfdstrike.schedule("bias", [("xbias.pm", "rise"), ("xbias.pm", "fall")])
+    run = pfdstrike.pack(listed, 100)[0]
+    times, bounds, parts, spans = pfdstrike.layout(5e-12, run)
+    assert parts == 1 and bounds.size == run.cycles + 1
+    for t, (first, count) in zip(times, spans):
+        assert t - bounds[first] == pytest.approx(pfdstrike.LEAD)
+        assert count == pfdstrike.SLOW_WINDOW
+    assert np.diff(times) == pytest.approx([pfdstrike.SLOW_WINDOW * 4e-9])
 
 
 def test_deck_holds_one_source_a_strike_and_every_cycle(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     from wtr import spice
     corner = spice.Corner.named("tt_0v70_25C")
-    listed = pfdstrike.schedule("pfd", [("xpfd.rp", "rise"), ("dn_n", "fall")])
-    text = pfdstrike.deck(corner, "* cells", 4, 5e-12, listed, 6e-12)
-    sources = [line for line in text.splitlines() if line.startswith("Istrike")]
-    assert len(sources) == 2
-    assert sources[0].split()[1:3] == ["0", "xpfd.rp"] and sources[1].split()[1:3] == ["dn_n", "0"]
+    listed = pfdstrike.schedule("pfd", [("xpfd.rp", "rise"), ("dn_n", "fall")], instants=(-0.1e-9, 1e-9))
+    run = pfdstrike.pack(listed, 10)[0]
+    text = pfdstrike.deck(corner, "* cells", 4, 5e-12, run, 6e-12)
+    sources = [line.split() for line in text.splitlines() if line.startswith("Istrike")]
+    assert len(sources) == 4
+    assert {tuple(words[1:3]) for words in sources} == {("0", "xpfd.rp"), ("dn_n", "0")}
     ref_line = next(line for line in text.splitlines() if line.startswith("Vref "))
-    assert ref_line.count("{vdd}") == 2 * pfdstrike.cycles_for(2, pfdstrike.WINDOW["pfd"])
+    assert ref_line.count("{vdd}") == 2 * (run.cycles + 1)
+    _, bounds, _, _ = pfdstrike.layout(5e-12, run)
+    tran = next(line for line in text.splitlines() if line.startswith(".tran")).split()
+    assert float(tran[2]) == pytest.approx(bounds[-1] + 50e-12, abs=1e-15)
     assert text.index("Istrike0") < text.index(".control")
+    assert text.index("Vbreak") < text.index(".control")
 
 
 def made_up_run(extra, unstruck=0.4e-15, c_out=1.02e-12, moved=True):
@@ -144,18 +201,28 @@ def test_added_charge_of_a_made_up_run():
     print("added charge of a made-up run with known pulses")
     extra = [0, 0, 0, 2e-15, 0.5e-15, -1e-15, 0, 0, 0]
     t, i, v, c_out, bounds = made_up_run(extra)
-    largest, net, last = pfdstrike.added_charges(t, i, v, c_out, bounds, 3, 2)
+    largest, net, last = pfdstrike.added_charges(t, i, v, c_out, bounds, 1, [(3, 2), (5, 2), (7, 2)])
     # interval 5 gains c_out x 1 mV on the output, interval 6 loses it again
     assert net == pytest.approx([2.5e-15, -1e-15, 0.0], abs=1e-20)
     assert last == pytest.approx([0.5e-15, -1.02e-15, 0.0], abs=1e-20)
     assert largest == pytest.approx([2.5e-15, -1e-15, 0.0], abs=1e-20)
 
 
+def test_each_part_of_a_cycle_has_its_own_unstruck_charge():
+    # two parts a cycle, the second unstruck part carrying 0.3 fC more than the first
+    extra = [0, 0.3e-15, 0, 0.3e-15, 0, 0.3e-15, 1e-15, 0.3e-15, 0, 0.8e-15, 0, 0.3e-15]
+    t, i, v, c_out, bounds = made_up_run(extra, moved=False)
+    largest, net, _ = pfdstrike.added_charges(t, i, v, c_out, bounds, 2, [(6, 1), (9, 1), (8, 3)])
+    assert net == pytest.approx([1e-15, 0.5e-15, 0.5e-15], abs=1e-20)
+    with pytest.raises(ValueError):
+        pfdstrike.added_charges(t, i, v, c_out, bounds, 5, [(6, 1)])
+
+
 def test_the_largest_running_sum_keeps_its_sign_in_both_orders():
     for first, second in ((-0.8e-15, 0.5e-15), (0.5e-15, -0.8e-15)):
         extra = [0, 0, 0, first, second, 0.1e-15]
         t, i, v, c_out, bounds = made_up_run(extra, moved=False)
-        largest, net, _ = pfdstrike.added_charges(t, i, v, c_out, bounds, 1, 3)
+        largest, net, _ = pfdstrike.added_charges(t, i, v, c_out, bounds, 1, [(3, 3)])
         assert net == pytest.approx([-0.2e-15], abs=1e-20)
         assert largest == pytest.approx([-0.8e-15 if first < 0 else 0.5e-15], abs=1e-20)
 
@@ -163,7 +230,7 @@ def test_the_largest_running_sum_keeps_its_sign_in_both_orders():
 def test_added_charge_ignores_the_warm_up_cycle():
     extra = [5e-15, 0, 0, 1e-15, 0]
     t, i, v, c_out, bounds = made_up_run(extra)
-    largest, _, _ = pfdstrike.added_charges(t, i, v, c_out, bounds, 1, 2)
+    largest, _, _ = pfdstrike.added_charges(t, i, v, c_out, bounds, 1, [(3, 2)])
     assert largest == pytest.approx([1e-15], abs=1e-20)
 
 
@@ -171,17 +238,19 @@ def test_garbled_runs_fail():
     extra = [0, 0, 0, 1e-15, 0]
     t, i, v, c_out, bounds = made_up_run(extra)
     with pytest.raises(ValueError):
-        pfdstrike.added_charges(t, i, v, c_out, bounds, 2, 2)
+        pfdstrike.added_charges(t, i, v, c_out, bounds, 1, [(4, 2)])
+    with pytest.raises(ValueError):
+        pfdstrike.added_charges(t, i, v, c_out, bounds, 1, [(1, 2)])
     bad = i.copy()
     bad[100] = np.nan
     with pytest.raises(ValueError):
-        pfdstrike.added_charges(t, bad, v, c_out, bounds, 1, 2)
+        pfdstrike.added_charges(t, bad, v, c_out, bounds, 1, [(3, 2)])
     with pytest.raises(ValueError):
-        pfdstrike.added_charges(t, i[:-5], v, c_out, bounds, 1, 2)
+        pfdstrike.added_charges(t, i[:-5], v, c_out, bounds, 1, [(3, 2)])
     with pytest.raises(ValueError):
-        pfdstrike.added_charges(t, i, v, c_out, bounds[::-1], 1, 2)
+        pfdstrike.added_charges(t, i, v, c_out, bounds[::-1], 1, [(3, 2)])
     with pytest.raises(ValueError):
-        pfdstrike.added_charges(t, i, v, c_out, bounds + 10e-9, 1, 2)
+        pfdstrike.added_charges(t, i, v, c_out, bounds + 10e-9, 1, [(3, 2)])
 
 
 def test_a_strike_soon_after_a_large_one_is_marked_in_both_orders():

@@ -11,16 +11,32 @@ from . import staticphase as sp
 T_REF = sp.T_REF
 
 # Instants of a strike after a reference edge at the source: its current peaking at the edges,
-# inside the UP and DN pulses, and in the quiet halves with the clocks high and low
-INSTANTS = (-0.1e-9, 0.03e-9, 1.0e-9, 3.0e-9)
+# inside the UP and DN pulses, and in the quiet halves with the clocks high and low. A pump's leg
+# gates act while its switches conduct and in the quiet time. The pump's steering node, held
+# levels and trim (SLOW_PUMP_NODES) and the bias nodes recover over tens of ns whenever they are
+# struck, so one instant serves them: in the pulses, when the pumps conduct.
+INSTANTS = {"pfd": (-0.1e-9, 0.03e-9, 1.0e-9, 3.0e-9), "pump": (-0.1e-9, 1.0e-9), "bias": (-0.1e-9,)}
+SLOW_PUMP_NODES = ("x", "plow", "nhigh", "ngate")
+SLOW_INSTANTS = (-0.1e-9,)
 
 # A warm-up cycle, then cycles that give each pump's charge unstruck
 CLEAN_CYCLES = 3
 
-# Cycles a strike is judged over, and the spacing of strikes. A PFD strike's charge is in within a
-# cycle. A bias strike's takes about ten cycles to reach its largest running sum, as the bias node
-# and the pump's trim recover, and swings back over the next fifteen.
-WINDOW = {"pfd": 2, "bias": 10}
+# Strikes that settle within a cycle (the PFD's and a pump's leg gates) share cycles: each cycle
+# takes one at the edges and one in a quiet half, on different nodes, each on its own part of the
+# cycle: the edges' from EDGE_START before a reference edge to SPLIT after it, the quiet half's
+# from there to the next edge's. A strike is judged by the largest running sum over its own part
+# and the next ones up to the next edge's reset (three parts at the edges, two in a quiet half),
+# so a flip-flop set again until that reset is counted whole. The neighbours' parts in that sum
+# can only add to a strike's figure, and a strike after a large one is marked (TRIM_SETTLE).
+# The slow pump nodes and the bias nodes take about ten cycles to reach their largest running
+# sum, one strike at a time, from LEAD before it.
+EDGE_START = -0.15e-9
+SPLIT = 0.95e-9
+EDGE_PARTS = 3
+QUIET_PARTS = 2
+LEAD = 50e-12
+SLOW_WINDOW = 10
 
 # A strike within this time of a large one carries some of its tail
 TRIM_SETTLE = 40e-9
@@ -30,14 +46,20 @@ DATA_NAMES = sp.DATA_NAMES
 
 PFD = ("Xpfd", "pfd")
 BIAS = ("Xbias", "bias")
+PUMP = ("Xpump_a", "pump")
 PFD_NETS = "refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0".split()
 BIAS_NETS = ("bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b "
              "vpre vhi_ref vlo_ref vdd 0").split()
+PUMP_NETS = "up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_a nbias_a vctrl_a vdd 0".split()
 # Branch b of the bias cell mirrors branch a. The reference amplifier's and the enable's own nodes
 # (rtop, ada, atail, aten, enb) act on the pumps only through pm or the branch nodes, and a run at
 # tt found them adding about 0.2 fC at most, no more than a strike on pm, so they are left out to
 # save CPU time.
 BIAS_NODES = ("pbias_a", "nbias_a", "pm", "kx_a")
+# Pump b mirrors pump a. Each leg's gates set its current; the dummies steer the idle currents
+# into x; plow and nhigh hold the dummies' gates; ngate carries the trim. The leg enables are
+# static logic driven to the rails, each gate a 1-fin inverter's output.
+PUMP_NODES = ("pgu", "pg0", "pg1", "pg2", "pg3", "ngu", "ng0", "ng1", "ng2", "ng3") + SLOW_PUMP_NODES
 
 _SUBCKT = re.compile(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b")
 
@@ -119,130 +141,195 @@ def pfd_pairs(text, nets):
             for polarity in sorted(kinds)]
 
 
+def named_pairs(text, part, nets, names):
+    """(node, polarity) of the named inner nodes of one instance that a transistor reaches."""
+    nodes = flat_nodes(text, *part, nets)
+    found = {name: next((node for node in nodes if node == name or node.endswith("." + name)), None)
+             for name in names}
+    missing = [name for name, node in found.items() if node is None]
+    if missing:
+        raise ValueError(f"no {part[1]} node {', '.join(missing)} reached by a transistor")
+    return [(node, polarity) for node in found.values() for polarity in sorted(nodes[node])]
+
+
 def bias_pairs(text, nets):
     """(node, polarity) of the bias nodes that set the pumps' currents."""
-    nodes = flat_nodes(text, *BIAS, nets)
-    names = {name: next((node for node in nodes if node == name or node.endswith("." + name)), None)
-             for name in BIAS_NODES}
-    missing = [name for name, node in names.items() if node is None]
-    if missing:
-        raise ValueError(f"no bias node {', '.join(missing)} reached by a transistor")
-    return [(node, polarity) for node in names.values() for polarity in sorted(nodes[node])]
+    return named_pairs(text, BIAS, nets, BIAS_NODES)
 
 
-def schedule(group, pairs, instants=INSTANTS):
-    """One strike a pair, the instants taken in turn along the list."""
+def pump_pairs(text, nets):
+    """(node, polarity) of pump a's leg gates, steering node, held levels and trim."""
+    return named_pairs(text, PUMP, nets, PUMP_NODES)
+
+
+def slow(group, node):
+    """Whether a node recovers over many cycles: a bias node or one of a pump's slow nodes."""
+    return group == "bias" or (group == "pump" and node.split(".")[-1] in SLOW_PUMP_NODES)
+
+
+def at_edges(strike):
+    """Whether a strike falls in a cycle's part at the edges, else in its quiet half."""
+    if not EDGE_START - 1e-15 <= strike.instant - LEAD <= T_REF + EDGE_START - 2 * LEAD:
+        raise ValueError(f"an instant of {strike.instant:.4g} s is not inside a cycle's parts")
+    return strike.instant < SPLIT - LEAD
+
+
+def schedule(group, pairs, instants=None):
+    """Every pair at each of its instants (the group's, or SLOW_INSTANTS for a slow node), instant by instant."""
     pairs = list(pairs)
     if not pairs:
         raise ValueError("no node to strike")
     if len(set(pairs)) != len(pairs):
         raise ValueError("a node and polarity are listed twice")
-    return [Strike(group, node, polarity, instants[k % len(instants)]) for k, (node, polarity) in enumerate(pairs)]
+    if group not in INSTANTS:
+        raise ValueError(f"no instants for group {group!r}")
+    listed = []
+    for instant in sorted(set(INSTANTS[group] + SLOW_INSTANTS) if instants is None else instants):
+        for node, polarity in pairs:
+            chosen = SLOW_INSTANTS if slow(group, node) else INSTANTS[group]
+            if instants is not None or instant in chosen:
+                listed.append(Strike(group, node, polarity, instant))
+    return listed
 
 
-def pack(strikes_listed, runs):
-    """The strikes in `runs` runs of near equal length, in order."""
-    runs = measure._count(runs, "runs", 1)
-    listed = list(strikes_listed)
-    if len(listed) < runs:
-        raise ValueError(f"{len(listed)} strikes can't fill {runs} runs")
-    edges = np.linspace(0, len(listed), runs + 1).round().astype(int)
-    return [listed[a:b] for a, b in zip(edges[:-1], edges[1:])]
+@dataclass(frozen=True)
+class Run:
+    """A packed run: slow, one strike every SLOW_WINDOW cycles, or else two strikes a cycle.
+    slots holds (strike, cycle after the unstruck ones)."""
+    slow: bool
+    slots: tuple
+
+    @property
+    def strikes(self):
+        return [strike for strike, _ in self.slots]
+
+    @property
+    def cycles(self):
+        """Reference cycles of the run: the unstruck ones, those struck and the closing ones."""
+        last = max(cycle for _, cycle in self.slots)
+        return CLEAN_CYCLES + last + (SLOW_WINDOW if self.slow else 2)
 
 
-def plan(text, pfd_runs, bias_runs):
-    """The packed runs: the PFD's strikes, then the bias cell's, each group in runs of its own."""
-    pfd = schedule("pfd", pfd_pairs(text, PFD_NETS))
-    bias = schedule("bias", bias_pairs(text, BIAS_NETS))
-    return pack(pfd, pfd_runs) + pack(bias, bias_runs)
+def pack(strikes_listed, most):
+    """Runs of each group and kind of at most `most` struck cycles, in near equal parts.
+
+    A fast group's strikes at the edges are paired cycle by cycle with its strikes in the quiet
+    halves, those taken from a third of the way along their list, each with the first one left
+    on another node.
+    """
+    most = measure._count(most, "most", 1)
+    kinds = {}
+    for strike in strikes_listed:
+        kinds.setdefault((strike.group, slow(strike.group, strike.node)), []).append(strike)
+    runs = []
+    for (group, is_slow), listed in kinds.items():
+        if is_slow:
+            cycles = [[strike] for strike in listed]
+        else:
+            quiet = [strike for strike in listed if not at_edges(strike)]
+            quiet = quiet[len(quiet) // 3:] + quiet[:len(quiet) // 3]
+            cycles = []
+            for strike in (strike for strike in listed if at_edges(strike)):
+                other = next((k for k, mate in enumerate(quiet) if mate.node != strike.node), None)
+                cycles.append([strike] if other is None else [strike, quiet.pop(other)])
+            cycles += [[strike] for strike in quiet]
+        span = SLOW_WINDOW if is_slow else 1
+        parts = -(-len(cycles) // max(1, most // span))
+        bounds = np.linspace(0, len(cycles), parts + 1).round().astype(int)
+        for a, b in zip(bounds[:-1], bounds[1:]):
+            runs.append(Run(is_slow, tuple((strike, span * (k - a)) for k in range(a, b) for strike in cycles[k])))
+    return runs
 
 
-def window_of(listed):
-    """The window of a run's strikes, which are all of one group."""
-    groups = {strike.group for strike in listed}
-    if len(groups) != 1 or not groups <= set(WINDOW):
-        raise ValueError(f"a run holds strikes of one group of {sorted(WINDOW)}, not {sorted(groups)}")
-    return WINDOW[groups.pop()]
+def plan(text, most):
+    """The packed runs of the PFD's, pump a's and the bias cell's strikes."""
+    listed = (schedule("pfd", pfd_pairs(text, PFD_NETS)) + schedule("pump", pump_pairs(text, PUMP_NETS))
+              + schedule("bias", bias_pairs(text, BIAS_NETS)))
+    return pack(listed, most)
 
 
 # Deck
 
-def cycles_for(count, window):
-    """Reference cycles of a run with `count` strikes: the unstruck ones, each strike's window and a
-    last edge that closes it."""
-    return CLEAN_CYCLES + window * count + 1
+def layout(offset, run):
+    """Strike times, part bounds, parts a cycle and each strike's (first part, part count) of a run."""
+    cycles = run.cycles
+    ref, _ = sp.schedule(offset, cycles + 1)
+    times = np.array([ref[CLEAN_CYCLES + cycle] + strike.instant for strike, cycle in run.slots])
+    if run.slow:
+        instants = {strike.instant for strike in run.strikes}
+        if len(instants) != 1:
+            raise ValueError(f"a slow run's strikes share one instant, not {sorted(instants)}")
+        bounds = ref + instants.pop() - LEAD
+        spans = [(CLEAN_CYCLES + cycle, SLOW_WINDOW) for _, cycle in run.slots]
+        parts = 1
+    else:
+        bounds = np.append(np.column_stack([ref[:-1] + EDGE_START, ref[:-1] + SPLIT]).ravel(), ref[-1] + EDGE_START)
+        spans = [(2 * (CLEAN_CYCLES + cycle) + (0 if at_edges(strike) else 1),
+                  EDGE_PARTS if at_edges(strike) else QUIET_PARTS) for strike, cycle in run.slots]
+        parts = 2
+    if bounds[0] <= sp.ENABLE + sp.EDGE:
+        raise ValueError("a run's first part starts before the detector is enabled")
+    if any(first + count > bounds.size - 1 for first, count in spans):
+        raise ValueError("a strike's window runs past the run's last part")
+    if np.any(times <= bounds[np.array([first for first, _ in spans])]):
+        raise ValueError("a strike falls before its part")
+    return times, bounds, parts, spans
 
 
-def strike_times(offset, instants, window):
-    """Time of each strike: inside the first cycle of its window, `instant` after a reference edge."""
-    cycles = cycles_for(len(instants), window)
-    ref, _ = sp.schedule(offset, cycles)
-    bounds = sp.cycle_bounds(offset, cycles)
-    times = []
-    for k, instant in enumerate(instants):
-        cycle = CLEAN_CYCLES + window * k
-        t = ref[cycle] + instant
-        if t <= bounds[cycle]:
-            t += T_REF
-        if not bounds[cycle] < t < bounds[cycle + 1]:
-            raise ValueError(f"an instant of {instant:.4g} s falls outside its cycle")
-        times.append(t)
-    return np.array(times)
-
-
-def deck(corner, cells, code, offset, listed, step, data="pfdstrike.txt"):
-    """The static phase deck at mid window and the given offset, a strike at the start of each window."""
-    window = window_of(listed)
-    cycles = cycles_for(len(listed), window)
-    ref, div = sp.schedule(offset, cycles)
-    stop = sp.cycle_bounds(offset, cycles)[-1] + 50e-12
-    times = strike_times(offset, [strike.instant for strike in listed], window)
-    lines = sp.deck(corner, cells, code, sp.POINTS["mid"], offset, step, data=data).splitlines()
-    replaced = {"Vref ": f"Vref ref_src 0 pwl({sp.clock_pwl(ref)})",
-                "Vdiv ": f"Vdiv div_src 0 pwl({sp.clock_pwl(div)})",
-                ".tran ": f".tran 2p {stop:.6e} 0 {step:.3e}"}
-    for (instance, cell), nets in ((PFD, PFD_NETS), (BIAS, BIAS_NETS)):
+def deck(corner, cells, code, offset, run, step, data="pfdstrike.txt"):
+    """The static phase deck at mid window and the given offset, with the run's strikes."""
+    times, bounds, _, _ = layout(offset, run)
+    lines = sp.deck(corner, cells, code, sp.POINTS["mid"], offset, step, data=data,
+                    cycles=run.cycles + 1, windows=[(t - 30e-12, t + 400e-12) for t in times]).splitlines()
+    for (instance, cell), nets in ((PFD, PFD_NETS), (BIAS, BIAS_NETS), (PUMP, PUMP_NETS)):
         if " ".join([instance, *nets, cell]) not in lines:
             raise ValueError(f"the static phase deck's {instance} is not on the nets that its strikes name")
-    for prefix, line in replaced.items():
-        found = [k for k, old in enumerate(lines) if old.startswith(prefix)]
-        if len(found) != 1:
-            raise ValueError(f"the static phase deck has {len(found)} lines starting {prefix.strip()!r}")
-        lines[found[0]] = line
-    sources = [f"* strikes, one every {window} reference cycles"]
+    tran = [k for k, line in enumerate(lines) if line.startswith(".tran ")]
+    if len(tran) != 1:
+        raise ValueError(f"the static phase deck has {len(tran)} .tran lines")
+    words = lines[tran[0]].split()
+    words[2] = f"{bounds[-1] + 50e-12:.6e}"
+    lines[tran[0]] = " ".join(words)
+    sources = ["* strikes, one every ten cycles" if run.slow else "* strikes, one at the edges and one in a quiet half a cycle"]
     sources += [strikes.source(f"strike{k}", strike.node, t, strike.polarity)
-                for k, (strike, t) in enumerate(zip(listed, times))]
+                for k, (strike, t) in enumerate(zip(run.strikes, times))]
     at = lines.index(".control")
     return "\n".join(lines[:at] + sources + lines[at:])
 
 
 # Measurement
 
-def added_charges(t, i_hold, v_out, c_out, bounds, count, window, clean=CLEAN_CYCLES):
-    """Charge that each strike adds to one pump over its window, against the unstruck cycles.
+def added_charges(t, i_hold, v_out, c_out, bounds, parts, spans, clean=CLEAN_CYCLES):
+    """Charge that each strike adds to one pump over its parts, against the unstruck cycles.
 
-    bounds are the cycle bounds of the run. The cycles after the first warm-up one and before the
-    first strike give the unstruck charge of a cycle. Returns, for each strike, the running sum of
-    the added charge at its largest magnitude (signed), the sum over the whole window and the part
-    in the window's last cycle.
+    bounds are the bounds of the run's parts, `parts` a cycle. The cycles after the first warm-up
+    one and before the first strike give each part's unstruck charge. spans holds each strike's
+    first part and part count. Returns, for each strike, the running sum of the added charge at
+    its largest magnitude (signed), the sum over its parts and the part in its last one.
     """
-    count = measure._count(count, "count", 1)
-    window = measure._count(window, "window", 1)
+    parts = measure._count(parts, "parts", 1)
     clean = measure._count(clean, "clean", 2)
     charges = sp.net_charges(t, i_hold, v_out, c_out, bounds)
-    if charges.size != clean + window * count:
-        raise ValueError(f"{charges.size} cycles for {clean} unstruck and {count} strikes of {window}")
-    unstruck = float(np.mean(charges[1:clean]))
-    added = (charges[clean:] - unstruck).reshape(count, window)
-    running = np.cumsum(added, axis=1)
-    largest = running[np.arange(count), np.argmax(np.abs(running), axis=1)]
-    return largest, running[:, -1], added[:, -1]
+    if charges.size % parts or charges.size < parts * (clean + 1):
+        raise ValueError(f"{charges.size} parts for {parts} a cycle and {clean} unstruck cycles")
+    unstruck = charges[:parts * clean].reshape(clean, parts)[1:].mean(axis=0)
+    largest, net, last = [], [], []
+    for first, count in spans:
+        first = measure._count(first, "first", parts * clean)
+        count = measure._count(count, "count", 1)
+        if first + count > charges.size:
+            raise ValueError(f"parts {first} to {first + count - 1} of {charges.size}")
+        added = charges[first:first + count] - unstruck[np.arange(first, first + count) % parts]
+        running = np.cumsum(added)
+        largest.append(running[np.argmax(np.abs(running))])
+        net.append(running[-1])
+        last.append(added[-1])
+    return np.array(largest), np.array(net), np.array(last)
 
 
-def run(corner, folder, cells, code, offset, listed, steps=STEPS):
+def run(corner, folder, cells, code, offset, packed, steps=STEPS):
     """Each strike of one packed run with the charge it adds to pump a and to pump b."""
-    window = window_of(listed)
-    spice.run_stepped(lambda step: deck(corner, cells, code, offset, listed, step), steps, folder, "pfdstrike",
+    spice.run_stepped(lambda step: deck(corner, cells, code, offset, packed, step), steps, folder, "pfdstrike",
                       timeout=3600)
     t, w = sp.read_run(folder / "pfdstrike.txt")
     try:
@@ -251,14 +338,15 @@ def run(corner, folder, cells, code, offset, listed, steps=STEPS):
         raise spice.SimulationError(f"{folder}: {error}") from None
     _, _, c2 = decks.filter_values(cells)
     c_out = c2 * corner.cspread + sp.RING_LOAD
-    bounds = sp.cycle_bounds(offset, cycles_for(len(listed), window))
-    times = strike_times(offset, [strike.instant for strike in listed], window)
-    added = {pump: added_charges(t, w[f"ihold_{pump}"], w[f"vctrl_{pump}"], c_out, bounds, len(listed), window)
+    times, bounds, parts, spans = layout(offset, packed)
+    added = {pump: added_charges(t, w[f"ihold_{pump}"], w[f"vctrl_{pump}"], c_out, bounds, parts, spans)
              for pump in ("a", "b")}
     sizes = np.maximum(np.abs(added["a"][0]), np.abs(added["b"][0]))
-    before = largest_before(times, sizes)
+    order = np.argsort(times)
+    before = np.empty_like(sizes)
+    before[order] = largest_before(times[order], sizes[order])
     found = []
-    for k, (strike, at) in enumerate(zip(listed, times)):
+    for k, (strike, at) in enumerate(zip(packed.strikes, times)):
         found.append({"group": strike.group, "node": strike.node, "polarity": strike.polarity,
                       "instant_s": strike.instant, "time_s": float(at), "after_c": float(before[k])})
         for pump, (largest, net, last) in added.items():
