@@ -106,6 +106,7 @@ def main():
     v_out = CONTROL_V[short]
     say(f"corner {corner.name}: band {band}, icp code {code}, outputs held at {v_out} V, {WORKERS} workers")
     started = clock.time()
+    start_cpu = spice.simulator_cpu()
 
     # DC currents of both pumps into the held outputs
     folder = spice.workdir(f"detector_curve_{corner.name}/dc")
@@ -137,6 +138,7 @@ def main():
     print(f"detector_departure_pct = {100 * departure:.2f}")
     print(f"detector_repeat_fc = {repeat * 1e15:.4f}")
     print(f"icp_code = {code}")
+    spice.print_cpu(start_cpu)
 
 
 if __name__ == "__main__":
