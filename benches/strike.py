@@ -1,6 +1,7 @@
 """Strike bench: listed strikes on the ring, divider and outbuf nodes"""
 
 import argparse
+import os
 import re
 import sys
 import time as clock
@@ -18,9 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DIVIDER_LIST = ROOT / "tests" / "cases" / "divider_worst.txt"
 DIVIDER_NODES = 20
 
-WORKERS = 3
-SPACING = 2e-9
-RUN_LENGTH = 125e-9
+# Runs side by side: three in the sign-off run, fewer where the machine is shared
+WORKERS = int(os.environ.get("WTR_STRIKE_WORKERS", "3"))
 STEPS = (4e-12, 3.5e-12, 2.5e-12, 1.5e-12)
 
 # At ff -40 C a 4 ps step collapses at the rings' first edges, and 3.5 ps where some strikes land
@@ -34,6 +34,12 @@ FIRST_AFTER = 0.1e-9
 # Instants per period and the phase of the first, as a share of the period
 INSTANTS = {"ring": 10, "divider": 5, "outbuf": 10}
 OFFSET = {"ring": 0.05, "divider": 0.1, "outbuf": 0.05}
+
+# Least time between strikes, in output periods. A ring strike is followed for six periods, so a
+# recovery of the four cycles that the limit allows still reads true. A divider strike needs only
+# its charge, 99.8 % in after four periods; a clock still off at the next strike reads as never
+# recovered, so a close spacing can fail a strike but never pass one.
+SPACING = {"ring": 6, "divider": 4, "outbuf": 8}
 
 # Outbuf nodes of its own row: merge, mux and output chain, both select flip-flops
 OUTBUF_CLASSES = {
@@ -130,42 +136,59 @@ def lead_figures(corner, t, w):
 
 # Schedule
 
-def plan(groups, lead):
-    """Runs of (name, entries): each group's slots, cut into runs of about RUN_LENGTH."""
+def plan(groups, lead, runs=WORKERS):
+    """Runs of (name, entries): every group's slots laid end to end, cut into `runs` runs of like length.
+
+    Each group's slots sit on its own clock and move only by its whole periods. A run that holds
+    divider strikes moves by whole divider periods, which hold whole output periods too, so every
+    strike keeps its instant.
+    """
+    period, frame = lead["period"], lead["divider_period"]
     first = lead["divider_edge"] + FIRST_AFTER
-    runs = []
+    timeline, end = [], -np.inf
     for group, targets in groups.items():
-        if group == "divider":
-            reference, period = lead["divider_edge"], lead["divider_period"]
-        else:
-            reference, period = lead["clk_edge"], lead["period"]
-        placed = strikedeck.slots(len(targets), INSTANTS[group], period, SPACING)
-        length = placed[-1][2] * period if len(placed) > 1 else 0.0
-        pieces = max(1, int(np.ceil(length / RUN_LENGTH)))
-        for k, chunk in enumerate(np.array_split(np.arange(len(placed)), pieces)):
-            # Shift each run by whole periods, so every run starts striking just after the opening run
-            start = placed[chunk[0]][2] + OFFSET[group]
-            shift = np.floor(start - (first - reference) / period)
-            entries = [Entry(targets[placed[p][0]], placed[p][1],
-                             reference + (placed[p][2] + OFFSET[group] - shift) * period) for p in chunk]
-            runs.append((f"{group}{k}", entries))
-    return runs
+        reference, cycle = (lead["divider_edge"], frame) if group == "divider" else (lead["clk_edge"], period)
+        spacing = SPACING[group] * period
+        placed = strikedeck.slots(len(targets), INSTANTS[group], cycle, spacing)
+        times = reference + (np.array([p[2] for p in placed]) + OFFSET[group]) * cycle
+
+        # Start each group after the one before it has settled
+        gap = max(end, first) - times[0]
+        times += max(0.0, np.ceil(gap / cycle - 1e-9)) * cycle
+        timeline += [(Entry(targets[p[0]], p[1], time), spacing) for p, time in zip(placed, times)]
+        end = times[-1] + spacing
+
+    # Cut at like spans, then bring each run back to just after the opening
+    times = np.array([entry.time for entry, _ in timeline])
+    bounds = times[0] + (times[-1] - times[0]) * np.arange(1, runs) / runs
+    cuts = sorted(set(np.searchsorted(times, bounds).tolist()) - {0, len(times)})
+    planned = []
+    for k, chunk in enumerate(np.split(np.arange(len(times)), cuts)):
+        unit = frame if any(timeline[j][0].target.group == "divider" for j in chunk) else period
+        shift = np.floor((times[chunk[0]] - first) / unit) * unit
+        entries = [timeline[j][0]._replace(time=times[j] - shift) for j in chunk]
+        planned.append((f"run{k}", entries, timeline[chunk[-1]][1]))
+    return planned
 
 
 # One run and its judgement
 
-def strike_run(corner, cells, lock, folder, steps, lead, name, entries):
+def strike_run(corner, cells, lock, folder, steps, lead, name, entries, spacing):
     listed = [Strike(e.target.node, e.time, e.target.polarity) for e in entries]
-    stop = entries[-1].time + SPACING + 2 * lead["divider_period"]
+    stop = entries[-1].time + spacing + 2 * lead["divider_period"]
     started, cpu = clock.time(), spice.simulator_cpu()
     t, w = strikedeck.run(corner, cells, lock, listed, stop, folder / name, name, steps)
     say(f"{name}: {len(entries)} strikes over {stop * 1e9:.1f} ns, {clock.time() - started:.0f} s")
-    return judge(corner, lead, name, entries, listed, t, w)
+    return judge(corner, lead, name, entries, listed, t, w, spacing)
 
 
-def judge(corner, lead, name, entries, listed, t, w):
-    """One record a strike, and the run's edges lost or added at divp and div_clk."""
-    strikedeck.check_strikes(t, w["strike"], listed, SPACING)
+def judge(corner, lead, name, entries, listed, t, w, spacing):
+    """One record a strike, and the run's edges lost or added at divp and div_clk.
+
+    `spacing` (s) is the time after the run's last strike that its recovery is followed for.
+    """
+    closest = min(SPACING[e.target.group] for e in entries) * lead["period"]
+    strikedeck.check_strikes(t, w["strike"], listed, closest * (1 - 1e-6))
     level = corner.vdd / 2
     times = np.array([e.time for e in entries])
     clk = measure.crossings(t, w["clk_out"], level)
@@ -194,7 +217,7 @@ def judge(corner, lead, name, entries, listed, t, w):
     charged = np.maximum(*charged)
 
     # Recovery on clk_out, each strike followed to the next
-    until = np.append(times[1:], times[-1] + SPACING)
+    until = np.append(times[1:], times[-1] + spacing)
     records = []
     for k, entry in enumerate(entries):
         records.append({
@@ -248,7 +271,7 @@ def main():
     if not chosen or any(group not in INSTANTS for group in chosen):
         parser.error(f"groups are {', '.join(INSTANTS)}")
 
-    begun = clock.time()
+    begun, start_cpu = clock.time(), spice.simulator_cpu()
     corner = spice.Corner.from_environment()
     folder = spice.workdir("strike")
     cells = strikedeck.netlist()
@@ -272,9 +295,11 @@ def main():
     # Lead-in, then the runs side by side
     lead = lead_in(corner, cells, lock, folder / "lead_in", steps)
     runs = plan(groups, lead)
+    say(f"{len(runs)} runs of {', '.join(str(len(entries)) for _, entries, _ in runs)} strikes, "
+        f"{WORKERS} side by side")
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(strike_run, corner, cells, lock, folder, steps, lead, name, entries)
-                for name, entries in runs]
+        jobs = [pool.submit(strike_run, corner, cells, lock, folder, steps, lead, name, entries, spacing)
+                for name, entries, spacing in runs]
         results = [job.result() for job in jobs]
 
     # Each strike's record
@@ -290,7 +315,8 @@ def main():
         if members:
             report(prefix, [r for records, _ in members for r in records],
                    sum(missed for _, missed in members))
-    say(f"bench: {clock.time() - begun:.0f} s, {spice.simulator_cpu():.0f} s of ngspice CPU time")
+    say(f"bench: {clock.time() - begun:.0f} s, {spice.simulator_cpu() - start_cpu:.0f} s of ngspice CPU time")
+    spice.print_cpu(start_cpu)
     return 0
 
 

@@ -49,15 +49,20 @@ def test_outbuf_targets_name_the_ports_at_the_top():
 LEAD = {"period": PERIOD, "divider_period": 16 * PERIOD, "divider_edge": 1.6e-9, "clk_edge": 1.55e-9}
 
 
-def test_plan_strikes_each_target_at_its_instants_2_to_4_ns_apart():
-    groups = {"ring": bench.ring_targets(CELLS, 2),
-              "divider": [bench.Target("divider", "divider", f"n{k}", "fall") for k in range(20)]}
-    runs = bench.plan(groups, LEAD)
+GROUPS = {"ring": bench.ring_targets(CELLS, 2),
+          "divider": [bench.Target("divider", "divider", f"n{k}", "fall") for k in range(20)]}
+
+
+def test_plan_strikes_each_target_at_its_instants_spaced_as_its_group():
+    runs = bench.plan(GROUPS, LEAD, 3)
+    assert len(runs) == 3
     seen = {}
-    for name, entries in runs:
+    for name, entries, spacing in runs:
         times = np.array([e.time for e in entries])
         assert times[0] >= LEAD["divider_edge"] + bench.FIRST_AFTER
-        assert np.all(np.diff(times) >= 2e-9) and np.all(np.diff(times) <= 4e-9)
+        least = np.array([bench.SPACING[e.target.group] * PERIOD for e in entries[:-1]])
+        assert np.all(np.diff(times) >= least * (1 - 1e-6))
+        assert spacing == bench.SPACING[entries[-1].target.group] * PERIOD
         for e in entries:
             group = e.target.group
             reference, period = (LEAD["divider_edge"], 16 * PERIOD) if group == "divider" else \
@@ -69,6 +74,18 @@ def test_plan_strikes_each_target_at_its_instants_2_to_4_ns_apart():
         instants = 5 if key[0] == "divider" else 10
         assert len(phases) == instants
         assert np.diff(sorted(phases)) == pytest.approx([1 / instants] * (instants - 1), abs=1e-6)
+
+
+def test_runs_share_the_strikes_in_like_spans():
+    spans = []
+    for runs in (1, 2, 3):
+        planned = bench.plan(GROUPS, LEAD, runs)
+        assert sum(len(entries) for _, entries, _ in planned) == 6 * 10 + 20 * 5
+        spans.append([entries[-1].time - entries[0].time for _, entries, _ in planned])
+    whole = spans[0][0]
+    # ring strikes 1.5 ns apart and divider strikes 1.04 ns apart, laid end to end
+    assert whole == pytest.approx(60 * 1.504e-9 + 100 * 1.04e-9, rel=0.05)
+    assert max(spans[2]) < 0.4 * whole and min(spans[2]) > 0.25 * whole
 
 
 # One run judged on made-up waveforms
@@ -112,7 +129,7 @@ def made_run(long_cycle=None, lost_tap=None, extra=None, alone=False):
 def judged(**kwargs):
     entries, listed, t, waves = made_run(**kwargs)
     lead = dict(LEAD, divider_edge=1.35e-9)
-    return bench.judge(spice.Corner.named("tt_0v70_25C"), lead, "made", entries, listed, t, waves)
+    return bench.judge(spice.Corner.named("tt_0v70_25C"), lead, "made", entries, listed, t, waves, 6 * PERIOD)
 
 
 def test_a_clean_run_loses_no_edge_and_needs_no_cycle():
@@ -151,7 +168,7 @@ def test_a_strike_missing_from_the_waveform_fails():
     entries, listed, t, waves = made_run()
     waves["strike"] = sum(current(t - s.time) for s in listed[:2])
     with pytest.raises(ValueError):
-        bench.judge(spice.Corner.named("tt_0v70_25C"), LEAD, "made", entries, listed, t, waves)
+        bench.judge(spice.Corner.named("tt_0v70_25C"), LEAD, "made", entries, listed, t, waves, 6 * PERIOD)
 
 
 def test_the_detector_takes_no_edge_from_a_strike_on_divp_alone(tmp_path):

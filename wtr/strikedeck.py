@@ -120,6 +120,7 @@ def deck(corner, cells, lock, listed, stop, data, step, probes=()):
     return "\n".join([
         circuit(corner, cells, lock, listed),
         decks.SOLVER,
+        ".options klu",
         f".tran 2p {stop:.6e} 0 {step:.3e}",
         ".control", "run",
         f"wrdata {data} " + " ".join(f"v({name})" for name in PROBES) + f" i({SENSE})"
