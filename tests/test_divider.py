@@ -162,3 +162,56 @@ def test_power_up_crossings_are_dropped():
     assert list(bench.driven(edges)) == [0.725e-9, 5.1e-9]
     assert bench.driven(np.array([])).size == 0
     assert list(bench.driven(edges[::-1])) == [5.1e-9, 0.725e-9]
+
+
+# Static decodes of N as split pairs
+
+DECODES = ["n0b", "n1b", "n1", "n2b", "n2", "n3b", "n3", "s2", "s3"]
+
+
+def gate_kinds(text, top="divider", path="xdiv"):
+    """{net: set of 'pmos' and 'nmos'} of the gates on each net inside `top`, flattened.
+
+    The follower inside a split pair, whose gate is one copy and whose drain is the other, is left out.
+    """
+    from wtr import nodes
+    cells = nodes.subcircuits(text)
+    found = {}
+
+    def visit(name, prefix, outside):
+        cell = cells[name]
+        names = dict(zip(cell.ports, outside))
+        for line in cell.devices:
+            words = line.split()
+            drain, gate = (names.get(w, f"{prefix}.{w}") for w in words[1:3])
+            kind = "pmos" if "pmos" in words[5] else "nmos"
+            if drain[:-1] == gate[:-1] and {drain[-1], gate[-1]} == {"p", "n"}:
+                continue
+            found.setdefault(gate, set()).add(kind)
+        for instance, connected, child in cell.instances:
+            visit(child, f"{prefix}.{instance}", [names.get(n, f"{prefix}.{n}") for n in connected])
+
+    visit(top, path, cells[top].ports)
+    return found
+
+
+def test_each_decode_copy_drives_one_kind_of_gate_and_takes_strikes_one_way():
+    from wtr import nodes, strikedeck
+    text = strikedeck.netlist()
+    gates = gate_kinds(text)
+    struck = {t.path: t.polarities for t in nodes.walk(text)}
+    for decode in DECODES:
+        assert gates[f"xdiv.{decode}p"] == {"pmos"}, decode
+        assert gates[f"xdiv.{decode}n"] == {"nmos"}, decode
+        assert struck[f"xdiv.{decode}p"] == ("rise",), decode
+        assert struck[f"xdiv.{decode}n"] == ("fall",), decode
+    # the pins reach only the first stage of each decode
+    for pin in ("n0", "n1", "n2", "n3"):
+        assert pin not in struck
+
+
+def test_a_decode_copy_that_drives_both_kinds_is_caught():
+    from wtr import strikedeck
+    text = strikedeck.netlist().replace("Xg1 q1p q1n q0p q0n b1p b1n b0p b0n tcp tcn n1p n1n",
+                                        "Xg1 q1p q1n q0p q0n b1p b1n b0p b0n tcp tcn n1p n1p")
+    assert gate_kinds(text)["xdiv.n1p"] == {"pmos", "nmos"}

@@ -182,3 +182,12 @@ def test_garbled_target_lists_fail(tmp_path, text):
 def test_a_missing_target_list_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         strikedeck.read_targets(tmp_path / "none.txt", 20)
+
+
+def test_the_deck_runs_gear_with_klu():
+    text = strikedeck.deck(spice.Corner.named("tt_0v70_25C"), "", LOCK, [Strike("a0", 2e-9, "fall")], 10e-9,
+                           "x.txt", 4e-12)
+    lines = text.splitlines()
+    assert ".options klu" in lines
+    assert any(line.startswith(".options method=gear") for line in lines)
+    assert ".tran 2p 1.000000e-08 0 4.000e-12" in lines
