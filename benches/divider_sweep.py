@@ -34,8 +34,8 @@ REFERENCE = 2
 SCREEN_CYCLES = 24
 TAIL = 2
 
-# Lone reruns: one clean cycle after each strike, six where the count is still wrong by the next
-LONE_STRIKES = 8
+# Lone reruns: each strike in a run of its own, so a miscount moves no later strike's phase, with
+# one clean cycle after it, or six where the count is still wrong at the end
 SPACING = 1
 LONG_SPACING = 6
 
@@ -87,8 +87,11 @@ def divider_targets(cells, corner, lock):
 
 
 def edges(corner, t, waves):
+    """Rising edges at the tap, at div_clk, and at the split pair as the detector's flip-flop takes them."""
     level = corner.vdd / 2
-    return {name: measure.crossings(t, waves[name], level) for name in ("div_tap", "divp", "div_clk")}
+    found = {name: measure.crossings(t, waves[name], level) for name in ("div_tap", "div_clk")}
+    found["divp"] = strikejudge.pair_edges(t, waves["divp"], waves["divn"], level)
+    return found
 
 
 def periods(found, output, since):
@@ -433,8 +436,7 @@ def sweep(corner, workers, out, command, commit):
                 longer += list(found)
         return longer
 
-    longer = rerun_alone(rerun, SPACING, "lone", LONE_STRIKES) if rerun else []
-    # One strike a run here: a strike that miscounts moves the phase of any strike after it
+    longer = rerun_alone(rerun, SPACING, "lone", 1) if rerun else []
     still = rerun_alone(longer, LONG_SPACING, "lone_long", 1) if longer else []
     if still:
         results.notes.append(f"{len(still)} strikes still miscount {LONG_SPACING} cycles on: their cycles are a floor")

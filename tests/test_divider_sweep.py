@@ -152,3 +152,33 @@ def test_another_deck_or_a_failed_run_is_not_read(tmp_path, text, log):
 
 def test_a_missing_run_is_not_read(tmp_path):
     assert bench.finished(tmp_path, "run", lambda step: deck_text(step)) is None
+
+
+# edges as the detector sees them
+
+def pulses(t, rises, width=1e-9, vdd=0.7, edge=10e-12):
+    v = np.zeros_like(t)
+    for r in rises:
+        v += np.clip((t - r) / edge, 0, 1) - np.clip((t - r - width) / edge, 0, 1)
+    return v * vdd
+
+
+def test_divp_edges_need_both_nodes_of_the_pair():
+    corner = spice.Corner.named("tt_0v70_25C")
+    t = np.arange(0, 12e-9, 1e-12)
+    waves = {"div_tap": pulses(t, np.arange(0.5e-9, 12e-9, 0.25e-9), width=0.12e-9),
+             "divp": pulses(t, [1e-9, 5e-9, 7.5e-9, 9e-9]), "divn": pulses(t, [1.02e-9, 5.03e-9, 9.01e-9]),
+             "div_clk": pulses(t, [1.05e-9, 5.05e-9, 9.05e-9])}
+    found = bench.edges(corner, t, waves)
+    # the pulse on divp alone at 7.5 ns is no edge; each edge is the later node's crossing
+    assert found["divp"] == pytest.approx([1.025e-9, 5.035e-9, 9.015e-9], abs=1e-12)
+    assert found["div_clk"] == pytest.approx([1.055e-9, 5.055e-9, 9.055e-9], abs=1e-12)
+
+
+def test_divp_edges_of_a_garbled_pair_fail():
+    corner = spice.Corner.named("tt_0v70_25C")
+    t = np.arange(0, 2e-9, 1e-12)
+    waves = {"div_tap": pulses(t, [0.5e-9]), "divp": pulses(t, [1e-9]), "divn": pulses(t, [1e-9])[:-3],
+             "div_clk": pulses(t, [1e-9])}
+    with pytest.raises(ValueError):
+        bench.edges(corner, t, waves)
