@@ -32,7 +32,9 @@ Cw_yn yn vss {cwire}
 .subckt hdffdual_nand2 ap an bp bn yp yn vdd vss
 Nmpa yp ap vdd vdd pmos_slvt nfin=4 l=21n   $ o1 sets the setup time: 4 fins against the wire load
 Nmpb yp bp vdd vdd pmos_slvt nfin=4 l=21n
-Nmpd yp yn vss vdd pmos_slvt nfin=3 l=21n  $ pull-down follows yn
+* Size the follower at 8 fins, as in the steering NANDs: with 3 fins a rising strike on o1p while
+* the clock was high lifted it far enough for yn's follower to raise o1n, which set the flop.
+Nmpd yp yn vss vdd pmos_slvt nfin=8 l=21n  $ pull-down follows yn
 Nmna yn an x vss nmos_slvt nfin=5 l=21n     $ series pair, 5 fins
 Nmnb x bn vss vss nmos_slvt nfin=5 l=21n
 Nmnu yn yp vdd vss nmos_slvt nfin=3 l=21n  $ pull-up follows yp
