@@ -208,7 +208,7 @@ def main():
     corner = spice.Corner.from_environment()
     header = spice.header(corner)
     folder = spice.workdir("bypass")
-    started = time.monotonic()
+    started, start_cpu = time.monotonic(), spice.simulator_cpu()
     print(f"bypass: {corner.name}, {PHASES} phases of rc and a parked ring", flush=True)
 
     # find the lock point and the ring's start-up timing
@@ -243,6 +243,7 @@ def main():
     print(f"lock_share = {share:.4f}")
     print(f"min_pulse_ps = {min(f[0] for f in figures) * 1e12:.1f}")
     print(f"handover_cycles = {max(f[1] for f in figures)}")
+    spice.print_cpu(start_cpu)
     return 0
 
 
