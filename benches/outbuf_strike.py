@@ -19,6 +19,10 @@ WORST_LIST = ROOT / "tests" / "cases" / "outbuf_worst.txt"
 
 WORKERS = 2
 STEPS = (4e-12, 2.5e-12, 1.5e-12)
+
+# At ff -40 C a 4 ps step collapses in the ring-side strike runs, so ff starts at 2.5 ps rather
+# than lose the runs' first part
+FIRST_STEP = {"ff": 2.5e-12}
 RUN_LENGTH = 60e-9
 INSTANTS = 10
 OFFSET = 0.05
@@ -243,8 +247,9 @@ def main():
     corner = spice.Corner.from_environment()
     folder = spice.workdir("outbuf_strike")
     cells = outbufdeck.netlist()
-    steps = spice.Steps(STEPS)
-    say(f"corner {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C")
+    steps = spice.Steps(STEPS, FIRST_STEP.get(corner.process))
+    say(f"corner {corner.name}: {corner.process}, {corner.vdd} V, {corner.temp} C; "
+        f"runs from a {steps.first * 1e12:g} ps step")
 
     # Check each target against the flattened circuit
     every = outbufdeck.every_target(cells)
