@@ -16,7 +16,7 @@ deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 tools:
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice openvaf signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/asap7/models/ngspice" || { echo "missing ASAP7 models under PDK_ROOT"; exit 1; }
 
@@ -101,10 +101,10 @@ pfd-strike: deps tools
 	WTR_CORNER=$(CORNER) SIGNOFF_DIR=build/pfd-strike/$(CORNER) $(PYTHON) benches/pfd_strike.py \
 	  build/pfd-strike/$(CORNER)/model/spec/model/$(CORNER)/model/params.json
 
-# the outbuf's own strike row at one corner (outside CI): every merge, mux and select node
+# every outbuf node polarity struck at one corner (outside CI); the sign-off run strikes each class's worst
 .PHONY: strike-outbuf
 strike-outbuf: deps tools
-	WTR_CORNER=$(CORNER) SIGNOFF_DIR=build/strike-outbuf/$(CORNER) $(PYTHON) benches/strike.py --groups outbuf
+	WTR_CORNER=$(CORNER) SIGNOFF_DIR=build/strike-outbuf/$(CORNER) $(PYTHON) benches/outbuf_strike.py --every
 
 clean:
 	rm -rf build

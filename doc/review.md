@@ -42,3 +42,21 @@ cases of the second review of the plan are in `doc/design_review.rst`.
 | DR-25 | outbuf, PFD and bias nodes outside the listed strikes | rows of the project's own | PFD and bias strikes on the static phase deck (rows pfd_strike, bias_strike, `make pfd-strike`); the outbuf's row `make strike-outbuf` | bias met; pfd_strike missed (564 / 652 / 706 ps, pending); the outbuf row not run yet (pending, strike) |
 | DR-26 | the ten-cycle transistor run is not started in lock | the settling run's ring fitted to the free-running macro; the transistor run starts from the settling run's C1 voltages | loop bench rows transistor_error and transistor_drift | met: transistor_error 36.9 / 42.9 / 35.3 ps, transistor_drift 0.42 / 0.12 / 1.14 ps |
 | DR-27 | the divider's first period after div_rst is 15 whatever N is | q0 and the terminal count stored inverted, so the clear leaves the terminal state | divider bench `first_period_errors` at every N, counted in row divider_count | met at every corner |
+
+## Review of the landed logic, model and strike benches (revision 3)
+
+Findings DR-28 to DR-35, DR-42 and DR-44 to DR-47 belong to the loop over its whole window, the
+logic's repairs and the compared model, which is the next part of the work. Their tests and runs
+are named here and do not exist yet unless the status says so. Each of them stands in
+`signoff/pending` under the row or part that it covers.
+
+| # | finding | fix in the design | test or run | status |
+|---|---|---|---|---|
+| DR-28 | no loss of lock on a frequency error below 1/32 | loss of lock on two slips of the same sign within 16 windows | logic bench cases "div_clk 0.5 % off in lock", "div_clk 3 % off in lock", "target just beyond an end code" | not built yet (later part; pending logic_repairs) |
+| DR-29 | one reset transient clears every copy | three reset synchronisers, one a copy | logic bench case "pulse on one copy's reset in LOCKED" | not built yet (later part; pending logic_repairs) |
+| DR-30 | band-hold entry or a BAND write in lock moves the ring with clk_out on it | copy the codes on entry with the loop closed; a BAND write in lock goes through bypass and CLOSE | logic bench cases "band-hold entered in lock with BAND unequal", "BAND written in lock" | not built yet (later part; pending logic_repairs) |
+| DR-31 | drift can leave the twin codes two apart | band_b follows before band_a moves again | logic bench cases "drift from unequal codes", "loss of lock in the follow cycle" | not built yet (later part; pending logic_repairs) |
+| DR-32 | the reset test cannot see 40 of its bits | read every register over APB after release | reset test with a copy of the RTL holding an unreset register | not built yet (later part; pending logic_repairs) |
+| DR-33 | bandwidth judged only at the cold-lock control | loop analysis over every band and control in the window | model bench rows bandwidth_min, bandwidth_max, phase_margin over the window | not built yet (later part; pending loop_window) |
+| DR-34 | model_agreement compares the model with its own fit | compare the table model at the lock band | loop bench model_error_pct; a model test in which a 1.5 times gain error fails | not built yet (later part; pending model_compare) |
+| DR-35 | the filter fault moves a stored-file test, not a row | a circuit fault that moves a model row in the run | the fault's entry names the row | not built yet (later part; pending fault_model_row) |
