@@ -135,7 +135,11 @@ strikes met other counter states than those of the planned instants, which the l
 The worst list (`tests/cases/divider_worst.txt`) names the six pairs that miscount in the results
 file, then the fourteen with the largest disturbance. These are the static decodes of N
 (`xdiv.s2`, `xdiv.s3` and `xdiv.n0b`, whose single-fin devices let a strike swing them about 1.1 V)
-and then flop and gate nodes that move 0.4 to 0.6 V.
+and then flop and gate nodes that move 0.4 to 0.6 V. The decodes have since been rebuilt as split
+pairs (commit 14feedb), so the list names their n copies (`xdiv.s2n`, `xdiv.s3n`, `xdiv.n0bn`),
+the only copies that a falling strike can reach. The sweep has not been run on the rebuilt divider,
+and it now reruns each charged strike in a run of its own (commit 481813a); at the measured
+9.4 CPU s a simulated ns that sweep would take about 10 CPU hours a corner.
 
 The machine carried 10 to 12 runs on its 8 cores. Screening (twelve runs of 110 ns) took 4240 s of
 wall time with four runs side by side. The lone reruns (22 runs, 1508 ns) took 5880 s and

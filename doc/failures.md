@@ -222,6 +222,20 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
 
 ## Loop benches
 
+- **Settling run collapsed at a large quiet step.** A plain 50 ps maximum step, with or without
+  trtol=1, collapsed the settling run's time step about 1 ns in, and so did windows of -100 to
+  +300 ps around the reference edges with 100 ps between them. Breakpoints every 15 ps in the edge
+  windows ran, but moved the lock offset by 0.92 ps and the lock error by 0.94 ps against the 6 ps
+  run, beyond the 0.5 and 0.2 ps allowed. Fix (commit 3b82502): a step bound of 6 ps from 200 ps
+  before to 400 ps after each reference edge and 50 ps between, set by a Verilog-A module that
+  only calls $bound_step on a control node and carries no current (wtr/stepbound.va); a run that
+  still collapses at every step reruns at one step throughout (commit 28b800f).
+- **Stepped oscillator codes at ss.** The first osc bench that steps the 16 codes of a share in one
+  transient bounded each code's period by a fixed growth of 0.13 a code, and at ss -40 C 9 of 16
+  codes at 0.35 vdd fell back to runs of their own, because ss spreads its bands further. Fix
+  (commit 731ea6a): the first and last codes are probed and each code is bounded on the line
+  between them; ss then runs with no fall-back.
+
 - **Operating point with the pumps disabled.** The settling deck did not converge with pfd_en low
   (PFD held in reset and pumps off). Cause not isolated; every block alone converges. The loop
   benches start with the detector and pumps on, which a run started in lock needs anyway.
@@ -363,8 +377,25 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   alone or in the strike bench at tt; the divider's worst path at ss with doubled wires goes from
   160.8 to 167.5 ps and its power rises by 20 uW. Still open: a falling strike on xdiv.s3, the
   static decode of N for bit 3 (1-fin devices, a series 1-fin PMOS pull-up), holds it low across
-  the load edge and bit 3 loads wrong by 8, a 24-edge period. Sizing the static decodes s2, s3 and
-  n0b to three strike peaks is the next step.
+  the load edge and bit 3 loads wrong by 8, a 24-edge period.
+- **Static decodes of N held by 1-fin devices (fixed).** s2, s3 and n0b were single nodes held by
+  10 to 25 uA and each drove both halves of a split gate, so one strike reached both. Fix (commit
+  14feedb): n0b, n1, n2, n3, s2 and s3 are split pairs, the p copy driving only PMOS gates and held
+  low by a 21-fin PMOS follower (131 uA at ss), the n copy driving only NMOS gates and held high by
+  a 16-fin NMOS follower (127 uA), with pull networks sized to overcome the followers as the pair
+  switches. Every decode copy struck at tt then loses no edge (100 strikes, outside the run).
+- **Divider flip-flop set through o1p (fixed at tt and ff).** With the decodes mended, the strike
+  bench at tt lost 8 edges: a rising strike on xdiv.xz3.o1p at 0.47 of the reference cycle lifted
+  o1p against its 3-fin follower, o1n's follower then raised o1n, and the flip-flop was set while
+  its clock was high. Fix (commit 0abe9fe): the o1p follower grows to 8 fins, as on the steering
+  nodes. The bench then loses no edge at tt and ff.
+- **Divider miscounts at ss (open).** On commit 0abe9fe the strike bench at ss loses 20 edges. A
+  rising strike on xdiv.b3p at the reference edge adds a divider edge (a period of 1, then 15), and
+  a period of 12 at both divp and div_clk fits a wrong load of bit 2, probably from xdiv.xg2.x5
+  falling 0.9 ns earlier. The bench charges that period to a divp strike, which cannot move
+  div_clk: with strikes about 1 ns apart the name that it gives a wrong period is the nearest
+  strike, while the count is exact. Neither node has been mended, and the divider sweep has not
+  been repeated on the mended divider.
 - **A strike on divp alone is no edge for the PFD.** The sweep first ranked divp rising worst: the
   strike lifts divp above 0.6 V, but the PFD takes divp and divn as a pair and DN stays off until the
   real edge. The strike bench counts an edge at the pair only once both have crossed.
@@ -385,6 +416,21 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   adds 12 fC, and on o2n, now reached by both device types, 8.7 fC at ss. The on-time grew from
   67.7 / 73.9 to 70.5 / 75.5 ps at tt and the static phase bench read 101.38 ps against 100, so the
   mend was not taken. The next attempt must keep the on-time or add less load on rp and rn.
+- **PFD flip-flop struck at every instant (open).** Striking every PFD pair at each of its four
+  instants (0.1 ns before the reference edge, 0.03 ns after it, in the pulse and in the quiet half)
+  finds about 141 / 143 / 144 fC on each pump at tt / ss / ff, from xn2.x1 or xn4.x1 falling 0.03 ns
+  after the edge, and 22 of the 160 strikes above 30 fC. kp rising, o2n, o4n falling and o4p rising
+  set the flip-flop again or keep it from setting, and o3p rising in the quiet half sets it (about
+  92 fC). Cause: in each steering gate a follower, or a strong holder, overpowers the main drive of
+  the other half (a struck o3p lets the NAND3's 2-fin follower out-pull its stack of three 3-fin
+  devices). Attempt 2 (the 12-fin yn follower on the steering NANDs, a private clear inverter with
+  a 16-fin holder on kp, on-times 66.2 / 76.3 ps) cures kp and o4n, but o4p rising gives 141 fC, kn
+  falling 127 fC through the stronger kp follower, and o3p rising 114 fC. Attempt 3 (12-fin
+  followers on both sides of every steering gate, or a stronger Xn4 stack) leaves o4p rising at
+  127 fC and o3p rising at 93 fC, with on-times of 73.6 to 79.9 / 79.9 to 83.2 ps. No attempt beats
+  the design as drawn, which is kept. A working fix must hold each follower-held half within about
+  0.2 V of its level, so that the other half's follower stays below threshold, and give the main
+  drives the strength to beat the followers; its cost in on-time has not been measured.
 - **Bias strikes act slowly.** A strike on a bias node rings through the pump trim for about 25
   cycles, so a two-cycle window caught a third of its largest running charge. The bias strikes are
   judged over ten cycles; the largest gives 3.6 ps.
@@ -395,10 +441,30 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   instance (xdiv.xf1.o2p), but a port name such as xvco.xa0.out silently makes a new floating node.
   The deck checks every strike node against the flattened circuit, and each run reads every strike's
   charge and timing back from one current-sense source.
-- **Strike bench over its CPU budget.** The listed strikes take about 360 simulated ns a corner:
+- **Strike bench over its CPU budget.** The listed strikes took about 360 simulated ns a corner:
   57 CPU minutes at tt under load (29 on a light machine) and about 87 at ff, against 40. The
-  outbuf's own row is 650 strikes, about 110 CPU minutes a corner. Both are outside the sign-off run
-  until they fit the CI time.
+  outbuf's own row was 650 strikes on the same 836-device deck, about 110 CPU minutes a corner. Fix:
+  ring strikes 6 output periods apart and divider strikes 4 apart, both groups end to end in one run
+  a worker with one lead-in, and KLU (commit 83f5722), about 218 simulated ns; and the outbuf's row
+  on a deck of its own (below). The bench is now in the sign-off run at 35 to 55 CPU minutes a
+  corner under load, still above the 25 budgeted.
+- **Outbuf select flip-flops dropped clk_out (fixed).** On the outbuf before commit 934d331 a
+  rising strike on qf or a falling one on fs1 dropped clk_out for about 2 ns (up to 7 edges, 10
+  cycles to recover, tt), rm1 rising and ren falling lost one or two edges at every instant, and gf
+  falling lost one. Cause: holders of 1 to 2 fins (10 to 25 uA, the ren latch input a stack of three
+  2-fin PMOS) against the strike's 42 uA peak. Fix: every holder of both select flip-flops, the
+  select NORs and clears, the ring-enable latch, the gates, the mux and the gate-clock delay carries
+  at least three strike peaks at ss (a lone 6-fin NMOS 152 uA, a lone 8-fin PMOS 148 uA, stacks
+  sized to 130 uA or more), and each flip-flop takes its clock through a buffer of its own. A
+  twinned reference select was not taken, because it would guard the ring side only and a strike
+  on one copy would still cut a reference pulse in bypass. The outbuf strike bench then finds no
+  lost edge and no recovery cycle at any corner.
+- **PFD strike decks collapsed at a large quiet step.** With the static phase deck's quiet time at
+  16 times the step, the strike runs collapsed the time step at the strikes ("trouble with node
+  icp0"), and trtol=5 collapsed seed 10 at the enable. Fix (commit 5d8c3a2): trtol=2, and
+  breakpoints every 15 ps through the enable and from 30 ps before to 400 ps after each strike.
+  Breakpoints every 2.5 steps around every edge cost more than a plain 6 ps step, since ngspice
+  restarts at a tenth of the gap after each breakpoint, and were dropped.
 - **A miscounting pair left out of the worst list.** In the tt divider sweep, xdiv.xf1.o3p rising
   miscounts alone (2 edges added), but its longer rerun shared a run with another miscounting strike,
   which moved its phase from 0.60 to 0.41 of the period, and the results kept that later run. Fix

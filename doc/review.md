@@ -24,7 +24,7 @@ cases of the second review of the plan are in `doc/design_review.rst`.
 | DR-12 | UP polarity at the pump's PMOS switch | PFD ends in an hinv giving up_bp | loop bench's transistor run, `sign_errors` (row lock_sign) | met |
 | DR-13 | divider clocked after the bypass mux | outbuf's div_tap ahead of the mux | logic bench cases "bypass entered and left" and "bypass entered with the ring stopped, then left" (a search after bypass locks) | pass |
 | DR-14 | preset through R1 into C1, too late | preset gates on the C1 nodes from BIAS on | the model bench prints `preset_settle_ns`; row cold_lock | runs at every corner |
-| DR-15 | bare bias nodes swing under a strike | at least 2.5 pF on each bias node | bias strikes on the static phase deck, judged by the charge that they add (row bias_strike, `make pfd-strike`, outside the sign-off run for its CPU time) | 3.55 / 3.59 / 1.86 ps against 150 ps (model from the schematic) |
+| DR-15 | bare bias nodes swing under a strike | at least 2.5 pF on each bias node | bias strikes on the static phase deck, judged by the charge that they add, in the model bench (row bias_strike) | in the sign-off run at every corner; the README's Strikes section gives the figures |
 | DR-16 | cold-lock budget left out the lock windows | recounted to 3.5 us | row cold_lock (model with the logic) | runs at every corner |
 | DR-17 | bypass exit, NDIV write while locked, missing macro ports | defined in the logic | logic bench cases "NDIV write while locked", "bypass entered and left", "reset asserted in LOCKED", "disable in LOCKED", "mode changes in lock" | pass |
 
@@ -36,16 +36,16 @@ cases of the second review of the plan are in `doc/design_review.rst`.
 | DR-19 | a reset or disable in LOCKED cuts a clk_out pulse | ring select cleared only while rc is low, and a ring-enable latch that closes only while rc is low | bypass bench (rows bypass_pulse, bypass_handover) at ten rc phases and with the ring parked; logic bench cases "reset asserted in LOCKED" and "disable in LOCKED" | met at every corner |
 | DR-20 | model agreement judged run artefacts, not the model | comparison from the settling run's third cycle, each run from its own final phase; lock offset from separate UP and DN on-times; icp from ICPTAB | loop bench `model_error_pct` (row model_agreement); `tests/test_model_compare.py::test_closed_form_second_order_step_is_reproduced` | met: 13.1 / 10.3 / 14.9 %, after the pump's steering node was held (30.0 % at ff before, doc/failures.md) |
 | DR-21 | a strike on the divider's CMOS copy reads as a slip | merge into div_clk sized for three times the strike's peak at ss (148 uA or more a device); loss of lock on a running error of two | logic bench case "one extra and one missing div_clk edge in lock"; the divider sweep judged at divp and div_clk | logic case passes; `make divider-sweep` run at tt on the divider before its flip-flop mend (`doc/divider_sweep.md`): no strike on div_clk's merge miscounts, seven flip-flop pairs do at both outputs, so strike_edges stays pending; ss stopped half way, ff not run, and the sweep is not yet repeated on the mended flip-flop |
-| DR-22 | CI time: the benches as sized need 75 to 165 minutes | CPU budget a bench, model table from slow sweeps at the lock bands, pfdcp at 10 seeds | the README's bench timing table; the strike bench timed before it was sized | recorded in the README; the strike bench (57 CPU minutes at tt, about 87 at ff) does not fit its 40 and stays outside the sign-off run (pending) |
+| DR-22 | CI time: the benches as sized need 75 to 165 minutes | CPU budget a bench, model table from slow sweeps at the lock bands, pfdcp at 10 seeds | the README's bench timing table; the strike bench timed before it was sized | recorded in the README; the strike bench was 57 CPU minutes at tt and about 87 at ff before its cuts (DR-41), and is now in the sign-off run |
 | DR-23 | `vctrl_diff_mv` means nothing in a run without mismatch | printed by the pfdcp bench for each seed | pfdcp bench | runs at every corner |
 | DR-24 | the behavioural ring loaded each control with 2 fF | the settling run loads each control with the ring's own gate capacitance | loop bench settling run | in the bench |
-| DR-25 | outbuf, PFD and bias nodes outside the listed strikes | rows of the project's own | PFD and bias strikes on the static phase deck (rows pfd_strike, bias_strike, `make pfd-strike`); the outbuf's row `make strike-outbuf` | bias met; pfd_strike missed (564 / 652 / 706 ps, pending); the outbuf row not run yet (pending, strike) |
+| DR-25 | outbuf, PFD and bias nodes outside the listed strikes | rows of the project's own | PFD, pump-node and bias strikes on the static phase deck in the model bench (rows pfd_strike, pump_node_strike, bias_strike); the outbuf strike bench (rows outbuf_strike, outbuf_strike_edges, outbuf_strike_tap) | all in the sign-off run at every corner; pfd_strike missed (pending), the others as the README's Strikes section gives them |
 | DR-26 | the ten-cycle transistor run is not started in lock | the settling run's ring fitted to the free-running macro; the transistor run starts from the settling run's C1 voltages | loop bench rows transistor_error and transistor_drift | met: transistor_error 36.9 / 42.9 / 35.3 ps, transistor_drift 0.42 / 0.12 / 1.14 ps |
 | DR-27 | the divider's first period after div_rst is 15 whatever N is | q0 and the terminal count stored inverted, so the clear leaves the terminal state | divider bench `first_period_errors` at every N, counted in row divider_count | met at every corner |
 
 ## Review of the landed logic, model and strike benches (revision 3)
 
-Findings DR-28 to DR-35, DR-42 and DR-44 to DR-47 belong to the loop over its whole window, the
+Findings DR-28 to DR-35, DR-42, DR-44, DR-45 and DR-47 belong to the loop over its whole window, the
 logic's repairs and the compared model, which is the next part of the work. Their tests and runs
 are named here and do not exist yet unless the status says so. Each of them stands in
 `signoff/pending` under the row or part that it covers.
@@ -60,3 +60,15 @@ are named here and do not exist yet unless the status says so. Each of them stan
 | DR-33 | bandwidth judged only at the cold-lock control | loop analysis over every band and control in the window | model bench rows bandwidth_min, bandwidth_max, phase_margin over the window | not built yet (later part; pending loop_window) |
 | DR-34 | model_agreement compares the model with its own fit | compare the table model at the lock band | loop bench model_error_pct; a model test in which a 1.5 times gain error fails | not built yet (later part; pending model_compare) |
 | DR-35 | the filter fault moves a stored-file test, not a row | a circuit fault that moves a model row in the run | the fault's entry names the row | not built yet (later part; pending fault_model_row) |
+| DR-36 | one strike on the outbuf's reference select drops clk_out for 2 ns | every holder of both select flip-flops, the ring-enable latch, the gates, the mux and the gate-clock delay at three strike peaks at ss; each flip-flop clocked through a buffer of its own | outbuf strike bench (`benches/outbuf_strike.py`, rows outbuf_strike, outbuf_strike_edges, outbuf_strike_tap) at every corner in the sign-off run; `tests/test_outbuf_strike.py` | see the README's Strikes section for the run's figures; the outbuf before the mend lost 70 clk_out edges at tt on the same bench |
+| DR-37 | a second PFD node sets the reference flip-flop again; each pair struck at one instant | followers and the clear's holder at three strike peaks (three attempts, none better than the design as drawn) | model bench PFD strikes at four instants a pair (row pfd_strike), every corner, in the sign-off run; pfdcp bench (static_phase) | pfd_strike missed (pending, with its three attempts); static_phase met |
+| DR-38 | the divider's static decodes held by 1-fin devices, one decode driving both halves of a split gate | decodes of N as split pairs held by three strike peaks (commit 14feedb) | strike bench (row strike_edges) at every corner in the sign-off run; `tests/test_divider.py` checks that each decode copy drives one kind of gate | decode strikes lose no edge at tt; strike_edges missed at ss from other nodes (pending) |
+| DR-39 | the worst list built from phase-shifted reruns | each lone rerun in a run of its own; divp judged as the detector takes the pair (commit 481813a) | `make divider-sweep`; `tests/test_divider_sweep.py` | the sweep itself not run on the mended divider (pending divider_sweep) |
+| DR-40 | the pumps' internal nodes struck by no bench | leg gates, steering node, held levels and trim struck on the static phase deck | model bench row pump_node_strike at every corner, in the sign-off run | see the README's Strikes section |
+| DR-41 | the strike bench cannot join the sign-off run at its cost | quiet time at a large step in the PFD and settling decks, one operating point shared by the macro runs, codes stepped in one transient, KLU, strikes packed by their recovery | the README's bench timing table, from the clean-clone run | the strike benches are in the run; the run's time against 60 minutes is in the README (pending ci_time while over) |
+| DR-42 | the compared model misses the ring's frequency offset | lock band's curve shifted to the macro's free-running frequency | loop bench model_error_pct and the printed offset | not built yet (later part; pending model_compare) |
+| DR-43 | the outbuf's row does not fit the strike deck | a deck of the outbuf alone, node classes modulo symmetry, instants of the clock that each serves | outbuf strike bench in the sign-off run, its time in the README | in the run at every corner |
+| DR-44 | a BAND write in LOCKED returns to LOCKED on the old lock flag | the write clears lock and goes through CLOSE with the PFD off | logic bench case "BAND written in lock" | not built yet (later part; pending logic_repairs) |
+| DR-45 | band-hold entry overwrites the host's BAND before a cold start | copy the codes only with the loop closed | logic bench case "BAND 2/2, NDIV 16, enable with band-hold" | not built yet (later part; pending logic_repairs) |
+| DR-46 | the model loses the first reference edge beyond its head start | the model starts before the earlier of the detector's reference and the first divider edge (commit 1cfa62f) | `tests/test_model_phase.py`, shifts of -2.7, +2.7, -15 and +15 ps; the test fails on the model before the mend | unit test passes; the loop bench at N = 10 and 13 not rerun |
+| DR-47 | the transistor run's drift row takes too few cycles | the drift over every cycle before the step | loop bench transistor_drift | not built yet (later part; pending model_compare) |
