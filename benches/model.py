@@ -337,14 +337,10 @@ def main():
     if not any(key[0] == "ramp" for key in failed):
         print(f"ramp_slips = {sum(results[key]['slips'] for key in results if key[0] == 'ramp')}")
 
-    # PFD, pump-node and bias strikes on the static phase deck at the detector's lock offset and code
-    struck = spice.load_bench("pfd_strike").strike_rows(corner, params, ICPTAB[measured["bands"][corner.temp][max(N_RANGE)]],
-                                                        folder / "strikes", WORKERS)
-
     say(f"whole bench: {clock.time() - started:.0f} s wall")
     # The co-simulation workers have ended by now, so their CPU time is in the figure too
     spice.print_cpu(start_cpu)
-    return 1 if crashed or not struck else 0
+    return 1 if crashed else 0
 
 
 if __name__ == "__main__":

@@ -67,7 +67,7 @@ def strike_rows(corner, params, code, folder, workers):
     # Packed runs side by side
     cells = staticphase.netlist()
     runs = pfdstrike.plan(cells, MOST)
-    say(f"strikes at {corner.name}: {sum(len(run) for run in runs)} in {len(runs)} runs at "
+    say(f"strikes at {corner.name}: {sum(len(run.strikes) for run in runs)} in {len(runs)} runs at "
         f"{offset * 1e12:.2f} ps, icp code {code}, {workers} workers")
     steps = spice.Steps(pfdstrike.STEPS)
     try:

@@ -174,7 +174,8 @@ strike, so the model's pump_strike figure holds.
 ## Getting started
 
 The project needs `signoff` (the sign-off command of this machine; read `signoff help`), ngspice
-with the OSDI BSIM-CMG model, the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog and Yosys. Every
+with the OSDI BSIM-CMG model, OpenVAF (the loop and osc benches compile a small step-bound module,
+`wtr/stepbound.va`), the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog and Yosys. Every
 other dependency (NumPy, SciPy, Matplotlib, pytest, cocotb) is installed by the two commands below,
 on a fresh machine as on this one.
 
@@ -194,9 +195,10 @@ detector's offset at the three corners), `make wires2` (the whole sign-off run w
 loads), `make divider-wires2` (the divider bench at ss with doubled wire loads), `make noise`
 (the noise estimates at one corner), `make crossings` (each block's shortest bench where the
 corners' ranges cross), `make divider-sweep` (every divider node struck, `CORNER=all` for the
-three corners), `make strike-outbuf` (the outbuf's own strike row at one corner) and
-`make pump-strike` (a pump-output strike on transistors at tt, against the model) and
-`make pfd-strike` (the PFD and bias strikes at one corner).
+three corners), `make strike-outbuf` (every outbuf node polarity struck at one corner, about
+55 CPU minutes, which writes the outbuf bench's list), `make pump-strike` (a pump-output strike
+on transistors at tt, against the model) and `make pfd-strike` (the model bench and its PFD,
+pump-node and bias strikes at one corner, outside the run).
 
 ## Blocks
 
@@ -232,9 +234,9 @@ transistor instance draws its own threshold offset (`wtr/mismatch.py`, 15 mV sig
 |---|---|---|
 | osc (`benches/osc.py`) | vco and outbuf, clk_out into 50 fF, every code at 0.35 and 0.65 vdd, at -40 and 125 C of each corner | range_low, range_high, band_overlap |
 | twin (`benches/twin_start.py`) | the rings started from A = 111, B = 000 at 0.35 vdd, code 15, at -40 and 125 C of each corner | twin_start |
-| model (`benches/model.py`) | oscillator table by slow control sweeps at -40, 25 and 125 C, pump currents at the table's codes, detector lock offset and on-times, window and preset levels, noise (`wtr/noise.py`); then the model, and the RTL against the model in Icarus (cold lock at every N, four 100 us temperature ramps) | bandwidth_min, bandwidth_max, phase_margin, jitter, pump_strike_phase, pump_strike_settle, cold_lock, temperature_ramp, landing_margin |
-| pfd strikes (`benches/pfd_strike.py`, `make pfd-strike`, outside the sign-off run for its CPU time) | the model bench at the corner, then every PFD node and the bias nodes of branch a struck on the static phase deck, each added charge turned into output phase by the model | pfd_strike, bias_strike |
-| strike (`benches/strike.py`, outside the sign-off run for its CPU time) | vco, outbuf and divider with both filters at the lock point: ring node classes at ten instants, the twenty listed divider nodes at five | strike_edges, strike_recovery |
+| model (`benches/model.py`) | oscillator table by slow control sweeps at -40, 25 and 125 C, pump currents at the table's codes, detector lock offset and on-times, window and preset levels, noise (`wtr/noise.py`); then the model, and the RTL against the model in Icarus (cold lock at every N, four 100 us temperature ramps); then the PFD, pump-node and bias strikes on the static phase deck (`benches/pfd_strike.py`), each added charge turned into output phase by the model at the corner | bandwidth_min, bandwidth_max, phase_margin, jitter, pump_strike_phase, pump_strike_settle, cold_lock, temperature_ramp, landing_margin, pfd_strike, pump_node_strike, bias_strike |
+| strike (`benches/strike.py`) | vco, outbuf and divider with both filters at the lock point: ring node classes at ten instants, the twenty listed divider nodes at five | strike_edges, strike_recovery |
+| outbuf_strike (`benches/outbuf_strike.py`) | the outbuf alone between ring-sized drivers and the reference pad: the worst node polarity of each of nine classes at ten instants of the clock that it serves | outbuf_strike, outbuf_strike_edges, outbuf_strike_tap |
 | loop (`benches/loop.py`) | the macro running free to fit the settling run's ring, a settling run, ten reference cycles with every block on transistors, and the model against the settling run | lock rows, power, model_agreement, transistor_error, transistor_drift, reference_spur |
 | pfdcp (`benches/pfdcp.py`) | refbuf, PFD, both pumps, both filters, r_tie and bias at held controls; the zero-charge offset for 10 seeds at mid window and the three worst again at vlo and vhi | static_phase |
 | divider (`benches/divider.py`) | the divider clocked through the outbuf's tap with one 180 ps cycle in a burst, and the first period after div_rst, at every N from 10 to 16 | divider_count |
@@ -252,6 +254,13 @@ capacitance, and starts 100 ps off lock for 70 reference cycles. The transistor 
 the settling run's C1 voltages, with the reference placed at the settling run's lock offset, and
 steps the reference 30 ps at cycle 5. The model starts from the settling run's third cycle and
 is compared over the cycles after it.
+
+The settling run is stepped at 6 ps from 200 ps before to 400 ps after each reference edge and at
+up to 50 ps between them. ngspice has no time-varying step limit, so a small Verilog-A module
+(`wtr/stepbound.va`, compiled by OpenVAF at run time) reads a control node and calls $bound_step;
+it carries no current and sits in no signal path. The osc bench uses it to give each code 50
+steps a cycle while the 16 codes of a share step through one transient. The loop bench's macro
+runs start from the node voltages of one operating point, written once a corner.
 
 The logic bench and the model bench's co-simulation share `tb/`: `tb/harness.py` drives
 `model/macro.py` from the RTL's pins, and `tb/cosim.py` gives cold lock and the temperature ramp
