@@ -21,7 +21,7 @@ TSTOP = 15e-9
 MAX_STEPS = (4e-12, 2.5e-12, 1.5e-12)
 
 
-def deck(corner, header, tmax):
+def deck(corner, header, tmax, uic=False):
     vdd = corner.vdd
     return "\n".join([
         "* twin_start: rings started against each other", header,
@@ -61,7 +61,7 @@ Cw out vss {{cwire}}
 .options method=gear abstol=1e-10 vntol=1e-5 rshunt=1e9
 .control
 save a0 b0 clk_out
-tran {tmax} {TSTOP} 0 {tmax}
+tran {tmax} {TSTOP} 0 {tmax}{' uic' if uic else ''}
 wrdata twin.txt a0 b0 clk_out
 .endc
 .end
@@ -72,6 +72,18 @@ def simulate(corner, header, folder):
     """Run the deck, rerun at smaller steps when the time step collapses; False when a run fails."""
     try:
         spice.run_stepped(lambda tmax: deck(corner, header, tmax), MAX_STEPS, folder, "twin")
+        return True
+    except spice.SimulationError as error:
+        log = folder / "twin.log"
+        if not (log.exists() and "operating point could not be simulated" in log.read_text()):
+            print(f"twin_start: simulation failed, see {error.args[0].split(';')[-1].strip()}", file=sys.stderr)
+            return False
+
+    # Start from the .ic levels alone where the operating point with them clamped fails to
+    # converge (tt at 125 C with the hardened outbuf); every other node then starts at 0 V.
+    print("twin_start: operating point failed, rerun from the initial conditions alone (uic)", flush=True)
+    try:
+        spice.run_stepped(lambda tmax: deck(corner, header, tmax, uic=True), MAX_STEPS, folder, "twin")
         return True
     except spice.SimulationError as error:
         print(f"twin_start: simulation failed, see {error.args[0].split(';')[-1].strip()}", file=sys.stderr)

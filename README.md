@@ -29,61 +29,63 @@ ref_in -> refbuf --> pfd ==up_bp, dn_n==> pump_a -> filter_a (vctrl_a) --+--> vw
 
 ## Results
 
-Figures are given as tt / ss / ff and come from one `signoff run` of the whole configuration on
-commit c741238 (8 cores, 48 minutes, in a checkout of its own), unless the row says otherwise.
-Each says whether it comes from the schematic (transistors) or the model. Rows not met and parts
-not built yet are listed in `signoff/pending`, which CI prints.
+Figures are given as tt / ss / ff and come from the clean-clone `.ci/run` of commit a30506a
+(8 cores, empty HOME, 107 minutes (6395 s) minutes), unless the row says otherwise. Each says whether it comes
+from the schematic (transistors) or the model. Rows not met and parts not built yet are listed in
+`signoff/pending`, which CI prints.
 
 | row | limit | figure | run | from |
 |---|---|---|---|---|
 | range_low | at most 2.5 GHz | 1.62, 1.48 / 1.08, 1.00 / 2.34, 2.11 GHz (-40 C, 125 C) | osc bench | schematic |
-| range_high | at least 4.0 GHz | 6.19, 4.99 / 5.39, 4.38 / 6.75, 5.43 GHz (-40 C, 125 C) | osc bench | schematic |
-| band_overlap | at least 10 % | 66.8, 53.3 / 51.4, 34.4 / 78.9, 70.1 % (-40 C, 125 C) | osc bench | schematic |
-| bandwidth_min | at least 5 MHz | 9.26 / 6.45 / 10.56 MHz | model bench, N = 10 to 16 | model |
-| bandwidth_max | at most 20 MHz | 14.93 / 13.28 / 14.85 MHz | model bench, N = 10 to 16 | model |
-| phase_margin | at least 50 deg | 62.0 / 60.8 / 62.8 deg | model bench, N = 10 to 16 | model |
-| jitter | at most 5 ps | 1.33 / 1.61 / 1.05 ps rms, an estimate (BSIM-CMG's default flicker: the kit's models carry no noise parameters) | model bench, worst N | model, from .noise and the ISF on the schematic |
-| static_phase | at most 100 ps | 83.2 / 59.8 / 85.6 ps | pfdcp bench, 10 seeds at mid, the 3 worst at vlo and vhi | schematic |
-| pump_strike_phase | at most 150 ps | 27.7 / 25.9 / 29.3 ps | model bench, 10 fC on either pump | model |
-| pump_strike_settle | at most 5 ps | 0.0004 / 0.0074 / 0.00002 ps | model bench | model |
+| range_high | at least 4.0 GHz | 6.20, 4.99 / 5.40, 4.38 / 6.75, 5.43 GHz (-40 C, 125 C) | osc bench | schematic |
+| band_overlap | at least 10 % | 66.4, 52.5 / 50.8, 33.0 / 78.7, 69.3 % (-40 C, 125 C) | osc bench | schematic |
+| bandwidth_min | at least 5 MHz | 9.19 / 6.41 / 9.78 MHz | model bench, N = 10 to 16, at the cold-lock control | model |
+| bandwidth_max | at most 20 MHz | 14.25 / 13.55 / 14.55 MHz | model bench, as above | model |
+| phase_margin | at least 50 deg | 62.5 / 60.5 / 62.8 deg | model bench, as above | model |
+| jitter | at most 5 ps | 1.31 / 1.60 / 1.02 ps rms, an estimate (BSIM-CMG's default flicker: the kit's models carry no noise parameters) | model bench, worst N | model, from .noise and the ISF on the schematic |
+| static_phase | at most 100 ps | 83.8 / 60.4 / 85.2 ps | pfdcp bench, 10 seeds at mid, the 3 worst at vlo and vhi | schematic |
+| strike_edges | 0 | 0 / 40 / 0, missed at ss | strike bench | schematic, pending |
+| strike_recovery | at most 4 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
+| strike_recovery_stretch | at most 2 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
+| pump_strike_phase | at most 150 ps | 27.9 / 26.2 / 28.5 ps | model bench, 10 fC on either pump | model |
+| pump_strike_settle | at most 5 ps | 0.0008 / 0.0081 / 0.00001 ps | model bench | model |
 | cold_lock | at most 5 us | 2.62 / 2.62 / 2.62 us (every N) | model bench with the RTL in Icarus | model with the logic |
 | temperature_ramp | 0 slips | 0 / 0 / 0 | as cold_lock: N = 10 and 16, -40 to 125 C and back, 100 us each | model with the logic |
-| lock_typical, lock_corners | at most 100 ps | 4.3 / 7.7 / 1.8 ps | loop bench, settling run, last 20 cycles | schematic (behavioural ring and divider) |
-| lock_hold | at most 10 ps | 2.09 / 1.63 / 3.51 ps | loop bench, settling run | schematic (behavioural ring and divider) |
+| lock_typical, lock_corners | at most 100 ps | 4.1 / 4.7 / 2.3 ps | loop bench, settling run, last 20 cycles | schematic (behavioural ring and divider) |
+| lock_hold | at most 10 ps | 2.59 / 0.62 / 0.74 ps | loop bench, settling run | schematic (behavioural ring and divider) |
 | lock_count | 0 | 0 / 0 / 0 | loop bench, transistor run | schematic |
-| lock_sign | 0 | 0 / 0 / 0 | loop bench, transistor run, 4 / 5 / 4 cycles judged | schematic |
-| power | at most 13 mW at tt | 1.78 mW (1.27 at ss, 2.75 at ff) | loop bench, transistor run, 4 cycles in lock | schematic |
-| model_agreement | at most 20 % | 13.1 / 10.3 / 14.9 % | loop bench, model against the settling run | model and schematic |
-| reference_spur (stretch) | at most -35 dBc | -75.1 / -80.2 / -76.8 dBc | loop bench, control ripple times the measured gain | schematic |
+| lock_sign | 0 | 0 / 0 / 0 | loop bench, transistor run, 4 / 5 / 2 cycles judged | schematic |
+| power | at most 13 mW at tt | 1.84 mW (1.34 at ss, 2.81 at ff) | loop bench, transistor run in lock | schematic |
+| model_agreement | at most 20 % | 13.4 / 10.4 / 11.2 % | loop bench, model against the settling run | model and schematic |
+| reference_spur (stretch) | at most -35 dBc | -75.6 / -65.8 / -56.6 dBc | loop bench, control ripple times the measured gain | schematic |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 23 cases | logic bench | RTL with the model |
-| reset_unknowns | 0 | 0 of 69 output bits | logic bench, Icarus | RTL |
+| reset_unknowns | 0 | 0 | logic bench, Icarus | RTL |
 | twin_start (project) | 0 | 0 at every corner and temperature | twin bench | schematic |
-| divider_count (project) | 0 | 0 / 0 / 0 (worst path with setup 116.3 / 135.7 / 93.9 ps) | divider bench | schematic |
-| bypass_pulse (project) | at least 100 ps | 108.8 / 110.8 / 110.2 ps | bypass bench | schematic |
+| divider_count (project) | 0 | 0 / 0 / 0 (worst path with setup 115.2 / 139.2 / 92.7 ps) | divider bench | schematic |
+| bypass_pulse (project) | at least 100 ps | 109.9 / 110.4 / 110.2 ps | bypass bench | schematic |
 | bypass_handover (project) | at most 3 cycles | 2 / 2 / 2 | bypass bench | schematic |
+| outbuf_strike (project) | at most 4 cycles | 0 / 0 / 0 | outbuf strike bench | schematic |
+| outbuf_strike_edges, outbuf_strike_tap (project) | 0 | 0 / 0 / 0 and 0 / 0 / 0 | outbuf strike bench | schematic |
 | vwin_offset (project) | at most 15 mV | 12.7 / 12.9 / 14.0 mV | vwin bench | schematic |
-| landing_margin (project) | at least 0 mV | 58.8 / 10.5 / 113.7 mV | model bench | model from the schematic's tables |
-| transistor_error (project) | at most 100 ps | 36.9 / 42.9 / 35.3 ps | loop bench, transistor run | schematic |
-| transistor_drift (project) | at most 2 ps | 0.42 / 0.12 / 1.14 ps | loop bench, transistor run, first 3 cycles | schematic |
-| strike_edges | 0 | missed: 20 at tt with the twenty listed divider nodes; 35 at ss and 0 at ff with an earlier node list | strike bench, outside the sign-off run (see Strikes) | schematic, pending |
-| strike_recovery | at most 4 cycles | 0 / 0 / 0 cycles (largest period change 0.67 / 0.90 / 0.53 %) | strike bench, outside the sign-off run | schematic, pending |
-| pfd_strike (project) | at most 150 ps | missed: 564 / 652 / 706 ps | PFD strikes on the static phase deck, `make pfd-strike` outside the sign-off run (tt in the model bench of commit 876156c, ss and ff from `benches/pfd_strike.py`) | model from the schematic's added charge, pending |
-| bias_strike (project) | at most 150 ps | 3.55 / 3.59 / 1.86 ps | as pfd_strike | model from the schematic's added charge, pending while outside the sign-off run |
+| landing_margin (project) | at least 0 mV | 59.0 / 9.5 / 113.5 mV | model bench | model from the schematic's tables |
+| transistor_error (project) | at most 100 ps | 36.3 / 45.1 / 25.5 ps | loop bench, transistor run | schematic |
+| transistor_drift (project) | at most 2 ps | 0.41 / 0.75 / 1.16 ps | loop bench, transistor run, first 3 cycles | schematic |
+| pfd_strike (project) | at most 150 ps | missed: 656.8 ps at tt; about 143 / 144 fC on each pump at ss / ff | `make pfd-strike`, not yet in the sign-off run (see Strikes) | model from the schematic's added charge, pending |
+| pump_node_strike (project) | at most 150 ps | 53.1 ps at tt | `make pfd-strike`, not yet in the sign-off run | model from the schematic's added charge, pending |
+| bias_strike (project) | at most 150 ps | 2.76 ps at tt | `make pfd-strike`, not yet in the sign-off run | model from the schematic's added charge, pending |
 | flow_violations, flow_setup, flow_hold | | not built yet | flow script | pending |
 
-The run's verdict was SIGNOFF FAIL, for two reasons: the rows not built yet, which
-`signoff/pending` names, and the pending rows of model_agreement and transistor_drift, which the
-run met and which were then taken off the list. Both planted faults were caught. A clean-clone
-`.ci/run` of commit 22fbb21 (8 cores, empty HOME) then gave every figure of the table again and
-ended SIGNOFF OPEN in 47 minutes (2848 s), its only failures the rows not built yet.
-
-A clean-clone `.ci/run` of commit 77b0cda, with the divider's flip-flop mended against strikes
-and the PFD and bias strikes then run inside the model bench, ended SIGNOFF OPEN in 70 minutes
-(4216 s). Its figures differ from the table by little: jitter 1.595 ps at worst, power 1.80 mW,
-model agreement 14.73 %, transistor drift 1.04 ps a cycle and lock_hold 3.41 ps, and every
-failure stands in `signoff/pending`. It was over the 60 minutes
-allowed, so the PFD and bias strikes now run outside it (`make pfd-strike`); the whole run has
-not been repeated since.
+That run ended SIGNOFF FAIL, for two faults that the last commits mend and that the whole run has
+not been repeated on. The model bench printed every figure of its rows, then stopped with an
+error in the PFD strike step that commit a30506a had added to it, so its rows read no value;
+commit 57988f4 takes that step out of the model bench again (`make pfd-strike` runs it, and the
+tt figures above come from it with that run's tt parameter file). The twin bench's operating
+point, with the rings clamped to A = 111 and B = 000, no longer converged at tt and 125 C with
+the hardened outbuf, which also left the planted twin fault with nothing to catch; the bench now
+reruns such a point from the initial conditions alone (uic), which at tt and 125 C gives 0 sync
+errors at 1.4829 GHz (`signoff sim ... twin --corner tt_0v70_25C --at temp=125`). Every other
+failing row of the run stands in `signoff/pending`, and the logic fault and the filter fault
+were caught.
 
 With doubled wire loads the divider still counts every cycle at ss, with a worst path of 160.8 ps
 against 180 ps (`make divider-wires2`, schematic, before the pump was changed). The jitter
@@ -113,60 +115,71 @@ from the model bench's tt parameters in the run above (schematic .noise and ISF)
 A strike is the specification's double exponential (tau_a 150 ps, tau_b 38 ps, 10 fC, a 41.8 uA
 peak) as a plain current source on one node (`wtr/strikes.py`). A strike on an NMOS drain pulls
 its node down and one on a PMOS drain pulls it up, so each node is struck in the polarities that
-its devices allow.
+its devices allow. Every node that holds a level between clock edges, and every holder of a split
+pair, is sized for at least three strike peaks (126 uA) at ss. Four benches strike the macro.
+Three run inside `signoff run` at every corner; the PFD, pump-node and bias strikes are not yet
+in it, because inside the model bench they cost about 34 CPU minutes a corner and the whole run
+would come too near the landing's 120 minutes.
 
-The strike bench (`benches/strike.py`) holds the vco, the outbuf and the divider in open loop,
-with both filters and r_tie holding the controls at the corner's lock point for 4.0 GHz at N = 16
-(`wtr/strikedeck.py`). It strikes each ring node class of one stage at ten instants of the
-output period, and the twenty divider nodes of `tests/cases/divider_worst.txt` at five instants of
-the reference cycle, 2 ns apart in three runs. It counts the ring edges in each divider period at
-the divp and divn pair (an edge counts once both have crossed, as the PFD sees it) and at div_clk,
-and counts clk_out's cycles until its period is back within 5 % (`wtr/strikejudge.py`). All its
-figures are from the schematic.
+| bench | what is struck | deck | rows |
+|---|---|---|---|
+| strike (`benches/strike.py`) | each ring node class of one stage at ten instants of the output period, the twenty divider nodes of `tests/cases/divider_worst.txt` at five instants of the reference cycle | vco, outbuf and divider with both filters and r_tie, open loop at the corner's lock point for 4.0 GHz at N = 16 (`wtr/strikedeck.py`) | strike_edges, strike_recovery, strike_recovery_stretch |
+| outbuf_strike (`benches/outbuf_strike.py`) | the worst node polarity of each of nine node classes of the outbuf (`tests/cases/outbuf_worst.txt`), ring-clocked nodes at ten instants of the output period and reference-clocked nodes at ten instants of the reference cycle | the outbuf alone, driven by ring-sized inverters at 4.0 GHz and by the reference pad, clk_out into 50 fF and div_tap into the divider's input (`wtr/outbufdeck.py`) | outbuf_strike, outbuf_strike_edges, outbuf_strike_tap |
+| pfd strikes (`make pfd-strike`, `benches/pfd_strike.py`, `wtr/pfdstrike.py`) | every PFD node pair at 0.1 ns before and 0.03 ns after the reference edge, in the pulse and in the quiet half; pump a's leg gates, steering node, held levels and trim; the bias nodes of branch a | the static phase deck (refbuf, PFD, both pumps, filters and r_tie, controls at mid window, ref and div at the detector's lock offset), each added charge turned into output phase by the model at the corner | pfd_strike, pump_node_strike, bias_strike |
+| model, pump outputs | 10 fC on either pump output | the phase model at every N | pump_strike_phase, pump_strike_settle |
 
-| corner | run | divider nodes | edges lost or added | recovery | largest period change (ring) |
-|---|---|---|---|---|---|
-| tt | `signoff sim ... strike --corner tt_0v70_25C` on commit 8fa98c5 | the listed twenty | 20 (xdiv.xf0.kn fall 11, xdiv.xfu.o4p rise 8) | 0 cycles | 0.67 % |
-| ss | direct run of commit 6d658cc, judged again by commit 7adc96e | an earlier list of twenty | 35 (xdiv.q0p rise, xdiv.xz2.o1n fall, divn fall) | 0 cycles | 0.90 % |
-| ff | direct run of commit bd12b87 | an earlier list of twenty | 0 | 0 cycles | 0.53 % |
+The strike bench counts the ring edges in each divider period at the divp and divn pair (an edge
+counts once both have crossed, as the PFD sees it) and at div_clk, and counts clk_out's cycles
+until its period is back within 5 % (`wtr/strikejudge.py`). Ring strikes are 6 output periods
+apart and divider strikes 4, so a recovery of four cycles still reads true and a clock still off
+at the next strike reads as never recovered. The outbuf bench counts clk_out and div_tap edges
+against the nominal grid in a window around each strike, and recovery as the strike bench does.
+The PFD strike bench judges a PFD, pump or bias strike by the largest running charge that it adds to
+each pump up to the next reset, which can only read high. Every figure is from the schematic, or
+from the model fed by the schematic's added charge.
 
-No ring strike moves a divider edge or clk_out's period by more than 0.9 %, and no divider strike
-moves clk_out. The divider's flip-flops lose or add edges: a strike toward a split pair's weak
-level (an n-node pulled down against its NMOS follower, a p-node pulled up against its PMOS
-follower) holds one half of the pair off for hundreds of picoseconds across a clock edge
-(`doc/failures.md`). A PMOS restore on each flip-flop's kn and 8-fin followers on its steering
-p-nodes (commit 48d4923) clear the kn, o2p and o3p failures: the divider group at tt then loses
-16 edges, all from a falling strike on xdiv.s3, a static decode of N held by 1-fin devices.
-strike_edges therefore stays in `signoff/pending`. The bench takes 57 CPU
-minutes at tt and about 87 at ff under load, against the 40 budgeted, so it is not yet part of the
-sign-off run, which must stay under 60 minutes.
+The clean-clone run of commit a30506a gives these figures (schematic; the PFD strikes from
+`make pfd-strike` at tt with that run's tt parameter file, model from the schematic's added charge):
 
-`make divider-sweep` strikes every divider node (278 nets, 285 node polarities) at five instants
-of the reference cycle on the same deck, screening them packed five to a cycle and rerunning alone
-every strike charged to a wrong period (`benches/divider_sweep.py`, `doc/divider_sweep.md`). At tt,
-on the divider before its flip-flop mend (commit 347440a, schematic), seven pairs miscount, all on
-the flip-flops' clear and steering nodes and on divp alone, which the PFD does not take as an edge;
-no strike on div_clk's merge does. Its twenty worst pairs are `tests/cases/divider_worst.txt`. The
-ss sweep was stopped half way and ff was not run, and the sweep has not yet been repeated on the
-mended flip-flop.
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| strike_edges, divider edges lost or added | 0 | 0 | 40, missed | 0 |
+| strike_recovery, clk_out cycles | at most 4 | 0 | 0 | 0 |
+| largest clk_out period change, ring strikes | | 0.72 % | 1.13 % | 0.39 % |
+| outbuf_strike, clk_out cycles | at most 4 | 0 | 0 | 0 |
+| outbuf_strike_edges, clk_out edges lost or added | 0 | 0 | 0 | 0 |
+| outbuf_strike_tap, div_tap edges lost or added | 0 | 0 | 0 | 0 |
+| largest clk_out period change, outbuf strikes | | 1.12 % | 1.87 % | 0.49 % |
+| pfd_strike (make pfd-strike) | at most 150 ps | 656.80 ps, missed | not run | not run |
+| pump_node_strike (make pfd-strike) | at most 150 ps | 53.07 ps | not run | not run |
+| bias_strike (make pfd-strike) | at most 150 ps | 2.76 ps | not run | not run |
+
+No ring strike moves a divider edge, and none moves clk_out's period by more than 1.13 %. The
+divider's static decodes of N are split pairs held by three strike peaks, and its flip-flops'
+steering and clear nodes hold against a strike at tt and ff. At ss a rising strike on xdiv.b3p,
+bit 3's p output, adds or moves a divider edge (periods of 1 then 15, and 4 then 12), and one
+strike loads bit 3 wrong (a period of 24), so strike_edges stays in `signoff/pending` with its
+four attempts. The outbuf's select flip-flops, ring-enable latch, gates and mux are held by three
+strike peaks, and no outbuf strike loses a clk_out or div_tap edge; on the outbuf before that
+mend the same bench lost 70 clk_out edges at tt. Every PFD pair struck at each of its four
+instants finds strikes that set the reference or divider flip-flop again for most of a cycle
+(about 141 to 144 fC on each pump at every corner), and three attempts at the flip-flop have not
+beaten the design as drawn (`doc/failures.md`).
+
+`make divider-sweep` strikes every divider node at five instants of the reference cycle, each
+strike charged to a wrong period rerun in a run of its own (`benches/divider_sweep.py`,
+`doc/divider_sweep.md`). It last ran at tt on the divider before its flip-flop and decode mends
+(commit 347440a), and its twenty worst pairs are `tests/cases/divider_worst.txt`, with the three
+decodes renamed to their n copies. On the rebuilt divider it would take about 10 CPU hours a
+corner, and it has not been run there at any corner.
 
 ![clk_out period through a ring strike](doc/strike_tt.png)
 
 `doc/strike_tt.png`: clk_out's period through the ring strike that moved it most at tt (a0 rising
-at 0.39 of the output period) in the tt run above, as a change from the median period of the 2 ns
-before the strike, with the strike currents below. It is drawn by `benches/plot_strike.py` from
-that run's waveforms.
+at 0.39 of the output period) in the strike bench's tt run of commit 8fa98c5, as a change from the
+median period of the 2 ns before the strike, with the strike currents below. It is drawn by
+`benches/plot_strike.py` from that run's waveforms.
 
-`make pfd-strike` strikes every PFD node and the bias nodes of branch a on the static phase deck
-(refbuf, PFD, both pumps, filters and r_tie, controls at mid window, ref and div at the lock
-offset) and turns the charge that each adds to the pumps into an output phase with the model at
-the corner (`benches/pfd_strike.py`, `wtr/pfdstrike.py`). In the model bench these runs added about
-20 CPU minutes a corner, which took the clean-clone CI past 60 minutes, so they run outside it.
-A rising strike on the clear pair of the PFD's reference
-flip-flop (xpfd.xfu.kp) 0.1 ns before the reference edge sets it again for most of a cycle:
-about 120 fC on each pump, 564 / 652 / 706 ps against 150 ps. A first mend of the flip-flop took
-those strikes below 0.1 fC but lengthened the on-time until the static phase bench read 101.38 ps
-at tt, so it was not taken (`doc/failures.md`). The bias nodes give at most 3.6 ps.
 A strike on a pump output, run on transistors with the filters and the ring in lock
 (`make pump-strike`, tt), moves the output by 25.83 ps against the model's 26.76 ps for the same
 strike, so the model's pump_strike figure holds.
@@ -197,8 +210,8 @@ loads), `make divider-wires2` (the divider bench at ss with doubled wire loads),
 corners' ranges cross), `make divider-sweep` (every divider node struck, `CORNER=all` for the
 three corners), `make strike-outbuf` (every outbuf node polarity struck at one corner, about
 55 CPU minutes, which writes the outbuf bench's list), `make pump-strike` (a pump-output strike
-on transistors at tt, against the model) and `make pfd-strike` (the model bench and its PFD,
-pump-node and bias strikes at one corner, outside the run).
+on transistors at tt, against the model) and `make pfd-strike` (the model bench and the PFD,
+pump-node and bias strikes at one corner, not yet in the sign-off run).
 
 ## Blocks
 
@@ -234,7 +247,8 @@ transistor instance draws its own threshold offset (`wtr/mismatch.py`, 15 mV sig
 |---|---|---|
 | osc (`benches/osc.py`) | vco and outbuf, clk_out into 50 fF, every code at 0.35 and 0.65 vdd, at -40 and 125 C of each corner | range_low, range_high, band_overlap |
 | twin (`benches/twin_start.py`) | the rings started from A = 111, B = 000 at 0.35 vdd, code 15, at -40 and 125 C of each corner | twin_start |
-| model (`benches/model.py`) | oscillator table by slow control sweeps at -40, 25 and 125 C, pump currents at the table's codes, detector lock offset and on-times, window and preset levels, noise (`wtr/noise.py`); then the model, and the RTL against the model in Icarus (cold lock at every N, four 100 us temperature ramps); then the PFD, pump-node and bias strikes on the static phase deck (`benches/pfd_strike.py`), each added charge turned into output phase by the model at the corner | bandwidth_min, bandwidth_max, phase_margin, jitter, pump_strike_phase, pump_strike_settle, cold_lock, temperature_ramp, landing_margin, pfd_strike, pump_node_strike, bias_strike |
+| model (`benches/model.py`) | oscillator table by slow control sweeps at -40, 25 and 125 C, pump currents at the table's codes, detector lock offset and on-times, window and preset levels, noise (`wtr/noise.py`); then the model, and the RTL against the model in Icarus (cold lock at every N, four 100 us temperature ramps) | bandwidth_min, bandwidth_max, phase_margin, jitter, pump_strike_phase, pump_strike_settle, cold_lock, temperature_ramp, landing_margin |
+| pfd strikes (`benches/pfd_strike.py`, `make pfd-strike`, not yet in the sign-off run for the CI time) | the model bench at the corner, then every PFD pair at four instants, pump a's internal nodes and the bias nodes of branch a struck on the static phase deck, each added charge turned into output phase by the model | pfd_strike, pump_node_strike, bias_strike |
 | strike (`benches/strike.py`) | vco, outbuf and divider with both filters at the lock point: ring node classes at ten instants, the twenty listed divider nodes at five | strike_edges, strike_recovery |
 | outbuf_strike (`benches/outbuf_strike.py`) | the outbuf alone between ring-sized drivers and the reference pad: the worst node polarity of each of nine classes at ten instants of the clock that it serves | outbuf_strike, outbuf_strike_edges, outbuf_strike_tap |
 | loop (`benches/loop.py`) | the macro running free to fit the settling run's ring, a settling run, ten reference cycles with every block on transistors, and the model against the settling run | lock rows, power, model_agreement, transistor_error, transistor_drift, reference_spur |
@@ -280,27 +294,38 @@ to every run.
 
 ## Bench times
 
-Wall times in the run above on 8 cores, with signoff running eight bench jobs at a time and the
-benches' own workers sharing the cores. The whole run took 48 minutes (2863 s), under the 60
-that it must stay under but not the 30 aimed at, which stands in `signoff/pending` (ci_time).
+Wall and ngspice CPU minutes in the clean-clone run of commit a30506a on 8 cores, where signoff
+runs eight bench jobs at a time and the benches' own workers share the cores (load about 20). The
+whole run took 107 minutes (6395 s), over the 60 that it must stay under, so ci_time stands in
+`signoff/pending`; it is under the landing's 120 minutes. The loop jobs wait for a free slot
+behind the osc, model, pfdcp and strike jobs, 21 to 32 minutes into the run, and the ff loop
+job, 73 minutes long, is the last to end.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| osc, at -40 C and 125 C | 8.4, 8.2 min | 10.4, 9.9 min | 7.9, 7.0 min |
-| twin, at -40 C and 125 C | 0.5, 0.6 min | 0.5, 0.5 min | 0.9, 0.4 min |
-| model | 20.2 min | 19.5 min | 16.6 min |
-| loop | 35.0 min | 33.3 min | 29.1 min |
-| pfdcp | 10.1 min | 9.8 min | 11.4 min |
-| divider | 3.7 min | 3.5 min | 3.5 min |
-| bypass | 3.1 min | 3.2 min | 3.0 min |
-| vwin | 4.7 min | 4.3 min | 4.8 min |
-| logic (no corner) | 1.6 min | | |
-| faults (both) | 39 s | | |
+| osc, -40 C and 125 C (wall; CPU) | 10.1, 7.8 min; 8.6, 6.6 | 9.9, 10.6 min; 8.9, 8.7 | 7.7, 6.1 min; 6.4, 5.3 |
+| model, without its strike step | 31 min | 31 min | 35 min |
+| pfdcp (wall; CPU) | 13.1 min; 16.0 | 11.0 min; 13.8 | 14.6 min; 17.7 |
+| strike (wall; CPU) | 40.5 min; 46.7 | 38.6 min; 42.7 | 52.6 min; 66.6 |
+| loop (wall; CPU) | 65.7 min; 40.4 | 63.0 min; 40.6 | 73.2 min; 55.1 |
+| divider | 9.3 min | 8.8 min | 8.4 min |
+| bypass (wall; CPU) | 8.2 min; 7.6 | 10.2 min; 8.6 | 17.2 min; 15.4 |
+| outbuf_strike (wall; CPU) | 8.0 min; 7.6 | 7.5 min; 7.0 | 10.2 min; 9.6 |
+| vwin | 11.5 min | 10.2 min | 10.9 min |
+| twin, -40 C and 125 C | 2.0, 0.2 min | 1.3, 1.4 min | 2.6, 1.2 min |
+| logic (no corner) | 2.6 min | | |
+| faults (three) | 2.1 min | | |
 
-The loop bench runs every macro transient at a 2.5 ps step, because at 4 ps the ring's frequency
-moves by 0.16 %, and its free runs, settling run and transistor run follow one another. Its
-jobs start once the osc jobs and the first model and pfdcp jobs have made room, 10 to 18 minutes
-into the run, and the ff job is the longest chain.
+The PFD, pump-node and bias strikes (`make pfd-strike`) took 43.2 CPU minutes at tt on two
+workers, on top of the model bench. Against the run before these cuts (a clean clone of commit
+16454f2, 91 minutes, about 496 CPU minutes without any strike bench), the loop bench's settling
+run takes 6 ps steps only around the reference edges, its macro runs share one operating point,
+the osc bench steps its codes in one transient a share, and the pfdcp deck crosses its quiet time
+at 16 times its step. At tt each cut was checked against the run before it: the settling run's
+lock figures within 0.003 ps, the osc frequencies within 0.16 % and the static phase bench's
+worst offset within 0.6 ps (10 of its 17 zero-charge offsets moved by 0.5 to 1.3 ps, and a rerun
+of the largest at a 1.5 ps step put the new figure 0.17 ps and the old one 1.47 ps from it). The
+model's co-simulation runs about twice as fast in Python.
 
 ## Layout and logic
 
