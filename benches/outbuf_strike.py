@@ -40,7 +40,7 @@ PERIOD = {"ring": outbufdeck.T_OUT, "reference": outbufdeck.T_REF}
 SWING_WINDOW = 0.75e-9
 SWING_SHIFT = {"ring": 3 * outbufdeck.T_OUT, "reference": outbufdeck.T_REF}
 
-# The grid of nominal edges is taken from the lead-in's last 1.5 ns
+# The grid of nominal edges is taken from the settling run's last 1.5 ns
 GRID_FROM = outbufdeck.LEAD - 1.5e-9
 FIRST_AFTER = 0.1e-9
 TAIL = 0.3e-9
@@ -78,7 +78,7 @@ def lead_figures(corner, t, w, until):
     rises = measure.crossings(t, w["ref_in"], level)
     rises = rises[rises < until]
     if rises.size == 0:
-        raise spice.SimulationError("no reference edge in the lead-in")
+        raise spice.SimulationError("no reference edge in the settling run")
     figures["ref_rise"] = float(rises[-1])
     return figures
 
@@ -99,7 +99,7 @@ def plan(targets, lead, workers):
         length = placed[-1][2] * period
         pieces = max(min(workers, len(placed)), int(np.ceil(length / RUN_LENGTH)))
         for k, chunk in enumerate(np.array_split(np.arange(len(placed)), pieces)):
-            # Shift each run by whole periods, so it starts striking just after the lead-in
+            # Shift each run by whole periods, so it starts striking just after the settling run
             start = placed[chunk[0]][2] + OFFSET
             shift = np.floor(start - (first - reference) / period)
             entries = [Entry(members[placed[p][0]], placed[p][1],
@@ -259,7 +259,7 @@ def main():
         count = sum(t.clock == group for t in targets)
         say(f"{count} {group}-clocked node polarities at {INSTANTS} instants")
 
-    # Run the lead-in, then the strike runs side by side
+    # Run the settling run, then the strike runs side by side
     try:
         lead = lead_in(corner, cells, folder / "lead_in", steps)
         first, period = lead["clk_out"]

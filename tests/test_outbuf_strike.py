@@ -234,7 +234,7 @@ def test_a_strike_missing_from_the_waveform_fails():
 
 
 def test_a_clock_that_misbehaves_before_the_strikes_fails():
-    entries, listed, t, waves = made_run(lost=9)  # 2.85 ns, in the lead-in's grid
+    entries, listed, t, waves = made_run(lost=9)  # 2.85 ns, in the settling run's grid
     with pytest.raises((ValueError, spice.SimulationError)):
         bench.judge(CORNER, "made", "ring", entries, listed, t, waves, 8.1e-9)
 

@@ -189,26 +189,14 @@ def read_list(path, every):
 
     Later lines that start with '#' are comments. Each pair must be one of `every`.
     """
-    lines = Path(path).read_text().splitlines()
-    if not lines or not lines[0].strip():
-        raise ValueError(f"{path}: no first line naming the list's generator")
     known = {(t.node, t.polarity): t for t in every}
-    chosen = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if len(words) != 2 or words[1] not in strikes.POLARITY.values():
-            raise ValueError(f"{path}:{number}: not a node and its polarity: {line!r}")
-        pair = (words[0].lower(), words[1])
-        if pair not in known:
-            raise ValueError(f"{path}:{number}: {pair[0]} {pair[1]} is no outbuf node polarity")
-        if known[pair] in chosen:
-            raise ValueError(f"{path}:{number}: {pair[0]} {pair[1]} is listed twice")
-        chosen.append(known[pair])
-    if not chosen:
+    pairs = strikedeck.read_targets(path)
+    if not pairs:
         raise ValueError(f"{path}: no node listed")
-    return chosen
+    for node, polarity in pairs:
+        if (node, polarity) not in known:
+            raise ValueError(f"{path}: {node} {polarity} is no outbuf node polarity")
+    return [known[pair] for pair in pairs]
 
 
 # Judging

@@ -156,7 +156,7 @@ def slots(count, instants, period, spacing):
     return [(p % count, p // count, p * step) for p in range(count * instants)]
 
 
-def read_targets(path, count):
+def read_targets(path, count=None):
     """(node, polarity) of each line after the first, which names the list's generator.
 
     Later lines that start with '#' are comments.
@@ -174,7 +174,7 @@ def read_targets(path, count):
         targets.append((words[0].lower(), words[1]))
     if len(set(targets)) != len(targets):
         raise ValueError(f"{path}: a node and polarity is listed twice")
-    if len(targets) != count:
+    if count is not None and len(targets) != count:
         raise ValueError(f"{path}: {len(targets)} nodes, {count} expected")
     return targets
 
