@@ -1,5 +1,6 @@
 """Bypass handover: the outbuf with the vco at the lock point and the reference through a driver."""
 
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -20,9 +21,15 @@ EXIT_NS = 1.0
 START_NS = 1.5
 DELAY_MAX = 200e-12
 WAVES = ["clk_out", "ref", "bypass", "en", "rc"]
+WORKERS = int(os.environ.get("WTR_WORKERS", "2"))
 
 # Gear at 4 ps collapses the time step where the select flip-flops switch; 2.5 ps serves.
 MAX_STEPS = (2.5e-12, 1.5e-12)
+
+# Start ff at the steps that its runs end at: there every lock point probe collapsed at 4 ps and
+# both handover runs at 2.5 ps, each after minutes of simulation.
+PROBE_FIRST = {"ff": 2.5e-12}
+RUN_FIRST = {"ff": 1.5e-12}
 
 # The ring cannot be stopped with its merged clock high. en low cuts stage 0's starved tail and
 # pulls a0 and b0 up, so m and rc fall, and with en high the starving floor keeps the rings
@@ -32,6 +39,11 @@ STOPPED_EN_NS = 1.1
 STOPPED_PHASE = 0.6
 STOPPED_BYPASS_NS = 4.5
 STOPPED_SLOT_NS = 13.0
+
+
+def first_steps(steps, process, first):
+    """The steps from the process's first one, or all of them."""
+    return [step for step in steps if step <= first.get(process, steps[0]) * (1 + 1e-9)]
 
 
 def ref_fall(slot):
@@ -77,22 +89,24 @@ def deck(corner, header, code, share, en_changes, bypass_changes, stop_ns, step,
         ".end", ""])
 
 
-def simulate(corner, header, code, share, en_changes, bypass_changes, stop_ns, folder, name):
-    """Run one deck, retrying at smaller steps; returns time and the waves."""
+def simulate(corner, header, code, share, en_changes, bypass_changes, stop_ns, folder, name, first=None):
+    """Run one deck from the process's step in `first`, retrying at smaller steps; returns time and the waves."""
     data = f"{name}.txt"
     spice.run_stepped(lambda step: deck(corner, header, code, share, en_changes, bypass_changes,
-                                        stop_ns, step, data), MAX_STEPS, folder, name)
+                                        stop_ns, step, data),
+                      first_steps(MAX_STEPS, corner.process, first or {}), folder, name)
     return spice.read_wrdata(folder / data, WAVES)
 
 
 def lock_point(corner, folder):
     """Band and control near 4.0 GHz: a binary search of the band at mid control, then the control."""
     vdd = corner.vdd
+    steps = first_steps(decks.MAX_STEPS, corner.process, PROBE_FIRST)
     low, high, found = 0, 15, {}
     while low < high:
         code = (low + high + 1) // 2
         found[code] = decks.osc_frequency(corner, folder, code, code, PROBE_SHARES[0] * vdd,
-                                          PROBE_SHARES[0] * vdd)
+                                          PROBE_SHARES[0] * vdd, steps=steps)
         print(f"bypass: probe code {code} at {PROBE_SHARES[0]} vdd: {found[code] / 1e9:.3f} GHz", flush=True)
         if found[code] >= F_LOCK:
             low = code
@@ -101,11 +115,12 @@ def lock_point(corner, folder):
     code = low
     if code not in found:
         found[code] = decks.osc_frequency(corner, folder, code, code, PROBE_SHARES[0] * vdd,
-                                          PROBE_SHARES[0] * vdd)
+                                          PROBE_SHARES[0] * vdd, steps=steps)
 
     # move the control along the line through a second point, inside the window
     f_mid = found[code]
-    f_low = decks.osc_frequency(corner, folder, code, code, PROBE_SHARES[1] * vdd, PROBE_SHARES[1] * vdd)
+    f_low = decks.osc_frequency(corner, folder, code, code, PROBE_SHARES[1] * vdd, PROBE_SHARES[1] * vdd,
+                                steps=steps)
     slope = (f_mid - f_low) / (PROBE_SHARES[0] - PROBE_SHARES[1])
     share = PROBE_SHARES[0] + (F_LOCK - f_mid) / slope if slope > 0 else PROBE_SHARES[0]
     share = float(np.clip(share, *WINDOW))
@@ -199,7 +214,7 @@ def run_part(corner, header, code, share, start, slots, stopped, name):
     en, bypass, events, end = schedule(slots, stopped, offsets, period, delay)
     started = time.monotonic()
     t, waves = simulate(corner, header, code, share, [(w, v * corner.vdd) for w, v in en],
-                        [(w, v * corner.vdd) for w, v in bypass], end, folder, name)
+                        [(w, v * corner.vdd) for w, v in bypass], end, folder, name, RUN_FIRST)
     seconds = time.monotonic() - started
     return judge(corner, t, waves, period, events), seconds
 
@@ -222,7 +237,7 @@ def main():
     # simulate the handovers in two runs
     parts = [(list(range(0, PHASES, 2)), True, "even"), (list(range(1, PHASES, 2)), False, "odd")]
     figures = []
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(run_part, corner, header, code, share, start, slots, stopped, name)
                 for slots, stopped, name in parts]
         for job, (_slots, _stopped, name) in zip(jobs, parts):

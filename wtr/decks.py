@@ -99,11 +99,11 @@ def osc_deck(corner, band_a, band_b, va, vb, stop_ns, step, temp=None, data="osc
         ".control", "run", f"wrdata {data} v(clk_out)", ".endc", ".end", ""])
 
 
-def osc_frequency(corner, folder, band_a, band_b, va, vb, temp=None, stop_ns=4.0, skip=5):
+def osc_frequency(corner, folder, band_a, band_b, va, vb, temp=None, stop_ns=4.0, skip=5, steps=MAX_STEPS):
     """Frequency at clk_out (Hz), from the rising edges after a start-up of `skip` cycles."""
     for attempt in range(3):
         spice.run_stepped(lambda step: osc_deck(corner, band_a, band_b, va, vb, stop_ns, step, temp),
-                          MAX_STEPS, folder, "osc")
+                          steps, folder, "osc")
         time, wave = spice.read_wrdata(folder / "osc.txt", ["clk_out"])
         edges = measure.crossings(time, wave["clk_out"], corner.vdd / 2, rising=True)
         if len(edges) >= skip + 4:
