@@ -1,6 +1,7 @@
 """Divider bench: first periods, counts and worst path with one 180 ps input cycle."""
 
 import concurrent.futures
+import os
 import sys
 import time
 from pathlib import Path
@@ -25,6 +26,7 @@ PROBES = ["div_tap", "divp", "div_clk", "div_rst", "cn"] + D_NODES
 
 # One run a group of N, two runs side by side
 GROUPS = [(10, 12, 14, 16), (11, 13, 15)]
+WORKERS = int(os.environ.get("WTR_WORKERS", "2"))
 
 # State held during the short cycle for each N: the load, the borrows into q3 and q2, the
 # lookahead of the terminal count, and 0000 to 1111 at N = 16
@@ -232,11 +234,11 @@ def setup_time(corner, folder, rising):
 def main():
     corner = spice.Corner.from_environment(default="ss_0v665_125C")
     folder = spice.workdir("divider")
-    started = time.time()
+    started, start_cpu = time.time(), spice.simulator_cpu()
     say(f"corner {corner.name}, groups {GROUPS}")
 
     # Count every group, then find the setup for both D edges, two runs side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(count_group, corner, group, folder / f"group{k}") for k, group in enumerate(GROUPS)]
         results = [job.result() for job in jobs]
         jobs = [pool.submit(setup_time, corner, folder / f"setup{k}", rising) for k, rising in enumerate((True, False))]
@@ -258,6 +260,7 @@ def main():
     print(f"first_period_errors = {first_errors}")
     print(f"worst_path_ps = {(arrival + setup) * 1e12:.1f}")
     print(f"latency_ps = {np.median(lag) * 1e12:.1f}")
+    spice.print_cpu(start_cpu)
     return 0
 
 

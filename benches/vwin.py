@@ -165,9 +165,9 @@ def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
         "* 11 V at ff -40 C, and no step converged from there.",
         ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-18 gmin=1e-15 rshunt=1e9",
         ".control",
-        "* the settled levels before the first edge",
+        "* the settled levels before the first edge; the run ends at the edge after the last reading",
         f"stop when time = {levels_read}e-12",
-        f"tran {step:.3e} {FIRST_EDGE_PS + (last + 2) * PERIOD_PS}p 0 {step:.3e} uic",
+        f"tran {step:.3e} {FIRST_EDGE_PS + (last + 1) * PERIOD_PS}p 0 {step:.3e} uic",
         "let n = length(time) - 1",
         "let vhi_level = v(vhi)[n]", "let vlo_level = v(vlo)[n]", "let vdd_half = v(vdd)[n] / 2",
         "set vhi_level = $&vhi_level", "set vlo_level = $&vlo_level", "set vdd_half = $&vdd_half",
@@ -286,6 +286,7 @@ def main():
     (seed, name), value = trip.worst_offset(worst)
     print(f"vwin: worst is comparator {name} of seed {seed}", flush=True)
     print(f"offset_max_mv = {abs(value) * 1e3:.2f}")
+    spice.print_cpu(cpu)
     return 0
 
 
