@@ -41,7 +41,7 @@ SWEEP_START = 1.3
 # line with the code (within 1 % at tt), so each code runs BOUND_SLACK over its point on that
 # line. The last code's probe runs for LAST_RATIO times the first code's period a rise, above
 # the 3.4 that ss reaches. A code slower than its bound runs again on its own.
-SETTLE = 3
+SETTLE = 2
 STEP_EDGE = 30e-12
 BOUND_SLACK = 1.05
 LAST_RATIO = 4.0
@@ -49,6 +49,11 @@ LAST_RATIO = 4.0
 # Steps between 4 and 2.5 ps: -40 C collapses 4 ps at tt and ff, but tt holds at 3.5 ps and ff at 3 ps.
 MAX_STEPS = (4e-12, 3.5e-12, 3e-12, 2.5e-12, 1.5e-12)
 FIRST_STEP = {("tt", -40.0): 3.5e-12, ("ff", -40.0): 3e-12}
+
+# Shares whose chains collapse below their corner's first step start at the step they end at.
+# At -40 C tt's upper share fell to 2.5 ps and its lower one to 3 ps, ss's upper one to 3 ps in
+# its stepped run, each collapse after part of a run.
+SHARE_FIRST = {("tt", -40.0, 0.35): 3e-12, ("tt", -40.0, 0.65): 2.5e-12, ("ss", -40.0, 0.65): 3e-12}
 
 FIXTURE = """
 * supplies and control
@@ -191,9 +196,10 @@ def span_figures(time, waves, vdd, start, end, skipped):
     return measure.frequency(measured), power
 
 
-def first_step(corner, temp):
-    """Largest step that a bench run at this process and temperature starts from."""
-    return FIRST_STEP.get((corner.process, float(temp)), MAX_STEPS[0])
+def first_step(corner, temp, share=None):
+    """Largest step that a bench run at this process and temperature, and share if given, starts from."""
+    default = FIRST_STEP.get((corner.process, float(temp)), MAX_STEPS[0])
+    return SHARE_FIRST.get((corner.process, float(temp), share), default)
 
 
 def rising_edges(time, wave, vdd):
@@ -273,6 +279,7 @@ class Bench:
         self.osdi = None
         self.decks = []
         self.last_steps = {}
+        self.share_first = {}
 
     def simulate(self, folder, name, share, code, stop, steps, period=None):
         """One run at the largest step that holds; a run without a period takes the whole step."""
@@ -340,7 +347,7 @@ class Bench:
         share = chain[0][0]
         folder = self.folder / f"share_{round(100 * share)}"
         folder.mkdir(parents=True, exist_ok=True)
-        steps = spice.Steps(MAX_STEPS, self.first)
+        steps = spice.Steps(MAX_STEPS, self.share_first.get(share, self.first))
         codes = [code for _, code in chain]
         period0 = self.probe(folder, share, steps)
         last = period0
@@ -428,6 +435,7 @@ def main():
 
     # simulate: the chains of the window, then the sweeps that start from them
     bench = Bench(corner, header, cells, folder, first)
+    bench.share_first = {share: first_step(corner, temp, share) for share in shares}
     try:
         bench.osdi = stepbound.compile_model(folder)
         with ThreadPoolExecutor(max(1, args.workers)) as pool:

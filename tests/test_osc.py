@@ -408,3 +408,14 @@ def test_a_stepped_chain_falls_back_to_a_point_for_a_short_span(monkeypatch, tmp
     assert [call[0] for call in calls] == ["probe_35", "probe_35_02", "stepped_35", "point_35_02"]
     for code in range(3):
         assert bench.results[(0.35, code)][0] == pytest.approx(1 / true[code], rel=2e-3)
+
+
+def test_a_cold_share_that_collapses_starts_at_its_own_step():
+    tt = spice.Corner("tt_0v70_25C", "tt", 0.7, 25, 1, 1)
+    ss = spice.Corner("ss_0v665_125C", "ss", 0.665, 125, 1.2, 1.2)
+    assert osc.first_step(tt, -40, 0.65) == 2.5e-12
+    assert osc.first_step(tt, -40, 0.35) == 3e-12
+    assert osc.first_step(tt, 125, 0.65) == 4e-12
+    assert osc.first_step(ss, -40, 0.65) == 3e-12
+    assert osc.first_step(ss, -40, 0.35) == 4e-12
+    assert osc.first_step(tt, -40) == 3.5e-12
