@@ -20,6 +20,15 @@ SHARE, CODE = 0.35, 15
 TSTOP = 15e-9
 MAX_STEPS = (4e-12, 2.5e-12, 1.5e-12)
 
+# At -40 C tt and ff collapse the 4 ps step, so they start at 2.5 ps
+FIRST_STEP = {("tt", -40.0): 2.5e-12, ("ff", -40.0): 2.5e-12}
+
+
+def first_steps(corner, temp):
+    """The steps that a case runs at, from its first."""
+    first = FIRST_STEP.get((corner.process, float(temp)), MAX_STEPS[0])
+    return [step for step in MAX_STEPS if step <= first * (1 + 1e-9)]
+
 
 def deck(corner, header, tmax, uic=False):
     vdd = corner.vdd
@@ -68,10 +77,10 @@ wrdata twin.txt a0 b0 clk_out
 """])
 
 
-def simulate(corner, header, folder):
+def simulate(corner, header, folder, steps=MAX_STEPS):
     """Run the deck, rerun at smaller steps when the time step collapses; False when a run fails."""
     try:
-        spice.run_stepped(lambda tmax: deck(corner, header, tmax), MAX_STEPS, folder, "twin")
+        spice.run_stepped(lambda tmax: deck(corner, header, tmax), steps, folder, "twin")
         return True
     except spice.SimulationError as error:
         log = folder / "twin.log"
@@ -83,7 +92,7 @@ def simulate(corner, header, folder):
     # converge (tt at 125 C with the hardened outbuf); every other node then starts at 0 V.
     print("twin_start: operating point failed, rerun from the initial conditions alone (uic)", flush=True)
     try:
-        spice.run_stepped(lambda tmax: deck(corner, header, tmax, uic=True), MAX_STEPS, folder, "twin")
+        spice.run_stepped(lambda tmax: deck(corner, header, tmax, uic=True), steps, folder, "twin")
         return True
     except spice.SimulationError as error:
         print(f"twin_start: simulation failed, see {error.args[0].split(';')[-1].strip()}", file=sys.stderr)
@@ -125,6 +134,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", nargs=2, metavar=("CORNER", "TEMP"), help="one case instead of all four")
     args = parser.parse_args()
+    start_cpu = spice.simulator_cpu()
     signoff = "SIGNOFF_CORNER" in os.environ
     if signoff:
         corner = spice.Corner.from_environment()
@@ -140,7 +150,7 @@ def main():
         tag = f"{corner.name}_{temp:g}".replace("-", "m")
         folder = spice.workdir(f"twin_start_{tag}")
         print(f"twin_start: {corner.name} at {temp:g} C, vctrl {SHARE} vdd, code {CODE}", flush=True)
-        if not simulate(corner, header, folder):
+        if not simulate(corner, header, folder, first_steps(corner, temp)):
             failed = True
             continue
         try:
@@ -155,6 +165,7 @@ def main():
                 print(f"{name} = {value}")
             elif not signoff:
                 print(f"{name}_{tag} = {value}")
+    spice.print_cpu(start_cpu)
     return 1 if failed else 0
 
 
