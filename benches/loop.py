@@ -39,16 +39,22 @@ KLU = ".options klu"
 # The settling run has no ring or mux logic, so it takes a longer step than the whole loop
 SETTLE_STEPS = (6e-12, 4e-12, 2.5e-12)
 
-# The settling run holds that step only from EDGE_BEFORE ahead of each reference edge, rising
-# and falling, to EDGE_AFTER behind it, where the divider edge, the detector and the pump
-# pulses fall; the quiet time between takes up to QUIET_STEP.
-EDGE_BEFORE = 200e-12
+# The settling run holds that step only from EDGE_BEFORE ahead of each rising reference edge to
+# EDGE_AFTER behind it, where the divider edge, the detector and the pump pulses fall, and
+# around each falling edge, where only the reference buffer and the divider's output stage
+# switch, up to FALL_AFTER behind it; the quiet time between takes up to QUIET_STEP. With
+# EDGE_AFTER at 300 ps the step collapsed behind the first cycle's late pump pulse.
+EDGE_BEFORE = 100e-12
 EDGE_AFTER = 400e-12
+FALL_AFTER = 150e-12
 QUIET_STEP = 50e-12
 
 # The ring in the macro runs 0.17 % faster at a 4 ps step than at 2.5 ps, and its period wanders
 # by 0.1 % at 4 ps, so the free runs and the transistor run start at 2.5 ps at every corner.
 MACRO_FIRST_STEP = {"tt": 2.5e-12, "ss": 2.5e-12, "ff": 2.5e-12}
+
+# The transistor run ends this long after its last reference edge, past that cycle's divider edge
+RUN_TAIL = 0.5e-9
 
 
 def say(text):
@@ -302,7 +308,9 @@ SETTLE_FIRST_REF = SETTLE_ORIGIN + T_REF / 4 - SETTLE_ERROR
 def settle_spans():
     """Spans around each reference edge, rising and falling, where the settling run holds its step."""
     rising = SETTLE_FIRST_REF + T_REF * np.arange(SETTLE_CYCLES + 1)
-    return stepbound.windows(np.concatenate([rising, rising + T_REF / 2]), EDGE_BEFORE, EDGE_AFTER)
+    spans = (stepbound.windows(rising, EDGE_BEFORE, EDGE_AFTER)
+             + stepbound.windows(rising + T_REF / 2, EDGE_BEFORE, FALL_AFTER))
+    return sorted(spans)
 
 
 def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step, osdi, quiet=QUIET_STEP):
@@ -471,7 +479,7 @@ def transistors(corner, netlist, folder, band, icp, record, fit, ring, params, s
     c1 = record["c1"]
     first_div = first_edge_at(fit, float(np.mean(c1)))
     edges = transistor_edges(first_div, record)
-    stop = edges[-1] + T_REF / 2
+    stop = edges[-1] + RUN_TAIL
     started = clock.time()
     spice.run_stepped(lambda step: macro_deck(corner, netlist, band, icp, c1, stop, "loop.txt", step, edges,
                                               nodeset=nodeset),
@@ -579,9 +587,11 @@ def main():
     print(f"vctrl_diff_mv = {abs(record['controls'][0] - record['controls'][1]) * 1e3:.3f}")
 
     # Model against the settling run
-    pump = pump_currents(corner, folder / "pump", icp, float(np.mean(record["c1"])))
-    params = loop_parameters(corner, netlist, band, icp, ring, loads, r_tie, record, pump,
-                             preset_resistance(corner, folder / "preset"))
+    with ThreadPoolExecutor(2) as pool:
+        pump = pool.submit(pump_currents, corner, folder / "pump", icp, float(np.mean(record["c1"])))
+        preset_ohm = preset_resistance(corner, folder / "preset")
+        pump = pump.result()
+    params = loop_parameters(corner, netlist, band, icp, ring, loads, r_tie, record, pump, preset_ohm)
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
     oscillator = compare.LinearOscillator(ring["f0"], ring["v0"], ring["ka"], ring["kb"])
     states = record["states"]

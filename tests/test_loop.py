@@ -182,7 +182,9 @@ def test_settle_deck_holds_its_step_around_every_edge_only():
     assert len(spans) == 2 * (loop.SETTLE_CYCLES + 1)
     first = loop.SETTLE_FIRST_REF
     assert spans[0] == pytest.approx((first - loop.EDGE_BEFORE, first + loop.EDGE_AFTER), abs=1e-18)
-    assert spans[1][0] == pytest.approx(first + T / 2 - loop.EDGE_BEFORE, abs=1e-18)
+    assert spans[1] == pytest.approx((first + T / 2 - loop.EDGE_BEFORE, first + T / 2 + loop.FALL_AFTER), abs=1e-18)
+    assert spans[2][0] == pytest.approx(first + T - loop.EDGE_BEFORE, abs=1e-18)
+    assert all(a[1] < b[0] for a, b in zip(spans, spans[1:]))
 
 
 def test_settle_deck_at_one_step_has_no_bound():
