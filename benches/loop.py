@@ -42,8 +42,9 @@ SETTLE_STEPS = (6e-12, 4e-12, 2.5e-12)
 # The settling run holds that step only from EDGE_BEFORE ahead of each rising reference edge to
 # EDGE_AFTER behind it, where the divider edge, the detector and the pump pulses fall, and
 # around each falling edge, where only the reference buffer and the divider's output stage
-# switch, up to FALL_AFTER behind it; the quiet time between takes up to QUIET_STEP. With
-# EDGE_AFTER at 300 ps the step collapsed behind the first cycle's late pump pulse.
+# switch, up to FALL_AFTER behind it; the quiet time between takes up to QUIET_STEP. With the
+# windows ending 300 ps behind the edges the step collapsed 40 ps after the first of them, whose
+# cycle starts with the divider 100 ps late.
 EDGE_BEFORE = 100e-12
 EDGE_AFTER = 400e-12
 FALL_AFTER = 150e-12
