@@ -19,7 +19,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DIVIDER_LIST = ROOT / "tests" / "cases" / "divider_worst.txt"
 DIVIDER_NODES = 20
 
-# Runs side by side: three in the sign-off run, fewer where the machine is shared
+# The strikes are cut into three runs, which go side by side in the sign-off run; fewer run at once
+# where the machine is shared, so the runs and their strikes stay the same
+RUNS = 3
 WORKERS = int(os.environ.get("WTR_STRIKE_WORKERS", "3"))
 STEPS = (4e-12, 3.5e-12, 2.5e-12, 1.5e-12)
 
@@ -136,7 +138,7 @@ def lead_figures(corner, t, w):
 
 # Schedule
 
-def plan(groups, lead, runs=WORKERS):
+def plan(groups, lead, runs=RUNS):
     """Runs of (name, entries): every group's slots laid end to end, cut into `runs` runs of like length.
 
     Each group's slots sit on its own clock and move only by its whole periods. A run that holds
@@ -171,12 +173,24 @@ def plan(groups, lead, runs=WORKERS):
     return planned
 
 
+def stop_time(lead, last, spacing):
+    """End of a run whose last strike is at `last` and is followed for `spacing`.
+
+    The judge needs the divider period after the one that holds the last strike; the run ends
+    `spacing` after the divider edge that closes it, reckoned from the lead-in's edges with a tenth
+    of a reference cycle to spare, and never before the strike's own window ends.
+    """
+    frame = lead["divider_period"]
+    closing = lead["divider_edge"] + np.ceil((last + 1.1 * frame - lead["divider_edge"]) / frame) * frame
+    return max(closing, last + spacing) + spacing
+
+
 # One run and its judgement
 
 def strike_run(corner, cells, lock, folder, steps, lead, name, entries, spacing):
     listed = [Strike(e.target.node, e.time, e.target.polarity) for e in entries]
-    stop = entries[-1].time + spacing + 2 * lead["divider_period"]
-    started, cpu = clock.time(), spice.simulator_cpu()
+    stop = stop_time(lead, entries[-1].time, spacing)
+    started = clock.time()
     t, w = strikedeck.run(corner, cells, lock, listed, stop, folder / name, name, steps)
     say(f"{name}: {len(entries)} strikes over {stop * 1e9:.1f} ns, {clock.time() - started:.0f} s")
     return judge(corner, lead, name, entries, listed, t, w, spacing)
@@ -282,7 +296,7 @@ def main():
     # Targets, each checked against the flattened circuit
     lock = strikedeck.lock_point(corner, folder / "lock", WORKERS)
     say(f"lock point: band {lock.band}, control {lock.control:.4f} V, {lock.frequency / 1e9:.4f} GHz "
-        "on the oscillator deck")
+        f"on the oscillator deck, {spice.simulator_cpu() - start_cpu:.0f} s of ngspice CPU time")
     makers = {"ring": lambda: ring_targets(cells, lock.band),
               "divider": lambda: divider_targets(options.divider_list),
               "outbuf": lambda: outbuf_targets(cells)}
@@ -293,14 +307,20 @@ def main():
         say(f"{group}: {len(targets)} targets at {INSTANTS[group]} instants")
 
     # Lead-in, then the runs side by side
+    cpu = spice.simulator_cpu()
     lead = lead_in(corner, cells, lock, folder / "lead_in", steps)
+    say(f"lead-in: {LEAD_STOP * 1e9:.1f} ns, {spice.simulator_cpu() - cpu:.0f} s of ngspice CPU time")
     runs = plan(groups, lead)
     say(f"{len(runs)} runs of {', '.join(str(len(entries)) for _, entries, _ in runs)} strikes, "
-        f"{WORKERS} side by side")
+        f"{min(WORKERS, len(runs))} side by side")
+    cpu = spice.simulator_cpu()
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(strike_run, corner, cells, lock, folder, steps, lead, name, entries, spacing)
                 for name, entries, spacing in runs]
         results = [job.result() for job in jobs]
+    simulated = sum(stop_time(lead, entries[-1].time, spacing) for _, entries, spacing in runs)
+    cpu = spice.simulator_cpu() - cpu
+    say(f"runs: {simulated * 1e9:.1f} ns in all, {cpu:.0f} s of ngspice CPU time, {cpu / (simulated * 1e9):.1f} s a ns")
 
     # Each strike's record
     for records, _ in results:
