@@ -176,13 +176,11 @@ def plan(groups, lead, runs=RUNS):
 def stop_time(lead, last, spacing):
     """End of a run whose last strike is at `last` and is followed for `spacing`.
 
-    The judge needs the divider period after the one that holds the last strike; the run ends
-    `spacing` after the divider edge that closes it, reckoned from the lead-in's edges with a tenth
-    of a reference cycle to spare, and never before the strike's own window ends.
+    The judge needs the divider period after the one that holds the last strike. Two whole reference
+    cycles are kept rather than the lead-in's edge times: a wrong load of the divider (a period of
+    24 edges at ss) moves every later divider edge by half a cycle.
     """
-    frame = lead["divider_period"]
-    closing = lead["divider_edge"] + np.ceil((last + 1.1 * frame - lead["divider_edge"]) / frame) * frame
-    return max(closing, last + spacing) + spacing
+    return last + spacing + 2 * lead["divider_period"]
 
 
 # One run and its judgement

@@ -93,22 +93,10 @@ def test_the_bench_plans_its_runs_whatever_the_workers():
         [len(entries) for _, entries, _ in bench.plan(GROUPS, LEAD, 3)]
 
 
-@pytest.mark.parametrize("last, stop", [(10.0e-9, 19.1e-9), (9.5e-9, 19.1e-9), (9.0e-9, 15.1e-9), (11.5e-9, 19.1e-9)])
-def test_a_run_ends_its_spacing_after_the_divider_period_after_the_last_strike(last, stop):
-    # divider edges at 1.6 + 4k ns; the period after the one holding the strike must close
-    assert bench.stop_time(LEAD, last, 1.5e-9) == pytest.approx(stop)
-
-
-def test_a_run_stops_no_earlier_than_its_last_strike_window_and_its_closing_edge():
-    lasts = LEAD["divider_edge"] + np.linspace(0, 3, 301) * LEAD["divider_period"]
-    for last in lasts:
-        for spacing in (4 * PERIOD, 6 * PERIOD, 20 * PERIOD):
-            stop = bench.stop_time(LEAD, last, spacing)
-            closing = LEAD["divider_edge"] + np.ceil((last - LEAD["divider_edge"]) / LEAD["divider_period"] - 1e-9) \
-                * LEAD["divider_period"] + LEAD["divider_period"]
-            assert stop >= closing + spacing - 1e-15
-            assert stop >= last + 2 * spacing - 1e-15
-            assert stop - last <= 2.1 * LEAD["divider_period"] + 2 * spacing + 1e-15
+def test_a_run_ends_two_reference_cycles_and_its_spacing_after_its_last_strike():
+    # a divider period moved by half a cycle must still close inside the run
+    assert bench.stop_time(LEAD, 10.0e-9, 1.5e-9) == pytest.approx(19.5e-9)
+    assert bench.stop_time(LEAD, 9.5e-9, 1.0e-9) == pytest.approx(18.5e-9)
 
 
 # One run judged on made-up waveforms
