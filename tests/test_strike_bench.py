@@ -88,6 +88,17 @@ def test_runs_share_the_strikes_in_like_spans():
     assert max(spans[2]) < 0.4 * whole and min(spans[2]) > 0.25 * whole
 
 
+def test_the_bench_plans_its_runs_whatever_the_workers():
+    assert [len(entries) for _, entries, _ in bench.plan(GROUPS, LEAD)] == \
+        [len(entries) for _, entries, _ in bench.plan(GROUPS, LEAD, 3)]
+
+
+def test_a_run_ends_two_reference_cycles_and_its_spacing_after_its_last_strike():
+    # a divider period moved by half a cycle must still close inside the run
+    assert bench.stop_time(LEAD, 10.0e-9, 1.5e-9) == pytest.approx(19.5e-9)
+    assert bench.stop_time(LEAD, 9.5e-9, 1.0e-9) == pytest.approx(18.5e-9)
+
+
 # One run judged on made-up waveforms
 
 def square(edges, t, vdd=0.7, width=0.5 * PERIOD, rise=10e-12):
