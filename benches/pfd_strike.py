@@ -12,8 +12,11 @@ from model import params as parameters, strike  # noqa: E402
 from wtr import pfdstrike, spice, staticphase  # noqa: E402
 from wtr.icptab import ICPTAB  # noqa: E402
 
-# Strikes a packed run at most
-MOST = 12
+# Struck cycles a packed run at most: each run's warm-up, unstruck and closing cycles cost as
+# much as five struck ones, so the PFD's strikes take three runs and the pump's one
+MOST = 27
+# Slow strikes a run: their added charge runs on past their window, into a later strike's
+SLOW_MOST = 1
 # Added charges converted by the model at every N: the largest sums and single charges
 CONVERTED = 3
 # A strike that follows one adding more than this carries some of its tail
@@ -56,6 +59,39 @@ def strike_figure(group, chosen, cases):
     print(f"{FIGURES[group]} = {case['excursion_s'] * 1e12:.2f}")
 
 
+def pump_code(model_bench, params, temp):
+    """The pump code of the highest N's lock band at the corner's temperature, as the detector run takes it."""
+    osc = params["osc"]
+    mids = osc["f_mid_hz"][osc["temps_c"].index(temp)]
+    return ICPTAB[model_bench.lock_bands(mids)[max(N_RANGE)]]
+
+
+def strike_runs(cells):
+    """The packed runs of every PFD, pump-node and bias strike."""
+    return pfdstrike.plan(cells, MOST, SLOW_MOST)
+
+
+def run_strikes(corner, folder, cells, code, offset, runs, workers, steps=None):
+    """Every packed run side by side; the strikes with the charges they add."""
+    steps = steps or spice.Steps(pfdstrike.STEPS)
+    with ThreadPoolExecutor(workers) as pool:
+        found = list(pool.map(lambda item: pfdstrike.run(corner, folder / f"strike_{item[0]:02d}", cells, code,
+                                                         offset, item[1], steps), enumerate(runs)))
+    return [hit for run in found for hit in run]
+
+
+def conversions(struck):
+    """{(group, n): added charge pairs} that the model turns into output phase."""
+    return {(group, n): [(hit["charge_a"], hit["charge_b"]) for hit in converted(struck, group)]
+            for group in FIGURES for n in N_RANGE}
+
+
+def print_figures(struck, cases):
+    """Each group's worst excursion, cases[(group, n)] holding its converted strikes in order at N."""
+    for group in FIGURES:
+        strike_figure(group, converted(struck, group), {n: cases[(group, n)] for n in N_RANGE})
+
+
 def strike_rows(corner, params, code, folder, workers):
     """Strike the PFD's, pump a's and the bias cell's nodes on the static phase deck at the
     detector's lock offset and the pump code, turn each group's largest added charges into output
@@ -66,32 +102,24 @@ def strike_rows(corner, params, code, folder, workers):
 
     # Packed runs side by side
     cells = staticphase.netlist()
-    runs = pfdstrike.plan(cells, MOST)
+    runs = strike_runs(cells)
     say(f"strikes at {corner.name}: {sum(len(run.strikes) for run in runs)} in {len(runs)} runs at "
         f"{offset * 1e12:.2f} ps, icp code {code}, {workers} workers")
-    steps = spice.Steps(pfdstrike.STEPS)
     try:
-        with ThreadPoolExecutor(workers) as pool:
-            found = list(pool.map(lambda item: pfdstrike.run(corner, folder / f"strike_{item[0]:02d}", cells, code,
-                                                             offset, item[1], steps), enumerate(runs)))
+        struck = run_strikes(corner, folder, cells, code, offset, runs, workers)
     except (spice.SimulationError, ValueError) as error:
         print(f"pfd_strike: {error}", file=sys.stderr)
         return False
-    struck = [hit for run in found for hit in run]
     report_struck(struck)
     say(f"struck runs: {(spice.simulator_cpu() - start_cpu) / 60:.1f} CPU minutes of the simulator, "
         f"{clock.time() - begun:.0f} s")
 
     # Added charges into output phase at every N
     with ProcessPoolExecutor(workers) as pool:
-        jobs = {}
-        for group in FIGURES:
-            pairs = [(hit["charge_a"], hit["charge_b"]) for hit in converted(struck, group)]
-            for n in N_RANGE:
-                jobs[(group, n)] = pool.submit(strike.charge_strikes, params, pairs, n)
+        jobs = {key: pool.submit(strike.charge_strikes, params, pairs, key[1])
+                for key, pairs in conversions(struck).items()}
         cases = {key: job.result() for key, job in jobs.items()}
-    for group in FIGURES:
-        strike_figure(group, converted(struck, group), {n: cases[(group, n)] for n in N_RANGE})
+    print_figures(struck, cases)
     say(f"strikes and their conversion: {clock.time() - begun:.0f} s")
     return True
 
@@ -109,9 +137,7 @@ def main(argv):
 
     # Pump code as the model bench's detector run took it
     model_bench = spice.load_bench("model")
-    osc = params["osc"]
-    mids = osc["f_mid_hz"][osc["temps_c"].index(corner.temp)]
-    code = ICPTAB[model_bench.lock_bands(mids)[max(N_RANGE)]]
+    code = pump_code(model_bench, params, corner.temp)
     done = strike_rows(corner, params, code, spice.workdir("pfd_strike"), model_bench.WORKERS)
     spice.print_cpu(start_cpu)
     return 0 if done else 1

@@ -264,3 +264,26 @@ def test_a_strike_soon_after_a_large_one_is_marked_in_both_orders():
         pfdstrike.largest_before(times[::-1], sizes)
     with pytest.raises(ValueError):
         pfdstrike.largest_before(times, sizes[:3])
+
+
+def test_strike_marks_sit_around_each_strike_closer_near_its_start():
+    print("breakpoints around two strikes")
+    marks = pfdstrike.strike_marks([20e-9, 10e-9])
+    offsets = np.array(pfdstrike.STRIKE_MARKS)
+    assert marks == pytest.approx(np.concatenate([10e-9 + offsets, 20e-9 + offsets]))
+    assert offsets[0] < 0 <= offsets[-1] and np.all(np.diff(np.diff(offsets[offsets >= 0])) >= 0)
+    with pytest.raises(ValueError):
+        pfdstrike.strike_marks([float("nan")])
+
+
+def test_slow_strikes_take_at_most_slow_most_a_run():
+    print("slow strikes a run")
+    listed = pfdstrike.schedule("bias", [("xbias.pm", "rise"), ("xbias.pm", "fall"), ("xbias.kx_a", "fall")])
+    runs = pfdstrike.pack(listed, 100, slow_most=1)
+    assert [len(run.slots) for run in runs] == [1, 1, 1] and all(run.slow for run in runs)
+    assert [run.cycles for run in runs] == [pfdstrike.CLEAN_CYCLES + pfdstrike.SLOW_WINDOW] * 3
+    assert len(pfdstrike.pack(listed, 100, slow_most=2)) == 2
+    fast = pfdstrike.schedule("pfd", [(f"n{k}", "fall") for k in range(7)])
+    assert pfdstrike.pack(fast, 5, slow_most=1) == pfdstrike.pack(fast, 5)
+    with pytest.raises(ValueError):
+        pfdstrike.pack(listed, 100, slow_most=0)

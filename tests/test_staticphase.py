@@ -509,3 +509,17 @@ def test_breakpoints_span_the_enable_and_each_window_at_the_spacing(tmp_path, mo
 
 def tran_line(lines):
     return next(line for line in lines if line.startswith(".tran"))
+
+
+def test_marks_add_single_breakpoints_and_a_mark_before_the_start_fails():
+    print("single breakpoints beside the enable's window")
+    line = sp.breakpoints(6 * PS, marks=[5e-9, 4e-9, 5e-9 + 100 * PS]).splitlines()[0]
+    values = line[line.index("pwl(") + 4:-1].split()
+    times = np.array([float(t) for t in values[2::2]])
+    assert np.all(np.diff(times) > 0)
+    assert times[-3:] == pytest.approx([4e-9, 5e-9, 5.1e-9])
+    assert np.count_nonzero(times > sp.ENABLE + sp.ENABLE_WINDOW[1]) == 3
+    with pytest.raises(ValueError):
+        sp.breakpoints(6 * PS, marks=[-1e-9])
+    with pytest.raises(ValueError):
+        sp.breakpoints(6 * PS, marks=[float("nan")])

@@ -790,10 +790,21 @@ def measure_noise(corner, folder, band, vctrl, icp=None, on_time=100e-12, worker
         from .icptab import icp_for
         icp = icp_for(band, band)
     say(f"{corner.name}: band {band}, control {vctrl:.4f} V, icp {icp}, on-time {on_time * 1e12:.0f} ps")
-    ring = ring_noise(corner, folder / "ring", band, vctrl, workers)
-    pump, pump_on, pump_off = pump_noise(corner, folder / "pump", icp, vctrl, on_time)
-    r1, r1_ohm = r1_noise(corner, folder / "r1", vctrl)
-    pfd_div, paths = pfd_div_noise(corner, folder / "pfd_div", icp, vctrl)
+
+    # Run the pump, R1 and path sources one after another beside the ring's runs, which take a
+    # worker fewer: its four kick runs need two rounds on two workers as on three
+    def others():
+        return (pump_noise(corner, folder / "pump", icp, vctrl, on_time), r1_noise(corner, folder / "r1", vctrl),
+                pfd_div_noise(corner, folder / "pfd_div", icp, vctrl))
+
+    if workers > 1:
+        with ThreadPoolExecutor(max_workers=1) as side:
+            beside = side.submit(others)
+            ring = ring_noise(corner, folder / "ring", band, vctrl, workers - 1)
+            (pump, pump_on, pump_off), (r1, r1_ohm), (pfd_div, paths) = beside.result()
+    else:
+        ring = ring_noise(corner, folder / "ring", band, vctrl, workers)
+        (pump, pump_on, pump_off), (r1, r1_ohm), (pfd_div, paths) = others()
     offsets = [float(f) for f in OFFSETS]
     section = {"vco": {"f_carrier_hz": float(ring["f_carrier_hz"]), "offset_hz": offsets,
                        "l_dbc_hz": [float(x) for x in ring["l_dbc_hz"]]},

@@ -93,7 +93,7 @@ def _deck(corner, temp, va, vb, bits_a, bits_b, stop, step, data):
         "Xout a0 b0 ref bypass en clk_out div_tap vdd 0 outbuf",
         "Cload clk_out 0 50f",
         "Ctap div_tap 0 2f",
-        decks.SOLVER,
+        f"{decks.SOLVER} klu",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
         ".control", "run", f"wrdata {data} v(clk_out) v(a0) v(vctrl_a) v(vctrl_b)", ".endc", ".end", ""])
 

@@ -38,6 +38,11 @@ QUIET_PARTS = 2
 LEAD = 50e-12
 SLOW_WINDOW = 10
 
+# Breakpoints around each strike, from its start, closer where its current changes fast. A strike
+# in the quiet time at its large step collapsed the step; a breakpoint every 2.5 steps from 30 ps
+# before to 400 ps after it served, at twice the cost of a struck cycle.
+STRIKE_MARKS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12, 60e-12, 120e-12, 240e-12, 400e-12)
+
 # A strike within this time of a large one carries some of its tail
 TRIM_SETTLE = 40e-9
 
@@ -210,8 +215,9 @@ class Run:
         return CLEAN_CYCLES + last + (SLOW_WINDOW if self.slow else 2)
 
 
-def pack(strikes_listed, most):
-    """Runs of each group and kind of at most `most` struck cycles, in near equal parts.
+def pack(strikes_listed, most, slow_most=None):
+    """Runs of each group and kind of at most `most` struck cycles, in near equal parts, and of at
+    most `slow_most` slow strikes where that is given.
 
     A fast group's strikes at the edges are paired cycle by cycle with its strikes in the quiet
     halves, those taken from a third of the way along their list, each with the first one left
@@ -234,18 +240,21 @@ def pack(strikes_listed, most):
                 cycles.append([strike] if other is None else [strike, quiet.pop(other)])
             cycles += [[strike] for strike in quiet]
         span = SLOW_WINDOW if is_slow else 1
-        parts = -(-len(cycles) // max(1, most // span))
+        per_run = max(1, most // span)
+        if is_slow and slow_most is not None:
+            per_run = min(per_run, measure._count(slow_most, "slow_most", 1))
+        parts = -(-len(cycles) // per_run)
         bounds = np.linspace(0, len(cycles), parts + 1).round().astype(int)
         for a, b in zip(bounds[:-1], bounds[1:]):
             runs.append(Run(is_slow, tuple((strike, span * (k - a)) for k in range(a, b) for strike in cycles[k])))
     return runs
 
 
-def plan(text, most):
+def plan(text, most, slow_most=None):
     """The packed runs of the PFD's, pump a's and the bias cell's strikes."""
     listed = (schedule("pfd", pfd_pairs(text, PFD_NETS)) + schedule("pump", pump_pairs(text, PUMP_NETS))
               + schedule("bias", bias_pairs(text, BIAS_NETS)))
-    return pack(listed, most)
+    return pack(listed, most, slow_most)
 
 
 # Deck
@@ -276,11 +285,17 @@ def layout(offset, run):
     return times, bounds, parts, spans
 
 
+def strike_marks(times, marks=STRIKE_MARKS):
+    """Breakpoint times around strikes starting at `times`."""
+    times = measure._array(times, "times")
+    return np.unique(np.add.outer(times, np.asarray(marks, dtype=float)).ravel())
+
+
 def deck(corner, cells, code, offset, run, step, data="pfdstrike.txt"):
     """The static phase deck at mid window and the given offset, with the run's strikes."""
     times, bounds, _, _ = layout(offset, run)
-    lines = sp.deck(corner, cells, code, sp.POINTS["mid"], offset, step, data=data,
-                    cycles=run.cycles + 1, windows=[(t - 30e-12, t + 400e-12) for t in times]).splitlines()
+    lines = sp.deck(corner, cells, code, sp.POINTS["mid"], offset, step, data=data, cycles=run.cycles + 1,
+                    marks=strike_marks(times)).splitlines()
     for (instance, cell), nets in ((PFD, PFD_NETS), (BIAS, BIAS_NETS), (PUMP, PUMP_NETS)):
         if " ".join([instance, *nets, cell]) not in lines:
             raise ValueError(f"the static phase deck's {instance} is not on the nets that its strikes name")

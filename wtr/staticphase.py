@@ -106,9 +106,10 @@ def netlist(seed=None):
 
 
 def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt", nodesets=None, cycles=CYCLES,
-         windows=()):
+         windows=(), marks=()):
     """The deck at one offset for `cycles` detector events, its largest step QUIET_STEPS times
-    `step`; windows: (start, stop) spans of small steps besides the enable's."""
+    `step`; windows: (start, stop) spans of small steps besides the enable's; marks: single
+    breakpoints besides them."""
     ref, div = schedule(offset, cycles)
     stop = cycle_bounds(offset, cycles)[-1] + 50e-12
     hold = fraction * corner.vdd
@@ -158,7 +159,7 @@ def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt
         "* operating point of the search's first run" if nodesets else "",
         nodeset_lines(nodesets or {}),
         "* small steps through the enable and the deck's windows",
-        breakpoints(step, windows),
+        breakpoints(step, windows, marks),
         f"{decks.SOLVER} {TRAN_OPTIONS}",
         f".tran 2p {stop:.6e} 0 {QUIET_STEPS * step:.3e}",
         ".control", "run",
@@ -166,10 +167,10 @@ def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt
         ".endc", ".end", ""])
 
 
-def breakpoints(step, windows=()):
+def breakpoints(step, windows=(), marks=()):
     """A source alone on a resistor whose corners put a breakpoint every BREAK_STEPS steps across
-    the enable's window and each of `windows` (start, stop); its value alternates by a microvolt
-    so that each is a corner."""
+    the enable's window and each of `windows` (start, stop), and one at each of `marks`; its value
+    alternates by a microvolt so that each is a corner."""
     step = measure._number(step, "step", positive=True)
     spans = [(ENABLE + ENABLE_WINDOW[0], ENABLE + ENABLE_WINDOW[1])]
     for start, stop in windows:
@@ -178,7 +179,10 @@ def breakpoints(step, windows=()):
             raise ValueError(f"a window from {start:.4g} s to {stop:.4g} s")
         spans.append((start, stop))
     grid = np.concatenate([np.arange(start, stop - 1e-15, BREAK_STEPS * step) for start, stop in spans])
-    times = np.unique(grid)
+    marks = measure._array(marks, "marks") if len(marks) else np.array([])
+    if np.any(marks < 0):
+        raise ValueError("a breakpoint before the run's start")
+    times = np.unique(np.concatenate([grid, marks]))
     times = times[np.concatenate([[True], np.diff(times) > BREAK_STEPS * step / 2])]
     points = " ".join(f"{t:.6e} {k % 2}u" for k, t in enumerate(times))
     return f"Vbreak breaks 0 pwl(0 0 {points})\nRbreak breaks 0 1meg"
