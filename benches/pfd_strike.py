@@ -12,9 +12,10 @@ from model import params as parameters, strike  # noqa: E402
 from wtr import pfdstrike, spice, staticphase  # noqa: E402
 from wtr.icptab import ICPTAB  # noqa: E402
 
-# Struck cycles a packed run at most: each run's warm-up, unstruck and closing cycles cost as
-# much as five struck ones, so the PFD's strikes take three runs and the pump's one
-MOST = 27
+# Struck cycles a packed run at most. A strike in a quiet half is judged up to the next edge's
+# reset, so its figure takes in the next cycle's edge strike, and the packing sets which that is:
+# larger runs moved single strikes' charges by up to 19 fC, though not the largest
+MOST = 12
 # Slow strikes a run: their added charge runs on past their window, into a later strike's
 SLOW_MOST = 1
 # Added charges converted by the model at every N: the largest sums and single charges

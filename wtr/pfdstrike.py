@@ -38,10 +38,11 @@ QUIET_PARTS = 2
 LEAD = 50e-12
 SLOW_WINDOW = 10
 
-# Breakpoints around each strike, from its start, closer where its current changes fast. A strike
-# in the quiet time at its large step collapsed the step; a breakpoint every 2.5 steps from 30 ps
-# before to 400 ps after it served, at twice the cost of a struck cycle.
-STRIKE_MARKS = (-30e-12, -15e-12, 0.0, 15e-12, 30e-12, 60e-12, 120e-12, 240e-12, 400e-12)
+# Breakpoints around each strike, from its start: every 15 ps through its rise, then every 30 ps
+# through its fall. A strike in the quiet time at its large step collapsed the step, and so did a
+# strike on up_p with a gap of 120 ps 140 ps after its start; a breakpoint every 2.5 steps from
+# 30 ps before to 400 ps after it served, at twice the cost of an unstruck cycle.
+STRIKE_MARKS = tuple(np.concatenate([np.arange(-30, 30, 15), np.arange(30, 421, 30)]) * 1e-12)
 
 # A strike within this time of a large one carries some of its tail
 TRIM_SETTLE = 40e-9
