@@ -79,10 +79,12 @@ Cw_xn xn vss {cwire}
 
 * hdffdual_nand3q: split-output 3-input NAND for qb, private to hdffdual
 .subckt hdffdual_nand3q ap an bp bn cp cn yp yn vdd vss
-Nmpa yp ap vdd vdd pmos_slvt nfin=5 l=21n  $ parallel pull-ups, 5 fins for the outside load
-Nmpb yp bp vdd vdd pmos_slvt nfin=5 l=21n
-Nmpc yp cp vdd vdd pmos_slvt nfin=5 l=21n
-Nmpd yp yn vss vdd pmos_slvt nfin=6 l=21n  $ pull-down follows yn, 6 fins for the outside load
+* Hold qbp low with three strike peaks. With a 6-fin follower a rising strike on qbp at ss lifted
+* it past 0.5 V, its NMOS follower raised qbn, and once the clock fell the latch cleared q.
+Nmpa yp ap vdd vdd pmos_slvt nfin=8 l=21n  $ parallel pull-ups, 145 uA, above the holder's 128
+Nmpb yp bp vdd vdd pmos_slvt nfin=8 l=21n
+Nmpc yp cp vdd vdd pmos_slvt nfin=8 l=21n
+Nmpd yp yn vss vdd pmos_slvt nfin=22 l=21n  $ holds qbp low: 128 uA, three strike peaks
 Nmna yn an x1 vss nmos_slvt nfin=6 l=21n   $ stack of three, 6 fins
 Nmnb x1 bn x2 vss nmos_slvt nfin=6 l=21n
 Nmnc x2 cn vss vss nmos_slvt nfin=6 l=21n
