@@ -42,9 +42,9 @@ Xs3 n0 n1 n2 s3p s3n vdd vss div_dec_nor3
 * The counter's gates and flops use slvt devices of 4 to 6 fins: at ss with doubled wires they
 * switch about a quarter faster than lvt, which the 180 ps cycle needs.
 Xg0 q0p q0n ubp ubn n0bp n0bn e0p e0n vdd vss div_g0
-Xg1 q1p q1n q0p q0n b1p b1n b0p b0n tcp tcn n1p n1n e1p e1n vdd vss div_g1
-Xg2 q2p q2n y2p y2n b2p b2n z2p z2n tcp tcn n2p n2n e2p e2n vdd vss div_g1
-Xg3 q3p q3n y3p y3n b3p b3n z3p z3n tcp tcn n3p n3n e3p e3n vdd vss div_g1
+Xg1 q1p q1n q0p q0n b1p b1n b0p b0n tcp tcn n1p n1n n1bn e1p e1n vdd vss div_g1
+Xg2 q2p q2n y2p y2n b2p b2n z2p z2n tcp tcn n2p n2n n2bn e2p e2n vdd vss div_g1
+Xg3 q3p q3n y3p y3n b3p b3n z3p z3n tcp tcn n3p n3n n3bn e3p e3n vdd vss div_g1
 Xgz2 b1p b1n q0p q0n ubp ubn ucp ucn s2p s2n ez2p ez2n vdd vss div_gz2
 Xgz3 b2p b2n b1p b1n q0p q0n ubp ubn ucp ucn s3p s3n ez3p ez3n vdd vss div_gz3
 
@@ -114,7 +114,7 @@ Cw_x2 x2 vss {cwire}
 
 * div_g1: y = not(q1 q0 + b1 b0 + t s), split-output
 * Bits 2 and 3 use it as y = not(q z' + b z + t s) with their registered borrow z.
-.subckt div_g1 q1p q1n q0p q0n b1p b1n b0p b0n tp tn sp sn yp yn vdd vss
+.subckt div_g1 q1p q1n q0p q0n b1p b1n b0p b0n tp tn sp sn sbn yp yn vdd vss
 * yp side: (q1|q0)(b1|b0)(t|s)
 Npq1 x1 q1p vdd vdd pmos_slvt nfin=5 l=21n   $ stack of three groups, 5 fins
 Npq0 x1 q0p vdd vdd pmos_slvt nfin=5 l=21n
@@ -130,6 +130,10 @@ Nnb1 yn b1n x4 vss nmos_slvt nfin=4 l=21n
 Nnb0 x4 b0n vss vss nmos_slvt nfin=4 l=21n
 Nnt yn tn x5 vss nmos_slvt nfin=4 l=21n
 Nns x5 sn vss vss nmos_slvt nfin=4 l=21n
+* Hold x5 high from the decode's complement while the bit of N is 0. Left floating, x5 leaked to
+* ground, and when tc rose it took yn's charge; at ss a falling strike there in the load cycle
+* took the rest, and the bit loaded a 1.
+Nnh x5 sbn vdd vss nmos_slvt nfin=21 l=21n   $ 127 uA, three strike peaks, gate at 0.634 V
 Nnu yn yp vdd vss nmos_slvt nfin=5 l=21n    $ pull-up follows yp, 5 fins
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
