@@ -14,10 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import linear, noise as budget, params as parameters, strike  # noqa: E402
 from model.oscillator import Oscillator  # noqa: E402
 from tb import cosim  # noqa: E402
-from wtr import decks, loopblocks, noise as noise_runs, osctable, pfdstrike, spice, staticphase  # noqa: E402
+from wtr import decks, loopblocks, noise as noise_runs, osctable, spice  # noqa: E402
 from wtr.icptab import ICPTAB  # noqa: E402
-
-STRIKES = spice.load_bench("pfd_strike")
 
 N_RANGE = range(10, 17)
 F_REF = 250e6
@@ -120,20 +118,8 @@ def submit_sweeps(submit, corner, folder, mids, bands, v_preset):
                    (v_preset, mids[temp][code]), split=code in splits, single=single)
 
 
-def strike_jobs(corner, folder, code, offset, cells=None):
-    """(key, name, function, arguments...) of each packed run of the PFD, pump-node and bias strikes."""
-    cells = staticphase.netlist() if cells is None else cells
-    runs = STRIKES.strike_runs(cells)
-    steps = spice.Steps(pfdstrike.STEPS)
-    say(f"PFD, pump-node and bias strikes: {sum(len(run.strikes) for run in runs)} in {len(runs)} runs "
-        f"at {offset * 1e12:.2f} ps, icp code {code}")
-    return [(("strike", k), f"strike run {k}, {len(run.strikes)} strikes", pfdstrike.run, corner,
-             folder / f"strike_{k:02d}", cells, code, offset, run, steps) for k, run in enumerate(runs)]
-
-
 def measure_blocks(corner, folder, pieces):
-    """Every figure that the parameter file needs, from runs at this corner, and the PFD, pump-node
-    and bias strikes' added charges, all in the bench's workers."""
+    """Every figure that the parameter file needs, from runs at this corner, in the bench's workers."""
     vdd = corner.vdd
     netlist = decks.netlist("wettwinring")
     macro = (spice.ROOT / "spice" / "wettwinring.sp").read_text()
@@ -145,17 +131,11 @@ def measure_blocks(corner, folder, pieces):
         f"through {level['preset_ohm']:.0f} Ohm")
     others = [temp for temp in TEMPS if temp != corner.temp]
 
-    mids, sweeps, other, bands, struck = {}, {}, {}, {}, {}
+    mids, sweeps, other, bands = {}, {}, {}, {}
     pending = {}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         def submit(key, name, function, *args, **kwargs):
             pending[pool.submit(pieces.run, name, function, *args, **kwargs)] = key
-
-        # The strike deck needs only the detector's lock offset and the pump code, so its runs
-        # share the workers with the sweeps
-        def submit_strikes(code, offset):
-            for job in strike_jobs(corner, folder / "strikes", code, offset):
-                submit(*job)
 
         def submit_mid(temp, periods=None):
             submit(("mid", temp), f"oscillator at the preset level, {temp:g} C", osctable.mid_frequencies,
@@ -175,13 +155,8 @@ def measure_blocks(corner, folder, pieces):
                 if key[0] == "sweep":
                     sweeps[key[1:]] = value
                     continue
-                if key[0] == "strike":
-                    struck[key[1]] = value
-                    continue
                 if key[0] != "mid":
                     other[key] = value
-                    if key[0] == "detector":
-                        submit_strikes(ICPTAB[bands[corner.temp][max(N_RANGE)]], value["lock_offset_s"])
                     continue
                 temp = key[1]
                 mids[temp] = value
@@ -236,7 +211,6 @@ def measure_blocks(corner, folder, pieces):
         "window": {"vlo_v": level["vlo_v"], "vhi_v": level["vhi_v"], "preset_v": v_preset,
                    "preset_ohm": level["preset_ohm"], "comparator_offset_v": COMPARATOR_OFFSET_V},
         "preset_settling_s": other[("settling",)],
-        "struck": [hit for k in sorted(struck) for hit in struck[k]],
     }
 
 
@@ -254,16 +228,13 @@ def parameter_file(corner, measured, noise=None, generator=None):
 
 # Model and co-simulation
 
-def model_runs(params, path, folder, conversions):
-    """Pump strikes at every N, cold lock at every N, the temperature ramps and the conversion of
-    the PFD, pump-node and bias strikes' added charges {(group, n): pairs}, in parallel workers.
+def model_runs(params, path, folder):
+    """Pump strikes at every N, cold lock at every N and the temperature ramps, in parallel workers.
 
     A run that raises is kept as its error, so that the other runs still give their figures.
     """
     jobs = {}
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        for (group, n), pairs in conversions.items():
-            jobs[pool.submit(strike.charge_strikes, params, pairs, n)] = ("added", group, n)
         for n in N_RANGE:
             jobs[pool.submit(cosim.cold_lock, str(path), n, str(folder / f"cold_{n}"))] = ("cold", n)
         for n in RAMP_NS:
@@ -276,9 +247,9 @@ def model_runs(params, path, folder, conversions):
         for future, key in jobs.items():
             try:
                 results[key] = future.result()
-            except (RuntimeError, ValueError) as error:
+            except RuntimeError as error:
                 results[key] = error
-            if key[0] not in ("strike", "added"):
+            if key[0] != "strike":
                 say(f"{' '.join(f'{k:g}' if isinstance(k, float) else str(k) for k in key)}: {results[key]}")
     return results
 
@@ -348,15 +319,13 @@ def main():
         + f"; {jitter['label']}")
     print(f"jitter_rms_ps = {jitter['jitter_rms_ps']:.3f}")
 
-    # Pump strikes, cold lock and temperature ramps with the logic, and the added charges into output phase
-    struck = measured["struck"]
-    STRIKES.report_struck(struck)
-    results = pieces.run("strikes and co-simulation", model_runs, params, path, folder, STRIKES.conversions(struck))
+    # Pump strikes, cold lock and temperature ramps with the logic
+    results = pieces.run("strikes and co-simulation", model_runs, params, path, folder)
     # A loop that never locks is a result: its figure is left out and its row fails unmeasured
     failed = {key: value for key, value in results.items() if isinstance(value, Exception)}
     for key, error in failed.items():
         print(f"model: {' '.join(str(k) for k in key)} failed: {error}", file=sys.stderr)
-    crashed = [key for key, error in failed.items() if key[0] == "added" or not str(error).startswith("no lock")]
+    crashed = [key for key, error in failed.items() if not str(error).startswith("no lock")]
     if not any(key[0] == "strike" for key in failed):
         strikes = [results[("strike", n)] for n in N_RANGE]
         print(f"pump_strike_ps = {max(s['pump_strike_ps'] for s in strikes):.2f}")
@@ -367,8 +336,6 @@ def main():
         print(f"cold_lock_us = {cold[0] * 1e6:.3f}")
     if not any(key[0] == "ramp" for key in failed):
         print(f"ramp_slips = {sum(results[key]['slips'] for key in results if key[0] == 'ramp')}")
-    if not any(key[0] == "added" for key in failed):
-        STRIKES.print_figures(struck, {key[1:]: value for key, value in results.items() if key[0] == "added"})
 
     say(f"whole bench: {clock.time() - started:.0f} s wall")
     # The co-simulation workers have ended by now, so their CPU time is in the figure too

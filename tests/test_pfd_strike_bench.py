@@ -1,4 +1,4 @@
-"""The PFD, pump-node and bias strike step of the model bench: its runs, the charges it converts and its figures"""
+"""The PFD, pump-node and bias strike bench: its runs, the charges it converts and its figures"""
 
 import inspect
 
@@ -7,7 +7,6 @@ import pytest
 from wtr import pfdstrike, spice, staticphase as sp
 
 strikes_bench = spice.load_bench("pfd_strike")
-model_bench = spice.load_bench("model")
 
 
 def made_up_hits(charges):
@@ -22,22 +21,29 @@ HITS = made_up_hits([("pfd", "xpfd.rp", 40e-15, 40e-15), ("pfd", "xpfd.rn", -90e
                      ("bias", "pbias_a", 0.9e-15, 0.1e-15)])
 
 
-def test_strike_jobs_cover_every_planned_strike_with_the_run_arguments(tmp_path, monkeypatch):
-    print("strike jobs of the model bench on the project's netlist")
+def test_strike_runs_cover_every_planned_strike_with_the_run_arguments(tmp_path, monkeypatch):
+    print("strike runs of the PFD, pump-node and bias strikes on the project's netlist")
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     corner = spice.Corner.named("tt_0v70_25C")
     cells = sp.netlist()
-    jobs = model_bench.strike_jobs(corner, tmp_path, 4, 5e-12, cells)
     runs = strikes_bench.strike_runs(cells)
-    assert [job[0] for job in jobs] == [("strike", k) for k in range(len(runs))]
-    listed = [strike for job in jobs for strike in job[-2].strikes]
+    calls = []
+    signature = inspect.signature(pfdstrike.run)
+
+    def recorded(*args):
+        bound = signature.bind(*args)
+        calls.append(bound.arguments)
+        return [{"run": len(calls)}]
+
+    monkeypatch.setattr(pfdstrike, "run", recorded)
+    hits = strikes_bench.run_strikes(corner, tmp_path, cells, 4, 5e-12, runs, workers=1)
+    assert hits == [{"run": k + 1} for k in range(len(runs))]
+    listed = [strike for call in calls for strike in call["packed"].strikes]
     assert listed == [strike for run in runs for strike in run.strikes]
     assert {strike.group for strike in listed} == {"pfd", "pump", "bias"}
-    for job in jobs:
-        assert job[2] is pfdstrike.run
-        bound = inspect.signature(pfdstrike.run).bind(*job[3:])
-        assert bound.arguments["code"] == 4 and bound.arguments["offset"] == 5e-12
-        assert bound.arguments["folder"].parent == tmp_path
+    for call in calls:
+        assert call["code"] == 4 and call["offset"] == 5e-12
+        assert call["folder"].parent == tmp_path
 
 
 def test_conversions_take_each_groups_largest_charges_at_every_n():
