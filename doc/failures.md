@@ -343,6 +343,14 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   merged clock (a0 + b0) / 2, which settles within a cycle, and groups edges by the kicked run's own
   edges.
 
+- **Model bench crashed in its strike step.** In the clean-clone run of commit a30506a the model
+  bench printed every figure and then stopped with "TypeError: object of type 'Run' has no len()",
+  so no model row got a figure. Cause: the strike planner had come to return run objects, a log
+  line still took their length, and no test ran that path. Fix: the line mended (commit 57988f4),
+  and the strike bench's runner, conversion and figures split into small functions with tests
+  (tests/test_pfd_strike_bench.py); a failed strike run or conversion ends the bench non-zero and
+  prints no strike figure.
+
 ## Sign check of the transistor run
 
 - **Corrections read as wrong near lock.** With the run started in lock, the sign was judged about
@@ -389,13 +397,30 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   o1p against its 3-fin follower, o1n's follower then raised o1n, and the flip-flop was set while
   its clock was high. Fix (commit 0abe9fe): the o1p follower grows to 8 fins, as on the steering
   nodes. The bench then loses no edge at tt and ff.
-- **Divider miscounts at ss (open).** On commit 0abe9fe the strike bench at ss loses 20 edges. A
-  rising strike on xdiv.b3p at the reference edge adds a divider edge (a period of 1, then 15), and
-  a period of 12 at both divp and div_clk fits a wrong load of bit 2, probably from xdiv.xg2.x5
-  falling 0.9 ns earlier. The bench charges that period to a divp strike, which cannot move
-  div_clk: with strikes about 1 ns apart the name that it gives a wrong period is the nearest
-  strike, while the count is exact. Neither node has been mended, and the divider sweep has not
-  been repeated on the mended divider.
+- **Divider miscounts at ss through qbp (fixed).** On commit 0abe9fe the strike bench at ss lost 20
+  edges (40 in the clean-clone run of commit a30506a). A rising strike on xdiv.b3p 14.5 ps after
+  the divp edge lifted b3p, which had just fallen, from 0.12 to 0.59 V in 75 ps: it was held by a
+  6-fin device (about 35 uA, under one 42 uA strike peak). The output gate's follower then raised
+  b3n, and once the clock fell the latch's hold pair on o2n and b3n cleared q3, giving periods of 1
+  then 15. Fix (commit 6fc3ad6): qbp held low by a 22-fin follower (128 uA at ss, three strike
+  peaks), with the three pull-ups grown from 5 to 8 fins to overcome it. The divider's worst path
+  fell by 6 to 9 ps and its latency rose by 1.2 to 1.6 ps.
+- **Bit 2 loaded wrongly through a floating x5 (fixed).** With b3p mended, one period of 12 was
+  left at ss. At N = 16 bit 2 of N is 0, so the series node x5 of the next-state gate xdiv.xg2
+  floats and leaks down to about 0.03 V; a falling strike on x5 at 0.87 of the cycle pulled e2n to
+  0.10 V when tc rose, and bit 2 loaded a 1. The bench charged that period to the nearest strike,
+  divp rising, which cannot move div_clk. Fix (commit 6da6e5d): a 21-fin NMOS from the decode's
+  complement holds x5 high while the bit of N is 0 (127 uA at ss); the same strike then takes x5
+  only to 0.40 V.
+- **Bit 3 not set through o1n (open).** With no miscount earlier in the run, later strikes landed at
+  their planned instants, and a falling strike on xdiv.xf3.o1n 89 ps before bit 3's borrow edge
+  gave a period of 24 (8 edges at ss on the divider strikes alone, commit 6da6e5d). Probable cause,
+  from the sizes and not yet confirmed by a probe run: o1n is held high by a 3-fin device (about
+  24 uA), and when it falls the 8-fin follower added on o1p overpowers o1p's 4-fin pull-up, so the
+  master reads 0. A 16-fin holder on o1n, with its pull-down pair grown to pull against it, is not
+  yet built; the flip-flop's o2, o3 and o4 holders (8 fins on the p copies, 3 on the n copies) and
+  the floating series nodes x4 of div_gz2 and div_gz3 and x2 of div_g0 are below three strike peaks
+  as well.
 - **A strike on divp alone is no edge for the PFD.** The sweep first ranked divp rising worst: the
   strike lifts divp above 0.6 V, but the PFD takes divp and divn as a pair and DN stays off until the
   real edge. The strike bench counts an edge at the pair only once both have crossed.
@@ -448,6 +473,23 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   a worker with one lead-in, and KLU (commit 83f5722), about 218 simulated ns; and the outbuf's row
   on a deck of its own (below). The bench is now in the sign-off run at 35 to 55 CPU minutes a
   corner under load, still above the 25 budgeted.
+- **Strike and loop benches resist a larger step.** To cut their CPU, the strike deck was run at a
+  5 ps step (50 steps a ring cycle): at tt the lead-in's period moved by 0.15 % and the run
+  stopped with "Timestep too small" at band_a0 on a div_tap edge, and at ff every step from 4 ps up
+  stopped at 0.23 ns whatever the options (itl4, gmin, reltol, abstol, trtol, the default solver,
+  20 fF on the band bits). chgtol=1e-16 got through at ff but took 2.2 times as long. The loop
+  bench's macro runs at trap with a 5 ps step cost 30.1 against 40.2 CPU minutes at tt, but moved
+  lock_wander by 0.24 ps, over the 0.2 ps allowed for a cut, because the settling run is still
+  settling in its last 20 cycles and follows the free run's frequency; trap also collapsed one free
+  run. Neither cut was taken; both benches stay at their steps.
+- **PFD strikes too costly for the run.** Back inside the model bench, the PFD, pump-node and bias
+  strikes (215 strikes in 24 runs) took the bench to 76.6 CPU minutes at tt (commit 26ed87b), 36 to
+  44 of them the strikes, with breakpoints thinned around each strike (within 0.29 fC of the dense
+  runs). Gaps of 160 ps collapsed the step on up_p, larger runs moved single strikes by up to
+  19 fC because a quiet-half strike is judged up to the next edge, and the slow pump and bias
+  strikes packed ten cycles apart spilled up to 0.61 fC into the next. Together they would have
+  brought the clean-clone run to about the landing's 120 minutes, so they stay in `make
+  pfd-strike` with their rows in signoff/pending.
 - **Outbuf select flip-flops dropped clk_out (fixed).** On the outbuf before commit 934d331 a
   rising strike on qf or a falling one on fs1 dropped clk_out for about 2 ns (up to 7 edges, 10
   cycles to recover, tt), rm1 rising and ren falling lost one or two edges at every instant, and gf
