@@ -29,8 +29,8 @@ ref_in -> refbuf --> pfd ==up_bp, dn_n==> pump_a -> filter_a (vctrl_a) --+--> vw
 
 ## Results
 
-Figures are given as tt / ss / ff and come from the clean-clone `.ci/run` of commit a30506a
-(8 cores, empty HOME, 107 minutes (6395 s) minutes), unless the row says otherwise. Each says whether it comes
+Figures are given as tt / ss / ff and come from the clean-clone `.ci/run` of commit 619a3e3
+(8 cores, empty HOME, 100 minutes (5993 s)), unless the row says otherwise. Each says whether it comes
 from the schematic (transistors) or the model. Rows not met and parts not built yet are listed in
 `signoff/pending`, which CI prints.
 
@@ -38,13 +38,13 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 |---|---|---|---|---|
 | range_low | at most 2.5 GHz | 1.62, 1.48 / 1.08, 1.00 / 2.34, 2.11 GHz (-40 C, 125 C) | osc bench | schematic |
 | range_high | at least 4.0 GHz | 6.20, 4.99 / 5.40, 4.38 / 6.75, 5.43 GHz (-40 C, 125 C) | osc bench | schematic |
-| band_overlap | at least 10 % | 66.4, 52.5 / 50.8, 33.0 / 78.7, 69.3 % (-40 C, 125 C) | osc bench | schematic |
+| band_overlap | at least 10 % | 66.4, 52.5 / 50.8, 33.1 / 78.5, 69.3 % (-40 C, 125 C) | osc bench | schematic |
 | bandwidth_min | at least 5 MHz | 9.19 / 6.41 / 9.78 MHz | model bench, N = 10 to 16, at the cold-lock control | model |
 | bandwidth_max | at most 20 MHz | 14.25 / 13.55 / 14.55 MHz | model bench, as above | model |
 | phase_margin | at least 50 deg | 62.5 / 60.5 / 62.8 deg | model bench, as above | model |
 | jitter | at most 5 ps | 1.31 / 1.60 / 1.02 ps rms, an estimate (BSIM-CMG's default flicker: the kit's models carry no noise parameters) | model bench, worst N | model, from .noise and the ISF on the schematic |
 | static_phase | at most 100 ps | 83.8 / 60.4 / 85.2 ps | pfdcp bench, 10 seeds at mid, the 3 worst at vlo and vhi | schematic |
-| strike_edges | 0 | 0 / 40 / 0, missed at ss | strike bench | schematic, pending |
+| strike_edges | 0 | 0 / 2 / 0, missed at ss | strike bench | schematic, pending |
 | strike_recovery | at most 4 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
 | strike_recovery_stretch | at most 2 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
 | pump_strike_phase | at most 150 ps | 27.9 / 26.2 / 28.5 ps | model bench, 10 fC on either pump | model |
@@ -52,46 +52,39 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | cold_lock | at most 5 us | 2.62 / 2.62 / 2.62 us (every N) | model bench with the RTL in Icarus | model with the logic |
 | temperature_ramp | 0 slips | 0 / 0 / 0 | as cold_lock: N = 10 and 16, -40 to 125 C and back, 100 us each | model with the logic |
 | lock_typical, lock_corners | at most 100 ps | 4.1 / 4.7 / 2.3 ps | loop bench, settling run, last 20 cycles | schematic (behavioural ring and divider) |
-| lock_hold | at most 10 ps | 2.59 / 0.62 / 0.74 ps | loop bench, settling run | schematic (behavioural ring and divider) |
+| lock_hold | at most 10 ps | 2.65 / 0.62 / 0.75 ps | loop bench, settling run | schematic (behavioural ring and divider) |
 | lock_count | 0 | 0 / 0 / 0 | loop bench, transistor run | schematic |
 | lock_sign | 0 | 0 / 0 / 0 | loop bench, transistor run, 4 / 5 / 2 cycles judged | schematic |
-| power | at most 13 mW at tt | 1.84 mW (1.34 at ss, 2.81 at ff) | loop bench, transistor run in lock | schematic |
-| model_agreement | at most 20 % | 13.4 / 10.4 / 11.2 % | loop bench, model against the settling run | model and schematic |
-| reference_spur (stretch) | at most -35 dBc | -75.6 / -65.8 / -56.6 dBc | loop bench, control ripple times the measured gain | schematic |
+| power | at most 13 mW at tt | 1.85 mW (1.36 at ss, 2.82 at ff) | loop bench, transistor run in lock | schematic |
+| model_agreement | at most 20 % | 13.3 / 10.5 / 11.2 % | loop bench, model against the settling run | model and schematic |
+| reference_spur (stretch) | at most -35 dBc | -75.5 / -65.9 / -56.6 dBc | loop bench, control ripple times the measured gain | schematic |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 23 cases | logic bench | RTL with the model |
 | reset_unknowns | 0 | 0 | logic bench, Icarus | RTL |
 | twin_start (project) | 0 | 0 at every corner and temperature | twin bench | schematic |
-| divider_count (project) | 0 | 0 / 0 / 0 (worst path with setup 115.2 / 139.2 / 92.7 ps) | divider bench | schematic |
+| divider_count (project) | 0 | 0 / 0 / 0 (worst path with setup 108.6 / 130.2 / 86.9 ps) | divider bench | schematic |
 | bypass_pulse (project) | at least 100 ps | 109.9 / 110.4 / 110.2 ps | bypass bench | schematic |
 | bypass_handover (project) | at most 3 cycles | 2 / 2 / 2 | bypass bench | schematic |
 | outbuf_strike (project) | at most 4 cycles | 0 / 0 / 0 | outbuf strike bench | schematic |
 | outbuf_strike_edges, outbuf_strike_tap (project) | 0 | 0 / 0 / 0 and 0 / 0 / 0 | outbuf strike bench | schematic |
 | vwin_offset (project) | at most 15 mV | 12.7 / 12.9 / 14.0 mV | vwin bench | schematic |
 | landing_margin (project) | at least 0 mV | 59.0 / 9.5 / 113.5 mV | model bench | model from the schematic's tables |
-| transistor_error (project) | at most 100 ps | 36.3 / 45.1 / 25.5 ps | loop bench, transistor run | schematic |
-| transistor_drift (project) | at most 2 ps | 0.41 / 0.75 / 1.16 ps | loop bench, transistor run, first 3 cycles | schematic |
-| pfd_strike (project) | at most 150 ps | missed: 656.8 ps at tt; about 143 / 144 fC on each pump at ss / ff | `make pfd-strike`, not yet in the sign-off run (see Strikes) | model from the schematic's added charge, pending |
-| pump_node_strike (project) | at most 150 ps | 53.1 ps at tt | `make pfd-strike`, not yet in the sign-off run | model from the schematic's added charge, pending |
-| bias_strike (project) | at most 150 ps | 2.76 ps at tt | `make pfd-strike`, not yet in the sign-off run | model from the schematic's added charge, pending |
+| transistor_error (project) | at most 100 ps | 36.4 / 45.1 / 25.8 ps | loop bench, transistor run | schematic |
+| transistor_drift (project) | at most 2 ps | 0.44 / 0.72 / 1.17 ps | loop bench, transistor run, first 3 cycles | schematic |
+| pfd_strike (project) | at most 150 ps | missed: 656.7 / 650.2 / 811.9 ps | tt: the model bench with the strike step inside (commit 26ed87b); ss, ff: the strike step alone on the run of commit a30506a's parameter files; not in the sign-off run (see Strikes) | model from the schematic's added charge, pending |
+| pump_node_strike (project) | at most 150 ps | 52.9 / 54.8 / 36.0 ps | as pfd_strike, not in the sign-off run | model from the schematic's added charge, pending |
+| bias_strike (project) | at most 150 ps | 2.78 / 3.56 / 1.36 ps | as pfd_strike, not in the sign-off run | model from the schematic's added charge, pending |
 | flow_violations, flow_setup, flow_hold | | not built yet | flow script | pending |
 
-That run ended SIGNOFF FAIL, for two faults that the last commits mend and that the whole run has
-not been repeated on. The model bench printed every figure of its rows, then stopped with an
-error in the PFD strike step that commit a30506a had added to it, so its rows read no value;
-commit 57988f4 takes that step out of the model bench again (`make pfd-strike` runs it, and the
-tt figures above come from it with that run's tt parameter file). The twin bench's operating
-point, with the rings clamped to A = 111 and B = 000, no longer converged at tt and 125 C with
-the hardened outbuf, which also left the planted twin fault with nothing to catch; the bench now
-reruns such a point from the initial conditions alone (uic), which at tt and 125 C gives 0 sync
-errors at 1.4829 GHz (`signoff sim ... twin --corner tt_0v70_25C --at temp=125`). Every other
-failing row of the run stands in `signoff/pending`, and the logic fault and the filter fault
-were caught.
+That run ended SIGNOFF OPEN: every item that failed stands in `signoff/pending` (strike_edges
+at ss, the PFD, pump-node and bias strike rows, which the run does not measure, and the flow rows
+not built yet), and the logic fault, the filter fault and the twin fault were caught. It is not a
+sign-off.
 
-With doubled wire loads the divider still counts every cycle at ss, with a worst path of 160.8 ps
-against 180 ps (`make divider-wires2`, schematic, before the pump was changed). The jitter
-estimate's sources at tt and N = 16 are the rings 0.54 ps, the pumps 0.59 ps, R1 0.68 ps,
-refbuf, PFD and divider 0.75 ps and the reference 0.12 ps, 1.29 ps in all
-(`doc/phase_noise_tt.png`).
+With doubled wire loads the divider still counts every cycle at ss, with a worst path of 154.9 ps
+against 180 ps (`make divider-wires2` on commit 6da6e5d, schematic). The jitter
+estimate's sources at tt and N = 16 are the rings 0.54 ps, the pumps 0.58 ps, R1 0.67 ps,
+refbuf, PFD and divider 0.70 ps and the reference 0.12 ps, 1.25 ps in all (model bench of the
+run above, model from the schematic's .noise and ISF; `doc/phase_noise_tt.png`).
 
 ![tuning curves at tt](doc/tuning_tt.png)
 
@@ -118,8 +111,8 @@ its node down and one on a PMOS drain pulls it up, so each node is struck in the
 its devices allow. Every node that holds a level between clock edges, and every holder of a split
 pair, is sized for at least three strike peaks (126 uA) at ss. Four benches strike the macro.
 Three run inside `signoff run` at every corner; the PFD, pump-node and bias strikes are not yet
-in it, because inside the model bench they cost about 34 CPU minutes a corner and the whole run
-would come too near the landing's 120 minutes.
+in it: inside the model bench they took it from about 35 to 76.6 CPU minutes at tt (commit
+26ed87b), which would bring the whole run, 100 minutes without them, to about the landing's 120.
 
 | bench | what is struck | deck | rows |
 |---|---|---|---|
@@ -138,32 +131,36 @@ The PFD strike bench judges a PFD, pump or bias strike by the largest running ch
 each pump up to the next reset, which can only read high. Every figure is from the schematic, or
 from the model fed by the schematic's added charge.
 
-The clean-clone run of commit a30506a gives these figures (schematic; the PFD strikes from
-`make pfd-strike` at tt with that run's tt parameter file, model from the schematic's added charge):
+The clean-clone run of commit 619a3e3 gives these figures (schematic). The PFD, pump-node and
+bias strikes are model figures from the schematic's added charge: at tt from the model bench with
+the strike step inside (commit 26ed87b), at ss and ff from the strike step alone (`benches/pfd_strike.py`
+of that commit) on the parameter files of the clean-clone run of commit a30506a.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| strike_edges, divider edges lost or added | 0 | 0 | 40, missed | 0 |
+| strike_edges, divider edges lost or added | 0 | 0 | 2, missed | 0 |
 | strike_recovery, clk_out cycles | at most 4 | 0 | 0 | 0 |
 | largest clk_out period change, ring strikes | | 0.72 % | 1.13 % | 0.39 % |
 | outbuf_strike, clk_out cycles | at most 4 | 0 | 0 | 0 |
 | outbuf_strike_edges, clk_out edges lost or added | 0 | 0 | 0 | 0 |
 | outbuf_strike_tap, div_tap edges lost or added | 0 | 0 | 0 | 0 |
 | largest clk_out period change, outbuf strikes | | 1.12 % | 1.87 % | 0.49 % |
-| pfd_strike (make pfd-strike) | at most 150 ps | 656.80 ps, missed | not run | not run |
-| pump_node_strike (make pfd-strike) | at most 150 ps | 53.07 ps | not run | not run |
-| bias_strike (make pfd-strike) | at most 150 ps | 2.76 ps | not run | not run |
+| pfd_strike | at most 150 ps | 656.65 ps, missed | 650.21 ps, missed | 811.90 ps, missed |
+| pump_node_strike | at most 150 ps | 52.85 ps | 54.82 ps | 36.00 ps |
+| bias_strike | at most 150 ps | 2.78 ps | 3.56 ps | 1.36 ps |
 
 No ring strike moves a divider edge, and none moves clk_out's period by more than 1.13 %. The
 divider's static decodes of N are split pairs held by three strike peaks, and its flip-flops'
-steering and clear nodes hold against a strike at tt and ff. At ss a rising strike on xdiv.b3p,
-bit 3's p output, adds or moves a divider edge (periods of 1 then 15, and 4 then 12), and one
-strike loads bit 3 wrong (a period of 24), so strike_edges stays in `signoff/pending` with its
-four attempts. The outbuf's select flip-flops, ring-enable latch, gates and mux are held by three
+steering and clear nodes hold against a strike at tt and ff. At ss the flip-flop's qb output is
+now held by three strike peaks (commit 6fc3ad6) and the next-state gates' series node x5 is held
+high while its bit of N is 0 (commit 6da6e5d), which took the ss count from 40 edges to 2: falling
+strikes on xdiv.n0bn and xdiv.s3n at 0.75 of the reference cycle each add or lose one edge, and a
+run of the divider strikes alone found xdiv.xf3.o1n falling loading bit 3 wrong. strike_edges
+stays in `signoff/pending` with its six attempts. The outbuf's select flip-flops, ring-enable latch, gates and mux are held by three
 strike peaks, and no outbuf strike loses a clk_out or div_tap edge; on the outbuf before that
 mend the same bench lost 70 clk_out edges at tt. Every PFD pair struck at each of its four
 instants finds strikes that set the reference or divider flip-flop again for most of a cycle
-(about 141 to 144 fC on each pump at every corner), and three attempts at the flip-flop have not
+(about 143 to 145 fC on each pump at every corner), and three attempts at the flip-flop have not
 beaten the design as drawn (`doc/failures.md`).
 
 `make divider-sweep` strikes every divider node at five instants of the reference cycle, each
@@ -192,10 +189,10 @@ with the OSDI BSIM-CMG model, OpenVAF (the loop and osc benches compile a small 
 other dependency (NumPy, SciPy, Matplotlib, pytest, cocotb) is installed by the two commands below,
 on a fresh machine as on this one.
 
-| command | what it does |
-|---|---|
-| `make` | installs the Python packages, then runs the main job: the closed loop at the typical corner (`signoff sim signoff/wettwinring.toml loop --corner tt_0v70_25C`), printing its figures |
-| `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/wettwinring.toml` whole; `.ci/run` calls it |
+| command | what it does | time on 8 cores |
+|---|---|---|
+| `make` | installs the Python packages, then runs the main job: the closed loop at the typical corner (`signoff sim signoff/wettwinring.toml loop --corner tt_0v70_25C`), printing its figures | about 39 minutes (2315 s for the loop bench at tt on commit 0111ff0, beside other runs at a load of about 7) |
+| `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/wettwinring.toml` whole; `.ci/run` calls it | 100 minutes (5993 s, the clean-clone run of commit 619a3e3) |
 
 `signoff` is the project's sign-off tool, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the pending list, and it is not a
@@ -294,38 +291,43 @@ to every run.
 
 ## Bench times
 
-Wall and ngspice CPU minutes in the clean-clone run of commit a30506a on 8 cores, where signoff
-runs eight bench jobs at a time and the benches' own workers share the cores (load about 20). The
-whole run took 107 minutes (6395 s), over the 60 that it must stay under, so ci_time stands in
-`signoff/pending`; it is under the landing's 120 minutes. The loop jobs wait for a free slot
-behind the osc, model, pfdcp and strike jobs, 21 to 32 minutes into the run, and the ff loop
-job, 73 minutes long, is the last to end.
+Wall and ngspice CPU minutes in the clean-clone run of commit 619a3e3 on 8 cores, where signoff
+runs eight bench jobs at a time and the benches' own workers share the cores (load about 19 for
+the first hour). The whole run took 100 minutes (5993 s, of which the unit tests about one), over
+the 60 that it must stay under, so ci_time stands in `signoff/pending`; it is under the landing's
+120 minutes. Its ngspice CPU time (the model bench's co-simulation workers included) is 600
+minutes, against the architecture's 240. The loop jobs wait for a free slot behind the osc,
+model, pfdcp and strike jobs, and start 20, 24 and 32 minutes into the run (tt, ss, ff); from 75
+minutes on the ff loop job runs alone, and it ends last, at 98 minutes. Wall times are from each
+bench's own log, or from its folder's times where it prints none.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| osc, -40 C and 125 C (wall; CPU) | 10.1, 7.8 min; 8.6, 6.6 | 9.9, 10.6 min; 8.9, 8.7 | 7.7, 6.1 min; 6.4, 5.3 |
-| model, without its strike step | 31 min | 31 min | 35 min |
-| pfdcp (wall; CPU) | 13.1 min; 16.0 | 11.0 min; 13.8 | 14.6 min; 17.7 |
-| strike (wall; CPU) | 40.5 min; 46.7 | 38.6 min; 42.7 | 52.6 min; 66.6 |
-| loop (wall; CPU) | 65.7 min; 40.4 | 63.0 min; 40.6 | 73.2 min; 55.1 |
-| divider | 9.3 min | 8.8 min | 8.4 min |
-| bypass (wall; CPU) | 8.2 min; 7.6 | 10.2 min; 8.6 | 17.2 min; 15.4 |
-| outbuf_strike (wall; CPU) | 8.0 min; 7.6 | 7.5 min; 7.0 | 10.2 min; 9.6 |
-| vwin | 11.5 min | 10.2 min | 10.9 min |
-| twin, -40 C and 125 C | 2.0, 0.2 min | 1.3, 1.4 min | 2.6, 1.2 min |
-| logic (no corner) | 2.6 min | | |
-| faults (three) | 2.1 min | | |
+| osc, -40 C and 125 C (CPU) | 8.1, 6.5 | 8.6, 8.4 | 6.1, 5.4 |
+| model, without its strike step (wall; CPU with the co-simulation) | 32.3 min; 35.3 | 31.0 min; 31.5 | 34.9 min; 37.4 |
+| pfdcp (CPU) | 16.0 | 14.1 | 17.9 |
+| strike (wall; CPU) | 38.5 min; 44.8 | 36.9 min; 41.4 | 49.4 min; 66.5 |
+| loop (wall; CPU) | 60.0 min; 38.6 | 56.5 min; 38.2 | 65.3 min; 52.8 |
+| divider (wall; CPU) | 7.3 min; 7.4 | 6.9 min; 7.0 | 6.6 min; 8.0 |
+| bypass (wall; CPU) | 5.6 min; 6.4 | 8.6 min; 8.1 | 11.1 min; 11.0 |
+| outbuf_strike (wall; CPU) | 6.8 min; 7.4 | 6.4 min; 7.2 | 8.8 min; 10.2 |
+| vwin (wall; CPU) | 10.9 min; 15.3 | 9.3 min; 13.2 | 11.6 min; 17.2 |
+| twin, -40 C and 125 C (CPU) | 1.0, 0.8 | 0.6, 0.6 | 0.9, 0.6 |
+| logic (no corner, wall) | 2.6 min | | |
+| faults (three, wall) | 2.4 min | | |
 
-The PFD, pump-node and bias strikes (`make pfd-strike`) took 43.2 CPU minutes at tt on two
-workers, on top of the model bench. Against the run before these cuts (a clean clone of commit
-16454f2, 91 minutes, about 496 CPU minutes without any strike bench), the loop bench's settling
-run takes 6 ps steps only around the reference edges, its macro runs share one operating point,
-the osc bench steps its codes in one transient a share, and the pfdcp deck crosses its quiet time
-at 16 times its step. At tt each cut was checked against the run before it: the settling run's
-lock figures within 0.003 ps, the osc frequencies within 0.16 % and the static phase bench's
-worst offset within 0.6 ps (10 of its 17 zero-charge offsets moved by 0.5 to 1.3 ps, and a rerun
-of the largest at a 1.5 ps step put the new figure 0.17 ps and the old one 1.47 ps from it). The
-model's co-simulation runs about twice as fast in Python.
+Against the clean-clone run of commit a30506a (107 minutes), the osc bench settles a code for two
+rises after a band step, the bypass bench at ff and the twin bench at cold tt and ff start at the
+step that their runs used to collapse to, the vwin run ends at the edge after its last reading,
+the loop bench's settling run holds its fine step for less time around each edge and its pump and
+preset runs go side by side, and the model bench runs three workers instead of four. Each was
+checked at tt against the run before it with every figure kept (frequencies within 0.06 %, lock
+figures identical). Cuts that were measured and not taken: a 5 ps trap step on the loop bench's
+macro runs (30.1 against 40.2 CPU minutes at tt, but lock_wander moved by 0.24 ps), a 5 ps step on
+the strike deck (the step collapsed at tt and at ff), a 6 ps step on the osc bench at 125 C
+(0.25 % in frequency) and wider strike spacing on the PFD strike deck (`doc/failures.md`). The
+PFD, pump-node and bias strikes (`make pfd-strike`) take 36 to 44 CPU minutes a corner on top of
+the model bench.
 
 ## Layout and logic
 

@@ -117,8 +117,9 @@ temperature ramp.
 
 Figures are tt / ss / ff from the sign-off run of commit c741238, schematic unless marked model.
 The strike, outbuf strike, static phase, on-time, divider and bypass rows come from the
-clean-clone run of commit a30506a that the README names, and the PFD, pump-node and bias strike
-rows at tt from `make pfd-strike` with that run's tt parameter file.
+clean-clone run of commit 619a3e3 that the README names. The PFD, pump-node and bias strike rows
+come at tt from the model bench with its strike step inside (commit 26ed87b), and at ss and ff
+from that step alone on the parameter files of the clean-clone run of commit a30506a.
 
 | item | tt | ss | ff | bench |
 |---|---|---|---|---|
@@ -133,20 +134,20 @@ rows at tt from `make pfd-strike` with that run's tt parameter file.
 | integrated jitter, 10 kHz to 125 MHz, worst N (model estimate) | 1.33 ps | 1.61 ps | 1.05 ps | model |
 | output phase moved by 10 fC on a pump (model) | 27.7 ps | 25.9 ps | 29.3 ps | model |
 | output phase moved by 10 fC on a pump, transistors (make pump-strike) | 25.8 ps | | | benches/pump_strike.py |
-| output phase moved by a 10 fC strike on a PFD node (model from the added charge) | 656.8 ps | about 143 fC a pump, not converted | about 144 fC a pump, not converted | make pfd-strike, limit 150 ps, not met |
-| output phase moved by a 10 fC strike on a pump's internal node (model from the added charge) | 53.1 ps | not run | not run | make pfd-strike |
-| output phase moved by a 10 fC strike on a bias node (model from the added charge) | 2.8 ps | 3.6 ps (earlier deck) | 1.9 ps (earlier deck) | make pfd-strike |
+| output phase moved by a 10 fC strike on a PFD node (model from the added charge) | 656.7 ps | 650.2 ps | 811.9 ps | make pfd-strike, limit 150 ps, not met |
+| output phase moved by a 10 fC strike on a pump's internal node (model from the added charge) | 52.9 ps | 54.8 ps | 36.0 ps | make pfd-strike |
+| output phase moved by a 10 fC strike on a bias node (model from the added charge) | 2.8 ps | 3.6 ps | 1.4 ps | make pfd-strike |
 | clk_out cycles to recover after a listed strike, largest ring-strike period change | 0, 0.72 % | 0, 1.13 % | 0, 0.39 % | strike |
 | clk_out cycles to recover, clk_out and div_tap edges lost, after an outbuf strike | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | outbuf_strike |
-| divider edges lost or added after the listed strikes | 0 | 40 | 0 | strike, limit 0, not met at ss |
+| divider edges lost or added after the listed strikes | 0 | 2 | 0 | strike, limit 0, not met at ss |
 | cold lock, band search included (model with the logic) | 2.62 us | 2.62 us | 2.62 us | model |
 | static phase error, worst of 10 seeds over the window | 83.8 ps | 60.4 ps | 85.2 ps | pfdcp |
 | reset-loop on-time, UP / DN | 67.6 / 74.1 ps | 78.6 / 86.2 ps | 54.4 / 60.0 ps | pfdcp |
 | largest control difference over the seeds | 11.0 mV | 8.9 mV | 13.0 mV | pfdcp |
 | phase error in lock, last 20 cycles (behavioural ring) | 4.3 ps | 7.7 ps | 1.8 ps | loop, settling run |
 | supply power in lock at 4.0 GHz | 1.78 mW | 1.27 mW | 2.75 mW | loop, transistor run |
-| divider worst path with setup (180 ps allowed) | 115.2 ps | 139.2 ps | 92.7 ps | divider |
-| divider latency, div_tap to divp | 97.5 ps | 115.7 ps | 79.1 ps | divider |
+| divider worst path with setup (180 ps allowed) | 108.6 ps | 130.2 ps | 86.9 ps | divider |
+| divider latency, div_tap to divp | 90.5 ps | 107.4 ps | 73.5 ps | divider |
 | shortest clk_out pulse through a handover | 109.9 ps | 110.4 ps | 110.2 ps | bypass |
 | window comparator offset, worst of 10 seeds | 12.7 mV | 12.9 mV | 14.0 mV | vwin |
 | preset settling of the C1 nodes | 203 ns | 302 ns | 124 ns | model |
