@@ -177,8 +177,8 @@ def stop_time(lead, last, spacing):
     """End of a run whose last strike is at `last` and is followed for `spacing`.
 
     The judge needs the divider period after the one that holds the last strike. Two whole reference
-    cycles are kept rather than the lead-in's edge times: a wrong load of the divider (a period of
-    24 edges at ss) moves every later divider edge by half a cycle.
+    cycles are kept rather than edge times taken from the settling run before the strikes: a wrong
+    load of the divider (a period of 24 edges at ss) moves every later divider edge by half a cycle.
     """
     return last + spacing + 2 * lead["divider_period"]
 

@@ -474,7 +474,7 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   on a deck of its own (below). The bench is now in the sign-off run at 35 to 55 CPU minutes a
   corner under load, still above the 25 budgeted.
 - **Strike and loop benches resist a larger step.** To cut their CPU, the strike deck was run at a
-  5 ps step (50 steps a ring cycle): at tt the lead-in's period moved by 0.15 % and the run
+  5 ps step (50 steps a ring cycle): at tt the period before the strikes moved by 0.15 % and the run
   stopped with "Timestep too small" at band_a0 on a div_tap edge, and at ff every step from 4 ps up
   stopped at 0.23 ns whatever the options (itl4, gmin, reltol, abstol, trtol, the default solver,
   20 fF on the band bits). chgtol=1e-16 got through at ff but took 2.2 times as long. The loop
