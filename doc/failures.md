@@ -417,8 +417,11 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   gave a period of 24 (8 edges at ss on the divider strikes alone, commit 6da6e5d). Probable cause,
   from the sizes and not yet confirmed by a probe run: o1n is held high by a 3-fin device (about
   24 uA), and when it falls the 8-fin follower added on o1p overpowers o1p's 4-fin pull-up, so the
-  master reads 0. A 16-fin holder on o1n, with its pull-down pair grown to pull against it, is not
-  yet built; the flip-flop's o2, o3 and o4 holders (8 fins on the p copies, 3 on the n copies) and
+  master reads 0. A 21-fin holder on o1n with its series pair at 10 fins (tried on commit a0aecb0
+  and not applied) kept divider_count at ss (132.3 ps) but lost 27 edges at ss on the divider
+  strikes alone: the holder is an NMOS that follows o1p, so a rising strike on o1p now raises o1n
+  at once and sets the flip-flop (xdiv.xz3.o1p 10 edges, xdiv.xf3.o1p 8). o1n needs a holder that
+  a strike on o1p does not drive; the flip-flop's o2, o3 and o4 holders (8 fins on the p copies, 3 on the n copies) and
   the floating series nodes x4 of div_gz2 and div_gz3 and x2 of div_g0 are below three strike peaks
   as well.
 - **A strike on divp alone is no edge for the PFD.** The sweep first ranked divp rising worst: the
