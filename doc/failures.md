@@ -421,9 +421,9 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   and not applied) kept divider_count at ss (132.3 ps) but lost 27 edges at ss on the divider
   strikes alone: the holder is an NMOS that follows o1p, so a rising strike on o1p now raises o1n
   at once and sets the flip-flop (xdiv.xz3.o1p 10 edges, xdiv.xf3.o1p 8). o1n needs a holder that
-  a strike on o1p does not drive; the flip-flop's o2, o3 and o4 holders (8 fins on the p copies, 3 on the n copies) and
-  the floating series nodes x4 of div_gz2 and div_gz3 and x2 of div_g0 are below three strike peaks
-  as well.
+  a strike on o1p does not drive. The flip-flop's o2, o3 and o4 holders (8 fins on the p copies,
+  3 on the n copies) and the floating series nodes x4 of div_gz2 and div_gz3 and x2 of div_g0 are
+  below three strike peaks as well.
 - **A strike on divp alone is no edge for the PFD.** The sweep first ranked divp rising worst: the
   strike lifts divp above 0.6 V, but the PFD takes divp and divn as a pair and DN stays off until the
   real edge. The strike bench counts an edge at the pair only once both have crossed.
