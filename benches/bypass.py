@@ -43,7 +43,7 @@ STOPPED_SLOT_NS = 13.0
 
 def first_steps(steps, process, first):
     """The steps from the process's first one, or all of them."""
-    return [step for step in steps if step <= first.get(process, steps[0]) * (1 + 1e-9)]
+    return list(spice.Steps(steps, first.get(process)))
 
 
 def ref_fall(slot):

@@ -26,8 +26,7 @@ FIRST_STEP = {("tt", -40.0): 2.5e-12, ("ff", -40.0): 2.5e-12}
 
 def first_steps(corner, temp):
     """The steps that a case runs at, from its first."""
-    first = FIRST_STEP.get((corner.process, float(temp)), MAX_STEPS[0])
-    return [step for step in MAX_STEPS if step <= first * (1 + 1e-9)]
+    return list(spice.Steps(MAX_STEPS, FIRST_STEP.get((corner.process, float(temp)))))
 
 
 def deck(corner, header, tmax, uic=False):
