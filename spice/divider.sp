@@ -28,25 +28,30 @@ Xz3 dz3p dz3n cp cn rp rn z3p z3n y3p y3n vdd vss hdffdual
 * Each p copy drives only PMOS gates and each n copy only NMOS gates, so a strike, which can only
 * raise a p copy or lower an n copy, only turns a load device off. The followers that hold a p copy
 * low and an n copy high are the devices such a strike fights: each carries three strike peaks.
-Xn0b n0 n0 n0bp n0bn vdd vss div_dec_inv
+* Even so a falling strike's peak (42 uA at ss) pulls an n copy from 0.650 to 0.407 V against
+* its follower (.op at ss), and at ss that slowed the load cycle's pull-downs by a ring edge. So
+* each decode that a next-state gate's NMOS takes has a second n copy with its own follower, and
+* that NMOS a twin on it: a strike reaches one copy, and the other device alone is as strong as
+* the one device was unstruck.
+Xn0b n0 n0 n0bp n0bn n0bn2 vdd vss div_dec_inv2
 Xn1b n1 n1 n1bp n1bn vdd vss div_dec_inv
-Xn1 n1bp n1bn n1p n1n vdd vss div_dec_inv
+Xn1 n1bp n1bn n1p n1n n1n2 vdd vss div_dec_inv2
 Xn2b n2 n2 n2bp n2bn vdd vss div_dec_inv
-Xn2 n2bp n2bn n2p n2n vdd vss div_dec_inv
+Xn2 n2bp n2bn n2p n2n n2n2 vdd vss div_dec_inv2
 Xn3b n3 n3 n3bp n3bn vdd vss div_dec_inv
-Xn3 n3bp n3bn n3p n3n vdd vss div_dec_inv
-Xs2 n0 n1 s2p s2n vdd vss div_dec_nor2
-Xs3 n0 n1 n2 s3p s3n vdd vss div_dec_nor3
+Xn3 n3bp n3bn n3p n3n n3n2 vdd vss div_dec_inv2
+Xs2 n0 n1 s2p s2n s2n2 vdd vss div_dec_nor2
+Xs3 n0 n1 n2 s3p s3n s3n2 vdd vss div_dec_nor3
 
 * next state from both flop phases and the borrows
 * The counter's gates and flops use slvt devices of 4 to 6 fins: at ss with doubled wires they
 * switch about a quarter faster than lvt, which the 180 ps cycle needs.
-Xg0 q0p q0n ubp ubn n0bp n0bn e0p e0n vdd vss div_g0
-Xg1 q1p q1n q0p q0n b1p b1n b0p b0n tcp tcn n1p n1n n1bn e1p e1n vdd vss div_g1
-Xg2 q2p q2n y2p y2n b2p b2n z2p z2n tcp tcn n2p n2n n2bn e2p e2n vdd vss div_g1
-Xg3 q3p q3n y3p y3n b3p b3n z3p z3n tcp tcn n3p n3n n3bn e3p e3n vdd vss div_g1
-Xgz2 b1p b1n q0p q0n ubp ubn ucp ucn s2p s2n ez2p ez2n vdd vss div_gz2
-Xgz3 b2p b2n b1p b1n q0p q0n ubp ubn ucp ucn s3p s3n ez3p ez3n vdd vss div_gz3
+Xg0 q0p q0n ubp ubn n0bp n0bn n0bn2 e0p e0n vdd vss div_g0
+Xg1 q1p q1n q0p q0n b1p b1n b0p b0n tcp tcn n1p n1n n1n2 n1bn e1p e1n vdd vss div_g1
+Xg2 q2p q2n y2p y2n b2p b2n z2p z2n tcp tcn n2p n2n n2n2 n2bn e2p e2n vdd vss div_g1
+Xg3 q3p q3n y3p y3n b3p b3n z3p z3n tcp tcn n3p n3n n3n2 n3bn e3p e3n vdd vss div_g1
+Xgz2 b1p b1n q0p q0n ubp ubn ucp ucn s2p s2n s2n2 ez2p ez2n vdd vss div_gz2
+Xgz3 b2p b2n b1p b1n q0p q0n ubp ubn ucp ucn s3p s3n s3n2 ez3p ez3n vdd vss div_gz3
 
 * lookahead: state 0010 now means tc next cycle, in both terminal-count flops
 Xgt q3p q3n q2p q2n b1p b1n q0p q0n etp etn vdd vss div_nor4
@@ -97,7 +102,7 @@ Cw_yn yn vss {cwire}
 .ends div_clkbuf
 
 * div_g0: y = not(a (b + s)), split-output
-.subckt div_g0 ap an bp bn sp sn yp yn vdd vss
+.subckt div_g0 ap an bp bn sp sn sn2 yp yn vdd vss
 Npa yp ap vdd vdd pmos_slvt nfin=4 l=21n    $ alone
 Npb x1 bp vdd vdd pmos_slvt nfin=4 l=21n    $ series pair
 Nps yp sp x1 vdd pmos_slvt nfin=4 l=21n     $ series pair, static
@@ -105,6 +110,7 @@ Npd yp yn vss vdd pmos_slvt nfin=3 l=21n    $ pull-down follows yn
 Nna yn an x2 vss nmos_slvt nfin=5 l=21n     $ stack of two, 5 fins
 Nnb x2 bn vss vss nmos_slvt nfin=5 l=21n    $ parallel pair
 Nns x2 sn vss vss nmos_slvt nfin=5 l=21n    $ parallel pair, static
+Nns2 x2 sn2 vss vss nmos_slvt nfin=5 l=21n  $ twin on the decode's second n copy
 Nnu yn yp vdd vss nmos_slvt nfin=3 l=21n    $ pull-up follows yp
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
@@ -114,7 +120,7 @@ Cw_x2 x2 vss {cwire}
 
 * div_g1: y = not(q1 q0 + b1 b0 + t s), split-output
 * Bits 2 and 3 use it as y = not(q z' + b z + t s) with their registered borrow z.
-.subckt div_g1 q1p q1n q0p q0n b1p b1n b0p b0n tp tn sp sn sbn yp yn vdd vss
+.subckt div_g1 q1p q1n q0p q0n b1p b1n b0p b0n tp tn sp sn sn2 sbn yp yn vdd vss
 * yp side: (q1|q0)(b1|b0)(t|s)
 Npq1 x1 q1p vdd vdd pmos_slvt nfin=5 l=21n   $ stack of three groups, 5 fins
 Npq0 x1 q0p vdd vdd pmos_slvt nfin=5 l=21n
@@ -130,6 +136,7 @@ Nnb1 yn b1n x4 vss nmos_slvt nfin=4 l=21n
 Nnb0 x4 b0n vss vss nmos_slvt nfin=4 l=21n
 Nnt yn tn x5 vss nmos_slvt nfin=4 l=21n
 Nns x5 sn vss vss nmos_slvt nfin=4 l=21n
+Nns2 x5 sn2 vss vss nmos_slvt nfin=4 l=21n  $ twin on the decode's second n copy
 * Hold x5 high from the decode's complement while the bit of N is 0. Left floating, x5 leaked to
 * ground, and when tc rose it took yn's charge; at ss a falling strike there in the load cycle
 * took the rest, and the bit loaded a 1.
@@ -145,7 +152,7 @@ Cw_x5 x5 vss {cwire}
 .ends div_g1
 
 * div_gz2: y = not(a b c + t s), split-output
-.subckt div_gz2 ap an bp bn cp cn tp tn sp sn yp yn vdd vss
+.subckt div_gz2 ap an bp bn cp cn tp tn sp sn sn2 yp yn vdd vss
 Npa x1 ap vdd vdd pmos_slvt nfin=5 l=21n    $ two groups in series, 5 fins
 Npb x1 bp vdd vdd pmos_slvt nfin=5 l=21n
 Npc x1 cp vdd vdd pmos_slvt nfin=5 l=21n
@@ -157,6 +164,7 @@ Nnb x2 bn x3 vss nmos_slvt nfin=5 l=21n
 Nnc x3 cn vss vss nmos_slvt nfin=5 l=21n
 Nnt yn tn x4 vss nmos_slvt nfin=4 l=21n
 Nns x4 sn vss vss nmos_slvt nfin=4 l=21n
+Nns2 x4 sn2 vss vss nmos_slvt nfin=4 l=21n  $ twin on the decode's second n copy
 Nnu yn yp vdd vss nmos_slvt nfin=3 l=21n    $ pull-up follows yp
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
@@ -167,7 +175,7 @@ Cw_x4 x4 vss {cwire}
 .ends div_gz2
 
 * div_gz3: y = not(a b c d + t s), split-output
-.subckt div_gz3 ap an bp bn cp cn dp dn tp tn sp sn yp yn vdd vss
+.subckt div_gz3 ap an bp bn cp cn dp dn tp tn sp sn sn2 yp yn vdd vss
 Npa x1 ap vdd vdd pmos_slvt nfin=5 l=21n    $ two groups in series, 5 fins
 Npb x1 bp vdd vdd pmos_slvt nfin=5 l=21n
 Npc x1 cp vdd vdd pmos_slvt nfin=5 l=21n
@@ -181,6 +189,7 @@ Nnc x3 cn x5 vss nmos_slvt nfin=6 l=21n
 Nnd x5 dn vss vss nmos_slvt nfin=6 l=21n
 Nnt yn tn x4 vss nmos_slvt nfin=4 l=21n
 Nns x4 sn vss vss nmos_slvt nfin=4 l=21n
+Nns2 x4 sn2 vss vss nmos_slvt nfin=4 l=21n  $ twin on the decode's second n copy
 Nnu yn yp vdd vss nmos_slvt nfin=3 l=21n    $ pull-up follows yp
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
@@ -223,21 +232,38 @@ Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 .ends div_dec_inv
 
+* div_dec_inv2: div_dec_inv with a second n copy for a next-state gate's twin NMOS
+.subckt div_dec_inv2 ap an yp yn yn2 vdd vss
+Nmp yp ap vdd vdd pmos_slvt nfin=8 l=21n    $ 172 uA, above the follower's 131
+Nmpd yp yn vss vdd pmos_slvt nfin=21 l=21n  $ holds yp low: 131 uA, three strike peaks
+Nmn yn an vss vss nmos_slvt nfin=6 l=21n    $ 173 uA, above the follower's 127
+Nmnu yn yp vdd vss nmos_slvt nfin=16 l=21n  $ holds yn high: 127 uA, three strike peaks
+Nmn2 yn2 an vss vss nmos_slvt nfin=6 l=21n  $ second n copy, as yn
+Nmnu2 yn2 yp vdd vss nmos_slvt nfin=16 l=21n
+Cw_yp yp vss {cwire}
+Cw_yn yn vss {cwire}
+Cw_yn2 yn2 vss {cwire}
+.ends div_dec_inv2
+
 * div_dec_nor2: split-output 2-input NOR for the static decodes
-.subckt div_dec_nor2 a b yp yn vdd vss
+.subckt div_dec_nor2 a b yp yn yn2 vdd vss
 Npa x a vdd vdd pmos_slvt nfin=16 l=21n     $ stack of two, 189 uA
 Npb yp b x vdd pmos_slvt nfin=16 l=21n
 Npd yp yn vss vdd pmos_slvt nfin=21 l=21n   $ holds yp low: 131 uA
 Nna yn a vss vss nmos_slvt nfin=6 l=21n     $ 173 uA each
 Nnb yn b vss vss nmos_slvt nfin=6 l=21n
 Nnu yn yp vdd vss nmos_slvt nfin=16 l=21n   $ holds yn high: 127 uA
+Nna2 yn2 a vss vss nmos_slvt nfin=6 l=21n   $ second n copy, as yn
+Nnb2 yn2 b vss vss nmos_slvt nfin=6 l=21n
+Nnu2 yn2 yp vdd vss nmos_slvt nfin=16 l=21n
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
+Cw_yn2 yn2 vss {cwire}
 Cw_x x vss {cwire}
 .ends div_dec_nor2
 
 * div_dec_nor3: split-output 3-input NOR for the static decodes
-.subckt div_dec_nor3 a b c yp yn vdd vss
+.subckt div_dec_nor3 a b c yp yn yn2 vdd vss
 Npa x1 a vdd vdd pmos_slvt nfin=22 l=21n    $ stack of three, 178 uA
 Npb x2 b x1 vdd pmos_slvt nfin=22 l=21n
 Npc yp c x2 vdd pmos_slvt nfin=22 l=21n
@@ -246,8 +272,13 @@ Nna yn a vss vss nmos_slvt nfin=6 l=21n     $ 173 uA each
 Nnb yn b vss vss nmos_slvt nfin=6 l=21n
 Nnc yn c vss vss nmos_slvt nfin=6 l=21n
 Nnu yn yp vdd vss nmos_slvt nfin=16 l=21n   $ holds yn high: 127 uA
+Nna2 yn2 a vss vss nmos_slvt nfin=6 l=21n   $ second n copy, as yn
+Nnb2 yn2 b vss vss nmos_slvt nfin=6 l=21n
+Nnc2 yn2 c vss vss nmos_slvt nfin=6 l=21n
+Nnu2 yn2 yp vdd vss nmos_slvt nfin=16 l=21n
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
+Cw_yn2 yn2 vss {cwire}
 Cw_x1 x1 vss {cwire}
 Cw_x2 x2 vss {cwire}
 .ends div_dec_nor3

@@ -167,12 +167,15 @@ def test_power_up_crossings_are_dropped():
 # Static decodes of N as split pairs
 
 DECODES = ["n0b", "n1b", "n1", "n2b", "n2", "n3b", "n3", "s2", "s3"]
+# decodes with a second n copy for a twin NMOS
+SECOND_COPIES = ["n0b", "n1", "n2", "n3", "s2", "s3"]
 
 
 def gate_kinds(text, top="divider", path="xdiv"):
     """{net: set of 'pmos' and 'nmos'} of the gates on each net inside `top`, flattened.
 
-    The follower inside a split pair, whose gate is one copy and whose drain is the other, is left out.
+    The follower inside a split pair, whose gate is one copy and whose drain is the other, is left out,
+    as is a second n copy's follower, whose gate is the p copy.
     """
     from wtr import nodes
     cells = nodes.subcircuits(text)
@@ -186,6 +189,8 @@ def gate_kinds(text, top="divider", path="xdiv"):
             drain, gate = (names.get(w, f"{prefix}.{w}") for w in words[1:3])
             kind = "pmos" if "pmos" in words[5] else "nmos"
             if drain[:-1] == gate[:-1] and {drain[-1], gate[-1]} == {"p", "n"}:
+                continue
+            if drain.endswith("n2") and gate == drain[:-2] + "p":
                 continue
             found.setdefault(gate, set()).add(kind)
         for instance, connected, child in cell.instances:
@@ -205,6 +210,10 @@ def test_each_decode_copy_drives_one_kind_of_gate_and_takes_strikes_one_way():
         assert gates[f"xdiv.{decode}n"] == {"nmos"}, decode
         assert struck[f"xdiv.{decode}p"] == ("rise",), decode
         assert struck[f"xdiv.{decode}n"] == ("fall",), decode
+    # the second n copies, for the next-state gates' twin NMOS, follow the same rule
+    for decode in SECOND_COPIES:
+        assert gates[f"xdiv.{decode}n2"] == {"nmos"}, decode
+        assert struck[f"xdiv.{decode}n2"] == ("fall",), decode
     # the pins reach only the first stage of each decode
     for pin in ("n0", "n1", "n2", "n3"):
         assert pin not in struck
