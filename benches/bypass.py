@@ -220,6 +220,7 @@ def run_part(corner, header, code, share, start, slots, stopped, name):
 
 
 def main():
+    spice.give_way()  # the loop bench's runs first
     corner = spice.Corner.from_environment()
     header = spice.header(corner)
     folder = spice.workdir("bypass")

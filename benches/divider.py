@@ -232,6 +232,7 @@ def setup_time(corner, folder, rising):
 
 
 def main():
+    spice.give_way()  # the loop bench's runs first
     corner = spice.Corner.from_environment(default="ss_0v665_125C")
     folder = spice.workdir("divider")
     started, start_cpu = time.time(), spice.simulator_cpu()

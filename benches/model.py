@@ -255,6 +255,7 @@ def model_runs(params, path, folder):
 
 
 def main():
+    spice.give_way()  # the loop bench's runs first
     corner = spice.Corner.from_environment()
     folder = spice.workdir("model")
     pieces = Pieces()

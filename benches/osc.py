@@ -407,6 +407,7 @@ def overlap_pct(freq, low, high):
 
 
 def main():
+    spice.give_way()  # the loop bench's runs first
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep", action="store_true",
                         help="add the control sweep 0.30..0.70 vdd of codes 0, 7 and 15 (tuning plot)")

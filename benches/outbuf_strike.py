@@ -233,6 +233,7 @@ def report(records):
 
 
 def main():
+    spice.give_way()  # the loop bench's runs first
     parser = argparse.ArgumentParser(description="strikes on the outbuf alone, by node class")
     parser.add_argument("--every", action="store_true", help="strike every outbuf node polarity")
     parser.add_argument("--list", default=str(WORST_LIST), help="the struck node polarities")

@@ -120,6 +120,7 @@ def search(corner, code, point, seed, first, slope=sp.SLOPE):
 
 
 def main():
+    spice.give_way()  # the loop bench's runs first
     corner = spice.Corner.from_environment()
     band = LOCK_BAND[corner.process]
     code = icp_for(band, band)

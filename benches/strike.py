@@ -274,6 +274,7 @@ def report(prefix, records, missed):
 
 
 def main():
+    spice.give_way()  # the loop bench's runs first
     parser = argparse.ArgumentParser(description="listed strikes on the open-loop rings, outbuf and divider")
     parser.add_argument("--groups", default="ring,divider",
                         help="comma-separated strike groups: ring, divider, outbuf")

@@ -130,6 +130,7 @@ SIGNOFF_FIGURES = ("twin_cycles", "twin_skew_ps", "twin_f_ghz", "twin_sync_after
 
 
 def main():
+    spice.give_way()  # the loop bench's runs first
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--case", nargs=2, metavar=("CORNER", "TEMP"), help="one case instead of all four")
     args = parser.parse_args()

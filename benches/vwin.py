@@ -240,6 +240,7 @@ def run_seed(corner, header, cells, seed, steps=MAX_STEPS):
 
 
 def main():
+    spice.give_way()  # the loop bench's runs first
     corner = spice.Corner.from_environment()
     header = spice.header(corner)
     cells = spice.cells(["bias", "vwin"])

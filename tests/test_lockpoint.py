@@ -94,6 +94,7 @@ def test_control_passes_a_missing_frequency_on():
 
 class Corner:
     vdd = 0.7
+    process = "tt"
 
 
 @pytest.fixture
@@ -102,8 +103,9 @@ def deck(monkeypatch):
     state = {"running": 0, "peak": 0, "folders": []}
     lock = threading.Lock()
 
-    def osc_frequency(corner, folder, band_a, band_b, va, vb):
+    def osc_frequency(corner, folder, band_a, band_b, va, vb, steps=None):
         with lock:
+            state.setdefault("steps", set()).add(steps)
             state["running"] += 1
             state["peak"] = max(state["peak"], state["running"])
             state["folders"].append(Path(folder).name)
@@ -143,3 +145,17 @@ def test_control_starts_side_by_side_with_the_same_result(deck, capsys, tmp_path
     assert deck["peak"] == 2
     assert abs(alone[1] - 4.0e9) < 2e6
     assert deck["folders"][:3] == ["ctl0", "ctl1", "ctl2"]
+
+
+def test_the_deck_starts_at_2p5_ps_at_ff_only():
+    assert lockpoint.deck_steps(spice.Corner.named("ff_0v735_m40C")) == (2.5e-12, 1.5e-12)
+    assert lockpoint.deck_steps(spice.Corner.named("tt_0v70_25C")) == decks.MAX_STEPS
+    assert lockpoint.deck_steps(spice.Corner.named("ss_0v665_125C")) == decks.MAX_STEPS
+
+
+def test_band_and_control_runs_take_the_corner_steps(deck, tmp_path):
+    class Fast(Corner):
+        process = "ff"
+    lockpoint.find_band(Fast, tmp_path, 4.0e9)
+    lockpoint.find_control(Fast, tmp_path, 5)
+    assert deck["steps"] == {(2.5e-12, 1.5e-12)}

@@ -11,6 +11,17 @@ BANDS = 16
 CONTROL_TRIES = 6
 CONTROL_TOLERANCE = 2e6
 
+# At ff -40 C the oscillator deck's 4 ps step collapsed on every band and control that the loop
+# and strike benches ran in the clean-clone run of commit 619a3e3, each then rerun at 2.5 ps, so
+# ff starts there.
+FIRST_STEP = {"ff": 2.5e-12}
+
+
+def deck_steps(corner):
+    """The oscillator deck's steps at this corner, from its first, for each run to try in turn."""
+    first = FIRST_STEP.get(corner.process, decks.MAX_STEPS[0])
+    return tuple(step for step in decks.MAX_STEPS if step <= first * (1 + 1e-9))
+
 
 def say(text):
     print(f"# {text}", flush=True)
@@ -58,7 +69,8 @@ def find_band(corner, folder, f_out=F_OUT):
 
     def frequency(code):
         if code not in seen:
-            seen[code] = decks.osc_frequency(corner, folder / f"band{code:02d}", code, code, mid, mid)
+            seen[code] = decks.osc_frequency(corner, folder / f"band{code:02d}", code, code, mid, mid,
+                                             steps=deck_steps(corner))
             say(f"band {code:2d} at mid window: {seen[code] / 1e9:.3f} GHz")
         return seen[code]
 
@@ -69,7 +81,7 @@ def find_band(corner, folder, f_out=F_OUT):
 def find_control(corner, folder, band, f_out=F_OUT, workers=1):
     """Control voltage (both controls equal) for f_out on the oscillator deck, and its frequency."""
     def frequency(k, v):
-        return decks.osc_frequency(corner, folder / f"ctl{k}", band, band, v, v)
+        return decks.osc_frequency(corner, folder / f"ctl{k}", band, band, v, v, steps=deck_steps(corner))
 
     start = (0.45 * corner.vdd, 0.55 * corner.vdd)
     limits = (0.2 * corner.vdd, 0.8 * corner.vdd)

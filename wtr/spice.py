@@ -155,6 +155,18 @@ def simulator_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+# The loop bench is the sign-off run's longest chain: its jobs get a slot behind fifteen others,
+# and at ff its runs follow one another for about an hour. Every other bench lowers its own CPU
+# priority, which its simulators inherit, so that the loop's runs take a core whenever they have
+# work and the others fill the rest. No run's figures depend on it.
+GIVE_WAY_NICE = 10
+
+
+def give_way():
+    """Lower this bench's CPU priority, and its later simulators', by GIVE_WAY_NICE. Returns the new niceness."""
+    return os.nice(GIVE_WAY_NICE)
+
+
 def print_cpu(started=0.0):
     """Print the bench's ngspice CPU time as a figure, in minutes since `started` (seconds)."""
     print(f"cpu_min = {(simulator_cpu() - started) / 60:.2f}", flush=True)
