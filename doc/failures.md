@@ -424,6 +424,17 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   a strike on o1p does not drive. The flip-flop's o2, o3 and o4 holders (8 fins on the p copies,
   3 on the n copies) and the floating series nodes x4 of div_gz2 and div_gz3 and x2 of div_g0 are
   below three strike peaks as well.
+- **Decode n copies sag under a strike (fixed for n0b and s3; x5 open).** In the clean-clone run
+  of commit 619a3e3 falling strikes on xdiv.n0bn and xdiv.s3n at 0.75 of the reference cycle each
+  lost one edge at ss. A follower holds an n copy only a threshold below the rail, and a strike's
+  peak (42 uA at ss) pulls it from 0.650 to 0.407 V (.op at ss), so the next-state NMOS that it
+  drives loses most of its drive in the load cycle. Fix (commit 95be4ee): each decode that a
+  next-state NMOS takes has a second n copy with its own follower, and that NMOS a twin on it, so
+  a strike reaches one copy and the other device alone is as strong as the one was unstruck.
+  divider_count is unchanged (108.6 ps at tt, 130.2 ps at ss). The divider strikes alone at ss then
+  lose 5 edges elsewhere: xdiv.xg3.x5 falling 0.03 of the cycle after the reference edge gives a
+  period of 20, since in the load cycle tc joins x5 to the gate's yn, which only the 5-fin follower
+  of the gate on the worst path holds, and xdiv.xf0.o3p rising at 0.97 loses one.
 - **A strike on divp alone is no edge for the PFD.** The sweep first ranked divp rising worst: the
   strike lifts divp above 0.6 V, but the PFD takes divp and divn as a pair and DN stays off until the
   real edge. The strike bench counts an edge at the pair only once both have crossed.
@@ -476,6 +487,13 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   a worker with one lead-in, and KLU (commit 83f5722), about 218 simulated ns; and the outbuf's row
   on a deck of its own (below). The bench is now in the sign-off run at 35 to 55 CPU minutes a
   corner under load, still above the 25 budgeted.
+- **The loop's chain waits for a core.** In the clean-clone run of commit 619a3e3 the loop's ff
+  job got its slot about 20 minutes in, behind the osc, model, pfdcp and strike jobs, and then took
+  65 minutes for 53 CPU minutes: its runs follow one another, and each waited its turn beside the
+  other benches' workers. It ended last, with the machine nearly idle for its last 20 minutes. Fix
+  (commit d5877c9): every other bench lowers its CPU priority by 10 at its start, so the loop's
+  runs take a core whenever they have work and the others fill the rest. No figure depends on it;
+  its effect on the run's time is measured by the next clean-clone run.
 - **Strike and loop benches resist a larger step.** To cut their CPU, the strike deck was run at a
   5 ps step (50 steps a ring cycle): at tt the period before the strikes moved by 0.15 % and the run
   stopped with "Timestep too small" at band_a0 on a div_tap edge, and at ff every step from 4 ps up
