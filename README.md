@@ -154,9 +154,12 @@ divider's static decodes of N are split pairs held by three strike peaks, and it
 steering and clear nodes hold against a strike at tt and ff. At ss the flip-flop's qb output is
 now held by three strike peaks (commit 6fc3ad6) and the next-state gates' series node x5 is held
 high while its bit of N is 0 (commit 6da6e5d), which took the ss count from 40 edges to 2: falling
-strikes on xdiv.n0bn and xdiv.s3n at 0.75 of the reference cycle each add or lose one edge, and a
-run of the divider strikes alone found xdiv.xf3.o1n falling loading bit 3 wrong. strike_edges
-stays in `signoff/pending` with its six attempts. The outbuf's select flip-flops, ring-enable latch, gates and mux are held by three
+strikes on xdiv.n0bn and xdiv.s3n at 0.75 of the reference cycle each added or lost one edge. Each
+decode that a next-state NMOS takes now has a second n copy with a twin NMOS on it (commit
+95be4ee), and on the divider strikes alone at ss (strike bench, `--groups divider`, schematic)
+n0bn and s3n lose no edge; that run lost 5 edges elsewhere, 4 of them from xdiv.xg3.x5 falling
+just after the reference edge, in the load cycle. strike_edges stays in `signoff/pending` with its
+eight attempts. The outbuf's select flip-flops, ring-enable latch, gates and mux are held by three
 strike peaks, and no outbuf strike loses a clk_out or div_tap edge; on the outbuf before that
 mend the same bench lost 70 clk_out edges at tt. Every PFD pair struck at each of its four
 instants finds strikes that set the reference or divider flip-flop again for most of a cycle
@@ -327,7 +330,10 @@ macro runs (30.1 against 40.2 CPU minutes at tt, but lock_wander moved by 0.24 p
 the strike deck (the step collapsed at tt and at ff), a 6 ps step on the osc bench at 125 C
 (0.25 % in frequency) and wider strike spacing on the PFD strike deck (`doc/failures.md`). The
 PFD, pump-node and bias strikes (`make pfd-strike`) take 36 to 44 CPU minutes a corner on top of
-the model bench.
+the model bench. Since commit d5877c9 every bench but the loop lowers its CPU priority at its
+start, so that the loop's runs, the run's longest chain, no longer wait beside the other benches'
+workers, and the oscillator deck starts at 2.5 ps at ff; the table above is from before that
+change.
 
 ## Layout and logic
 

@@ -87,7 +87,9 @@ terminal count and the borrows into bits 2 and 3 are registered one cycle early,
 is one gate and its buffer behind a flip-flop (thesis, III-F). q0 and the terminal count are
 stored inverted, so the clear leaves the terminal state and the first period after div_rst is N.
 The split pair drives the PFD, and a CMOS merge whose every device carries at least 148 uA at ss,
-three times a strike's 42 uA peak, drives div_clk for the logic.
+three times a strike's 42 uA peak, drives div_clk for the logic. The static decodes of N are split
+pairs, and each that a next-state NMOS takes has a second n copy driving a twin of that NMOS, so a
+strike on one copy leaves the gate its full drive.
 
 **Window comparators.** Four clocked comparators compare both controls against vhi_ref and
 vlo_ref. Each input pair is 16 units of 4 fins a side and each latch pair 8 units, and each
@@ -139,7 +141,7 @@ from that step alone on the parameter files of the clean-clone run of commit a30
 | output phase moved by a 10 fC strike on a bias node (model from the added charge) | 2.8 ps | 3.6 ps | 1.4 ps | make pfd-strike |
 | clk_out cycles to recover after a listed strike, largest ring-strike period change | 0, 0.72 % | 0, 1.13 % | 0, 0.39 % | strike |
 | clk_out cycles to recover, clk_out and div_tap edges lost, after an outbuf strike | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | outbuf_strike |
-| divider edges lost or added after the listed strikes | 0 | 2 | 0 | strike, limit 0, not met at ss |
+| divider edges lost or added after the listed strikes | 0 | 2 | 0 | strike (commit 619a3e3, before the decodes' second n copies), limit 0, not met at ss |
 | cold lock, band search included (model with the logic) | 2.62 us | 2.62 us | 2.62 us | model |
 | static phase error, worst of 10 seeds over the window | 83.8 ps | 60.4 ps | 85.2 ps | pfdcp |
 | reset-loop on-time, UP / DN | 67.6 / 74.1 ps | 78.6 / 86.2 ps | 54.4 / 60.0 ps | pfdcp |
