@@ -11,14 +11,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tb import harness  # noqa: E402
+from wtr import spice  # noqa: E402
 
 
-def reset_test(folder):
-    """Unknown output bits of wtr_ctrl after rst_n is released."""
+def reset_test(folder, rtl=harness.RTL):
+    """Unknown output bits and register bits read over APB of wtr_ctrl after rst_n is released."""
     folder.mkdir(parents=True, exist_ok=True)
     harness.icarus_table(folder / "include")
     image = folder / "reset_test.vvp"
-    sources = [harness.RTL / name for name in harness.SOURCES] + [ROOT / "tb" / "wtr_reset_test.sv"]
+    sources = [Path(rtl) / name for name in harness.SOURCES] + [ROOT / "tb" / "wtr_reset_test.sv"]
     subprocess.run(["iverilog", "-g2012", "-Wno-sensitivity-entire-vector", "-o", str(image),
                     "-I", str(folder / "include"), *map(str, sources)], check=True)
     output = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True).stdout
@@ -31,7 +32,9 @@ def reset_test(folder):
 
 def main(cases):
     folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/wtr_logic")) / "logic"
+    spice.give_way()  # the loop bench's runs first
     started = time.time()
+    start_cpu = spice.simulator_cpu()
 
     print("reset test (Icarus)", flush=True)
     unknowns = reset_test(folder / "reset")
@@ -48,6 +51,7 @@ def main(cases):
     print(f"reset_unknowns = {unknowns}")
     print(f"failures = {failures}")
     print(f"cases = {count}")
+    spice.print_cpu(start_cpu)
 
 
 if __name__ == "__main__":

@@ -35,8 +35,7 @@ module wtr_ctrl
     output logic        cal_fail
 );
 
-    logic [1:0]  reset_sync;
-    logic        reset_n;
+    logic [2:0]  reset_n;
 
     logic [3:0]  edges;
     logic        detector_lock;
@@ -52,6 +51,9 @@ module wtr_ctrl
     logic [3:0]  hold_b;
     logic        restart;
     logic        ndiv_written;
+    logic        band_written;
+    logic        lost_slips;
+    logic        loop_clear;
 
     logic [3:0]  state;
     logic [1:0]  cal_end;
@@ -79,16 +81,17 @@ module wtr_ctrl
     logic [63:0] table_bits;
     logic        cal_fail_next;
 
-    // reset: asserted at once, released on clk_ref
-    wtr_tmr #(.WIDTH(2)) reset_reg (.clk(clk_ref), .rst_n, .d({reset_sync[0], 1'b1}), .q(reset_sync));
-    assign reset_n = reset_sync[1];
+    // Reset each copy through its own synchroniser, so that an upset on one clears one copy only.
+    for (genvar i = 0; i < 3; i++) begin : reset_sync
+        wtr_reset_sync synchroniser (.clk(clk_ref), .rst_n, .reset_n(reset_n[i]));
+    end
 
     wtr_div_count div_count (.clk_ref, .rst_n(reset_n), .div_clk, .edges);
 
     wtr_lock lock_detector (
-        .clk_ref, .rst_n(reset_n), .active(loop_active),
+        .clk_ref, .rst_n(reset_n), .active(loop_active), .clear(loop_clear),
         .running(vco_en && bias_en && !div_rst), .edges,
-        .lock(detector_lock), .lost, .slip, .missing, .error);
+        .lock(detector_lock), .lost, .lost_slips, .slip, .missing, .error);
 
     wtr_drift drift (
         .clk_ref, .rst_n(reset_n), .enable(drift_enable), .lock(detector_lock),
@@ -97,16 +100,19 @@ module wtr_ctrl
 
     wtr_regs registers (
         .clk_ref, .rst_n(reset_n), .paddr, .psel, .penable, .pwrite, .pwdata, .prdata, .pready,
-        .pslverr, .state, .lock(detector_lock), .lost, .slip, .cal_end, .band_a, .band_b, .icp,
-        .window_high, .window_low, .at_end, .table_bits, .last_count, .error, .enable, .mode,
-        .ndiv, .hold_a, .hold_b, .restart, .ndiv_written, .lol);
+        .pslverr, .state, .lock(detector_lock), .lost, .slip, .cal_end, .band_a, .band_b,
+        .band_a_next, .band_b_next, .icp, .window_high, .window_low, .at_end, .table_bits,
+        .last_count, .error, .enable, .mode, .ndiv, .hold_a, .hold_b, .restart, .ndiv_written,
+        .band_written, .lol);
 
     wtr_sequencer sequencer (
-        .clk_ref, .rst_n(reset_n), .enable, .mode, .restart, .ndiv_written, .hold_a, .hold_b,
-        .edges, .lock(detector_lock), .lost, .missing, .step_faster, .step_slower, .follow,
+        .clk_ref, .rst_n(reset_n), .enable, .mode, .restart, .ndiv_written, .band_written, .hold_a,
+        .hold_b, .edges, .lock(detector_lock), .lost, .lost_slips, .missing, .step_faster,
+        .step_slower, .follow,
         .bias_en, .vco_en, .pre, .pfd_en, .div_rst, .bypass, .band_a, .band_b,
         .bias_en_next, .vco_en_next, .pre_next, .pfd_en_next, .div_rst_next, .bypass_next,
-        .band_a_next, .band_b_next, .state, .cal_end, .last_count, .loop_active, .drift_enable);
+        .band_a_next, .band_b_next, .state, .cal_end, .last_count, .loop_active, .loop_clear,
+        .drift_enable);
 
     wtr_icp pump_table (.band_a(band_a_next), .band_b(band_b_next), .icp(icp_next), .table_bits);
 

@@ -3,7 +3,7 @@ module wtr_div_count
     import wtr_pkg::*;
 (
     input  logic       clk_ref,
-    input  logic       rst_n,
+    input  logic [2:0] rst_n,
     input  logic       div_clk,
     output logic [3:0] edges
 );

@@ -3,7 +3,7 @@ module wtr_drift
     import wtr_pkg::*;
 (
     input  logic       clk_ref,
-    input  logic       rst_n,
+    input  logic [2:0] rst_n,
     input  logic       enable,
     input  logic       lock,
     input  logic [3:0] band_a,
@@ -70,7 +70,7 @@ module wtr_drift
         outside_next = outside;
         outside_high_next = outside_high;
         pending_next = pending;
-        follow_cycles_next = follow_cycles;
+        follow_cycles_next = 7'd0;
         holdoff_next = holdoff == 8'd0 ? 8'd0 : holdoff - 8'd1;
         reverse_next = reverse == 13'd0 ? 13'd0 : reverse - 13'd1;
         last_faster_next = last_faster;
@@ -79,22 +79,18 @@ module wtr_drift
         step_slower = 1'b0;
         follow = 1'b0;
 
-        // drop a pending follow once a search has set the twins equal
+        // A follow ends only when the twins are equal, whether band_b followed or a search set both;
+        // a follow lost to a loss of lock stays pending.
         if (pending && band_a == band_b) pending_next = 1'b0;
 
         if (!enable) begin
             outside_next = 3'd0;
-            follow_cycles_next = 7'd0;
-        end else if (pending) begin
-            // step band_b once lock has held two windows
-            if (!lock) begin
-                follow_cycles_next = 7'd0;
-            end else if (follow_cycles == 7'(FOLLOW_WINDOWS * WINDOW_CYCLES - 1)) begin
+        end else if (pending || band_a != band_b) begin
+            // step band_b once lock has held two windows, before band_a moves again
+            if (lock && follow_cycles == 7'(FOLLOW_WINDOWS * WINDOW_CYCLES - 1)) begin
                 follow = 1'b1;
-                pending_next = 1'b0;
-                follow_cycles_next = 7'd0;
                 holdoff_next = 8'(HOLDOFF_CYCLES);
-            end else begin
+            end else if (lock) begin
                 follow_cycles_next = follow_cycles + 7'd1;
             end
         end else if (sample && holdoff == 8'd0) begin

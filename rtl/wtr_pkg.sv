@@ -49,6 +49,8 @@ package wtr_pkg;
     localparam int WINDOW_CYCLES  = 32;
     localparam int LOCK_WINDOWS   = 4;
     localparam int MISSING_CYCLES = 16;
+    localparam int SLIP_WINDOWS   = 16;
+    localparam int PROVEN_CYCLES  = 1024;
 
     // drift tracking
     localparam int VWIN_PERIOD     = 16;

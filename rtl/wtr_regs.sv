@@ -3,7 +3,7 @@ module wtr_regs
     import wtr_pkg::*;
 (
     input  logic        clk_ref,
-    input  logic        rst_n,
+    input  logic [2:0]  rst_n,
 
     input  logic [5:0]  paddr,
     input  logic        psel,
@@ -21,6 +21,8 @@ module wtr_regs
     input  logic [1:0]  cal_end,
     input  logic [3:0]  band_a,
     input  logic [3:0]  band_b,
+    input  logic [3:0]  band_a_next,
+    input  logic [3:0]  band_b_next,
     input  logic [3:0]  icp,
     input  logic        window_high,
     input  logic        window_low,
@@ -36,6 +38,7 @@ module wtr_regs
     output logic [3:0]  hold_b,
     output logic        restart,
     output logic        ndiv_written,
+    output logic        band_written,
     output logic        lol
 );
 
@@ -68,6 +71,7 @@ module wtr_regs
     logic [4:0] code_gap;
     logic       write_control;
     logic       write_band;
+    logic       hold_codes;
 
     wtr_tmr #(.WIDTH(3)) control_reg (.clk(clk_ref), .rst_n, .d(control_next), .q(control));
     wtr_tmr #(.WIDTH(5), .RESET(5'd16)) ndiv_reg (.clk(clk_ref), .rst_n, .d(ndiv_next), .q(ndiv));
@@ -125,13 +129,21 @@ module wtr_regs
     // register updates
     assign write_control = access && pwrite && write_ok && paddr == ADDR_CTRL;
     assign write_band = access && pwrite && write_ok && paddr == ADDR_BAND;
+    assign band_written = write_band;
     assign ndiv_written = access && pwrite && write_ok && paddr == ADDR_NDIV;
     assign restart = write_control && pwdata[3];
     assign clear = write_control && pwdata[4];
 
     assign control_next = write_control ? pwdata[2:0] : control;
     assign ndiv_next = ndiv_written ? pwdata[4:0] : ndiv;
-    assign hold_next = write_band ? pwdata[7:0] : {hold_b, hold_a};
+    // Entering band-hold with the loop closed keeps the present codes; from reset or a search,
+    // band-hold takes BAND as the host wrote it.
+    assign hold_codes = write_control && pwdata[2:1] == MODE_BAND_HOLD && mode != MODE_BAND_HOLD
+                        && (state == STATE_ACQUIRE || state == STATE_LOCKED);
+
+    assign hold_next = write_band ? pwdata[7:0]
+                     : hold_codes ? {band_b_next, band_a_next}
+                     : {hold_b, hold_a};
 
     // sticky loss of lock and slip count
     always_comb begin

@@ -3,18 +3,20 @@ module wtr_sequencer
     import wtr_pkg::*;
 (
     input  logic        clk_ref,
-    input  logic        rst_n,
+    input  logic [2:0]  rst_n,
 
     input  logic        enable,
     input  logic [1:0]  mode,
     input  logic        restart,
     input  logic        ndiv_written,
+    input  logic        band_written,
     input  logic [3:0]  hold_a,
     input  logic [3:0]  hold_b,
 
     input  logic [3:0]  edges,
     input  logic        lock,
     input  logic        lost,
+    input  logic        lost_slips,
     input  logic        missing,
     input  logic        step_faster,
     input  logic        step_slower,
@@ -42,10 +44,11 @@ module wtr_sequencer
     output logic [1:0]  cal_end,
     output logic [11:0] last_count,
     output logic        loop_active,
+    output logic        loop_clear,
     output logic        drift_enable
 );
 
-    logic [8:0] timer;
+    logic [9:0] timer;
     logic [2:0] step;
     logic [3:0] code;
     logic [7:0] total;
@@ -53,9 +56,10 @@ module wtr_sequencer
     logic [7:0] trial_total;
     logic       second_attempt;
     logic       restarted;
+    logic       recode;
 
     logic [3:0] state_next;
-    logic [8:0] timer_next;
+    logic [9:0] timer_next;
     logic [2:0] step_next;
     logic [3:0] code_next;
     logic [7:0] total_next;
@@ -63,6 +67,7 @@ module wtr_sequencer
     logic [7:0] trial_total_next;
     logic       second_attempt_next;
     logic       restarted_next;
+    logic       recode_next;
     logic [1:0] cal_end_next;
     logic [11:0] last_count_next;
 
@@ -75,20 +80,22 @@ module wtr_sequencer
     logic       handover;
 
     wtr_tmr #(.WIDTH(4), .RESET(STATE_RESET)) state_reg (.clk(clk_ref), .rst_n, .d(state_next), .q(state));
-    wtr_tmr #(.WIDTH(9)) timer_reg (.clk(clk_ref), .rst_n, .d(timer_next), .q(timer));
+    wtr_tmr #(.WIDTH(10)) timer_reg (.clk(clk_ref), .rst_n, .d(timer_next), .q(timer));
     wtr_tmr #(.WIDTH(3)) step_reg (.clk(clk_ref), .rst_n, .d(step_next), .q(step));
     wtr_tmr #(.WIDTH(4)) code_reg (.clk(clk_ref), .rst_n, .d(code_next), .q(code));
     wtr_tmr #(.WIDTH(8)) total_reg (.clk(clk_ref), .rst_n, .d(total_next), .q(total));
     wtr_tmr #(.WIDTH(4)) trial_reg (.clk(clk_ref), .rst_n, .d(trial_next), .q(trial));
     wtr_tmr #(.WIDTH(8)) trial_total_reg (.clk(clk_ref), .rst_n, .d(trial_total_next), .q(trial_total));
-    wtr_tmr #(.WIDTH(2)) attempt_reg (
-        .clk(clk_ref), .rst_n, .d({second_attempt_next, restarted_next}), .q({second_attempt, restarted}));
+    wtr_tmr #(.WIDTH(3)) attempt_reg (
+        .clk(clk_ref), .rst_n, .d({second_attempt_next, restarted_next, recode_next}),
+        .q({second_attempt, restarted, recode}));
     wtr_tmr #(.WIDTH(2)) end_reg (.clk(clk_ref), .rst_n, .d(cal_end_next), .q(cal_end));
     wtr_tmr #(.WIDTH(12)) count_reg (.clk(clk_ref), .rst_n, .d(last_count_next), .q(last_count));
 
     assign band_hold = mode == MODE_BAND_HOLD;
     assign loop_active = state == STATE_ACQUIRE || state == STATE_LOCKED;
     assign drift_enable = state == STATE_LOCKED && mode == MODE_NORMAL;
+    assign loop_clear = loop_active && state_next != STATE_ACQUIRE && state_next != STATE_LOCKED;
 
     // count of the step now ending, saturated
     assign step_total = total + 8'(edges) < total ? 8'hFF : total + 8'(edges);
@@ -104,7 +111,7 @@ module wtr_sequencer
     // state transitions
     always_comb begin
         state_next = state;
-        timer_next = timer == 9'h1FF ? timer : timer + 9'd1;
+        timer_next = timer == 10'h3FF ? timer : timer + 10'd1;
         step_next = step;
         code_next = code;
         total_next = total;
@@ -112,6 +119,7 @@ module wtr_sequencer
         trial_total_next = trial_total;
         second_attempt_next = second_attempt;
         restarted_next = restarted;
+        recode_next = 1'b0;
         cal_end_next = cal_end;
         last_count_next = last_count;
         band_a_next = band_a;
@@ -132,10 +140,15 @@ module wtr_sequencer
             second_attempt_next = 1'b0;
             restarted_next = 1'b0;
             cal_end_next = END_NONE;
+        end else if (band_hold && band_written && loop_active) begin
+            // Open the loop on the old codes, with bypass up, and change them after the handover.
+            state_next = STATE_CLOSE;
+            timer_next = '0;
+            recode_next = 1'b1;
         end else begin
             case (state)
                 STATE_BIAS:
-                    if (timer == 9'(BIAS_CYCLES - 1)) begin
+                    if (timer == 10'(BIAS_CYCLES - 1)) begin
                         timer_next = '0;
                         if (band_hold) begin
                             state_next = STATE_CLOSE;
@@ -150,11 +163,11 @@ module wtr_sequencer
                     end
 
                 STATE_SEARCH: begin
-                    if (timer >= 9'(SETTLE_CYCLES)) total_next = step_total;
+                    if (timer >= 10'(SETTLE_CYCLES)) total_next = step_total;
                     if (missing) begin
                         state_next = restarted ? STATE_CAL_FAIL : STATE_RESTART;
                         timer_next = '0;
-                    end else if (timer == 9'(SETTLE_CYCLES + COUNT_CYCLES - 1)) begin
+                    end else if (timer == 10'(SETTLE_CYCLES + COUNT_CYCLES - 1)) begin
                         timer_next = '0;
                         total_next = '0;
                         step_next = step + 3'd1;
@@ -191,7 +204,10 @@ module wtr_sequencer
                 end
 
                 STATE_CLOSE:
-                    if (timer == 9'(CLOSE_CYCLES - 1)) begin
+                    if (recode) begin
+                        recode_next = timer != 10'(HANDOVER_CYCLES - 1);
+                        if (!recode_next) timer_next = '0;
+                    end else if (timer == 10'(CLOSE_CYCLES - 1)) begin
                         state_next = STATE_ACQUIRE;
                         timer_next = '0;
                     end
@@ -202,16 +218,25 @@ module wtr_sequencer
                         timer_next = '0;
                     end else if (lock) begin
                         state_next = STATE_LOCKED;
-                        second_attempt_next = 1'b0;
                         restarted_next = 1'b0;
-                    end else if (timer == 9'(ACQUIRE_CYCLES - 1)) begin
+                        timer_next = '0;
+                    end else if (timer == 10'(ACQUIRE_CYCLES - 1)) begin
                         state_next = second_attempt ? STATE_CAL_FAIL : STATE_BIAS;
                         second_attempt_next = 1'b1;
                         timer_next = '0;
                     end
 
-                STATE_LOCKED:
-                    if (lost) begin
+                STATE_LOCKED: begin
+                    // an attempt succeeds once lock has held 32 windows
+                    if (timer == 10'(PROVEN_CYCLES - 1)) second_attempt_next = 1'b0;
+
+                    if (lost_slips) begin
+                        // A frequency error: these codes cannot hold the target, so the lock counts
+                        // as a failed attempt and the next is a new search, or CAL_FAIL.
+                        state_next = second_attempt ? STATE_CAL_FAIL : STATE_BIAS;
+                        second_attempt_next = 1'b1;
+                        timer_next = '0;
+                    end else if (lost) begin
                         // re-acquire on the same codes, or restart a stopped ring
                         state_next = missing ? STATE_RESTART : STATE_ACQUIRE;
                         timer_next = '0;
@@ -222,9 +247,10 @@ module wtr_sequencer
                     end else if (follow) begin
                         band_b_next = band_a;
                     end
+                end
 
                 STATE_RESTART:
-                    if (timer == 9'(RESTART_CYCLES - 1)) begin
+                    if (timer == 10'(RESTART_CYCLES - 1)) begin
                         state_next = STATE_BIAS;
                         restarted_next = 1'b1;
                         timer_next = '0;
@@ -234,15 +260,15 @@ module wtr_sequencer
             endcase
         end
 
-        // band-hold takes its codes from BAND
-        if (band_hold) begin
+        // band-hold takes its codes from BAND, once a handover is over
+        if (band_hold && !recode_next) begin
             band_a_next = hold_a;
             band_b_next = hold_b;
         end
     end
 
     // macro controls
-    assign handover = timer_next < 9'(HANDOVER_CYCLES) && !missing;
+    assign handover = timer_next < 10'(HANDOVER_CYCLES) && !missing;
 
     always_comb begin
         bias_en_next = 1'b1;

@@ -5,7 +5,7 @@ module wtr_tmr #(
     parameter bit FALLING = 1'b0
 ) (
     input  logic             clk,
-    input  logic             rst_n,
+    input  logic [2:0]       rst_n,
     input  logic [WIDTH-1:0] d,
     output logic [WIDTH-1:0] q
 );
@@ -16,28 +16,28 @@ module wtr_tmr #(
 
     // Keep each copy, since the three flip-flops share their input and would otherwise be merged.
     if (FALLING) begin : falling
-        (* keep *) always_ff @(negedge clk or negedge rst_n)
-            if (!rst_n) copy_a <= RESET;
+        (* keep *) always_ff @(negedge clk or negedge rst_n[0])
+            if (!rst_n[0]) copy_a <= RESET;
             else copy_a <= d;
 
-        (* keep *) always_ff @(negedge clk or negedge rst_n)
-            if (!rst_n) copy_b <= RESET;
+        (* keep *) always_ff @(negedge clk or negedge rst_n[1])
+            if (!rst_n[1]) copy_b <= RESET;
             else copy_b <= d;
 
-        (* keep *) always_ff @(negedge clk or negedge rst_n)
-            if (!rst_n) copy_c <= RESET;
+        (* keep *) always_ff @(negedge clk or negedge rst_n[2])
+            if (!rst_n[2]) copy_c <= RESET;
             else copy_c <= d;
     end else begin : rising
-        (* keep *) always_ff @(posedge clk or negedge rst_n)
-            if (!rst_n) copy_a <= RESET;
+        (* keep *) always_ff @(posedge clk or negedge rst_n[0])
+            if (!rst_n[0]) copy_a <= RESET;
             else copy_a <= d;
 
-        (* keep *) always_ff @(posedge clk or negedge rst_n)
-            if (!rst_n) copy_b <= RESET;
+        (* keep *) always_ff @(posedge clk or negedge rst_n[1])
+            if (!rst_n[1]) copy_b <= RESET;
             else copy_b <= d;
 
-        (* keep *) always_ff @(posedge clk or negedge rst_n)
-            if (!rst_n) copy_c <= RESET;
+        (* keep *) always_ff @(posedge clk or negedge rst_n[2])
+            if (!rst_n[2]) copy_c <= RESET;
             else copy_c <= d;
     end
 

@@ -13,8 +13,8 @@ from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
-SOURCES = ["wtr_pkg.sv", "wtr_voter.sv", "wtr_tmr.sv", "wtr_div_count.sv", "wtr_lock.sv",
-           "wtr_drift.sv", "wtr_regs.sv", "wtr_icp.sv", "wtr_sequencer.sv", "wtr_ctrl.sv"]
+SOURCES = ["wtr_pkg.sv", "wtr_voter.sv", "wtr_tmr.sv", "wtr_reset_sync.sv", "wtr_div_count.sv",
+           "wtr_lock.sv", "wtr_drift.sv", "wtr_regs.sv", "wtr_icp.sv", "wtr_sequencer.sv", "wtr_ctrl.sv"]
 BENCH_TOP = ROOT / "tb" / "wtr_bench.sv"
 TYPICAL = ROOT / "tests" / "cases" / "typical_tt.json"
 
@@ -38,6 +38,14 @@ def _package_states():
     if not found:
         raise RuntimeError("no sequencer states found in rtl/wtr_pkg.sv")
     return {int(code): name for name, code in found}
+
+
+def package_value(name):
+    """One whole-number localparam of rtl/wtr_pkg.sv."""
+    found = re.findall(rf"localparam int {name}\s*=\s*(\d+);", (RTL / "wtr_pkg.sv").read_text())
+    if len(found) != 1:
+        raise RuntimeError(f"no single {name} in rtl/wtr_pkg.sv")
+    return int(found[0])
 
 
 STATES = _package_states()
@@ -135,6 +143,9 @@ class Bench:
         self.toggle = 0
         self.ramp = None
         self.search_periods = []
+        self.clk_out = []
+        self.free_period_s = None
+        self.free_edge_s = None
         self.reset_asserted = False
 
     @classmethod
@@ -186,7 +197,10 @@ class Bench:
                 start, duration, temp_from, temp_to = self.ramp
                 share = min(max((t - start) / duration, 0.0), 1.0)
                 self.macro.temp_c = temp_from + share * (temp_to - temp_from)
-            for edge in self.macro.run_until(t + period_s):
+            edges = self.macro.run_until(t + period_s)
+            if self.free_period_s is not None:
+                edges = self._free_edges(edges, t + period_s)
+            for edge in edges:
                 self.pending.append(self.macro_time_ps(edge))
             if self.pending:
                 self.edge_ready.set()
@@ -218,6 +232,21 @@ class Bench:
         if changed:
             self.macro.set_pins(**changed)
             self.applied.update(changed)
+
+    def free_running(self, factor):
+        """div_clk for the logic from a free-running source at factor times the reference, or the
+        divider's own edges again with None; the macro runs on, unaware."""
+        self.free_period_s = None if factor is None else PERIOD_PS * 1e-12 / factor
+        self.free_edge_s = None
+
+    def _free_edges(self, edges, until):
+        if self.free_edge_s is None:
+            self.free_edge_s = edges[0] if edges else until
+        free = []
+        while self.free_edge_s <= until:
+            free.append(self.free_edge_s)
+            self.free_edge_s += self.free_period_s
+        return free
 
     def logic_edge(self, t):
         """One extra div_clk pulse for the logic alone at macro time t, as a strike on its copy would give."""
@@ -265,9 +294,10 @@ class Bench:
             for name in ("band_a", "band_b"):
                 if pins[name] != previous[name] and state == "LOCKED":
                     self.events.append((t, f"{name} {previous[name]} -> {pins[name]}"))
+        ring = self.macro.f_ring_hz
+        period = PERIOD_PS * 1e-12 if pins["bypass"] else (1 / ring if ring > 0 else float("inf"))
+        self.clk_out.append((t, pins["bypass"], period))
         if state == "SEARCH":
-            ring = self.macro.f_ring_hz
-            period = PERIOD_PS * 1e-12 if pins["bypass"] else (1 / ring if ring > 0 else float("inf"))
             self.search_periods.append(period)
 
     def violate(self, t, text):
@@ -348,6 +378,13 @@ class Bench:
 
     def shortest_search_period(self):
         return min(self.search_periods) if self.search_periods else None
+
+    def clk_out_since(self, t):
+        """(shortest period, reference cycles on the ring) of clk_out from t on."""
+        seen = [(source, period) for when, source, period in self.clk_out if when >= t]
+        if not seen:
+            return None, 0
+        return min(period for _, period in seen), sum(1 for source, _ in seen if source == 0)
 
     def events_since(self, t):
         return [text for when, text in self.events if when >= t]

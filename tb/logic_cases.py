@@ -5,14 +5,19 @@ import math
 
 import cocotb
 from cocotb.handle import HierarchyObject
-from cocotb.triggers import FallingEdge, ReadOnly
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
+from model.oscillator import Oscillator
 from model.params import check
+from model.phase import COMPLIANCE_V
 from tb.harness import (BAND, COUNT, CTRL, ICPTAB, ICPTAB0, ICPTAB1, NDIV, PERIOD_PS, STATUS,
-                        TYPICAL, Bench, load, scaled)
+                        STATES, TYPICAL, Bench, load, package_value, scaled)
 
 REFERENCE_S = PERIOD_PS * 1e-12
 WINDOW_S = 32 * REFERENCE_S
+HANDOVER_CYCLES = package_value("HANDOVER_CYCLES")
+SLIP_WINDOWS = package_value("SLIP_WINDOWS")
+PROVEN_CYCLES = package_value("PROVEN_CYCLES")
 SEARCH_PERIODS = []
 
 
@@ -554,6 +559,301 @@ async def bad_writes(dut, checks):
     checks.expect(table == ICPTAB, f"ICPTAB reads {table}")
     checks.expect(not bench.pins["bias_en"] and bench.state() == "RESET", "a write started the macro")
     checks.note(f"{len(bad)} refused writes")
+    return bench
+
+
+# Frequency errors in lock
+
+def ring_period_s(n):
+    return 1 / (n * 250e6)
+
+
+async def div_clk_off(dut, checks, factor):
+    """div_clk from a free-running source factor times the reference, from lock until the loss."""
+    bench = await cold_lock(dut, checks, n=16)
+    await bench.wait(2 * WINDOW_S)
+    before = await bench.status()
+    start = bench.now_s()
+    bench.free_running(factor)
+    lost = await bench.until(lambda b: b.pins["lock"] == 0, (SLIP_WINDOWS + 8) * WINDOW_S)
+    windows = (bench.now_s() - start) / WINDOW_S
+    checks.expect(lost, f"lock held {windows:.0f} windows with div_clk {abs(factor - 1) * 100:.1f} % off")
+
+    # Expect the loss within the second slip: the first comes within one slip period.
+    slip_windows = 1 / abs(factor - 1) / 32
+    checks.expect(windows <= 2 * slip_windows + 2, f"lock lost after {windows:.1f} windows")
+    await bench.clocks(2)
+    status = await bench.status()
+    checks.expect(status["lol"] == 1, "sticky loss of lock not set")
+    checks.expect(bench.pins["bypass"] == 1, "clk_out left on the ring")
+    slips = (status["slips"] - before["slips"]) % 16
+    checks.expect(slips == 2, f"STATUS counts {slips} slips up to the loss")
+
+    # the divider's own edges again: a new lock
+    bench.free_running(None)
+    released = bench.now_s()
+    checks.expect(await bench.wait_lock(12e-6), "no lock once div_clk was whole again")
+    checks.expect(ring_on_target(bench, 16), "ring off target after the new lock")
+    checks.note(f"lock lost {windows:.1f} windows after the error began, {slips} slips, lock again "
+                f"{(bench.now_s() - released) * 1e6:.2f} us later through {bench.events_since(released)[:3]}")
+    return bench
+
+
+@case("div_clk 0.5 % fast in lock: two slips of one sign lose lock")
+async def div_clk_fast(dut, checks):
+    return await div_clk_off(dut, checks, 1.005)
+
+
+@case("div_clk 3 % slow in lock: two slips of one sign lose lock")
+async def div_clk_slow(dut, checks):
+    return await div_clk_off(dut, checks, 0.97)
+
+
+def rail_scale(params, code, n, short):
+    """Oscillator scale that leaves the target a share short of code's reach at the pump's rail."""
+    rail = params["vdd"] - COMPLIANCE_V
+    reach = Oscillator(params).f(rail, rail, code, code, 25.0)
+    return n * 250e6 * (1 - short) / reach
+
+
+JUST_BEYOND = rail_scale(PARAMS, 0, 16, 0.004)
+
+
+async def never_held(bench, checks, limit_s):
+    """Wait for CAL_FAIL; each LOCKED must end within the proving time."""
+    failed = await bench.until(lambda b: b.pins["cal_fail"] == 1, limit_s)
+    checks.expect(failed, f"no CAL_FAIL within {limit_s * 1e6:.0f} us, state {bench.state()}")
+    entered, longest, visits = None, 0.0, 0
+    for when, text in bench.events:
+        if text == "LOCKED":
+            entered, visits = when, visits + 1
+        elif entered is not None and text in STATES.values():
+            longest, entered = max(longest, when - entered), None
+    checks.expect(entered is None, "ended in LOCKED")
+    checks.expect(longest <= (PROVEN_CYCLES + 4) * REFERENCE_S,
+                  f"LOCKED held {longest * 1e6:.2f} us on a frequency error")
+    shortest, on_ring = bench.clk_out_since(0)
+    return visits, longest, on_ring
+
+
+@case(f"target just beyond code 0's reach at N = 16 (oscillator table x{JUST_BEYOND:.4f})")
+async def just_beyond_reach(dut, checks):
+    bench = await Bench.start(dut, scaled(JUST_BEYOND))
+    await bench.configure(n=16)
+    visits, longest, on_ring = await never_held(bench, checks, 14e-6)
+    status = await bench.status()
+    checks.expect(status["band_a"] == 0, f"CAL_FAIL at code {status['band_a']}")
+    checks.note(f"CAL_FAIL at {status['end']} after {(bench.now_s() - bench.release_s) * 1e6:.2f} us, "
+                f"LOCKED {visits} times, {on_ring} cycles on the ring")
+    return bench
+
+
+@case(f"band-hold at code 0, target just beyond its reach at N = 16 (oscillator table x{JUST_BEYOND:.4f})")
+async def just_beyond_reach_held(dut, checks):
+    bench = await Bench.start(dut, scaled(JUST_BEYOND))
+    await bench.configure(n=16, mode="band-hold", band=(0, 0))
+    visits, longest, on_ring = await never_held(bench, checks, 14e-6)
+    shortest, _ = bench.clk_out_since(0)
+    checks.note(f"CAL_FAIL after {(bench.now_s() - bench.release_s) * 1e6:.2f} us, LOCKED {visits} times "
+                f"for at most {longest * 1e6:.2f} us, {on_ring} cycles on the ring, shortest clk_out "
+                f"period {shortest * 1e12:.1f} ps against {ring_period_s(16) * 1e12:.1f} ps")
+    return bench
+
+
+# Band-hold and BAND in lock
+
+def clk_out_checked(bench, checks, since, n, what):
+    """clk_out's shortest period from since on, against N times the reference within 0.5 %."""
+    shortest, on_ring = bench.clk_out_since(since)
+    checks.expect(shortest is not None and shortest >= ring_period_s(n) * 0.995,
+                  f"clk_out period {shortest * 1e12:.1f} ps {what}")
+    return shortest, on_ring
+
+
+@case("band-hold entered in lock at N = 10 with BAND 2/2, unequal to the codes")
+async def band_hold_in_lock(dut, checks):
+    bench = await cold_lock(dut, checks, n=10)
+    codes = (bench.pins["band_a"], bench.pins["band_b"])
+    checks.expect(codes != (2, 2), f"locked on {codes}")
+    checks.expect(await bench.write(BAND, 2 | 2 << 4) == 0, "BAND write refused")
+    await bench.wait(2 * WINDOW_S)
+    checks.expect((bench.pins["band_a"], bench.pins["band_b"]) == codes,
+                  "a BAND write in normal mode moved the codes")
+    start = bench.now_s()
+    await bench.write(CTRL, 1 | 1 << 1)
+    await bench.wait(8 * WINDOW_S)
+    band, _ = await bench.read(BAND)
+    checks.expect((band & 0xF, band >> 4 & 0xF) == codes, f"BAND reads {band & 0xF}/{band >> 4 & 0xF}")
+    checks.expect((bench.pins["band_a"], bench.pins["band_b"]) == codes, "the codes moved")
+    checks.expect("lock lost" not in bench.events_since(start) and bench.pins["lock"] == 1, "lock lost")
+    shortest, on_ring = clk_out_checked(bench, checks, start, 10, "entering band-hold")
+    checks.note(f"codes {codes[0]}/{codes[1]} kept, shortest clk_out period {shortest * 1e12:.1f} ps over "
+                f"{on_ring} cycles on the ring")
+    return bench
+
+
+async def band_hold_lock(dut, checks, n, codes):
+    bench = await Bench.start(dut)
+    await bench.configure(n=n, mode="band-hold", band=codes)
+    checks.expect(await bench.wait_lock(10e-6), f"no lock in band-hold on {codes}")
+    await bench.wait_state("LOCKED", 2 * REFERENCE_S)
+    return bench
+
+
+async def write_band_in_lock(bench, checks, codes):
+    """BAND written in LOCKED: (time of the write's edge, cycle bypass rose, cycle the codes moved)."""
+    old = (bench.pins["band_a"], bench.pins["band_b"])
+    checks.expect(await bench.write(BAND, codes[0] | codes[1] << 4) == 0, "BAND write refused")
+    written = bench.clk_out[-1][0]
+    raised = bench.cycle if bench.pins["bypass"] else None
+    checks.expect(bench.pins["lock"] == 0 and bench.pins["bypass"] == 1,
+                  "lock held or bypass low after the write's edge")
+    checks.expect((bench.pins["band_a"], bench.pins["band_b"]) == old, "codes moved with bypass")
+    moved = await bench.until(lambda b: (b.pins["band_a"], b.pins["band_b"]) == codes, 2e-6)
+    checks.expect(moved, "the codes never moved")
+    if raised is not None and moved:
+        checks.expect(bench.cycle - raised >= HANDOVER_CYCLES,
+                      f"codes moved {bench.cycle - raised} cycles after bypass rose")
+    return written, raised, bench.cycle
+
+
+@case("BAND written in lock: band-hold at N = 10, 9/9 to 8/8 re-acquires on the new codes")
+async def band_write_reachable(dut, checks):
+    bench = await band_hold_lock(dut, checks, 10, (9, 9))
+    start, raised, moved = await write_band_in_lock(bench, checks, (8, 8))
+    relocked = await bench.wait_lock(10e-6)
+    checks.expect(relocked and ring_on_target(bench, 10), "no lock at N = 10 on 8/8")
+    states = bench.events_since(start)
+    checks.expect("CLOSE" in states and "SEARCH" not in states, f"sequence {states}")
+    await bench.wait(4 * WINDOW_S)
+    shortest, on_ring = clk_out_checked(bench, checks, start, 10, "through the BAND write")
+    first_ring = min((when for when, source, _ in bench.clk_out if when >= start and source == 0),
+                     default=None)
+    checks.expect(first_ring is not None, "clk_out did not return to the ring")
+    checks.note(f"codes moved {moved - raised if raised is not None else '?'} cycles after bypass rose, "
+                f"lock again {(first_ring - start) * 1e6 if first_ring else float('nan'):.2f} us after the "
+                f"write, shortest clk_out period {shortest * 1e12:.1f} ps")
+    return bench
+
+
+@case("BAND written in lock: band-hold at N = 10, 9/9 to 2/2 out of reach, clk_out stays on the reference")
+async def band_write_unreachable(dut, checks):
+    bench = await band_hold_lock(dut, checks, 10, (9, 9))
+    start, raised, moved = await write_band_in_lock(bench, checks, (2, 2))
+    failed = await bench.until(lambda b: b.pins["cal_fail"] == 1, 12e-6)
+    checks.expect(failed, f"no CAL_FAIL, state {bench.state()}")
+    shortest, on_ring = bench.clk_out_since(start)
+    checks.expect(on_ring == 0, f"clk_out on the ring for {on_ring} cycles after the write")
+    checks.expect(math.isclose(shortest, REFERENCE_S, rel_tol=1e-9),
+                  f"clk_out's shortest period {shortest * 1e12:.1f} ps")
+    checks.note(f"codes moved {moved - raised if raised is not None else '?'} cycles after bypass rose, "
+                f"CAL_FAIL {(bench.now_s() - start) * 1e6:.2f} us after the write, clk_out "
+                f"{shortest * 1e9:.3f} ns from the reference throughout")
+    return bench
+
+
+@case("BAND 2/2, NDIV 16, then enable in band-hold: lock at 4.0 GHz")
+async def band_hold_from_reset(dut, checks):
+    bench = await Bench.start(dut)
+    errors = await bench.write(BAND, 2 | 2 << 4)
+    errors += await bench.write(NDIV, 16)
+    errors += await bench.write(CTRL, 1 | 1 << 1)
+    checks.expect(errors == 0, "a write answered PSLVERR")
+    locked = await bench.wait_lock(10e-6)
+    checks.expect(locked and ring_on_target(bench, 16), f"no lock at 4.0 GHz, state {bench.state()}")
+    checks.expect((bench.pins["band_a"], bench.pins["band_b"]) == (2, 2),
+                  f"codes {bench.pins['band_a']}/{bench.pins['band_b']}")
+    checks.expect("SEARCH" not in bench.events_since(0), "band-hold ran a search")
+    checks.note(f"lock {(bench.now_s() - bench.release_s) * 1e6:.2f} us after rst_n, "
+                f"ring {bench.macro.f_ring_hz / 1e9:.4f} GHz")
+    return bench
+
+
+# Twin codes
+
+@case("drift from unequal codes: band-hold locked on 3/4 at N = 16, then normal mode")
+async def drift_from_unequal(dut, checks):
+    bench = await band_hold_lock(dut, checks, 16, (3, 4))
+    await bench.wait(2 * WINDOW_S)
+    start = bench.now_s()
+    await bench.write(CTRL, 1)
+    equal = await bench.until(lambda b: b.pins["band_a"] == b.pins["band_b"], 4e-6)
+    checks.expect(equal, "band_b never followed")
+    await bench.wait(6e-6)
+    moves = [text for when, text in bench.events if when >= start and text.startswith("band_")]
+    checks.expect(moves[:1] == ["band_b 4 -> 3"], f"moves {moves}")
+    codes = [3, 4]
+    for text in moves:
+        name, old, _, new = text.split()
+        if name == "band_a":
+            checks.expect(codes[0] == codes[1], f"band_a moved from {codes[0]}/{codes[1]}")
+            codes[0] = int(new)
+        else:
+            codes[1] = int(new)
+    checks.expect(bench.pins["lock"] == 1 and bench.pins["lol"] == 0, "lock lost")
+    checks.note(f"moves {', '.join(moves)}")
+    return bench
+
+
+@case("loss of lock in the follow cycle (twice the measured ring drift)")
+async def follow_cycle_loss(dut, checks):
+    bench = await cold_lock(dut, checks, n=16, params=stronger_drift(PARAMS, 2))
+    bench.ramp = (bench.now_s(), 4e-6, 25.0, 125.0)
+    drift = dut.dut.drift
+    stepped = await bench.until(lambda b: b.pins["band_a"] != b.pins["band_b"], 8e-6)
+    checks.expect(stepped, "no drift step")
+    codes = (bench.pins["band_a"], bench.pins["band_b"])
+
+    # two extra div_clk pulses timed so that the count error reaches two as follow rises
+    while True:
+        await RisingEdge(dut.clk_ref)
+        await ReadOnly()
+        if int(drift.follow_cycles.value) == 62:
+            break
+    await Timer(700, "ps")
+    for _ in range(2):
+        bench.toggle ^= 1
+        dut.div_request.value = bench.toggle
+        await Timer(700, "ps")
+    together = False
+    for _ in range(3):
+        await FallingEdge(dut.clk_ref)
+        await ReadOnly()
+        together |= int(drift.follow.value) == 1 and int(dut.dut.lock_detector.lost.value) == 1
+    checks.expect(together, "loss of lock and follow fell in different cycles")
+    await bench.clocks(2)
+    checks.expect((bench.pins["band_a"], bench.pins["band_b"]) == codes and bench.pins["lock"] == 0,
+                  f"codes {bench.pins['band_a']}/{bench.pins['band_b']} and lock {bench.pins['lock']}")
+    checks.expect(int(drift.pending.value) == 1, "follow no longer pending")
+
+    # lock returns on the same codes, then band_b follows before band_a moves
+    lost = bench.now_s()
+    followed = await bench.until(lambda b: b.pins["band_b"] == b.pins["band_a"], 6e-6)
+    checks.expect(followed and bench.pins["lock"] == 1, "band_b never followed after the loss")
+    moves = [text for when, text in bench.events if when >= lost and text.startswith("band_")]
+    checks.expect(moves[:1] == [f"band_b {codes[1]} -> {codes[0]}"], f"moves after the loss {moves}")
+    checks.note(f"codes {codes[0]}/{codes[1]} held through the loss, band_b followed "
+                f"{(bench.now_s() - lost) * 1e6:.2f} us after it")
+    return bench
+
+
+# Reset
+
+@case("a pulse on one copy's reset in LOCKED")
+async def reset_copy_pulse(dut, checks):
+    bench = await cold_lock(dut, checks, n=16)
+    shadow = bench.dut.with_shadow.shadow
+    await FallingEdge(dut.clk_ref)
+    shadow.reset_sync[1].synchroniser.stages.value = 0
+    await ReadOnly()
+    cleared = int(shadow.sequencer.state_reg.copy_b.value)
+    checks.expect(cleared == 0, f"copy b of the state register reads {cleared} in its reset")
+    await bench.wait(4 * WINDOW_S)
+    checks.expect(bench.state() == "LOCKED" and bench.pins["lock"] == 1, "lock lost")
+    state = shadow.sequencer.state_reg
+    copies = {int(state.copy_a.value), int(state.copy_b.value), int(state.copy_c.value)}
+    checks.expect(len(copies) == 1, f"state copies still differ: {copies}")
+    checks.note("copy b cleared for two cycles, outputs compared on both clock edges")
     return bench
 
 

@@ -11,8 +11,8 @@ import pytest
 from wtr.icptab import ICPTAB
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["wtr_pkg.sv", "wtr_voter.sv", "wtr_tmr.sv", "wtr_div_count.sv", "wtr_lock.sv",
-           "wtr_drift.sv", "wtr_regs.sv", "wtr_icp.sv", "wtr_sequencer.sv", "wtr_ctrl.sv"]
+SOURCES = ["wtr_pkg.sv", "wtr_voter.sv", "wtr_tmr.sv", "wtr_reset_sync.sv", "wtr_div_count.sv",
+           "wtr_lock.sv", "wtr_drift.sv", "wtr_regs.sv", "wtr_icp.sv", "wtr_sequencer.sv", "wtr_ctrl.sv"]
 MACRO_PINS = ["n", "band_a", "band_b", "icp", "bias_en", "vco_en", "pre", "pfd_en", "div_rst",
               "bypass", "vwin_clk"]
 READ_SLANG = "read_slang --keep-hierarchy " + " ".join(f"rtl/{name}" for name in SOURCES) + \
@@ -45,6 +45,21 @@ def flip_flops(module):
     return [cell for cell in module["cells"].values() if "dff" in cell["type"].lower()]
 
 
+def synchronisers(module):
+    """The reset synchronisers, one for each copy, which no voter follows."""
+    return [cell for name, cell in module["cells"].items()
+            if "dff" in cell["type"].lower() and re.search(r"reset_sync\[[0-2]\]\.synchroniser\.", name)]
+
+
+def test_three_reset_synchronisers(synthesised):
+    elaborated, _, _ = synthesised
+    found = synchronisers(elaborated["modules"]["wtr_ctrl"])
+    stages = [int(cell["parameters"]["WIDTH"], 2) for cell in found]
+    print(f"{len(found)} reset synchronisers of {stages} stages")
+    assert len(found) == 3
+    assert stages == [2, 2, 2]
+
+
 def test_no_latch(synthesised):
     _, netlist, log = synthesised
     cells = [cell["type"] for module in netlist["modules"].values() for cell in module["cells"].values()]
@@ -54,11 +69,12 @@ def test_no_latch(synthesised):
 
 def test_every_register_is_three_copies_after_synthesis(synthesised):
     elaborated, netlist, _ = synthesised
-    before = flip_flops(elaborated["modules"]["wtr_ctrl"])
+    resets = synchronisers(elaborated["modules"]["wtr_ctrl"])
+    before = [cell for cell in flip_flops(elaborated["modules"]["wtr_ctrl"]) if cell not in resets]
     copies = [name for name, cell in elaborated["modules"]["wtr_ctrl"]["cells"].items()
               if "dff" in cell["type"].lower() and re.search(r"copy_[abc]$", name)]
     assert before and len(copies) == len(before), "a flip-flop outside the triplicated registers"
-    bits = sum(int(cell["parameters"]["WIDTH"], 2) for cell in before)
+    bits = sum(int(cell["parameters"]["WIDTH"], 2) for cell in before + resets)
     after = flip_flops(netlist["modules"]["wtr_ctrl"])
 
     # A bit whose three copies all became constants (a table bit that is always 0) has no
@@ -75,7 +91,8 @@ def test_every_register_is_three_copies_after_synthesis(synthesised):
 
 def test_a_voter_for_every_register(synthesised):
     elaborated, netlist, _ = synthesised
-    registers = len(flip_flops(elaborated["modules"]["wtr_ctrl"])) // 3
+    module = elaborated["modules"]["wtr_ctrl"]
+    registers = (len(flip_flops(module)) - len(synchronisers(module))) // 3
     voters = [cell for cell in netlist["modules"]["wtr_ctrl"]["cells"].values()
               if cell["type"].startswith("wtr_voter")]
     print(f"{registers} triplicated registers, {len(voters)} voters after synthesis")
