@@ -18,6 +18,7 @@ WINDOW_S = 32 * REFERENCE_S
 HANDOVER_CYCLES = package_value("HANDOVER_CYCLES")
 SLIP_WINDOWS = package_value("SLIP_WINDOWS")
 PROVEN_CYCLES = package_value("PROVEN_CYCLES")
+FOLLOW_CYCLES = package_value("FOLLOW_WINDOWS") * package_value("WINDOW_CYCLES")
 SEARCH_PERIODS = []
 
 
@@ -632,7 +633,7 @@ async def never_held(bench, checks, limit_s):
     checks.expect(entered is None, "ended in LOCKED")
     checks.expect(longest <= (PROVEN_CYCLES + 4) * REFERENCE_S,
                   f"LOCKED held {longest * 1e6:.2f} us on a frequency error")
-    shortest, on_ring = bench.clk_out_since(0)
+    _, on_ring = bench.clk_out_since(0)
     return visits, longest, on_ring
 
 
@@ -804,11 +805,12 @@ async def follow_cycle_loss(dut, checks):
     checks.expect(stepped, "no drift step")
     codes = (bench.pins["band_a"], bench.pins["band_b"])
 
-    # two extra div_clk pulses timed so that the count error reaches two as follow rises
+    # Send two extra div_clk pulses so that the count error reaches two as follow rises: the
+    # pulses reach the count two cycles later, through the sampling flip-flop and the synchroniser.
     while True:
         await RisingEdge(dut.clk_ref)
         await ReadOnly()
-        if int(drift.follow_cycles.value) == 62:
+        if int(drift.follow_cycles.value) == FOLLOW_CYCLES - 2:
             break
     await Timer(700, "ps")
     for _ in range(2):
