@@ -32,7 +32,6 @@ def reset_test(folder, rtl=harness.RTL):
 
 def main(cases):
     folder = Path(os.environ.get("SIGNOFF_DIR", "/tmp/wtr_logic")) / "logic"
-    spice.give_way()  # the loop bench's runs first
     started = time.time()
     start_cpu = spice.simulator_cpu()
 
