@@ -58,7 +58,7 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | power | at most 13 mW at tt | 1.85 mW (1.36 at ss, 2.82 at ff) | loop bench, transistor run in lock | schematic |
 | model_agreement | at most 20 % | 13.3 / 10.5 / 11.2 % | loop bench, model against the settling run | model and schematic |
 | reference_spur (stretch) | at most -35 dBc | -75.5 / -65.9 / -56.6 dBc | loop bench, control ripple times the measured gain | schematic |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 23 cases | logic bench | RTL with the model |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 34 cases (`signoff sim ... logic` on commit 4d3706d) | logic bench | RTL with the model |
 | reset_unknowns | 0 | 0 | logic bench, Icarus | RTL |
 | twin_start (project) | 0 | 0 at every corner and temperature | twin bench | schematic |
 | divider_count (project) | 0 | 0 / 0 / 0 (worst path with setup 108.6 / 130.2 / 86.9 ps) | divider bench | schematic |
@@ -256,7 +256,7 @@ transistor instance draws its own threshold offset (`wtr/mismatch.py`, 15 mV sig
 | divider (`benches/divider.py`) | the divider clocked through the outbuf's tap with one 180 ps cycle in a burst, and the first period after div_rst, at every N from 10 to 16 | divider_count |
 | bypass (`benches/bypass.py`) | vco and outbuf: bypass raised with vco_en dropped at ten phases of the ring clock, and with the ring parked | bypass_pulse, bypass_handover |
 | vwin (`benches/vwin.py`) | bias ladder and comparators over 10 seeds, the controls 20 mV apart, each trip point found by bisection | vwin_offset |
-| logic (`benches/logic.py`) | cocotb on Icarus: 23 cases of wtr_ctrl closing the loop around the model with typical parameters (`tests/cases/typical_tt.json`), and the reset test | logic_bench, logic_cases, reset_unknowns |
+| logic (`benches/logic.py`) | cocotb on Icarus: 34 cases of wtr_ctrl closing the loop around the model with typical parameters (`tests/cases/typical_tt.json`), and the reset test | logic_bench, logic_cases, reset_unknowns |
 
 The loop bench uses the specification's two-run form, since a settle on transistors alone would
 take hours a corner. It finds the band whose mid-window frequency is nearest to 4.0 GHz and the

@@ -315,6 +315,32 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   inside the window, so the drift cases stepped no band once the typical file came from the model
   bench. They now take a ring whose temperature drift is twice the measured one, named in each
   case's title.
+- **Frequency errors below 1/32 kept lock.** A held count error of one was only counted as a slip
+  and the window restarted, so div_clk 0.5 % fast stayed LOCKED with eleven slips in 9 us. Fix
+  (commit dfdc035): a second slip of the same sign within 16 windows loses lock and counts as a
+  failed attempt, so the next step is a new search, or CAL_FAIL after the second attempt; an
+  attempt counts as good once lock has held 32 windows. The first build read the slip's sign after
+  the count had been cleared; it now reads it from the running sum. In band-hold at code 0 with a
+  target just beyond its reach (oscillator table x0.6598 at N = 16) the loop still enters LOCKED
+  twice, at most 2.56 us each, before CAL_FAIL: lock needs four clean windows, which a 0.4 %
+  error leaves, and band-hold has no search to rule the code out first. In normal mode the same
+  target ends in CAL_FAIL without LOCKED.
+- **One reset transient cleared every copy.** The voted reset net fed all three copies. Fix (commit
+  dfdc035): rst_n passes three synchronisers, one a copy, each kept through synthesis; the
+  synthesis test now expects exactly three two-stage synchronisers beside the triplicated
+  registers.
+- **Band-hold and BAND writes moved the ring in lock.** Entering band-hold in lock loaded the
+  host's BAND at once, and a BAND write in LOCKED returned to LOCKED on the old lock flag with the
+  ring on new codes. Fix (commit dfdc035): band-hold entered with the loop closed copies the present
+  codes into BAND, and a BAND write with the loop closed raises bypass, clears lock and the running
+  count, and goes through CLOSE with the PFD off, the codes changing after the handover. The first
+  cases timed clk_out from before the write and caught the ring's last cycles; they now start at
+  the write's clock edge.
+- **The reset test could not see 40 of the 69 bits it counted.** With psel low prdata read zero,
+  and the concatenation was zero-padded. Fix (commit dfdc035): the test reads every register over APB after
+  release and sizes each count by $bits; a copy of the RTL with the slip count left unreset reads
+  8 unknowns (`tests/test_reset_test.py`). The planted running-count fault was rebuilt around the
+  lock detector's new ports (commit bad051b) and is still caught.
 
 ## Model and its bench
 

@@ -44,7 +44,7 @@ for band-hold), then set `enable` in CTRL.
 | 5 | lol | 0 | sticky loss of lock |
 | 6 | cal_fail | 0 | calibration failed |
 | 8:7 | end | 0 | end that failed: 1 code 0 (target above the fastest band), 2 code 15 (target below the slowest), 0 neither |
-| 12:9 | slips | 0 | held count errors of one in lock, saturating at 15 |
+| 12:9 | slips | 0 | held count errors of one in lock, saturating at 15; a second slip of the same sign within 16 windows is a loss of lock, counted as a failed attempt (a new search, or CAL_FAIL after the second) |
 | 16:13 | band_a | 8 | band code of ring A |
 | 20:17 | band_b | 8 | band code of ring B |
 | 24:21 | icp | 0 | pump current code |
@@ -58,6 +58,12 @@ for band-hold), then set `enable` in CTRL.
 |---|---|---|---|
 | 3:0 | band_a | 8 | code of ring A in band-hold |
 | 7:4 | band_b | 8 | code of ring B in band-hold; a pair more than one code apart is refused |
+
+Entering band-hold through CTRL while the loop is closed (ACQUIRE or LOCKED) copies the present
+codes into BAND, so the ring does not move. Entered from reset, from a search or from bypass,
+band-hold takes BAND as written. A BAND write in band-hold while the loop is closed raises bypass,
+clears lock and the running count in the same cycle, and goes through CLOSE with the PFD off; the
+codes change only after the handover to the reference, and the loop then re-acquires on them.
 
 ## ICPTAB0 (0x10) and ICPTAB1 (0x14)
 

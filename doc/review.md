@@ -52,11 +52,11 @@ are named here and do not exist yet unless the status says so. Each of them stan
 
 | # | finding | fix in the design | test or run | status |
 |---|---|---|---|---|
-| DR-28 | no loss of lock on a frequency error below 1/32 | loss of lock on two slips of the same sign within 16 windows | logic bench cases "div_clk 0.5 % off in lock", "div_clk 3 % off in lock", "target just beyond an end code" | not built yet (later part; pending logic_repairs) |
-| DR-29 | one reset transient clears every copy | three reset synchronisers, one a copy | logic bench case "pulse on one copy's reset in LOCKED" | not built yet (later part; pending logic_repairs) |
-| DR-30 | band-hold entry or a BAND write in lock moves the ring with clk_out on it | copy the codes on entry with the loop closed; a BAND write in lock goes through bypass and CLOSE | logic bench cases "band-hold entered in lock with BAND unequal", "BAND written in lock" | not built yet (later part; pending logic_repairs) |
-| DR-31 | drift can leave the twin codes two apart | band_b follows before band_a moves again | logic bench cases "drift from unequal codes", "loss of lock in the follow cycle" | not built yet (later part; pending logic_repairs) |
-| DR-32 | the reset test cannot see 40 of its bits | read every register over APB after release | reset test with a copy of the RTL holding an unreset register | not built yet (later part; pending logic_repairs) |
+| DR-28 | no loss of lock on a frequency error below 1/32 | loss of lock on two slips of the same sign within 16 windows | logic bench cases "div_clk 0.5 % fast in lock", "div_clk 3 % slow in lock", "target just beyond code 0's reach", "band-hold at code 0, target just beyond its reach" | built (commit dfdc035; logic bench on commit 4d3706d): both div_clk cases lose lock after two slips and lock again through a new search; the target beyond code 0 ends in CAL_FAIL, never LOCKED, in normal mode; in band-hold at code 0 it enters LOCKED twice, at most 2.56 us each, before CAL_FAIL (extra case, `doc/failures.md`) |
+| DR-29 | one reset transient clears every copy | three reset synchronisers, one a copy | logic bench case "pulse on one copy's reset in LOCKED" | built (commit dfdc035; logic bench on commit 4d3706d): the pulse clears one copy for two cycles and moves no output |
+| DR-30 | band-hold entry or a BAND write in lock moves the ring with clk_out on it | copy the codes on entry with the loop closed; a BAND write in lock goes through bypass and CLOSE | logic bench cases "band-hold entered in lock with BAND unequal", "BAND written in lock" | built (commit dfdc035; logic bench on commit 4d3706d): codes kept on band-hold entry; clk_out's shortest period 400.0 ps through each case |
+| DR-31 | drift can leave the twin codes two apart | band_b follows before band_a moves again | logic bench cases "drift from unequal codes", "loss of lock in the follow cycle" | built (commit dfdc035; logic bench on commit 4d3706d): band_b moves first from 3/4; codes 1/2 held through the loss and band_b follows 0.84 us later |
+| DR-32 | the reset test cannot see 40 of its bits | read every register over APB after release | reset test with a copy of the RTL holding an unreset register | built (commit dfdc035; logic bench on commit 4d3706d): 61 output bits and 231 register bits read, 0 unknowns; `tests/test_reset_test.py` plants an unreset register in a copy, which reads 8 unknowns |
 | DR-33 | bandwidth judged only at the cold-lock control | loop analysis over every band and control in the window | model bench rows bandwidth_min, bandwidth_max, phase_margin over the window | not built yet (later part; pending loop_window) |
 | DR-34 | model_agreement compares the model with its own fit | compare the table model at the lock band | loop bench model_error_pct; a model test in which a 1.5 times gain error fails | not built yet (later part; pending model_compare) |
 | DR-35 | the filter fault moves a stored-file test, not a row | a circuit fault that moves a model row in the run | the fault's entry names the row | not built yet (later part; pending fault_model_row) |
@@ -68,7 +68,7 @@ are named here and do not exist yet unless the status says so. Each of them stan
 | DR-41 | the strike bench cannot join the sign-off run at its cost | quiet time at a large step in the PFD and settling decks, one operating point shared by the macro runs, codes stepped in one transient, KLU, strikes packed by their recovery; every bench but the loop at a lower CPU priority (commit d5877c9) | the README's bench timing table, from the clean-clone run | the strike and outbuf strike benches are in the run, the PFD strikes not (pending pfd_strike); the run's time against 60 minutes is in the README (pending ci_time while over) |
 | DR-42 | the compared model misses the ring's frequency offset | lock band's curve shifted to the macro's free-running frequency | loop bench model_error_pct and the printed offset | not built yet (later part; pending model_compare) |
 | DR-43 | the outbuf's row does not fit the strike deck | a deck of the outbuf alone, node classes modulo symmetry, instants of the clock that each serves | outbuf strike bench in the sign-off run, its time in the README | in the run at every corner |
-| DR-44 | a BAND write in LOCKED returns to LOCKED on the old lock flag | the write clears lock and goes through CLOSE with the PFD off | logic bench case "BAND written in lock" | not built yet (later part; pending logic_repairs) |
-| DR-45 | band-hold entry overwrites the host's BAND before a cold start | copy the codes only with the loop closed | logic bench case "BAND 2/2, NDIV 16, enable with band-hold" | not built yet (later part; pending logic_repairs) |
+| DR-44 | a BAND write in LOCKED returns to LOCKED on the old lock flag | the write clears lock and goes through CLOSE with the PFD off | logic bench case "BAND written in lock" | built (commit dfdc035; logic bench on commit 4d3706d): codes change 8 cycles after bypass rises; lock again 0.69 us after the write; clk_out stays on the reference for 2/2 out of reach until CAL_FAIL |
+| DR-45 | band-hold entry overwrites the host's BAND before a cold start | copy the codes only with the loop closed | logic bench case "BAND 2/2, NDIV 16, enable with band-hold" | built (commit dfdc035; logic bench on commit 4d3706d): locks 1.19 us after reset with the ring at 4.0002 GHz |
 | DR-46 | the model loses the first reference edge beyond its head start | the model starts before the earlier of the detector's reference and the first divider edge (commit 1cfa62f) | `tests/test_model_phase.py`, shifts of -2.7, +2.7, -15 and +15 ps; the test fails on the model before the mend | unit test passes; the loop bench at N = 10 and 13 not rerun |
 | DR-47 | the transistor run's drift row takes too few cycles | the drift over every cycle before the step | loop bench transistor_drift | not built yet (later part; pending model_compare) |
