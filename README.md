@@ -157,9 +157,9 @@ high while its bit of N is 0 (commit 6da6e5d), which took the ss count from 40 e
 strikes on xdiv.n0bn and xdiv.s3n at 0.75 of the reference cycle each added or lost one edge. Each
 decode that a next-state NMOS takes now has a second n copy with a twin NMOS on it (commit
 95be4ee), and on the divider strikes alone at ss (strike bench, `--groups divider`, schematic)
-n0bn and s3n lose no edge; that run lost 5 edges elsewhere, 4 of them from xdiv.xg3.x5 falling
-just after the reference edge, in the load cycle. strike_edges stays in `signoff/pending` with its
-eight attempts. The outbuf's select flip-flops, ring-enable latch, gates and mux are held by three
+n0bn and s3n lose no edge; that run lost 5 edges elsewhere, 4 of them in one period of 20 that
+bit 2's flip-flop nodes struck earlier in it are the likelier cause of (`doc/failures.md`).
+strike_edges stays in `signoff/pending` with its nine attempts. The outbuf's select flip-flops, ring-enable latch, gates and mux are held by three
 strike peaks, and no outbuf strike loses a clk_out or div_tap edge; on the outbuf before that
 mend the same bench lost 70 clk_out edges at tt. Every PFD pair struck at each of its four
 instants finds strikes that set the reference or divider flip-flop again for most of a cycle

@@ -458,9 +458,15 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   next-state NMOS takes has a second n copy with its own follower, and that NMOS a twin on it, so
   a strike reaches one copy and the other device alone is as strong as the one was unstruck.
   divider_count is unchanged (108.6 ps at tt, 130.2 ps at ss). The divider strikes alone at ss then
-  lose 5 edges elsewhere: xdiv.xg3.x5 falling 0.03 of the cycle after the reference edge gives a
-  period of 20, since in the load cycle tc joins x5 to the gate's yn, which only the 5-fin follower
-  of the gate on the worst path holds, and xdiv.xf0.o3p rising at 0.97 loses one.
+  lose 5 edges elsewhere: a period of 20 is charged to xdiv.xg3.x5 falling 0.03 of the cycle after
+  the reference edge, the last strike in it, and xdiv.xf0.o3p rising at 0.97 loses one.
+- **A period of 20 at ss, not from x5 (open).** With div_g1's static term moved next to yn, so
+  that x5 is cut off from yn while the bit of N is 0 and needs no holder, the divider strikes alone
+  at ss gave the same period of 20 from 29.5 ns, again charged to xdiv.xg3.x5 (divider_count met:
+  111.9 / 134.9 / 89.6 ps, 159.7 ps at ss with doubled wires; not applied). The strike bench
+  charges a wrong period to the last strike in it, and bit 2 (a count off by 4) was struck earlier
+  in the same period: xdiv.xf2.o4p rising at 1.00 of the cycle and xdiv.q2p rising at 0.25. Those
+  nodes, not x5, are the likelier cause; no run has yet struck them alone.
 - **A strike on divp alone is no edge for the PFD.** The sweep first ranked divp rising worst: the
   strike lifts divp above 0.6 V, but the PFD takes divp and divn as a pair and DN stays off until the
   real edge. The strike bench counts an edge at the pair only once both have crossed.
