@@ -6,7 +6,7 @@ Xclr rp rn kp kn vdd vss hdffdual_inv
 * clock steering: o2 low sets, o3 low clears
 Xn1 o4p o4n o2p o2n o1p o1n vdd vss hdffdual_nand2
 Xn2 o1p o1n cp cn kp kn o2p o2n vdd vss hdffdual_nand3
-Xn3 o2p o2n cp cn o4p o4n o3p o3n vdd vss hdffdual_nand3
+Xn3 o2p o2n cp cn o4p o4n o3p o3n vdd vss hdffdual_nand3h
 Xn4 o3p o3n dp dn kp kn o4p o4n vdd vss hdffdual_nand3
 
 * output latch, both phases out
@@ -60,6 +60,25 @@ Cw_yn yn vss {cwire}
 Cw_x1 x1 vss {cwire}
 Cw_x2 x2 vss {cwire}
 .ends hdffdual_nand3
+
+* hdffdual_nand3h: hdffdual_nand3 with o3p held low by three strike peaks, private to hdffdual
+* A rising strike on bit 0's o3p at ss, struck in both periods of 15 of the strike bench's ss
+* run, lifted it against its 8-fin follower and lost an edge; the pull-ups grow with the holder
+* so that they still win while yn is falling.
+.subckt hdffdual_nand3h ap an bp bn cp cn yp yn vdd vss
+Nmpa yp ap vdd vdd pmos_slvt nfin=8 l=21n  $ parallel pull-ups, 145 uA, above the holder's 128
+Nmpb yp bp vdd vdd pmos_slvt nfin=8 l=21n
+Nmpc yp cp vdd vdd pmos_slvt nfin=8 l=21n
+Nmpd yp yn vss vdd pmos_slvt nfin=22 l=21n  $ holds o3p low: 128 uA, three strike peaks
+Nmna yn an x1 vss nmos_slvt nfin=6 l=21n    $ stack of three, 6 fins
+Nmnb x1 bn x2 vss nmos_slvt nfin=6 l=21n
+Nmnc x2 cn vss vss nmos_slvt nfin=6 l=21n
+Nmnu yn yp vdd vss nmos_slvt nfin=3 l=21n  $ pull-up follows yp
+Cw_yp yp vss {cwire}
+Cw_yn yn vss {cwire}
+Cw_x1 x1 vss {cwire}
+Cw_x2 x2 vss {cwire}
+.ends hdffdual_nand3h
 
 * hdffdual_aoi: split-output y = not(a b + r), private to hdffdual
 .subckt hdffdual_aoi ap an bp bn rp rn yp yn vdd vss
