@@ -141,7 +141,7 @@ from that step alone on the parameter files of the clean-clone run of commit a30
 | output phase moved by a 10 fC strike on a bias node (model from the added charge) | 2.8 ps | 3.6 ps | 1.4 ps | make pfd-strike |
 | clk_out cycles to recover after a listed strike, largest ring-strike period change | 0, 0.72 % | 0, 1.13 % | 0, 0.39 % | strike |
 | clk_out cycles to recover, clk_out and div_tap edges lost, after an outbuf strike | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | outbuf_strike |
-| divider edges lost or added after the listed strikes | 0 | 2 | 0 | strike (commit 619a3e3, before the decodes' second n copies), limit 0, not met at ss |
+| divider edges lost or added after the listed strikes | 0 | 0 | 0 | strike (`signoff sim` at each corner on commit f87ba88), limit 0 |
 | cold lock, band search included (model with the logic) | 2.62 us | 2.62 us | 2.62 us | model |
 | static phase error, worst of 10 seeds over the window | 83.8 ps | 60.4 ps | 85.2 ps | pfdcp |
 | reset-loop on-time, UP / DN | 67.6 / 74.1 ps | 78.6 / 86.2 ps | 54.4 / 60.0 ps | pfdcp |

@@ -87,6 +87,37 @@ at div_clk, then by the cycles until right, then by the disturbance.
 
 ## Results
 
+### tt_0v70_25C on commit 95be4ee (stopped during the lone reruns)
+
+Run: `make divider-sweep CORNER=tt_0v70_25C WORKERS=4` on commit 95be4ee (schematic): the decodes
+as split pairs with second n copies, the o1p follower, the qbp and x5 holders, and o3p still held
+by 8 fins (its 22-fin holder came after, in commit f87ba88). The lock point is band 2 at 0.3268 V
+(3.9997 GHz), and the divider period in the strike deck is 4005.1 ps. The deck has 299 struck
+nets, 310 node-polarity pairs and 1550 strikes. All 13 screening runs finished (about 32 minutes
+each with four side by side) and charged 242 strikes to wrong periods. 48 of those were rerun
+alone before the sweep was stopped, after 8550 s, to free the machine; for the last hour it ran
+at the lowest CPU priority beside other benches. 1356 strikes have figures, 194 charged strikes
+have none yet.
+
+Rerun alone, six pairs miscount, all falling strikes on flip-flop nodes:
+
+| node | polarity | instant | lost / added at divp | lost / added at div_clk | cycles until right |
+|---|---|---|---|---|---|
+| `xdiv.xf0.o1n` | fall | 2 | 11 / 0 | 11 / 0 | 2 |
+| `xdiv.xf3.o2n` | fall | 3 | 8 / 0 | 8 / 0 | 2 |
+| `xdiv.xz3.o2n` | fall | 3 | 8 / 0 | 8 / 0 | 2 |
+| `xdiv.xf2.o4n` | fall | 2 | 4 / 0 | 4 / 0 | 1 |
+| `xdiv.xf2.xn2.x1` | fall | 1 | 0 / 4 | 0 / 4 | 1 |
+| `xdiv.xf0.xn3.x1` | fall | 0 | 0 / 1 | 0 / 1 | 2 |
+
+The n copies o1n, o2n and o4n are held high by 3-fin followers, and x1 is the series node under
+the steering NANDs' top device, so these are the flip-flop's holders below three strike peaks
+that `doc/failures.md` names as open. No decode, merge, clock or clear node miscounts among the
+strikes judged. The sweep wrote a worst list from these results into its own checkout, but the
+strike bench still reads the list of commit 347440a (`tests/cases/divider_worst.txt`): the new
+one is incomplete, and it ranks the flip-flop before its o3p mend. The strike bench's listed
+strikes therefore do not yet include these six pairs.
+
 The results below are for the divider of commit 347440a. The flip-flop has since been changed
 against strikes (a PMOS restore on the clear phase kn in 71778a5, an 8-fin follower on the steering
 p-nodes in 48d4923), so they describe the flop before those changes, and the sweep is to be run

@@ -450,23 +450,31 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   a strike on o1p does not drive. The flip-flop's o2, o3 and o4 holders (8 fins on the p copies,
   3 on the n copies) and the floating series nodes x4 of div_gz2 and div_gz3 and x2 of div_g0 are
   below three strike peaks as well.
-- **Decode n copies sag under a strike (fixed for n0b and s3; x5 open).** In the clean-clone run
-  of commit 619a3e3 falling strikes on xdiv.n0bn and xdiv.s3n at 0.75 of the reference cycle each
-  lost one edge at ss. A follower holds an n copy only a threshold below the rail, and a strike's
+- **Decode n copies sag under a strike (mended; not the cause of the edges lost).** In the
+  clean-clone run of commit 619a3e3 the two periods of 15 at ss were charged to falling strikes on
+  xdiv.n0bn and xdiv.s3n at 0.75 of the reference cycle. A follower holds an n copy only a threshold below the rail, and a strike's
   peak (42 uA at ss) pulls it from 0.650 to 0.407 V (.op at ss), so the next-state NMOS that it
   drives loses most of its drive in the load cycle. Fix (commit 95be4ee): each decode that a
   next-state NMOS takes has a second n copy with its own follower, and that NMOS a twin on it, so
   a strike reaches one copy and the other device alone is as strong as the one was unstruck.
-  divider_count is unchanged (108.6 ps at tt, 130.2 ps at ss). The divider strikes alone at ss then
-  lose 5 edges elsewhere: a period of 20 is charged to xdiv.xg3.x5 falling 0.03 of the cycle after
-  the reference edge, the last strike in it, and xdiv.xf0.o3p rising at 0.97 loses one.
+  divider_count is unchanged (108.6 ps at tt, 130.2 ps at ss). The whole strike bench at ss on it
+  (commit e87ae4c) still gave the same two periods of 15, again charged to n0bn and s3n: the bench
+  charges a wrong period to the last strike in it, and both periods also held a rising strike on
+  bit 0's xdiv.xf0.o3p, which the divider strikes alone charged at 0.97 of the cycle (1 edge).
+- **Bit 0 lost an edge through o3p at ss (fixed).** o3p, the clear-steering node of the flip-flop,
+  is held low by an 8-fin follower, and a rising strike lifted it enough to clear bit 0. Fix
+  (commit f87ba88): o3p held by a 22-fin follower (128 uA at ss, three strike peaks) with 8-fin
+  pull-ups, as qbp. divider_count holds (worst path 112.1 / 134.2 / 90.1 ps, 158.1 ps at ss with
+  doubled wires), and the whole strike bench at ss loses no edge.
 - **A period of 20 at ss, not from x5 (open).** With div_g1's static term moved next to yn, so
   that x5 is cut off from yn while the bit of N is 0 and needs no holder, the divider strikes alone
   at ss gave the same period of 20 from 29.5 ns, again charged to xdiv.xg3.x5 (divider_count met:
   111.9 / 134.9 / 89.6 ps, 159.7 ps at ss with doubled wires; not applied). The strike bench
   charges a wrong period to the last strike in it, and bit 2 (a count off by 4) was struck earlier
   in the same period: xdiv.xf2.o4p rising at 1.00 of the cycle and xdiv.q2p rising at 0.25. Those
-  nodes, not x5, are the likelier cause; no run has yet struck them alone.
+  nodes, not x5, are the likelier cause; no run has yet struck them alone. The same period of 20
+  is left in the divider strikes alone at ss on commit f87ba88, after the o3p mend, while the
+  whole strike bench, whose plan lays the listed strikes at other instants, loses no edge there.
 - **A strike on divp alone is no edge for the PFD.** The sweep first ranked divp rising worst: the
   strike lifts divp above 0.6 V, but the PFD takes divp and divn as a pair and DN stays off until the
   real edge. The strike bench counts an edge at the pair only once both have crossed.
