@@ -29,10 +29,10 @@ Xz3 dz3p dz3n cp cn rp rn z3p z3n y3p y3n vdd vss hdffdual
 * raise a p copy or lower an n copy, only turns a load device off. The followers that hold a p copy
 * low and an n copy high are the devices such a strike fights: each carries three strike peaks.
 * Even so a falling strike's peak (42 uA at ss) pulls an n copy from 0.650 to 0.407 V against
-* its follower (.op at ss), and at ss that slowed the load cycle's pull-downs by a ring edge. So
-* each decode that a next-state gate's NMOS takes has a second n copy with its own follower, and
-* that NMOS a twin on it: a strike reaches one copy, and the other device alone is as strong as
-* the one device was unstruck.
+* its follower (.op at ss), which takes most of the drive of the NMOS on it. So each decode that
+* a next-state gate's NMOS takes has a second n copy with its own follower, and that NMOS a twin
+* on it: a strike reaches one copy, and the other device alone is as strong as the one device
+* was unstruck.
 Xn0b n0 n0 n0bp n0bn n0bn2 vdd vss div_dec_inv2
 Xn1b n1 n1 n1bp n1bn vdd vss div_dec_inv
 Xn1 n1bp n1bn n1p n1n n1n2 vdd vss div_dec_inv2

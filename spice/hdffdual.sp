@@ -62,9 +62,8 @@ Cw_x2 x2 vss {cwire}
 .ends hdffdual_nand3
 
 * hdffdual_nand3h: hdffdual_nand3 with o3p held low by three strike peaks, private to hdffdual
-* A rising strike on bit 0's o3p at ss, struck in both periods of 15 of the strike bench's ss
-* run, lifted it against its 8-fin follower and lost an edge; the pull-ups grow with the holder
-* so that they still win while yn is falling.
+* With an 8-fin follower a rising strike on bit 0's o3p at ss lost an edge; the pull-ups grow
+* with the holder, so that they still win while yn is low.
 .subckt hdffdual_nand3h ap an bp bn cp cn yp yn vdd vss
 Nmpa yp ap vdd vdd pmos_slvt nfin=8 l=21n  $ parallel pull-ups, 145 uA, above the holder's 128
 Nmpb yp bp vdd vdd pmos_slvt nfin=8 l=21n
