@@ -296,6 +296,10 @@ The filter fault is checked by the model's linear analysis with the typical meas
 not by a rerun of the whole model bench at three corners, which would add about 75 CPU minutes
 to every run.
 
+`tests/faults/reset_unreset_slips.patch` is a known case of the reset test, not a sign-off fault:
+`tests/test_reset_test.py` applies it to a copy of `rtl/`, leaving STATUS's slip count without
+reset, and the reset test must read its bits as unknown (8, on prdata and in the read).
+
 ## Bench times
 
 Wall and ngspice CPU minutes in the clean-clone run of commit 619a3e3 on 8 cores, where signoff
