@@ -112,7 +112,7 @@ its devices allow. Every node that holds a level between clock edges, and every 
 pair, is sized for at least three strike peaks (126 uA) at ss. Four benches strike the macro.
 Three run inside `signoff run` at every corner; the PFD, pump-node and bias strikes are not yet
 in it: inside the model bench they took it from about 35 to 76.6 CPU minutes at tt (commit
-26ed87b), which would bring the whole run, 100 minutes without them, to about the landing's 120.
+26ed87b), which would have brought the whole run of commit 619a3e3, 100 minutes without them, to about the landing's 120; the run of commit 7574a14 took 79 minutes without them.
 
 | bench | what is struck | deck | rows |
 |---|---|---|---|
@@ -199,7 +199,7 @@ on a fresh machine as on this one.
 | command | what it does | time on 8 cores |
 |---|---|---|
 | `make` | installs the Python packages, then runs the main job: the closed loop at the typical corner (`signoff sim signoff/wettwinring.toml loop --corner tt_0v70_25C`), printing its figures | about 39 minutes (2315 s for the loop bench at tt on commit 0111ff0, beside other runs at a load of about 7) |
-| `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/wettwinring.toml` whole; `.ci/run` calls it | 100 minutes (5993 s, the clean-clone run of commit 619a3e3) |
+| `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/wettwinring.toml` whole; `.ci/run` calls it | 79 minutes (4714 s, the clean-clone run of commit 7574a14) |
 
 `signoff` is the project's sign-off tool, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the pending list, and it is not a
@@ -302,30 +302,34 @@ reset, and the reset test must read its bits as unknown (8, on prdata and in the
 
 ## Bench times
 
-Wall and ngspice CPU minutes in the clean-clone run of commit 619a3e3 on 8 cores, where signoff
-runs eight bench jobs at a time and the benches' own workers share the cores (load about 19 for
-the first hour). The whole run took 100 minutes (5993 s, of which the unit tests about one), over
-the 60 that it must stay under, so ci_time stands in `signoff/pending`; it is under the landing's
-120 minutes. Its ngspice CPU time (the model bench's co-simulation workers included) is 600
-minutes, against the architecture's 240. The loop jobs wait for a free slot behind the osc,
-model, pfdcp and strike jobs, and start 20, 24 and 32 minutes into the run (tt, ss, ff); from 75
-minutes on the ff loop job runs alone, and it ends last, at 98 minutes. Wall times are from each
-bench's own log, or from its folder's times where it prints none.
+Wall and ngspice CPU minutes in the clean-clone run of commit 7574a14 on 8 cores, where signoff
+runs eight bench jobs at a time in the order of the locked rows and the benches' own workers share
+the cores. The whole run took 79 minutes (4714 s, of which the unit tests one and the faults two),
+over the 60 that it must stay under, so ci_time stands in `signoff/pending`; it is under the
+landing's 120 minutes. Its ngspice CPU time (the model bench's co-simulation workers included) is
+554 minutes, against the architecture's 240. Every bench but the loop runs at a lower CPU priority
+(commit d5877c9), so the loop's runs no longer wait beside the others: the ff loop job got its slot
+32 minutes into the run and took 44 minutes for 47 CPU minutes, against 65 for 53 in the run of
+commit 619a3e3, and it still ends last. Wall times are from each bench's own log where it prints
+one.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| osc, -40 C and 125 C (CPU) | 8.1, 6.5 | 8.6, 8.4 | 6.1, 5.4 |
-| model, without its strike step (wall; CPU with the co-simulation) | 32.3 min; 35.3 | 31.0 min; 31.5 | 34.9 min; 37.4 |
-| pfdcp (CPU) | 16.0 | 14.1 | 17.9 |
-| strike (wall; CPU) | 38.5 min; 44.8 | 36.9 min; 41.4 | 49.4 min; 66.5 |
-| loop (wall; CPU) | 60.0 min; 38.6 | 56.5 min; 38.2 | 65.3 min; 52.8 |
-| divider (wall; CPU) | 7.3 min; 7.4 | 6.9 min; 7.0 | 6.6 min; 8.0 |
-| bypass (wall; CPU) | 5.6 min; 6.4 | 8.6 min; 8.1 | 11.1 min; 11.0 |
-| outbuf_strike (wall; CPU) | 6.8 min; 7.4 | 6.4 min; 7.2 | 8.8 min; 10.2 |
-| vwin (wall; CPU) | 10.9 min; 15.3 | 9.3 min; 13.2 | 11.6 min; 17.2 |
-| twin, -40 C and 125 C (CPU) | 1.0, 0.8 | 0.6, 0.6 | 0.9, 0.6 |
-| logic (no corner, wall) | 2.6 min | | |
-| faults (three, wall) | 2.4 min | | |
+| osc, -40 C and 125 C (CPU) | 7.2, 5.9 | 7.5, 7.7 | 5.7, 4.8 |
+| model, without its strike step (wall; CPU with the co-simulation) | 32.3 min; 33.1 | 31.8 min; 30.0 | 37.9 min; 35.3 |
+| pfdcp (CPU) | 16.5 | 14.6 | 18.7 |
+| strike (wall; CPU) | 45.4 min; 44.2 | 42.5 min; 39.0 | 51.8 min; 61.2 |
+| loop (wall; CPU) | 32.8 min; 34.7 | 31.5 min; 33.5 | 43.6 min; 46.9 |
+| divider (CPU) | 8.1 | 7.6 | 7.7 |
+| bypass (CPU) | 6.2 | 6.7 | 9.2 |
+| outbuf_strike (wall; CPU) | 6.2 min; 6.1 | 5.7 min; 5.7 | 7.7 min; 8.3 |
+| vwin (CPU) | 12.4 | 11.2 | 13.2 |
+| twin, -40 C and 125 C (CPU) | 0.8, 0.6 | 0.5, 0.5 | 0.9, 0.6 |
+| logic (no corner, CPU of Icarus) | 1.6 | | |
+| faults (three, wall) | 2.0 min | | |
+
+In the clean-clone run of commit 619a3e3 (100 minutes, 600 CPU minutes) the loop jobs took 60,
+57 and 65 minutes for 39, 38 and 53 CPU minutes, and the strike jobs 39, 37 and 49 minutes.
 
 Against the clean-clone run of commit a30506a (107 minutes), the osc bench settles a code for two
 rises after a band step, the bypass bench at ff and the twin bench at cold tt and ff start at the
@@ -339,9 +343,7 @@ the strike deck (the step collapsed at tt and at ff), a 6 ps step on the osc ben
 (0.25 % in frequency) and wider strike spacing on the PFD strike deck (`doc/failures.md`). The
 PFD, pump-node and bias strikes (`make pfd-strike`) take 36 to 44 CPU minutes a corner on top of
 the model bench. Since commit d5877c9 every bench but the loop lowers its CPU priority at its
-start, so that the loop's runs, the run's longest chain, no longer wait beside the other benches'
-workers, and the oscillator deck starts at 2.5 ps at ff; the table above is from before that
-change.
+start, and the oscillator deck starts at 2.5 ps at ff, where 4 ps collapsed on every run.
 
 ## Layout and logic
 

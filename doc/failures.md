@@ -532,8 +532,10 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   65 minutes for 53 CPU minutes: its runs follow one another, and each waited its turn beside the
   other benches' workers. It ended last, with the machine nearly idle for its last 20 minutes. Fix
   (commit d5877c9): every other bench lowers its CPU priority by 10 at its start, so the loop's
-  runs take a core whenever they have work and the others fill the rest. No figure depends on it;
-  its effect on the run's time is measured by the next clean-clone run.
+  runs take a core whenever they have work and the others fill the rest. No figure depends on it.
+  In the clean-clone run of commit 7574a14 the ff loop job got its slot 32 minutes in and took 44
+  minutes for 47 CPU minutes, and the whole run took 79 minutes (554 CPU minutes) against 100; the
+  loop still ends last.
 - **Strike and loop benches resist a larger step.** To cut their CPU, the strike deck was run at a
   5 ps step (50 steps a ring cycle): at tt the period before the strikes moved by 0.15 % and the run
   stopped with "Timestep too small" at band_a0 on a div_tap edge, and at ff every step from 4 ps up
