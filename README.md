@@ -29,8 +29,8 @@ ref_in -> refbuf --> pfd ==up_bp, dn_n==> pump_a -> filter_a (vctrl_a) --+--> vw
 
 ## Results
 
-Figures are given as tt / ss / ff and come from the clean-clone `.ci/run` of commit 619a3e3
-(8 cores, empty HOME, 100 minutes (5993 s)), unless the row says otherwise. Each says whether it comes
+Figures are given as tt / ss / ff and come from the clean-clone `.ci/run` of commit 7574a14
+(8 cores, empty HOME, 79 minutes (4714 s)), unless the row says otherwise. Each says whether it comes
 from the schematic (transistors) or the model. Rows not met and parts not built yet are listed in
 `signoff/pending`, which CI prints.
 
@@ -42,9 +42,9 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | bandwidth_min | at least 5 MHz | 9.19 / 6.41 / 9.78 MHz | model bench, N = 10 to 16, at the cold-lock control | model |
 | bandwidth_max | at most 20 MHz | 14.25 / 13.55 / 14.55 MHz | model bench, as above | model |
 | phase_margin | at least 50 deg | 62.5 / 60.5 / 62.8 deg | model bench, as above | model |
-| jitter | at most 5 ps | 1.31 / 1.60 / 1.02 ps rms, an estimate (BSIM-CMG's default flicker: the kit's models carry no noise parameters) | model bench, worst N | model, from .noise and the ISF on the schematic |
+| jitter | at most 5 ps | 1.31 / 1.60 / 1.03 ps rms, an estimate (BSIM-CMG's default flicker: the kit's models carry no noise parameters) | model bench, worst N | model, from .noise and the ISF on the schematic |
 | static_phase | at most 100 ps | 83.8 / 60.4 / 85.2 ps | pfdcp bench, 10 seeds at mid, the 3 worst at vlo and vhi | schematic |
-| strike_edges | 0 | 0 / 0 / 0 (`signoff sim ... strike` at each corner on commit f87ba88; 0 / 2 / 0 in the run of 619a3e3) | strike bench | schematic |
+| strike_edges | 0 | 0 / 0 / 0 (0 / 2 / 0 in the run of commit 619a3e3, before the o3p holder) | strike bench | schematic |
 | strike_recovery | at most 4 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
 | strike_recovery_stretch | at most 2 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
 | pump_strike_phase | at most 150 ps | 27.9 / 26.2 / 28.5 ps | model bench, 10 fC on either pump | model |
@@ -52,32 +52,32 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | cold_lock | at most 5 us | 2.62 / 2.62 / 2.62 us (every N) | model bench with the RTL in Icarus | model with the logic |
 | temperature_ramp | 0 slips | 0 / 0 / 0 | as cold_lock: N = 10 and 16, -40 to 125 C and back, 100 us each | model with the logic |
 | lock_typical, lock_corners | at most 100 ps | 4.1 / 4.7 / 2.3 ps | loop bench, settling run, last 20 cycles | schematic (behavioural ring and divider) |
-| lock_hold | at most 10 ps | 2.65 / 0.62 / 0.75 ps | loop bench, settling run | schematic (behavioural ring and divider) |
+| lock_hold | at most 10 ps | 2.64 / 0.62 / 0.76 ps | loop bench, settling run | schematic (behavioural ring and divider) |
 | lock_count | 0 | 0 / 0 / 0 | loop bench, transistor run | schematic |
 | lock_sign | 0 | 0 / 0 / 0 | loop bench, transistor run, 4 / 5 / 2 cycles judged | schematic |
-| power | at most 13 mW at tt | 1.85 mW (1.36 at ss, 2.82 at ff) | loop bench, transistor run in lock | schematic |
+| power | at most 13 mW at tt | 1.89 mW (1.41 at ss, 2.86 at ff) | loop bench, transistor run in lock | schematic |
 | model_agreement | at most 20 % | 13.3 / 10.5 / 11.2 % | loop bench, model against the settling run | model and schematic |
 | reference_spur (stretch) | at most -35 dBc | -75.5 / -65.9 / -56.6 dBc | loop bench, control ripple times the measured gain | schematic |
-| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 34 cases (`signoff sim ... logic` on commit 4d3706d) | logic bench | RTL with the model |
+| logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 34 cases | logic bench | RTL with the model |
 | reset_unknowns | 0 | 0 | logic bench, Icarus | RTL |
 | twin_start (project) | 0 | 0 at every corner and temperature | twin bench | schematic |
-| divider_count (project) | 0 | 0 / 0 / 0 (worst path with setup 108.6 / 130.2 / 86.9 ps) | divider bench | schematic |
+| divider_count (project) | 0 | 0 / 0 / 0 (worst path with setup 112.1 / 134.2 / 90.1 ps) | divider bench | schematic |
 | bypass_pulse (project) | at least 100 ps | 109.9 / 110.4 / 110.2 ps | bypass bench | schematic |
 | bypass_handover (project) | at most 3 cycles | 2 / 2 / 2 | bypass bench | schematic |
 | outbuf_strike (project) | at most 4 cycles | 0 / 0 / 0 | outbuf strike bench | schematic |
 | outbuf_strike_edges, outbuf_strike_tap (project) | 0 | 0 / 0 / 0 and 0 / 0 / 0 | outbuf strike bench | schematic |
 | vwin_offset (project) | at most 15 mV | 12.7 / 12.9 / 14.0 mV | vwin bench | schematic |
 | landing_margin (project) | at least 0 mV | 59.0 / 9.5 / 113.5 mV | model bench | model from the schematic's tables |
-| transistor_error (project) | at most 100 ps | 36.4 / 45.1 / 25.8 ps | loop bench, transistor run | schematic |
-| transistor_drift (project) | at most 2 ps | 0.44 / 0.72 / 1.17 ps | loop bench, transistor run, first 3 cycles | schematic |
+| transistor_error (project) | at most 100 ps | 36.5 / 45.0 / 25.9 ps | loop bench, transistor run | schematic |
+| transistor_drift (project) | at most 2 ps | 0.43 / 0.72 / 1.15 ps | loop bench, transistor run, first 3 cycles | schematic |
 | pfd_strike (project) | at most 150 ps | missed: 656.7 / 650.2 / 811.9 ps | tt: the model bench with the strike step inside (commit 26ed87b); ss, ff: the strike step alone on the run of commit a30506a's parameter files; not in the sign-off run (see Strikes) | model from the schematic's added charge, pending |
 | pump_node_strike (project) | at most 150 ps | 52.9 / 54.8 / 36.0 ps | as pfd_strike, not in the sign-off run | model from the schematic's added charge, pending |
 | bias_strike (project) | at most 150 ps | 2.78 / 3.56 / 1.36 ps | as pfd_strike, not in the sign-off run | model from the schematic's added charge, pending |
 | flow_violations, flow_setup, flow_hold | | not built yet | flow script | pending |
 
-That run ended SIGNOFF OPEN: every item that failed stands in `signoff/pending` (strike_edges
-at ss, the PFD, pump-node and bias strike rows, which the run does not measure, and the flow rows
-not built yet), and the logic fault, the filter fault and the twin fault were caught. It is not a
+That run ended SIGNOFF OPEN: every item that failed stands in `signoff/pending` (the PFD,
+pump-node and bias strike rows, which the run does not measure, and the flow rows not built yet),
+and the logic fault, the filter fault and the twin fault were caught. It is not a
 sign-off.
 
 With doubled wire loads the divider still counts every cycle at ss, with a worst path of 154.9 ps
@@ -131,16 +131,16 @@ The PFD strike bench judges a PFD, pump or bias strike by the largest running ch
 each pump up to the next reset, which can only read high. Every figure is from the schematic, or
 from the model fed by the schematic's added charge.
 
-The clean-clone run of commit 619a3e3 gives these figures (schematic). The PFD, pump-node and
+The clean-clone run of commit 7574a14 gives these figures (schematic). The PFD, pump-node and
 bias strikes are model figures from the schematic's added charge: at tt from the model bench with
 the strike step inside (commit 26ed87b), at ss and ff from the strike step alone (`benches/pfd_strike.py`
 of that commit) on the parameter files of the clean-clone run of commit a30506a.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| strike_edges, divider edges lost or added (commit f87ba88, `signoff sim ... strike` at each corner) | 0 | 0 | 0 | 0 |
+| strike_edges, divider edges lost or added | 0 | 0 | 0 | 0 |
 | strike_recovery, clk_out cycles | at most 4 | 0 | 0 | 0 |
-| largest clk_out period change, ring strikes | | 0.72 % | 1.13 % | 0.39 % |
+| largest clk_out period change, ring strikes | | 0.73 % | 1.13 % | 0.39 % |
 | outbuf_strike, clk_out cycles | at most 4 | 0 | 0 | 0 |
 | outbuf_strike_edges, clk_out edges lost or added | 0 | 0 | 0 | 0 |
 | outbuf_strike_tap, div_tap edges lost or added | 0 | 0 | 0 | 0 |

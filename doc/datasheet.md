@@ -118,8 +118,9 @@ temperature ramp.
 ## Characteristics
 
 Figures are tt / ss / ff from the sign-off run of commit c741238, schematic unless marked model.
-The strike, outbuf strike, static phase, on-time, divider and bypass rows come from the
-clean-clone run of commit 619a3e3 that the README names. The PFD, pump-node and bias strike rows
+The two listed-strike rows come from the clean-clone run of commit 7574a14 that the README
+names, and the outbuf strike, static phase, on-time, divider and bypass rows from the clean-clone
+run of commit 619a3e3. The PFD, pump-node and bias strike rows
 come at tt from the model bench with its strike step inside (commit 26ed87b), and at ss and ff
 from that step alone on the parameter files of the clean-clone run of commit a30506a.
 
@@ -139,9 +140,9 @@ from that step alone on the parameter files of the clean-clone run of commit a30
 | output phase moved by a 10 fC strike on a PFD node (model from the added charge) | 656.7 ps | 650.2 ps | 811.9 ps | make pfd-strike, limit 150 ps, not met |
 | output phase moved by a 10 fC strike on a pump's internal node (model from the added charge) | 52.9 ps | 54.8 ps | 36.0 ps | make pfd-strike |
 | output phase moved by a 10 fC strike on a bias node (model from the added charge) | 2.8 ps | 3.6 ps | 1.4 ps | make pfd-strike |
-| clk_out cycles to recover after a listed strike, largest ring-strike period change | 0, 0.72 % | 0, 1.13 % | 0, 0.39 % | strike |
+| clk_out cycles to recover after a listed strike, largest ring-strike period change | 0, 0.73 % | 0, 1.13 % | 0, 0.39 % | strike |
 | clk_out cycles to recover, clk_out and div_tap edges lost, after an outbuf strike | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | outbuf_strike |
-| divider edges lost or added after the listed strikes | 0 | 0 | 0 | strike (`signoff sim` at each corner on commit f87ba88), limit 0 |
+| divider edges lost or added after the listed strikes | 0 | 0 | 0 | strike, limit 0 |
 | cold lock, band search included (model with the logic) | 2.62 us | 2.62 us | 2.62 us | model |
 | static phase error, worst of 10 seeds over the window | 83.8 ps | 60.4 ps | 85.2 ps | pfdcp |
 | reset-loop on-time, UP / DN | 67.6 / 74.1 ps | 78.6 / 86.2 ps | 54.4 / 60.0 ps | pfdcp |
