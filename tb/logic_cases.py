@@ -642,6 +642,7 @@ async def just_beyond_reach(dut, checks):
     bench = await Bench.start(dut, scaled(JUST_BEYOND))
     await bench.configure(n=16)
     visits, longest, on_ring = await never_held(bench, checks, 14e-6)
+    checks.expect(visits == 0, f"LOCKED entered {visits} times on a target that no code reaches")
     status = await bench.status()
     checks.expect(status["band_a"] == 0, f"CAL_FAIL at code {status['band_a']}")
     checks.note(f"CAL_FAIL at {status['end']} after {(bench.now_s() - bench.release_s) * 1e6:.2f} us, "
