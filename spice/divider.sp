@@ -1,9 +1,9 @@
 * divider: synchronous split-output divide-by-N, N = 10..16
 .subckt divider div_tap n0 n1 n2 n3 n4 div_rst divp divn div_clk vdd vss
 * clock and clear into split pairs
-Xck1 div_tap div_tap kbp kbn vdd vss div_inv
+Xck1 div_tap div_tap kbp kbn vdd vss div_clkin
 Xck2 kbp kbn cp cn vdd vss div_clkbuf
-Xrs1 div_rst div_rst rbp rbn vdd vss div_inv
+Xrs1 div_rst div_rst rbp rbn vdd vss div_clkin
 Xrs2 rbp rbn rp rn vdd vss div_clkbuf
 
 * count flops
@@ -44,8 +44,11 @@ Xs2 n0 n1 s2p s2n s2n2 vdd vss div_dec_nor2
 Xs3 n0 n1 n2 s3p s3n s3n2 vdd vss div_dec_nor3
 
 * next state from both flop phases and the borrows
-* The counter's gates and flops use slvt devices of 4 to 6 fins: at ss with doubled wires they
-* switch about a quarter faster than lvt, which the 180 ps cycle needs.
+* The counter's gates use slvt devices of 4 to 6 fins: at ss with doubled wires they switch
+* about a quarter faster than lvt, which the 180 ps cycle needs. The flops follow one rule of
+* their own (hdffdual.sp). A series node that a static term of N can leave floating sits under
+* that term, so while the decode is 0 it is cut off from yn (div_g0's x2, div_gz2's and div_gz3's
+* x4), or is held by three strike peaks (div_g1's x5).
 Xg0 q0p q0n ubp ubn n0bp n0bn n0bn2 e0p e0n vdd vss div_g0
 Xg1 q1p q1n q0p q0n b1p b1n b0p b0n tcp tcn n1p n1n n1n2 n1bn e1p e1n vdd vss div_g1
 Xg2 q2p q2n y2p y2n b2p b2n z2p z2n tcp tcn n2p n2n n2n2 n2bn e2p e2n vdd vss div_g1
@@ -91,12 +94,24 @@ Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 .ends div_inv
 
+* div_clkin: split-output inverter into the clock and clear buffers
+.subckt div_clkin ap an yp yn vdd vss
+Nmp yp ap vdd vdd pmos_slvt nfin=6 l=21n    $ 6 fins into the 24-fin buffer; div_tap sees 12
+Nmpd yp yn vss vdd pmos_slvt nfin=6 l=21n  $ pull-down follows yn
+Nmn yn an vss vss nmos_slvt nfin=6 l=21n    $ matches the pull-up
+Nmnu yn yp vdd vss nmos_slvt nfin=6 l=21n  $ pull-up follows yp
+Cw_yp yp vss {cwire}
+Cw_yn yn vss {cwire}
+.ends div_clkin
+
 * div_clkbuf: split-output inverter for the flops' clock and clear
 .subckt div_clkbuf ap an yp yn vdd vss
-Nmp yp ap vdd vdd pmos_slvt nfin=12 l=21n  $ sixteen clock gates, or the clears, of the eight flops
-Nmpd yp yn vss vdd pmos_slvt nfin=12 l=21n  $ pull-down follows yn
-Nmn yn an vss vss nmos_slvt nfin=12 l=21n  $ matches the pull-up
-Nmnu yn yp vdd vss nmos_slvt nfin=12 l=21n  $ pull-up follows yp
+* Sixteen clock gates of the eight flops (8 PMOS and 14 NMOS fins each), or their clears (8 + 14
+* PMOS and 6 + 6 NMOS fins a flop), as the flops' one rule sizes them: 24 fins, twice the 12 before.
+Nmp yp ap vdd vdd pmos_slvt nfin=24 l=21n  $ 483 uA at ss, drain at vdd/2
+Nmpd yp yn vss vdd pmos_slvt nfin=24 l=21n  $ pull-down follows yn, 150 uA
+Nmn yn an vss vss nmos_slvt nfin=24 l=21n  $ 655 uA
+Nmnu yn yp vdd vss nmos_slvt nfin=24 l=21n  $ pull-up follows yp, 190 uA
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 .ends div_clkbuf
@@ -107,10 +122,12 @@ Npa yp ap vdd vdd pmos_slvt nfin=4 l=21n    $ alone
 Npb x1 bp vdd vdd pmos_slvt nfin=4 l=21n    $ series pair
 Nps yp sp x1 vdd pmos_slvt nfin=4 l=21n     $ series pair, static
 Npd yp yn vss vdd pmos_slvt nfin=3 l=21n    $ pull-down follows yn
-Nna yn an x2 vss nmos_slvt nfin=5 l=21n     $ stack of two, 5 fins
-Nnb x2 bn vss vss nmos_slvt nfin=5 l=21n    $ parallel pair
-Nns x2 sn vss vss nmos_slvt nfin=5 l=21n    $ parallel pair, static
-Nns2 x2 sn2 vss vss nmos_slvt nfin=5 l=21n  $ twin on the decode's second n copy
+* The static term sits next to yn, a at the bottom: while s is 0 and b is 0, x2 floats cut off
+* from yn, so a strike there moves nothing; while s or b is on, x2 is yn's own node.
+Nnb yn bn x2 vss nmos_slvt nfin=5 l=21n     $ parallel pair, 5 fins
+Nns yn sn x2 vss nmos_slvt nfin=5 l=21n     $ parallel pair, static
+Nns2 yn sn2 x2 vss nmos_slvt nfin=5 l=21n   $ twin on the decode's second n copy
+Nna x2 an vss vss nmos_slvt nfin=5 l=21n    $ stack of two
 Nnu yn yp vdd vss nmos_slvt nfin=3 l=21n    $ pull-up follows yp
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
@@ -162,9 +179,10 @@ Npd yp yn vss vdd pmos_slvt nfin=3 l=21n    $ pull-down follows yn
 Nna yn an x2 vss nmos_slvt nfin=5 l=21n     $ stack of three, 5 fins
 Nnb x2 bn x3 vss nmos_slvt nfin=5 l=21n
 Nnc x3 cn vss vss nmos_slvt nfin=5 l=21n
-Nnt yn tn x4 vss nmos_slvt nfin=4 l=21n
-Nns x4 sn vss vss nmos_slvt nfin=4 l=21n
-Nns2 x4 sn2 vss vss nmos_slvt nfin=4 l=21n  $ twin on the decode's second n copy
+* The static term sits next to yn: while the decode is 0, x4 is cut off from yn.
+Nns yn sn x4 vss nmos_slvt nfin=4 l=21n
+Nns2 yn sn2 x4 vss nmos_slvt nfin=4 l=21n   $ twin on the decode's second n copy
+Nnt x4 tn vss vss nmos_slvt nfin=4 l=21n
 Nnu yn yp vdd vss nmos_slvt nfin=3 l=21n    $ pull-up follows yp
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
@@ -187,9 +205,10 @@ Nna yn an x2 vss nmos_slvt nfin=6 l=21n     $ stack of four, 6 fins
 Nnb x2 bn x3 vss nmos_slvt nfin=6 l=21n
 Nnc x3 cn x5 vss nmos_slvt nfin=6 l=21n
 Nnd x5 dn vss vss nmos_slvt nfin=6 l=21n
-Nnt yn tn x4 vss nmos_slvt nfin=4 l=21n
-Nns x4 sn vss vss nmos_slvt nfin=4 l=21n
-Nns2 x4 sn2 vss vss nmos_slvt nfin=4 l=21n  $ twin on the decode's second n copy
+* The static term sits next to yn: while the decode is 0, x4 is cut off from yn.
+Nns yn sn x4 vss nmos_slvt nfin=4 l=21n
+Nns2 yn sn2 x4 vss nmos_slvt nfin=4 l=21n   $ twin on the decode's second n copy
+Nnt x4 tn vss vss nmos_slvt nfin=4 l=21n
 Nnu yn yp vdd vss nmos_slvt nfin=3 l=21n    $ pull-up follows yp
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
