@@ -100,8 +100,10 @@ def ring_targets(cells, band):
 
 
 def divider_targets(path):
+    """The listed divider strikes: the sign-off list holds DIVIDER_NODES pairs, another list any number."""
+    count = DIVIDER_NODES if Path(path).resolve() == DIVIDER_LIST.resolve() else None
     return [Target("divider", "divider", node, polarity)
-            for node, polarity in strikedeck.read_targets(path, DIVIDER_NODES)]
+            for node, polarity in strikedeck.read_targets(path, count)]
 
 
 def outbuf_targets(cells):

@@ -208,3 +208,15 @@ def test_a_cell_given_twice_reads_once_and_differing_copies_fail():
     assert bench.cell_polarities(ring + ring, "ringstage")["out"] == {"fall", "rise"}
     with pytest.raises(ValueError):
         bench.cell_polarities(ring + ring.replace("nfin=64", "nfin=32"), "ringstage")
+
+
+def test_a_list_of_its_own_may_hold_any_number_of_divider_nodes():
+    path = Path(__file__).resolve().parent / "cases" / "divider_flipflop_nodes.txt"
+    targets = bench.divider_targets(path)
+    assert len(targets) == 96 and {t.polarity for t in targets} == {"fall"}
+    text = strikedeck.circuit(spice.Corner.named("tt_0v70_25C"), CELLS, strikedeck.LockPoint(2, 0.327, 4e9))
+    strikedeck.check_nodes(text, [strikedeck.Strike(t.node, 1e-9, t.polarity) for t in targets])
+
+
+def test_the_sign_off_list_still_holds_twenty_nodes(tmp_path):
+    assert len(bench.divider_targets(bench.DIVIDER_LIST)) == bench.DIVIDER_NODES
