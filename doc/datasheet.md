@@ -115,6 +115,76 @@ temperature, and the divider. It gives the loop's bandwidth and phase margin at 
 jitter estimate, the pump strike and, run against the RTL in Icarus, cold lock and the
 temperature ramp.
 
+### Divider flip-flop
+
+Every gate of the divider's flip-flop (`spice/hdffdual.sp`, commit a5300eb) follows one rule
+(DR-48): each follower or holder carries three strike peaks at ss (126 uA), and each main drive
+beats the follower or holder that it must overcome. Currents are from .op at ss (0.665 V, 125 C)
+with the held or driven node at vdd/2 and each gate at its driver's level: a p copy's low level
+33 mV, an n copy's high level 0.634 V, a follower's gate at the rail. The last column gives the
+device of commit 16e13b6, measured alike.
+
+| gate | device | fins | current at ss | what it does | before |
+|---|---|---|---|---|---|
+| clear k (`hdffdual_inv`) | Nmp, PMOS pull-up from rp | 8 | 161 uA | beats Nmpd as kp rises | 2 fins, 40 uA |
+| | Nmpd, PMOS follower | 21 | 131 uA | holds kp low while the clear is held | 2 fins, 12 uA |
+| | Nmn, NMOS from rn | 6 | 164 uA | beats Nmnu as kn falls (Nmk is off then) | 2 fins, 55 uA |
+| | Nmnu, NMOS follower | 16 | 127 uA | holds kn high | 2 fins, 16 uA |
+| | Nmk, PMOS from rp | 6 | 121 uA | holds kn at the rail while the divider counts | 6 fins, 121 uA |
+| o1 (`hdffdual_nand2`) | Nmpa, Nmpb, pull-ups from o4p, o2p | 8 each | 161 uA each | beat Nmpd | 4 fins, 81 uA |
+| | Nmpd, PMOS follower | 21 | 131 uA | holds o1p low | 8 fins, 50 uA |
+| | Nmna-Nmnb, series pair from o4n, o2n | 10 | 161 uA | beats Nmnu | 5 fins, 81 uA |
+| | Nmnu, NMOS follower | 16 | 127 uA | holds o1n high | 3 fins, 24 uA |
+| o2, o3, o4, qb (`hdffdual_nand3`) | Nmpa, Nmpb, Nmpc, pull-ups | 8 each | 161 uA each | beat Nmpd | 4 fins, 81 uA (o3, qb 8 fins) |
+| | Nmpd, PMOS follower | 21 | 131 uA | holds o2p, o3p, o4p, qbp low | 8 fins, 50 uA (o3p, qbp 22 fins, 137 uA) |
+| | Nmna-Nmnb-Nmnc, stack of three | 14 | 160 uA | beats Nmnu | 6 fins, 68 uA |
+| | Nmnu, NMOS follower | 16 | 127 uA | holds o2n, o3n, o4n high (qbn) | 3 fins, 24 uA (qbn 6, 48 uA) |
+| q (`hdffdual_aoi`) | Nmpr then Nmpa or Nmpb, PMOS pair | 14 + 14 | 154 uA | beats Nmpd | 6 + 5 fins, 60 uA |
+| | Nmpd, PMOS follower | 21 | 131 uA | holds qp low | 6 fins, 37 uA |
+| | Nmna-Nmnb, series pair from o2n, qbn | 10 | 161 uA | beats Nmnu | 5 fins, 81 uA |
+| | Nmnr, NMOS from rn | 6 | 164 uA | beats Nmnu in the clear | 2 fins, 55 uA |
+| | Nmnu, NMOS follower | 16 | 127 uA | holds qn high | 6 fins, 48 uA |
+| div_g0 | Nnb, Nns, Nns2 above x2, Nna below | 5 | | x2 cut off from yn while b and the decode are 0 | x2 under a, floating |
+| div_gz2, div_gz3 | Nns, Nns2 above x4, Nnt below | 4 | | x4 cut off from yn while the decode is 0 | x4 under t, floating |
+| div_g1 | Nnh, NMOS from the decode's complement | 21 | 127 uA | holds x5 high while the bit of N is 0 | unchanged |
+| clock and clear buffers (`div_clkbuf`) | pull-up, pull-down | 24 | 483 / 655 uA | sixteen clock gates or the clears of eight flops | 12 fins |
+| | PMOS, NMOS followers | 24 | 150 / 190 uA | hold cp, cn, rp, rn | 12 fins, 75 / 95 uA |
+| `div_clkin` into those buffers | all four devices | 6 | | | `div_inv`, 4 fins |
+
+A follower holds its copy where it barely conducts, so a strike still moves the struck copy past
+the slvt thresholds at ss (0.13 V n, 0.09 V p, by maximum transconductance at 50 mV): on a lone
+flip-flop at ss, every node struck with 10 fC in each of four held states (q 0 or 1, clock low or
+high), the struck p copy moves by up to 0.24 V and the struck n copy by up to 0.29 V (0.44 V
+where it had been coupled above the rail), so the other copy's follower opens, but that copy's
+main drive beats it and it moves by 0.10 V at most (0.15 V where o1n sat above the rail); no
+state is lost. A 42 uA pull held for 300 ps gives the same figures. On the flip-flop of commit
+16e13b6 the same strike moved o1n by 0.81 V and o1p by 0.30 V, and 5 of the 100 node-states lost
+their state (o2n, o3n, qbn, xn3.x1 falling, qp rising). A 126 uA pull held for 300 ps, three
+peaks for as long, brings a follower-held copy to about vdd/2 by the rule's own measure, and sets
+or clears the output latch while it lasts in 10 of the 100 node-states: the rule's margin is
+against the strike's 42 uA peak, not against a sustained pull of three peaks.
+
+| figure (commit a5300eb against 16e13b6) | tt | ss | ff | bench |
+|---|---|---|---|---|
+| divider worst path with setup (180 ps allowed) | 91.0 ps (112.1) | 113.5 ps (134.2) | 67.9 ps (90.1) | divider |
+| the same with doubled wires | | 133.6 ps (158.1) | | make divider-wires2 |
+| divider latency, div_tap to divp | 84.2 ps (94.3) | 99.8 ps (112.0) | 68.8 ps (76.8) | divider |
+| divider supply current at N = 16, 4.0 GHz | 459.0 uA (345.9) | | | benches/divider_power.py |
+| divider power at N = 16, 4.0 GHz | 321.3 uW (242.1) | | | benches/divider_power.py |
+
+Struck in the divider on the strike deck (the strike bench's divider group, five instants a
+reference cycle), the list `tests/cases/divider_flipflop_nodes.txt` (in each of the eight
+flip-flops the n copies of o1 to o4 and of the clear and every series node under a steering stack,
+96 nodes, 480 strikes) loses or adds no edge at tt or at ss, and needs no recovery cycle. The same
+list on the divider of commit 16e13b6 at tt: 113 edges lost or added in all (the bench's screen: a
+miscount moves every later strike's phase), from 17 strikes on 16 nodes of seven of the eight
+flip-flops, the worst xdiv.xz3.xn4.x1 (19 edges), xdiv.xf0.xn1.x (17), xdiv.xz2.xn4.x2 and
+xdiv.xfu.xn3.x1 (12), then n copies of o2, o3 and o4 (8 each on xf3.o2n, xz2.o3n, xz3.o4n). The p
+copies of o1 to o4 and of the clear, struck rising in each flip-flop
+(`tests/cases/divider_flipflop_pnodes.txt`, 40 nodes, 200 strikes; a rising o1p strike set the
+flip-flop through the o1n holder tried on commit a0aecb0), lose or add no edge at tt or at ss
+either.
+
 ## Characteristics
 
 Figures are tt / ss / ff from the sign-off run of commit c741238, schematic unless marked model.

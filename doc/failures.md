@@ -25,7 +25,9 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   counter needs no complement gates, the borrows into bits 2 and 3 and the terminal count
   registered a cycle early, slvt devices of 4 to 6 fins, a twin terminal-count flip-flop and
   stronger followers. The worst path with setup at ss with doubled wires fell from 187 ps (first
-  cut of the new counter) through 177.7 ps to 160.8 ps (`make divider-wires2`).
+  cut of the new counter) through 177.7 ps to 160.8 ps (`make divider-wires2`), and with the
+  flip-flop's one rule against strikes (commit a5300eb), whose followers are no longer the slow
+  edge, to 133.6 ps.
 - **First period after div_rst was 15 whatever N was (fixed).** The clear put the counter in a state
   that always counted down from 15. Fix: q0 and the terminal count are stored inverted, so the clear
   leaves the terminal state and the first period is N at every N.
@@ -438,18 +440,20 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   divp rising, which cannot move div_clk. Fix (commit 6da6e5d): a 21-fin NMOS from the decode's
   complement holds x5 high while the bit of N is 0 (127 uA at ss); the same strike then takes x5
   only to 0.40 V.
-- **Bit 3 not set through o1n (open).** With no miscount earlier in the run, later strikes landed at
-  their planned instants, and a falling strike on xdiv.xf3.o1n 89 ps before bit 3's borrow edge
-  gave a period of 24 (8 edges at ss on the divider strikes alone, commit 6da6e5d). Probable cause,
-  from the sizes and not yet confirmed by a probe run: o1n is held high by a 3-fin device (about
-  24 uA), and when it falls the 8-fin follower added on o1p overpowers o1p's 4-fin pull-up, so the
-  master reads 0. A 21-fin holder on o1n with its series pair at 10 fins (tried on commit a0aecb0
-  and not applied) kept divider_count at ss (132.3 ps) but lost 27 edges at ss on the divider
-  strikes alone: the holder is an NMOS that follows o1p, so a rising strike on o1p now raises o1n
-  at once and sets the flip-flop (xdiv.xz3.o1p 10 edges, xdiv.xf3.o1p 8). o1n needs a holder that
-  a strike on o1p does not drive. The flip-flop's o2, o3 and o4 holders (8 fins on the p copies,
-  3 on the n copies) and the floating series nodes x4 of div_gz2 and div_gz3 and x2 of div_g0 are
-  below three strike peaks as well.
+- **Bit 3 not set through o1n (fixed by the one rule, commit a5300eb, below).** With no miscount
+  earlier in the run, later strikes landed at their planned instants, and a falling strike on
+  xdiv.xf3.o1n 89 ps before bit 3's borrow edge gave a period of 24 (8 edges at ss on the divider
+  strikes alone, commit 6da6e5d). Probable cause, from the sizes and not yet confirmed by a probe
+  run: o1n is held high by a 3-fin device (about 24 uA), and when it falls the 8-fin follower
+  added on o1p overpowers o1p's 4-fin pull-up, so the master reads 0. A 21-fin holder on o1n with
+  its series pair at 10 fins (tried on commit a0aecb0 and not applied) kept divider_count at ss
+  (132.3 ps) but lost 27 edges at ss on the divider strikes alone: the holder is an NMOS that
+  follows o1p, so a rising strike on o1p now raises o1n at once and sets the flip-flop
+  (xdiv.xz3.o1p 10 edges, xdiv.xf3.o1p 8). o1n needs a holder that a strike on o1p does not drive.
+  The flip-flop's o2, o3 and o4 holders (8 fins on the p copies, 3 on the n copies) and the
+  floating series nodes x4 of div_gz2 and div_gz3 and x2 of div_g0 are below three strike peaks as
+  well. The one rule below holds o1p by 21 fins and o1n by 16, with a 10-fin pair that beats the
+  16-fin holder; xdiv.xf3.o1n falling then loses no edge at tt or ss.
 - **Decode n copies sag under a strike (mended; not the cause of the edges lost).** In the
   clean-clone run of commit 619a3e3 the two periods of 15 at ss were charged to falling strikes on
   xdiv.n0bn and xdiv.s3n at 0.75 of the reference cycle. A follower holds an n copy only a threshold below the rail, and a strike's
@@ -466,15 +470,71 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   (commit f87ba88): o3p held by a 22-fin follower (128 uA at ss, three strike peaks) with 8-fin
   pull-ups, as qbp. divider_count holds (worst path 112.1 / 134.2 / 90.1 ps, 158.1 ps at ss with
   doubled wires), and the whole strike bench at ss loses no edge.
-- **A period of 20 at ss, not from x5 (open).** With div_g1's static term moved next to yn, so
-  that x5 is cut off from yn while the bit of N is 0 and needs no holder, the divider strikes alone
-  at ss gave the same period of 20 from 29.5 ns, again charged to xdiv.xg3.x5 (divider_count met:
-  111.9 / 134.9 / 89.6 ps, 159.7 ps at ss with doubled wires; not applied). The strike bench
-  charges a wrong period to the last strike in it, and bit 2 (a count off by 4) was struck earlier
-  in the same period: xdiv.xf2.o4p rising at 1.00 of the cycle and xdiv.q2p rising at 0.25. Those
-  nodes, not x5, are the likelier cause; no run has yet struck them alone. The same period of 20
-  is left in the divider strikes alone at ss on commit f87ba88, after the o3p mend, while the
-  whole strike bench, whose plan lays the listed strikes at other instants, loses no edge there.
+- **A period of 20 at ss, not from x5 (open; not repeated on commit a5300eb).** With div_g1's
+  static term moved next to yn, so that x5 is cut off from yn while the bit of N is 0 and needs no
+  holder, the divider strikes alone at ss gave the same period of 20 from 29.5 ns, again charged
+  to xdiv.xg3.x5 (divider_count met: 111.9 / 134.9 / 89.6 ps, 159.7 ps at ss with doubled wires;
+  not applied). The strike bench charges a wrong period to the last strike in it, and bit 2 (a
+  count off by 4) was struck earlier in the same period: xdiv.xf2.o4p rising at 1.00 of the cycle
+  and xdiv.q2p rising at 0.25. Those nodes, not x5, are the likelier cause; no run has yet struck
+  them alone. The same period of 20 is left in the divider strikes alone at ss on commit f87ba88,
+  after the o3p mend, while the whole strike bench, whose plan lays the listed strikes at other
+  instants, loses no edge there. On commit a5300eb (the flip-flop's one rule, below) the divider
+  strikes alone on the listed twenty lose or add no edge at ss or at tt.
+- **Divider flip-flop's n copies and series nodes under one strike peak (fixed by one rule, commit
+  a5300eb).** The tt sweep on commit 95be4ee stopped with six miscounting pairs, all falling
+  strikes on flip-flop nodes (xdiv.xf0.o1n 11 edges, xdiv.xf3.o2n and xdiv.xz3.o2n 8, xdiv.xf2.o4n
+  4, xdiv.xf2.xn2.x1 4 added, xdiv.xf0.xn3.x1 1 added), and twelve falling strikes of those kinds
+  lost 56 edges at tt and 137 at ss in the strike bench's divider group (DR-48). Cause: every n
+  copy of o1 to o4 was held high by a 3-fin follower (24 uA at ss, under one 42 uA peak), the p
+  copies o1p, o2p and o4p by 8 fins (50 uA), and each of the ten attempts before this one mended
+  one node, which moved the fault to its partner: where a p copy got a 22-fin follower (o3p, qbp),
+  a sag on its n copy opened that follower against 8-fin pull-ups of about the same strength
+  (xn3.x1 falling pulled o3n down, o3p followed, the flop cleared), and, by the sizes, the 21-fin
+  o1n holder gated by o1p (attempt on commit a0aecb0) lost because o1p, held by only 8 fins, rose
+  under a strike and opened the holder against a 10-fin series pair weaker than it (161 against
+  166 uA at ss). Fix: one rule for every gate of hdffdual at once. Each follower carries three
+  peaks at ss (a 21-fin PMOS on each p copy, 131 uA; a 16-fin NMOS on each n copy, 127 uA), and
+  each main drive beats the follower that it overcomes (lone pull-ups 8 fins, 161 uA; the AOI's
+  PMOS pair 14 + 14, 154 uA; NMOS pairs 10 fins, 161 uA; NMOS stacks of three 14 fins, 160 uA;
+  lone NMOS 6 fins, 164 uA), all measured by .op at ss with the node at vdd/2 and each gate at its
+  driver's level; o2, o3, o4 and qb now share one NAND3. The structure kept is "both copies held
+  by three peaks, main drives sized to beat them": an n-copy holder gated from elsewhere was not
+  needed once the p copy that gates it is itself held by three peaks and the stack beats the
+  holder. The series nodes under the steering stacks need no holder of their own: a strike there
+  reaches the output only through a device that is on, against the output's 127 uA holder. The
+  divider's floating series nodes (x2 of div_g0, x4 of div_gz2 and div_gz3) now sit under their
+  static term, so while the decode is 0 they are cut off from yn; div_g1's x5 keeps its 21-fin
+  holder (127 uA). The clock and clear buffers grew from 12 to 24 fins behind 6-fin input
+  inverters, since their loads grew (cn from 96 to 224 NMOS fins, rp from 112 to 224 PMOS fins, rn
+  from 32 to 96). Results: divider_count met with the worst path falling, since the followers'
+  slow edges were the gates' slow part (91.0 / 113.5 / 67.9 ps at tt / ss / ff against 112.1 /
+  134.2 / 90.1, 133.6 ps at ss with doubled wires against 158.1); the divider's power at tt, N =
+  16, 4.0 GHz rose from 242.1 to 321.3 uW (345.9 to 459.0 uA, benches/divider_power.py). A lone
+  flip-flop struck at ss on every node in four held states keeps its state (the flop of commit
+  16e13b6 lost it in 5 of the 100), and the strike bench's divider group on
+  tests/cases/divider_flipflop_nodes.txt (the n copies of o1 to o4 and of the clear and every
+  series node under a steering stack, 96 nodes, 480 strikes) loses or adds no edge at tt and at
+  ss, against 113 edges on the divider of commit 16e13b6 at tt (17 strikes on 16 nodes of seven of
+  the eight flip-flops, the worst xdiv.xz3.xn4.x1 with 19 edges). The p copies of o1 to o4 and of
+  the clear struck rising in every flip-flop (tests/cases/divider_flipflop_pnodes.txt, 40 nodes,
+  200 strikes) lose or add no edge at tt or ss either, so the rising o1p strike that set the
+  flip-flop through the a0aecb0 holder no longer does.
+- **A strike still moves a follower-held copy past a threshold (measured; the count holds).** The
+  rule asks that a strike move one copy by less than a threshold, so that the other copy's follower
+  stays off. A follower holds its copy where it barely conducts, so the strike's 42 uA peak moves
+  it until the follower carries that current: on the lone flip-flop at ss a struck p copy rises by
+  up to 0.24 V and a struck n copy falls by up to 0.29 V (0.44 V from a level coupled above the
+  rail), where the slvt thresholds at ss are 0.13 V (n) and 0.09 V (p) by maximum
+  transconductance. The other copy's follower therefore opens, but the main drive beats it and that
+  copy moves by 0.10 V at most (0.15 V for o1n returning from above the rail). Keeping the struck
+  copy within a threshold would take a follower that carries 42 uA there: about 59 fins on an n
+  copy (0.72 uA a fin with the copy at 0.50 V) and 110 on a p copy (0.38 uA a fin at 0.12 V), four
+  and five times the 16 and 21 fins, with main drives grown to beat them. A 126 uA pull held for 300 ps brings a
+  follower-held copy to about vdd/2 by the rule's own measure and sets or clears the output latch
+  while it lasts in 10 of the 100 node-states; a 42 uA pull held as long gives the strike's
+  figures. The rule's margin of three is against the strike's peak, not a sustained pull of three
+  peaks.
 - **A strike on divp alone is no edge for the PFD.** The sweep first ranked divp rising worst: the
   strike lifts divp above 0.6 V, but the PFD takes divp and divn as a pair and DN stays off until the
   real edge. The strike bench counts an edge at the pair only once both have crossed.
