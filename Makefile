@@ -83,8 +83,9 @@ crossings: deps tools
 # every divider node struck at five instants a reference cycle (outside CI): CORNER=all for the three
 .PHONY: divider-sweep
 divider-sweep: WORKERS ?= 4
+divider-sweep: DECK ?= full
 divider-sweep: deps tools
-	$(PYTHON) benches/divider_sweep.py --corner $(CORNER) --workers $(WORKERS)
+	$(PYTHON) benches/divider_sweep.py --corner $(CORNER) --workers $(WORKERS) --deck $(DECK)
 
 # noise estimates of the ring, pumps, R1, detector and divider at one corner
 noise: deps tools

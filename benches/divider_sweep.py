@@ -8,12 +8,13 @@ import subprocess
 import sys
 import threading
 import time
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from wtr import decks, measure, nodes, spice, strikedeck, strikejudge, strikeplan  # noqa: E402
+from wtr import decks, dividerdeck, measure, nodes, spice, strikedeck, strikejudge, strikeplan  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt_0v70_25C", "ss_0v665_125C", "ff_0v735_m40C"]
@@ -23,6 +24,10 @@ WORST = 20
 
 N = strikedeck.N
 INSTANTS = strikeplan.INSTANTS
+
+# Decks: the divider alone behind a copy of the outbuf's tap driver, or the strike bench's own
+DECKS = ("divider", "full")
+DEFAULT_DECK = "full"
 
 # Clean run: the divider's first period opens at its first divp edge; struck cycles start one
 # period later, and the period after that is the clean reference for each node's waveform.
@@ -74,15 +79,38 @@ class Timeline:
         return float(v.max() if polarity == "rise" else v.min())
 
 
-def divider_targets(cells, corner, lock):
+Deck = namedtuple("Deck", "name cells text make")
+
+
+def build_deck(name, corner, folder, workers):
+    """One of DECKS at a corner: its netlist, its circuit text and make(listed, stop, data, step, probes).
+
+    The full deck needs the corner's lock point, which the loop bench's search finds; the divider
+    alone runs from ring edges at 4.0 GHz.
+    """
+    if name == "full":
+        lock = strikedeck.lock_point(corner, folder / "lock", workers)
+        say(f"lock point: band {lock.band}, control {lock.control:.4f} V, {lock.frequency / 1e9:.4f} GHz")
+        cells = strikedeck.netlist()
+        return Deck(name, cells, strikedeck.circuit(corner, cells, lock),
+                    lambda listed, stop, data, step, probes=(): strikedeck.deck(
+                        corner, cells, lock, listed, stop, data, step, probes))
+    if name == "divider":
+        cells = dividerdeck.netlist()
+        return Deck(name, cells, dividerdeck.circuit(corner, cells),
+                    lambda listed, stop, data, step, probes=(): dividerdeck.deck(
+                        corner, cells, listed, stop, data, step, probes))
+    raise ValueError(f"no deck named {name}; the decks are {', '.join(DECKS)}")
+
+
+def divider_targets(deck):
     """Strike targets inside xdiv, with the deck's own nets on its ports."""
-    text = strikedeck.circuit(corner, cells, lock)
-    lines = [line.split() for line in text.splitlines() if line.lower().startswith("xdiv ")]
+    lines = [line.split() for line in deck.text.splitlines() if line.lower().startswith("xdiv ")]
     if len(lines) != 1:
-        raise spice.SimulationError(f"{len(lines)} xdiv instances in the strike deck")
-    targets = nodes.walk(cells, top="divider", path="xdiv", nets=lines[0][1:-1])
+        raise spice.SimulationError(f"{len(lines)} xdiv instances in the {deck.name} deck")
+    targets = nodes.walk(deck.cells, top="divider", path="xdiv", nets=lines[0][1:-1])
     probes = [strikedeck.Strike(target.path, 1e-9, polarity) for target in targets for polarity in target.polarities]
-    strikedeck.check_nodes(text, probes)
+    strikedeck.check_nodes(deck.text, probes)
     return targets
 
 
@@ -139,10 +167,10 @@ def simulate(make, folder, name, steps, simulated):
     return log, t, waves
 
 
-def clean_run(corner, cells, lock, targets, folder, steps, simulated):
+def clean_run(corner, deck, targets, folder, steps, simulated):
     """Divider grid and each node's clean waveform, from a run without strikes."""
     probes = [target.path for target in targets]
-    _, t, waves = simulate(lambda step: strikedeck.deck(corner, cells, lock, [], CLEAN_STOP, "clean.txt", step, probes),
+    _, t, waves = simulate(lambda step: deck.make([], CLEAN_STOP, "clean.txt", step, probes),
                            folder, "clean", steps, simulated)
 
     # Every period N at both outputs, and enough of them for the grid
@@ -159,7 +187,7 @@ def clean_run(corner, cells, lock, targets, folder, steps, simulated):
     return timeline
 
 
-def struck_run(corner, cells, lock, timeline, cycles, folder, name, steps, simulated):
+def struck_run(corner, deck, timeline, cycles, folder, name, steps, simulated):
     """Run struck cycles (lists of strikeplan.Strike, empty for a clean cycle).
 
     Returns the listed strikes with their times, the periods at each output, the phase and
@@ -178,7 +206,7 @@ def struck_run(corner, cells, lock, timeline, cycles, folder, name, steps, simul
                 f"from={s.time:.6e} to={s.time + WINDOW:.6e}" for k, s in enumerate(listed)]
 
     def make(step):
-        text = strikedeck.deck(corner, cells, lock, listed, stop, f"{name}.txt", step)
+        text = deck.make(listed, stop, f"{name}.txt", step)
         head, tail = text.rsplit(".endc", 1)
         return head + "\n".join(measures) + "\n.endc" + tail
 
@@ -269,7 +297,8 @@ def commit_name():
     if head.returncode:
         raise RuntimeError("no git commit to name the run by")
     used = ["benches/divider_sweep.py", "spice"] + [f"wtr/{name}.py" for name in (
-        "decks", "lockpoint", "measure", "nodes", "spice", "strikedeck", "strikejudge", "strikeplan", "strikes")]
+        "decks", "dividerdeck", "lockpoint", "measure", "nodes", "outbufdeck", "spice", "strikedeck", "strikejudge",
+        "strikeplan", "strikes")]
     dirty = subprocess.run(["git", "status", "--porcelain", "--", *used],
                            cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return head.stdout.strip() + ("-dirty" if dirty else "")
@@ -333,24 +362,22 @@ class Results:
         return "\n".join(lines) + "\n"
 
 
-def sweep(corner, workers, out, command, commit):
+def sweep(corner, deck_name, workers, out, command, commit):
     started, cpu = time.time(), spice.simulator_cpu()
     folder = out / corner.name
     runs = folder / "runs"
     runs.mkdir(parents=True, exist_ok=True)
     steps = spice.Steps(decks.MAX_STEPS)
     ran, spans = [], {}
-    say(f"corner {corner.name}, {workers} workers, commit {commit}")
+    say(f"corner {corner.name}, {deck_name} deck, {workers} workers, commit {commit}")
 
-    # Lock point and targets
-    lock = strikedeck.lock_point(corner, runs / "lock", workers)
-    say(f"lock point: band {lock.band}, control {lock.control:.4f} V, {lock.frequency / 1e9:.4f} GHz")
-    cells = strikedeck.netlist()
-    targets = divider_targets(cells, corner, lock)
+    # Deck and targets
+    deck = build_deck(deck_name, corner, runs, workers)
+    targets = divider_targets(deck)
     pairs = nodes.strike_pairs(targets)
     say(f"{len(targets)} divider nodes, {len(pairs)} node-polarity pairs, {len(pairs) * INSTANTS} strikes")
 
-    timeline = clean_run(corner, cells, lock, targets, runs / "clean", steps, ran)
+    timeline = clean_run(corner, deck, targets, runs / "clean", steps, ran)
     spans[str(runs / "clean")] = CLEAN_STOP
     worst = WORST_FILE if corner.name == TYPICAL else None
     results = Results(folder, corner.name, len(pairs) * INSTANTS, command, commit, worst)
@@ -378,7 +405,7 @@ def sweep(corner, workers, out, command, commit):
     def screen(index):
         cycles = batches[index] + [[] for _ in range(TAIL)]
         name = f"screen{index:02d}"
-        found, outputs, stop = struck_run(corner, cells, lock, timeline, cycles, runs / name, "screen", steps, ran)
+        found, outputs, stop = struck_run(corner, deck, timeline, cycles, runs / name, "screen", steps, ran)
         suspects = wrong_suspects(outputs, [at for _, at, _, _ in found], timeline.period)
         with results.lock:
             for k, (plan, _, phase, disturbance) in enumerate(found):
@@ -408,7 +435,7 @@ def sweep(corner, workers, out, command, commit):
         index, strikes, spacing, source = job
         cycles = strikeplan.lone(strikes, spacing)
         name = f"{source}{index:02d}"
-        found, outputs, stop = struck_run(corner, cells, lock, timeline, cycles, runs / name, source, steps, ran)
+        found, outputs, stop = struck_run(corner, deck, timeline, cycles, runs / name, source, steps, ran)
         times = [at for _, at, _, _ in found] + [stop]
         longer = {}
         with results.lock:
@@ -458,15 +485,18 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=TYPICAL, help="a corner name, or all")
     parser.add_argument("--workers", type=int, default=4)
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "divider_sweep")
+    parser.add_argument("--deck", choices=DECKS, default=DEFAULT_DECK,
+                        help="the divider alone behind the outbuf's tap driver, or the strike bench's full deck")
+    parser.add_argument("--out", type=Path, help="results folder, build/divider_sweep/DECK by default")
     args = parser.parse_args()
     names = CORNERS if args.corner == "all" else [args.corner]
-    command = f"make divider-sweep CORNER={args.corner} WORKERS={args.workers}"
+    out = args.out or ROOT / "build" / "divider_sweep" / args.deck
+    command = f"make divider-sweep CORNER={args.corner} WORKERS={args.workers} DECK={args.deck}"
     commit = commit_name()
 
     for name in names:
         corner = spice.Corner.named(name)
-        rows = sweep(corner, args.workers, args.out, command, commit)
+        rows = sweep(corner, args.deck, args.workers, out, command, commit)
         miscounts = [r for r in rows if r["lost_divp"] + r["added_divp"] + r["lost_clk"] + r["added_clk"]]
         print(f"{name}: miscounting_strikes = {len(miscounts)}")
         print(f"{name}: worst_cycles_until_right = {max(r['cycles'] for r in rows)}")

@@ -26,6 +26,9 @@ NAMES = PROBES + ["strike"]
 
 CELLS = ("vco", "outbuf", "divider")
 
+# The divider's loads in the macro: a detector flip-flop on divp and divn, the logic's clock pin
+DIVIDER_LOADS = ["Xpfd_load vdd vdd divp divn 0 0 pqp pqn vdd 0 hdff", "Cdiv div_clk 0 2f"]
+
 Strike = namedtuple("Strike", "node time polarity")
 LockPoint = namedtuple("LockPoint", "band control frequency")
 
@@ -101,8 +104,7 @@ def circuit(corner, cells, lock, listed=()):
         "Xdiv div_tap n0 n1 n2 n3 n4 div_rst divp divn div_clk vdd 0 divider",
         "",
         "* next stages: a detector flip-flop, the logic's clock pin, the clock load",
-        "Xpfd_load vdd vdd divp divn 0 0 pqp pqn vdd 0 hdff",
-        "Cdiv div_clk 0 2f",
+        *DIVIDER_LOADS,
         "Cclk clk_out 0 50f",
         "",
         "* strikes",
