@@ -83,7 +83,7 @@ crossings: deps tools
 # every divider node struck at five instants a reference cycle (outside CI): CORNER=all for the three
 .PHONY: divider-sweep
 divider-sweep: WORKERS ?= 4
-divider-sweep: DECK ?= full
+divider-sweep: DECK ?= divider
 divider-sweep: deps tools
 	$(PYTHON) benches/divider_sweep.py --corner $(CORNER) --workers $(WORKERS) --deck $(DECK)
 

@@ -55,10 +55,12 @@ def ring_phase(corner, timeline, at):
 
 def lone(corner, deck, timeline, strike, folder, steps, ran):
     """One strike in a run of its own, then six clean cycles where the count is still wrong."""
+    simulated = 0.0
     for spacing, source in ((sweep.SPACING, "lone"), (sweep.LONG_SPACING, "lone_long")):
         cycles = strikeplan.lone([strike], spacing)
         name = f"{strike.node}_{strike.polarity}_{strike.instant}_{source}".replace(".", "_")
         found, outputs, stop = sweep.struck_run(corner, deck, timeline, cycles, folder / name, source, steps, ran)
+        simulated += stop
         (_, at, phase, _), = found
         divp, clk, cycles_right, open_end = sweep.lone_outcome(outputs, at, stop)
         if not open_end:
@@ -66,7 +68,7 @@ def lone(corner, deck, timeline, strike, folder, steps, ran):
     return dict(deck=deck.name, node=strike.node, polarity=strike.polarity, instant=strike.instant,
                 phase=round(phase, 4), ring_phase=round(ring_phase(corner, timeline, at), 3),
                 lost_divp=divp[0], added_divp=divp[1], lost_clk=clk[0], added_clk=clk[1], cycles=cycles_right,
-                source=source + (" (still wrong)" if open_end else ""), simulated_ns=round(stop * 1e9, 2))
+                source=source + (" (still wrong)" if open_end else ""), simulated_ns=round(simulated * 1e9, 2))
 
 
 def check(corner, deck_name, workers, out):
@@ -83,6 +85,7 @@ def check(corner, deck_name, workers, out):
     if unknown:
         raise ValueError(f"cases that are no divider node polarity: {unknown}")
     timeline = sweep.clean_run(corner, deck, targets, folder / "clean", steps, ran)
+    # The full deck's lock point search is counted with its clean run
     clean_cpu = spice.simulator_cpu() - cpu
 
     def job(strike):
@@ -102,7 +105,7 @@ def check(corner, deck_name, workers, out):
         writer.writerows(records)
     summary = (f"{deck_name} deck at {corner.name}: {len(records)} lone runs, {simulated:.1f} simulated ns, "
                f"{spent:.0f} CPU s ({spent / simulated:.2f} CPU s a simulated ns); clean run {sweep.CLEAN_STOP * 1e9:.0f} ns, "
-               f"{clean_cpu:.0f} CPU s; divider period {timeline.period * 1e12:.1f} ps; "
+               f"{clean_cpu:.0f} CPU s with the lock point where the deck needs one; divider period {timeline.period * 1e12:.1f} ps; "
                f"{time.time() - started:.0f} s wall with {workers} workers")
     (folder / "summary.txt").write_text(summary + "\n")
     say(summary)

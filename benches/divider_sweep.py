@@ -27,7 +27,7 @@ INSTANTS = strikeplan.INSTANTS
 
 # Decks: the divider alone behind a copy of the outbuf's tap driver, or the strike bench's own
 DECKS = ("divider", "full")
-DEFAULT_DECK = "full"
+DEFAULT_DECK = "divider"
 
 # Clean run: the divider's first period opens at its first divp edge; struck cycles start one
 # period later, and the period after that is the clean reference for each node's waveform.
