@@ -580,3 +580,10 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   miscount that had moved the divider's phase by whole ring cycles, so its strike landed at another
   phase than planned. The lone reruns cover only the planned instants; this explanation is not
   proven.
+- **The divider alone saves less than its deck leaves out.** The divider sweep moved to a deck of
+  the divider alone behind a copy of the outbuf's div_tap driver, to make it affordable. On twelve
+  lone strikes at tt (commit 16e13b6) it took 4.1 CPU s a simulated ns against 5.8 on the strike
+  deck, 0.71 of the cost, because the divider is 618 of that deck's 890 or so devices and both run
+  at the 4 ps maximum step almost throughout. A pulse source on the ring drivers first added 18 %
+  to the time points with its breakpoints, and a sine source through the bench drivers replaced it.
+  The sweep's cost stays set by its lone reruns, about 57 CPU s each on the divider alone.
