@@ -73,10 +73,10 @@ came after that sweep.
 | divider alone | 292.4 | 1203 | 4.11 |
 
 The divider alone costs 0.71 of the full deck for the same strikes. The saving is smaller than the
-blocks left out suggest, because the divider is 618 of the full deck's 890 or so devices and both
-decks run at the 4 ps maximum step almost throughout (a lone run of 13.3 ns took 3333 time points on
-the divider alone). Its lone runs are 5 % shorter, since the divider is released sooner, and it
-needs no lock point search.
+blocks left out suggest, because the divider is 618 of the full deck's 910 devices (712 on the
+divider alone) and both decks run at the 4 ps maximum step almost throughout (a lone run of
+13.3 ns took 3333 time points on the divider alone). Its lone runs are 5 % shorter, since the
+divider is released sooner, and it needs no lock point search.
 
 ## Targets
 

@@ -583,7 +583,9 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
 - **The divider alone saves less than its deck leaves out.** The divider sweep moved to a deck of
   the divider alone behind a copy of the outbuf's div_tap driver, to make it affordable. On twelve
   lone strikes at tt (commit 16e13b6) it took 4.1 CPU s a simulated ns against 5.8 on the strike
-  deck, 0.71 of the cost, because the divider is 618 of that deck's 890 or so devices and both run
-  at the 4 ps maximum step almost throughout. A pulse source on the ring drivers first added 18 %
-  to the time points with its breakpoints, and a sine source through the bench drivers replaced it.
-  The sweep's cost stays set by its lone reruns, about 57 CPU s each on the divider alone.
+  deck, 0.71 of the cost, because the divider is 618 of that deck's 910 devices (712 on its own
+  deck) and both run at the 4 ps maximum step almost throughout. A pulse source on the ring drivers
+  first added 18 % to the time points with its breakpoints, and a sine source through the bench
+  drivers replaced it. A sweep's cost is then set by its lone reruns, about 55 CPU s each on the
+  divider alone; the tt sweep of the flip-flop built by one rule needed none and took about
+  5600 CPU s.
