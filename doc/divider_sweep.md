@@ -194,7 +194,26 @@ Both corners were started at 07:01 UTC on commit 15e4b3d at the lowest CPU prior
 `nice -n 19 make divider-sweep CORNER=ff_0v735_m40C WORKERS=1` (divider-alone deck), three runs
 side by side in all.
 
-Both were still running when this was written.
+#### ss_0v665_125C
+
+The sweep finished at 08:04 UTC: all 1550 strikes judged. Two of the 13 screening runs had wrong
+periods and charged 35 strikes, each rerun alone, three of them again with six clean cycles. Three
+pairs miscount, each at one instant, and all are outputs or series nodes of the next-state gates,
+whose followers are 3 fins in div_gz2 and 5 fins in div_g1:
+
+| node | polarity | instant | lost / added at divp | lost / added at div_clk | cycles until right |
+|---|---|---|---|---|---|
+| `xdiv.e1n` | fall | 4 | 10 / 0 | 10 / 0 | 2 |
+| `xdiv.ez2p` | rise | 3 | 0 / 4 | 0 / 4 | 1 |
+| `xdiv.xgz2.x1` | rise | 3 | 0 / 4 | 0 / 4 | 1 |
+
+None of the three is on the tt list, where they count right, so the strike bench does not strike
+them. The run took 52 runs, 1996 simulated ns and 6974 CPU s (3.49 CPU s a simulated ns), 3774 s
+of wall time with two workers at the lowest priority.
+
+#### ff_0v735_m40C
+
+FF_RESULT
 
 ### History: earlier dividers on the full deck
 

@@ -589,3 +589,10 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   drivers replaced it. A sweep's cost is then set by its lone reruns, about 55 CPU s each on the
   divider alone; the tt sweep of the flip-flop built by one rule needed none and took about
   5600 CPU s.
+- **Next-state gates miscount at ss (open).** The divider sweep at ss on the flip-flop built by
+  one rule (commit 15e4b3d) finds three pairs that miscount: `xdiv.e1n` falling at 0.8 of the
+  period loses 10 edges over two periods, `xdiv.ez2p` and `xdiv.xgz2.x1` rising at 0.6 add 4.
+  These are div_g1's n output and div_gz2's p output and series node, whose followers are 5 and
+  3 fins, below the three strike peaks that the flip-flop's rule asks of every holder. They count
+  right at tt, so the tt list does not name them. Fix: not yet made; the next-state gates' holders
+  want the flip-flop's rule.
