@@ -191,8 +191,8 @@ took 418 s of wall time and 1016 CPU s (6.6 CPU s a simulated ns in its strike r
 
 Both corners were started at 07:01 UTC on commit 15e4b3d at the lowest CPU priority,
 `nice -n 19 make divider-sweep CORNER=ss_0v665_125C WORKERS=2` and
-`nice -n 19 make divider-sweep CORNER=ff_0v735_m40C WORKERS=1` (divider-alone deck), three runs
-side by side in all.
+`nice -n 19 make divider-sweep CORNER=ff_0v735_m40C WORKERS=1` (schematic, divider-alone deck),
+three runs side by side in all, and both finished.
 
 #### ss_0v665_125C
 
@@ -213,7 +213,13 @@ of wall time with two workers at the lowest priority.
 
 #### ff_0v735_m40C
 
-FF_RESULT
+All 1550 strikes were judged, and none miscounts: no screening run had a wrong period at divp or at
+div_clk, so no strike was rerun alone. The clean run and screening runs 0 to 10 were made with one
+worker on commit 15e4b3d; the sweep was then started again with three workers,
+`nice -n 19 make divider-sweep CORNER=ff_0v735_m40C WORKERS=3` on commit bc551bf (the same deck and
+netlists), which read them again and made runs 11 and 12. It finished at 08:32 UTC. Its 14 runs
+simulated 1430 ns in 5650 s of run wall time (748 CPU s, 3.55 CPU s a simulated ns, for the last
+two).
 
 ### History: earlier dividers on the full deck
 
