@@ -208,7 +208,7 @@ whose followers are 3 fins in div_gz2 and 5 fins in div_g1:
 | `xdiv.xgz2.x1` | rise | 3 | 0 / 4 | 0 / 4 | 1 |
 
 None of the three is on the tt list, where they count right, so the strike bench does not strike
-them. The run took 52 runs, 1996 simulated ns and 6974 CPU s (3.49 CPU s a simulated ns), 3774 s
+them. The sweep made 52 runs, 1996 simulated ns and 6974 CPU s (3.49 CPU s a simulated ns), 3774 s
 of wall time with two workers at the lowest priority.
 
 #### ff_0v735_m40C
