@@ -640,3 +640,19 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   miscount that had moved the divider's phase by whole ring cycles, so its strike landed at another
   phase than planned. The lone reruns cover only the planned instants; this explanation is not
   proven.
+- **The divider alone saves less than its deck leaves out.** The divider sweep moved to a deck of
+  the divider alone behind a copy of the outbuf's div_tap driver, to make it affordable. On twelve
+  lone strikes at tt (commit 16e13b6) it took 4.1 CPU s a simulated ns against 5.8 on the strike
+  deck, 0.71 of the cost, because the divider is 618 of that deck's 910 devices (712 on its own
+  deck) and both run at the 4 ps maximum step almost throughout. A pulse source on the ring drivers
+  first added 18 % to the time points with its breakpoints, and a sine source through the bench
+  drivers replaced it. A sweep's cost is then set by its lone reruns, about 55 CPU s each on the
+  divider alone; the tt sweep of the flip-flop built by one rule needed none and took about
+  5600 CPU s.
+- **Next-state gates miscount at ss (open).** The divider sweep at ss on the flip-flop built by
+  one rule (commit 15e4b3d) finds three pairs that miscount: `xdiv.e1n` falling at 0.8 of the
+  period loses 10 edges over two periods, `xdiv.ez2p` and `xdiv.xgz2.x1` rising at 0.6 add 4.
+  These are div_g1's n output and div_gz2's p output and series node, whose followers are 5 and
+  3 fins, below the three strike peaks that the flip-flop's rule asks of every holder. They count
+  right at tt, so the tt list does not name them. Fix: not yet made; the next-state gates' holders
+  want the flip-flop's rule.
