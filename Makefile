@@ -94,7 +94,8 @@ noise: deps tools
 pump-strike: deps tools
 	WTR_CORNER=tt_0v70_25C $(PYTHON) benches/pump_strike.py
 
-# the PFD and bias strikes at one corner (outside CI): the model bench, then the strikes from its parameters
+# the PFD strikes at one corner (outside CI): the model bench, then the strikes from its parameters;
+# the model bench itself judges the pump-node and bias strikes on the pump deck
 .PHONY: pfd-strike
 pfd-strike: deps tools
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/pfd-strike/$(CORNER)/model

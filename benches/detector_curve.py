@@ -88,7 +88,7 @@ def offset_tag(offset):
 def run_offset(corner, code, v_out, source):
     folder = spice.workdir(f"detector_curve_{corner.name}/offset_{source * 1e12:+04.0f}ps")
     started = clock.time()
-    offset, charge, on_up, on_dn = loopblocks.detector_cycle(corner, folder, code, v_out, source, CYCLES)
+    offset, charge, on_up, on_dn, _, _ = loopblocks.detector_cycle(corner, folder, code, v_out, source, CYCLES)
     before, last = cycle_charges(folder, corner.vdd / 2)[[-2, -1]]
     if abs(last - charge) > 1e-18:
         raise spice.SimulationError(f"{folder}: last cycle read {last:.4g} C here, {charge:.4g} C by the detector")

@@ -14,8 +14,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import linear, noise as budget, params as parameters, strike  # noqa: E402
 from model.oscillator import Oscillator  # noqa: E402
 from tb import cosim  # noqa: E402
-from wtr import decks, loopblocks, noise as noise_runs, osctable, spice  # noqa: E402
+from wtr import decks, loopblocks, noise as noise_runs, osctable, pumpstrike, spice  # noqa: E402
 from wtr.icptab import ICPTAB  # noqa: E402
+
+STRIKES = spice.load_bench("pfd_strike")
+STRIKE_GROUPS = ("pump", "bias")
 
 N_RANGE = range(10, 17)
 F_REF = 250e6
@@ -118,8 +121,29 @@ def submit_sweeps(submit, corner, folder, mids, bands, v_preset):
                    (v_preset, mids[temp][code]), split=code in splits, single=single)
 
 
+def calibration_job(corner, folder, cells, code, detector):
+    """(key, name, function, arguments...) that sets the pump deck's sources to the detector's pulses."""
+    wanted = pumpstrike.target(detector)
+    return (("calibration",), "pump deck calibration", pumpstrike.calibrate, corner, folder / "calibration", cells,
+            code, detector["lock_offset_s"], wanted, spice.Steps(pumpstrike.pfdstrike.STEPS))
+
+
+def strike_jobs(corner, folder, cells, code, detector, drive):
+    """(key, name, function, arguments...) of each packed run of the pump-node and bias strikes."""
+    runs = pumpstrike.plan(cells)
+    offset = detector["lock_offset_s"]
+    wanted = pumpstrike.target(detector)
+    steps = spice.Steps(pumpstrike.pfdstrike.STEPS)
+    say(f"pump-node and bias strikes: {sum(len(run.strikes) for run in runs)} in {len(runs)} runs on the pump "
+        f"deck at {offset * 1e12:.2f} ps, icp code {code}")
+    return [(("strike", k), f"strike run {k}, {len(run.strikes)} strikes", pumpstrike.run, corner,
+             folder / f"strike_{k:02d}", cells, code, offset, drive, wanted, run, steps) for k, run in enumerate(runs)]
+
+
 def measure_blocks(corner, folder, pieces):
-    """Every figure that the parameter file needs, from runs at this corner, in the bench's workers."""
+    """Every figure that the parameter file needs, from runs at this corner, and the pump-node and
+    bias strikes' added charges, all in the bench's workers. A strike run that fails leaves its
+    error in "strike_errors"."""
     vdd = corner.vdd
     netlist = decks.netlist("wettwinring")
     macro = (spice.ROOT / "spice" / "wettwinring.sp").read_text()
@@ -131,8 +155,9 @@ def measure_blocks(corner, folder, pieces):
         f"through {level['preset_ohm']:.0f} Ohm")
     others = [temp for temp in TEMPS if temp != corner.temp]
 
-    mids, sweeps, other, bands = {}, {}, {}, {}
+    mids, sweeps, other, bands, struck, errors = {}, {}, {}, {}, {}, []
     pending = {}
+    cells = pumpstrike.netlist()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         def submit(key, name, function, *args, **kwargs):
             pending[pool.submit(pieces.run, name, function, *args, **kwargs)] = key
@@ -151,12 +176,37 @@ def measure_blocks(corner, folder, pieces):
             done, _ = wait(list(pending), return_when=FIRST_COMPLETED)
             for future in done:
                 key = pending.pop(future)
+
+                # The strike runs start once the calibration has set the sources; a failed run
+                # is kept, so the other figures still come
+                if key[0] in ("calibration", "strike"):
+                    try:
+                        value = future.result()
+                    except (spice.SimulationError, ValueError) as error:
+                        errors.append(f"{' '.join(str(k) for k in key)}: {error}")
+                        continue
+                    if key[0] == "strike":
+                        struck[key[1]] = value
+                    else:
+                        drive, edges = value
+                        say("pump deck: pulse edges " + " ".join(f"{x * 1e12:.2f}" for x in edges)
+                            + " ps at the pump gates (UP start, end, DN start, end), sources at "
+                            + " ".join(f"{x * 1e12:.2f}" for x in drive) + " ps")
+                        for job in strike_jobs(corner, folder / "strikes", cells, code, other[("detector",)],
+                                               drive):
+                            submit(*job)
+                    continue
+
                 value = future.result()
                 if key[0] == "sweep":
                     sweeps[key[1:]] = value
                     continue
                 if key[0] != "mid":
                     other[key] = value
+
+                    # The pump deck needs only the detector's pulses and the pump code
+                    if key[0] == "detector":
+                        submit(*calibration_job(corner, folder / "strikes", cells, code, value))
                     continue
                 temp = key[1]
                 mids[temp] = value
@@ -205,12 +255,14 @@ def measure_blocks(corner, folder, pieces):
         + ", net charge (fC) " + " ".join(f"{q * 1e15:.3f}" for q in detector["charges_c"]))
     return {
         "osc": osc, "bands": bands, "sweeps": sweeps,
-        "pfd": {key: detector[key] for key in ("on_up_s", "on_dn_s", "lock_offset_s")},
+        "pfd": {key: detector[key] for key in ("on_up_s", "on_dn_s", "lock_offset_s", "up_delay_s", "dn_delay_s")},
         "pump": {key: pump[key] for key in ("i_up_a", "i_dn_a", "measured_codes", "mismatch_ab")},
         "filter": loopblocks.filter_section(corner, netlist, macro),
         "window": {"vlo_v": level["vlo_v"], "vhi_v": level["vhi_v"], "preset_v": v_preset,
                    "preset_ohm": level["preset_ohm"], "comparator_offset_v": COMPARATOR_OFFSET_V},
         "preset_settling_s": other[("settling",)],
+        "struck": [hit for k in sorted(struck) for hit in struck[k]],
+        "strike_errors": errors,
     }
 
 
@@ -228,13 +280,16 @@ def parameter_file(corner, measured, noise=None, generator=None):
 
 # Model and co-simulation
 
-def model_runs(params, path, folder):
-    """Pump strikes at every N, cold lock at every N and the temperature ramps, in parallel workers.
+def model_runs(params, path, folder, conversions):
+    """Pump strikes at every N, cold lock at every N, the temperature ramps and the conversion of
+    the pump-node and bias strikes' added charges {(group, n): pairs}, in parallel workers.
 
     A run that raises is kept as its error, so that the other runs still give their figures.
     """
     jobs = {}
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        for (group, n), pairs in conversions.items():
+            jobs[pool.submit(strike.charge_strikes, params, pairs, n)] = ("added", group, n)
         for n in N_RANGE:
             jobs[pool.submit(cosim.cold_lock, str(path), n, str(folder / f"cold_{n}"))] = ("cold", n)
         for n in RAMP_NS:
@@ -247,9 +302,9 @@ def model_runs(params, path, folder):
         for future, key in jobs.items():
             try:
                 results[key] = future.result()
-            except RuntimeError as error:
+            except (RuntimeError, ValueError) as error:
                 results[key] = error
-            if key[0] != "strike":
+            if key[0] not in ("strike", "added"):
                 say(f"{' '.join(f'{k:g}' if isinstance(k, float) else str(k) for k in key)}: {results[key]}")
     return results
 
@@ -320,13 +375,24 @@ def main():
         + f"; {jitter['label']}")
     print(f"jitter_rms_ps = {jitter['jitter_rms_ps']:.3f}")
 
-    # Pump strikes, cold lock and temperature ramps with the logic
-    results = pieces.run("strikes and co-simulation", model_runs, params, path, folder)
+    # Pump strikes, cold lock and temperature ramps with the logic, and the pump-node and bias
+    # strikes' added charges into output phase; a strike run that failed leaves both rows unmeasured
+    struck = measured["struck"]
+    conversions = {}
+    if not measured["strike_errors"]:
+        STRIKES.report_struck(struck)
+        try:
+            conversions = STRIKES.conversions(struck, STRIKE_GROUPS)
+        except ValueError as error:
+            measured["strike_errors"].append(str(error))
+    for error in measured["strike_errors"]:
+        print(f"model: pump deck {error}", file=sys.stderr)
+    results = pieces.run("strikes and co-simulation", model_runs, params, path, folder, conversions)
     # A loop that never locks is a result: its figure is left out and its row fails unmeasured
     failed = {key: value for key, value in results.items() if isinstance(value, Exception)}
     for key, error in failed.items():
         print(f"model: {' '.join(str(k) for k in key)} failed: {error}", file=sys.stderr)
-    crashed = [key for key, error in failed.items() if not str(error).startswith("no lock")]
+    crashed = [key for key, error in failed.items() if key[0] == "added" or not str(error).startswith("no lock")]
     if not any(key[0] == "strike" for key in failed):
         strikes = [results[("strike", n)] for n in N_RANGE]
         print(f"pump_strike_ps = {max(s['pump_strike_ps'] for s in strikes):.2f}")
@@ -337,11 +403,14 @@ def main():
         print(f"cold_lock_us = {cold[0] * 1e6:.3f}")
     if not any(key[0] == "ramp" for key in failed):
         print(f"ramp_slips = {sum(results[key]['slips'] for key in results if key[0] == 'ramp')}")
+    if conversions and not any(key[0] == "added" for key in failed):
+        STRIKES.print_figures(struck, {key[1:]: value for key, value in results.items() if key[0] == "added"},
+                              STRIKE_GROUPS)
 
     say(f"whole bench: {clock.time() - started:.0f} s wall")
     # The co-simulation workers have ended by now, so their CPU time is in the figure too
     spice.print_cpu(start_cpu)
-    return 1 if crashed else 0
+    return 1 if crashed or measured["strike_errors"] else 0
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""PFD, pump-node and bias strikes at one corner, from a model parameter file of that corner"""
+"""PFD strikes on the static phase deck at one corner, from a model parameter file of that corner"""
 
 import sys
 import time as clock
@@ -67,9 +67,12 @@ def pump_code(model_bench, params, temp):
     return ICPTAB[model_bench.lock_bands(mids)[max(N_RANGE)]]
 
 
-def strike_runs(cells):
-    """The packed runs of every PFD, pump-node and bias strike."""
-    return pfdstrike.plan(cells, MOST, SLOW_MOST)
+def strike_runs(cells, groups=tuple(FIGURES)):
+    """The packed runs of every strike of the groups named."""
+    unknown = set(groups) - set(FIGURES)
+    if not groups or unknown:
+        raise ValueError(f"no strike group {sorted(unknown) or 'named'}; the groups are {', '.join(FIGURES)}")
+    return [run for run in pfdstrike.plan(cells, MOST, SLOW_MOST) if run.strikes[0].group in groups]
 
 
 def run_strikes(corner, folder, cells, code, offset, runs, workers, steps=None):
@@ -81,29 +84,29 @@ def run_strikes(corner, folder, cells, code, offset, runs, workers, steps=None):
     return [hit for run in found for hit in run]
 
 
-def conversions(struck):
+def conversions(struck, groups=tuple(FIGURES)):
     """{(group, n): added charge pairs} that the model turns into output phase."""
     return {(group, n): [(hit["charge_a"], hit["charge_b"]) for hit in converted(struck, group)]
-            for group in FIGURES for n in N_RANGE}
+            for group in groups for n in N_RANGE}
 
 
-def print_figures(struck, cases):
+def print_figures(struck, cases, groups=tuple(FIGURES)):
     """Each group's worst excursion, cases[(group, n)] holding its converted strikes in order at N."""
-    for group in FIGURES:
+    for group in groups:
         strike_figure(group, converted(struck, group), {n: cases[(group, n)] for n in N_RANGE})
 
 
-def strike_rows(corner, params, code, folder, workers):
-    """Strike the PFD's, pump a's and the bias cell's nodes on the static phase deck at the
-    detector's lock offset and the pump code, turn each group's largest added charges into output
-    phase at every N and print the figures. Returns False when a run failed."""
+def strike_rows(corner, params, code, folder, workers, groups=("pfd",)):
+    """Strike the nodes of the groups named (the PFD's, pump a's, the bias cell's) on the static
+    phase deck at the detector's lock offset and the pump code, turn each group's largest added
+    charges into output phase at every N and print the figures. Returns False when a run failed."""
     begun = clock.time()
     start_cpu = spice.simulator_cpu()
     offset = params["pfd"]["lock_offset_s"]
 
     # Packed runs side by side
     cells = staticphase.netlist()
-    runs = strike_runs(cells)
+    runs = strike_runs(cells, groups)
     say(f"strikes at {corner.name}: {sum(len(run.strikes) for run in runs)} in {len(runs)} runs at "
         f"{offset * 1e12:.2f} ps, icp code {code}, {workers} workers")
     try:
@@ -118,17 +121,19 @@ def strike_rows(corner, params, code, folder, workers):
     # Added charges into output phase at every N
     with ProcessPoolExecutor(workers) as pool:
         jobs = {key: pool.submit(strike.charge_strikes, params, pairs, key[1])
-                for key, pairs in conversions(struck).items()}
+                for key, pairs in conversions(struck, groups).items()}
         cases = {key: job.result() for key, job in jobs.items()}
-    print_figures(struck, cases)
+    print_figures(struck, cases, groups)
     say(f"strikes and their conversion: {clock.time() - begun:.0f} s")
     return True
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: pfd_strike.py PARAMS.json (the model bench's parameter file of the corner)", file=sys.stderr)
+    if len(argv) < 2 or not set(argv[2:]) <= set(FIGURES):
+        print("usage: pfd_strike.py PARAMS.json [GROUP ...] (the model bench's parameter file of the corner; "
+              f"groups {', '.join(FIGURES)}, pfd alone by default)", file=sys.stderr)
         return 2
+    groups = tuple(dict.fromkeys(argv[2:])) or ("pfd",)
     corner = spice.Corner.from_environment()
     params = parameters.load(argv[1])
     if params["corner"] != corner.name:
@@ -139,7 +144,7 @@ def main(argv):
     # Pump code as the model bench's detector run took it
     model_bench = spice.load_bench("model")
     code = pump_code(model_bench, params, corner.temp)
-    done = strike_rows(corner, params, code, spice.workdir("pfd_strike"), model_bench.WORKERS)
+    done = strike_rows(corner, params, code, spice.workdir("pfd_strike"), model_bench.WORKERS, groups)
     spice.print_cpu(start_cpu)
     return 0 if done else 1
 

@@ -13,6 +13,10 @@ TAU_B_S = 38e-12
 SETTLE_CYCLES = 200
 AFTER_S = 1e-6
 
+# An added charge's excursion peaks within about 10 to 20 ns of the strike at every N; its
+# conversion follows the loop this long, and fails where the peak falls past half of it
+CHARGE_SPAN_S = 200e-9
+
 
 def current(t, charge=CHARGE_C, tau_a=TAU_A_S, tau_b=TAU_B_S):
     """i(t) = Q / (tau_a - tau_b) (e^(-t/tau_a) - e^(-t/tau_b)) for t >= 0."""
@@ -146,7 +150,15 @@ def largest_charges(charges, count=3):
     return sorted(set(by_sum) | set(by_single))
 
 
-def charge_strikes(params, charges, n, oscillator=None):
-    """The strike case of each added charge pair (on pump a, on pump b) at N."""
+def charge_strikes(params, charges, n, oscillator=None, span=CHARGE_SPAN_S):
+    """The strike case of each added charge pair (on pump a, on pump b) at N, followed for `span`."""
     oscillator = oscillator or Oscillator(params)
-    return [strike_case(params, n, "ab", 1, oscillator, charge=pair) for pair in charges]
+    cases = []
+    for pair in charges:
+        case = strike_case(params, n, "ab", 1, oscillator, charge=pair, span=span, trace=True)
+        peak = case.pop("t_s")[np.argmax(np.abs(case.pop("shift_s")))]
+        if peak > span / 2:
+            raise ValueError(f"the excursion of {pair} C at N {n} peaks {peak * 1e9:.1f} ns after the strike, "
+                             f"past half of the {span * 1e9:g} ns followed")
+        cases.append(case)
+    return cases

@@ -311,3 +311,33 @@ def test_detector_offsets_close_in_on_zero_charge():
     # the first step goes toward zero: positive charge means the divider lags too far
     assert loopblocks.next_offset([15e-12], [1e-15]) == pytest.approx(15e-12 - loopblocks.OFFSET_STEP)
     assert loopblocks.next_offset([15e-12], [-1e-15]) == pytest.approx(15e-12 + loopblocks.OFFSET_STEP)
+
+
+# Pump-node and bias strikes on the pump deck
+
+DETECTOR = {"lock_offset_s": 4e-12, "on_up_s": 84e-12, "on_dn_s": 75e-12, "up_delay_s": 97e-12,
+            "dn_delay_s": 116e-12}
+
+
+def test_strike_jobs_run_every_planned_strike_on_the_pump_deck(tmp_path):
+    print("strike jobs of the model bench")
+    from wtr import pumpstrike
+    corner = spice.Corner.named("tt_0v70_25C")
+    cells = pumpstrike.netlist()
+    drive = pumpstrike.target(DETECTOR) - 30e-12
+    jobs = bench.strike_jobs(corner, tmp_path, cells, 4, DETECTOR, drive)
+    runs = pumpstrike.plan(cells)
+    assert [job[0] for job in jobs] == [("strike", k) for k in range(len(runs))]
+    for job, run in zip(jobs, runs):
+        key, name, function, *arguments = job
+        assert function is pumpstrike.run
+        assert arguments[3:8] == [4, 4e-12, drive, pytest.approx(pumpstrike.target(DETECTOR)), run]
+    assert {strike.group for run in runs for strike in run.strikes} == set(bench.STRIKE_GROUPS)
+
+
+def test_calibration_job_refuses_a_detector_without_its_pulses(tmp_path):
+    corner = spice.Corner.named("tt_0v70_25C")
+    key, _, _, *arguments = bench.calibration_job(corner, tmp_path, "", 4, DETECTOR)
+    assert key == ("calibration",) and arguments[4] == 4e-12
+    with pytest.raises(ValueError):
+        bench.calibration_job(corner, tmp_path, "", 4, {k: v for k, v in DETECTOR.items() if k != "up_delay_s"})

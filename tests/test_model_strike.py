@@ -108,3 +108,16 @@ def test_largest_charges_in_both_orders(order):
         strike.largest_charges([])
     with pytest.raises(ValueError):
         strike.largest_charges([(1e-15,)])
+
+
+def test_charge_strikes_match_the_whole_span_and_refuse_a_late_peak(typical):
+    print("added charges converted over the shorter span")
+    cases = strike.charge_strikes(typical, [(6e-15, 0.0), (0.0, -2e-15)], 16)
+    whole = [strike.strike_case(typical, 16, "ab", 1, charge=pair) for pair in [(6e-15, 0.0), (0.0, -2e-15)]]
+    assert [case["excursion_s"] for case in cases] == [case["excursion_s"] for case in whole]
+    assert cases[0]["excursion_s"] > 2.5 * cases[1]["excursion_s"]
+    assert "t_s" not in cases[0]
+    with pytest.raises(ValueError):
+        strike.charge_strikes(typical, [(6e-15, 0.0)], 16, span=15e-9)
+    with pytest.raises(ValueError):
+        strike.charge_strikes(typical, [(6e-15, float("nan"))], 16)

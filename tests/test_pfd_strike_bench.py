@@ -86,3 +86,35 @@ def test_figures_need_a_case_for_every_converted_strike():
     del cases[("pfd", 10)]
     with pytest.raises(KeyError):
         strikes_bench.print_figures(HITS, cases)
+
+
+def test_strike_runs_take_only_the_groups_named():
+    print("strike runs of the PFD group alone, and of the pump and bias groups")
+    cells = sp.netlist()
+    pfd = strikes_bench.strike_runs(cells, ("pfd",))
+    rest = strikes_bench.strike_runs(cells, ("pump", "bias"))
+    assert {strike.group for run in pfd for strike in run.strikes} == {"pfd"}
+    assert {strike.group for run in rest for strike in run.strikes} == {"pump", "bias"}
+    assert len(pfd) + len(rest) == len(strikes_bench.strike_runs(cells))
+    with pytest.raises(ValueError):
+        strikes_bench.strike_runs(cells, ("pumps",))
+    with pytest.raises(ValueError):
+        strikes_bench.strike_runs(cells, ())
+
+
+@pytest.mark.parametrize("order", [(1.0, 3.0), (3.0, 1.0)])
+def test_pump_and_bias_figures_alone_in_both_orders(capsys, order):
+    print("pump-node and bias figures without the PFD group")
+    hits = [hit for hit in HITS if hit["group"] != "pfd"] + made_up_hits([("pump", "xpump_a.pg3", -25e-15, 1e-15)])
+    pairs = strikes_bench.conversions(hits, ("pump", "bias"))
+    assert set(pairs) == {(group, n) for group in ("pump", "bias") for n in strikes_bench.N_RANGE}
+    cases = {}
+    for (group, n), listed in pairs.items():
+        sizes = list(order) + [0.5] * (len(listed) - 2) if len(listed) > 1 else [2.0]
+        cases[(group, n)] = [{"n": n, "excursion_s": size * 1e-11 * (2 if n == 16 else 1)} for size in sizes]
+    capsys.readouterr()
+    strikes_bench.print_figures(hits, cases, ("pump", "bias"))
+    lines = [line for line in capsys.readouterr().out.splitlines() if not line.startswith("#")]
+    assert lines == ["pump_node_strike_ps = 60.00", "bias_strike_ps = 40.00"]
+    with pytest.raises(ValueError):
+        strikes_bench.conversions([hit for hit in hits if hit["group"] != "bias"], ("pump", "bias"))

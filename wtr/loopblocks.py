@@ -154,8 +154,8 @@ def at_offset(offsets, charges, values, point):
     return float(y[k] + (point - x[k]) * (y[k + 1] - y[k]) / (x[k + 1] - x[k]))
 
 
-def pulse_width(t, v, t0, t1, high):
-    """Width of the one pulse of v inside [t0, t1], at the middle of its swing there."""
+def pulse_times(t, v, t0, t1, high):
+    """Start and end of the one pulse of v inside [t0, t1], at the middle of its swing there."""
     inside = (t >= t0) & (t <= t1)
     if np.count_nonzero(inside) < 3:
         raise ValueError(f"no samples in [{t0:.4g}, {t1:.4g}]")
@@ -165,12 +165,19 @@ def pulse_width(t, v, t0, t1, high):
     ends = measure.crossings(tw, vw, level, rising=not high)
     if starts.size != 1 or ends.size != 1 or not ends[0] > starts[0]:
         raise ValueError(f"{starts.size} starts and {ends.size} ends of a pulse in [{t0:.4g}, {t1:.4g}]")
-    return float(ends[0] - starts[0])
+    return float(starts[0]), float(ends[0])
+
+
+def pulse_width(t, v, t0, t1, high):
+    """Width of the one pulse of v inside [t0, t1], at the middle of its swing there."""
+    start, end = pulse_times(t, v, t0, t1, high)
+    return end - start
 
 
 def detector_cycle(corner, folder, code, v_out, source_offset, cycles=CYCLES):
-    """(offset at the PFD inputs, net charge of both pumps, UP on-time, DN on-time) of the last of
-    `cycles` cycles."""
+    """(offset at the PFD inputs, net charge of both pumps, UP on-time, DN on-time, UP delay, DN
+    delay) of the last of `cycles` cycles; each delay runs from the reference edge at its source
+    to the start of the pulse at the pump gates."""
     spice.run_stepped(lambda step: detector_deck(corner, code, v_out, source_offset, step, cycles),
                       decks.MAX_STEPS, folder, "detector", timeout=3600)
     names = ["refp", "divp", "up_bp", "dn_n", "i_a", "i_b"]
@@ -184,12 +191,13 @@ def detector_cycle(corner, folder, code, v_out, source_offset, cycles=CYCLES):
     t0 = ref[-1] - T_REF / 4
     charge = measure.cycle_charge(t, w["i_a"] + w["i_b"], [t0, t[-1]])[0]
     try:
-        on_up = pulse_width(t, w["up_bp"], t0, t[-1], high=False)
-        on_dn = pulse_width(t, w["dn_n"], t0, t[-1], high=True)
+        up = pulse_times(t, w["up_bp"], t0, t[-1], high=False)
+        dn = pulse_times(t, w["dn_n"], t0, t[-1], high=True)
     except ValueError as error:
         raise spice.SimulationError(f"{folder}: the detector gave no single UP and DN pulse in the "
                                     f"last cycle ({error})") from None
-    return (float(div[-1] - ref[-1]), float(charge), on_up, on_dn)
+    source = FIRST_EDGE + (cycles - 1) * T_REF
+    return (float(div[-1] - ref[-1]), float(charge), up[1] - up[0], dn[1] - dn[0], up[0] - source, dn[0] - source)
 
 
 def next_offset(offsets, charges):
@@ -229,11 +237,13 @@ def detector(corner, folder, code, v_out):
     if not (min(charges) <= 0 < max(charges)):
         raise spice.SimulationError(f"{DETECTOR_RUNS} detector runs did not bracket zero net charge: "
                                     f"{[cycle[:2] for cycle in cycles]}")
-    offsets, charges, on_up, on_dn = (np.array(values) for values in zip(*cycles))
+    offsets, charges, on_up, on_dn, up_delay, dn_delay = (np.array(values) for values in zip(*cycles))
     lock = zero_offset(offsets, charges)
     return {"offsets_s": offsets, "charges_c": charges, "on_up": on_up, "on_dn": on_dn,
             "lock_offset_s": lock, "on_up_s": at_offset(offsets, charges, on_up, lock),
-            "on_dn_s": at_offset(offsets, charges, on_dn, lock)}
+            "on_dn_s": at_offset(offsets, charges, on_dn, lock),
+            "up_delay_s": at_offset(offsets, charges, up_delay, lock),
+            "dn_delay_s": at_offset(offsets, charges, dn_delay, lock)}
 
 
 # Filter
