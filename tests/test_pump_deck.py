@@ -117,14 +117,29 @@ def test_next_drive_moves_each_source_edge_by_its_error():
         pumpstrike.next_drive(drive, np.append(measured[:3], np.nan), wanted)
 
 
-def test_source_falls_and_rises_across_the_middle_at_each_edge():
-    points = np.array(pumpstrike.source_pwl([1e-9, 5e-9], 60e-12, 150e-12, high=0.7).split(), dtype=float)
+@pytest.mark.parametrize("idle_high", [True, False])
+def test_source_leaves_and_returns_across_the_middle_at_each_edge(idle_high):
+    points = np.array(pumpstrike.pulse_pwl([1e-9, 5e-9], 60e-12, 150e-12, idle_high, high=0.7).split(), dtype=float)
     t, v = points[0::2], points[1::2]
-    falls = loopblocks.measure.crossings(t, v, 0.35, rising=False)
-    rises = loopblocks.measure.crossings(t, v, 0.35, rising=True)
-    assert falls == pytest.approx([1.06e-9, 5.06e-9]) and rises == pytest.approx([1.15e-9, 5.15e-9])
+    assert v[0] == (0.7 if idle_high else 0.0)
+    leaves = loopblocks.measure.crossings(t, v, 0.35, rising=not idle_high)
+    returns = loopblocks.measure.crossings(t, v, 0.35, rising=idle_high)
+    assert leaves == pytest.approx([1.06e-9, 5.06e-9]) and returns == pytest.approx([1.15e-9, 5.15e-9])
     with pytest.raises(ValueError):
-        pumpstrike.source_pwl([1e-9], 60e-12, 80e-12)
+        pumpstrike.pulse_pwl([1e-9], 60e-12, 80e-12, idle_high)
+
+
+def test_flip_flop_sources_release_the_set_after_the_clear():
+    lines = pumpstrike.flip_flop_sources("up", [1e-9], 97e-12, 181e-12)
+    values = {line.split()[0]: np.array(line.split("pwl(")[1].rstrip(")").replace("{vdd}", "0.7").split(), dtype=float)
+              for line in lines if line.startswith("V")}
+    t, v = values["Vset_up"][0::2], values["Vset_up"][1::2]
+    assert loopblocks.measure.crossings(t, v, 0.35, rising=False) == pytest.approx([1.097e-9])
+    assert loopblocks.measure.crossings(t, v, 0.35, rising=True) == pytest.approx([1.181e-9 + pumpstrike.SET_RELEASE])
+    t, v = values["Vclr_up"][0::2], values["Vclr_up"][1::2]
+    assert loopblocks.measure.crossings(t, v, 0.35, rising=True) == pytest.approx([1.181e-9])
+    assert loopblocks.measure.crossings(t, v, 0.35, rising=False) == pytest.approx([1.181e-9 + pumpstrike.CLEAR_WIDTH])
+    assert pumpstrike.SET_RELEASE < pumpstrike.CLEAR_WIDTH
 
 
 # Deck
@@ -142,6 +157,8 @@ def test_struck_deck_holds_the_strikes_at_the_static_phase_decks_times(monkeypat
     assert len(sources) == len(run.strikes)
     assert [float(line.split()[5]) for line in sources] == pytest.approx(times, rel=1e-6)
     assert "Xstage up_p up_n dq_p dq_n up_bp up_bn dn_p dn_n vdd 0 pfd_stage" in text
-    assert "refbuf" not in text and "hdff" not in text.split(".subckt pfd_stage")[1]
+    assert "refbuf" not in text
+    assert not any(line.split()[-1] in ("hdff", "pfd") for line in text.splitlines() if line.startswith("X"))
+    assert "Xq_up set_up set_up vdd vdd clr_up clr_up up_p up_n vdd 0 hdff_aoi" in text
     with pytest.raises(ValueError):
         pumpstrike.deck(corner, cells, 4, drive[:3], [1e-9], 2e-9, 6e-12)

@@ -7,7 +7,7 @@ import numpy as np
 from . import decks, loopblocks, measure, pfdstrike, spice, strikes
 from . import staticphase as sp
 
-CELLS = ["hinv", "pump", "filter", "bias"]
+CELLS = ["hinv", "hnand2", "hdff", "pump", "filter", "bias"]
 
 # The PFD's output stage as pfd.sp draws it: the UP drivers from up_p and the DN chain from dq_p
 STAGE = ("xub", "xdb")
@@ -20,10 +20,15 @@ EDGES = ("up_start", "up_end", "dn_start", "dn_end")
 # The source edges are moved until every pulse edge at the pump gates lies within TOLERANCE of
 # the detector's, from a first guess LAG ahead of it, in at most CALIBRATIONS clean runs. A
 # struck run whose clean cycles drift past CHECK from the detector's pulses fails.
-LAG = 20e-12
+LAG = 35e-12
 TOLERANCE = 0.5e-12
 CALIBRATIONS = 3
 CHECK = 1.5e-12
+
+# Each flip-flop's set input is released this long after its clear rises, and the clear falls
+# this long after it rose, as the PFD's own clear does once it has reset both flip-flops
+SET_RELEASE = 60e-12
+CLEAR_WIDTH = 150e-12
 
 # A pulse edge is read within this span around its reference edge
 WINDOW = (-sp.T_REF / 4, sp.T_REF / 4)
@@ -82,15 +87,26 @@ def target(detector):
     return edges
 
 
-def source_pwl(refs, start, end, high="{vdd}"):
-    """PWL points of a source held high that falls at each ref + start and rises at ref + end."""
+def pulse_pwl(refs, start, end, idle_high, high="{vdd}"):
+    """PWL points of a source idle high (or low) that leaves its idle level at each ref + start and
+    returns at ref + end, each edge crossing the middle at its time."""
     if not end - start > sp.EDGE:
         raise ValueError(f"a pulse from {start:.4g} to {end:.4g} s is no longer than its edges")
-    points = [(0.0, high)]
+    idle, active = (high, 0) if idle_high else (0, high)
+    points = [(0.0, idle)]
     for ref in refs:
-        points += [(ref + start - sp.EDGE / 2, high), (ref + start + sp.EDGE / 2, 0),
-                   (ref + end - sp.EDGE / 2, 0), (ref + end + sp.EDGE / 2, high)]
+        points += [(ref + start - sp.EDGE / 2, idle), (ref + start + sp.EDGE / 2, active),
+                   (ref + end - sp.EDGE / 2, active), (ref + end + sp.EDGE / 2, idle)]
     return " ".join(f"{t:.6e} {v}" for t, v in points)
+
+
+def flip_flop_sources(name, refs, start, end):
+    """Set and clear sources of one flip-flop's output gate: the set input falls at start and
+    rises SET_RELEASE after the clear, which rises at end for CLEAR_WIDTH."""
+    return [f"Vset_{name} set_{name}_src 0 pwl({pulse_pwl(refs, start, end + SET_RELEASE, True)})",
+            f"Rset_{name} set_{name}_src set_{name} 50",
+            f"Vclr_{name} clr_{name}_src 0 pwl({pulse_pwl(refs, end, end + CLEAR_WIDTH, False)})",
+            f"Rclr_{name} clr_{name}_src clr_{name} 50"]
 
 
 def pulse_edges(t, up_bp, dn_n, refs):
@@ -118,9 +134,9 @@ def next_drive(drive, measured, wanted):
 # Deck
 
 def deck(corner, cells, code, drive, refs, stop, step, sources=(), marks=(), data="pumpstrike.txt"):
-    """Bias, twin pumps and filters at mid window, UP and DN through the PFD's output stage, each
-    from a source with real edges and a split inverter; drive holds the source edges in EDGES
-    order, from each reference edge."""
+    """Bias, twin pumps and filters at mid window, UP and DN through the PFD's output stage from
+    each flip-flop's output gate; drive holds the set and clear edges in EDGES order, from each
+    reference edge."""
     drive = measure._array(drive, "drive")
     if drive.shape != (len(EDGES),):
         raise ValueError(f"{len(EDGES)} source edges, not {drive.size}")
@@ -134,14 +150,18 @@ def deck(corner, cells, code, drive, refs, stop, step, sources=(), marks=(), dat
         "Rbias_en bias_en vdd_bench 1k",
         "Rpump_en pump_en vdd_bench 1k",
 
-        "* UP and DN at the detector's measured pulses: each source through 50 Ohm into a split",
-        "* inverter, as a flip-flop's output would drive the stage",
-        f"Vup up_src 0 pwl({source_pwl(refs, drive[0], drive[1])})",
-        "Rup up_src up_in 50",
-        "Xup up_in up_in up_p up_n vdd 0 hinv",
-        f"Vdq dq_src 0 pwl({source_pwl(refs, drive[2], drive[3])})",
-        "Rdq dq_src dq_in 50",
-        "Xdq dq_in dq_in dq_p dq_n vdd 0 hinv",
+        "* UP and DN at the detector's measured pulses: each flip-flop's output gate (hdff_aoi, its",
+        "* hold input held on) is set and cleared by sources with real edges, and carries the loads",
+        "* that it has in the PFD, so that the output stage sees the flip-flop's edges and levels",
+        *flip_flop_sources("up", refs, drive[0], drive[1]),
+        "Xq_up set_up set_up vdd vdd clr_up clr_up up_p up_n vdd 0 hdff_aoi",
+        *flip_flop_sources("dn", refs, drive[2], drive[3]),
+        "Xq_dn set_dn set_dn vdd vdd clr_dn clr_dn dq_p dq_n vdd 0 hdff_aoi",
+        "Xhold_up up_p up_n vdd vdd vdd vdd qb_up_p qb_up_n vdd 0 hdff_nand3",
+        "Xhold_dn dq_p dq_n vdd vdd vdd vdd qb_dn_p qb_dn_n vdd 0 hdff_nand3",
+        "Xclear_up clr_up clr_up k_up_p k_up_n vdd 0 hinv",
+        "Xclear_dn clr_dn clr_dn k_dn_p k_dn_n vdd 0 hinv",
+        "Xand up_p up_n dq_p dq_n ab_p ab_n vdd 0 hnand2",
         "Xstage up_p up_n dq_p dq_n up_bp up_bn dn_p dn_n vdd 0 pfd_stage",
 
         "* bias, twin pumps and filters",
