@@ -341,3 +341,15 @@ def test_calibration_job_refuses_a_detector_without_its_pulses(tmp_path):
     assert key == ("calibration",) and arguments[4] == 4e-12
     with pytest.raises(ValueError):
         bench.calibration_job(corner, tmp_path, "", 4, {k: v for k, v in DETECTOR.items() if k != "up_delay_s"})
+
+
+def test_detector_deck_crosses_the_quiet_time_at_a_large_step_and_the_enable_at_small_ones(monkeypatch):
+    from wtr import staticphase
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    deck = loopblocks.detector_deck(spice.Corner.named("tt_0v70_25C"), 4, 0.35, 15e-12, 4e-12)
+    assert f".tran 4.000e-12 {loopblocks.FIRST_EDGE + loopblocks.T_REF * 1.75:.6e} 0 6.400e-11" in deck
+    assert staticphase.TRAN_OPTIONS in deck
+    points = np.array(deck.split("Vbreak breaks 0 pwl(")[1].split(")")[0].replace("u", "e-6").split(), dtype=float)
+    breaks = points[2::2]
+    enable = (breaks > loopblocks.PFD_ENABLE) & (breaks < loopblocks.PFD_ENABLE + 0.3e-9)
+    assert np.count_nonzero(enable) >= 25 and np.diff(breaks[enable]).max() <= 10.01e-12

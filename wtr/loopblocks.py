@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from . import decks, measure, spice
+from . import decks, measure, spice, staticphase
 
 # Pump pulses, after pump_dc: 1 ns from the idle operating point, read late in the pulse
 PUMP_PULSE = {"up": (1, 0), "dn": (0, 1), "both": (1, 1)}
@@ -123,8 +123,11 @@ def detector_deck(corner, code, v_out, source_offset, step, cycles=CYCLES):
         "Xpump_b up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_b nbias_b out_b vdd 0 pump",
         f"Vout_a out_a 0 {v_out:.6g}",
         f"Vout_b out_b 0 {v_out:.6g}",
-        decks.SOLVER,
-        f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+        "* The quiet time between pulses is crossed at the static phase deck's large step, and the",
+        "* enable at small steps: a 4 ps step throughout took about 45 s at tt, these settings 27 s.",
+        staticphase.breakpoints(step, [(PFD_ENABLE + staticphase.ENABLE_WINDOW[0], PFD_ENABLE + staticphase.ENABLE_WINDOW[1])]),
+        f"{decks.SOLVER} {staticphase.TRAN_OPTIONS}",
+        f".tran {step:.3e} {stop:.6e} 0 {staticphase.QUIET_STEPS * step:.3e}",
         ".control", "run",
         "wrdata detector.txt v(refp) v(divp) v(up_bp) v(dn_n) i(vout_a) i(vout_b)",
         ".endc", ".end", ""])

@@ -678,7 +678,7 @@ def path_deck(corner, text, code, vctrl, nodes, step):
                               tap=TAP_PERIOD, release=RELEASE, release_end=RELEASE + 30e-12, vctrl=vctrl,
                               bits="\n".join([decks.bits("bn", N_DIVIDE, 5, "n"), decks.bits("bicp", code, 4, "icp")]))
     return "\n".join(["* detector and divider noise: the edges through both paths",
-                      spice.header(corner), text, decks.DRIVER, bench, decks.SOLVER,
+                      spice.header(corner), text, decks.DRIVER, bench, f"{decks.SOLVER} klu",
                       f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
                       ".control", "run", "wrdata path.txt " + " ".join(f"v({n})" for n in nodes),
                       ".endc", ".end", ""])
