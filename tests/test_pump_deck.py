@@ -129,17 +129,14 @@ def test_source_leaves_and_returns_across_the_middle_at_each_edge(idle_high):
         pumpstrike.pulse_pwl([1e-9], 60e-12, 80e-12, idle_high)
 
 
-def test_flip_flop_sources_release_the_set_after_the_clear():
-    lines = pumpstrike.flip_flop_sources("up", [1e-9], 97e-12, 181e-12)
-    values = {line.split()[0]: np.array(line.split("pwl(")[1].rstrip(")").replace("{vdd}", "0.7").split(), dtype=float)
-              for line in lines if line.startswith("V")}
-    t, v = values["Vset_up"][0::2], values["Vset_up"][1::2]
-    assert loopblocks.measure.crossings(t, v, 0.35, rising=False) == pytest.approx([1.097e-9])
-    assert loopblocks.measure.crossings(t, v, 0.35, rising=True) == pytest.approx([1.181e-9 + pumpstrike.SET_RELEASE])
-    t, v = values["Vclr_up"][0::2], values["Vclr_up"][1::2]
-    assert loopblocks.measure.crossings(t, v, 0.35, rising=True) == pytest.approx([1.181e-9])
-    assert loopblocks.measure.crossings(t, v, 0.35, rising=False) == pytest.approx([1.181e-9 + pumpstrike.CLEAR_WIDTH])
-    assert pumpstrike.SET_RELEASE < pumpstrike.CLEAR_WIDTH
+def test_clear_source_falls_at_the_start_and_rises_at_the_end():
+    lines = pumpstrike.clear_source("up", [1e-9, 5e-9], 97e-12, 181e-12)
+    assert lines[1] == "Rclr_up clr_up_src clr_up 50"
+    points = np.array(lines[0].split("pwl(")[1].rstrip(")").replace("{vdd}", "0.7").split(), dtype=float)
+    t, v = points[0::2], points[1::2]
+    assert v[0] == 0.7
+    assert loopblocks.measure.crossings(t, v, 0.35, rising=False) == pytest.approx([1.097e-9, 5.097e-9])
+    assert loopblocks.measure.crossings(t, v, 0.35, rising=True) == pytest.approx([1.181e-9, 5.181e-9])
 
 
 # Deck
@@ -159,6 +156,7 @@ def test_struck_deck_holds_the_strikes_at_the_static_phase_decks_times(monkeypat
     assert "Xstage up_p up_n dq_p dq_n up_bp up_bn dn_p dn_n vdd 0 pfd_stage" in text
     assert "refbuf" not in text
     assert not any(line.split()[-1] in ("hdff", "pfd") for line in text.splitlines() if line.startswith("X"))
-    assert "Xq_up set_up set_up vdd vdd clr_up clr_up up_p up_n vdd 0 hdff_aoi" in text
+    assert "Xq_up set set vdd vdd clr_up clr_up up_p up_n vdd 0 hdff_aoi" in text
+    assert "Rset set 0 1000" in text
     with pytest.raises(ValueError):
         pumpstrike.deck(corner, cells, 4, drive[:3], [1e-9], 2e-9, 6e-12)

@@ -25,11 +25,6 @@ TOLERANCE = 0.5e-12
 CALIBRATIONS = 3
 CHECK = 1.5e-12
 
-# Each flip-flop's set input is released this long after its clear rises, and the clear falls
-# this long after it rose, as the PFD's own clear does once it has reset both flip-flops
-SET_RELEASE = 60e-12
-CLEAR_WIDTH = 150e-12
-
 # A pulse edge is read within this span around its reference edge
 WINDOW = (-sp.T_REF / 4, sp.T_REF / 4)
 
@@ -100,12 +95,9 @@ def pulse_pwl(refs, start, end, idle_high, high="{vdd}"):
     return " ".join(f"{t:.6e} {v}" for t, v in points)
 
 
-def flip_flop_sources(name, refs, start, end):
-    """Set and clear sources of one flip-flop's output gate: the set input falls at start and
-    rises SET_RELEASE after the clear, which rises at end for CLEAR_WIDTH."""
-    return [f"Vset_{name} set_{name}_src 0 pwl({pulse_pwl(refs, start, end + SET_RELEASE, True)})",
-            f"Rset_{name} set_{name}_src set_{name} 50",
-            f"Vclr_{name} clr_{name}_src 0 pwl({pulse_pwl(refs, end, end + CLEAR_WIDTH, False)})",
+def clear_source(name, refs, start, end):
+    """A flip-flop's clear source: high between pulses, falling at start and rising at end."""
+    return [f"Vclr_{name} clr_{name}_src 0 pwl({pulse_pwl(refs, start, end, True)})",
             f"Rclr_{name} clr_{name}_src clr_{name} 50"]
 
 
@@ -150,13 +142,16 @@ def deck(corner, cells, code, drive, refs, stop, step, sources=(), marks=(), dat
         "Rbias_en bias_en vdd_bench 1k",
         "Rpump_en pump_en vdd_bench 1k",
 
-        "* UP and DN at the detector's measured pulses: each flip-flop's output gate (hdff_aoi, its",
-        "* hold input held on) is set and cleared by sources with real edges, and carries the loads",
-        "* that it has in the PFD, so that the output stage sees the flip-flop's edges and levels",
-        *flip_flop_sources("up", refs, drive[0], drive[1]),
-        "Xq_up set_up set_up vdd vdd clr_up clr_up up_p up_n vdd 0 hdff_aoi",
-        *flip_flop_sources("dn", refs, drive[2], drive[3]),
-        "Xq_dn set_dn set_dn vdd vdd clr_dn clr_dn dq_p dq_n vdd 0 hdff_aoi",
+        "* UP and DN at the detector's measured pulses. Each flip-flop's output gate (hdff_aoi), its",
+        "* set input held low, is driven through its clear alone: q rises through the same series",
+        "* pull-up and falls through the same clear device as in the PFD, with two source edges a",
+        "* pulse where separate set and clear sources took four and 18 % more time points. The gate",
+        "* carries the loads that it has in the PFD.",
+        f"Rset set 0 {decks.BIT_OHMS}",
+        *clear_source("up", refs, drive[0], drive[1]),
+        "Xq_up set set vdd vdd clr_up clr_up up_p up_n vdd 0 hdff_aoi",
+        *clear_source("dn", refs, drive[2], drive[3]),
+        "Xq_dn set set vdd vdd clr_dn clr_dn dq_p dq_n vdd 0 hdff_aoi",
         "Xhold_up up_p up_n vdd vdd vdd vdd qb_up_p qb_up_n vdd 0 hdff_nand3",
         "Xhold_dn dq_p dq_n vdd vdd vdd vdd qb_dn_p qb_dn_n vdd 0 hdff_nand3",
         "Xclear_up clr_up clr_up k_up_p k_up_n vdd 0 hinv",
