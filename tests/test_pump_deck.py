@@ -160,3 +160,53 @@ def test_struck_deck_holds_the_strikes_at_the_static_phase_decks_times(monkeypat
     assert "Rset set 0 1000" in text
     with pytest.raises(ValueError):
         pumpstrike.deck(corner, cells, 4, drive[:3], [1e-9], 2e-9, 6e-12)
+
+
+# Calibration
+
+def fake_runs(monkeypatch, lags, jitter=0.0):
+    """Runs of the pump deck that give each pulse edge `lags` after its source edge, plus `jitter`
+    times the run count; returns the list of source edges each run had."""
+    runs = []
+    corner = spice.Corner.named("tt_0v70_25C")
+
+    def run_stepped(make_deck, steps, folder, name, timeout):
+        text = make_deck(6e-12)
+        drive = []
+        for source in ("Vclr_up", "Vclr_dn"):
+            line = next(line for line in text.splitlines() if line.startswith(source))
+            points = np.array(line.split("pwl(")[1].rstrip(")").replace("{vdd}", "0.7").split(), dtype=float)
+            t, v = points[0::2], points[1::2]
+            drive += [loopblocks.measure.crossings(t, v, 0.35, rising=False)[0],
+                      loopblocks.measure.crossings(t, v, 0.35, rising=True)[0]]
+        runs.append(np.array(drive))
+        return ""
+
+    def read_run(path):
+        refs, _ = sp.schedule(4e-12, pfdstrike.CLEAN_CYCLES)
+        edges = runs[-1] - refs[0] + np.asarray(lags) + jitter * len(runs)
+        t = np.linspace(0, refs[-1] + sp.T_REF / 2, 200001)
+        up = sum(pulse(t, ref + edges[0], ref + edges[1], 0.17, 0.72, True) - 0.72 for ref in refs) + 0.72
+        dn = sum(pulse(t, ref + edges[2], ref + edges[3], 0.0, 0.56, False) for ref in refs)
+        return t, {"up_bp": up, "dn_n": dn}
+
+    monkeypatch.setattr(spice, "run_stepped", run_stepped)
+    monkeypatch.setattr(pumpstrike, "read_run", read_run)
+    return corner, runs
+
+
+def test_calibration_moves_the_sources_onto_the_detectors_pulses(monkeypatch, tmp_path):
+    print("calibration against made-up lags of the flip-flop and output stage")
+    corner, runs = fake_runs(monkeypatch, [34e-12, 31e-12, 47e-12, 52e-12])
+    wanted = pumpstrike.target(DETECTOR)
+    drive, measured = pumpstrike.calibrate(corner, tmp_path, "", 4, 4e-12, wanted, None)
+    assert measured == pytest.approx(wanted, abs=pumpstrike.TOLERANCE)
+    assert drive == pytest.approx(wanted - [34e-12, 31e-12, 47e-12, 52e-12], abs=pumpstrike.TOLERANCE)
+    assert len(runs) == 2
+
+
+def test_calibration_that_cannot_settle_fails(monkeypatch, tmp_path):
+    corner, runs = fake_runs(monkeypatch, [34e-12, 31e-12, 47e-12, 52e-12], jitter=2e-12)
+    with pytest.raises(spice.SimulationError):
+        pumpstrike.calibrate(corner, tmp_path, "", 4, 4e-12, pumpstrike.target(DETECTOR), None)
+    assert len(runs) == pumpstrike.CALIBRATIONS

@@ -553,6 +553,28 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   strikes packed ten cycles apart spilled up to 0.61 fC into the next. Together they would have
   brought the clean-clone run to about the landing's 120 minutes, so they stay in `make
   pfd-strike` with their rows in signoff/pending.
+- **Pump-node and bias strikes on a deck of their own.** On the static phase deck the 55
+  pump-node and bias strikes (17 runs) took 10.1 CPU minutes at tt (`benches/pfd_strike.py PARAMS
+  pump bias` on the parameter file of the model bench's tt run of commit b42ca57), most of it 15
+  slow strikes in runs of 13 cycles each, while refbuf and the PFD's flip-flops and clear, which
+  these strikes do not reach, cost time in every cycle. Fix (commits b031a5c to a4ce305): the pump
+  deck (`wtr/pumpstrike.py`) holds the bias cell, both pumps, their filters and r_tie, with up_bp
+  and dn_n from the PFD's own output stage, lifted from spice/pfd.sp, whose inputs come from each
+  flip-flop's output gate, driven through its clear by a source with real edges and loaded as in
+  the PFD. The model bench's detector now also gives each pulse's delay from the reference edge,
+  and two or three unstruck runs move the sources until every pulse edge at the pump gates lies
+  within 0.5 ps of the detector's; a struck run whose unstruck cycles lie more than 1.5 ps off
+  fails. The strikes run inside the model bench at every corner.
+- **A split inverter drove the pump deck's output stage too hard (fixed).** The first pump deck
+  (commit b031a5c) drove up_p and dq_p from a split inverter. Its edges were faster than the
+  flip-flop's (up_p 20 to 80 % in 9.6 ps against 23.5 ps at tt) and its levels fuller (up_p 0.702
+  against 0.683 V, up_n 0.535 against 0.495 V), so up_bp fell to 0.170 V against 0.186 V, the UP
+  switches conducted harder, and the leg-gate strikes added up to 1.55 fC (8.6 %) more than on the
+  static phase deck, 1.04 fC with the static deck's own pulse edges (runs of `wtr/pumpstrike.py`
+  at tt outside the benches, lock offset 5.44 ps, icp code 4). Fix (commit bccb3df): the flip-flop's
+  output gate (hdff_aoi) drives the stage, with the AND gate, the flip-flop's hold gate and the
+  clear inverter as loads; with the static deck's pulse edges the largest difference is then
+  0.35 fC (1.9 %) on pump a and 0.03 fC on pump b.
 - **Outbuf select flip-flops dropped clk_out (fixed).** On the outbuf before commit 934d331 a
   rising strike on qf or a falling one on fs1 dropped clk_out for about 2 ns (up to 7 edges, 10
   cycles to recover, tt), rm1 rising and ren falling lost one or two edges at every instant, and gf
