@@ -564,7 +564,18 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   the PFD. The model bench's detector now also gives each pulse's delay from the reference edge,
   and two or three unstruck runs move the sources until every pulse edge at the pump gates lies
   within 0.5 ps of the detector's; a struck run whose unstruck cycles lie more than 1.5 ps off
-  fails. The strikes run inside the model bench at every corner.
+  fails. The strikes run inside the model bench at every corner. On the same parameter files
+  (the model bench's runs of commit a4ce305, then `benches/pfd_strike.py PARAMS pump bias` on the
+  static phase deck) the two decks' added charges differ by at most 0.89 fC on pump a at tt (0.15
+  fC on average) and 1.41 fC at ss (xpump_a.pg3 falling 0.1 ns before the reference edge, 22.56
+  against 21.15 fC, 0.37 fC on average), by at most 0.07 fC on pump b, and by at most 0.08 fC on the
+  bias strikes. pump_node_strike reads 53.28 against 53.02 ps at tt and 58.54 against 54.84 ps at
+  ss, bias_strike 2.92 against 2.82 and 3.86 against 3.59 ps: the pump deck reads up to 7.5 % high.
+  The difference is the pulses: the pump deck takes the detector's, while the static phase deck's
+  own pulses at the same offset run 1.3 to 1.4 ps shorter on UP and 1.9 to 2.2 ps longer on DN
+  (its divider edge comes through refbuf, not through the divider's output stage), and with the
+  static deck's pulse edges the pump deck came within 0.35 fC of it at tt. The ff corner was not
+  compared.
 - **A split inverter drove the pump deck's output stage too hard (fixed).** The first pump deck
   (commit b031a5c) drove up_p and dq_p from a split inverter. Its edges were faster than the
   flip-flop's (up_p 20 to 80 % in 9.6 ps against 23.5 ps at tt) and its levels fuller (up_p 0.702
@@ -575,6 +586,26 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   output gate (hdff_aoi) drives the stage, with the AND gate, the flip-flop's hold gate and the
   clear inverter as loads; with the static deck's pulse edges the largest difference is then
   0.35 fC (1.9 %) on pump a and 0.03 fC on pump b.
+- **The pump-node and bias strikes grow the model bench (open).** Each corner was run with
+  `WTR_WORKERS=1 signoff sim signoff/wettwinring.toml model --corner C` on a machine shared with
+  other runs, so each figure may move by a minute or so with the load. Without the strikes (commit
+  16e13b6) the bench took 13.92, 12.91 and 14.02 CPU minutes at tt, ss and ff; with them (commit
+  a4ce305) 19.41, 16.59 and 19.68. The strikes and the calibration take 4.7, 4.6 and about 5
+  CPU minutes of ngspice, their conversion by the model about half a minute. Cuts taken, each
+  checked at tt against the run before with every row's figure unchanged: the detector's quiet
+  time crossed at the static phase deck's large step (27 against 45 s at tt; lock offset 5.21
+  against 5.44 ps at tt, 3.38 against 3.35 at ss, 3.91 against 3.86 at ff; on-times within 0.36,
+  0.32 and 0.65 ps), KLU in the noise bench's path deck (54 against 59 s at tt, the same spectrum to
+  four digits), and the pump deck's flip-flop gates driven through their clears alone (18 % fewer
+  time points). Measured and not taken: the path deck at the static phase deck's step and options
+  (105 against 59 s), the -40 C oscillator sweeps at 4 ps with breakpoints every 4 ps through the
+  ring's start (no collapse and 13 against 20 s, but the frequency moved by up to 0.36 % over eight
+  cycles against the 2.5 ps run), looser trtol and chgtol on the pump deck (its pulse edges moved
+  by 1.5 ps from run to run and the calibration failed), one unstruck model loop shared by every
+  strike at an N (the same figures and no time saved) and the charges' conversion over 1 us (the
+  peak lies within 20 ns, so 200 ns give the same excursion at 40 % less time). Together the cuts
+  pay for about half a CPU minute a corner, so the run grows by about RUN_GROWTH CPU minutes over
+  the three corners measured this way.
 - **Outbuf select flip-flops dropped clk_out (fixed).** On the outbuf before commit 934d331 a
   rising strike on qf or a falling one on fs1 dropped clk_out for about 2 ns (up to 7 edges, 10
   cycles to recover, tt), rm1 rising and ren falling lost one or two edges at every instant, and gf
