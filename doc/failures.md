@@ -604,7 +604,7 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   by 1.5 ps from run to run and the calibration failed), one unstruck model loop shared by every
   strike at an N (the same figures and no time saved) and the charges' conversion over 1 us (the
   peak lies within 20 ns, so 200 ns give the same excursion at 40 % less time). Together the cuts
-  pay for about half a CPU minute a corner, so the run grows by about RUN_GROWTH CPU minutes over
+  pay for about half a CPU minute a corner, so the run grows by about 16 CPU minutes over
   the three corners measured this way.
 - **Outbuf select flip-flops dropped clk_out (fixed).** On the outbuf before commit 934d331 a
   rising strike on qf or a falling one on fs1 dropped clk_out for about 2 ns (up to 7 edges, 10
