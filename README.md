@@ -44,7 +44,7 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | phase_margin | at least 50 deg | 62.5 / 60.5 / 62.8 deg | model bench, as above | model |
 | jitter | at most 5 ps | 1.31 / 1.60 / 1.03 ps rms, an estimate (BSIM-CMG's default flicker: the kit's models carry no noise parameters) | model bench, worst N | model, from .noise and the ISF on the schematic |
 | static_phase | at most 100 ps | 83.8 / 60.4 / 85.2 ps | pfdcp bench, 10 seeds at mid, the 3 worst at vlo and vhi | schematic |
-| strike_edges | 0 | 0 / 0 / 0 (0 / 2 / 0 in the run of commit 619a3e3, before the o3p holder) | strike bench | schematic |
+| strike_edges | 0 | 0 / 0 / 0 on the list of the finished tt sweep of the flip-flop built by one rule (0 at tt and ss on all 96 flip-flop n-side nodes, where the divider of commit 16e13b6 lost 113 at tt) | strike bench; the divider group on `tests/cases/divider_flipflop_nodes.txt` (commit e5b0a73) | schematic |
 | strike_recovery | at most 4 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
 | strike_recovery_stretch | at most 2 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
 | pump_strike_phase | at most 150 ps | 27.9 / 26.2 / 28.5 ps | model bench, 10 fC on either pump | model |
@@ -61,7 +61,7 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 34 cases | logic bench | RTL with the model |
 | reset_unknowns | 0 | 0 | logic bench, Icarus | RTL |
 | twin_start (project) | 0 | 0 at every corner and temperature | twin bench | schematic |
-| divider_count (project) | 0 | 0 / 0 / 0 (worst path with setup 112.1 / 134.2 / 90.1 ps) | divider bench | schematic |
+| divider_count (project) | 0 | 0 / 0 / 0 (worst path with setup 91.0 / 113.5 / 67.9 ps on commit a5300eb; 133.6 ps at ss with doubled wires) | divider bench | schematic |
 | bypass_pulse (project) | at least 100 ps | 109.9 / 110.4 / 110.2 ps | bypass bench | schematic |
 | bypass_handover (project) | at most 3 cycles | 2 / 2 / 2 | bypass bench | schematic |
 | outbuf_strike (project) | at most 4 cycles | 0 / 0 / 0 | outbuf strike bench | schematic |
@@ -71,8 +71,8 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | transistor_error (project) | at most 100 ps | 36.5 / 45.0 / 25.9 ps | loop bench, transistor run | schematic |
 | transistor_drift (project) | at most 2 ps | 0.43 / 0.72 / 1.15 ps | loop bench, transistor run, first 3 cycles | schematic |
 | pfd_strike (project) | at most 150 ps | missed: 656.7 / 650.2 / 811.9 ps | tt: the model bench with the strike step inside (commit 26ed87b); ss, ff: the strike step alone on the run of commit a30506a's parameter files; not in the sign-off run (see Strikes) | model from the schematic's added charge, pending |
-| pump_node_strike (project) | at most 150 ps | 52.9 / 54.8 / 36.0 ps | as pfd_strike, not in the sign-off run | model from the schematic's added charge, pending |
-| bias_strike (project) | at most 150 ps | 2.78 / 3.56 / 1.36 ps | as pfd_strike, not in the sign-off run | model from the schematic's added charge, pending |
+| pump_node_strike (project) | at most 150 ps | 53.28 / 58.54 / 34.03 ps | model bench, pump deck (`signoff sim ... model` at each corner on commit a4ce305) | model from the schematic's added charge |
+| bias_strike (project) | at most 150 ps | 2.92 / 3.86 / 1.51 ps | as pump_node_strike | model from the schematic's added charge |
 | flow_violations, flow_setup, flow_hold | | not built yet | flow script | pending |
 
 That run ended SIGNOFF OPEN: every item that failed stands in `signoff/pending` (the PFD,
@@ -109,16 +109,18 @@ A strike is the specification's double exponential (tau_a 150 ps, tau_b 38 ps, 1
 peak) as a plain current source on one node (`wtr/strikes.py`). A strike on an NMOS drain pulls
 its node down and one on a PMOS drain pulls it up, so each node is struck in the polarities that
 its devices allow. Every node that holds a level between clock edges, and every holder of a split
-pair, is sized for at least three strike peaks (126 uA) at ss. Four benches strike the macro.
-Three run inside `signoff run` at every corner; the PFD, pump-node and bias strikes are not yet
-in it: inside the model bench they took it from about 35 to 76.6 CPU minutes at tt (commit
-26ed87b), which would have brought the whole run of commit 619a3e3, 100 minutes without them, to about the landing's 120; the run of commit 7574a14 took 79 minutes without them.
+pair, is sized for at least three strike peaks (126 uA) at ss. Every bench below runs inside
+`signoff run` at every corner except the PFD strikes, which stay in `make pfd-strike` until the
+PFD is voted: on the static phase deck they took the model bench from about 35 to 76.6 CPU minutes
+at tt (commit 26ed87b). The pump-node and bias strikes run in the model bench on a deck of their
+own, which adds 4.7 to 5.5 CPU minutes a corner.
 
 | bench | what is struck | deck | rows |
 |---|---|---|---|
 | strike (`benches/strike.py`) | each ring node class of one stage at ten instants of the output period, the twenty divider nodes of `tests/cases/divider_worst.txt` at five instants of the reference cycle | vco, outbuf and divider with both filters and r_tie, open loop at the corner's lock point for 4.0 GHz at N = 16 (`wtr/strikedeck.py`) | strike_edges, strike_recovery, strike_recovery_stretch |
 | outbuf_strike (`benches/outbuf_strike.py`) | the worst node polarity of each of nine node classes of the outbuf (`tests/cases/outbuf_worst.txt`), ring-clocked nodes at ten instants of the output period and reference-clocked nodes at ten instants of the reference cycle | the outbuf alone, driven by ring-sized inverters at 4.0 GHz and by the reference pad, clk_out into 50 fF and div_tap into the divider's input (`wtr/outbufdeck.py`) | outbuf_strike, outbuf_strike_edges, outbuf_strike_tap |
-| pfd strikes (`make pfd-strike`, `benches/pfd_strike.py`, `wtr/pfdstrike.py`) | every PFD node pair at 0.1 ns before and 0.03 ns after the reference edge, in the pulse and in the quiet half; pump a's leg gates, steering node, held levels and trim; the bias nodes of branch a | the static phase deck (refbuf, PFD, both pumps, filters and r_tie, controls at mid window, ref and div at the detector's lock offset), each added charge turned into output phase by the model at the corner | pfd_strike, pump_node_strike, bias_strike |
+| pfd strikes (`make pfd-strike`, `benches/pfd_strike.py`, `wtr/pfdstrike.py`) | every PFD node pair at 0.1 ns before and 0.03 ns after the reference edge, in the pulse and in the quiet half | the static phase deck (refbuf, PFD, both pumps, filters and r_tie, controls at mid window, ref and div at the detector's lock offset), each added charge turned into output phase by the model at the corner | pfd_strike |
+| model, pump deck (`benches/model.py`, `wtr/pumpstrike.py`) | pump a's leg gates, steering node, held levels and trim; the bias nodes of branch a | bias, both pumps, filters and r_tie, UP and DN through the PFD's own output stage from each flip-flop's output gate, its edges set to the detector's measured pulses; each added charge turned into output phase by the model | pump_node_strike, bias_strike |
 | model, pump outputs | 10 fC on either pump output | the phase model at every N | pump_strike_phase, pump_strike_settle |
 
 The strike bench counts the ring edges in each divider period at the divp and divn pair (an edge
@@ -131,10 +133,12 @@ The PFD strike bench judges a PFD, pump or bias strike by the largest running ch
 each pump up to the next reset, which can only read high. Every figure is from the schematic, or
 from the model fed by the schematic's added charge.
 
-The clean-clone run of commit 7574a14 gives these figures (schematic). The PFD, pump-node and
-bias strikes are model figures from the schematic's added charge: at tt from the model bench with
-the strike step inside (commit 26ed87b), at ss and ff from the strike step alone (`benches/pfd_strike.py`
-of that commit) on the parameter files of the clean-clone run of commit a30506a.
+The clean-clone run of commit 7574a14 gives these figures (schematic). The PFD strikes are model
+figures from the schematic's added charge: at tt from the model bench with the strike step inside
+(commit 26ed87b), at ss and ff from the strike step alone (`benches/pfd_strike.py` of that commit)
+on the parameter files of the clean-clone run of commit a30506a. The pump-node and bias strikes
+are from the model bench on its pump deck (commit a4ce305), which reads up to 7.5 % above the
+static phase deck on the same strikes (`doc/failures.md`).
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -146,36 +150,35 @@ of that commit) on the parameter files of the clean-clone run of commit a30506a.
 | outbuf_strike_tap, div_tap edges lost or added | 0 | 0 | 0 | 0 |
 | largest clk_out period change, outbuf strikes | | 1.12 % | 1.87 % | 0.49 % |
 | pfd_strike | at most 150 ps | 656.65 ps, missed | 650.21 ps, missed | 811.90 ps, missed |
-| pump_node_strike | at most 150 ps | 52.85 ps | 54.82 ps | 36.00 ps |
-| bias_strike | at most 150 ps | 2.78 ps | 3.56 ps | 1.36 ps |
+| pump_node_strike (model bench, pump deck, commit a4ce305) | at most 150 ps | 53.28 ps | 58.54 ps | 34.03 ps |
+| bias_strike (as above) | at most 150 ps | 2.92 ps | 3.86 ps | 1.51 ps |
 
 No ring strike moves a divider edge, and none moves clk_out's period by more than 1.13 %. The
-divider's static decodes of N are split pairs held by three strike peaks, and its flip-flops'
-steering and clear nodes hold against a strike at tt and ff. At ss the flip-flop's qb output is
-now held by three strike peaks (commit 6fc3ad6) and the next-state gates' series node x5 is held
-high while its bit of N is 0 (commit 6da6e5d), which took the ss count from 40 edges to 2 in
-two periods of 15, charged to falling strikes on xdiv.n0bn and xdiv.s3n at 0.75 of the reference
-cycle. Each decode that a next-state NMOS takes now has a second n copy with a twin NMOS on it
-(commit 95be4ee), which left both periods as they were: both also held a rising strike on bit 0's
-o3p. With o3p held by a 22-fin follower (commit f87ba88) the strike bench loses no edge at tt, ss
-or ff (`signoff sim ... strike` at each corner on that commit, schematic). The divider strikes
-alone at ss, a different plan of the same listed strikes, still give one period of 20 (4 edges),
-which bit 2's flip-flop nodes struck earlier in it are the likelier cause of (`doc/failures.md`). The outbuf's select flip-flops, ring-enable latch, gates and mux are held by three
-strike peaks, and no outbuf strike loses a clk_out or div_tap edge; on the outbuf before that
-mend the same bench lost 70 clk_out edges at tt. Every PFD pair struck at each of its four
-instants finds strikes that set the reference or divider flip-flop again for most of a cycle
-(about 143 to 145 fC on each pump at every corner), and three attempts at the flip-flop have not
-beaten the design as drawn (`doc/failures.md`).
+divider's flip-flop follows one rule in every gate (commit a5300eb, `doc/datasheet.md`): each
+follower holds its copy with three strike peaks at ss (21-fin PMOS, 16-fin NMOS) and each main
+drive beats the follower that it overcomes. The series nodes that a static term of N can leave
+floating sit under that term. The divider got faster (worst path 113.5 against 134.2 ps at ss) and
+its power at tt rose from 242 to 321 uW (`benches/divider_power.py`). The strike bench's divider
+group on every n copy of o1 to o4, the clear and every series node under a steering stack, in all
+eight flip-flops (480 strikes), loses no edge at tt or ss, nor on the 40 p copies rising; on the
+divider of commit 16e13b6 the same n-side list lost 113 edges at tt. The outbuf's select
+flip-flops, ring-enable latch, gates and mux are held by three strike peaks, and no outbuf strike
+loses a clk_out or div_tap edge. Every PFD pair struck at each of its four instants finds strikes
+that set the reference or divider flip-flop again for most of a cycle (about 143 to 145 fC on each
+pump at every corner), and three attempts at the flip-flop have not beaten the design as drawn
+(`doc/failures.md`).
 
 `make divider-sweep` strikes every divider node at five instants of the reference cycle, each
 strike charged to a wrong period rerun in a run of its own (`benches/divider_sweep.py`,
-`doc/divider_sweep.md`). Its twenty worst pairs at tt on commit 347440a are the strike bench's
-list, `tests/cases/divider_worst.txt`. Run again at tt on commit 95be4ee and stopped during its
-lone reruns (1356 of 1550 strikes judged), it finds six flip-flop pairs that miscount, falling
-strikes on n copies held by 3-fin followers (xdiv.xf0.o1n 11 edges, xdiv.xf3.o2n and
-xdiv.xz3.o2n 8, xdiv.xf2.o4n 4) and on series nodes under the steering NANDs (4 and 1 edges added).
-None is in the list yet, so the strike bench does not strike them; divider_sweep stays in
-`signoff/pending` with them.
+`doc/divider_sweep.md`). It runs on a deck of the divider alone, clocked through a copy of the
+outbuf's div_tap driver from ring-sized inverters, which repeated the full strike deck's figures on
+twelve lone strikes at tt (six of them miscounting) at 0.71 of its CPU. On the flip-flop built by
+one rule the sweep ran to the end at every corner. At tt (commit bef2091) and ff none of the 1550
+strikes miscounts, and the tt sweep's twenty worst pairs, ranked by the struck node's excursion,
+are the strike bench's list, `tests/cases/divider_worst.txt`. At ss three pairs on the next-state
+gates miscount (xdiv.e1n falling, 10 edges lost; xdiv.ez2p and xdiv.xgz2.x1 rising, 4 added).
+Their followers are 3 and 5 fins, not yet under the flip-flop's rule, and they are not on the tt
+list, so divider_sweep stays in `signoff/pending` with them.
 
 ![clk_out period through a ring strike](doc/strike_tt.png)
 

@@ -63,8 +63,8 @@ are named here and do not exist yet unless the status says so. Each of them stan
 | DR-36 | one strike on the outbuf's reference select drops clk_out for 2 ns | every holder of both select flip-flops, the ring-enable latch, the gates, the mux and the gate-clock delay at three strike peaks at ss; each flip-flop clocked through a buffer of its own | outbuf strike bench (`benches/outbuf_strike.py`, rows outbuf_strike, outbuf_strike_edges, outbuf_strike_tap) at every corner in the sign-off run; `tests/test_outbuf_strike.py` | see the README's Strikes section for the run's figures; the outbuf before the mend lost 70 clk_out edges at tt on the same bench |
 | DR-37 | a second PFD node sets the reference flip-flop again; each pair struck at one instant | followers and the clear's holder at three strike peaks (three attempts, none better than the design as drawn) | PFD strikes at four instants a pair (row pfd_strike), `make pfd-strike` at one corner, not in the sign-off run for its CPU; pfdcp bench (static_phase) in the run | pfd_strike missed at tt, ss and ff (pending, with its three attempts); static_phase met |
 | DR-38 | the divider's static decodes held by 1-fin devices, one decode driving both halves of a split gate | decodes of N as split pairs held by three strike peaks (commit 14feedb); a second n copy, with a twin NMOS on it, for each decode that a next-state NMOS takes (commit 95be4ee) | strike bench (row strike_edges) at every corner in the sign-off run; `tests/test_divider.py` checks that each decode copy, the second n copies too, drives one kind of gate | strike_edges met at tt, ss and ff since the o3p holder (commit f87ba88, `signoff sim ... strike` at each corner); the partial sweep at tt on commit 95be4ee finds six flip-flop pairs that miscount and are not yet in the list (pending divider_sweep) |
-| DR-39 | the worst list built from phase-shifted reruns | each lone rerun in a run of its own; divp judged as the detector takes the pair (commit 481813a) | `make divider-sweep`; `tests/test_divider_sweep.py` | run at tt on commit 95be4ee and stopped during its lone reruns (1356 of 1550 strikes judged, six pairs miscount; `doc/divider_sweep.md`); ss and ff not run (pending divider_sweep) |
-| DR-40 | the pumps' internal nodes struck by no bench | leg gates, steering node, held levels and trim struck on the static phase deck | row pump_node_strike by `make pfd-strike`, not in the sign-off run for its CPU | met at tt, ss and ff where run (pending until the run judges it; the README's Strikes section) |
+| DR-39 | the worst list built from phase-shifted reruns | each lone rerun in a run of its own; divp judged as the detector takes the pair (commit 481813a) | `make divider-sweep`; `tests/test_divider_sweep.py` | run to the end at every corner on the flip-flop of commit a5300eb, on the divider-alone deck: none of 1550 strikes miscounts at tt or ff, three next-state gate pairs at ss (pending divider_sweep); the tt list committed as generated (`doc/divider_sweep.md`) |
+| DR-40 | the pumps' internal nodes struck by no bench | leg gates, steering node, held levels and trim struck on a deck of the pumps, filters and bias driven by the PFD's output stage | row pump_node_strike in the model bench at every corner | met in the run: 53.28 / 58.54 / 34.03 ps (commit a4ce305; README) |
 | DR-41 | the strike bench cannot join the sign-off run at its cost | quiet time at a large step in the PFD and settling decks, one operating point shared by the macro runs, codes stepped in one transient, KLU, strikes packed by their recovery; every bench but the loop at a lower CPU priority (commit d5877c9) | the README's bench timing table, from the clean-clone run | the strike and outbuf strike benches are in the run, the PFD strikes not (pending pfd_strike); the run's time against 60 minutes is in the README (pending ci_time while over) |
 | DR-42 | the compared model misses the ring's frequency offset | lock band's curve shifted to the macro's free-running frequency | loop bench model_error_pct and the printed offset | not built yet (later part; pending model_compare) |
 | DR-43 | the outbuf's row does not fit the strike deck | a deck of the outbuf alone, node classes modulo symmetry, instants of the clock that each serves | outbuf strike bench in the sign-off run, its time in the README | in the run at every corner |
