@@ -305,6 +305,13 @@ reset, and the reset test must read its bits as unknown (8, on prdata and in the
 
 ## Bench times
 
+The clean-clone run of commit 24b323e (the divider's flip-flop by one rule, its new list, the pump-node and bias
+strikes in the model bench) took 40 minutes and 282 ngspice CPU minutes on 8 cores with an empty HOME, and ended SIGNOFF FAIL on
+strike_edges at ss (8 edges, now in `signoff/pending`) and on two pending rows left from before it. Its CPU minutes a corner
+(tt / ss / ff): strike 30.8 / 19.9 / 22.2, model 21.5 / 18.4 / 19.9, loop 23.1 / 16.8 / 17.2, pfdcp 8.8 / 6.5 / 7.7,
+vwin 6.2 / 5.3 / 6.2, outbuf_strike 4.3 / 3.3 / 3.4, divider 4.1 / 3.6 / 3.6, bypass 4.8 / 3.5 / 2.8. The table below is
+from the run of commit 7574a14 on the machine of its session, which took about twice the CPU for the same benches.
+
 Wall and ngspice CPU minutes in the clean-clone run of commit 7574a14 on 8 cores, where signoff
 runs eight bench jobs at a time in the order of the locked rows and the benches' own workers share
 the cores. The whole run took 79 minutes (4714 s, of which the unit tests one and the faults two),
