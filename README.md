@@ -44,7 +44,7 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | phase_margin | at least 50 deg | 62.5 / 60.5 / 62.8 deg | model bench, as above | model |
 | jitter | at most 5 ps | 1.31 / 1.60 / 1.03 ps rms, an estimate (BSIM-CMG's default flicker: the kit's models carry no noise parameters) | model bench, worst N | model, from .noise and the ISF on the schematic |
 | static_phase | at most 100 ps | 83.8 / 60.4 / 85.2 ps | pfdcp bench, 10 seeds at mid, the 3 worst at vlo and vhi | schematic |
-| strike_edges | 0 | 0 / 0 / 0 on the list of the finished tt sweep of the flip-flop built by one rule (0 at tt and ss on all 96 flip-flop n-side nodes, where the divider of commit 16e13b6 lost 113 at tt) | strike bench; the divider group on `tests/cases/divider_flipflop_nodes.txt` (commit e5b0a73) | schematic |
+| strike_edges | 0 | 0 / 8 / 0 on the list of the finished tt sweep of the flip-flop built by one rule, missed at ss through xdiv.xg3.x2 rising (clean-clone run of commit 24b323e; pending) (the divider group alone: 0 at tt and ss on all 96 flip-flop n-side nodes, where the divider of commit 16e13b6 lost 113 at tt) | strike bench; the divider group on `tests/cases/divider_flipflop_nodes.txt` (commit e5b0a73) | schematic |
 | strike_recovery | at most 4 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
 | strike_recovery_stretch | at most 2 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
 | pump_strike_phase | at most 150 ps | 27.9 / 26.2 / 28.5 ps | model bench, 10 fC on either pump | model |
