@@ -44,7 +44,7 @@ Xs2 n0 n1 s2p s2n s2n2 vdd vss div_dec_nor2
 Xs3 n0 n1 n2 s3p s3n s3n2 vdd vss div_dec_nor3
 
 * next state from both flop phases and the borrows
-* The counter's gates use slvt devices of 4 to 6 fins: at ss with doubled wires they switch
+* The counter's gates use slvt devices: at ss with doubled wires they switch
 * about a quarter faster than lvt, which the 180 ps cycle needs. The flops follow one rule of
 * their own (hdffdual.sp). A series node that a static term of N can leave floating sits under
 * that term, so while the decode is 0 it is cut off from yn (div_g0's x2, div_gz2's and div_gz3's
@@ -84,12 +84,22 @@ Cw_c2 c2 vss {cwire}
 Cw_div_clk div_clk vss {cwire}
 .ends divider
 
-* div_inv: split-output inverter
+* The next-state gates and their buffers follow the flip-flop's one rule (DR-48, hdffdual.sp): each
+* follower carries three strike peaks at ss (PMOS 21 fins, 131 uA; NMOS 16 fins, 127 uA), and each
+* main drive beats the follower that it must overcome. Currents from .op at ss with the driven node
+* at vdd/2, PMOS gates at the p copy's low level (33 mV), NMOS gates at the n copy's high level
+* (0.634 V): PMOS lone 8 fins 161 uA, two in series 14 fins 154 uA, three 21 fins 157 uA, four
+* 28 fins 159 uA; NMOS lone 6 fins 164 uA, two 10 fins 161 uA, three 14 fins 160 uA, four 18 fins
+* 158 uA. A strike on a series node reaches the output only through a device that is on, against
+* the output's follower. With 3- to 5-fin followers, strikes on e1n, ez2p and the series nodes of
+* bit 3's and the borrow's gates miscounted at ss.
+
+* div_inv: split-output inverter (D buffers, the output's first stage)
 .subckt div_inv ap an yp yn vdd vss
-Nmp yp ap vdd vdd pmos_slvt nfin=4 l=21n    $ 4 fins against the doubled wire load
-Nmpd yp yn vss vdd pmos_slvt nfin=4 l=21n  $ pull-down follows yn, as strong as the pull-up
-Nmn yn an vss vss nmos_slvt nfin=4 l=21n    $ matches the pull-up
-Nmnu yn yp vdd vss nmos_slvt nfin=4 l=21n  $ pull-up follows yp, as strong as the pull-down
+Nmp yp ap vdd vdd pmos_slvt nfin=8 l=21n    $ 161 uA, beats the 21-fin follower
+Nmpd yp yn vss vdd pmos_slvt nfin=21 l=21n  $ holds yp low: 131 uA, three strike peaks
+Nmn yn an vss vss nmos_slvt nfin=6 l=21n    $ 164 uA, beats the 16-fin follower
+Nmnu yn yp vdd vss nmos_slvt nfin=16 l=21n  $ holds yn high: 127 uA, three strike peaks
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 .ends div_inv
@@ -118,17 +128,17 @@ Cw_yn yn vss {cwire}
 
 * div_g0: y = not(a (b + s)), split-output
 .subckt div_g0 ap an bp bn sp sn sn2 yp yn vdd vss
-Npa yp ap vdd vdd pmos_slvt nfin=4 l=21n    $ alone
-Npb x1 bp vdd vdd pmos_slvt nfin=4 l=21n    $ series pair
-Nps yp sp x1 vdd pmos_slvt nfin=4 l=21n     $ series pair, static
-Npd yp yn vss vdd pmos_slvt nfin=3 l=21n    $ pull-down follows yn
+Npa yp ap vdd vdd pmos_slvt nfin=8 l=21n    $ alone, 161 uA
+Npb x1 bp vdd vdd pmos_slvt nfin=14 l=21n   $ series pair, 154 uA
+Nps yp sp x1 vdd pmos_slvt nfin=14 l=21n    $ series pair, static
+Npd yp yn vss vdd pmos_slvt nfin=21 l=21n   $ holds yp low: 131 uA, three strike peaks
 * The static term sits next to yn, a at the bottom: while s is 0 and b is 0, x2 floats cut off
 * from yn, so a strike there moves nothing; while s or b is on, x2 is yn's own node.
-Nnb yn bn x2 vss nmos_slvt nfin=5 l=21n     $ parallel pair, 5 fins
-Nns yn sn x2 vss nmos_slvt nfin=5 l=21n     $ parallel pair, static
-Nns2 yn sn2 x2 vss nmos_slvt nfin=5 l=21n   $ twin on the decode's second n copy
-Nna x2 an vss vss nmos_slvt nfin=5 l=21n    $ stack of two
-Nnu yn yp vdd vss nmos_slvt nfin=3 l=21n    $ pull-up follows yp
+Nnb yn bn x2 vss nmos_slvt nfin=10 l=21n    $ parallel, each in a pair with a: 161 uA
+Nns yn sn x2 vss nmos_slvt nfin=10 l=21n    $ static
+Nns2 yn sn2 x2 vss nmos_slvt nfin=10 l=21n  $ twin on the decode's second n copy
+Nna x2 an vss vss nmos_slvt nfin=10 l=21n   $ stack of two
+Nnu yn yp vdd vss nmos_slvt nfin=16 l=21n   $ holds yn high: 127 uA, three strike peaks
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 Cw_x1 x1 vss {cwire}
@@ -139,26 +149,26 @@ Cw_x2 x2 vss {cwire}
 * Bits 2 and 3 use it as y = not(q z' + b z + t s) with their registered borrow z.
 .subckt div_g1 q1p q1n q0p q0n b1p b1n b0p b0n tp tn sp sn sn2 sbn yp yn vdd vss
 * yp side: (q1|q0)(b1|b0)(t|s)
-Npq1 x1 q1p vdd vdd pmos_slvt nfin=5 l=21n   $ stack of three groups, 5 fins
-Npq0 x1 q0p vdd vdd pmos_slvt nfin=5 l=21n
-Npb1 x2 b1p x1 vdd pmos_slvt nfin=5 l=21n
-Npb0 x2 b0p x1 vdd pmos_slvt nfin=5 l=21n
-Npt yp tp x2 vdd pmos_slvt nfin=5 l=21n
-Nps yp sp x2 vdd pmos_slvt nfin=5 l=21n
-Npd yp yn vss vdd pmos_slvt nfin=5 l=21n    $ pull-down follows yn, 5 fins: this gate sets the worst path
+Npq1 x1 q1p vdd vdd pmos_slvt nfin=21 l=21n  $ stack of three groups, 157 uA with one on in each
+Npq0 x1 q0p vdd vdd pmos_slvt nfin=21 l=21n
+Npb1 x2 b1p x1 vdd pmos_slvt nfin=21 l=21n
+Npb0 x2 b0p x1 vdd pmos_slvt nfin=21 l=21n
+Npt yp tp x2 vdd pmos_slvt nfin=21 l=21n
+Nps yp sp x2 vdd pmos_slvt nfin=21 l=21n
+Npd yp yn vss vdd pmos_slvt nfin=21 l=21n   $ holds yp low: 131 uA, three strike peaks
 * yn side: q1 q0 + b1 b0 + t s
-Nnq1 yn q1n x3 vss nmos_slvt nfin=4 l=21n    $ pairs in series, 4 fins
-Nnq0 x3 q0n vss vss nmos_slvt nfin=4 l=21n
-Nnb1 yn b1n x4 vss nmos_slvt nfin=4 l=21n
-Nnb0 x4 b0n vss vss nmos_slvt nfin=4 l=21n
-Nnt yn tn x5 vss nmos_slvt nfin=4 l=21n
-Nns x5 sn vss vss nmos_slvt nfin=4 l=21n
-Nns2 x5 sn2 vss vss nmos_slvt nfin=4 l=21n  $ twin on the decode's second n copy
+Nnq1 yn q1n x3 vss nmos_slvt nfin=10 l=21n   $ pairs in series, 161 uA
+Nnq0 x3 q0n vss vss nmos_slvt nfin=10 l=21n
+Nnb1 yn b1n x4 vss nmos_slvt nfin=10 l=21n
+Nnb0 x4 b0n vss vss nmos_slvt nfin=10 l=21n
+Nnt yn tn x5 vss nmos_slvt nfin=10 l=21n
+Nns x5 sn vss vss nmos_slvt nfin=10 l=21n
+Nns2 x5 sn2 vss vss nmos_slvt nfin=10 l=21n  $ twin on the decode's second n copy
 * Hold x5 high from the decode's complement while the bit of N is 0. Left floating, x5 leaked to
 * ground, and when tc rose it took yn's charge; at ss a falling strike there in the load cycle
 * took the rest, and the bit loaded a 1.
 Nnh x5 sbn vdd vss nmos_slvt nfin=21 l=21n   $ 127 uA, three strike peaks, gate at 0.634 V
-Nnu yn yp vdd vss nmos_slvt nfin=5 l=21n    $ pull-up follows yp, 5 fins
+Nnu yn yp vdd vss nmos_slvt nfin=16 l=21n   $ holds yn high: 127 uA, three strike peaks
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 Cw_x1 x1 vss {cwire}
@@ -170,20 +180,20 @@ Cw_x5 x5 vss {cwire}
 
 * div_gz2: y = not(a b c + t s), split-output
 .subckt div_gz2 ap an bp bn cp cn tp tn sp sn sn2 yp yn vdd vss
-Npa x1 ap vdd vdd pmos_slvt nfin=5 l=21n    $ two groups in series, 5 fins
-Npb x1 bp vdd vdd pmos_slvt nfin=5 l=21n
-Npc x1 cp vdd vdd pmos_slvt nfin=5 l=21n
-Npt yp tp x1 vdd pmos_slvt nfin=5 l=21n
-Nps yp sp x1 vdd pmos_slvt nfin=5 l=21n
-Npd yp yn vss vdd pmos_slvt nfin=3 l=21n    $ pull-down follows yn
-Nna yn an x2 vss nmos_slvt nfin=5 l=21n     $ stack of three, 5 fins
-Nnb x2 bn x3 vss nmos_slvt nfin=5 l=21n
-Nnc x3 cn vss vss nmos_slvt nfin=5 l=21n
+Npa x1 ap vdd vdd pmos_slvt nfin=14 l=21n   $ two groups in series, 154 uA
+Npb x1 bp vdd vdd pmos_slvt nfin=14 l=21n
+Npc x1 cp vdd vdd pmos_slvt nfin=14 l=21n
+Npt yp tp x1 vdd pmos_slvt nfin=14 l=21n
+Nps yp sp x1 vdd pmos_slvt nfin=14 l=21n
+Npd yp yn vss vdd pmos_slvt nfin=21 l=21n   $ holds yp low: 131 uA, three strike peaks
+Nna yn an x2 vss nmos_slvt nfin=14 l=21n    $ stack of three, 160 uA
+Nnb x2 bn x3 vss nmos_slvt nfin=14 l=21n
+Nnc x3 cn vss vss nmos_slvt nfin=14 l=21n
 * The static term sits next to yn: while the decode is 0, x4 is cut off from yn.
-Nns yn sn x4 vss nmos_slvt nfin=4 l=21n
-Nns2 yn sn2 x4 vss nmos_slvt nfin=4 l=21n   $ twin on the decode's second n copy
-Nnt x4 tn vss vss nmos_slvt nfin=4 l=21n
-Nnu yn yp vdd vss nmos_slvt nfin=3 l=21n    $ pull-up follows yp
+Nns yn sn x4 vss nmos_slvt nfin=10 l=21n    $ pair with t, 161 uA
+Nns2 yn sn2 x4 vss nmos_slvt nfin=10 l=21n  $ twin on the decode's second n copy
+Nnt x4 tn vss vss nmos_slvt nfin=10 l=21n
+Nnu yn yp vdd vss nmos_slvt nfin=16 l=21n   $ holds yn high: 127 uA, three strike peaks
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 Cw_x1 x1 vss {cwire}
@@ -194,22 +204,22 @@ Cw_x4 x4 vss {cwire}
 
 * div_gz3: y = not(a b c d + t s), split-output
 .subckt div_gz3 ap an bp bn cp cn dp dn tp tn sp sn sn2 yp yn vdd vss
-Npa x1 ap vdd vdd pmos_slvt nfin=5 l=21n    $ two groups in series, 5 fins
-Npb x1 bp vdd vdd pmos_slvt nfin=5 l=21n
-Npc x1 cp vdd vdd pmos_slvt nfin=5 l=21n
-Npd x1 dp vdd vdd pmos_slvt nfin=5 l=21n
-Npt yp tp x1 vdd pmos_slvt nfin=5 l=21n
-Nps yp sp x1 vdd pmos_slvt nfin=5 l=21n
-Npr yp yn vss vdd pmos_slvt nfin=3 l=21n    $ pull-down follows yn
-Nna yn an x2 vss nmos_slvt nfin=6 l=21n     $ stack of four, 6 fins
-Nnb x2 bn x3 vss nmos_slvt nfin=6 l=21n
-Nnc x3 cn x5 vss nmos_slvt nfin=6 l=21n
-Nnd x5 dn vss vss nmos_slvt nfin=6 l=21n
+Npa x1 ap vdd vdd pmos_slvt nfin=14 l=21n   $ two groups in series, 154 uA
+Npb x1 bp vdd vdd pmos_slvt nfin=14 l=21n
+Npc x1 cp vdd vdd pmos_slvt nfin=14 l=21n
+Npd x1 dp vdd vdd pmos_slvt nfin=14 l=21n
+Npt yp tp x1 vdd pmos_slvt nfin=14 l=21n
+Nps yp sp x1 vdd pmos_slvt nfin=14 l=21n
+Npr yp yn vss vdd pmos_slvt nfin=21 l=21n   $ holds yp low: 131 uA, three strike peaks
+Nna yn an x2 vss nmos_slvt nfin=18 l=21n    $ stack of four, 158 uA
+Nnb x2 bn x3 vss nmos_slvt nfin=18 l=21n
+Nnc x3 cn x5 vss nmos_slvt nfin=18 l=21n
+Nnd x5 dn vss vss nmos_slvt nfin=18 l=21n
 * The static term sits next to yn: while the decode is 0, x4 is cut off from yn.
-Nns yn sn x4 vss nmos_slvt nfin=4 l=21n
-Nns2 yn sn2 x4 vss nmos_slvt nfin=4 l=21n   $ twin on the decode's second n copy
-Nnt x4 tn vss vss nmos_slvt nfin=4 l=21n
-Nnu yn yp vdd vss nmos_slvt nfin=3 l=21n    $ pull-up follows yp
+Nns yn sn x4 vss nmos_slvt nfin=10 l=21n    $ pair with t, 161 uA
+Nns2 yn sn2 x4 vss nmos_slvt nfin=10 l=21n  $ twin on the decode's second n copy
+Nnt x4 tn vss vss nmos_slvt nfin=10 l=21n
+Nnu yn yp vdd vss nmos_slvt nfin=16 l=21n   $ holds yn high: 127 uA, three strike peaks
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 Cw_x1 x1 vss {cwire}
@@ -221,16 +231,16 @@ Cw_x5 x5 vss {cwire}
 
 * div_nor4: split-output 4-input NOR
 .subckt div_nor4 ap an bp bn cp cn dp dn yp yn vdd vss
-Npa x1 ap vdd vdd pmos_slvt nfin=6 l=21n     $ stack of four, 6 fins
-Npb x2 bp x1 vdd pmos_slvt nfin=6 l=21n
-Npc x3 cp x2 vdd pmos_slvt nfin=6 l=21n
-Npd yp dp x3 vdd pmos_slvt nfin=6 l=21n
-Npr yp yn vss vdd pmos_slvt nfin=3 l=21n    $ pull-down follows yn
-Nna yn an vss vss nmos_slvt nfin=3 l=21n     $ parallel pull-downs
-Nnb yn bn vss vss nmos_slvt nfin=3 l=21n
-Nnc yn cn vss vss nmos_slvt nfin=3 l=21n
-Nnd yn dn vss vss nmos_slvt nfin=3 l=21n
-Nnu yn yp vdd vss nmos_slvt nfin=3 l=21n    $ pull-up follows yp
+Npa x1 ap vdd vdd pmos_slvt nfin=28 l=21n    $ stack of four, 159 uA
+Npb x2 bp x1 vdd pmos_slvt nfin=28 l=21n
+Npc x3 cp x2 vdd pmos_slvt nfin=28 l=21n
+Npd yp dp x3 vdd pmos_slvt nfin=28 l=21n
+Npr yp yn vss vdd pmos_slvt nfin=21 l=21n   $ holds yp low: 131 uA, three strike peaks
+Nna yn an vss vss nmos_slvt nfin=6 l=21n     $ parallel pull-downs, 164 uA each
+Nnb yn bn vss vss nmos_slvt nfin=6 l=21n
+Nnc yn cn vss vss nmos_slvt nfin=6 l=21n
+Nnd yn dn vss vss nmos_slvt nfin=6 l=21n
+Nnu yn yp vdd vss nmos_slvt nfin=16 l=21n   $ holds yn high: 127 uA, three strike peaks
 Cw_yp yp vss {cwire}
 Cw_yn yn vss {cwire}
 Cw_x1 x1 vss {cwire}
