@@ -44,7 +44,7 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | phase_margin | at least 50 deg | 62.5 / 60.5 / 62.8 deg | model bench, as above | model |
 | jitter | at most 5 ps | 1.31 / 1.60 / 1.03 ps rms, an estimate (BSIM-CMG's default flicker: the kit's models carry no noise parameters) | model bench, worst N | model, from .noise and the ISF on the schematic |
 | static_phase | at most 100 ps | 83.8 / 60.4 / 85.2 ps | pfdcp bench, 10 seeds at mid, the 3 worst at vlo and vhi | schematic |
-| strike_edges | 0 | 0 / 8 / 0 on the list of the finished tt sweep of the flip-flop built by one rule, missed at ss through xdiv.xg3.x2 rising (clean-clone run of commit 24b323e; pending) (the divider group alone: 0 at tt and ss on all 96 flip-flop n-side nodes, where the divider of commit 16e13b6 lost 113 at tt) | strike bench; the divider group on `tests/cases/divider_flipflop_nodes.txt` (commit e5b0a73) | schematic |
+| strike_edges | 0 | 0 / 0 / 0 on the list of the finished tt sweep of the divider with its flip-flop and next-state gates by one rule (clean-clone run of commit 92409c4) (the divider group alone: 0 at tt and ss on all 96 flip-flop n-side nodes, where the divider of commit 16e13b6 lost 113 at tt; 0 at ss on the 16 next-state nodes, four of which miscounted at ss before commit 3739ad1) | strike bench; the divider group on `tests/cases/divider_flipflop_nodes.txt` (commit e5b0a73) and `tests/cases/divider_nextstate_nodes.txt` (commit 3739ad1) | schematic |
 | strike_recovery | at most 4 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
 | strike_recovery_stretch | at most 2 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
 | pump_strike_phase | at most 150 ps | 27.9 / 26.2 / 28.5 ps | model bench, 10 fC on either pump | model |
@@ -61,7 +61,7 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 34 cases | logic bench | RTL with the model |
 | reset_unknowns | 0 | 0 | logic bench, Icarus | RTL |
 | twin_start (project) | 0 | 0 at every corner and temperature | twin bench | schematic |
-| divider_count (project) | 0 | 0 / 0 / 0 (worst path with setup 91.0 / 113.5 / 67.9 ps on commit a5300eb; 133.6 ps at ss with doubled wires) | divider bench | schematic |
+| divider_count (project) | 0 | 0 / 0 / 0 (worst path with setup 105.0 / 124.3 / 87.1 ps, clean-clone run of commit 92409c4; 134.6 ps at ss with doubled wires, `make divider-wires2` on commit 3739ad1) | divider bench | schematic |
 | bypass_pulse (project) | at least 100 ps | 109.9 / 110.4 / 110.2 ps | bypass bench | schematic |
 | bypass_handover (project) | at most 3 cycles | 2 / 2 / 2 | bypass bench | schematic |
 | outbuf_strike (project) | at most 4 cycles | 0 / 0 / 0 | outbuf strike bench | schematic |
@@ -133,7 +133,7 @@ The PFD strike bench judges a PFD, pump or bias strike by the largest running ch
 each pump up to the next reset, which can only read high. Every figure is from the schematic, or
 from the model fed by the schematic's added charge.
 
-The clean-clone run of commit 7574a14 gives these figures (schematic). The PFD strikes are model
+The clean-clone run of commit 7574a14 gives these figures (schematic), except strike_edges and strike_recovery, which are from the clean-clone run of commit 92409c4 on the list of its tt sweep. The PFD strikes are model
 figures from the schematic's added charge: at tt from the model bench with the strike step inside
 (commit 26ed87b), at ss and ff from the strike step alone (`benches/pfd_strike.py` of that commit)
 on the parameter files of the clean-clone run of commit a30506a. The pump-node and bias strikes
@@ -157,11 +157,15 @@ No ring strike moves a divider edge, and none moves clk_out's period by more tha
 divider's flip-flop follows one rule in every gate (commit a5300eb, `doc/datasheet.md`): each
 follower holds its copy with three strike peaks at ss (21-fin PMOS, 16-fin NMOS) and each main
 drive beats the follower that it overcomes. The series nodes that a static term of N can leave
-floating sit under that term. The divider got faster (worst path 113.5 against 134.2 ps at ss) and
-its power at tt rose from 242 to 321 uW (`benches/divider_power.py`). The strike bench's divider
-group on every n copy of o1 to o4, the clear and every series node under a steering stack, in all
-eight flip-flops (480 strikes), loses no edge at tt or ss, nor on the 40 p copies rising; on the
-divider of commit 16e13b6 the same n-side list lost 113 edges at tt. The outbuf's select
+floating sit under that term. The next-state gates, D buffers and output stage follow the same
+rule from commit 3739ad1, after strikes on them (xdiv.xg3.x2, xdiv.e1n, xdiv.ez2p, xdiv.xgz2.x1)
+miscounted at ss. The worst path with setup is 124.3 ps at ss (134.6 ps with doubled wires, 180
+allowed) and the divider's power at tt 365.6 uW, against 321.3 with the flip-flop alone under the
+rule and 242.1 before it (`benches/divider_power.py`). The strike bench's divider group on every n
+copy of o1 to o4, the clear and every series node under a steering stack, in all eight flip-flops
+(480 strikes), loses no edge at tt or ss, nor on the 40 p copies rising; on the divider of commit
+16e13b6 the same n-side list lost 113 edges at tt. On both copies of every next-state output and
+the four pairs that miscounted (80 strikes) it loses none at ss. The outbuf's select
 flip-flops, ring-enable latch, gates and mux are held by three strike peaks, and no outbuf strike
 loses a clk_out or div_tap edge. Every PFD pair struck at each of its four instants finds strikes
 that set the reference or divider flip-flop again for most of a cycle (about 143 to 145 fC on each
@@ -173,12 +177,12 @@ strike charged to a wrong period rerun in a run of its own (`benches/divider_swe
 `doc/divider_sweep.md`). It runs on a deck of the divider alone, clocked through a copy of the
 outbuf's div_tap driver from ring-sized inverters, which repeated the full strike deck's figures on
 twelve lone strikes at tt (six of them miscounting) at 0.71 of its CPU. On the flip-flop built by
-one rule the sweep ran to the end at every corner. At tt (commit bef2091) and ff none of the 1550
-strikes miscounts, and the tt sweep's twenty worst pairs, ranked by the struck node's excursion,
-are the strike bench's list, `tests/cases/divider_worst.txt`. At ss three pairs on the next-state
-gates miscount (xdiv.e1n falling, 10 edges lost; xdiv.ez2p and xdiv.xgz2.x1 rising, 4 added).
-Their followers are 3 and 5 fins, not yet under the flip-flop's rule, and they are not on the tt
-list, so divider_sweep stays in `signoff/pending` with them.
+one rule and its next-state gates under the same rule (commit 3739ad1), the sweep ran to the end
+at tt and ss, and none of the 1550 strikes at either corner miscounts; the tt sweep's twenty worst
+pairs, ranked by the struck node's excursion, are the strike bench's list,
+`tests/cases/divider_worst.txt`. Before the next-state gates were rebuilt, three pairs on them
+miscounted at ss (commit 15e4b3d). The ff sweep of commit 3739ad1 has not finished, so
+divider_sweep stays in `signoff/pending` for it.
 
 ![clk_out period through a ring strike](doc/strike_tt.png)
 
@@ -202,7 +206,7 @@ on a fresh machine as on this one.
 | command | what it does | time on 8 cores |
 |---|---|---|
 | `make` | installs the Python packages, then runs the main job: the closed loop at the typical corner (`signoff sim signoff/wettwinring.toml loop --corner tt_0v70_25C`), printing its figures | about 39 minutes (2315 s for the loop bench at tt on commit 0111ff0, beside other runs at a load of about 7) |
-| `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/wettwinring.toml` whole; `.ci/run` calls it | 79 minutes (4714 s, the clean-clone run of commit 7574a14) |
+| `make test` | installs the Python packages, runs the unit tests, prints `signoff/pending` and runs `signoff run signoff/wettwinring.toml` whole; `.ci/run` calls it | 42 minutes and 293 ngspice CPU minutes (the clean-clone run of commit 92409c4) |
 
 `signoff` is the project's sign-off tool, and its last line is the verdict. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the pending list, and it is not a
@@ -305,12 +309,14 @@ reset, and the reset test must read its bits as unknown (8, on prdata and in the
 
 ## Bench times
 
-The clean-clone run of commit 24b323e (the divider's flip-flop by one rule, its new list, the pump-node and bias
-strikes in the model bench) took 40 minutes and 282 ngspice CPU minutes on 8 cores with an empty HOME, and ended SIGNOFF FAIL on
-strike_edges at ss (8 edges, now in `signoff/pending`) and on two pending rows left from before it. Its CPU minutes a corner
-(tt / ss / ff): strike 30.8 / 19.9 / 22.2, model 21.5 / 18.4 / 19.9, loop 23.1 / 16.8 / 17.2, pfdcp 8.8 / 6.5 / 7.7,
-vwin 6.2 / 5.3 / 6.2, outbuf_strike 4.3 / 3.3 / 3.4, divider 4.1 / 3.6 / 3.6, bypass 4.8 / 3.5 / 2.8. The table below is
-from the run of commit 7574a14 on the machine of its session, which took about twice the CPU for the same benches.
+The clean-clone run of commit 92409c4 (the divider's next-state gates under the flip-flop's rule,
+the list of its tt sweep) took 42 minutes (16:50 to 17:32 UTC) and 293 ngspice CPU minutes on 8
+cores with an empty HOME, and ended SIGNOFF OPEN with every failure on `signoff/pending`. Its CPU
+minutes a corner (tt / ss / ff): strike 22.8 / 20.6 / 33.5, model 19.9 / 18.3 / 22.5, loop
+18.0 / 17.3 / 24.3, pfdcp 7.5 / 6.6 / 8.8, vwin 7.0 / 6.3 / 6.9, outbuf_strike 3.4 / 3.2 / 4.8,
+divider 4.1 / 3.9 / 4.1, bypass 2.9 / 3.3 / 4.9. The clean-clone run of commit 24b323e took 40
+minutes and 282 CPU minutes on the same machine. The table below is from the run of commit 7574a14
+on the machine of its session, which took about twice the CPU for the same benches.
 
 Wall and ngspice CPU minutes in the clean-clone run of commit 7574a14 on 8 cores, where signoff
 runs eight bench jobs at a time in the order of the locked rows and the benches' own workers share

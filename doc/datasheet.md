@@ -164,13 +164,38 @@ peaks for as long, brings a follower-held copy to about vdd/2 by the rule's own 
 or clears the output latch while it lasts in 10 of the 100 node-states: the rule's margin is
 against the strike's 42 uA peak, not against a sustained pull of three peaks.
 
-| figure (commit a5300eb against 16e13b6) | tt | ss | ff | bench |
+The divider's next-state gates, their D buffers and the output's first stage (`spice/divider.sp`,
+commit 3739ad1) follow the same rule. With 3- to 5-fin followers there, the clean-clone run of
+commit 24b323e lost 8 edges at ss through xdiv.xg3.x2 rising (a series node of bit 3's gate), and
+the ss sweep of commit 15e4b3d found xdiv.e1n falling, xdiv.ez2p and xdiv.xgz2.x1 rising
+miscounting. Currents as above; the further stacks from .op at ss: three PMOS in series 21 fins
+157 uA, four PMOS 28 fins 159 uA, four NMOS 18 fins 158 uA.
+
+| gate | main drive, fins | follower, fins | before (commit a5300eb) |
+|---|---|---|---|
+| `div_inv` (seven D buffers, o1) | PMOS 8, NMOS 6 | PMOS 21, NMOS 16 | 4 each |
+| `div_g0`, not(a (b + s)) | PMOS a 8, pair b-s 14; NMOS pairs (b, s, s2 over a) 10 | 21, 16 | 4 to 5, followers 3 |
+| `div_g1`, not(q1 q0 + b1 b0 + t s), bits 1 to 3 | PMOS three groups in series 21; NMOS pairs 10 | 21, 16 | 5 and 4, followers 5 |
+| `div_gz2`, not(a b c + t s) | PMOS two groups in series 14; NMOS stack of three 14, pair t-s 10 | 21, 16 | 5 and 4, followers 3 |
+| `div_gz3`, not(a b c d + t s) | PMOS two groups 14; NMOS stack of four 18, pair t-s 10 | 21, 16 | 5, 6 and 4, followers 3 |
+| `div_nor4`, the terminal count's lookahead | PMOS stack of four 28; NMOS 6 each | 21, 16 | 6 and 3, followers 3 |
+
+| figure (commit 3739ad1; a5300eb in brackets) | tt | ss | ff | bench |
 |---|---|---|---|---|
-| divider worst path with setup (180 ps allowed) | 91.0 ps (112.1) | 113.5 ps (134.2) | 67.9 ps (90.1) | divider |
-| the same with doubled wires | | 133.6 ps (158.1) | | make divider-wires2 |
-| divider latency, div_tap to divp | 84.2 ps (94.3) | 99.8 ps (112.0) | 68.8 ps (76.8) | divider |
-| divider supply current at N = 16, 4.0 GHz | 459.0 uA (345.9) | | | benches/divider_power.py |
-| divider power at N = 16, 4.0 GHz | 321.3 uW (242.1) | | | benches/divider_power.py |
+| divider worst path with setup (180 ps allowed) | 105 ps (91.0) | 124.3 ps (113.5) | 87.1 ps (67.9) | divider |
+| the same with doubled wires | | 134.6 ps (133.6) | | make divider-wires2 |
+| divider latency, div_tap to divp | 86.4 ps (84.2) | 101.3 ps (99.8) | 71.5 ps (68.8) | divider |
+| divider supply current at N = 16, 4.0 GHz | 522.3 uA (459.0) | | | benches/divider_power.py |
+| divider power at N = 16, 4.0 GHz | 365.6 uW (321.3) | | | benches/divider_power.py |
+
+On commit a5300eb against 16e13b6, the flip-flop's rule alone moved the worst path from 112.1,
+134.2 and 90.1 ps to the bracketed figures, 158.1 to 133.6 ps with doubled wires, and the power
+at tt from 242.1 to 321.3 uW.
+
+The list `tests/cases/divider_nextstate_nodes.txt` (the four pairs that miscounted at ss first,
+then both copies of every next-state gate's output, 16 nodes, 80 strikes), struck by the strike
+bench's divider group at ss on commit 3739ad1, loses or adds no edge and needs no recovery cycle
+(796 CPU s).
 
 Struck in the divider on the strike deck (the strike bench's divider group, five instants a
 reference cycle), the list `tests/cases/divider_flipflop_nodes.txt` (in each of the eight

@@ -702,10 +702,16 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   drivers replaced it. A sweep's cost is then set by its lone reruns, about 55 CPU s each on the
   divider alone; the tt sweep of the flip-flop built by one rule needed none and took about
   5600 CPU s.
-- **Next-state gates miscount at ss (open).** The divider sweep at ss on the flip-flop built by
-  one rule (commit 15e4b3d) finds three pairs that miscount: `xdiv.e1n` falling at 0.8 of the
-  period loses 10 edges over two periods, `xdiv.ez2p` and `xdiv.xgz2.x1` rising at 0.6 add 4.
-  These are div_g1's n output and div_gz2's p output and series node, whose followers are 5 and
-  3 fins, below the three strike peaks that the flip-flop's rule asks of every holder. They count
-  right at tt, so the tt list does not name them. Fix: not yet made; the next-state gates' holders
-  want the flip-flop's rule.
+- **Next-state gates miscount at ss.** The divider sweep at ss on the flip-flop built by one rule
+  (commit 15e4b3d) finds three pairs that miscount: `xdiv.e1n` falling at 0.8 of the period loses
+  10 edges over two periods, `xdiv.ez2p` and `xdiv.xgz2.x1` rising at 0.6 add 4, and the
+  clean-clone run of commit 24b323e lost 8 edges at ss through `xdiv.xg3.x2` rising, a series node
+  of bit 3's gate, once the strike bench's list came from the finished tt sweep. These are outputs
+  and series nodes of div_g1 and div_gz2, whose followers were 3 and 5 fins, below the three strike
+  peaks that the flip-flop's rule asks of every holder; a struck p series node rises with the
+  output through the device that joins them. Fix (commit 3739ad1): the next-state gates, their D
+  buffers and the output's first stage follow the same rule (21-fin PMOS and 16-fin NMOS
+  followers, main drives that beat them, table in `doc/datasheet.md`). The tt and ss sweeps of
+  that commit find no miscounting strike in 1550 each, and the four pairs struck at ss by the strike
+  bench lose no edge. Cost: worst path at ss 124.3 ps against 113.5 (134.6 ps with doubled wires,
+  against 180), divider power at tt 365.6 uW against 321.3.
