@@ -237,15 +237,15 @@ from that step alone on the parameter files of the clean-clone run of commit a30
 | output phase moved by a 10 fC strike on a bias node (model from the added charge) | 2.8 ps | 3.6 ps | 1.4 ps | make pfd-strike |
 | clk_out cycles to recover after a listed strike, largest ring-strike period change | 0, 0.73 % | 0, 1.13 % | 0, 0.39 % | strike |
 | clk_out cycles to recover, clk_out and div_tap edges lost, after an outbuf strike | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | outbuf_strike |
-| divider edges lost or added after the listed strikes | 0 | 0 | 0 | strike, limit 0 |
+| divider edges lost or added after the listed strikes (list of the tt sweep of commit 3739ad1, clean-clone run of commit 92409c4) | 0 | 0 | 0 | strike, limit 0 |
 | cold lock, band search included (model with the logic) | 2.62 us | 2.62 us | 2.62 us | model |
 | static phase error, worst of 10 seeds over the window | 83.8 ps | 60.4 ps | 85.2 ps | pfdcp |
 | reset-loop on-time, UP / DN | 67.6 / 74.1 ps | 78.6 / 86.2 ps | 54.4 / 60.0 ps | pfdcp |
 | largest control difference over the seeds | 11.0 mV | 8.9 mV | 13.0 mV | pfdcp |
 | phase error in lock, last 20 cycles (behavioural ring) | 4.3 ps | 7.7 ps | 1.8 ps | loop, settling run |
 | supply power in lock at 4.0 GHz | 1.78 mW | 1.27 mW | 2.75 mW | loop, transistor run |
-| divider worst path with setup (180 ps allowed) | 108.6 ps | 130.2 ps | 86.9 ps | divider |
-| divider latency, div_tap to divp | 90.5 ps | 107.4 ps | 73.5 ps | divider |
+| divider worst path with setup (180 ps allowed), clean-clone run of commit 92409c4 | 105.0 ps | 124.3 ps | 87.1 ps | divider |
+| divider latency, div_tap to divp, clean-clone run of commit 92409c4 | 86.4 ps | 101.3 ps | 71.5 ps | divider |
 | shortest clk_out pulse through a handover | 109.9 ps | 110.4 ps | 110.2 ps | bypass |
 | window comparator offset, worst of 10 seeds | 12.7 mV | 12.9 mV | 14.0 mV | vwin |
 | preset settling of the C1 nodes | 203 ns | 302 ns | 124 ns | model |
