@@ -315,7 +315,7 @@ cores with an empty HOME, and ended SIGNOFF OPEN with every failure on `signoff/
 minutes a corner (tt / ss / ff): strike 22.8 / 20.6 / 33.5, model 19.9 / 18.3 / 22.5, loop
 18.0 / 17.3 / 24.3, pfdcp 7.5 / 6.6 / 8.8, vwin 7.0 / 6.3 / 6.9, outbuf_strike 3.4 / 3.2 / 4.8,
 divider 4.1 / 3.9 / 4.1, bypass 2.9 / 3.3 / 4.9. The clean-clone run of commit 24b323e took 40
-minutes and 282 CPU minutes on the same machine. The table below is from the run of commit 7574a14
+minutes and 282 CPU minutes on the same machine (strike 22.2 / 19.9 / 30.8, model 19.9 / 18.4 / 21.5, loop 17.2 / 16.8 / 23.1, divider 3.6 / 3.6 / 4.1): the larger next-state gates added about 11 CPU minutes (4 %) and 2 minutes of wall time, most of it in the strike bench at ff (2.8 CPU minutes) and the divider bench, and no cut has yet paid for it. The table below is from the run of commit 7574a14
 on the machine of its session, which took about twice the CPU for the same benches.
 
 Wall and ngspice CPU minutes in the clean-clone run of commit 7574a14 on 8 cores, where signoff
