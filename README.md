@@ -181,8 +181,8 @@ one rule and its next-state gates under the same rule (commit 3739ad1), the swee
 at tt and ss, and none of the 1550 strikes at either corner miscounts; the tt sweep's twenty worst
 pairs, ranked by the struck node's excursion, are the strike bench's list,
 `tests/cases/divider_worst.txt`. Before the next-state gates were rebuilt, three pairs on them
-miscounted at ss (commit 15e4b3d). The ff sweep of commit 3739ad1 has not finished, so
-divider_sweep stays in `signoff/pending` for it.
+miscounted at ss (commit 15e4b3d). The ff sweep of the same divider (on commit 92409c4) finds
+none in 1550 either.
 
 ![clk_out period through a ring strike](doc/strike_tt.png)
 

@@ -154,7 +154,7 @@ at div_clk, then by the cycles until right, then by the disturbance.
 
 ## Results
 
-### tt_0v70_25C and ss_0v665_125C on commit 3739ad1, the next-state gates under the rule
+### Every corner on commit 3739ad1, the next-state gates under the rule
 
 Commit 3739ad1 puts the divider's next-state gates, their D buffers and the output's first stage
 under the flip-flop's rule (`doc/datasheet.md`), after the ss sweep below and the clean-clone run
@@ -167,14 +167,18 @@ strike bench run of two workers and the divider power bench.
 |---|---|---|---|---|---|---|---|
 | tt_0v70_25C | 1550 of 1550 | 0 of 13 | 0 | 0 | 14, 1430 | 6091 (4.26 a ns) | 2296 s |
 | ss_0v665_125C | 1550 of 1550 | 0 of 13 | 0 | 0 | 14, 1431 | 5699 (3.98 a ns) | 2187 s |
+| ff_0v735_m40C | 1550 of 1550 | 0 of 13 | 0 | 0 | 14, 1430 | 7555 (5.28 a ns) | 2255 s |
 
 At ss the three pairs of commit 15e4b3d (`xdiv.e1n` falling, `xdiv.ez2p` and `xdiv.xgz2.x1`
 rising) and `xdiv.xg3.x2` rising now count right. The tt sweep's twenty worst pairs, ranked by
 disturbance alone, are the new `tests/cases/divider_worst.txt`: divp rising (0.58 V beyond its
 clean level) first, then the terminal-count flops' series nodes (`xft`, `xfu`, 0.52 to 0.58 V),
 the decode copy `xdiv.n3p` rising (0.57 V); the twentieth, `xdiv.xf2.xn3.x2` falling, moves
-0.36 V. The ff sweep has not been run on commit 3739ad1; the one below (commit bc551bf) is of the
-divider before its next-state gates were rebuilt.
+0.36 V.
+
+The ff sweep, `make divider-sweep CORNER=ff_0v735_m40C WORKERS=4`, ran from 17:34 UTC on commit
+92409c4, whose spice/ files are those of commit 3739ad1, beside no other bench after the
+clean-clone run had ended; it finished at 18:13 UTC.
 
 ### tt_0v70_25C on commit bef2091, the flip-flop built by one rule
 

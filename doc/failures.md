@@ -711,7 +711,7 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   peaks that the flip-flop's rule asks of every holder; a struck p series node rises with the
   output through the device that joins them. Fix (commit 3739ad1): the next-state gates, their D
   buffers and the output's first stage follow the same rule (21-fin PMOS and 16-fin NMOS
-  followers, main drives that beat them, table in `doc/datasheet.md`). The tt and ss sweeps of
-  that commit find no miscounting strike in 1550 each, and the four pairs struck at ss by the strike
+  followers, main drives that beat them, table in `doc/datasheet.md`). The sweeps of
+  that divider at tt, ss and ff find no miscounting strike in 1550 each, and the four pairs struck at ss by the strike
   bench lose no edge. Cost: worst path at ss 124.3 ps against 113.5 (134.6 ps with doubled wires,
   against 180), divider power at tt 365.6 uW against 321.3.

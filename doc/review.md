@@ -81,7 +81,7 @@ Their tests and runs are named here and do not exist yet unless the status says 
 
 | # | finding | fix in the design | test or run | status |
 |---|---|---|---|---|
-| DR-48 | the divider's listed strikes miss its weakest nodes, and those nodes miscount | every gate of the divider's flip-flop, and its next-state gates, D buffers and output stage (commit 3739ad1), by one rule: each follower three strike peaks at ss, each main drive stronger than the follower it overcomes; the series nodes that a static term of N can leave floating cut off under that term; the list taken from a finished sweep at tt of the divider as built | `make divider-sweep` at tt on the divider as built, its list committed as `tests/cases/divider_worst.txt`; strike bench (rows strike_edges, strike_recovery) on that list at every corner in the sign-off run; the strike bench's divider group on `tests/cases/divider_flipflop_nodes.txt` at tt and ss and on `tests/cases/divider_nextstate_nodes.txt` at ss; the ss and ff sweeps | met: the tt and ss sweeps of commit 3739ad1 judged all 1550 strikes each on the divider-alone deck and none miscounts; the tt list is `tests/cases/divider_worst.txt`; the flip-flop list loses no edge at tt or ss (113 edges at tt on commit 16e13b6), the next-state list none at ss (where the gates of commit a5300eb lost edges through four pairs); the ff sweep is not yet run on commit 3739ad1 (pending divider_sweep); strike_edges on the list in the sign-off run (README) |
+| DR-48 | the divider's listed strikes miss its weakest nodes, and those nodes miscount | every gate of the divider's flip-flop, and its next-state gates, D buffers and output stage (commit 3739ad1), by one rule: each follower three strike peaks at ss, each main drive stronger than the follower it overcomes; the series nodes that a static term of N can leave floating cut off under that term; the list taken from a finished sweep at tt of the divider as built | `make divider-sweep` at tt on the divider as built, its list committed as `tests/cases/divider_worst.txt`; strike bench (rows strike_edges, strike_recovery) on that list at every corner in the sign-off run; the strike bench's divider group on `tests/cases/divider_flipflop_nodes.txt` at tt and ss and on `tests/cases/divider_nextstate_nodes.txt` at ss; the ss and ff sweeps | met: the tt and ss sweeps of commit 3739ad1 judged all 1550 strikes each on the divider-alone deck and none miscounts; the tt list is `tests/cases/divider_worst.txt`; the flip-flop list loses no edge at tt or ss (113 edges at tt on commit 16e13b6), the next-state list none at ss (where the gates of commit a5300eb lost edges through four pairs); the ff sweep of the same divider (commit 92409c4) finds none either; strike_edges on the list in the sign-off run (README) |
 | DR-49 | no sizing of the PFD's single flip-flops holds a strike | three voted copies of the two flip-flops | pfd_strike inside the sign-off run at every corner | not built yet (pending pfd_strike) |
 | DR-50 | the nodes that the whole PFD shares are struck by no bench | refbuf's node, the ref and div pairs, the merge node and the enable at three strike peaks or split per copy, struck on the pfdcp deck | these nodes in the PFD strike list at every corner | not built yet (pending pfd_strike) |
 | DR-51 | a charge window cannot show a voted copy left out of step | the three copies' UP and DN compared at the second voted reset after each strike | PFD strike bench, copy agreement after every strike, with a copy held set as a case that must fail | not built yet (pending pfd_strike) |
