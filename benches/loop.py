@@ -165,7 +165,7 @@ def macro_circuit(corner, netlist, band, icp, c1, edges=None, pumps=True):
         "Xrst_a rst_src rst_mid vdd_bench 0 benchdrv", "Xrst_b rst_mid div_rst vdd_bench 0 benchdrv",
         "Xdut ref_in clk_out div_clk n0 n1 n2 n3 n4",
         "+ band_a0 band_a1 band_a2 band_a3 band_b0 band_b1 band_b2 band_b3 icp0 icp1 icp2 icp3",
-        "+ bias_en vco_en pre pfd_en div_rst bypass vwin_clk vhi vlo vdd 0 wettwinring",
+        "+ bias_en vco_en pre pfd_en div_rst bypass vwin_clk vhi vlo vmid vdd 0 wettwinring",
         "Cclk clk_out 0 50f", "Cdiv div_clk 0 2f",
         f".ic v(xdut.vctrl_a)={c1a:.6f} v(xdut.vctrl_b)={c1b:.6f} v(xdut.c1node_a)={c1a:.6f} v(xdut.c1node_b)={c1b:.6f}"]
 
@@ -455,6 +455,7 @@ def loop_parameters(corner, netlist, band, icp, ring, loads, r_tie, record, pump
         "filter": {"r1_ohm": r1 * corner.rspread, "c1_f": c1 * corner.cspread, "c2_f": c2 * corner.cspread,
                    "r_tie_ohm": r_tie * corner.rspread},
         "window": {"vlo_v": levels["vlo_ref"], "vhi_v": levels["vhi_ref"], "preset_v": levels["vpre"],
+                   "vmid_v": levels["vlo_ref"] + decks.mid_share(netlist) * (levels["vhi_ref"] - levels["vlo_ref"]),
                    "preset_ohm": preset_ohm, "comparator_offset_v": COMPARATOR_OFFSET},
         "osc": {"temps_c": list(parameters.TEMPS_C), "v_grid": grid, "f_hz": rows, "f_split_hz": {},
                 "share_a": ring["ka"] / k, "f_mid_hz": mid, "c_ctrl_f": float(np.mean(loads))},

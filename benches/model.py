@@ -258,7 +258,7 @@ def measure_blocks(corner, folder, pieces):
         "pfd": {key: detector[key] for key in ("on_up_s", "on_dn_s", "lock_offset_s", "up_delay_s", "dn_delay_s")},
         "pump": {key: pump[key] for key in ("i_up_a", "i_dn_a", "measured_codes", "mismatch_ab")},
         "filter": loopblocks.filter_section(corner, netlist, macro),
-        "window": {"vlo_v": level["vlo_v"], "vhi_v": level["vhi_v"], "preset_v": v_preset,
+        "window": {"vlo_v": level["vlo_v"], "vhi_v": level["vhi_v"], "vmid_v": level["vmid_v"], "preset_v": v_preset,
                    "preset_ohm": level["preset_ohm"], "comparator_offset_v": COMPARATOR_OFFSET_V},
         "preset_settling_s": other[("settling",)],
         "struck": [hit for k in sorted(struck) for hit in struck[k]],
@@ -359,12 +359,15 @@ def main():
     say(f"least overlap {100 * share:.1f} % between codes {code} and {code + 1} at {temp:g} C")
     print(f"landing_margin_mv = {margin * 1e3:.2f}")
 
-    # Loop dynamics at every N
-    rows = pieces.run("linear analysis", linear.sweep, params)
-    for row in rows:
+    # Loop dynamics at the cold-lock point of every N, then over the whole window
+    for row in pieces.run("linear analysis", linear.sweep, params):
         say(f"N {row['n']}: band {row['band']}, icp {row['icp_code']}, vctrl {row['vctrl_v']:.4f} V, "
             f"bandwidth {row['bw_hz'] / 1e6:.2f} MHz, margin {row['pm_deg']:.1f} deg")
+    rows = pieces.run("linear analysis over the window", linear.window_sweep, params)
     worst = linear.worst(rows)
+    say(f"window: {len(rows)} lock points (band pairs, controls from vlo to vhi, -40 to 125 C, N 10 to 16)")
+    for name, row in worst["rows"].items():
+        say(f"{name}: {row['bw_hz'] / 1e6:.2f} MHz, {row['pm_deg']:.1f} deg at {linear.where(row)}")
     print(f"bw_min_mhz = {worst['bw_min_mhz']:.3f}")
     print(f"bw_max_mhz = {worst['bw_max_mhz']:.3f}")
     print(f"pm_min_deg = {worst['pm_min_deg']:.2f}")

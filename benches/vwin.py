@@ -151,7 +151,7 @@ def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
         f"Vck ck0 0 pulse(0 {{vdd}} {FIRST_EDGE_PS}p 30p 30p {HIGH_PS - 30}p {PERIOD_PS}p)",
         "Xck0 ck0 ck1 vdd_bench 0 benchdrv", "Xck1 ck1 clk vdd_bench 0 benchdrv", "",
         "* device under test and a logic input on each output",
-        "Xw vctrl_a vctrl_b clk vhi vlo hi lo vdd 0 vwin",
+        "Xw vctrl_a vctrl_b clk vhi vlo hi lo mid vdd 0 vwin",
         "Nlhp hil hi vdd vdd pmos_lvt nfin=1 l=21n", "Nlhn hil hi 0 0 nmos_lvt nfin=1 l=21n",
         "Nllp lol lo vdd vdd pmos_lvt nfin=1 l=21n", "Nlln lol lo 0 0 nmos_lvt nfin=1 l=21n", "",
         "* wire load",

@@ -160,7 +160,7 @@ def sweep(params, ns=N_RANGE, temp_c=None):
 
 
 def worst(rows):
-    """Least and greatest bandwidth and least phase margin over the rows, each with its N."""
+    """Least and greatest bandwidth and least phase margin over the rows, each with its N and row."""
     if not rows:
         raise ValueError("no loop to judge")
     low = min(rows, key=lambda row: row["bw_hz"])
@@ -168,4 +168,111 @@ def worst(rows):
     margin = min(rows, key=lambda row: row["pm_deg"])
     return {"bw_min_mhz": low["bw_hz"] / 1e6, "bw_min_n": low["n"],
             "bw_max_mhz": high["bw_hz"] / 1e6, "bw_max_n": high["n"],
-            "pm_min_deg": margin["pm_deg"], "pm_min_n": margin["n"]}
+            "pm_min_deg": margin["pm_deg"], "pm_min_n": margin["n"],
+            "rows": {"bw_min": low, "bw_max": high, "pm_min": margin}}
+
+
+# Loop over the whole window (DR-33)
+
+# Temperatures along which a held band's lock control is followed, besides the window's ends
+WINDOW_TEMPS = tuple(float(t) for t in np.linspace(-40.0, 125.0, 12))
+
+
+def _temperature_at(curve, v, target, temps):
+    """The temperature in [temps[0], temps[-1]] at which the curve runs at target at control v, or None.
+
+    f falls as the ring warms; the model's line between tabled temperatures is searched by bisection.
+    """
+    low, high = temps[0], temps[-1]
+    f_low, f_high = float(curve.f(v, low)), float(curve.f(v, high))
+    if not min(f_low, f_high) <= target <= max(f_low, f_high):
+        return None
+    rising = f_high > f_low
+    for _ in range(60):
+        mid = 0.5 * (low + high)
+        if (float(curve.f(v, mid)) >= target) == rising:
+            high = mid
+        else:
+            low = mid
+    return 0.5 * (low + high)
+
+
+def window_points(params, ns=N_RANGE, oscillator=None, temps=WINDOW_TEMPS):
+    """Every (n, band_a, band_b, temp_c, vctrl_v) at which the drift logic can leave the loop in lock.
+
+    A band (or a twin pair one code apart, while band_b follows band_a) holds N while its lock
+    control lies in [vlo, vhi]; as the temperature moves from -40 to 125 C the control follows
+    the ring, so the points are the lock controls along the temperature grid and the temperatures
+    at which the lock control stands at vlo and at vhi.
+    """
+    oscillator = oscillator or Oscillator(params)
+    window = params["window"]
+    vlo, vhi = float(window["vlo_v"]), float(window["vhi_v"])
+    span = (float(min(temps)), float(max(temps)))
+    pairs = [(c, c) for c in range(16)] + [(c + 1, c) for c in range(15)] + [(c, c + 1) for c in range(15)]
+    points = []
+    for n in ns:
+        target = n * params["f_ref_hz"]
+        for band_a, band_b in pairs:
+            curve = oscillator.curve(band_a, band_b)
+            found = []
+            for temp in temps:
+                v = oscillator.lock_control(target, band_a, band_b, temp)
+                if v is not None and vlo <= v <= vhi:
+                    found.append((float(temp), float(v)))
+            for end in (vlo, vhi):
+                temp = _temperature_at(curve, end, target, span)
+                if temp is not None:
+                    found.append((temp, end))
+            points.extend((n, band_a, band_b, temp, v) for temp, v in sorted(found))
+    return points
+
+
+def icp_column(vctrl_v, params, offset_v=None):
+    """Columns of the pump table that the logic can hold at this control: the upper one (True)
+    above the mid comparator's level, the lower one below it, and both within its offset of it,
+    since a column changes only after four samples on the other side."""
+    mid = float(params["window"]["vmid_v"])
+    offset = float(params["window"]["comparator_offset_v"] if offset_v is None else offset_v)
+    if vctrl_v > mid + offset:
+        return (True,)
+    if vctrl_v < mid - offset:
+        return (False,)
+    return (False, True)
+
+
+def loop_point(params, n, band_a, band_b, temp_c, v, code, oscillator):
+    """Margins of the loop locked at control v in the band pair at temp_c with pump code."""
+    ka, kb = (float(k) for k in oscillator.kvco(v, v, band_a, band_b, temp_c))
+    icp = 0.5 * (params["pump"]["i_up_a"][code] + params["pump"]["i_dn_a"][code])
+    loop_filter = params["filter"]
+    c2 = loop_filter["c2_f"] + params["osc"]["c_ctrl_f"]
+    fc, pm, bw = margins(icp, ka + kb, n, loop_filter["r1_ohm"], loop_filter["c1_f"], c2,
+                         tref=1 / params["f_ref_hz"])
+    return {"n": n, "band": band_a, "band_b": band_b, "temp_c": temp_c, "vctrl_v": v,
+            "kvco_a_hz_per_v": ka, "kvco_b_hz_per_v": kb, "icp_code": code, "icp_a": icp,
+            "crossover_hz": fc, "pm_deg": pm, "bw_hz": bw}
+
+
+def window_sweep(params, ns=N_RANGE, table=None, oscillator=None, temps=WINDOW_TEMPS):
+    """The loop at every window point, with each pump column that the logic can hold there.
+
+    table(band_a, band_b, upper) gives the pump code; by default the logic's ICPTAB columns.
+    """
+    from wtr.icptab import icp_for as logic_table
+    table = table or (lambda band_a, band_b, upper: logic_table(band_a, band_b, upper=upper))
+    oscillator = oscillator or Oscillator(params)
+    rows = []
+    for n, band_a, band_b, temp, v in window_points(params, ns, oscillator, temps):
+        for upper in icp_column(v, params):
+            row = loop_point(params, n, band_a, band_b, temp, v, table(band_a, band_b, upper), oscillator)
+            row["upper"] = upper
+            rows.append(row)
+    return rows
+
+
+def where(row):
+    """Where a window point lies, in words."""
+    pair = f"band {row['band']}" if row["band"] == row["band_b"] else f"bands {row['band']}/{row['band_b']}"
+    return (f"N {row['n']}, {pair}, {row['temp_c']:.1f} C, vctrl {row['vctrl_v']:.4f} V, "
+            f"icp {row['icp_code']} ({'upper' if row.get('upper') else 'lower'} column)")

@@ -98,11 +98,12 @@ class Macro:
     # Outputs
 
     def window(self):
-        """(hi, lo): either control above vhi_v, either below vlo_v."""
+        """(hi, lo, mid): either control above vhi_v, either below vlo_v, vctrl_a above vmid_v."""
         va, vb = self.vctrl_a, self.vctrl_b
         hi = int(max(va, vb) > self.window_levels["vhi_v"])
         lo = int(min(va, vb) < self.window_levels["vlo_v"])
-        return hi, lo
+        mid = int(va > self.window_levels["vmid_v"])
+        return hi, lo, mid
 
     @property
     def vctrl_a(self):

@@ -103,10 +103,13 @@ def _check_window(params):
     low = _number(window, "vlo_v", "window")
     high = _number(window, "vhi_v", "window")
     preset = _number(window, "preset_v", "window")
+    mid = _number(window, "vmid_v", "window")
     _number(window, "preset_ohm", "window", positive=True)
     _number(window, "comparator_offset_v", "window", least=0.0)
     if not low < preset < high:
         raise ParameterError(f"window levels must order vlo_v < preset_v < vhi_v, are {low}, {preset}, {high}")
+    if not low < mid < high:
+        raise ParameterError(f"the mid comparator's level vmid_v must lie inside the window, is {mid}")
 
 
 def _check_osc(params):

@@ -53,7 +53,7 @@ def build(table, generator):
                  "i_dn_a": [PUMP_UNIT_A * (1 + c) for c in range(16)],
                  "measured_codes": [], "mismatch_ab": 0.0},
         "filter": {"r1_ohm": 4.7e3, "c1_f": 30e-12, "c2_f": 1e-12, "r_tie_ohm": 10e3},
-        "window": {"vlo_v": 0.35 * VDD, "vhi_v": 0.65 * VDD, "preset_v": 0.5 * VDD,
+        "window": {"vlo_v": 0.35 * VDD, "vhi_v": 0.65 * VDD, "vmid_v": 0.545 * VDD, "preset_v": 0.5 * VDD,
                    "preset_ohm": 1.2e3, "comparator_offset_v": 0.025},
         "osc": {"temps_c": temps,
                 "v_grid": [s * VDD for s in SHARES],
@@ -80,7 +80,7 @@ def main():
         "that gives the ratio of the tt range_high figures at -40 and 125 C (6.19 / 4.99 GHz); "
         "share_a 0.5 and no split pairs measured (the mean of the two codes); ring gate load 20 fF "
         "a control. Pumps: the design value 6.25 uA x (1 + code), none measured, no mismatch. "
-        "Filter from spice/filter.sp, window and preset levels from the bias ladder, preset 1.2 kOhm. "
+        "Filter from spice/filter.sp, window and preset levels from the bias ladder, the mid level from the vwin divider, preset 1.2 kOhm. "
         "Detector: on-times of 100 ps, lock offset 12 ps (the loop bench's settling run at tt gave 12.4 ps). No noise "
         "figures.")
     params = build(table, generator)

@@ -17,6 +17,7 @@ module wtr_ctrl
     input  logic        div_clk,
     input  logic        vhi,
     input  logic        vlo,
+    input  logic        vmid,
 
     output logic [4:0]  n,
     output logic [3:0]  band_a,
@@ -68,6 +69,7 @@ module wtr_ctrl
     logic        step_slower;
     logic        follow;
     logic        at_end;
+    logic        upper;
 
     logic        bias_en_next;
     logic        vco_en_next;
@@ -78,7 +80,7 @@ module wtr_ctrl
     logic [3:0]  band_a_next;
     logic [3:0]  band_b_next;
     logic [3:0]  icp_next;
-    logic [63:0] table_bits;
+    logic [127:0] table_bits;
     logic        cal_fail_next;
 
     // Reset each copy through its own synchroniser, so that an upset on one clears one copy only.
@@ -95,13 +97,13 @@ module wtr_ctrl
 
     wtr_drift drift (
         .clk_ref, .rst_n(reset_n), .enable(drift_enable), .lock(detector_lock),
-        .band_a, .band_b, .vhi, .vlo, .vwin_clk_next, .window_high, .window_low,
-        .step_faster, .step_slower, .follow, .at_end);
+        .band_a, .band_b, .vhi, .vlo, .vmid, .vwin_clk_next, .window_high, .window_low,
+        .step_faster, .step_slower, .follow, .at_end, .upper);
 
     wtr_regs registers (
         .clk_ref, .rst_n(reset_n), .paddr, .psel, .penable, .pwrite, .pwdata, .prdata, .pready,
         .pslverr, .state, .lock(detector_lock), .lost, .slip, .cal_end, .band_a, .band_b,
-        .band_a_next, .band_b_next, .icp, .window_high, .window_low, .at_end, .table_bits,
+        .band_a_next, .band_b_next, .icp, .window_high, .window_low, .at_end, .upper, .table_bits,
         .last_count, .error, .enable, .mode, .ndiv, .hold_a, .hold_b, .restart, .ndiv_written,
         .band_written, .lol);
 
@@ -114,7 +116,7 @@ module wtr_ctrl
         .band_a_next, .band_b_next, .state, .cal_end, .last_count, .loop_active, .loop_clear,
         .drift_enable);
 
-    wtr_icp pump_table (.band_a(band_a_next), .band_b(band_b_next), .icp(icp_next), .table_bits);
+    wtr_icp pump_table (.band_a(band_a_next), .band_b(band_b_next), .upper, .icp(icp_next), .table_bits);
 
     // macro pins, each voted last
     wtr_tmr #(.WIDTH(5), .RESET(5'd16)) n_reg (.clk(clk_ref), .rst_n(reset_n), .d(ndiv), .q(n));

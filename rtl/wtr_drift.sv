@@ -10,13 +10,15 @@ module wtr_drift
     input  logic [3:0] band_b,
     input  logic       vhi,
     input  logic       vlo,
+    input  logic       vmid,
     output logic       vwin_clk_next,
     output logic       window_high,
     output logic       window_low,
     output logic       step_faster,
     output logic       step_slower,
     output logic       follow,
-    output logic       at_end
+    output logic       at_end,
+    output logic       upper
 );
 
     logic [3:0]  phase;
@@ -29,6 +31,8 @@ module wtr_drift
     logic [7:0]  holdoff;
     logic [12:0] reverse;
     logic        last_faster;
+    logic [1:0]  mid_sync;
+    logic [2:0]  other;
 
     logic [2:0]  outside_next;
     logic        outside_high_next;
@@ -37,6 +41,8 @@ module wtr_drift
     logic [7:0]  holdoff_next;
     logic [12:0] reverse_next;
     logic        last_faster_next;
+    logic [2:0]  other_next;
+    logic        upper_next;
     logic        at_end_next;
     logic        sample;
     logic        want_faster;
@@ -61,6 +67,26 @@ module wtr_drift
     wtr_tmr #(.WIDTH(13)) reverse_reg (.clk(clk_ref), .rst_n, .d(reverse_next), .q(reverse));
     wtr_tmr #(.WIDTH(1)) last_reg (.clk(clk_ref), .rst_n, .d(last_faster_next), .q(last_faster));
     wtr_tmr #(.WIDTH(1)) end_reg (.clk(clk_ref), .rst_n, .d(at_end_next), .q(at_end));
+
+    // pump column: the control's half of the window, changed after four samples in the other half
+    wtr_tmr #(.WIDTH(2)) mid_reg (.clk(clk_ref), .rst_n, .d({mid_sync[0], vmid}), .q(mid_sync));
+    wtr_tmr #(.WIDTH(3)) other_reg (.clk(clk_ref), .rst_n, .d(other_next), .q(other));
+    wtr_tmr #(.WIDTH(1)) upper_reg (.clk(clk_ref), .rst_n, .d(upper_next), .q(upper));
+
+    always_comb begin
+        other_next = other;
+        upper_next = upper;
+        if (sample) begin
+            if (mid_sync[1] == upper) begin
+                other_next = 3'd0;
+            end else if (other == 3'(COLUMN_SAMPLES - 1)) begin
+                upper_next = mid_sync[1];
+                other_next = 3'd0;
+            end else begin
+                other_next = other + 3'd1;
+            end
+        end
+    end
 
     // A control above the window means the band is too slow, so vhi asks for a lower code.
     assign want_faster = outside_high;

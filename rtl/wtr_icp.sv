@@ -1,9 +1,10 @@
 // Pump current table
 module wtr_icp (
-    input  logic [3:0]  band_a,
-    input  logic [3:0]  band_b,
-    output logic [3:0]  icp,
-    output logic [63:0] table_bits
+    input  logic [3:0]   band_a,
+    input  logic [3:0]   band_b,
+    input  logic         upper,
+    output logic [3:0]   icp,
+    output logic [127:0] table_bits
 );
 
     `include "wtr_icptab.svh"
@@ -12,10 +13,11 @@ module wtr_icp (
 
     // mean of the twin codes, rounded up
     assign mean = 4'((5'(band_a) + 5'(band_b) + 5'd1) >> 1);
-    assign icp = ICPTAB[mean];
+    assign icp = upper ? ICPTAB_UPPER[mean] : ICPTAB[mean];
 
     for (genvar code = 0; code < 16; code++) begin : entries
         assign table_bits[4*code +: 4] = ICPTAB[code];
+        assign table_bits[64 + 4*code +: 4] = ICPTAB_UPPER[code];
     end
 
 endmodule

@@ -56,6 +56,7 @@ package wtr_pkg;
     localparam int VWIN_PERIOD     = 16;
     localparam int VWIN_SAMPLE     = 8;
     localparam int OUTSIDE_SAMPLES = 4;
+    localparam int COLUMN_SAMPLES  = 4;
     localparam int FOLLOW_WINDOWS  = 2;
     localparam int HOLDOFF_CYCLES  = 250;
     localparam int REVERSE_CYCLES  = 5000;

@@ -27,7 +27,8 @@ module wtr_regs
     input  logic        window_high,
     input  logic        window_low,
     input  logic        at_end,
-    input  logic [63:0] table_bits,
+    input  logic        upper,
+    input  logic [127:0] table_bits,
     input  logic [11:0] last_count,
     input  logic signed [4:0] error,
 
@@ -49,6 +50,8 @@ module wtr_regs
     localparam logic [5:0] ADDR_ICPTAB0 = 6'h10;
     localparam logic [5:0] ADDR_ICPTAB1 = 6'h14;
     localparam logic [5:0] ADDR_COUNT   = 6'h18;
+    localparam logic [5:0] ADDR_ICPTAB2 = 6'h1C;
+    localparam logic [5:0] ADDR_ICPTAB3 = 6'h20;
 
     logic [2:0] control;
     logic [3:0] slips;
@@ -101,7 +104,7 @@ module wtr_regs
     end
 
     // reads
-    assign status = {4'd0, at_end, window_low, window_high, icp, band_b, band_a, slips, cal_end,
+    assign status = {3'd0, upper, at_end, window_low, window_high, icp, band_b, band_a, slips, cal_end,
                      state == STATE_CAL_FAIL, lol, lock, state};
     assign table_low = table_bits[31:0];
     assign table_high = table_bits[63:32];
@@ -116,6 +119,8 @@ module wtr_regs
             ADDR_ICPTAB0: read_data = table_low;
             ADDR_ICPTAB1: read_data = table_high;
             ADDR_COUNT:   read_data = {15'd0, error, last_count};
+            ADDR_ICPTAB2: read_data = table_bits[95:64];
+            ADDR_ICPTAB3: read_data = table_bits[127:96];
             default: begin
                 read_data = '0;
                 read_ok = 1'b0;

@@ -1,5 +1,5 @@
-* vwin: four clocked comparators for the control window
-.subckt vwin vctrl_a vctrl_b clk vhi_ref vlo_ref hi lo vdd vss
+* vwin: clocked comparators for the control window and its middle
+.subckt vwin vctrl_a vctrl_b clk vhi_ref vlo_ref hi lo mid vdd vss
 
 * reference decoupling
 * The ladder node kicks back as each input pair evaluates, while the control sits on the filter's
@@ -10,8 +10,13 @@ Clo vlo_ref vss {1p*cspread}
 * clock buffer
 Nc1p clkb clk  vdd vdd pmos_lvt nfin=2 l=21n
 Nc1n clkb clk  vss vss nmos_lvt nfin=1 l=21n
-Nc2p clki clkb vdd vdd pmos_lvt nfin=6 l=21n  $ drives four tails and sixteen precharge gates
+Nc2p clki clkb vdd vdd pmos_lvt nfin=6 l=21n  $ drives five tails and twenty precharge gates
 Nc2n clki clkb vss vss nmos_lvt nfin=4 l=21n
+
+* mid level for the pump column: 0.35 + 0.3 x 130 / 200 = 0.545 vdd
+Rmh vhi_ref vmid_ref {70k*rspread}  $ 200 kOhm in all: about 1 uA, 0.3 % of the ladder's current
+Rml vmid_ref vlo_ref {130k*rspread}
+Cmid vmid_ref vss {1p*cspread}  $ as the other references: the pair's kick is common to both inputs
 
 * comparator ha: q_ha = (vctrl_a > vhi_ref)
 Ntha sha clki vss vss nmos_lvt nfin=1 l=21n  $ small clocked tail: the pair integrates before the latch regenerates
@@ -349,6 +354,95 @@ Nslb4p qblb qlb tlb2 vdd pmos_lvt nfin=1 l=21n
 Nslb3n qblb rlbm vss vss nmos_lvt nfin=1 l=21n
 Nslb4n qblb qlb vss vss nmos_lvt nfin=1 l=21n
 
+* comparator ma: q_ma = (vctrl_a > vmid_ref), sized as comparator ha
+Ntma sma clki vss vss nmos_lvt nfin=1 l=21n
+Nimap0 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap1 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap2 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap3 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap4 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap5 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap6 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap7 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap8 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap9 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap10 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap11 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap12 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap13 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap14 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimap15 dmap vctrl_a sma vss nmos_slvt nfin=4 l=21n
+Nimam0 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam1 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam2 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam3 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam4 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam5 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam6 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam7 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam8 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam9 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam10 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam11 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam12 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam13 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam14 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nimam15 dmam vmid_ref sma vss nmos_slvt nfin=4 l=21n
+Nxmap0 omam omap dmap vss nmos_lvt nfin=2 l=21n
+Nxmap1 omam omap dmap vss nmos_lvt nfin=2 l=21n
+Nxmap2 omam omap dmap vss nmos_lvt nfin=2 l=21n
+Nxmap3 omam omap dmap vss nmos_lvt nfin=2 l=21n
+Nxmap4 omam omap dmap vss nmos_lvt nfin=2 l=21n
+Nxmap5 omam omap dmap vss nmos_lvt nfin=2 l=21n
+Nxmap6 omam omap dmap vss nmos_lvt nfin=2 l=21n
+Nxmap7 omam omap dmap vss nmos_lvt nfin=2 l=21n
+Nxmam0 omap omam dmam vss nmos_lvt nfin=2 l=21n
+Nxmam1 omap omam dmam vss nmos_lvt nfin=2 l=21n
+Nxmam2 omap omam dmam vss nmos_lvt nfin=2 l=21n
+Nxmam3 omap omam dmam vss nmos_lvt nfin=2 l=21n
+Nxmam4 omap omam dmam vss nmos_lvt nfin=2 l=21n
+Nxmam5 omap omam dmam vss nmos_lvt nfin=2 l=21n
+Nxmam6 omap omam dmam vss nmos_lvt nfin=2 l=21n
+Nxmam7 omap omam dmam vss nmos_lvt nfin=2 l=21n
+Nymap0 omam omap vdd vdd pmos_lvt nfin=2 l=21n
+Nymap1 omam omap vdd vdd pmos_lvt nfin=2 l=21n
+Nymap2 omam omap vdd vdd pmos_lvt nfin=2 l=21n
+Nymap3 omam omap vdd vdd pmos_lvt nfin=2 l=21n
+Nymap4 omam omap vdd vdd pmos_lvt nfin=2 l=21n
+Nymap5 omam omap vdd vdd pmos_lvt nfin=2 l=21n
+Nymap6 omam omap vdd vdd pmos_lvt nfin=2 l=21n
+Nymap7 omam omap vdd vdd pmos_lvt nfin=2 l=21n
+Nymam0 omap omam vdd vdd pmos_lvt nfin=2 l=21n
+Nymam1 omap omam vdd vdd pmos_lvt nfin=2 l=21n
+Nymam2 omap omam vdd vdd pmos_lvt nfin=2 l=21n
+Nymam3 omap omam vdd vdd pmos_lvt nfin=2 l=21n
+Nymam4 omap omam vdd vdd pmos_lvt nfin=2 l=21n
+Nymam5 omap omam vdd vdd pmos_lvt nfin=2 l=21n
+Nymam6 omap omam vdd vdd pmos_lvt nfin=2 l=21n
+Nymam7 omap omam vdd vdd pmos_lvt nfin=2 l=21n
+Nrma1 omam clki vdd vdd pmos_lvt nfin=1 l=21n
+Nrma2 omap clki vdd vdd pmos_lvt nfin=1 l=21n
+Nrma3 dmap clki vdd vdd pmos_lvt nfin=1 l=21n
+Nrma4 dmam clki vdd vdd pmos_lvt nfin=1 l=21n
+Nbma1p rmam omam vdd vdd pmos_lvt nfin=1 l=21n
+Nbma1n rmam omam vss vss nmos_lvt nfin=1 l=21n
+Nbma2p rmap omap vdd vdd pmos_lvt nfin=1 l=21n
+Nbma2n rmap omap vss vss nmos_lvt nfin=1 l=21n
+Nsma1p tma1 rmap vdd vdd pmos_lvt nfin=1 l=21n
+Nsma2p qma qbma tma1 vdd pmos_lvt nfin=1 l=21n
+Nsma1n qma rmap vss vss nmos_lvt nfin=1 l=21n
+Nsma2n qma qbma vss vss nmos_lvt nfin=1 l=21n
+Nsma3p tma2 rmam vdd vdd pmos_lvt nfin=1 l=21n
+Nsma4p qbma qma tma2 vdd pmos_lvt nfin=1 l=21n
+Nsma3n qbma rmam vss vss nmos_lvt nfin=1 l=21n
+Nsma4n qbma qma vss vss nmos_lvt nfin=1 l=21n
+
+* mid = qma
+Nmi1p mib qma vdd vdd pmos_lvt nfin=2 l=21n
+Nmi1n mib qma vss vss nmos_lvt nfin=1 l=21n
+Nmi2p mid mib vdd vdd pmos_lvt nfin=2 l=21n
+Nmi2n mid mib vss vss nmos_lvt nfin=2 l=21n
+
 * hi = qha or qhb
 Nhi1p him qha vdd vdd pmos_lvt nfin=2 l=21n
 Nhi2p hib qhb him vdd pmos_lvt nfin=2 l=21n
@@ -418,4 +512,18 @@ Cw_hi hi vss {cwire}
 Cw_lom lom vss {cwire}
 Cw_lob lob vss {cwire}
 Cw_lo lo vss {cwire}
+Cw_vmid_ref vmid_ref vss {cwire}
+Cw_sma sma vss {cwire}
+Cw_dmap dmap vss {cwire}
+Cw_dmam dmam vss {cwire}
+Cw_omap omap vss {cwire}
+Cw_omam omam vss {cwire}
+Cw_rmap rmap vss {cwire}
+Cw_rmam rmam vss {cwire}
+Cw_qma qma vss {cwire}
+Cw_qbma qbma vss {cwire}
+Cw_tma1 tma1 vss {cwire}
+Cw_tma2 tma2 vss {cwire}
+Cw_mib mib vss {cwire}
+Cw_mid mid vss {cwire}
 .ends vwin

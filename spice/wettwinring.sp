@@ -1,7 +1,7 @@
 * wettwinring: twin-ring clock generator macro
 .subckt wettwinring ref_in clk_out div_clk n0 n1 n2 n3 n4
 + band_a0 band_a1 band_a2 band_a3 band_b0 band_b1 band_b2 band_b3 icp0 icp1 icp2 icp3
-+ bias_en vco_en pre pfd_en div_rst bypass vwin_clk vhi vlo vdd vss
++ bias_en vco_en pre pfd_en div_rst bypass vwin_clk vhi vlo vmid vdd vss
 
 * reference and detector
 Xref ref_in refp refn vdd vss refbuf
@@ -22,7 +22,7 @@ Rtie c1node_a c1node_b {10k*rspread}
 
 * preset and window
 Xpreset pre vpre c1node_a c1node_b vdd vss preset
-Xvwin vctrl_a vctrl_b vwin_clk vhi_ref vlo_ref vhi vlo vdd vss vwin
+Xvwin vctrl_a vctrl_b vwin_clk vhi_ref vlo_ref vhi vlo vmid vdd vss vwin
 
 * twin rings, output and divider
 Xvco vctrl_a vctrl_b band_a0 band_a1 band_a2 band_a3 band_b0 band_b1 band_b2 band_b3

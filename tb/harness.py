@@ -21,13 +21,15 @@ TYPICAL = ROOT / "tests" / "cases" / "typical_tt.json"
 sys.path.insert(0, str(ROOT))
 from model.macro import Macro  # noqa: E402
 from model.params import load, with_scaled_osc  # noqa: E402
-from wtr.icptab import ICPTAB, icp_for  # noqa: E402
+from wtr.icptab import ICPTAB, ICPTAB_UPPER, icp_for  # noqa: E402
 
 PERIOD_PS = 4000
+# Window readings after which the pump column must follow the mid comparator
+COLUMN_SETTLED = 6
 F_REF_HZ = 250e6
 
 # register map
-CTRL, NDIV, STATUS, BAND, ICPTAB0, ICPTAB1, COUNT = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18
+CTRL, NDIV, STATUS, BAND, ICPTAB0, ICPTAB1, COUNT, ICPTAB2, ICPTAB3 = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14, 0x18, 0x1C, 0x20
 MODES = {"normal": 0, "band-hold": 1, "bypass": 2}
 ENDS = {0: "none", 1: "code 0", 2: "code 15"}
 
@@ -71,7 +73,7 @@ def status_fields(word):
             "lol": word >> 5 & 1, "cal_fail": word >> 6 & 1, "end": ENDS.get(word >> 7 & 3, "?"),
             "slips": word >> 9 & 0xF, "band_a": word >> 13 & 0xF, "band_b": word >> 17 & 0xF,
             "icp": word >> 21 & 0xF, "window_high": word >> 25 & 1, "window_low": word >> 26 & 1,
-            "at_end": word >> 27 & 1}
+            "at_end": word >> 27 & 1, "upper": word >> 28 & 1}
 
 
 # Build and run
@@ -79,10 +81,12 @@ def status_fields(word):
 def icarus_table(folder):
     """Icarus elaborates no array parameter, so the bench gives it the same table as a variable."""
     folder.mkdir(parents=True, exist_ok=True)
-    codes = ", ".join(f"4'd{code}" for code in ICPTAB)
+    lower = ", ".join(f"4'd{code}" for code in ICPTAB)
+    upper = ", ".join(f"4'd{code}" for code in ICPTAB_UPPER)
     (folder / "wtr_icptab.svh").write_text(
         "// Pump current table for Icarus, written from rtl/wtr_icptab.svh by tb/harness.py\n"
-        f"logic [3:0] ICPTAB [0:15] = '{{{codes}}};\n")
+        f"logic [3:0] ICPTAB [0:15] = '{{{lower}}};\n"
+        f"logic [3:0] ICPTAB_UPPER [0:15] = '{{{upper}}};\n")
 
 
 def build(folder, shadow=True):
@@ -147,6 +151,8 @@ class Bench:
         self.free_period_s = None
         self.free_edge_s = None
         self.reset_asserted = False
+        self.mid_last = 0
+        self.mid_samples = 0
 
     @classmethod
     async def start(cls, dut, params=None, temp_c=None):
@@ -162,6 +168,7 @@ class Bench:
         dut.div_request.value = 0
         dut.vhi.value = 0
         dut.vlo.value = 0
+        dut.vmid.value = 0
         await Timer(PERIOD_PS // 2, "ps")
         bench.t0_ps = int(get_sim_time("ps"))
         Clock(dut.clk_ref, PERIOD_PS, "ps").start()
@@ -255,10 +262,13 @@ class Bench:
         self.pending.extend(edges)
         self.edge_ready.set()
 
-    async def _window(self, high, low):
+    async def _window(self, high, low, mid):
         await Timer(1, "ps")
         self.dut.vhi.value = high
         self.dut.vlo.value = low
+        self.dut.vmid.value = mid
+        self.mid_samples = self.mid_samples + 1 if mid == self.mid_last else 1
+        self.mid_last = mid
 
     async def _divider(self):
         request = self.dut.div_request
@@ -279,8 +289,12 @@ class Bench:
         state = STATES.get(pins["state"], "?")
         if abs(pins["band_a"] - pins["band_b"]) > 1:
             self.violate(t, f"twin codes {pins['band_a']} and {pins['band_b']} differ by more than one")
-        if pins["bias_en"] and pins["icp"] != icp_for(pins["band_a"], pins["band_b"]):
-            self.violate(t, f"icp {pins['icp']} is not the table's {icp_for(pins['band_a'], pins['band_b'])}")
+        if pins["bias_en"]:
+            # The column follows the mid comparator within four samples and two more of synchronisation
+            columns = [upper for upper in (False, True) if self.mid_samples < COLUMN_SETTLED or upper == bool(self.mid_last)]
+            codes = [icp_for(pins["band_a"], pins["band_b"], upper=upper) for upper in columns]
+            if pins["icp"] not in codes:
+                self.violate(t, f"icp {pins['icp']} is not the table's {' or '.join(str(c) for c in codes)}")
         if not pins["bypass"] and state != "LOCKED":
             self.violate(t, f"clk_out on the ring in {state}")
         if previous is not None:

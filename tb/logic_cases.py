@@ -10,7 +10,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from model.oscillator import Oscillator
 from model.params import check
 from model.phase import COMPLIANCE_V
-from tb.harness import (BAND, COUNT, CTRL, ICPTAB, ICPTAB0, ICPTAB1, NDIV, PERIOD_PS, STATUS,
+from tb.harness import (BAND, COUNT, CTRL, ICPTAB, ICPTAB0, ICPTAB1, ICPTAB2, ICPTAB3, ICPTAB_UPPER, NDIV, PERIOD_PS, STATUS,
                         STATES, TYPICAL, Bench, load, package_value, scaled)
 
 REFERENCE_S = PERIOD_PS * 1e-12
@@ -542,11 +542,11 @@ async def bad_writes(dut, checks):
     before = await snapshot()
     bad = [(NDIV, 9), (NDIV, 17), (NDIV, 0), (NDIV, 0x1000C), (CTRL, 3 << 1 | 1), (CTRL, 1 << 5 | 1),
            (BAND, 5 | 8 << 4), (BAND, 15 << 4), (BAND, 0x100 | 4 | 4 << 4), (STATUS, 0),
-           (ICPTAB0, 0), (ICPTAB1, 0), (COUNT, 0), (0x1C, 1), (0x3C, 1), (0x02, 1)]
+           (ICPTAB0, 0), (ICPTAB1, 0), (COUNT, 0), (ICPTAB2, 1), (ICPTAB3, 1), (0x3C, 1), (0x02, 1)]
     for address, data in bad:
         checks.expect(await bench.write(address, data) == 1, f"write {data:#x} to {address:#04x} accepted")
     checks.expect(await snapshot() == before, "a refused write changed a register")
-    checks.expect((await bench.read(0x20))[1] == 1, "read of an unmapped address accepted")
+    checks.expect((await bench.read(0x24))[1] == 1, "read of an unmapped address accepted")
 
     # the range ends are accepted
     for value in (10, 16):
@@ -558,6 +558,10 @@ async def bad_writes(dut, checks):
     high, _ = await bench.read(ICPTAB1)
     table = [(low | high << 32) >> 4 * code & 0xF for code in range(16)]
     checks.expect(table == ICPTAB, f"ICPTAB reads {table}")
+    low, _ = await bench.read(ICPTAB2)
+    high, _ = await bench.read(ICPTAB3)
+    table = [(low | high << 32) >> 4 * code & 0xF for code in range(16)]
+    checks.expect(table == ICPTAB_UPPER, f"ICPTAB_UPPER reads {table}")
     checks.expect(not bench.pins["bias_en"] and bench.state() == "RESET", "a write started the macro")
     checks.note(f"{len(bad)} refused writes")
     return bench

@@ -15,6 +15,7 @@ module wtr_bench #(
     logic        div_request = 1'b0;
     logic        vhi = 1'b0;
     logic        vlo = 1'b0;
+    logic        vmid = 1'b0;
 
     logic [31:0] prdata, shadow_prdata;
     logic        pready, shadow_pready;
@@ -39,7 +40,7 @@ module wtr_bench #(
 
     wtr_ctrl dut (
         .clk_ref, .rst_n, .paddr, .psel, .penable, .pwrite, .pwdata, .prdata, .pready, .pslverr,
-        .div_clk, .vhi, .vlo, .n, .band_a, .band_b, .icp, .bias_en, .vco_en, .pre, .pfd_en,
+        .div_clk, .vhi, .vlo, .vmid, .n, .band_a, .band_b, .icp, .bias_en, .vco_en, .pre, .pfd_en,
         .div_rst, .bypass, .vwin_clk, .lock, .lol, .cal_fail);
 
     // div_clk pulse for each toggle of div_request
@@ -56,7 +57,7 @@ module wtr_bench #(
     if (SHADOW) begin : with_shadow
         wtr_ctrl shadow (
             .clk_ref, .rst_n, .paddr, .psel, .penable, .pwrite, .pwdata, .prdata(shadow_prdata),
-            .pready(shadow_pready), .pslverr(shadow_pslverr), .div_clk, .vhi, .vlo, .n(shadow_n),
+            .pready(shadow_pready), .pslverr(shadow_pslverr), .div_clk, .vhi, .vlo, .vmid, .n(shadow_n),
             .band_a(shadow_band_a), .band_b(shadow_band_b), .icp(shadow_icp),
             .bias_en(shadow_bias_en), .vco_en(shadow_vco_en), .pre(shadow_pre),
             .pfd_en(shadow_pfd_en), .div_rst(shadow_div_rst), .bypass(shadow_bypass),

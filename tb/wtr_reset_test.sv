@@ -33,7 +33,7 @@ module wtr_reset_test;
     // inputs idle but for the reads, macro outputs low
     wtr_ctrl dut (
         .clk_ref, .rst_n, .paddr, .psel, .penable, .pwrite(1'b0), .pwdata(32'd0), .prdata, .pready,
-        .pslverr, .div_clk(1'b0), .vhi(1'b0), .vlo(1'b0), .n, .band_a, .band_b, .icp, .bias_en, .vco_en,
+        .pslverr, .div_clk(1'b0), .vhi(1'b0), .vlo(1'b0), .vmid(1'b0), .n, .band_a, .band_b, .icp, .bias_en, .vco_en,
         .pre, .pfd_en, .div_rst, .bypass, .vwin_clk, .lock, .lol, .cal_fail);
 
     assign outputs = {prdata, pready, pslverr, n, band_a, band_b, icp, bias_en, vco_en, pre, pfd_en,

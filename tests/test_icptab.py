@@ -16,8 +16,23 @@ def test_parse_reads_every_code_in_order():
 
 
 def test_the_project_table_is_read():
-    assert len(icptab.ICPTAB) == 16
-    assert icptab.ICPTAB[2] == 4
+    assert len(icptab.ICPTAB) == len(icptab.ICPTAB_UPPER) == 16
+    assert icptab.ICPTAB[2] == 3
+    assert icptab.ICPTAB_UPPER[7] == 6
+
+
+def test_each_column_is_read_by_its_name():
+    text = TEXT + TEXT.replace("ICPTAB ", "ICPTAB_UPPER ").replace("4'd2,", "4'd9,")
+    assert icptab.parse(text)[0] == 2
+    assert icptab.parse(text, "ICPTAB_UPPER")[0] == 9
+    with pytest.raises(ValueError):
+        icptab.parse(TEXT, "ICPTAB_UPPER")
+
+
+def test_icp_for_takes_the_column():
+    assert icptab.icp_for(7, 7) == icptab.ICPTAB[7]
+    assert icptab.icp_for(7, 7, upper=True) == icptab.ICPTAB_UPPER[7]
+    assert icptab.icp_for(6, 7, upper=True) == icptab.ICPTAB_UPPER[7]
 
 
 @pytest.mark.parametrize("bad", [

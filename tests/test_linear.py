@@ -165,7 +165,9 @@ def test_worst_n_in_both_orders(order):
     rows = [{"n": 10, "bw_hz": 15e6, "pm_deg": 61.0},
             {"n": 13, "bw_hz": 11e6, "pm_deg": 66.0},
             {"n": 16, "bw_hz": 7e6, "pm_deg": 64.0}][::order]
-    assert lc.worst(rows) == {"bw_min_mhz": 7.0, "bw_min_n": 16, "bw_max_mhz": 15.0, "bw_max_n": 10,
-                              "pm_min_deg": 61.0, "pm_min_n": 10}
+    worst = lc.worst(rows)
+    assert {key: value for key, value in worst.items() if key != "rows"} == {
+        "bw_min_mhz": 7.0, "bw_min_n": 16, "bw_max_mhz": 15.0, "bw_max_n": 10, "pm_min_deg": 61.0, "pm_min_n": 10}
+    assert worst["rows"]["bw_min"]["n"] == 16 and worst["rows"]["pm_min"]["n"] == 10
     with pytest.raises(ValueError):
         lc.worst([])

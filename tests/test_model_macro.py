@@ -73,13 +73,14 @@ def test_cold_lock_settles_at_the_lock_offset(typical):
     assert macro.f_ring_hz == pytest.approx(4.0e9, rel=2e-5)
     lock = Oscillator(typical).lock_control(4.0e9, 2, 2, 25.0)
     assert macro.vctrl_a == pytest.approx(lock, abs=1e-4)
-    assert macro.window() == (0, 0)
+    assert macro.window()[:2] == (0, 0)
+    assert macro.window()[2] == int(lock > typical["window"]["vmid_v"])
     assert macro.slips == 0
 
 
 def test_window_flags_follow_the_controls(typical):
     # A ring 15 % slow for its band drives the controls to the top; 15 % fast, to the bottom
-    for factor, flags in ((0.85, (1, 0)), (1.15, (0, 1))):
+    for factor, flags in ((0.85, (1, 0, 1)), (1.15, (0, 1, 0))):
         macro = Macro(with_scaled_osc(typical, factor))
         cold_lock(macro, cycles=400)
         print(f"oscillator x{factor}: controls {macro.vctrl_a:.3f} V, flags {macro.window()}")

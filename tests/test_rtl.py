@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from wtr.icptab import ICPTAB
+from wtr.icptab import ICPTAB, ICPTAB_UPPER
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["wtr_pkg.sv", "wtr_voter.sv", "wtr_tmr.sv", "wtr_reset_sync.sv", "wtr_div_count.sv",
@@ -111,14 +111,15 @@ def test_voter_last_before_every_macro_pin(synthesised):
         assert set(bits) <= voted, f"{pin} is not driven by a voter"
 
 
-def test_pump_table_reads_back(tmp_path):
-    """ICPTAB as Yosys reads rtl/wtr_icptab.svh equals the parsed table, in code order over APB."""
+@pytest.mark.parametrize("addresses, column", [((0x10, 0x14), ICPTAB), ((0x1C, 0x20), ICPTAB_UPPER)])
+def test_pump_table_reads_back(tmp_path, addresses, column):
+    """Each column as Yosys reads rtl/wtr_icptab.svh equals the parsed table, in code order over APB."""
     words = []
-    for address in (0x10, 0x14):
+    for address in addresses:
         log = yosys(f"{READ_SLANG.replace('--keep-hierarchy ', '')}; hierarchy -top wtr_ctrl; proc; flatten; "
                     f"eval -set psel 1 -set paddr {address} -show prdata", tmp_path)
         found = re.search(r"Eval result: \\prdata = (?:32'([01]{32})|(\d+))\.", log)
         assert found, f"no read-back of address {address:#x}"
         words.append(int(found[1], 2) if found[1] else int(found[2]))
     table = [(words[0] | words[1] << 32) >> 4 * code & 0xF for code in range(16)]
-    assert table == ICPTAB
+    assert table == column

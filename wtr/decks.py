@@ -46,6 +46,17 @@ def filter_values(netlist):
         raise spice.SimulationError(f"the filter subcircuit has no default for {missing}") from None
 
 
+def mid_share(netlist):
+    """Where the mid comparator's level lies between vlo_ref and vhi_ref, from the vwin divider."""
+    values = {}
+    for name, low, high in (("Rmh", "vmid_ref", "vhi_ref"), ("Rml", "vlo_ref", "vmid_ref")):
+        line = re.search(rf"(?im)^{name}\s+(\S+)\s+(\S+)\s+\{{([0-9.]+[a-z]*)\*rspread\}}", netlist)
+        if not line or {line[1].lower(), line[2].lower()} != {low, high}:
+            raise spice.SimulationError(f"the vwin subcircuit has no divider resistor {name} from {low} to {high}")
+        values[name] = spice.number(line[3])
+    return values["Rml"] / (values["Rml"] + values["Rmh"])
+
+
 def bits(prefix, code, width, node_prefix=None):
     """Static control bits of a code, each a 1 kOhm source resistance to a rail."""
     node_prefix = node_prefix or prefix
