@@ -10,8 +10,9 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from model.oscillator import Oscillator
 from model.params import check
 from model.phase import COMPLIANCE_V
-from tb.harness import (BAND, COUNT, CTRL, ICPTAB, ICPTAB0, ICPTAB1, ICPTAB2, ICPTAB3, ICPTAB_UPPER, NDIV, PERIOD_PS, STATUS,
-                        STATES, TYPICAL, Bench, load, package_value, scaled)
+from wtr.icptab import icp_for
+from tb.harness import (BAND, COUNT, CTRL, ICPTAB, ICPTAB0, ICPTAB1, ICPTAB2, ICPTAB3, ICPTAB_UPPER, NDIV,
+                        PERIOD_PS, STATUS, STATES, TYPICAL, Bench, load, package_value, scaled)
 
 REFERENCE_S = PERIOD_PS * 1e-12
 WINDOW_S = 32 * REFERENCE_S
@@ -489,6 +490,38 @@ async def drift_up_down(dut, checks):
     if first and second:
         checks.note(f"faster step at {first[0][0] * 1e6:.2f} us, slower step "
                     f"{(second[0][0] - first[0][0]) * 1e6:.2f} us later")
+    return bench
+
+
+@case("pump column follows the control across the window's middle both ways in lock (N = 13, 25 to 90 to 25 C)")
+async def column_across_middle(dut, checks):
+    bench = await cold_lock(dut, checks, n=13)
+    middle = bench.macro.window_levels["vmid_v"]
+    band = (bench.pins["band_a"], bench.pins["band_b"])
+    checks.expect(bench.macro.vctrl_a < middle and bench.pins["icp"] == icp_for(*band),
+                  f"locked at {bench.macro.vctrl_a:.3f} V, not in the lower column")
+
+    # heat: the control rises through the middle, and the column follows
+    start = bench.now_s()
+    bench.ramp = (start, 4e-6, 25.0, 90.0)
+    up = await bench.until(lambda b: b.pins["icp"] == icp_for(*band, upper=True), 8e-6)
+    checks.expect(up, f"no upper column by {bench.macro.vctrl_a:.3f} V")
+    checks.expect((await bench.status())["upper"] == 1 or not up, "STATUS does not report the upper column")
+    raised = bench.now_s()
+
+    # cool back: the column returns
+    await bench.wait(2e-6)
+    bench.ramp = (bench.now_s(), 4e-6, 90.0, 25.0)
+    down = await bench.until(lambda b: b.pins["icp"] == icp_for(*band), 8e-6)
+    checks.expect(down, f"no lower column back by {bench.macro.vctrl_a:.3f} V")
+    checks.expect((await bench.status())["upper"] == 0, "STATUS still reports the upper column")
+    status = await bench.status()
+    checks.expect(status["lock"] == 1 and status["lol"] == 0 and status["slips"] == 0,
+                  f"lock {status['lock']}, lol {status['lol']}, {status['slips']} slips across the middle")
+    checks.expect((bench.pins["band_a"], bench.pins["band_b"]) == band, "a band stepped")
+    if up and down:
+        checks.note(f"upper column {(raised - start) * 1e6:.2f} us into heating, lower again at "
+                    f"{bench.macro.vctrl_a:.3f} V, 0 slips")
     return bench
 
 

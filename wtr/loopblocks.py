@@ -278,10 +278,9 @@ def levels_deck(corner, v_low, v_high):
         f"Vprb prb 0 {corner.vdd:.6g}",
         "Nprp pre prb vdd vdd pmos_lvt nfin=2 l=21n", "Nprn pre prb 0 0 nmos_lvt nfin=2 l=21n",
         "Xp pre vpre c1a c1b vdd 0 preset",
-        "Xw vpre vpre 0 vhi_ref vlo_ref hi lo mid vdd 0 vwin",
         f"Vc1a c1a 0 {v_low:.6g}", f"Vc1b c1b 0 {v_low:.6g}",
         ".control",
-        "op", "print v(vhi_ref) v(vlo_ref) v(vpre) v(xw.vmid_ref)",
+        "op", "print v(vhi_ref) v(vlo_ref) v(vpre)",
         "alter vprb dc = 0",
         "op", "print i(vc1a) i(vc1b)",
         f"alter vc1a dc = {v_high:.6g}", f"alter vc1b dc = {v_high:.6g}",
@@ -289,7 +288,7 @@ def levels_deck(corner, v_low, v_high):
         ".endc", ".end", ""])
 
 
-PRINTED = re.compile(r"(?m)^\s*(v\([\w.]+\)|i\(\w+\))\s*=\s*([-+0-9.eE]+)\s*$")
+PRINTED = re.compile(r"(?m)^\s*(v\(\w+\)|i\(\w+\))\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def levels(corner, folder):
@@ -298,10 +297,13 @@ def levels(corner, folder):
     v_low, v_high = (0.5 - PRESET_STEP) * vdd, (0.5 + PRESET_STEP) * vdd
     log = spice.run(levels_deck(corner, v_low, v_high), folder, "levels")
     printed = PRINTED.findall(log)
-    if len(printed) != 8:
-        raise spice.SimulationError(f"{folder}: {len(printed)} of 8 printed levels and currents")
+    if len(printed) != 7:
+        raise spice.SimulationError(f"{folder}: {len(printed)} of 7 printed levels and currents")
     values = [float(value) for _, value in printed]
-    vhi, vlo, vpre, vmid, ia_low, ib_low, ia_high, ib_high = values
+    vhi, vlo, vpre, ia_low, ib_low, ia_high, ib_high = values
+
+    # The mid comparator's divider draws about 1 uA of the ladder's 350, so its share is taken as drawn
+    vmid = vlo + decks.mid_share(decks.netlist()) * (vhi - vlo)
     return preset_from(v_low, v_high, (ia_low, ib_low), (ia_high, ib_high)) | {
         "vhi_v": vhi, "vlo_v": vlo, "vmid_v": vmid, "ladder_v": vpre}
 
