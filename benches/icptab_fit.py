@@ -42,8 +42,10 @@ def corner_points(params):
     return points
 
 
-def fit(points):
-    """The code for each key that keeps its points furthest inside 5 to 20 MHz, margin at least 52 deg."""
+def fit(points, held=None):
+    """The code for each key that keeps its points furthest inside 5 to 20 MHz, margin at least 52 deg,
+    or the held code where one is given."""
+    held = held or {}
     keys = {}
     for key, bandwidth, margin in points:
         keys.setdefault(key, []).append((bandwidth, margin))
@@ -54,7 +56,7 @@ def fit(points):
         score = np.minimum(bandwidth.min(axis=0) / BW_LOW_HZ, BW_HIGH_HZ / bandwidth.max(axis=0))
         score[margin.min(axis=0) < PM_FLOOR_DEG] = 0.0
         score[0] = -1.0
-        code = int(np.argmax(score))
+        code = held.get(key, int(np.argmax(score)))
         table[key] = (code, float(score[code]), float(bandwidth[:, code].min()), float(bandwidth[:, code].max()))
     return table
 
@@ -62,12 +64,21 @@ def fit(points):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", nargs="+", help="the model bench's parameter files, one a corner")
-    files = parser.parse_args().params
+    parser.add_argument("--hold", action="append", default=[], metavar="BAND:COLUMN:CODE",
+                        help="a code set by another requirement, COLUMN lower or upper")
+    arguments = parser.parse_args()
+    files = arguments.params
+    held = {}
+    for entry in arguments.hold:
+        band, column, code = entry.split(":")
+        if column not in ("lower", "upper"):
+            raise SystemExit(f"--hold {entry}: the column is lower or upper")
+        held[(int(band), column == "upper")] = int(code)
     points = []
     for path in files:
         print(f"# window points of {path}", flush=True)
         points += corner_points(parameters.load(path))
-    table = fit(points)
+    table = fit(points, held)
     for (mean, upper), (code, score, low, high) in table.items():
         print(f"# band {mean:2d} {'upper' if upper else 'lower'}: code {code}, {low / 1e6:.2f} to {high / 1e6:.2f} MHz")
     for upper, name in ((False, "ICPTAB"), (True, "ICPTAB_UPPER")):
