@@ -17,7 +17,7 @@ def test_parse_reads_every_code_in_order():
 
 def test_the_project_table_is_read():
     assert len(icptab.ICPTAB) == len(icptab.ICPTAB_UPPER) == 16
-    assert icptab.ICPTAB[2] == 3
+    assert icptab.ICPTAB[2] == 4
     assert icptab.ICPTAB_UPPER[7] == 6
 
 

@@ -25,6 +25,7 @@ or the model. The README gives the run and the sign-off verdict.
 | bypass | in | selects the reference on clk_out, switching only while both clocks are low |
 | vwin_clk | in | sampling clock of the window comparators |
 | vhi, vlo | out | a control above 0.65 vdd (vhi) or below 0.35 vdd (vlo), held between samples |
+| vmid | out | vctrl_a above 0.545 vdd, held between samples; selects the pump column |
 | vdd, vss | supply | 0.7 V +-5 % |
 
 Every control input is static CMOS logic from the reference domain, driven by wtr_ctrl through a
@@ -93,7 +94,9 @@ strike on one copy leaves the gate its full drive.
 
 **Window comparators.** Four clocked comparators compare both controls against vhi_ref and
 vlo_ref. Each input pair is 16 units of 4 fins a side and each latch pair 8 units, and each
-reference level carries 1 pF against the comparators' kickback.
+reference level carries 1 pF against the comparators' kickback. The fifth compares vctrl_a
+with vmid_ref, 0.545 vdd from a 200 kOhm divider between vhi_ref and vlo_ref, and sets the pump
+column (vmid).
 
 **Control logic.** wtr_ctrl runs from the reference. After reset it holds clk_out on the
 reference. Once enabled it turns on the bias with the preset (0.5 us), searches the band with the
@@ -105,7 +108,11 @@ lock is a running count error of two either way or no div_clk for 16 cycles; a h
 counts as a slip. In normal mode the window comparators are sampled every 16 cycles, and four
 samples out of the window step band_a by one code toward the centre, then band_b once lock holds
 two windows. No step goes back within 20 us, and a code at an end holds. The pump code follows
-ICPTAB at the mean of the two band codes, rounded up. Every state register and every control
+ICPTAB at the mean of the two band codes, rounded up, in one of two columns: ICPTAB while vctrl_a
+lies below 0.545 vdd and ICPTAB_UPPER above it, the column changing after four samples of vmid
+on the other side. The ring's gain falls about three times from the bottom of the window to the
+top and falls again as the ring warms, and drift leaves the loop anywhere in the window, so the
+pump current follows the control's half. Every state register and every control
 output is three copies with a voter last.
 
 **Phase model.** The model (`model/`, `doc/model.md`) holds the detector with its measured

@@ -19,6 +19,8 @@ for band-hold), then set `enable` in CTRL.
 | 0x10 | ICPTAB0 | read |
 | 0x14 | ICPTAB1 | read |
 | 0x18 | COUNT | read |
+| 0x1C | ICPTAB2 | read |
+| 0x20 | ICPTAB3 | read |
 
 ## CTRL (0x00)
 
@@ -51,6 +53,7 @@ for band-hold), then set `enable` in CTRL.
 | 25 | window_high | 0 | last window sample: a control above the window |
 | 26 | window_low | 0 | last window sample: a control below the window |
 | 27 | at_end | 0 | drift tracking holds an end code against the window flag |
+| 28 | upper | 0 | pump column: 1 once four samples of the mid comparator have found vctrl_a above 0.545 vdd, 0 once four have found it below |
 
 ## BAND (0x0C)
 
@@ -65,11 +68,11 @@ band-hold takes BAND as written. A BAND write in band-hold while the loop is clo
 clears lock and the running count in the same cycle, and goes through CLOSE with the PFD off; the
 codes change only after the handover to the reference, and the loop then re-acquires on them.
 
-## ICPTAB0 (0x10) and ICPTAB1 (0x14)
+## ICPTAB0 (0x10) to ICPTAB3 (0x20)
 
 | bits | field | reset | meaning |
 |---|---|---|---|
-| 4k+3:4k | code k (ICPTAB0), code k+8 (ICPTAB1) | table | pump current code for band code k, from `rtl/wtr_icptab.svh` |
+| 4k+3:4k | code k (ICPTAB0, ICPTAB2), code k+8 (ICPTAB1, ICPTAB3) | table | pump current code for band code k from `rtl/wtr_icptab.svh`: the lower column (ICPTAB) in ICPTAB0 and ICPTAB1, the upper column (ICPTAB_UPPER) in ICPTAB2 and ICPTAB3 |
 
 ## COUNT (0x18)
 
