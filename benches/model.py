@@ -15,7 +15,7 @@ from model import linear, noise as budget, params as parameters, strike  # noqa:
 from model.oscillator import Oscillator  # noqa: E402
 from tb import cosim  # noqa: E402
 from wtr import decks, loopblocks, noise as noise_runs, osctable, pumpstrike, spice  # noqa: E402
-from wtr.icptab import ICPTAB  # noqa: E402
+from wtr.icptab import ICPTAB, ICPTAB_UPPER, icp_for  # noqa: E402
 
 STRIKES = spice.load_bench("pfd_strike")
 STRIKE_GROUPS = ("pump", "bias")
@@ -224,7 +224,9 @@ def measure_blocks(corner, folder, pieces):
                 # Sweeps and pumps once every temperature's lock bands are known
                 if len(mids) == len(TEMPS):
                     submit_sweeps(submit, corner, folder, mids, bands, v_preset)
-                    codes = sorted({ICPTAB[c] for table in bands.values() for c in table.values()})
+                    # Both columns at every lock band and neighbour: drift can hold either
+                    bands_held = {c for table in bands.values() for c in swept_codes(table)}
+                    codes = sorted({column[c] for column in (ICPTAB, ICPTAB_UPPER) for c in bands_held})
                     say(f"pump codes {codes}")
                     for mode in loopblocks.PUMP_PULSE:
                         submit(("pump", mode), f"pump currents, {mode}", loopblocks.pump_mode, corner,
@@ -336,7 +338,7 @@ def main():
     on_time = 0.5 * (plain["pfd"]["on_up_s"] + plain["pfd"]["on_dn_s"])
     try:
         noise = pieces.run("noise", noise_runs.measure, corner, folder / "noise", band, float(vctrl),
-                           ICPTAB[band], on_time, WORKERS)
+                           icp_for(band, band, upper=vctrl > plain["window"]["vmid_v"]), on_time, WORKERS)
     except (spice.SimulationError, ValueError) as error:
         print(f"model: noise measurement failed: {error}", file=sys.stderr)
         return 1

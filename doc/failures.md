@@ -221,6 +221,20 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   at 125 C is 30.3 % of the window (the osc bench gave 34.4 %), less two comparators at the 25 mV
   first budgeted and the 20 mV twin bound. Fix: the comparators were measured at 13.1 mV at most,
   and the window row now holds them to 15 mV, which the landing margin subtracts.
+- **Bandwidth over the window.** The bandwidth rows were judged only where a cold lock lands, but
+  drift leaves the loop anywhere in the window (DR-33). On the model bench's parameter files of
+  commit 31fe867 at the three corners, the linear analysis over every band pair that holds lock
+  inside the window, at its controls from vlo to vhi and -40 to 125 C, gave 3.54 to 18.13 MHz at
+  tt and 4.00 to 21.98 MHz at ss with the table as it stood. The ring's gain falls about three
+  times from about 0.3 V to vhi, and at one control it falls again by up to 1.7 times from -40 to
+  125 C. Three attempts were worked out on those files with `benches/icptab_fit.py`: the best
+  single column (4.25 to 21.00 MHz), two columns split at the preset level, 0.5 vdd (4.33 to
+  21.12 MHz), and two columns split at 0.545 vdd, where the gain curve bends (5.02 to 19.31 MHz,
+  phase margin 54.3 deg or more). Fix (commit d7dfc85 and the ones after it): a fifth comparator
+  in vwin compares vctrl_a with 0.545 vdd, and ICPTAB_UPPER serves the upper column. The split
+  leaves 0.4 % of margin at the lowest point, so a mid comparator offset above the 15 mV assumed,
+  or a new measurement, can take it away. Three columns (two comparators at 0.52 and 0.58 vdd) would
+  leave 7.8 % of margin (5.39 to 18.47 MHz).
 
 ## Loop benches
 
