@@ -141,8 +141,8 @@ def loop_at(params, n, temp_c=None, oscillator=None):
         raise ValueError(f"band {band} does not reach {target / 1e9:g} GHz on the control grid")
     ka, kb = (float(k) for k in oscillator.kvco(v, v, band, band, temp_c))
 
-    # Take the table's pump code and the mean of its UP and DN currents
-    code = icp_for(band, band)
+    # Take the pump code of the control's column and the mean of its UP and DN currents
+    code = icp_for(band, band, upper=v > params["window"]["vmid_v"])
     icp = 0.5 * (params["pump"]["i_up_a"][code] + params["pump"]["i_dn_a"][code])
 
     # Put the ring's gate load on C2

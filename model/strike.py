@@ -43,7 +43,8 @@ def lock_row(params, n, oscillator, band=None):
     v = oscillator.lock_control(target, band, band, params["temp_c"])
     if v is None:
         raise ValueError(f"band {band} does not reach {target / 1e9:g} GHz on the control grid")
-    return {"band": band, "vctrl_v": float(v), "icp_code": icp_for(band, band)}
+    upper = v > params["window"]["vmid_v"]
+    return {"band": band, "vctrl_v": float(v), "icp_code": icp_for(band, band, upper=upper)}
 
 
 def locked_pair(params, n, oscillator, band=None):
