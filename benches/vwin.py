@@ -34,10 +34,13 @@ COMPARATORS = {
     "hb": ("vhi", "b", -1, True),
     "la": ("vlo", "a", +1, False),
     "lb": ("vlo", "b", +1, False),
+    "ma": ("vmid", "a", -1, True),
 }
+# The mid level is the vwin divider's own node
+NODES = {"vhi": "vhi", "vlo": "vlo", "vmid": "xw.vmid_ref"}
 STEER = re.compile(r"(?m)^steer (\w+) (\S+)\s*$")
 DECISION = re.compile(r"(?m)^decision (\w+) (\S+) (\S+)\s*$")
-PORTS = re.compile(r"(?m)^ports" + r" (\S+)" * 6 + r"\s*$")
+PORTS = re.compile(r"(?m)^ports" + r" (\S+)" * 8 + r"\s*$")
 LEVELS = re.compile(r"(?m)^levels (\S+) (\S+) (\S+)\s*$")
 
 
@@ -84,7 +87,7 @@ def decide(name, cycle):
     edge = FIRST_EDGE_PS + cycle * PERIOD_PS
     lines = [
         f"stop when time = {edge - 10}e-12", "resume",
-        f"let input = v(vctrl_{control})[length(time) - 1] - v({reference})[length(time) - 1]",
+        f"let input = v(vctrl_{control})[length(time) - 1] - v({NODES[reference]})[length(time) - 1]",
         f"stop when time = {edge + HIGH_PS - 10}e-12", "resume",
         f"let early = v(xw.q{name})[length(time) - 1]",
         f"echo steer {name} $&early",
@@ -104,10 +107,11 @@ def read_outputs(name, cycle):
         "let n = length(time) - 1",
         f"let q = v(xw.q{name})[n]",
         f"echo decision {name} $&input $&q",
-        "let ports = vector(6)",
+        "let ports = vector(8)",
         "let ports[0] = v(hi)[n]", "let ports[1] = v(lo)[n]",
         "let ports[2] = v(xw.qha)[n]", "let ports[3] = v(xw.qhb)[n]",
         "let ports[4] = v(xw.qla)[n]", "let ports[5] = v(xw.qlb)[n]",
+        "let ports[6] = v(mid)[n]", "let ports[7] = v(xw.qma)[n]",
         "echo ports $&ports"]
 
 
@@ -153,9 +157,10 @@ def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
         "* device under test and a logic input on each output",
         "Xw vctrl_a vctrl_b clk vhi vlo hi lo mid vdd 0 vwin",
         "Nlhp hil hi vdd vdd pmos_lvt nfin=1 l=21n", "Nlhn hil hi 0 0 nmos_lvt nfin=1 l=21n",
-        "Nllp lol lo vdd vdd pmos_lvt nfin=1 l=21n", "Nlln lol lo 0 0 nmos_lvt nfin=1 l=21n", "",
+        "Nllp lol lo vdd vdd pmos_lvt nfin=1 l=21n", "Nlln lol lo 0 0 nmos_lvt nfin=1 l=21n",
+        "Nlmp midl mid vdd vdd pmos_lvt nfin=1 l=21n", "Nlmn midl mid 0 0 nmos_lvt nfin=1 l=21n", "",
         "* wire load",
-        "Cw_ck1 ck1 0 {cwire}", "Cw_clk clk 0 {cwire}", "Cw_hil hil 0 {cwire}", "Cw_lol lol 0 {cwire}", "",
+        "Cw_ck1 ck1 0 {cwire}", "Cw_clk clk 0 {cwire}", "Cw_hil hil 0 {cwire}", "Cw_lol lol 0 {cwire}", "Cw_midl midl 0 {cwire}", "",
         "* Start from zero and power up, because at ff -40 C no operating point is found with the",
         "* SR latches bistable. The references start at the ladder's ratios, since the 1 pF on each",
         "* settles with a 700 ps common mode.",
@@ -170,6 +175,7 @@ def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
         f"tran {step:.3e} {FIRST_EDGE_PS + (last + 1) * PERIOD_PS}p 0 {step:.3e} uic",
         "let n = length(time) - 1",
         "let vhi_level = v(vhi)[n]", "let vlo_level = v(vlo)[n]", "let vdd_half = v(vdd)[n] / 2",
+        "let vmid_level = v(xw.vmid_ref)[n]", "set vmid_level = $&vmid_level",
         "set vhi_level = $&vhi_level", "set vlo_level = $&vlo_level", "set vdd_half = $&vdd_half",
         "echo levels $vhi_level $vlo_level $vdd_half"]
     lines += searches()
@@ -202,7 +208,7 @@ def offsets_from_log(log):
 
 
 def port_errors(log):
-    """Decisions where hi is not qha or qhb, or lo is not qla or qlb."""
+    """Decisions where hi is not qha or qhb, lo is not qla or qlb, or mid is not qma."""
     levels = LEVELS.search(log)
     ports = PORTS.findall(log)
     if not levels or len(ports) != DECISIONS * len(COMPARATORS):
@@ -210,8 +216,8 @@ def port_errors(log):
     half = float(levels[3])
     errors = 0
     for values in ports:
-        hi, lo, qha, qhb, qla, qlb = (float(value) > half for value in values)
-        errors += (hi != (qha or qhb)) + (lo != (qla or qlb))
+        hi, lo, qha, qhb, qla, qlb, mid, qma = (float(value) > half for value in values)
+        errors += (hi != (qha or qhb)) + (lo != (qla or qlb)) + (mid != qma)
     return errors
 
 

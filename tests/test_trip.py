@@ -130,7 +130,7 @@ def log_of(offsets, half=0.35):
 
 
 def test_offsets_read_from_a_log():
-    wanted = {"ha": 5.2e-3, "hb": -3.3e-3, "la": -11.4e-3, "lb": 8.6e-3}
+    wanted = {"ha": 5.2e-3, "hb": -3.3e-3, "la": -11.4e-3, "lb": 8.6e-3, "ma": -6.1e-3}
     offsets, unresolved = vwin.offsets_from_log(log_of(wanted))
     assert unresolved == 0
     for name, value in wanted.items():
@@ -142,35 +142,37 @@ def test_offsets_read_from_a_log():
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("decision lb")),
     lambda text: text.replace("decision ha", "decision hx", 1)])
 def test_a_garbled_log_fails(damage):
-    text = log_of({"ha": 5.2e-3, "hb": -3.3e-3, "la": -11.4e-3, "lb": 8.6e-3})
+    text = log_of({"ha": 5.2e-3, "hb": -3.3e-3, "la": -11.4e-3, "lb": 8.6e-3, "ma": -6.1e-3})
     with pytest.raises(ValueError):
         vwin.offsets_from_log(damage(text))
 
 
 def test_a_trip_beyond_the_search_fails_and_names_its_comparator():
-    text = log_of({"ha": 5.2e-3, "hb": -3.3e-3, "la": -11.4e-3, "lb": 1.5 * vwin.SEARCH_MV / 1e3})
+    text = log_of({"ha": 5.2e-3, "hb": -3.3e-3, "la": -11.4e-3, "lb": 1.5 * vwin.SEARCH_MV / 1e3, "ma": 2e-3})
     with pytest.raises(ValueError, match="lb"):
         vwin.offsets_from_log(text)
 
 
 def ports_log(rows, half=0.35):
-    """A log whose port readings are the given (hi, lo, qha, qhb, qla, qlb) rows of 0 and 1."""
+    """A log whose port readings are the given (hi, lo, qha, qhb, qla, qlb, mid, qma) rows of 0 and 1."""
     lines = ["levels 0.455 0.245 0.35"]
     lines += ["ports " + " ".join(f"{2 * half * bit:g}" for bit in row) for row in rows]
     return "\n".join(lines) + "\n"
 
 
 def test_port_logic_agrees_with_the_comparators():
-    good = [(1, 0, 1, 0, 0, 0), (1, 0, 0, 1, 0, 0), (0, 1, 0, 0, 1, 0), (0, 0, 0, 0, 0, 0)]
-    rows = (good * 6)[:vwin.DECISIONS * len(vwin.COMPARATORS)]
+    good = [(1, 0, 1, 0, 0, 0, 1, 1), (1, 0, 0, 1, 0, 0, 0, 0), (0, 1, 0, 0, 1, 0, 0, 0), (0, 0, 0, 0, 0, 0, 1, 1)]
+    rows = (good * 7)[:vwin.DECISIONS * len(vwin.COMPARATORS)]
     assert vwin.port_errors(ports_log(rows)) == 0
-    rows[3] = (1, 0, 0, 0, 0, 0)
-    rows[7] = (0, 0, 0, 0, 0, 1)
-    assert vwin.port_errors(ports_log(rows)) == 2
+    rows[3] = (1, 0, 0, 0, 0, 0, 1, 1)
+    rows[7] = (0, 0, 0, 0, 0, 1, 0, 0)
+    rows[9] = (0, 0, 0, 0, 0, 0, 1, 0)
+    rows[10] = (0, 0, 0, 0, 0, 0, 0, 1)
+    assert vwin.port_errors(ports_log(rows)) == 4
 
 
 def test_missing_port_readings_fail():
-    rows = [(0, 0, 0, 0, 0, 0)] * (vwin.DECISIONS * len(vwin.COMPARATORS) - 1)
+    rows = [(0, 0, 0, 0, 0, 0, 0, 0)] * (vwin.DECISIONS * len(vwin.COMPARATORS) - 1)
     with pytest.raises(ValueError):
         vwin.port_errors(ports_log(rows))
 
@@ -226,7 +228,8 @@ def test_every_bench_net_carries_wire_load_and_a_tight_charge_tolerance():
 
 def test_a_cycle_goes_unjudged_before_each_reference():
     assert vwin.decision_cycles() == {
-        "ha": [1, 2, 3, 4, 5], "hb": [6, 7, 8, 9, 10], "la": [12, 13, 14, 15, 16], "lb": [17, 18, 19, 20, 21]}
+        "ha": [1, 2, 3, 4, 5], "hb": [6, 7, 8, 9, 10], "la": [12, 13, 14, 15, 16], "lb": [17, 18, 19, 20, 21],
+        "ma": [23, 24, 25, 26, 27]}
 
 
 def test_each_input_is_read_just_before_its_clock_edge():
@@ -248,6 +251,7 @@ def test_each_input_is_read_just_before_its_clock_edge():
     assert stops == sorted(stops)
     assert "v(vctrl_a)[length(time) - 1] - v(vhi)[length(time) - 1]" in text
     assert "v(vctrl_b)[length(time) - 1] - v(vlo)[length(time) - 1]" in text
+    assert "v(vctrl_a)[length(time) - 1] - v(xw.vmid_ref)[length(time) - 1]" in text
 
 
 def test_the_controls_move_before_the_decision_is_judged():

@@ -20,7 +20,7 @@ def stops_and_end(text):
 def test_the_run_ends_just_after_the_last_reading():
     stops, end = stops_and_end(vwin.deck(CORNER, "* header", CELLS, 3))
     last = max(stops)
-    assert last == pytest.approx((vwin.FIRST_EDGE_PS + 21 * vwin.PERIOD_PS + vwin.PORTS_PS) * 1e-12)
+    assert last == pytest.approx((vwin.FIRST_EDGE_PS + 27 * vwin.PERIOD_PS + vwin.PORTS_PS) * 1e-12)
     assert last < end <= last + 0.1 * vwin.PERIOD_PS * 1e-12
 
 
