@@ -21,7 +21,7 @@ def deck(corner, en, strike=None):
     lines = ["* bias check", spice.header(corner), spice.cells(["hinv", "bias", "pump"]),
              "Vdd vdd 0 {vdd}", "Vddp vddp 0 {vdd}", ven,
              "Vi0 i0 0 {vdd}", "Vi1 i1 0 {vdd}", "Vi2 i2 0 {vdd}", "Vi3 i3 0 0",
-             "Xb en i0 i1 i2 i3 i0 i1 i2 i3 pa na pb nb vpre vhi vlo vdd 0 bias",
+             "Xb en i0 i1 i2 i3 i0 i1 i2 i3 pa na pb nb vpre vhi vmid vlo vdd 0 bias",
              "* switch gates held off through hinv, as from the PFD at rest",
              "Vlo lo0 0 0", "Vhi hi0 0 {vdd}",
              "Xiu lo0 lo0 up_bp upn vddp 0 hinv", "Xid hi0 hi0 dnp dn_n vddp 0 hinv",

@@ -296,7 +296,7 @@ Cload_b vctrl_b 0 {load_b:.4e}
 """
 
 SETTLE_NAMES = ["refp", "divp", "vctrl_a", "vctrl_b", "c1node_a", "c1node_b", "up_bp", "dn_n",
-                "vpre", "vhi_ref", "vlo_ref"]
+                "vpre", "vhi_ref", "vmid_ref", "vlo_ref"]
 
 
 # Divider edges rise at divp a quarter period after the phase origin, by the -0.25 in Bdiv. At the
@@ -329,7 +329,7 @@ def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step, osdi
         reference_pulse(SETTLE_FIRST_REF),
         "Xref ref_in refp refn vdd 0 refbuf",
         "Xpfd refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0 pfd",
-        "Xbias bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vlo_ref vdd 0 bias",
+        "Xbias bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vmid_ref vlo_ref vdd 0 bias",
         "Xpump_a up_bp dn_n pfd_en icp0 icp1 icp2 icp3 pbias_a nbias_a vctrl_a vdd 0 pump",
         "Xpump_b up_bp dn_n pfd_en icp0 icp1 icp2 icp3 pbias_b nbias_b vctrl_b vdd 0 pump",
         "Xfilter_a vctrl_a c1node_a vdd 0 filter",
@@ -386,7 +386,7 @@ def settle(corner, netlist, folder, band, icp, ring, loads, r_tie):
         "c1": (float(np.interp(refs[-1], t, w["c1node_a"])), float(np.interp(refs[-1], t, w["c1node_b"]))),
         "controls": (float(w["vctrl_a"][-1]), float(w["vctrl_b"][-1])),
         "on_up": float(np.mean(on_up[1][on_up[0] > late])), "on_dn": float(np.mean(on_dn[1][on_dn[0] > late])),
-        "levels": {name: float(w[name][-1]) for name in ("vpre", "vhi_ref", "vlo_ref")},
+        "levels": {name: float(w[name][-1]) for name in ("vpre", "vhi_ref", "vmid_ref", "vlo_ref")},
         "seconds": seconds}
 
 
@@ -455,7 +455,7 @@ def loop_parameters(corner, netlist, band, icp, ring, loads, r_tie, record, pump
         "filter": {"r1_ohm": r1 * corner.rspread, "c1_f": c1 * corner.cspread, "c2_f": c2 * corner.cspread,
                    "r_tie_ohm": r_tie * corner.rspread},
         "window": {"vlo_v": levels["vlo_ref"], "vhi_v": levels["vhi_ref"], "preset_v": levels["vpre"],
-                   "vmid_v": levels["vlo_ref"] + decks.mid_share(netlist) * (levels["vhi_ref"] - levels["vlo_ref"]),
+                   "vmid_v": levels["vmid_ref"],
                    "preset_ohm": preset_ohm, "comparator_offset_v": COMPARATOR_OFFSET},
         "osc": {"temps_c": list(parameters.TEMPS_C), "v_grid": grid, "f_hz": rows, "f_split_hz": {},
                 "share_a": ring["ka"] / k, "f_mid_hz": mid, "c_ctrl_f": float(np.mean(loads))},

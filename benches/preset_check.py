@@ -16,7 +16,7 @@ def settle_deck(corner):
     return "\n".join([
         "* preset settling", spice.header(corner), spice.cells(["bias", "preset", "filter"]),
         "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-        "Xb en 0 0 0 0 0 0 0 0 pa na pb nb vpre vhi vlo vdd 0 bias",
+        "Xb en 0 0 0 0 0 0 0 0 pa na pb nb vpre vhi vmid vlo vdd 0 bias",
         "* pre from logic, through an inverter",
         "Vpr prb 0 pulse({vdd} 0 10n 30p 30p 1u 2u)",
         "Nprp pre prb vdd vdd pmos_lvt nfin=2 l=21n", "Nprn pre prb 0 0 nmos_lvt nfin=2 l=21n",
@@ -37,7 +37,7 @@ def leak_deck(corner, temp):
     return "\n".join([
         "* preset leakage", spice.header(corner, temp), spice.cells(["bias", "preset"]),
         "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-        "Xb en 0 0 0 0 0 0 0 0 pa na pb nb vpre vhi vlo vdd 0 bias",
+        "Xb en 0 0 0 0 0 0 0 0 pa na pb nb vpre vhi vmid vlo vdd 0 bias",
         "Vpr pre 0 0",
         "Xp pre vpre c1a c1b vdd 0 preset",
         "Va c1a 0 {0.35*vdd}", "Vb c1b 0 {0.65*vdd}",

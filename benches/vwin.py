@@ -36,8 +36,7 @@ COMPARATORS = {
     "lb": ("vlo", "b", +1, False),
     "ma": ("vmid", "a", -1, True),
 }
-# The mid level is the vwin divider's own node
-NODES = {"vhi": "vhi", "vlo": "vlo", "vmid": "xw.vmid_ref"}
+NODES = {"vhi": "vhi", "vlo": "vlo", "vmid": "vmid"}
 STEER = re.compile(r"(?m)^steer (\w+) (\S+)\s*$")
 DECISION = re.compile(r"(?m)^decision (\w+) (\S+) (\S+)\s*$")
 PORTS = re.compile(r"(?m)^ports" + r" (\S+)" * 8 + r"\s*$")
@@ -147,7 +146,7 @@ def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
         "* supplies and the bias ladder",
         f"Vdd vdd 0 pwl(0 0 {POWER_RAMP_PS}p {{vdd}})", f"Vdd_bench vdd_bench 0 pwl(0 0 {POWER_RAMP_PS}p {{vdd}})",
         f"Ven en 0 pwl(0 0 {POWER_RAMP_PS}p {{vdd}})",
-        "Xb en 0 0 0 0 0 0 0 0 pa na pb nb vpre vhi vlo vdd 0 bias", "",
+        "Xb en 0 0 0 0 0 0 0 0 pa na pb nb vpre vhi vmid vlo vdd 0 bias", "",
         "* controls: each a filter's C2 node",
         "Vsa sa 0 {0.5*vdd}", "Rsa sa vctrl_a 50", "Cca vctrl_a 0 {1p*cspread}",
         "Vsb sb 0 {0.5*vdd}", "Rsb sb vctrl_b 50", "Ccb vctrl_b 0 {1p*cspread}", "",
@@ -155,7 +154,7 @@ def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
         f"Vck ck0 0 pulse(0 {{vdd}} {FIRST_EDGE_PS}p 30p 30p {HIGH_PS - 30}p {PERIOD_PS}p)",
         "Xck0 ck0 ck1 vdd_bench 0 benchdrv", "Xck1 ck1 clk vdd_bench 0 benchdrv", "",
         "* device under test and a logic input on each output",
-        "Xw vctrl_a vctrl_b clk vhi vlo hi lo mid vdd 0 vwin",
+        "Xw vctrl_a vctrl_b clk vhi vmid vlo hi lo mid vdd 0 vwin",
         "Nlhp hil hi vdd vdd pmos_lvt nfin=1 l=21n", "Nlhn hil hi 0 0 nmos_lvt nfin=1 l=21n",
         "Nllp lol lo vdd vdd pmos_lvt nfin=1 l=21n", "Nlln lol lo 0 0 nmos_lvt nfin=1 l=21n",
         "Nlmp midl mid vdd vdd pmos_lvt nfin=1 l=21n", "Nlmn midl mid 0 0 nmos_lvt nfin=1 l=21n", "",
@@ -164,7 +163,7 @@ def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
         "* Start from zero and power up, because at ff -40 C no operating point is found with the",
         "* SR latches bistable. The references start at the ladder's ratios, since the 1 pF on each",
         "* settles with a 700 ps common mode.",
-        f".ic v(vhi)={0.65 * vdd:.6g} v(vlo)={0.35 * vdd:.6g}",
+        f".ic v(vhi)={0.65 * vdd:.6g} v(vmid)={0.545 * vdd:.6g} v(vlo)={0.35 * vdd:.6g}",
         "* Hold chgtol far below the 20 to 50 aC of a small FinFET node, so that the truncation check",
         "* sees it. At 1 fC the check passed 1 ps trap steps that threw an unloaded inverter output to",
         "* 11 V at ff -40 C, and no step converged from there.",
@@ -175,7 +174,7 @@ def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
         f"tran {step:.3e} {FIRST_EDGE_PS + (last + 1) * PERIOD_PS}p 0 {step:.3e} uic",
         "let n = length(time) - 1",
         "let vhi_level = v(vhi)[n]", "let vlo_level = v(vlo)[n]", "let vdd_half = v(vdd)[n] / 2",
-        "let vmid_level = v(xw.vmid_ref)[n]", "set vmid_level = $&vmid_level",
+        "let vmid_level = v(vmid)[n]", "set vmid_level = $&vmid_level",
         "set vhi_level = $&vhi_level", "set vlo_level = $&vlo_level", "set vdd_half = $&vdd_half",
         "echo levels $vhi_level $vlo_level $vdd_half"]
     lines += searches()

@@ -1,13 +1,14 @@
 * bias: reference current, one mirror branch per pump, window ladder
-.subckt bias en icp_a0 icp_a1 icp_a2 icp_a3 icp_b0 icp_b1 icp_b2 icp_b3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vlo_ref vdd vss
+.subckt bias en icp_a0 icp_a1 icp_a2 icp_a3 icp_b0 icp_b1 icp_b2 icp_b3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vmid_ref vlo_ref vdd vss
 
 * enable
 Nenp enb en vdd vdd pmos_lvt nfin=1 l=21n
 Nenn enb en vss vss nmos_lvt nfin=1 l=21n
 
-* ratiometric ladder: 0.35, 0.5, 0.65 vdd; not gated by en, vpre holds the preset from power-up
+* ratiometric ladder: 0.35, 0.5, 0.545, 0.65 vdd; not gated by en, vpre holds the preset from power-up
 Rl1 vdd vhi_ref {700*rspread}  $ 2 kOhm in all: vpre stiff enough to preset two 25 pF C1
-Rl2 vhi_ref vpre {300*rspread}
+Rl2 vhi_ref vmid_ref {210*rspread}  $ mid comparator's level 0.545 vdd, where the ring's gain bends
+Rl5 vmid_ref vpre {90*rspread}
 Rl3 vpre vlo_ref {300*rspread}
 Rl4 vlo_ref vss {700*rspread}
 
@@ -125,5 +126,6 @@ Cw_kx_a kx_a vss {cwire}
 Cw_kx_b kx_b vss {cwire}
 Cw_vpre vpre vss {cwire}
 Cw_vhi_ref vhi_ref vss {cwire}
+Cw_vmid_ref vmid_ref vss {cwire}
 Cw_vlo_ref vlo_ref vss {cwire}
 .ends bias

@@ -1,22 +1,18 @@
 * vwin: clocked comparators for the control window and its middle
-.subckt vwin vctrl_a vctrl_b clk vhi_ref vlo_ref hi lo mid vdd vss
+.subckt vwin vctrl_a vctrl_b clk vhi_ref vmid_ref vlo_ref hi lo mid vdd vss
 
 * reference decoupling
 * The ladder node kicks back as each input pair evaluates, while the control sits on the filter's
 * 1 pF C2. An equal capacitor on each reference makes the kick common to both inputs.
 Chi vhi_ref vss {1p*cspread}
 Clo vlo_ref vss {1p*cspread}
+Cmid vmid_ref vss {1p*cspread}
 
 * clock buffer
 Nc1p clkb clk  vdd vdd pmos_lvt nfin=2 l=21n
 Nc1n clkb clk  vss vss nmos_lvt nfin=1 l=21n
 Nc2p clki clkb vdd vdd pmos_lvt nfin=6 l=21n  $ drives five tails and twenty precharge gates
 Nc2n clki clkb vss vss nmos_lvt nfin=4 l=21n
-
-* mid level for the pump column: 0.35 + 0.3 x 130 / 200 = 0.545 vdd
-Rmh vhi_ref vmid_ref {70k*rspread}  $ 200 kOhm in all: about 1 uA, 0.3 % of the ladder's current
-Rml vmid_ref vlo_ref {130k*rspread}
-Cmid vmid_ref vss {1p*cspread}  $ as the other references: the pair's kick is common to both inputs
 
 * comparator ha: q_ha = (vctrl_a > vhi_ref)
 Ntha sha clki vss vss nmos_lvt nfin=1 l=21n  $ small clocked tail: the pair integrates before the latch regenerates
@@ -512,7 +508,6 @@ Cw_hi hi vss {cwire}
 Cw_lom lom vss {cwire}
 Cw_lob lob vss {cwire}
 Cw_lo lo vss {cwire}
-Cw_vmid_ref vmid_ref vss {cwire}
 Cw_sma sma vss {cwire}
 Cw_dmap dmap vss {cwire}
 Cw_dmam dmam vss {cwire}

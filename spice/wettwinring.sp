@@ -9,7 +9,7 @@ Xpfd refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd vss pfd
 
 * bias, one branch a pump
 Xbias bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b
-+ vpre vhi_ref vlo_ref vdd vss bias
++ vpre vhi_ref vmid_ref vlo_ref vdd vss bias
 
 * twin pumps and filters
 Xpump_a up_bp dn_n pfd_en icp0 icp1 icp2 icp3 pbias_a nbias_a vctrl_a vdd vss pump
@@ -22,7 +22,7 @@ Rtie c1node_a c1node_b {10k*rspread}
 
 * preset and window
 Xpreset pre vpre c1node_a c1node_b vdd vss preset
-Xvwin vctrl_a vctrl_b vwin_clk vhi_ref vlo_ref vhi vlo vmid vdd vss vwin
+Xvwin vctrl_a vctrl_b vwin_clk vhi_ref vmid_ref vlo_ref vhi vlo vmid vdd vss vwin
 
 * twin rings, output and divider
 Xvco vctrl_a vctrl_b band_a0 band_a1 band_a2 band_a3 band_b0 band_b1 band_b2 band_b3

@@ -61,18 +61,3 @@ def test_print_cpu_gives_minutes(capsys, monkeypatch):
     spice.print_cpu(30.0)
     assert capsys.readouterr().out.strip() == "cpu_min = 2.00"
 
-
-def test_mid_share_reads_the_vwin_divider():
-    from wtr import decks
-    text = "Rmh vhi_ref vmid_ref {70k*rspread}\nRml vmid_ref vlo_ref {130k*rspread}\n"
-    assert decks.mid_share(text) == pytest.approx(0.65)
-    swapped = "Rmh vhi_ref vmid_ref {130k*rspread}\nRml vmid_ref vlo_ref {70k*rspread}\n"
-    assert decks.mid_share(swapped) == pytest.approx(0.35)
-
-
-def test_mid_share_refuses_a_missing_or_miswired_divider():
-    from wtr import decks, spice
-    for text in ("", "Rmh vhi_ref vmid_ref {70k*rspread}\n",
-                 "Rmh vhi_ref vmid_ref {70k*rspread}\nRml vmid_ref vss {130k*rspread}\n"):
-        with pytest.raises(spice.SimulationError):
-            decks.mid_share(text)

@@ -251,9 +251,8 @@ def parameters(icp=3, pump=(25e-6, 24e-6)):
     corner = spice.Corner.named("tt_0v70_25C")
     ring = {"v0": 0.3266, "f0": 3.994e9, "ka": 3.1e9, "kb": 3.1e9}
     record = {"on_up": 95e-12, "on_dn": 80e-12, "lock_offset": 12e-12,
-              "levels": {"vpre": 0.35, "vhi_ref": 0.455, "vlo_ref": 0.245}}
-    netlist = (".subckt filter out c1node vdd vss r1=4.7k c1=30p c2=1p\n.ends\n"
-               "Rmh vhi_ref vmid_ref {70k*rspread}\nRml vmid_ref vlo_ref {130k*rspread}\n")
+              "levels": {"vpre": 0.35, "vhi_ref": 0.455, "vmid_ref": 0.3815, "vlo_ref": 0.245}}
+    netlist = ".subckt filter out c1node vdd vss r1=4.7k c1=30p c2=1p\n.ends"
     return loop.loop_parameters(corner, netlist, 2, icp, ring, (17e-15, 18e-15), 10e3, record, pump, 900.0)
 
 

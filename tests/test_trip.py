@@ -190,7 +190,7 @@ def test_the_deck_powers_up_before_the_first_edge():
     assert vwin.FIRST_EDGE_PS >= 7 * 455 * 1e-12 * 1e12
 
     # start the references at the ladder's ratios and read them before the first edge
-    assert ".ic v(vhi)=0.47775 v(vlo)=0.25725" in text
+    assert ".ic v(vhi)=0.47775 v(vmid)=0.400575 v(vlo)=0.25725" in text
     assert f"stop when time = {vwin.FIRST_EDGE_PS - 10}e-12" in text
     assert "v(vhi)[0]" not in text and "let vhi_level = v(vhi)[n]" in text
     assert ".options seed=3" in text
@@ -251,7 +251,7 @@ def test_each_input_is_read_just_before_its_clock_edge():
     assert stops == sorted(stops)
     assert "v(vctrl_a)[length(time) - 1] - v(vhi)[length(time) - 1]" in text
     assert "v(vctrl_b)[length(time) - 1] - v(vlo)[length(time) - 1]" in text
-    assert "v(vctrl_a)[length(time) - 1] - v(xw.vmid_ref)[length(time) - 1]" in text
+    assert "v(vctrl_a)[length(time) - 1] - v(vmid)[length(time) - 1]" in text
 
 
 def test_the_controls_move_before_the_decision_is_judged():

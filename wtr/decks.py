@@ -46,17 +46,6 @@ def filter_values(netlist):
         raise spice.SimulationError(f"the filter subcircuit has no default for {missing}") from None
 
 
-def mid_share(netlist):
-    """Where the mid comparator's level lies between vlo_ref and vhi_ref, from the vwin divider."""
-    values = {}
-    for name, low, high in (("Rmh", "vmid_ref", "vhi_ref"), ("Rml", "vlo_ref", "vmid_ref")):
-        line = re.search(rf"(?im)^{name}\s+(\S+)\s+(\S+)\s+\{{([0-9.]+[a-z]*)\*rspread\}}", netlist)
-        if not line or {line[1].lower(), line[2].lower()} != {low, high}:
-            raise spice.SimulationError(f"the vwin subcircuit has no divider resistor {name} from {low} to {high}")
-        values[name] = spice.number(line[3])
-    return values["Rml"] / (values["Rml"] + values["Rmh"])
-
-
 def bits(prefix, code, width, node_prefix=None):
     """Static control bits of a code, each a 1 kOhm source resistance to a rail."""
     node_prefix = node_prefix or prefix
@@ -74,7 +63,7 @@ def pump_fixture(corner, code, drivers):
     """
     lines = [spice.header(corner), spice.cells(["hinv", "bias", "pump"]), "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
     lines += [f"Vicp{k} icp{k} 0 {'{vdd}' if (code >> k) & 1 else 0}" for k in range(4)]
-    lines.append("Xb en 0 0 0 0 0 0 0 0 pbias nbias pb2 nb2 vpre vhi vlo vdd 0 bias")
+    lines.append("Xb en 0 0 0 0 0 0 0 0 pbias nbias pb2 nb2 vpre vhi vmid vlo vdd 0 bias")
     lines += [f"Xiu{k} up up up_bp upn vdd 0 hinv" for k in range(drivers)]
     lines += [f"Xid{k} dnb dnb dnp dn_n vdd 0 hinv" for k in range(drivers)]
     lines += ["Xp up_bp dn_n en icp0 icp1 icp2 icp3 pbias nbias out vdd 0 pump",

@@ -118,7 +118,7 @@ def detector_deck(corner, code, v_out, source_offset, step, cycles=CYCLES):
         "Xdo2 o1p o1n divp divn vdd 0 hinv",
         "Xpfd refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0 pfd",
         "Xbias bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b"
-        " vpre vhi_ref vlo_ref vdd 0 bias",
+        " vpre vhi_ref vmid_ref vlo_ref vdd 0 bias",
         "Xpump_a up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_a nbias_a out_a vdd 0 pump",
         "Xpump_b up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_b nbias_b out_b vdd 0 pump",
         f"Vout_a out_a 0 {v_out:.6g}",
@@ -274,13 +274,13 @@ def levels_deck(corner, v_low, v_high):
     return "\n".join([
         "* window and preset levels", spice.header(corner), decks.netlist(),
         "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-        "Xb en 0 0 0 0 0 0 0 0 pa na pb nb vpre vhi_ref vlo_ref vdd 0 bias",
+        "Xb en 0 0 0 0 0 0 0 0 pa na pb nb vpre vhi_ref vmid_ref vlo_ref vdd 0 bias",
         f"Vprb prb 0 {corner.vdd:.6g}",
         "Nprp pre prb vdd vdd pmos_lvt nfin=2 l=21n", "Nprn pre prb 0 0 nmos_lvt nfin=2 l=21n",
         "Xp pre vpre c1a c1b vdd 0 preset",
         f"Vc1a c1a 0 {v_low:.6g}", f"Vc1b c1b 0 {v_low:.6g}",
         ".control",
-        "op", "print v(vhi_ref) v(vlo_ref) v(vpre)",
+        "op", "print v(vhi_ref) v(vlo_ref) v(vpre) v(vmid_ref)",
         "alter vprb dc = 0",
         "op", "print i(vc1a) i(vc1b)",
         f"alter vc1a dc = {v_high:.6g}", f"alter vc1b dc = {v_high:.6g}",
@@ -297,13 +297,10 @@ def levels(corner, folder):
     v_low, v_high = (0.5 - PRESET_STEP) * vdd, (0.5 + PRESET_STEP) * vdd
     log = spice.run(levels_deck(corner, v_low, v_high), folder, "levels")
     printed = PRINTED.findall(log)
-    if len(printed) != 7:
-        raise spice.SimulationError(f"{folder}: {len(printed)} of 7 printed levels and currents")
+    if len(printed) != 8:
+        raise spice.SimulationError(f"{folder}: {len(printed)} of 8 printed levels and currents")
     values = [float(value) for _, value in printed]
-    vhi, vlo, vpre, ia_low, ib_low, ia_high, ib_high = values
-
-    # The mid comparator's divider draws about 1 uA of the ladder's 350, so its share is taken as drawn
-    vmid = vlo + decks.mid_share(decks.netlist()) * (vhi - vlo)
+    vhi, vlo, vpre, vmid, ia_low, ib_low, ia_high, ib_high = values
     return preset_from(v_low, v_high, (ia_low, ib_low), (ia_high, ib_high)) | {
         "vhi_v": vhi, "vlo_v": vlo, "vmid_v": vmid, "ladder_v": vpre}
 
@@ -328,7 +325,7 @@ def settling_deck(corner, tie_ohm):
     return "\n".join([
         "* preset settling", spice.header(corner), decks.netlist(),
         "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-        "Xb en 0 0 0 0 0 0 0 0 pa na pb nb vpre vhi_ref vlo_ref vdd 0 bias",
+        "Xb en 0 0 0 0 0 0 0 0 pa na pb nb vpre vhi_ref vmid_ref vlo_ref vdd 0 bias",
         "Vpr prb 0 pulse({vdd} 0 10n 30p 30p 1u 2u)",
         "Nprp pre prb vdd vdd pmos_lvt nfin=2 l=21n", "Nprn pre prb 0 0 nmos_lvt nfin=2 l=21n",
         "Xp pre vpre c1a c1b vdd 0 preset",

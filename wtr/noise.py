@@ -663,7 +663,7 @@ Xref ref_in refp refn vdd 0 refbuf
 Xpfd refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0 pfd
 Xdiv div_tap n0 n1 n2 n3 n4 div_rst divp divn div_clk vdd 0 divider
 Cdiv div_clk 0 2f
-Xbias pfd_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vlo_ref vdd 0 bias
+Xbias pfd_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vmid_ref vlo_ref vdd 0 bias
 Xpump_a up_bp dn_n pfd_en icp0 icp1 icp2 icp3 pbias_a nbias_a out_a vdd 0 pump
 Xpump_b up_bp dn_n pfd_en icp0 icp1 icp2 icp3 pbias_b nbias_b out_b vdd 0 pump
 Vout_a out_a 0 {vctrl:.6f}

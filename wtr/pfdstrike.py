@@ -55,7 +55,7 @@ BIAS = ("Xbias", "bias")
 PUMP = ("Xpump_a", "pump")
 PFD_NETS = "refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0".split()
 BIAS_NETS = ("bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b "
-             "vpre vhi_ref vlo_ref vdd 0").split()
+             "vpre vhi_ref vmid_ref vlo_ref vdd 0").split()
 PUMP_NETS = "up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_a nbias_a vctrl_a vdd 0".split()
 # Branch b of the bias cell mirrors branch a. The reference amplifier's and the enable's own nodes
 # (rtop, ada, atail, aten, enb) act on the pumps only through pm or the branch nodes, and a run at

@@ -160,7 +160,7 @@ def deck(corner, cells, code, drive, refs, stop, step, sources=(), marks=(), dat
         "Xstage up_p up_n dq_p dq_n up_bp up_bn dn_p dn_n vdd 0 pfd_stage",
 
         "* bias, twin pumps and filters",
-        "Xbias bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vlo_ref vdd 0 bias",
+        "Xbias bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vmid_ref vlo_ref vdd 0 bias",
         "Xpump_a up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_a nbias_a vctrl_a vdd 0 pump",
         "Xpump_b up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_b nbias_b vctrl_b vdd 0 pump",
         "Xfilter_a vctrl_a c1node_a vdd 0 filter",

@@ -142,7 +142,7 @@ def deck(corner, cells, code, fraction, offset, step, seed=None, data="pfdcp.txt
 
         "* detector, bias, twin pumps and filters",
         "Xpfd refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0 pfd",
-        "Xbias bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vlo_ref vdd 0 bias",
+        "Xbias bias_en icp0 icp1 icp2 icp3 icp0 icp1 icp2 icp3 pbias_a nbias_a pbias_b nbias_b vpre vhi_ref vmid_ref vlo_ref vdd 0 bias",
         "Xpump_a up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_a nbias_a vctrl_a vdd 0 pump",
         "Xpump_b up_bp dn_n pump_en icp0 icp1 icp2 icp3 pbias_b nbias_b vctrl_b vdd 0 pump",
         "Xfilter_a vctrl_a c1node_a vdd 0 filter",

@@ -23,7 +23,7 @@ ref_in -> refbuf --> pfd ==up_bp, dn_n==> pump_a -> filter_a (vctrl_a) --+--> vw
              |     divider <---- div_tap ----+                          |
              |        | n[4:0], div_rst      +---- outbuf (twin merge) -+
              +-------------------------------------> bypass mux -> clk_out (50 fF)
-   bias: i_ref from a resistor, one branch a pump, preset 0.5 vdd, window 0.35 / 0.65 vdd
+   bias: i_ref from a resistor, one branch a pump, preset 0.5 vdd, window 0.35 / 0.65 vdd, pump column 0.545 vdd
    wtr_ctrl (SystemVerilog, clk_ref): sequencer, band search, lock, drift, APB registers
 ```
 

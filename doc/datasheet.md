@@ -95,7 +95,7 @@ strike on one copy leaves the gate its full drive.
 **Window comparators.** Four clocked comparators compare both controls against vhi_ref and
 vlo_ref. Each input pair is 16 units of 4 fins a side and each latch pair 8 units, and each
 reference level carries 1 pF against the comparators' kickback. The fifth compares vctrl_a
-with vmid_ref, 0.545 vdd from a 200 kOhm divider between vhi_ref and vlo_ref, and sets the pump
+with vmid_ref, a fourth tap of the bias ladder at 0.545 vdd, and sets the pump
 column (vmid).
 
 **Control logic.** wtr_ctrl runs from the reference. After reset it holds clk_out on the
