@@ -235,6 +235,13 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   leaves 0.4 % of margin at the lowest point, so a mid comparator offset above the 15 mV assumed,
   or a new measurement, can take it away. Three columns (two comparators at 0.52 and 0.58 vdd) would
   leave 7.8 % of margin (5.39 to 18.47 MHz).
+- **Slips in the temperature ramp at ss.** With the fitted table's code 3 in the lower column of
+  bands 0 and 1, the model bench at ss (commit 28753bf) counted 3 slips in the ramp from -40 to
+  125 C at N = 16 (1 in the model, 2 in the logic), where the loop steps from band 1 to band 0 and
+  must pull its control from the top of the window to the bottom. The old table gave those bands
+  code 5. Fix: bands 0 and 1 hold codes 5 and 4 in the lower column, which keep them within 12.06
+  to 18.88 and 8.23 to 18.75 MHz over the window; the four ramps at ss, and N = 16 at tt and ff,
+  then count 0 slips (`tb/cosim.py` ramp on the parameter files of that run).
 
 ## Loop benches
 
