@@ -39,9 +39,9 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | range_low | at most 2.5 GHz | 1.62, 1.48 / 1.08, 1.00 / 2.34, 2.11 GHz (-40 C, 125 C) | osc bench | schematic |
 | range_high | at least 4.0 GHz | 6.20, 4.99 / 5.40, 4.38 / 6.75, 5.43 GHz (-40 C, 125 C) | osc bench | schematic |
 | band_overlap | at least 10 % | 66.4, 52.5 / 50.8, 33.1 / 78.5, 69.3 % (-40 C, 125 C) | osc bench | schematic |
-| bandwidth_min | at least 5 MHz | 9.19 / 6.41 / 9.78 MHz | model bench, N = 10 to 16, at the cold-lock control | model |
-| bandwidth_max | at most 20 MHz | 14.25 / 13.55 / 14.55 MHz | model bench, as above | model |
-| phase_margin | at least 50 deg | 62.5 / 60.5 / 62.8 deg | model bench, as above | model |
+| bandwidth_min | at least 5 MHz | 5.04 / 6.00 / 5.02 MHz | model bench (`signoff sim` at each corner, commit 28753bf), every band pair that holds lock inside the window at its controls from vlo to vhi, -40 to 125 C, N = 10 to 16, each pump column that the logic can hold there | model |
+| bandwidth_max | at most 20 MHz | 19.30 / 19.08 / 17.78 MHz | model bench, as above | model |
+| phase_margin | at least 50 deg | 58.8 / 54.3 / 56.4 deg | model bench, as above | model |
 | jitter | at most 5 ps | 1.31 / 1.60 / 1.03 ps rms, an estimate (BSIM-CMG's default flicker: the kit's models carry no noise parameters) | model bench, worst N | model, from .noise and the ISF on the schematic |
 | static_phase | at most 100 ps | 83.8 / 60.4 / 85.2 ps | pfdcp bench, 10 seeds at mid, the 3 worst at vlo and vhi | schematic |
 | strike_edges | 0 | 0 / 0 / 0 on the list of the finished tt sweep of the divider with its flip-flop and next-state gates by one rule (clean-clone run of commit 92409c4) (the divider group alone: 0 at tt and ss on all 96 flip-flop n-side nodes, where the divider of commit 16e13b6 lost 113 at tt; 0 at ss on the 16 next-state nodes, four of which miscounted at ss before commit 3739ad1) | strike bench; the divider group on `tests/cases/divider_flipflop_nodes.txt` (commit e5b0a73) and `tests/cases/divider_nextstate_nodes.txt` (commit 3739ad1) | schematic |

@@ -57,7 +57,7 @@ are named here and do not exist yet unless the status says so. Each of them stan
 | DR-30 | band-hold entry or a BAND write in lock moves the ring with clk_out on it | copy the codes on entry with the loop closed; a BAND write in lock goes through bypass and CLOSE | logic bench cases "band-hold entered in lock with BAND unequal", "BAND written in lock" | built (commit dfdc035; logic bench on commit 4d3706d): codes kept on band-hold entry; clk_out's shortest period 400.0 ps through each case |
 | DR-31 | drift can leave the twin codes two apart | band_b follows before band_a moves again | logic bench cases "drift from unequal codes", "loss of lock in the follow cycle" | built (commit dfdc035; logic bench on commit 4d3706d): band_b moves first from 3/4; codes 1/2 held through the loss and band_b follows 0.84 us later |
 | DR-32 | the reset test cannot see 40 of its bits | read every register over APB after release | reset test with a copy of the RTL holding an unreset register | built (commit dfdc035; logic bench on commit 4d3706d): 61 output bits and 231 register bits read, 0 unknowns; `tests/test_reset_test.py` plants an unreset register in a copy, which reads 8 unknowns |
-| DR-33 | bandwidth judged only at the cold-lock control | loop analysis over every band pair, control and temperature that holds lock inside the window; a mid comparator on vctrl_a at 0.545 vdd and a second ICPTAB column, changed after four samples in the other half | model bench rows bandwidth_min, bandwidth_max, phase_margin over the window (`linear.window_sweep`); logic case "pump column follows the control across the window's middle both ways in lock"; temperature_ramp | built (commits d7dfc85 to 5fe4ca3): model bench at each corner (`signoff sim`, commit 28753bf) 5.04 to 19.30 MHz, 58.8 deg at tt and 6.00 to 19.08 MHz, 54.3 deg at ss, FF_FIGURES; the logic case passes with 0 slips; the fit leaves 0.4 % of margin (`doc/failures.md`) |
+| DR-33 | bandwidth judged only at the cold-lock control | loop analysis over every band pair, control and temperature that holds lock inside the window; a mid comparator on vctrl_a at 0.545 vdd and a second ICPTAB column, changed after four samples in the other half | model bench rows bandwidth_min, bandwidth_max, phase_margin over the window (`linear.window_sweep`); logic case "pump column follows the control across the window's middle both ways in lock"; temperature_ramp | built (commits d7dfc85 to 5fe4ca3): model bench at each corner (`signoff sim`, commit 28753bf) 5.04 to 19.30 MHz, 58.8 deg at tt and 6.00 to 19.08 MHz, 54.3 deg at ss, 5.02 to 17.78 MHz, 56.4 deg at ff; the logic case passes with 0 slips; the fit leaves 0.4 % of margin (`doc/failures.md`) |
 | DR-34 | model_agreement compares the model with its own fit | compare the table model at the lock band | loop bench model_error_pct; a model test in which a 1.5 times gain error fails | not built yet (later part; pending model_compare) |
 | DR-35 | the filter fault moves a stored-file test, not a row | a circuit fault that moves a model row in the run | the fault's entry names the row | not built yet (later part; pending fault_model_row) |
 | DR-36 | one strike on the outbuf's reference select drops clk_out for 2 ns | every holder of both select flip-flops, the ring-enable latch, the gates, the mux and the gate-clock delay at three strike peaks at ss; each flip-flop clocked through a buffer of its own | outbuf strike bench (`benches/outbuf_strike.py`, rows outbuf_strike, outbuf_strike_edges, outbuf_strike_tap) at every corner in the sign-off run; `tests/test_outbuf_strike.py` | see the README's Strikes section for the run's figures; the outbuf before the mend lost 70 clk_out edges at tt on the same bench |
