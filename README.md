@@ -91,6 +91,11 @@ run above, model from the schematic's .noise and ISF; `doc/phase_noise_tt.png`).
 `doc/tuning_tt.png`: clk_out frequency against the control for every code at tt, from the osc
 bench (`benches/osc.py --sweep`, schematic), drawn by `benches/plot_tuning.py`.
 
+The pump table `rtl/wtr_icptab.svh` has a column for each half of the control window, split by the
+mid comparator at 0.545 vdd, because the ring's gain falls about three times from 0.3 V to vhi and
+falls again as it warms. `benches/icptab_fit.py` writes the codes from the model bench's parameter
+files at the three corners, as the table's comment names.
+
 ![lock transient at tt](doc/lock_tt.png)
 
 `doc/lock_tt.png`: the loop bench at tt in the run above (band 2, pump code 4): the settling run
@@ -258,7 +263,7 @@ transistor instance draws its own threshold offset (`wtr/mismatch.py`, 15 mV sig
 |---|---|---|
 | osc (`benches/osc.py`) | vco and outbuf, clk_out into 50 fF, every code at 0.35 and 0.65 vdd, at -40 and 125 C of each corner | range_low, range_high, band_overlap |
 | twin (`benches/twin_start.py`) | the rings started from A = 111, B = 000 at 0.35 vdd, code 15, at -40 and 125 C of each corner | twin_start |
-| model (`benches/model.py`) | oscillator table by slow control sweeps at -40, 25 and 125 C, pump currents at the table's codes, detector lock offset and on-times, window and preset levels, noise (`wtr/noise.py`); then the model, and the RTL against the model in Icarus (cold lock at every N, four 100 us temperature ramps) | bandwidth_min, bandwidth_max, phase_margin, jitter, pump_strike_phase, pump_strike_settle, cold_lock, temperature_ramp, landing_margin |
+| model (`benches/model.py`) | oscillator table by slow control sweeps at -40, 25 and 125 C, pump currents at both pump columns' codes, detector lock offset and on-times, window, mid and preset levels, noise (`wtr/noise.py`); then the model's linear analysis over every band pair, control and temperature that holds lock inside the window (`model/linear.py`), the model, and the RTL against the model in Icarus (cold lock at every N, four 100 us temperature ramps) | bandwidth_min, bandwidth_max, phase_margin, jitter, pump_strike_phase, pump_strike_settle, cold_lock, temperature_ramp, landing_margin |
 | pfd strikes (`benches/pfd_strike.py`, `make pfd-strike`, not yet in the sign-off run for the CI time) | the model bench at the corner, then every PFD pair at four instants, pump a's internal nodes and the bias nodes of branch a struck on the static phase deck, each added charge turned into output phase by the model | pfd_strike, pump_node_strike, bias_strike |
 | strike (`benches/strike.py`) | vco, outbuf and divider with both filters at the lock point: ring node classes at ten instants, the twenty listed divider nodes at five | strike_edges, strike_recovery |
 | outbuf_strike (`benches/outbuf_strike.py`) | the outbuf alone between ring-sized drivers and the reference pad: the worst node polarity of each of nine classes at ten instants of the clock that it serves | outbuf_strike, outbuf_strike_edges, outbuf_strike_tap |
@@ -266,8 +271,8 @@ transistor instance draws its own threshold offset (`wtr/mismatch.py`, 15 mV sig
 | pfdcp (`benches/pfdcp.py`) | refbuf, PFD, both pumps, both filters, r_tie and bias at held controls; the zero-charge offset for 10 seeds at mid window and the three worst again at vlo and vhi | static_phase |
 | divider (`benches/divider.py`) | the divider clocked through the outbuf's tap with one 180 ps cycle in a burst, and the first period after div_rst, at every N from 10 to 16 | divider_count |
 | bypass (`benches/bypass.py`) | vco and outbuf: bypass raised with vco_en dropped at ten phases of the ring clock, and with the ring parked | bypass_pulse, bypass_handover |
-| vwin (`benches/vwin.py`) | bias ladder and comparators over 10 seeds, the controls 20 mV apart, each trip point found by bisection | vwin_offset |
-| logic (`benches/logic.py`) | cocotb on Icarus: 34 cases of wtr_ctrl closing the loop around the model with typical parameters (`tests/cases/typical_tt.json`), and the reset test | logic_bench, logic_cases, reset_unknowns |
+| vwin (`benches/vwin.py`) | bias ladder and the four window comparators and the mid comparator over 10 seeds, the controls 20 mV apart, each trip point found by bisection | vwin_offset |
+| logic (`benches/logic.py`) | cocotb on Icarus: 35 cases of wtr_ctrl closing the loop around the model with typical parameters (`tests/cases/typical_tt.json`), and the reset test | logic_bench, logic_cases, reset_unknowns |
 
 The loop bench uses the specification's two-run form, since a settle on transistors alone would
 take hours a corner. It finds the band whose mid-window frequency is nearest to 4.0 GHz and the
