@@ -28,6 +28,9 @@ SEED_FIRST = 30e-12
 # Lock bands for 4.0 GHz by process, as the loop bench finds them
 LOCK_BAND = {"tt": 2, "ss": 0, "ff": 7}
 
+# Nodes that the window point sets, left out where an end's search starts from its seed's mid run
+POINT_NODES = ("vctrl_a", "vctrl_b", "c1node_a", "c1node_b")
+
 
 def say(text):
     print(f"# {text}", flush=True)
@@ -91,13 +94,22 @@ def run_offset(corner, code, point, seed, offset, nodesets=None):
             "r1": r1 * corner.rspread, "step": steps[-1], "seconds": clock.time() - started, "nodes": nodes}
 
 
-def search(corner, code, point, seed, first, slope=sp.SLOPE):
-    """Zero-charge offset of one seed (None: no mismatch) at one window point."""
+def end_start(nodes):
+    """A mid run's node voltages, less those that the window point sets."""
+    kept = {name: value for name, value in nodes.items() if name not in POINT_NODES}
+    if len(kept) == len(nodes) or not kept:
+        raise ValueError("the mid run's operating point does not hold the controls and pump nodes")
+    return kept
+
+
+def search(corner, code, point, seed, first, slope=sp.SLOPE, nodes=None):
+    """Zero-charge offset of one seed (None: no mismatch) at one window point; nodes: node
+    voltages to start the first run from."""
     start = {}
 
     # Start every later run from the first run's operating point
     def evaluate(offset):
-        run = run_offset(corner, code, point, seed, offset, start.get("nodes"))
+        run = run_offset(corner, code, point, seed, offset, start.get("nodes", nodes))
         start.setdefault("nodes", run["nodes"])
         return run
 
@@ -135,12 +147,15 @@ def main():
         nominal = nominal.result()
         results = {("mid", seed): job.result() for seed, job in mid.items()}
 
-    # The worst seeds again at both window ends, from their zero and slope at mid
+    # The worst seeds again at both window ends, from their zero, slope and operating point at mid.
+    # From scratch, the end's operating point of seed 8 at ff -40 C with R and C at 1.2 failed
+    # to converge, with the trim amplifier's tail near vdd at vhi.
     worst = sp.worst_keys({seed: results[("mid", seed)]["spe"] for seed in SEEDS}, WORST)
     say("worst seeds at mid: " + ", ".join(str(seed) for seed in worst))
     with ThreadPoolExecutor(WORKERS) as pool:
         ends = {(point, seed): pool.submit(search, corner, code, point, seed, results[("mid", seed)]["spe"],
-                                           results[("mid", seed)]["slope"])
+                                           results[("mid", seed)]["slope"],
+                                           end_start(results[("mid", seed)]["runs"][0]["nodes"]))
                 for point in ("vlo", "vhi") for seed in worst}
         results.update({key: job.result() for key, job in ends.items()})
 

@@ -182,12 +182,17 @@ Nd3_7 pd ng3 vss vss nmos_lvt nfin=16 l=42n
 Cx x vss {2p*cspread}
 
 * replica amplifier: PMOS pair, out against x; its output current trims ngate
-Nat0 tail pgu vdd vdd pmos_lvt nfin=2 l=42n  $ tail one unit (0.78 uA), off with en
+* tail of four UP units (3.1 uA at tt), off with en: one unit carried 0.22 uA at ss -40 C and
+* the trim lost the steering node
+Nat0_0 tail pgu vdd vdd pmos_lvt nfin=2 l=42n  $ units, so their offsets average
+Nat0_1 tail pgu vdd vdd pmos_lvt nfin=2 l=42n
+Nat0_2 tail pgu vdd vdd pmos_lvt nfin=2 l=42n
+Nat0_3 tail pgu vdd vdd pmos_lvt nfin=2 l=42n
 Naia  ada x   tail vdd pmos_slvt nfin=4 l=42n  $ slvt pair: input range down to 0.3 vdd
 Naib  ngate out tail vdd pmos_slvt nfin=4 l=42n
 Nala  ada ada vss vss nmos_lvt nfin=2 l=42n  $ mirror at the DN unit's gate voltage
 Nalb  ngate ada vss vss nmos_lvt nfin=2 l=42n
-Rtrim ngate nbias {20k*rspread}  $ +-0.78 uA x (20k + bias diode) bounds the trim to about +-20 mV
+Rtrim ngate nbias {60k*rspread}  $ 60k: about 25 mV of reach on the DN gate at ss -40 C, where 20k gave 4 mV
 Cng ngate vss {2.5p*cspread}  $ holds the DN gate through a strike; dominant pole of the trim loop
 
 * wire load
