@@ -70,6 +70,7 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | landing_margin (project) | at least 0 mV | 59.0 / 9.5 / 113.5 mV | model bench | model from the schematic's tables |
 | transistor_error (project) | at most 100 ps | 36.5 / 45.0 / 25.9 ps | loop bench, transistor run | schematic |
 | transistor_drift (project) | at most 2 ps | 0.43 / 0.72 / 1.15 ps | loop bench, transistor run, first 3 cycles | schematic |
+| loop_margin (project, tt) | at least 50 deg | 62.41 deg at N = 16 (bandwidth 14.32 MHz) | loopgain bench (`signoff sim signoff/wettwinring.toml loopgain --corner tt_0v70_25C` on commit b99d7ae) | model from the schematic's measurements |
 | pfd_strike (project) | at most 150 ps | missed: 656.7 / 650.2 / 811.9 ps | tt: the model bench with the strike step inside (commit 26ed87b); ss, ff: the strike step alone on the run of commit a30506a's parameter files; not in the sign-off run (see Strikes) | model from the schematic's added charge, pending |
 | pump_node_strike (project) | at most 150 ps | 53.28 / 58.54 / 34.03 ps | model bench, pump deck (`signoff sim ... model` at each corner on commit a4ce305) | model from the schematic's added charge |
 | bias_strike (project) | at most 150 ps | 2.92 / 3.86 / 1.51 ps | as pump_node_strike | model from the schematic's added charge |
@@ -263,6 +264,7 @@ transistor instance draws its own threshold offset (`wtr/mismatch.py`, 15 mV sig
 | strike (`benches/strike.py`) | vco, outbuf and divider with both filters at the lock point: ring node classes at ten instants, the twenty listed divider nodes at five | strike_edges, strike_recovery |
 | outbuf_strike (`benches/outbuf_strike.py`) | the outbuf alone between ring-sized drivers and the reference pad: the worst node polarity of each of nine classes at ten instants of the clock that it serves | outbuf_strike, outbuf_strike_edges, outbuf_strike_tap |
 | loop (`benches/loop.py`) | the macro running free to fit the settling run's ring, a settling run, ten reference cycles with every block on transistors, and the model against the settling run | lock rows, power, model_agreement, transistor_error, transistor_drift, reference_spur |
+| loopgain (`benches/loopgain.py`, tt only) | window and preset levels, every code at the preset level, a slow control sweep of the N = 16 lock band, the ring's gate load on a control and the pump at that band's code, with the filter read from the netlist; then the model's linear analysis (`model/linear.py`) at that lock point | loop_margin |
 | pfdcp (`benches/pfdcp.py`) | refbuf, PFD, both pumps, both filters, r_tie and bias at held controls; the zero-charge offset for 10 seeds at mid window and the three worst again at vlo and vhi | static_phase |
 | divider (`benches/divider.py`) | the divider clocked through the outbuf's tap with one 180 ps cycle in a burst, and the first period after div_rst, at every N from 10 to 16 | divider_count |
 | bypass (`benches/bypass.py`) | vco and outbuf: bypass raised with vco_en dropped at ten phases of the ring clock, and with the ring parked | bypass_pulse, bypass_handover |
@@ -297,11 +299,13 @@ to the model bench.
 |---|---|---|
 | `tests/faults/logic_running_count.patch` | the lock detector keeps its running count after a window with an error while unlocked in band-hold | logic bench (row logic_bench) |
 | `tests/faults/twin_wrong_node.patch` | ring B's first stage takes its twin input from a0, the twin of its own output, where the design takes a2 | twin bench (row twin_start): the rings no longer run in step at any corner or temperature, skew 38 to 87 ps against 2 % of the period |
-| `tests/faults/filter_c2_ratio.patch` | the filter's C2 is C1/6 where the design takes C1/30 | the model's loop analysis of the filter as drawn with the measured tt loop (`tests/test_filter_margin.py`, run as the fault's own command): phase margin 36 deg against 50 |
+| `tests/faults/filter_c2_ratio.patch` | the filter's C2 is C1/6 where the design takes C1/30 | loopgain bench (row loop_margin): the phase margin at N = 16 at tt falls from 62.41 to 37.13 deg against 50 |
 
-The filter fault is checked by the model's linear analysis with the typical measured parameters,
-not by a rerun of the whole model bench at three corners, which would add about 75 CPU minutes
-to every run.
+The filter fault reruns the loopgain bench at tt alone, whose figure is that of the model bench's
+phase_margin at its least N (62.41 deg from both benches at tt on the pump of commit 8d89423). A
+rerun of the whole model bench at three corners would add about 75 CPU minutes to every run. The
+fault's figures come from `signoff sim signoff/wettwinring.toml loopgain --corner tt_0v70_25C` on
+commit b99d7ae, in the project and in a copy with the patch applied (2.44 and 1.80 CPU minutes).
 
 `tests/faults/reset_unreset_slips.patch` is a known case of the reset test, not a sign-off fault:
 `tests/test_reset_test.py` applies it to a copy of `rtl/`, leaving STATUS's slip count without
@@ -360,6 +364,14 @@ the strike deck (the step collapsed at tt and at ff), a 6 ps step on the osc ben
 PFD, pump-node and bias strikes (`make pfd-strike`) take 36 to 44 CPU minutes a corner on top of
 the model bench. Since commit d5877c9 every bench but the loop lowers its CPU priority at its
 start, and the oscillator deck starts at 2.5 ps at ff, where 4 ps collapsed on every run.
+
+The loopgain bench adds one job at tt to the run, 2.44 CPU minutes (154 s wall with two workers
+on a shared machine, commit b99d7ae), and the filter fault's rerun of it about 1.8 CPU minutes in
+place of a unit test. Against that, the pfdcp bench on the pump of commit 8d89423 needs 40 to 42
+ngspice runs a corner instead of 42, and 41 to 42 at the cold crossings instead of 44, since the
+seeds' zeros lie nearer the search's first offset (`doc/crossings.md`). On this shared machine its
+CPU minutes moved with the load more than with the bench (15.65 before and 11.28 and 15.63 after at
+tt), so the saving has not been timed in a clean-clone run.
 
 ## Layout and logic
 

@@ -59,7 +59,7 @@ are named here and do not exist yet unless the status says so. Each of them stan
 | DR-32 | the reset test cannot see 40 of its bits | read every register over APB after release | reset test with a copy of the RTL holding an unreset register | built (commit dfdc035; logic bench on commit 4d3706d): 61 output bits and 231 register bits read, 0 unknowns; `tests/test_reset_test.py` plants an unreset register in a copy, which reads 8 unknowns |
 | DR-33 | bandwidth judged only at the cold-lock control | loop analysis over every band and control in the window | model bench rows bandwidth_min, bandwidth_max, phase_margin over the window | not built yet (later part; pending loop_window) |
 | DR-34 | model_agreement compares the model with its own fit | compare the table model at the lock band | loop bench model_error_pct; a model test in which a 1.5 times gain error fails | not built yet (later part; pending model_compare) |
-| DR-35 | the filter fault moves a stored-file test, not a row | a circuit fault that moves a model row in the run | the fault's entry names the row | not built yet (later part; pending fault_model_row) |
+| DR-35 | the filter fault moves a stored-file test, not a row | a circuit fault that moves a model row in the run | fault `fault_circuit_model` (`tests/faults/filter_c2_ratio.patch`, C2 at C1/6) with `fails = "spec:loop_margin"`: row loop_margin of the loopgain bench (`benches/loopgain.py`), the model's phase margin at N = 16 from the blocks measured at tt; `tests/test_loopgain.py` | built (commit b99d7ae): loop_margin 62.41 deg in the project and 37.13 deg with the patch, against 50 (`signoff sim ... loopgain --corner tt_0v70_25C` in each); the model bench's phase_margin at tt on the same pump reads 62.41 deg too |
 | DR-36 | one strike on the outbuf's reference select drops clk_out for 2 ns | every holder of both select flip-flops, the ring-enable latch, the gates, the mux and the gate-clock delay at three strike peaks at ss; each flip-flop clocked through a buffer of its own | outbuf strike bench (`benches/outbuf_strike.py`, rows outbuf_strike, outbuf_strike_edges, outbuf_strike_tap) at every corner in the sign-off run; `tests/test_outbuf_strike.py` | see the README's Strikes section for the run's figures; the outbuf before the mend lost 70 clk_out edges at tt on the same bench |
 | DR-37 | a second PFD node sets the reference flip-flop again; each pair struck at one instant | followers and the clear's holder at three strike peaks (three attempts, none better than the design as drawn) | PFD strikes at four instants a pair (row pfd_strike), `make pfd-strike` at one corner, not in the sign-off run for its CPU; pfdcp bench (static_phase) in the run | pfd_strike missed at tt, ss and ff (pending, with its three attempts); static_phase met |
 | DR-38 | the divider's static decodes held by 1-fin devices, one decode driving both halves of a split gate | decodes of N as split pairs held by three strike peaks (commit 14feedb); a second n copy, with a twin NMOS on it, for each decode that a next-state NMOS takes (commit 95be4ee) | strike bench (row strike_edges) at every corner in the sign-off run; `tests/test_divider.py` checks that each decode copy, the second n copies too, drives one kind of gate | strike_edges met at tt, ss and ff since the o3p holder (commit f87ba88, `signoff sim ... strike` at each corner); the partial sweep at tt on commit 95be4ee finds six flip-flop pairs that miscount and are not yet in the list (pending divider_sweep) |
