@@ -12,8 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import compare, params as parameters  # noqa: E402
-from model.phase import run_cycles  # noqa: E402
-from wtr import decks, measure, spice, stepbound  # noqa: E402
+from model.oscillator import Oscillator  # noqa: E402
+from wtr import decks, measure, osctable, spice, stepbound  # noqa: E402
 from wtr.icptab import icp_for  # noqa: E402
 from wtr.lockpoint import find_band, find_control  # noqa: E402
 
@@ -23,10 +23,15 @@ T_REF = 1 / F_REF
 SETTLE_CYCLES = 70
 SETTLE_ERROR = 100e-12
 TRANSISTOR_CYCLES = 10
-DRIFT_CYCLES = 3
 STEP_CYCLE = 5
 STEP_ERROR = 30e-12
 FIT_DV = 0.01
+
+# The ring runs fast for about 5 ns after vco_en (at ss its first divider period 0.26 % above
+# the later ones), so the fit leaves that period out and matches the ring that the transistor run
+# sees in the cycles where its drift is judged.
+STARTUP_PERIODS = 1
+FIT_PERIODS = 2
 GAIN_WINDOW = (0.75e-9, 3.5e-9)
 # The run starts in lock, where the transistor loop's balance point sits up to 8 ps from the
 # settling run's lock offset (ss), so a sign is judged only more than half the step away from it.
@@ -243,25 +248,35 @@ def free_run(corner, netlist, folder, name, band, icp, v, steps, stop, nodeset=(
     return measure.crossings(t, w["div_tap"], corner.vdd / 2), divider[divider > 1.03e-9]
 
 
-def ring_fit(corner, netlist, folder, band, icp, v0, steps, nodeset=()):
-    """Ring in the macro: frequency at v0 over the drift cycles, and the gain from a second run.
+def fit_frequency(divider):
+    """Ring frequency over FIT_PERIODS divider periods after the STARTUP_PERIODS ones."""
+    last = STARTUP_PERIODS + FIT_PERIODS
+    edges = np.asarray(divider, dtype=float)
+    if edges.ndim != 1 or edges.size < last + 1 or not np.all(np.isfinite(edges[:last + 1])):
+        raise spice.SimulationError(f"free run: {edges.size} divider edges, {last + 1} needed")
+    periods = np.diff(edges[:last + 1])
+    if not np.all(periods > 0):
+        raise spice.SimulationError("free run: divider edges out of order")
+    return FIT_PERIODS * N / (edges[last] - edges[STARTUP_PERIODS])
 
-    The frequency is N ring cycles a divider period over the first DRIFT_CYCLES periods, the
-    cycles in which the transistor run's drift is judged. The gain compares both runs' ring
-    edges over one early window, so the start-up of the ring cancels. The two runs share no
-    state, so they run side by side.
+
+def ring_fit(corner, netlist, folder, band, icp, v0, steps, nodeset=()):
+    """Ring in the macro: frequency at v0 after its start-up, and the gain from a second run.
+
+    The gain compares both runs' ring edges over one early window, so the start-up of the ring
+    cancels. The two runs share no state, so they run side by side.
     """
     started = clock.time()
     v1 = v0 + FIT_DV
-    runs = (("free0", v0, 1.03e-9 + (DRIFT_CYCLES + 0.5) * T_REF), ("free1", v1, GAIN_WINDOW[1] + 0.1e-9))
+    stop = 1.03e-9 + (STARTUP_PERIODS + FIT_PERIODS + 0.5) * T_REF
+    runs = (("free0", v0, stop), ("free1", v1, GAIN_WINDOW[1] + 0.1e-9))
     with ThreadPoolExecutor(len(runs)) as pool:
         (taps, divider), (taps1, _) = pool.map(
             lambda run: free_run(corner, netlist, folder, run[0], band, icp, run[1], steps, run[2], nodeset), runs)
-    if len(divider) < DRIFT_CYCLES + 1:
-        raise spice.SimulationError(f"free run: {len(divider)} divider edges by {runs[0][2] * 1e9:.2f} ns, "
-                                    f"{DRIFT_CYCLES + 1} needed (the first is due within T_REF / 2 of div_rst)")
-    f0 = DRIFT_CYCLES * N / (divider[DRIFT_CYCLES] - divider[0])
-    say(f"free run at {v0:.4f} V: {f0 / 1e9:.5f} GHz, first divider edge {divider[0] * 1e9:.4f} ns")
+    f0 = fit_frequency(divider)
+    say("free run periods (GHz): " + " ".join(f"{N / p / 1e9:.5f}" for p in np.diff(divider)))
+    say(f"free run at {v0:.4f} V: {f0 / 1e9:.5f} GHz after {STARTUP_PERIODS} start-up period, "
+        f"first divider edge {divider[0] * 1e9:.4f} ns")
 
     early = [measure.frequency(e[(e >= GAIN_WINDOW[0]) & (e <= GAIN_WINDOW[1])]) for e in (taps, taps1)]
     k = (early[1] - early[0]) / (v1 - v0)
@@ -346,6 +361,34 @@ def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step, osdi
         ".endc", ".end", ""])
 
 
+def stored_charge(netlist, corner, loads, w):
+    """Charge held on both filters and the ring gate loads (C), from the node voltages."""
+    _, c1, c2 = decks.filter_values(netlist)
+    c1, c2 = c1 * corner.cspread, c2 * corner.cspread
+    return c1 * (w["c1node_a"] + w["c1node_b"]) + (c2 + loads[0]) * w["vctrl_a"] + (c2 + loads[1]) * w["vctrl_b"]
+
+
+def detector_slope(errors, charges, lock_offset, reach=STEP_ERROR):
+    """Net pump charge per second of phase error (A), by a line through the cycles within reach of the lock offset.
+
+    This is the gain that the loop sees. The detector's on-time difference moves by more than the
+    phase error near lock (1.3 times at ss), so it is larger than the DC pump current.
+    """
+    e = np.asarray(errors, dtype=float)
+    q = np.asarray(charges, dtype=float)
+    if e.ndim != 1 or e.shape != q.shape or not np.all(np.isfinite(e) & np.isfinite(q)):
+        raise spice.SimulationError("detector slope: phase errors and charges must be finite and alike in length")
+    near = np.abs(e - lock_offset) <= reach
+    span = float(np.ptp(e[near])) if near.any() else 0.0
+    if np.count_nonzero(near) < 5 or span < reach / 2:
+        raise spice.SimulationError(f"detector slope: {np.count_nonzero(near)} cycles near lock spanning "
+                                    f"{span * 1e12:.1f} ps, at least 5 spanning {reach / 2 * 1e12:.0f} ps needed")
+    slope = float(np.polyfit(e[near], q[near], 1)[0])
+    if not slope > 0:
+        raise spice.SimulationError(f"detector slope {slope:.4g} A: the pumps do not correct the error")
+    return slope
+
+
 def settle(corner, netlist, folder, band, icp, ring, loads, r_tie):
     started = clock.time()
     osdi = stepbound.compile_model(folder)
@@ -376,13 +419,20 @@ def settle(corner, netlist, folder, band, icp, ring, loads, r_tie):
     source = SETTLE_FIRST_REF + np.round((refs - SETTLE_FIRST_REF) / T_REF) * T_REF
     ref_delay = float(np.median(refs - source))
 
+    # Net pump charge of each cycle, between the quiet mid-cycle instants
+    bounds = np.concatenate([refs - T_REF / 2, [refs[-1] + T_REF / 2]])
+    bounds = bounds[bounds <= t[-1]]
+    charges = np.diff(np.interp(bounds, t, stored_charge(netlist, corner, loads, w)))
+
     # Lock: offset, on-times and levels over the last ten cycles
     late = refs[-10]
     on_up = measure.pulse_widths(t, w["up_bp"], level, high=False)
     on_dn = measure.pulse_widths(t, w["dn_n"], level, high=True)
+    lock_offset = float(np.mean(errors[-10:]))
     return {
         "errors": errors, "refs": refs, "states": states, "ref_delay": ref_delay,
-        "lock_offset": float(np.mean(errors[-10:])),
+        "lock_offset": lock_offset,
+        "detector_slope": detector_slope(errors[:charges.size], charges, lock_offset),
         "c1": (float(np.interp(refs[-1], t, w["c1node_a"])), float(np.interp(refs[-1], t, w["c1node_b"]))),
         "controls": (float(w["vctrl_a"][-1]), float(w["vctrl_b"][-1])),
         "on_up": float(np.mean(on_up[1][on_up[0] > late])), "on_dn": float(np.mean(on_dn[1][on_dn[0] > late])),
@@ -429,22 +479,55 @@ def preset_resistance(corner, folder):
     return found["preset_ohm"]
 
 
-def loop_parameters(corner, netlist, band, icp, ring, loads, r_tie, record, pump, preset_ohm):
-    """The model's parameter set for this loop: the settling run's ring and the bench's measurements."""
+def table_sweep(corner, folder, band, anchor):
+    """The lock band's slow control sweep on the vco and buffer at the corner, as the model bench runs it."""
+    started = clock.time()
+    result = osctable.sweep(corner, folder, band, corner.temp, anchor, split=False, single=True)
+    say(f"oscillator table sweep of band {band}: {clock.time() - started:.0f} s")
+    return result
+
+
+def table_oscillator(vdd, band, table, v0, f_macro, preset_v, loads):
+    """The model's oscillator section: the lock band's table, moved to the macro's frequency at v0.
+
+    The table's shape and gain are kept. Returns the section and the table's own frequency at v0.
+    """
+    grid = osctable.grid(vdd)
+    row = np.asarray(table["up"], dtype=float)
+    if row.shape != (len(grid),) or not np.all(np.isfinite(row) & (row > 0)):
+        raise spice.SimulationError(f"the table sweep gave {row.size} frequencies for its {len(grid)} grid points")
+    if not np.isfinite(f_macro) or f_macro <= 0:
+        raise spice.SimulationError(f"the macro's free-running frequency {f_macro!r} is not a frequency")
+
+    def section(shift):
+        rows = [[list(row + shift) if code == band else None for code in range(16)] for _ in parameters.TEMPS_C]
+        at_preset = float(np.interp(preset_v, grid, row + shift))
+        return {"temps_c": list(parameters.TEMPS_C), "v_grid": grid, "f_hz": rows, "f_split_hz": {},
+                "share_a": float(table["share_a"]), "f_mid_hz": [[at_preset] * 16 for _ in parameters.TEMPS_C],
+                "c_ctrl_f": float(np.mean(loads))}
+
+    # Read the table at v0 through the model's own curve
+    plain = Oscillator({"osc": section(0.0), "window": {"preset_v": preset_v}})
+    f_table = float(plain.f(v0, v0, band, band, parameters.TEMPS_C[1]))
+    return section(f_macro - f_table), f_table
+
+
+def loop_parameters(corner, netlist, icp, osc, record, pump, preset_ohm, r_tie):
+    """The model's parameter set for this loop: the table oscillator and the bench's measurements.
+
+    The pumps' DC currents are scaled together to the detector's slope, so that the model's
+    charge per ps of error near lock is the loop's.
+    """
     vdd = corner.vdd
     r1, c1, c2 = decks.filter_values(netlist)
-    i_up, i_dn = pump
-    v0, f0, k = ring["v0"], ring["f0"], ring["ka"] + ring["kb"]
+    scale = record["detector_slope"] / (pump[0] + pump[1])
+    i_up, i_dn = pump[0] * scale, pump[1] * scale
     levels = record["levels"]
-
-    # One band: the settling run's line at every temperature, every other code unmeasured
-    grid = [0.2 * vdd, 0.5 * vdd, 0.8 * vdd]
-    line = [f0 + k * (v - v0) for v in grid]
-    rows = [[line if code == band else None for code in range(16)] for _ in parameters.TEMPS_C]
-    mid = [[f0 + k * (levels["vpre"] - v0)] * 16 for _ in parameters.TEMPS_C]
     return parameters.check({
-        "generator": f"benches/loop.py at {corner.name} (schematic; oscillator: the settling run's "
-                     "behavioural ring, fitted to the macro, for its band only)",
+        "generator": f"benches/loop.py at {corner.name} (schematic; oscillator: the lock band's slow control "
+                     "sweep on the vco and buffer at the corner's temperature, moved to the macro's free-running "
+                     "frequency, at every temperature, for its band only; pumps: DC currents scaled to the "
+                     "settling run's charge per ps of error near lock)",
         "corner": corner.name, "process": corner.process, "vdd": vdd, "temp_c": corner.temp,
         "rspread": corner.rspread, "cspread": corner.cspread, "f_ref_hz": F_REF,
         "pfd": {"on_up_s": record["on_up"], "on_dn_s": record["on_dn"],
@@ -456,8 +539,7 @@ def loop_parameters(corner, netlist, band, icp, ring, loads, r_tie, record, pump
                    "r_tie_ohm": r_tie * corner.rspread},
         "window": {"vlo_v": levels["vlo_ref"], "vhi_v": levels["vhi_ref"], "preset_v": levels["vpre"],
                    "preset_ohm": preset_ohm, "comparator_offset_v": COMPARATOR_OFFSET},
-        "osc": {"temps_c": list(parameters.TEMPS_C), "v_grid": grid, "f_hz": rows, "f_split_hz": {},
-                "share_a": ring["ka"] / k, "f_mid_hz": mid, "c_ctrl_f": float(np.mean(loads))},
+        "osc": osc,
     })
 
 
@@ -476,6 +558,7 @@ def transistor_edges(first_div, record):
 
 
 def transistors(corner, netlist, folder, band, icp, record, fit, ring, params, steps, nodeset=()):
+    """Ten reference cycles with every block on transistors, a reference step, and the model beside them."""
     level = corner.vdd / 2
     c1 = record["c1"]
     first_div = first_edge_at(fit, float(np.mean(c1)))
@@ -527,19 +610,19 @@ def transistors(corner, netlist, folder, band, icp, record, fit, ring, params, s
     spur = measure.spur_dbc(t, weighted, t0, t1, F_REF, ring["ka"] + ring["kb"])
 
     # Model from the state at the step
-    k = STEP_CYCLE
-    state = {name: float(np.interp(paired[k], t, w[name])) for name in ("vctrl_a", "vctrl_b", "c1node_a", "c1node_b")}
-    oscillator = compare.LinearOscillator(ring["f0"], ring["v0"], ring["ka"], ring["kb"])
-    model = run_cycles(params, len(errors) - k, N, band, band, icp, (state["vctrl_a"], state["vctrl_b"]),
-                       (state["c1node_a"], state["c1node_b"]), errors[k], oscillator=oscillator)["error_s"]
-    if not np.all(np.isfinite(model)):
-        raise spice.SimulationError("the model lost a divider edge beside the transistor run")
+    states = [np.interp(paired, t, w[name]) for name in ("vctrl_a", "vctrl_b", "c1node_a", "c1node_b")]
+    arguments = (params, errors, STEP_CYCLE, *states, N, band, band, icp)
+    try:
+        model = compare.step_run(*arguments)["error_s"]
+        step_pct = compare.step_error_pct(arguments[0], errors, STEP_CYCLE, STEP_ERROR, *arguments[3:])
+    except ValueError as error:
+        raise spice.SimulationError(f"the model beside the transistor run: {error}") from None
     say("model from the step (ps): " + " ".join(f"{e * 1e12:.1f}" for e in model))
 
     return {"errors": errors, "charge": charge, "counts": counts, "model": model, "seconds": seconds,
             "count_errors": measure.count_errors(counts, N), "sign_errors": signs, "cycles_judged": seen,
-            "transistor_error": measure.largest(errors), "transistor_drift": measure.drift(errors, DRIFT_CYCLES),
-            "model_diff": float(np.max(np.abs(model - errors[k:]))),
+            "transistor_error": measure.largest(errors), "transistor_drift": measure.drift(errors, STEP_CYCLE),
+            "model_diff": float(np.max(np.abs(model - errors[STEP_CYCLE:]))), "step_pct": step_pct,
             "power_mw": power * 1e3, "ref_spur_dbc": spur}
 
 
@@ -578,31 +661,47 @@ def main():
     print(f"kvco_a_ghz_per_v = {ring['ka'] / 1e9:.4f}")
     print(f"kvco_b_ghz_per_v = {ring['kb'] / 1e9:.4f}")
 
-    # Settling run
+    # Settling run, with the lock band's table sweep beside it
     r_tie = tie_resistance(netlist)
-    record = settle(corner, netlist, folder, band, icp, ring, loads, r_tie)
+    with ThreadPoolExecutor(1) as pool:
+        table = pool.submit(table_sweep, corner, folder / "table", band, (v0, f_osc))
+        record = settle(corner, netlist, folder, band, icp, ring, loads, r_tie)
+        table = table.result()
     largest, wander = measure.lock_figures(record["errors"], last=20)
     print(f"lock_error_ps = {largest * 1e12:.2f}")
     print(f"lock_wander_ps = {wander * 1e12:.2f}")
     print(f"lock_offset_ps = {record['lock_offset'] * 1e12:.2f}")
     print(f"vctrl_diff_mv = {abs(record['controls'][0] - record['controls'][1]) * 1e3:.3f}")
 
+    # Table oscillator at the macro's frequency
+    osc, f_table = table_oscillator(corner.vdd, band, table, v0, ring["f0"], record["levels"]["vpre"], loads)
+    gain = sum(Oscillator({"osc": osc, "window": {"preset_v": record["levels"]["vpre"]}})
+               .kvco(v0, v0, band, band, corner.temp))
+    print(f"table_f_ghz = {f_table / 1e9:.5f}")
+    print(f"table_offset_pct = {100 * (ring['f0'] / f_table - 1):.3f}")
+    print(f"kvco_table_ghz_per_v = {gain / 1e9:.4f}")
+    print(f"table_share_a = {osc['share_a']:.4f}")
+
     # Model against the settling run
     with ThreadPoolExecutor(2) as pool:
         pump = pool.submit(pump_currents, corner, folder / "pump", icp, float(np.mean(record["c1"])))
         preset_ohm = preset_resistance(corner, folder / "preset")
         pump = pump.result()
-    params = loop_parameters(corner, netlist, band, icp, ring, loads, r_tie, record, pump, preset_ohm)
+    params = loop_parameters(corner, netlist, icp, osc, record, pump, preset_ohm, r_tie)
     (folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    oscillator = compare.LinearOscillator(ring["f0"], ring["v0"], ring["ka"], ring["kb"])
     states = record["states"]
     arguments = (params, record["errors"], states["vctrl_a"], states["vctrl_b"], states["c1node_a"],
                  states["c1node_b"], N, band, band, icp)
-    agreement = compare.model_error_pct(*arguments, oscillator=oscillator)
-    predicted = compare.model_run(*arguments, oscillator=oscillator)["error_s"]
+    try:
+        settle_pct = compare.settle_error_pct(*arguments)
+        predicted = compare.model_run(*arguments)["error_s"]
+    except ValueError as error:
+        raise spice.SimulationError(f"the model against the settling run: {error}") from None
     print(f"pump_up_ua = {pump[0] * 1e6:.3f}")
     print(f"pump_dn_ua = {pump[1] * 1e6:.3f}")
-    print(f"model_error_pct = {agreement:.2f}")
+    print(f"detector_slope_ua = {record['detector_slope'] * 1e6:.3f}")
+    print(f"detector_gain = {record['detector_slope'] / (pump[0] + pump[1]):.4f}")
+    print(f"model_settle_pct = {settle_pct:.2f}")
 
     # Whole loop on transistors
     # The run starts from the settling run's C1 voltages, lock offset and reference delay, so the
@@ -611,6 +710,8 @@ def main():
     print(f"transistor_error_ps = {figures['transistor_error'] * 1e12:.2f}")
     print(f"transistor_drift_ps = {figures['transistor_drift'] * 1e12:.3f}")
     print(f"transistor_model_diff_ps = {figures['model_diff'] * 1e12:.2f}")
+    print(f"model_step_pct = {figures['step_pct']:.2f}")
+    print(f"model_error_pct = {compare.model_error_pct(settle_pct, figures['step_pct']):.2f}")
     for name in ("count_errors", "sign_errors", "cycles_judged"):
         print(f"{name} = {figures[name]}")
     print(f"power_mw = {figures['power_mw']:.3f}")

@@ -30,17 +30,33 @@ T = loop.T_REF
 
 def test_drift_of_a_known_ramp_in_both_directions():
     rising = 20e-12 + 1.5e-12 * np.arange(10)
-    assert measure.drift(rising, 3) == pytest.approx(1.5e-12, rel=1e-9)
-    assert measure.drift(rising[::-1], 3) == pytest.approx(1.5e-12, rel=1e-9)
+    assert measure.drift(rising, 5) == pytest.approx(1.5e-12, rel=1e-9)
+    assert measure.drift(rising[::-1], 5) == pytest.approx(1.5e-12, rel=1e-9)
+    assert measure.drift(2 * rising, 5) == pytest.approx(3e-12, rel=1e-9)
 
 
-def test_drift_reads_only_the_first_cycles():
-    errors = np.array([10, 13, 16, 19, 80, -40], dtype=float) * 1e-12
-    assert measure.drift(errors, 3) == pytest.approx(3e-12, rel=1e-9)
+def test_drift_takes_a_line_through_every_cycle_before_the_step():
+    errors = np.array([10, 13, 16, 19, 22, 80, -40], dtype=float) * 1e-12
+    assert measure.drift(errors, loop.STEP_CYCLE) == pytest.approx(3e-12, rel=1e-9)
 
 
-@pytest.mark.parametrize("errors, cycles", [([1e-12, 2e-12, 3e-12], 3), ([1e-12, np.nan, 0, 0], 3),
-                                            ([], 1), ([1e-12, 2e-12], 0), (None, 1)])
+def test_drift_sees_a_dip_and_climb():
+    # Cycles 1 to 4 of a run whose ring ran below the fit, and the same with the cycle before them,
+    # where the end points of the first three cycles read 1.25 ps
+    climb = np.array([-35.7, -22.1, -7.1, 7.2]) * 1e-12
+    assert measure.drift(climb, 4) == pytest.approx(14.37e-12, rel=1e-3)
+    dip = np.array([-10.84, -35.7, -22.1, -7.1, 7.2, 49.8]) * 1e-12
+    assert abs(dip[3] - dip[0]) / 3 < 2e-12
+    assert measure.drift(dip, loop.STEP_CYCLE) == pytest.approx(6.468e-12, rel=1e-3)
+
+
+def test_drift_of_a_flat_run_is_zero():
+    assert measure.drift(np.full(5, 12e-12), 5) == pytest.approx(0, abs=1e-18)
+
+
+@pytest.mark.parametrize("errors, cycles", [([1e-12, 2e-12, 3e-12], 5), ([1e-12, np.nan, 0, 0, 0], 5),
+                                            ([1e-12, 2e-12], 2), ([], 3), ([1e-12] * 5, 2.0),
+                                            ([[1e-12] * 5], 5), ("garbled", 3), (None, 3)])
 def test_drift_rejects_short_or_garbled_input(errors, cycles):
     with pytest.raises(ValueError):
         measure.drift(errors, cycles)
@@ -247,34 +263,65 @@ def test_tie_resistance_is_read_from_the_macro():
 
 # Model parameters
 
+VDD = 0.7
+GRID = np.array(loop.osctable.grid(VDD))
+V0 = 0.3266
+
+
+def table(slope=6e9, share=0.48):
+    """A swept band whose curve is a line through 4 GHz at V0."""
+    return {"up": list(4.0e9 + slope * (GRID - V0)), "share_a": share}
+
+
+def test_table_oscillator_moves_the_curve_to_the_macro_and_keeps_its_gain():
+    osc, f_table = loop.table_oscillator(VDD, 2, table(), V0, 4.008e9, 0.35, (17e-15, 18e-15))
+    assert f_table == pytest.approx(4.0e9, rel=1e-9)
+    params = {"osc": osc, "window": {"preset_v": 0.35}}
+    ring = loop.Oscillator(params)
+    for temp in (-40.0, 25.0, 125.0):
+        assert float(ring.f(V0, V0, 2, 2, temp)) == pytest.approx(4.008e9, rel=1e-9)
+        assert sum(ring.kvco(0.33, 0.33, 2, 2, temp)) == pytest.approx(6e9, rel=1e-6)
+    for rows in osc["f_hz"]:
+        assert [code for code, row in enumerate(rows) if row is not None] == [2]
+    assert osc["share_a"] == pytest.approx(0.48)
+    assert osc["c_ctrl_f"] == pytest.approx(17.5e-15)
+    assert osc["f_mid_hz"][1][0] == pytest.approx(4.008e9 + 6e9 * (0.35 - V0), rel=1e-9)
+
+
+def test_table_oscillator_moves_the_curve_down_as_well():
+    osc, f_table = loop.table_oscillator(VDD, 0, table(slope=3e9), V0, 3.99e9, 0.35, (2e-14, 2e-14))
+    ring = loop.Oscillator({"osc": osc, "window": {"preset_v": 0.35}})
+    assert float(ring.f(V0, V0, 0, 0, 25.0)) == pytest.approx(3.99e9, rel=1e-9)
+    assert sum(ring.kvco(V0, V0, 0, 0, 25.0)) == pytest.approx(3e9, rel=1e-6)
+
+
+@pytest.mark.parametrize("swept, f_macro", [({"up": [4e9] * 5, "share_a": 0.5}, 4e9),
+                                             ({"up": [float("nan")] * GRID.size, "share_a": 0.5}, 4e9),
+                                             (table(), float("nan")), (table(), -4e9)])
+def test_table_oscillator_refuses_a_bad_measurement(swept, f_macro):
+    with pytest.raises(spice.SimulationError):
+        loop.table_oscillator(VDD, 2, swept, V0, f_macro, 0.35, (2e-14, 2e-14))
+
+
 def parameters(icp=3, pump=(25e-6, 24e-6)):
     corner = spice.Corner.named("tt_0v70_25C")
-    ring = {"v0": 0.3266, "f0": 3.994e9, "ka": 3.1e9, "kb": 3.1e9}
-    record = {"on_up": 95e-12, "on_dn": 80e-12, "lock_offset": 12e-12,
+    osc, _ = loop.table_oscillator(corner.vdd, 2, table(), V0, 3.994e9, 0.35, (17e-15, 18e-15))
+    record = {"on_up": 95e-12, "on_dn": 80e-12, "lock_offset": 12e-12, "detector_slope": 66e-6,
               "levels": {"vpre": 0.35, "vhi_ref": 0.455, "vlo_ref": 0.245}}
     netlist = ".subckt filter out c1node vdd vss r1=4.7k c1=30p c2=1p\n.ends"
-    return loop.loop_parameters(corner, netlist, 2, icp, ring, (17e-15, 18e-15), 10e3, record, pump, 900.0)
+    return loop.loop_parameters(corner, netlist, icp, osc, record, pump, 900.0, 10e3)
 
 
 def test_parameters_pass_the_model_checks_and_keep_the_measurements():
     params = check(json.loads(json.dumps(parameters())))
-    assert params["pump"]["i_up_a"][3] == pytest.approx(25e-6)
-    assert params["pump"]["i_dn_a"][3] == pytest.approx(24e-6)
-    assert params["pump"]["i_up_a"][7] == pytest.approx(50e-6)
+    assert params["pump"]["i_up_a"][3] == pytest.approx(33.67e-6, rel=1e-3)
+    assert params["pump"]["i_dn_a"][3] == pytest.approx(32.33e-6, rel=1e-3)
+    assert params["pump"]["i_up_a"][7] == pytest.approx(2 * 33.67e-6, rel=1e-3)
     assert params["pump"]["measured_codes"] == [3]
     assert params["pfd"]["lock_offset_s"] == pytest.approx(12e-12)
-    assert params["osc"]["c_ctrl_f"] == pytest.approx(17.5e-15)
-    assert params["osc"]["share_a"] == pytest.approx(0.5)
-
-
-def test_parameters_hold_the_settling_ring_for_its_band_only():
-    params = parameters()
-    grid = params["osc"]["v_grid"]
-    for rows in params["osc"]["f_hz"]:
-        assert [code for code, row in enumerate(rows) if row is not None] == [2]
-        line = np.interp(0.3266, grid, rows[2])
-        assert line == pytest.approx(3.994e9, rel=1e-9)
-        assert (rows[2][-1] - rows[2][0]) / (grid[-1] - grid[0]) == pytest.approx(6.2e9, rel=1e-9)
+    assert params["filter"]["r_tie_ohm"] == pytest.approx(10e3)
+    assert params["window"]["preset_ohm"] == pytest.approx(900.0)
+    assert params["osc"]["share_a"] == pytest.approx(0.48)
 
 
 def test_parameters_refuse_a_bad_measurement():
@@ -282,6 +329,23 @@ def test_parameters_refuse_a_bad_measurement():
         parameters(pump=(25e-6, float("nan")))
     with pytest.raises(ValueError):
         parameters(pump=(-25e-6, 24e-6))
+
+
+# Ring fit after the start-up
+
+def test_fit_leaves_out_the_start_up_period():
+    # The first period runs 0.26 % fast, as at ss; the later ones at 3.992 GHz
+    periods = loop.N / 3.992e9 * np.array([1 / 1.0026, 1, 1, 1, 1])
+    edges = 1.6564e-9 + np.concatenate([[0], np.cumsum(periods)])
+    assert loop.fit_frequency(edges) == pytest.approx(3.992e9, rel=1e-9)
+    assert loop.fit_frequency(edges[:loop.STARTUP_PERIODS + loop.FIT_PERIODS + 1]) == pytest.approx(3.992e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 5e-9, 9e-9], [1e-9, 5e-9, np.nan, 13e-9], [1e-9, 5e-9, 4e-9, 13e-9], []])
+def test_fit_refuses_too_few_or_garbled_edges(edges):
+    with pytest.raises(spice.SimulationError):
+        loop.fit_frequency(edges)
+
 
 
 # Lock plot input
@@ -316,3 +380,40 @@ def test_plot_input_garbled_fails(tmp_path, changes):
 def test_plot_input_missing_fails(tmp_path):
     with pytest.raises(SystemExit):
         plot_lock.load(tmp_path)
+
+
+# Detector slope from the settling run
+
+def settling_cycles(slope=88e-6, offset=5e-12):
+    errors = offset + 100e-12 * 0.75 ** np.arange(40)
+    charges = slope * (errors - offset) + 0.02e-15 * np.sin(np.arange(40))
+    return errors, charges
+
+
+@pytest.mark.parametrize("slope", [44e-6, 88e-6])
+def test_detector_slope_of_a_known_line(slope):
+    errors, charges = settling_cycles(slope)
+    assert loop.detector_slope(errors, charges, 5e-12) == pytest.approx(slope, rel=0.01)
+
+
+def test_detector_slope_reads_only_the_cycles_near_lock():
+    errors, charges = settling_cycles()
+    # far from lock the charge per ps falls, as the pulses' widths stop following the error
+    far = errors - 5e-12 > loop.STEP_ERROR
+    charges = np.where(far, charges * 0.5, charges)
+    assert loop.detector_slope(errors, charges, 5e-12) == pytest.approx(88e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("change", [
+    lambda e, q: (e, -q), lambda e, q: (e[:-1], q), lambda e, q: (np.where(np.arange(e.size) == 9, np.nan, e), q),
+    lambda e, q: (np.full(e.size, 5e-12), q), lambda e, q: (e[:3], q[:3]),
+])
+def test_detector_slope_refuses_garbled_or_flat_runs(change):
+    with pytest.raises(spice.SimulationError):
+        loop.detector_slope(*change(*settling_cycles()), 5e-12)
+
+
+def test_model_pumps_follow_the_detector_slope():
+    params = parameters(pump=(25e-6, 24e-6))
+    assert params["pump"]["i_up_a"][3] + params["pump"]["i_dn_a"][3] == pytest.approx(66e-6)
+    assert params["pump"]["i_up_a"][3] / params["pump"]["i_dn_a"][3] == pytest.approx(25 / 24)

@@ -183,12 +183,16 @@ def largest(errors):
 
 
 def drift(errors, cycles):
-    """Phase drift per reference cycle over the first `cycles` cycles, abs."""
-    cycles = _count(cycles, "cycles", 1)
+    """Phase drift per reference cycle, abs: the slope of a least-squares line through the first `cycles` errors.
+
+    A line through every cycle sees a dip and climb that two end points can miss.
+    """
+    cycles = _count(cycles, "cycles", 3)
     e = _array(errors, "errors")
-    if e.size < cycles + 1:
-        raise ValueError(f"{e.size} phase errors, {cycles + 1} needed")
-    return float(abs(e[cycles] - e[0]) / cycles)
+    if e.size < cycles:
+        raise ValueError(f"{e.size} phase errors, {cycles} needed")
+    x = np.arange(cycles) - (cycles - 1) / 2
+    return float(abs(np.dot(x, e[:cycles]) / np.dot(x, x)))
 
 
 def lock_figures(errors, last=20):
