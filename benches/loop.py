@@ -239,51 +239,77 @@ MACRO_NAMES = ["refp", "divp", "div_tap", "vctrl_a", "vctrl_b", "c1node_a", "c1n
 
 
 def free_run(corner, netlist, folder, name, band, icp, v, steps, stop, nodeset=()):
-    """Macro with the pumps off from the C1 voltage v: ring edges at div_tap and divider edges."""
+    """Macro with the pumps off from the C1 voltage v: ring edges at div_tap, divider edges and the controls' mean."""
     spice.run_stepped(lambda step: macro_deck(corner, netlist, band, icp, (v, v), stop, f"{name}.txt", step,
                                               pumps=False, nodeset=nodeset),
                       steps, folder, name, timeout=7200)
     t, w = spice.read_wrdata(folder / f"{name}.txt", MACRO_NAMES)
     divider = measure.crossings(t, w["divp"], corner.vdd / 2)
-    return measure.crossings(t, w["div_tap"], corner.vdd / 2), divider[divider > 1.03e-9]
+    return {"taps": measure.crossings(t, w["div_tap"], corner.vdd / 2), "divider": divider[divider > 1.03e-9],
+            "t": t, "control": (w["vctrl_a"] + w["vctrl_b"]) / 2}
 
 
-def fit_frequency(divider):
-    """Ring frequency over FIT_PERIODS divider periods after the STARTUP_PERIODS ones."""
+def mean_between(t, v, t0, t1):
+    """Time average of v over [t0, t1], interpolated ends."""
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise spice.SimulationError(f"average over {t0:.4g} .. {t1:.4g} s reaches outside the run")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate([[t0], t[inside], [t1]])
+    return float(np.trapezoid(np.interp(times, t, v), times) / (t1 - t0))
+
+
+def fit_span(divider):
+    """First and last divider edge of the fit: FIT_PERIODS periods after the STARTUP_PERIODS ones."""
     last = STARTUP_PERIODS + FIT_PERIODS
     edges = np.asarray(divider, dtype=float)
     if edges.ndim != 1 or edges.size < last + 1 or not np.all(np.isfinite(edges[:last + 1])):
         raise spice.SimulationError(f"free run: {edges.size} divider edges, {last + 1} needed")
-    periods = np.diff(edges[:last + 1])
-    if not np.all(periods > 0):
+    if not np.all(np.diff(edges[:last + 1]) > 0):
         raise spice.SimulationError("free run: divider edges out of order")
-    return FIT_PERIODS * N / (edges[last] - edges[STARTUP_PERIODS])
+    return float(edges[STARTUP_PERIODS]), float(edges[last])
+
+
+def fit_frequency(divider):
+    """Ring frequency over the fit's divider periods."""
+    first, last = fit_span(divider)
+    return FIT_PERIODS * N / (last - first)
 
 
 def ring_fit(corner, netlist, folder, band, icp, v0, steps, nodeset=()):
     """Ring in the macro: frequency at v0 after its start-up, and the gain from a second run.
 
-    The gain compares both runs' ring edges over one early window, so the start-up of the ring
-    cancels. The two runs share no state, so they run side by side.
+    Each frequency is referred to the mean control over its own window: the controls float with
+    the pumps off, and the ring's start pulls them about 0.5 mV below C1, from which they recover
+    through R1 over about 15 ns. The gain compares both runs' ring edges over one early window, so
+    the start-up of the ring cancels. The two runs share no state, so they run side by side.
     """
     started = clock.time()
-    v1 = v0 + FIT_DV
     stop = 1.03e-9 + (STARTUP_PERIODS + FIT_PERIODS + 0.5) * T_REF
-    runs = (("free0", v0, stop), ("free1", v1, GAIN_WINDOW[1] + 0.1e-9))
+    runs = (("free0", v0, stop), ("free1", v0 + FIT_DV, GAIN_WINDOW[1] + 0.1e-9))
     with ThreadPoolExecutor(len(runs)) as pool:
-        (taps, divider), (taps1, _) = pool.map(
+        free, other = pool.map(
             lambda run: free_run(corner, netlist, folder, run[0], band, icp, run[1], steps, run[2], nodeset), runs)
-    f0 = fit_frequency(divider)
+    divider = free["divider"]
     say("free run periods (GHz): " + " ".join(f"{N / p / 1e9:.5f}" for p in np.diff(divider)))
-    say(f"free run at {v0:.4f} V: {f0 / 1e9:.5f} GHz after {STARTUP_PERIODS} start-up period, "
-        f"first divider edge {divider[0] * 1e9:.4f} ns")
 
-    early = [measure.frequency(e[(e >= GAIN_WINDOW[0]) & (e <= GAIN_WINDOW[1])]) for e in (taps, taps1)]
-    k = (early[1] - early[0]) / (v1 - v0)
-    say(f"free run at {v1:.4f} V: gain {k / 1e9:.4f} GHz/V; free runs {clock.time() - started:.0f} s")
+    # Gain over the early window, from both runs' mean controls there
+    early = [measure.frequency(run["taps"][(run["taps"] >= GAIN_WINDOW[0]) & (run["taps"] <= GAIN_WINDOW[1])])
+             for run in (free, other)]
+    controls = [mean_between(run["t"], run["control"], *GAIN_WINDOW) for run in (free, other)]
+    k = (early[1] - early[0]) / (controls[1] - controls[0])
     if k <= 0:
         raise spice.SimulationError("the macro's ring does not speed up with the control")
-    return {"v0": v0, "f0": f0, "k": k, "first_edge": divider[0], "ring_start": taps[0]}
+
+    # Frequency after the start-up, moved from its mean control to v0
+    span = fit_span(divider)
+    v_fit = mean_between(free["t"], free["control"], *span)
+    f0 = fit_frequency(divider) + k * (v0 - v_fit)
+    say(f"free run at {v0:.4f} V: {f0 / 1e9:.5f} GHz after {STARTUP_PERIODS} start-up period, the controls "
+        f"{(v_fit - v0) * 1e3:.3f} mV off C1 there; first divider edge {divider[0] * 1e9:.4f} ns")
+    say(f"gain {k / 1e9:.4f} GHz/V over {(controls[1] - controls[0]) * 1e3:.3f} mV; "
+        f"free runs {clock.time() - started:.0f} s")
+    return {"v0": v0, "f0": f0, "k": k, "first_edge": divider[0], "ring_start": free["taps"][0],
+            "control_sag": v_fit - v0}
 
 
 def first_edge_at(fit, v):
@@ -658,6 +684,7 @@ def main():
     ring = {"v0": v0, "f0": fit["f0"], "ka": fit["k"] / 2, "kb": fit["k"] / 2}
     print(f"macro_f_ghz = {ring['f0'] / 1e9:.5f}")
     print(f"macro_offset_pct = {100 * (ring['f0'] / f_osc - 1):.3f}")
+    print(f"macro_control_sag_mv = {fit['control_sag'] * 1e3:.3f}")
     print(f"kvco_a_ghz_per_v = {ring['ka'] / 1e9:.4f}")
     print(f"kvco_b_ghz_per_v = {ring['kb'] / 1e9:.4f}")
 

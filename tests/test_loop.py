@@ -417,3 +417,39 @@ def test_model_pumps_follow_the_detector_slope():
     params = parameters(pump=(25e-6, 24e-6))
     assert params["pump"]["i_up_a"][3] + params["pump"]["i_dn_a"][3] == pytest.approx(66e-6)
     assert params["pump"]["i_up_a"][3] / params["pump"]["i_dn_a"][3] == pytest.approx(25 / 24)
+
+
+# Ring fit referred to the controls that the ring saw
+
+def test_mean_between_a_known_ramp_and_outside_the_run():
+    t = np.linspace(0, 10e-9, 1001)
+    v = 0.3 + 1e6 * t
+    assert loop.mean_between(t, v, 2e-9, 6e-9) == pytest.approx(0.3 + 4e-3, rel=1e-12)
+    with pytest.raises(spice.SimulationError):
+        loop.mean_between(t, v, 2e-9, 11e-9)
+    with pytest.raises(spice.SimulationError):
+        loop.mean_between(t, v, 6e-9, 2e-9)
+
+
+def fake_free_run(f_steady, k, sag):
+    """free_run for a ring at f_steady + k (control - v), whose controls sit `sag` below C1."""
+    def run(corner, netlist, folder, name, band, icp, v, steps, stop, nodeset=()):
+        t = np.linspace(0, stop, 20001)
+        control = np.full_like(t, v - sag)
+        f = f_steady + k * (v - 0.3231 - sag)
+        taps = 0.13e-9 + np.arange(1, int((stop - 0.13e-9) * f)) / f
+        divider = taps[6::loop.N]
+        return {"taps": taps, "divider": divider, "t": t, "control": control}
+    return run
+
+
+
+@pytest.mark.parametrize("sag", [0.2e-3, -0.2e-3])
+def test_ring_fit_refers_the_frequency_to_c1(monkeypatch, sag):
+    monkeypatch.setattr(loop, "free_run", fake_free_run(3.992e9, 4.6e9, sag))
+    corner = spice.Corner.named("ss_0v665_125C")
+    fit = loop.ring_fit(corner, "", Path("unused"), 0, 5, 0.3231, (2.5e-12,))
+    assert fit["k"] == pytest.approx(4.6e9, rel=1e-3)
+    assert fit["control_sag"] == pytest.approx(-sag, rel=1e-6)
+    # the ring at C1 runs k times the sag faster than the ring that the free run saw
+    assert fit["f0"] == pytest.approx(3.992e9, rel=2e-6)
