@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import linear  # noqa: E402
 from wtr import decks, loopblocks, osctable, spice  # noqa: E402
-from wtr.icptab import ICPTAB  # noqa: E402
+from wtr.icptab import ICPTAB, ICPTAB_UPPER  # noqa: E402
 
 MODEL = spice.load_bench("model")
 N = 16
@@ -21,7 +21,7 @@ def say(text):
     print(f"# {text}", flush=True)
 
 
-def loop_section(corner, preset_v, f_mid, band, sweep, c_ctrl, pump, loop_filter):
+def loop_section(corner, preset_v, f_mid, band, sweep, c_ctrl, pump, loop_filter, vmid_v):
     """The parts of a parameter file that the model's linear analysis reads, from this bench's runs.
 
     Only the corner's own temperature is measured, so its rows stand at every tabled temperature.
@@ -40,7 +40,7 @@ def loop_section(corner, preset_v, f_mid, band, sweep, c_ctrl, pump, loop_filter
     temps = list(MODEL.TEMPS)
     return {
         "temp_c": corner.temp, "f_ref_hz": MODEL.F_REF,
-        "window": {"preset_v": preset_v},
+        "window": {"preset_v": preset_v, "vmid_v": vmid_v},
         "pump": {key: pump[key] for key in ("i_up_a", "i_dn_a")},
         "filter": loop_filter,
         "osc": {"temps_c": temps, "v_grid": grid, "f_hz": [rows] * len(temps), "f_split_hz": {},
@@ -57,11 +57,12 @@ def analyse(loop, band):
     return row
 
 
-def pump_section(corner, folder, code, v_out):
-    """One pump's UP and DN at the table's code, scaled to every code as the model bench does."""
-    runs = {mode: loopblocks.pump_mode(corner, folder / f"pump_{mode}", [code], mode, v_out)
+def pump_section(corner, folder, codes, v_out):
+    """One pump's UP and DN at both columns' codes, scaled to every code as the model bench does."""
+    codes = sorted(set(codes))
+    runs = {mode: loopblocks.pump_mode(corner, folder / f"pump_{mode}", codes, mode, v_out)
             for mode in loopblocks.PUMP_PULSE}
-    return loopblocks.pump_table([code], runs["up"], runs["dn"], runs["both"])
+    return loopblocks.pump_table(codes, runs["up"], runs["dn"], runs["both"])
 
 
 def measure(corner, folder):
@@ -76,19 +77,20 @@ def measure(corner, folder):
         load = pool.submit(osctable.control_load, corner, folder / "control_load", preset)
         f_mid = mids.result()
         band = MODEL.lock_bands(f_mid, ns=(N,))[N]
-        code = ICPTAB[band]
-        say(f"N {N}: band {band} ({f_mid[band] / 1e9:.4f} GHz at the preset level), icp code {code}")
+        codes = [ICPTAB[band], ICPTAB_UPPER[band]]
+        say(f"N {N}: band {band} ({f_mid[band] / 1e9:.4f} GHz at the preset level), icp codes {codes}")
 
         # Sweep that band and measure the pump at its code
         sweep = pool.submit(osctable.sweep, corner, folder / f"sweep_{band:02d}", band, corner.temp,
                             (preset, f_mid[band]), split=False, single=True)
-        pump = pool.submit(pump_section, corner, folder, code, preset)
+        pump = pool.submit(pump_section, corner, folder, codes, preset)
         measured = {"f_mid": f_mid, "band": band, "sweep": sweep.result(), "c_ctrl": load.result(),
                     "pump": pump.result()}
 
     # Read the filter from the netlist
     macro = (spice.ROOT / "spice" / "wettwinring.sp").read_text()
     loop_filter = loopblocks.filter_section(corner, decks.netlist("wettwinring"), macro)
+    measured["vmid_v"] = level["vmid_v"]
     return preset, measured, loop_filter
 
 
@@ -102,7 +104,7 @@ def main():
     try:
         preset, measured, loop_filter = measure(corner, folder)
         loop = loop_section(corner, preset, measured["f_mid"], measured["band"], measured["sweep"],
-                            measured["c_ctrl"], measured["pump"], loop_filter)
+                            measured["c_ctrl"], measured["pump"], loop_filter, measured["vmid_v"])
         row = analyse(loop, measured["band"])
     except (spice.SimulationError, ValueError) as error:
         print(f"loopgain: {error}", file=sys.stderr)

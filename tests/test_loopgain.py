@@ -9,7 +9,7 @@ import pytest
 
 from model import linear
 from wtr import spice
-from wtr.icptab import ICPTAB
+from wtr.icptab import ICPTAB, ICPTAB_UPPER
 
 ROOT = Path(__file__).resolve().parent.parent
 _spec = importlib.util.spec_from_file_location("loopgain_bench", ROOT / "benches" / "loopgain.py")
@@ -26,13 +26,13 @@ def measured(params=TYPICAL, band=BAND):
     osc = params["osc"]
     return {"f_mid": list(osc["f_mid_hz"][TT]), "band": band,
             "sweep": {"up": list(osc["f_hz"][TT][band]), "share_a": osc["share_a"]},
-            "c_ctrl": osc["c_ctrl_f"], "pump": copy.deepcopy(params["pump"])}
+            "c_ctrl": osc["c_ctrl_f"], "pump": copy.deepcopy(params["pump"]), "vmid_v": params["window"]["vmid_v"]}
 
 
 def section(data, loop_filter=None):
     corner = spice.Corner.named("tt_0v70_25C")
     return bench.loop_section(corner, TYPICAL["window"]["preset_v"], data["f_mid"], data["band"], data["sweep"],
-                              data["c_ctrl"], data["pump"], loop_filter or dict(TYPICAL["filter"]))
+                              data["c_ctrl"], data["pump"], loop_filter or dict(TYPICAL["filter"]), data["vmid_v"])
 
 
 def test_the_lock_band_alone_gives_the_model_benchs_loop_at_n16():
@@ -97,7 +97,7 @@ def test_a_band_that_misses_the_target_fails():
 def test_measure_sweeps_the_nearest_band_and_runs_the_pump_at_its_code(monkeypatch, tmp_path):
     f_mid = [5.0e9 * 0.91 ** code for code in range(16)]
     calls = {}
-    monkeypatch.setattr(bench.loopblocks, "levels", lambda corner, folder: {"preset_v": 0.35})
+    monkeypatch.setattr(bench.loopblocks, "levels", lambda corner, folder: {"preset_v": 0.35, "vmid_v": 0.3815})
     monkeypatch.setattr(bench.osctable, "mid_frequencies", lambda corner, folder, temp, preset: f_mid)
     monkeypatch.setattr(bench.osctable, "control_load", lambda corner, folder, preset: 18e-15)
 
@@ -105,8 +105,8 @@ def test_measure_sweeps_the_nearest_band_and_runs_the_pump_at_its_code(monkeypat
         calls["sweep"] = (code, anchor, split, single)
         return {"up": [], "share_a": 0.5}
 
-    def pump(corner, folder, code, v_out):
-        calls["pump"] = (code, v_out)
+    def pump(corner, folder, codes, v_out):
+        calls["pump"] = (codes, v_out)
         return {}
     monkeypatch.setattr(bench.osctable, "sweep", sweep)
     monkeypatch.setattr(bench, "pump_section", pump)
@@ -114,7 +114,8 @@ def test_measure_sweeps_the_nearest_band_and_runs_the_pump_at_its_code(monkeypat
     preset, data, loop_filter = bench.measure(corner, tmp_path)
     assert data["band"] == 2 and preset == 0.35
     assert calls["sweep"] == (2, (0.35, f_mid[2]), False, True)
-    assert calls["pump"] == (ICPTAB[2], 0.35)
+    assert calls["pump"] == ([ICPTAB[2], ICPTAB_UPPER[2]], 0.35)
+    assert data["vmid_v"] == 0.3815
     assert (loop_filter["r1_ohm"], loop_filter["c1_f"], loop_filter["c2_f"]) == (4.7e3, 30e-12, 1e-12)
 
 
