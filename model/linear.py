@@ -139,19 +139,10 @@ def loop_at(params, n, temp_c=None, oscillator=None):
     v = oscillator.lock_control(target, band, band, temp_c)
     if v is None:
         raise ValueError(f"band {band} does not reach {target / 1e9:g} GHz on the control grid")
-    ka, kb = (float(k) for k in oscillator.kvco(v, v, band, band, temp_c))
 
-    # Take the pump code of the control's column and the mean of its UP and DN currents
+    # Take the pump code of the control's column
     code = icp_for(band, band, upper=v > params["window"]["vmid_v"])
-    icp = 0.5 * (params["pump"]["i_up_a"][code] + params["pump"]["i_dn_a"][code])
-
-    # Put the ring's gate load on C2
-    loop_filter = params["filter"]
-    c2 = loop_filter["c2_f"] + params["osc"]["c_ctrl_f"]
-    fc, pm, bw = margins(icp, ka + kb, n, loop_filter["r1_ohm"], loop_filter["c1_f"], c2,
-                         tref=1 / params["f_ref_hz"])
-    return {"n": n, "band": band, "vctrl_v": v, "kvco_a_hz_per_v": ka, "kvco_b_hz_per_v": kb,
-            "icp_code": code, "icp_a": icp, "crossover_hz": fc, "pm_deg": pm, "bw_hz": bw}
+    return loop_point(params, n, band, band, temp_c, v, code, oscillator)
 
 
 def sweep(params, ns=N_RANGE, temp_c=None):
@@ -242,7 +233,8 @@ def icp_column(vctrl_v, params, offset_v=None):
 
 
 def loop_point(params, n, band_a, band_b, temp_c, v, code, oscillator):
-    """Margins of the loop locked at control v in the band pair at temp_c with pump code."""
+    """Margins of the loop locked at control v in the band pair at temp_c with pump code: the mean
+    of the code's UP and DN currents, and the ring's gate load on C2."""
     ka, kb = (float(k) for k in oscillator.kvco(v, v, band_a, band_b, temp_c))
     icp = 0.5 * (params["pump"]["i_up_a"][code] + params["pump"]["i_dn_a"][code])
     loop_filter = params["filter"]
