@@ -234,8 +234,10 @@ from that step alone on the parameter files of the clean-clone run of commit a30
 | band and pump code for 4.0 GHz, control | 2, 4, 0.327 V | 0, 5, 0.323 V | 7, 3, 0.364 V | loop |
 | gain of each control at 4.0 GHz | 3.07 GHz/V | 2.47 GHz/V | 3.02 GHz/V | loop |
 | pump current at that code, UP / DN | 32.0 / 31.8 uA | 32.7 / 32.6 uA | 32.7 / 32.0 uA | loop |
-| closed-loop bandwidth, N = 10 to 16 (model) | 9.3 to 14.9 MHz | 6.5 to 13.3 MHz | 10.6 to 14.8 MHz | model |
-| least phase margin (model) | 62.0 deg | 60.8 deg | 62.8 deg | model |
+| closed-loop bandwidth over the window: every band pair holding lock inside it, controls vlo to vhi, -40 to 125 C, N = 10 to 16 (model; `signoff sim` at each corner, commit 28753bf) | 5.04 to 19.30 MHz | 6.00 to 19.08 MHz | 5.02 to 17.78 MHz | model |
+| least phase margin over the window (model, as above) | 58.8 deg | 54.3 deg | 56.4 deg | model |
+| where the bandwidth is least (model, as above) | N 12, band 6, 125 C, 0.453 V, upper column | N 12, band 3, 115 C, 0.432 V, upper column | N 16, bands 6/5, 108 C, 0.478 V, upper column | model |
+| mid comparator offset, 10 seeds (`signoff sim` vwin at tt, commit bf7e2fd) | -5.8 to +4.2 mV | | | vwin |
 | integrated jitter, 10 kHz to 125 MHz, worst N (model estimate) | 1.33 ps | 1.61 ps | 1.05 ps | model |
 | output phase moved by 10 fC on a pump (model) | 27.7 ps | 25.9 ps | 29.3 ps | model |
 | output phase moved by 10 fC on a pump, transistors (make pump-strike) | 25.8 ps | | | benches/pump_strike.py |

@@ -235,6 +235,12 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   leaves 0.4 % of margin at the lowest point, so a mid comparator offset above the 15 mV assumed,
   or a new measurement, can take it away. Three columns (two comparators at 0.52 and 0.58 vdd) would
   leave 7.8 % of margin (5.39 to 18.47 MHz).
+- **Mid comparator's level from a divider in vwin.** The first mid level was a 200 kOhm divider
+  between vhi_ref and vlo_ref inside vwin, with 1 pF as on the other references. Its 45 ns time
+  constant left the vwin bench reading the mid comparator 110 to 122 mV off at tt (commit
+  2210160): the level had not settled from power-up, and each decision's kick stayed on it. Fix
+  (commit bf7e2fd): a fourth tap of the bias ladder (210 and 90 Ohm in place of 300), as stiff as
+  the window's own levels; the mid comparator then reads -5.8 to +4.2 mV over the ten seeds.
 - **Slips in the temperature ramp at ss.** With the fitted table's code 3 in the lower column of
   bands 0 and 1, the model bench at ss (commit 28753bf) counted 3 slips in the ramp from -40 to
   125 C at N = 16 (1 in the model, 2 in the logic), where the loop steps from band 1 to band 0 and
