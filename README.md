@@ -43,7 +43,7 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | bandwidth_max | at most 20 MHz | 14.25 / 13.55 / 14.55 MHz | model bench, as above | model |
 | phase_margin | at least 50 deg | 62.5 / 60.5 / 62.8 deg | model bench, as above | model |
 | jitter | at most 5 ps | 1.31 / 1.60 / 1.03 ps rms, an estimate (BSIM-CMG's default flicker: the kit's models carry no noise parameters) | model bench, worst N | model, from .noise and the ISF on the schematic |
-| static_phase | at most 100 ps | 83.8 / 60.4 / 85.2 ps | pfdcp bench, 10 seeds at mid, the 3 worst at vlo and vhi | schematic |
+| static_phase | at most 100 ps | 83.8 / 60.4 / 85.2 ps; 47.39 / 56.81 / 41.58 ps with the pump's trim of commit 8d89423 (`signoff sim ... pfdcp` at each corner) | pfdcp bench, 10 seeds at mid, the 3 worst at vlo and vhi | schematic |
 | strike_edges | 0 | 0 / 0 / 0 on the list of the finished tt sweep of the divider with its flip-flop and next-state gates by one rule (clean-clone run of commit 92409c4) (the divider group alone: 0 at tt and ss on all 96 flip-flop n-side nodes, where the divider of commit 16e13b6 lost 113 at tt; 0 at ss on the 16 next-state nodes, four of which miscounted at ss before commit 3739ad1) | strike bench; the divider group on `tests/cases/divider_flipflop_nodes.txt` (commit e5b0a73) and `tests/cases/divider_nextstate_nodes.txt` (commit 3739ad1) | schematic |
 | strike_recovery | at most 4 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
 | strike_recovery_stretch | at most 2 cycles | 0 / 0 / 0 cycles | strike bench | schematic |
@@ -430,11 +430,13 @@ at 0.665 V and -40 C, ff transistors at 0.665 V and 125 C, and the passives agai
 transistors (ss with R and C at 0.8 of nominal, ff with them at 1.2). The run of commit cfc1030
 (schematic, `doc/crossings.md`) holds every row of the twin, bypass, vwin and osc benches at every
 crossing; the least margins are 0.35 mV of vwin_offset at ss cold and 8.9 ps of bypass_pulse at ff
-with R and C at 1.2. static_phase is missed at both cold crossings, 142.86 ps at ss cold and
-151.80 ps at ff with R and C at 1.2, where the pump's trim loses its steering node. The divider
-bench stopped at ff hot because div_rst crossed half supply twice at power-up, a fault of the bench.
-static_phase stands in
-`signoff/pending` (crossings). The bench now counts only driven div_rst edges, and the divider
+with R and C at 1.2. static_phase was missed at both cold crossings, 142.86 ps at ss cold and
+151.80 ps at ff with R and C at 1.2, where the pump's trim lost its steering node. With the trim of
+commit 8d89423 (60 kOhm and a tail of four 2-fin units) the pfdcp bench reads 97.18 / 49.40 /
+49.11 / 42.79 ps at ss cold, ff hot, ss with R and C at 0.8 and ff with them at 1.2, and 47.39 /
+56.81 / 41.58 ps at tt / ss / ff (schematic, `signoff sim ... pfdcp` at each, two workers). The
+divider bench stopped at ff hot because div_rst crossed half supply twice at power-up, a fault of
+the bench. The bench now counts only driven div_rst edges, and the divider
 meets its row there (0 miscounts, worst path 103.4 ps, `signoff sim ... divider --corner
 ff_0v735_m40C --at vdd=0.665 --at temp=125` on the mended flip-flop).
 

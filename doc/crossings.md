@@ -55,9 +55,11 @@ changes a figure, since every seed and every point is a run of its own.
 | osc | range_high | at least 4.0 GHz | 5.3863 | 4.9888 | 4.3738 | 6.7472 | 0.3738 GHz |
 | osc | band_overlap | at least 10 % | 51.43 | 68.35 | 55.16 | 68.79 | 41.43 % |
 | pfdcp | static_phase | at most 100 ps | **142.86** | 54.89 | 53.51 | **151.80** | missed by 51.80 ps |
+| pfdcp, trim of commit 8d89423 | static_phase | at most 100 ps | 97.18 | 49.40 | 49.11 | 42.79 | 2.82 ps |
 
-Every row holds at every crossing except static_phase at ss_cold and at ff_rc_high, both cold, and
-the divider bench gives no figure at ff_hot. The rings keep their range because code 0 has no
+On commit cfc1030 every row holds at every crossing except static_phase at ss_cold and at
+ff_rc_high, both cold, and the divider bench gives no figure at ff_hot. The pump's trim of commit
+8d89423 meets static_phase at all four crossings (below). The rings keep their range because code 0 has no
 switched capacitor, so the top of the range does not follow cspread (4.3738 GHz at ss_rc_low against
 4.38 GHz at the ss corner in the sign-off run of commit c741238). The window comparators have the
 least margin at ss_cold, 0.35 mV, which is inside the bisection's 1.25 mV grid. The divider's worst
@@ -81,12 +83,70 @@ The ss corner with doubled wire loads gave 160.8 ps (`make divider-wires2`).
 
 The wall times are those of the runs above, with the machine shared.
 
+### Static phase with the pump's trim mended
+
+The trim of commit 8d89423 has a 60 kOhm resistor and a tail of four 2-fin units (8 fins), against
+20 kOhm and one 2-fin unit before. Its static phase error was measured with the same commands as
+`make crossings`, each bench run by hand with two workers (`WTR_WORKERS=2`), for example
+
+    signoff sim signoff/wettwinring.toml pfdcp --corner ss_0v665_125C --at temp=-40 --out build/crossings/pfdcp_ss_cold
+
+and at the three locked corners with `--corner NAME` alone. The figures are from the schematic, at
+0.15 fF a net. The column "before" is the pfdcp bench of commit 8d89423 run on the pump of commit
+31fe867, on the same machine, except at ff_hot and ss_rc_low, which give the run of commit cfc1030
+above.
+
+| run | static_phase before | with the mend | worst seed and point | vctrl difference | runs | ngspice CPU before, after |
+|---|---|---|---|---|---|---|
+| ss_cold | 141.93 ps | 97.18 ps | 8 at vlo (-97.2 ps) | 2.68 mV | 44, 42 | 16.33, 16.53 min |
+| ff_rc_high | 152.53 ps | 42.79 ps | 8 at vhi (-42.8 ps) | 1.31 mV | 44, 41 | 17.95, 18.89 min |
+| ff_hot | 54.89 ps (commit cfc1030) | 49.40 ps | 8 at vhi | 2.35 mV | 40 | 13.20 min after |
+| ss_rc_low | 53.51 ps (commit cfc1030) | 49.11 ps | 8 at vhi | 2.19 mV | 43 | 13.49 min after |
+| tt_0v70_25C | 83.77 ps | 47.39 ps | 8 at vhi (-47.4 ps) | 1.57 mV | 42, 40 | 15.65, 15.63 min |
+| ss_0v665_125C | 60.37 ps | 56.81 ps | 9 at vhi | 3.65 mV | 42, 41 | 15.10, 14.41 min |
+| ff_0v735_m40C | 85.24 ps | 41.58 ps | 8 at vlo | 1.07 mV | 42, 40 | 17.08, 18.06 min |
+
+The added tail units take draws of their own, so the devices after them in the netlist (the trim
+amplifier's pair and mirror, and all of pump b) draw other offsets for the same seed, and a seed
+is not quite the same circuit in both columns. Seed 9, which lost its trim at ss_cold (135.8 ps at
+mid), reads 62.1 ps at mid. The worst is now seed 8, with the other sign: at mid its steering
+nodes sit 47 mV (pump a) and 33 mV (pump b) above the output, while its DN gates stand 9.6 and
+3.5 mV below nbias, inside the trim's reach. The trim there holds x at the amplifier's own input
+offset, whose pair and mirror are single devices. ss_cold keeps 2.82 ps of margin, the least of
+any run. The on-times do not move (107.9 ps at ss_cold).
+
+The CPU minutes depend on the machine's load more than on the bench, since the machine was shared
+by other runs (load 4 to 9 on 8 cores). The same tt deck took 11.28 and 15.63 CPU minutes in two
+runs an hour apart. The number of ngspice runs falls by one to three a bench, because the seeds'
+zeros lie nearer the search's first offset.
+
+The first run at ff_rc_high on the mended pump stopped on the operating point of seed 8 at vhi,
+which converged neither by gmin nor by source stepping, while every run at mid had converged. The
+trim amplifier's tail sits at 0.69 V there, 45 mV below vdd at 0.735 V, so the tail is near its
+edge. Started from the node voltages of the same seed's mid run (less the controls and the C1
+nodes that the point sets), the operating point converges in 2 s, and the bench's ends now start
+that way. At tt and ff the ends read the same zeros within 0.15 ps as from scratch.
+
+Measured and not taken: the amplifier's pair and mirror as 8 parallel 1-fin units each, in place of
+two 4-fin and two 2-fin devices, so that their offsets average as those of the other matched
+devices do. It gave 82.43 ps at ss_cold (seed 8 at vlo, pfdcp bench on a copy of commit 8d89423
+with that pump, 42 runs), 14.8 ps better, at 28 more devices a pump (186 against 158). Those
+devices would lengthen every bench that holds the pumps (pfdcp, model, loop), and no cut pays for
+them yet.
+
+On the mended pump the model bench at tt (`signoff sim signoff/wettwinring.toml model --corner
+tt_0v70_25C`, commit 8d89423, two workers) meets every row that it gives: pump_node_strike
+50.41 ps (53.28 before, the worst a strike on pg0), bias_strike 1.97 ps, phase margin 62.41 deg
+and bandwidth 9.24 to 14.32 MHz. A strike on the trim's node ngate adds at most 1.20 fC to pump a.
+The trim now recovers over 150 ns, and that strike's figure is its largest running sum over the
+bench's ten-cycle window (40 ns).
+
 ## Misses and their causes
 
 ### Static phase error at the cold crossings
 
-The pfdcp bench reads 142.86 ps at ss_cold (seed 9 at vhi) against 100 ps, while the nominal deck
-reads 11.42 ps. Seeds 9, 2 and 10 read 136.7, 103.3 and 77.7 ps at mid. The ss corner read 59.8 ps
+On commit cfc1030, with the trim as first drawn, the pfdcp bench reads 142.86 ps at ss_cold (seed 9
+at vhi) against 100 ps, while the nominal deck reads 11.42 ps. Seeds 9, 2 and 10 read 136.7, 103.3 and 77.7 ps at mid. The ss corner read 59.8 ps
 in the sign-off run of commit c741238.
 
 The loss is in pump A of seed 9. Between pulses its steering node x sits at 0.043 V while the
@@ -111,14 +171,12 @@ search gives 136.7 ps.
 | tail of 8 fins | 0.065 V | -15.3 mV | 106 ps |
 | 60 kOhm and a tail of 8 fins | 0.294 V | -23.8 mV | 71 ps |
 
-The proposed mend gives the trim about 25 mV of reach on the DN gate at ss and -40 C: a tail of 8
-units of 2 fins (which also averages the tail's own offset) and 60 kOhm. It costs 2.3 uA a pump,
-and the DN gate's pole (the trim resistor with Cng) moves from 50 to 150 ns, so the trim settles
-about three times slower after power-up and after a change of icp at a band step. Even with both
-changes, x of pump A stays 37 mV below the output, so the margin of the worst seed must be
-measured by the whole bench. The pump is unchanged here. Before such a change lands, the pfdcp
-bench must run again at the three corners and the four crossings, and so must the loop, model,
-pump_dc and pump_tran benches, which use the pump. The case stays open until then.
+The mend gives the trim about 25 mV of reach on the DN gate at ss and -40 C: a tail of 8 fins, as
+four 2-fin units that average the tail's own offset, and 60 kOhm. It costs 2.3 uA a pump, and the
+DN gate's pole (the trim resistor with Cng) moves from 50 to 150 ns, so the trim settles about
+three times slower after power-up and after a change of icp at a band step. Commit 8d89423
+applies it, and the whole bench's figures are given above. Of the other benches that use the
+pump, the model bench has run on it at tt; the loop, pump_dc and pump_tran benches have not.
 
 At ff_rc_high the bench reads 151.80 ps (seed 10 at vlo, -151.8 ps) against 100 ps, and 85.6 ps at
 the ff corner in the sign-off run of commit c741238. The reference current is half the supply over
@@ -126,8 +184,8 @@ a resistor, so rspread at 1.2 lowers every pump current by 1.2, and the sources 
 sit deeper in weak inversion at -40 C. Both pumps of seed 10 lose their trim there (operating point
 of the deck at vlo, -120.5 ps): x of pump A sits at 0.128 V and x of pump B at 0.681 V, with the
 output held at 0.257 V, and the two tails carry 0.09 and 0.36 uA. The vctrl difference reaches
-21.3 mV, past the 20 mV that r_tie is meant to hold. The same mend applies, and it must be checked
-at this crossing as well.
+21.3 mV, past the 20 mV that r_tie is meant to hold. With the mend the bench reads 42.79 ps there
+and 1.31 mV.
 
 ### Divider bench at ff_hot
 
@@ -150,3 +208,5 @@ the bench counts the crossings of div_rst only after its first driven edge.
 - The model, loop and strike benches, which are not their blocks' shortest benches. The landing
   margin is computed from the window offsets at the locked corners, not from 14.65 mV at ss_cold.
 - The crossings with doubled wire loads, except the divider at ss_cold.
+- The crossings of the twin, divider, bypass, vwin and osc benches on the hardened divider and
+  outbuf. Only the pfdcp bench has run again, on the mended pump.

@@ -148,15 +148,24 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   crossed half supply 269 ps after the edge and lo 299 ps, read at 290 ps). Fix: each decision is
   judged, and hi and lo read, 20 ps before the next edge, as the logic samples them 4 ns later;
   the state before the clock falls only steers the bisection. ss with doubled wires gives 12.83 mV.
-- **Static phase at the cold crossings (open).** At ss transistors, 0.665 V and -40 C the static
-  phase bench reads 142.86 ps (seed 9 at vhi), and at ff transistors, -40 C, R and C at 1.2 it reads
-  151.80 ps (seed 10 at vlo), against 100 ps (`make crossings`, commit cfc1030). At ss cold pump A's
-  steering node sits at 0.043 V with the output at 0.332 V: DN's idle current exceeds UP's by more
-  than the trim removes, since its tail is one 2-fin device carrying 0.22 uA there, and DN's drain
-  swings about 0.3 V onto the output at every pulse, about 5 fC a cycle. At ff with R at 1.2 every
-  pump current falls by 1.2, both pumps lose their trim and the controls differ by 21.3 mV. A trim
-  resistor of 60 kOhm and a tail of 8 fins together bring the ss cold estimate on seed 9's deck to
-  71 ps, at about 2.3 uA a pump and a trim settling of 150 ns; this mend is not applied yet.
+- **Static phase at the cold crossings (fixed).** At ss transistors, 0.665 V and -40 C the static
+  phase bench read 142.86 ps (seed 9 at vhi), and at ff transistors, -40 C, R and C at 1.2 it read
+  151.80 ps (seed 10 at vlo), against 100 ps (`make crossings`, commit cfc1030; 141.93 and 152.53 ps
+  with the bench of commit 31fe867). At ss cold pump A's steering node sat at 0.043 V with the
+  output at 0.332 V: DN's idle current exceeded UP's by more than the trim removes, since its tail
+  was one 2-fin device carrying 0.22 uA there, and DN's drain swung about 0.3 V onto the output at
+  every pulse, about 5 fC a cycle. At ff with R at 1.2 every pump current falls by 1.2, both pumps
+  lost their trim and the controls differed by 21.3 mV. Fix (commit 8d89423): a 60 kOhm trim
+  resistor and a tail of four 2-fin units, about 25 mV of reach on the DN gate at ss cold, at
+  2.3 uA a pump and a trim pole at 150 ns instead of 50. The bench reads 97.18 ps at ss cold,
+  42.79 ps at ff with R and C at 1.2, and 47.39 / 56.81 / 41.58 ps at tt / ss / ff
+  (`doc/crossings.md`). The worst seed at ss cold now holds its steering node at the trim
+  amplifier's own offset, 47 mV above the output.
+- **Static phase bench: an end's operating point on the mended trim (fixed).** The first run of the
+  mended pump at ff, -40 C, R and C at 1.2 stopped on the operating point of seed 8 at vhi: gmin and
+  source stepping both failed, with the trim amplifier's tail 45 mV below vdd. Fix: each end's
+  search starts from the node voltages of its seed's mid run, less the controls and C1 nodes, and
+  converges in 2 s; the tt and ff ends read the same zeros within 0.15 ps.
 - **Divider bench at ff, 0.665 V and 125 C.** The bench stopped with 5 releases and 5
   resets for 4 values of N: the deck starts from zero and div_rst's first point, 0.334 V against a
   0.3325 V threshold, crosses half supply twice in the first 4 ps. With div_rst's edges counted
