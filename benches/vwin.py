@@ -76,6 +76,16 @@ def begin_search(name):
         set_controls(name)
 
 
+def pause_at(ps):
+    """Control lines that run on to ps and stop there.
+
+    A stop set during the run puts a breakpoint at its time, but the equality test then missed
+    one in a run of seed 8 at ss, which ran on to its end. A stop on time at or past the breakpoint
+    fires on every later point until it is deleted.
+    """
+    return [f"stop when time ge {ps}e-12", "resume", "delete all"]
+
+
 def decide(name, cycle):
     """Control lines that steer the bisection by the comparator's state before the clock falls.
 
@@ -85,9 +95,9 @@ def decide(name, cycle):
     reference, control, _twin_sign, rising = COMPARATORS[name]
     edge = FIRST_EDGE_PS + cycle * PERIOD_PS
     lines = [
-        f"stop when time = {edge - 10}e-12", "resume",
+        *pause_at(edge - 10),
         f"let input = v(vctrl_{control})[length(time) - 1] - v({NODES[reference]})[length(time) - 1]",
-        f"stop when time = {edge + HIGH_PS - 10}e-12", "resume",
+        *pause_at(edge + HIGH_PS - 10),
         f"let early = v(xw.q{name})[length(time) - 1]",
         f"echo steer {name} $&early",
         "if early > $vdd_half"]
@@ -102,7 +112,7 @@ def read_outputs(name, cycle):
     """Control lines that echo the decision as held at the end of its cycle, with hi, lo and every comparator."""
     edge = FIRST_EDGE_PS + cycle * PERIOD_PS
     return [
-        f"stop when time = {edge + PORTS_PS}e-12", "resume",
+        *pause_at(edge + PORTS_PS),
         "let n = length(time) - 1",
         f"let q = v(xw.q{name})[n]",
         f"echo decision {name} $&input $&q",
@@ -170,8 +180,9 @@ def deck(corner, header, cells, seed, step=MAX_STEPS[0]):
         ".options method=trap abstol=1e-10 vntol=1e-5 chgtol=1e-18 gmin=1e-15 rshunt=1e9",
         ".control",
         "* the settled levels before the first edge; the run ends at the edge after the last reading",
-        f"stop when time = {levels_read}e-12",
+        f"stop when time ge {levels_read}e-12",
         f"tran {step:.3e} {FIRST_EDGE_PS + (last + 1) * PERIOD_PS}p 0 {step:.3e} uic",
+        "delete all",
         "let n = length(time) - 1",
         "let vhi_level = v(vhi)[n]", "let vlo_level = v(vlo)[n]", "let vdd_half = v(vdd)[n] / 2",
         "let vmid_level = v(vmid)[n]", "set vmid_level = $&vmid_level",

@@ -12,7 +12,7 @@ CELLS = "Nm1 d g 0 0 nmos_lvt nfin=2 l=21n"
 
 
 def stops_and_end(text):
-    stops = [float(x) for x in re.findall(r"(?m)^stop when time = (\S+)$", text)]
+    stops = [float(x) for x in re.findall(r"(?m)^stop when time ge (\S+)$", text)]
     end = re.search(r"(?m)^tran \S+ (\d+)p ", text)
     return stops, float(end[1]) * 1e-12
 
