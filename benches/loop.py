@@ -38,6 +38,29 @@ GAIN_WINDOW = (0.75e-9, 3.5e-9)
 SIGN_DEADBAND = STEP_ERROR / 2
 COMPARATOR_OFFSET = 0.025
 
+# vwin_clk in the settling run: one reference cycle high in 16 (wtr_drift), rising after reference
+# edges 2, 18, 34, 50 and 66, so the last 20 cycles hold one whole comparator cycle and its recovery
+VWIN_PERIOD = 16
+# Every run with vwin starts as vwin_clk has just risen, vwin's pulse node held low for the
+# operating point and the comparators deciding. At ff -40 C the operating point of the macro, and
+# of the settling run at some controls, fails with them precharged, as they rest after their pulse
+# (gmin and source stepping both give up).
+VWIN_PULSE_NODE = "xvwin.dly"
+VWIN_FIRST = 2
+VWIN_DELAY = 60e-12
+VWIN_EDGE = 30e-12
+VWIN_RELEASE = 100e-12
+# The settling run holds its fine step from VWIN_BEFORE ahead of each vwin_clk rise to VWIN_AFTER
+# behind it, past the end of the comparators' evaluation pulse (0.77 ns at ss)
+VWIN_BEFORE = 100e-12
+VWIN_AFTER = 1.2e-9
+# ...at a step of at most VWIN_STEP, and with chgtol below the 20 to 50 aC of a small node. With
+# the default 10 fC the step collapsed at 6 and 4 ps as the comparators decided, and 29 ps into
+# the run at ff; with 10 aC each ran through, and 0.1 fC collapsed at ff. 1 aC took a third more
+# CPU for the same runs.
+VWIN_STEP = 4e-12
+VWIN_CHGTOL = ".options chgtol=1e-17"
+
 # KLU for the transients; the decks run no .noise, which KLU breaks
 KLU = ".options klu"
 
@@ -100,8 +123,12 @@ def gate_load(corner, folder, band, v):
 
 # Common bench parts around the analog blocks
 
-def controls(band, icp):
-    """Control bits of the macro for N, the band and the pump code, each through 1 kOhm."""
+def controls(band, icp, vwin_clock=None):
+    """Control bits of the macro for N, the band and the pump code, each through 1 kOhm.
+
+    vwin_clk is driven by the given clock lines, or else held high through 1 kOhm, where the
+    comparators rest precharged after their one evaluation pulse.
+    """
     return "\n".join([
         "Vdd_bench vdd_bench 0 {vdd}",
         decks.bits("bn", N, 5, "n"),
@@ -109,9 +136,29 @@ def controls(band, icp):
         decks.bits("bicp", icp, 4, "icp"),
         "Rbias_en bias_en vdd_bench 1k",
         "Rpre pre 0 1k", "Rbypass bypass 0 1k",
-        # Hold the window comparators latched: with vwin_clk low the macro's operating point
-        # fails at ff -40 C (gmin and source stepping both give up).
-        "Rvwin vwin_clk vdd_bench 1k"])
+        vwin_clock or "Rvwin vwin_clk vdd_bench 1k"])
+
+
+def vwin_rises(first_ref, cycles, first_rise=VWIN_FIRST):
+    """Times at which vwin_clk starts to rise at the bench's source."""
+    return first_ref + T_REF * np.arange(first_rise, cycles, VWIN_PERIOD) + VWIN_DELAY
+
+
+def vwin_clock(first_ref, cycles, first_rise=VWIN_FIRST):
+    """vwin_clk as the logic drives it: high for one reference cycle in VWIN_PERIOD, from a flip-flop.
+
+    The clock is high for the operating point and falls VWIN_RELEASE after time zero. Each rise
+    follows a rising reference edge at refp by VWIN_DELAY, the flip-flop's delay, and the next
+    rising edge ends it.
+    """
+    points = ["0 {vdd}", f"{VWIN_RELEASE:.6e} {{vdd}}", f"{VWIN_RELEASE + VWIN_EDGE:.6e} 0"]
+    for rise in vwin_rises(first_ref, cycles, first_rise):
+        for at, level in ((rise, "0"), (rise + VWIN_EDGE, "{vdd}"),
+                          (rise + T_REF, "{vdd}"), (rise + T_REF + VWIN_EDGE, "0")):
+            points.append(f"{at:.6e} {level}")
+    return "\n".join([
+        "Vvwin vwin_src 0 pwl(" + " ".join(points) + ")",
+        "Xvwin_a vwin_src vwin_mid vdd_bench 0 benchdrv", "Xvwin_b vwin_mid vwin_clk vdd_bench 0 benchdrv"])
 
 
 def pump_enable(pumps):
@@ -172,7 +219,8 @@ def macro_circuit(corner, netlist, band, icp, c1, edges=None, pumps=True):
         "+ band_a0 band_a1 band_a2 band_a3 band_b0 band_b1 band_b2 band_b3 icp0 icp1 icp2 icp3",
         "+ bias_en vco_en pre pfd_en div_rst bypass vwin_clk vhi vlo vmid vdd 0 wettwinring",
         "Cclk clk_out 0 50f", "Cdiv div_clk 0 2f",
-        f".ic v(xdut.vctrl_a)={c1a:.6f} v(xdut.vctrl_b)={c1b:.6f} v(xdut.c1node_a)={c1a:.6f} v(xdut.c1node_b)={c1b:.6f}"]
+        f".ic v(xdut.vctrl_a)={c1a:.6f} v(xdut.vctrl_b)={c1b:.6f} v(xdut.c1node_a)={c1a:.6f} v(xdut.c1node_b)={c1b:.6f}"
+        f" v(xdut.{VWIN_PULSE_NODE})=0"]
 
 
 def macro_deck(corner, netlist, band, icp, c1, stop, data, step, edges=None, pumps=True, nodeset=()):
@@ -189,8 +237,9 @@ def macro_deck(corner, netlist, band, icp, c1, stop, data, step, edges=None, pum
         ".endc", ".end", ""])
 
 
-# The C1 nodes and controls are set by each run's .ic, so their nodeset would contradict it
-HELD_NODES = ("xdut.vctrl_a", "xdut.vctrl_b", "xdut.c1node_a", "xdut.c1node_b")
+# The C1 nodes, the controls and vwin's pulse node are set by each run's .ic, so their nodeset
+# would contradict it
+HELD_NODES = ("xdut.vctrl_a", "xdut.vctrl_b", "xdut.c1node_a", "xdut.c1node_b", f"xdut.{VWIN_PULSE_NODE}")
 
 
 def nodeset_lines(text, held=HELD_NODES):
@@ -337,7 +386,7 @@ Cload_b vctrl_b 0 {load_b:.4e}
 """
 
 SETTLE_NAMES = ["refp", "divp", "vctrl_a", "vctrl_b", "c1node_a", "c1node_b", "up_bp", "dn_n",
-                "vpre", "vhi_ref", "vmid_ref", "vlo_ref"]
+                "vpre", "vhi_ref", "vmid_ref", "vlo_ref", "vwin_clk"]
 
 
 # Divider edges rise at divp a quarter period after the phase origin, by the -0.25 in Bdiv. At the
@@ -348,17 +397,42 @@ SETTLE_FIRST_REF = SETTLE_ORIGIN + T_REF / 4 - SETTLE_ERROR
 
 
 def settle_spans():
-    """Spans around each reference edge, rising and falling, where the settling run holds its step."""
+    """Spans where the settling run holds its step: each reference edge, rising and falling, and
+    each vwin_clk edge with the comparators' evaluation behind it."""
     rising = SETTLE_FIRST_REF + T_REF * np.arange(SETTLE_CYCLES + 1)
-    spans = (stepbound.windows(rising, EDGE_BEFORE, EDGE_AFTER)
-             + stepbound.windows(rising + T_REF / 2, EDGE_BEFORE, FALL_AFTER))
-    return sorted(spans)
+    clock = np.concatenate([[VWIN_RELEASE], vwin_rises(SETTLE_FIRST_REF, SETTLE_CYCLES)])
+    edges = (stepbound.windows(rising, EDGE_BEFORE, EDGE_AFTER)
+             + stepbound.windows(rising + T_REF / 2, EDGE_BEFORE, FALL_AFTER)
+             + stepbound.windows(clock, VWIN_BEFORE, VWIN_AFTER))
+    # overlapping spans merged
+    spans = []
+    for start, end in sorted(edges):
+        if spans and start <= spans[-1][1] + 2 * stepbound.RAMP:
+            spans[-1] = (spans[-1][0], max(spans[-1][1], end))
+        else:
+            spans.append((start, end))
+    return spans
+
+
+def settle_bound(step, quiet):
+    """Bench lines that hold the settling run's step: step around the reference edges, at most
+    VWIN_STEP where the comparators evaluate, and quiet between the spans."""
+    clock = np.concatenate([[VWIN_RELEASE], vwin_rises(SETTLE_FIRST_REF, SETTLE_CYCLES)])
+    points = []
+    for start, end in settle_spans():
+        fine = min(step, VWIN_STEP) if np.any((clock >= start) & (clock <= end)) else step
+        # a span from the run's start holds its step from time zero
+        ahead = [(start - stepbound.RAMP, quiet)] if start > stepbound.RAMP else [(0.0, fine)]
+        points += ahead + [(start, fine), (end, fine), (end + stepbound.RAMP, quiet)]
+    if points[0][0] > 0:
+        points.insert(0, (0.0, quiet))
+    return stepbound.profile_lines(points)
 
 
 def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step, osdi, quiet=QUIET_STEP):
     """The settling run at step around the edges and up to quiet between them (one step if equal)."""
     stop = SETTLE_FIRST_REF + SETTLE_CYCLES * T_REF
-    bound = stepbound.deck_lines(settle_spans(), step, quiet) if quiet > step else []
+    bound = settle_bound(step, quiet) if quiet > step else []
     v0 = ring["v0"]
     vco = BEHAVIOURAL_VCO.format(ka=ring["ka"], kb=ring["kb"], v0=v0, n=N, f0=ring["f0"], t0=SETTLE_ORIGIN,
                                  load_a=loads[0], load_b=loads[1])
@@ -366,7 +440,7 @@ def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step, osdi
         "* closed loop settling run: transistor detector, pumps, filters and bias",
         spice.header(corner), netlist, decks.DRIVER,
         "Vdd vdd 0 {vdd}",
-        controls(band, icp), pump_enable(True),
+        controls(band, icp, vwin_clock(SETTLE_FIRST_REF, SETTLE_CYCLES)), pump_enable(True),
         reference_pulse(SETTLE_FIRST_REF),
         "Xref ref_in refp refn vdd 0 refbuf",
         "Xpfd refp refn divp divn pfd_en up_bp dn_n up_p up_n dn_p vdd 0 pfd",
@@ -377,10 +451,15 @@ def settle_deck(corner, netlist, band, icp, ring, loads, r_tie, data, step, osdi
         "Xfilter_b vctrl_b c1node_b vdd 0 filter",
         f"Rtie c1node_a c1node_b {{{r_tie:.6g}*rspread}}",
         "Xpreset pre vpre c1node_a c1node_b vdd 0 preset",
+        "Xvwin vctrl_a vctrl_b vwin_clk vhi_ref vmid_ref vlo_ref vhi vlo vmid vdd 0 vwin",
+        "Nlhp hil vhi vdd vdd pmos_lvt nfin=1 l=21n", "Nlhn hil vhi 0 0 nmos_lvt nfin=1 l=21n",
+        "Nllp lol vlo vdd vdd pmos_lvt nfin=1 l=21n", "Nlln lol vlo 0 0 nmos_lvt nfin=1 l=21n",
+        "Nlmp midl vmid vdd vdd pmos_lvt nfin=1 l=21n", "Nlmn midl vmid 0 0 nmos_lvt nfin=1 l=21n",
         vco,
         *bound,
-        f".ic v(vctrl_a)={v0:.6f} v(vctrl_b)={v0:.6f} v(c1node_a)={v0:.6f} v(c1node_b)={v0:.6f} v(xph)=0",
-        decks.SOLVER, KLU,
+        f".ic v(vctrl_a)={v0:.6f} v(vctrl_b)={v0:.6f} v(c1node_a)={v0:.6f} v(c1node_b)={v0:.6f} v(xph)=0"
+        f" v({VWIN_PULSE_NODE})=0",
+        decks.SOLVER, KLU, VWIN_CHGTOL,
         f".tran 2p {stop:.6e} 0 {max(quiet, step):.3e}",
         ".control", *([stepbound.control_line(osdi)] if bound else []), "run",
         f"wrdata {data} " + " ".join(f"v({name})" for name in SETTLE_NAMES),

@@ -11,8 +11,8 @@ Cmid vmid_ref vss {1p*cspread}
 * clock buffer
 Nc1p clkb clk  vdd vdd pmos_lvt nfin=2 l=21n
 Nc1n clkb clk  vss vss nmos_lvt nfin=1 l=21n
-Nc2p clki clkb vdd vdd pmos_lvt nfin=6 l=21n  $ drives five tails and twenty precharge gates
-Nc2n clki clkb vss vss nmos_lvt nfin=4 l=21n
+Nc2p clki pb vdd vdd pmos_lvt nfin=6 l=21n  $ drives five tails and twenty precharge gates
+Nc2n clki pb vss vss nmos_lvt nfin=4 l=21n
 
 * comparator ha: q_ha = (vctrl_a > vhi_ref)
 Ntha sha clki vss vss nmos_lvt nfin=1 l=21n  $ small clocked tail: the pair integrates before the latch regenerates
@@ -455,8 +455,31 @@ Nlo2n lob qlb vss vss nmos_lvt nfin=1 l=21n
 Nlo3p lo lob vdd vdd pmos_lvt nfin=2 l=21n
 Nlo3n lo lob vss vss nmos_lvt nfin=2 l=21n
 
+* evaluation pulse
+* The input pairs kick both controls as their tails switch, and the kick stands until precharge.
+* pb ends each evaluation a fixed delay after clk rises, and the SR latches hold the decision
+* for the rest of the clock cycle. These devices follow the comparators in the netlist, so that
+* each mismatch seed draws the comparators' offsets as before.
+Ndp1 dly1 clkb vdd vdd pmos_lvt nfin=1 l=21n  $ three-high stack: slow rise of dly sets the pulse
+Ndp2 dly2 clkb dly1 vdd pmos_lvt nfin=1 l=21n
+Ndp3 dly clkb dly2 vdd pmos_lvt nfin=1 l=21n
+Ndn dly clkb vss vss nmos_lvt nfin=2 l=21n  $ fast reset within a 300 ps low phase
+Cdly dly vss {12f*cspread}  $ sets the pulse: 0.23 / 0.42 / 0.77 ns at ff / tt / ss
+Nep dlyb dly vdd vdd pmos_lvt nfin=2 l=21n
+Nen dlyb dly vss vss nmos_lvt nfin=1 l=21n
+Ngp1 pb clk vdd vdd pmos_lvt nfin=2 l=21n
+Ngp2 pb dlyb vdd vdd pmos_lvt nfin=2 l=21n
+Ngn1 pb clk ng vss nmos_lvt nfin=2 l=21n
+Ngn2 ng dlyb vss vss nmos_lvt nfin=2 l=21n
+
 * wire load
 Cw_clkb clkb vss {cwire}
+Cw_dly1 dly1 vss {cwire}
+Cw_dly2 dly2 vss {cwire}
+Cw_dly dly vss {cwire}
+Cw_dlyb dlyb vss {cwire}
+Cw_pb pb vss {cwire}
+Cw_ng ng vss {cwire}
 Cw_clki clki vss {cwire}
 Cw_sha sha vss {cwire}
 Cw_dhap dhap vss {cwire}

@@ -190,17 +190,63 @@ def test_settle_deck_holds_its_step_around_every_edge_only():
     deck = loop.settle_deck(corner, "", 2, 4, ring, (2e-14, 2e-14), 10e3, "settle.txt", 6e-12, "/x/stepbound.osdi")
     assert "pre_osdi /x/stepbound.osdi\nrun" in deck
     assert ".model bound_model stepbound unit=1e-12" in deck
-    assert f"{loop.SETTLE_FIRST_REF - loop.EDGE_BEFORE:.6e} 6 " in deck
+    # 6 ps around the reference edges, 4 ps where the comparators decide
+    assert f"{1e-12:.6e} 4 " in deck
+    assert f"{loop.SETTLE_FIRST_REF + T - loop.EDGE_BEFORE:.6e} 6 " in deck
+    assert f"{loop.SETTLE_FIRST_REF + 2 * T - loop.EDGE_BEFORE:.6e} 4 " in deck
+    assert f"{loop.SETTLE_FIRST_REF + 3 * T - loop.EDGE_BEFORE:.6e} 6 " in deck
     assert re.search(r"(?m)^\.tran 2p \S+ 0 5\.000e-11$", deck)
 
-    # One span around each rising and each falling reference edge
+    # One span around each rising and each falling reference edge; the first also holds the
+    # release of vwin_clk, and those after a vwin_clk rise reach past the evaluation pulse
     spans = loop.settle_spans()
     assert len(spans) == 2 * (loop.SETTLE_CYCLES + 1)
     first = loop.SETTLE_FIRST_REF
-    assert spans[0] == pytest.approx((first - loop.EDGE_BEFORE, first + loop.EDGE_AFTER), abs=1e-18)
+    assert spans[0] == pytest.approx((1e-12, first + loop.EDGE_AFTER), abs=1e-18)
     assert spans[1] == pytest.approx((first + T / 2 - loop.EDGE_BEFORE, first + T / 2 + loop.FALL_AFTER), abs=1e-18)
     assert spans[2][0] == pytest.approx(first + T - loop.EDGE_BEFORE, abs=1e-18)
     assert all(a[1] < b[0] for a, b in zip(spans, spans[1:]))
+    rises = loop.vwin_rises(first, loop.SETTLE_CYCLES)
+    for rise in rises:
+        k = int(round((rise - loop.VWIN_DELAY - first) / T))
+        assert spans[2 * k] == pytest.approx((first + k * T - loop.EDGE_BEFORE, rise + loop.VWIN_AFTER), abs=1e-18)
+    assert spans[2 * 3][1] == pytest.approx(first + 3 * T + loop.EDGE_AFTER, abs=1e-18)
+
+
+def test_vwin_clock_is_high_one_reference_cycle_in_sixteen():
+    first = 0.9e-9
+    text = loop.vwin_clock(first, 70)
+    values = re.search(r"pwl\(([^)]*)\)", text)[1].split()
+    times = np.array([float(x) for x in values[0::2]])
+    levels = values[1::2]
+    assert levels[0] == "{vdd}" and times[2] == pytest.approx(loop.VWIN_RELEASE + loop.VWIN_EDGE)
+    rising = times[1:][[a == "0" and b == "{vdd}" for a, b in zip(levels[:-1], levels[1:])]]
+    falling = times[1:][[a == "{vdd}" and b == "0" for a, b in zip(levels[:-1], levels[1:])]][1:]
+    # after reference edges 2, 18, 34, 50 and 66, for exactly one period, the edges 30 ps long
+    expected = first + T * np.array([2, 18, 34, 50, 66]) + loop.VWIN_DELAY + loop.VWIN_EDGE
+    np.testing.assert_allclose(rising, expected, atol=1e-18)
+    np.testing.assert_allclose(falling - rising, T, atol=1e-18)
+    assert np.all(np.diff(times) > 0)
+    assert "Xvwin_b vwin_mid vwin_clk vdd_bench 0 benchdrv" in text
+    # the last 20 cycles of a 70-cycle run hold a whole high phase and ten cycles after it
+    assert any(50 <= k and k + 11 <= 70 for k in (2, 18, 34, 50, 66))
+
+
+def test_settle_deck_clocks_the_window_comparators():
+    ring = {"v0": 0.33, "f0": 4e9, "ka": 3e9, "kb": 3e9}
+    corner = spice.Corner("tt_x", "tt", 0.7, 25, 1, 1)
+    deck = loop.settle_deck(corner, "", 2, 4, ring, (2e-14, 2e-14), 10e3, "settle.txt", 6e-12, "/x/stepbound.osdi")
+    assert "Xvwin vctrl_a vctrl_b vwin_clk vhi_ref vmid_ref vlo_ref vhi vlo vmid vdd 0 vwin" in deck
+    assert "Vvwin vwin_src 0 pwl(" in deck and "Rvwin" not in deck
+    # every run starts with the comparators deciding, the pulse node held low for the operating point
+    assert re.search(r"(?m)^\.ic v\(vctrl_a\).* v\(xvwin\.dly\)=0$", deck)
+    assert re.search(r"(?m)^\.options chgtol=1e-17$", deck)
+    # the transistor run holds vwin_clk high
+    macro = "\n".join(loop.macro_circuit(corner, "", 2, 4, (0.33, 0.33)))
+    assert "Rvwin vwin_clk vdd_bench 1k" in macro and "Vvwin" not in macro
+    assert re.search(r"(?m)^\.ic v\(xdut\.vctrl_a\).* v\(xdut\.xvwin\.dly\)=0$", macro)
+    assert loop.nodeset_lines(".ic v(xdut.xvwin.dly) = 0.002\n.ic v(xdut.xvwin.qha) = 0.3\n") == \
+        [".nodeset v(xdut.xvwin.qha)=0.3"]
 
 
 def test_settle_deck_at_one_step_has_no_bound():
