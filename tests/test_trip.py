@@ -191,7 +191,7 @@ def test_the_deck_powers_up_before_the_first_edge():
 
     # start the references at the ladder's ratios and read them before the first edge
     assert ".ic v(vhi)=0.47775 v(vmid)=0.400575 v(vlo)=0.25725" in text
-    assert f"stop when time = {vwin.FIRST_EDGE_PS - 10}e-12" in text
+    assert f"stop when time ge {vwin.FIRST_EDGE_PS - 10}e-12" in text
     assert "v(vhi)[0]" not in text and "let vhi_level = v(vhi)[n]" in text
     assert ".options seed=3" in text
 
@@ -237,7 +237,7 @@ def test_each_input_is_read_just_before_its_clock_edge():
     text = vwin.deck(corner, ".temp 25\n", spice.cells(["bias", "vwin"]), 3)
     pulse = re.search(r"(?m)^Vck ck0 0 pulse\(0 \S+ (\d+)p (\d+)p (\d+)p (\d+)p (\d+)p\)", text)
     delay, rise, _fall, width, period = (float(value) for value in pulse.groups())
-    stops = [float(value) for value in re.findall(r"(?m)^stop when time = (\S+)e-12$", text)]
+    stops = [float(value) for value in re.findall(r"(?m)^stop when time ge (\S+)e-12$", text)]
     assert stops[0] == delay - 10
 
     # every decision: input 10 ps before the rise, decision 10 ps before the fall, outputs before the next rise
