@@ -41,11 +41,14 @@ COMPARATOR_OFFSET = 0.025
 # vwin_clk in the settling run: one reference cycle high in 16 (wtr_drift), rising after reference
 # edges 2, 18, 34, 50 and 66, so the last 20 cycles hold one whole comparator cycle and its recovery
 VWIN_PERIOD = 16
-# Every run with vwin starts as vwin_clk has just risen, vwin's pulse node held low for the
-# operating point and the comparators deciding. At ff -40 C the operating point of the macro, and
-# of the settling run at some controls, fails with them precharged, as they rest after their pulse
-# (gmin and source stepping both give up).
+# The settling run and the macro's rest point start as vwin_clk has just risen, vwin's pulse node
+# held low for the operating point and the comparators deciding. At ff -40 C the operating point
+# of the macro, and of the settling run at some controls, fails with them precharged, as they rest
+# after their pulse (gmin and source stepping both give up). The macro's later runs start from the
+# rest point's state after the pulse, with the comparators precharged.
 VWIN_PULSE_NODE = "xvwin.dly"
+REST_STOP = 0.95e-9
+REST_STEP = 2.5e-12
 VWIN_FIRST = 2
 VWIN_DELAY = 60e-12
 VWIN_EDGE = 30e-12
@@ -202,8 +205,8 @@ def tie_resistance(netlist):
 
 # Whole macro on transistors
 
-def macro_circuit(corner, netlist, band, icp, c1, edges=None, pumps=True):
-    """The macro from the C1 voltages c1 = (a, b), vco_en at 0.1 ns, div_rst released at 1 ns."""
+def macro_circuit(corner, netlist, band, icp, c1, edges=None, pumps=True, ring=True):
+    """The macro from the C1 voltages c1 = (a, b), vco_en at 0.1 ns (or held low), div_rst released at 1 ns."""
     c1a, c1b = c1
     return [
         spice.header(corner), netlist, decks.DRIVER,
@@ -211,7 +214,7 @@ def macro_circuit(corner, netlist, band, icp, c1, edges=None, pumps=True):
         controls(band, icp),
         pump_enable(pumps),
         reference_edges(edges) if edges is not None else reference_pulse(2e-9),
-        "Vvco vco_src 0 pwl(0 0 100p 0 130p {vdd})",
+        "Vvco vco_src 0 pwl(0 0 100p 0 130p {vdd})" if ring else "Vvco vco_src 0 0",
         "Xvco_a vco_src vco_mid vdd_bench 0 benchdrv", "Xvco_b vco_mid vco_en vdd_bench 0 benchdrv",
         "Vrst rst_src 0 pwl(0 {vdd} 1n {vdd} 1.03n 0)",
         "Xrst_a rst_src rst_mid vdd_bench 0 benchdrv", "Xrst_b rst_mid div_rst vdd_bench 0 benchdrv",
@@ -219,12 +222,11 @@ def macro_circuit(corner, netlist, band, icp, c1, edges=None, pumps=True):
         "+ band_a0 band_a1 band_a2 band_a3 band_b0 band_b1 band_b2 band_b3 icp0 icp1 icp2 icp3",
         "+ bias_en vco_en pre pfd_en div_rst bypass vwin_clk vhi vlo vmid vdd 0 wettwinring",
         "Cclk clk_out 0 50f", "Cdiv div_clk 0 2f",
-        f".ic v(xdut.vctrl_a)={c1a:.6f} v(xdut.vctrl_b)={c1b:.6f} v(xdut.c1node_a)={c1a:.6f} v(xdut.c1node_b)={c1b:.6f}"
-        f" v(xdut.{VWIN_PULSE_NODE})=0"]
+        f".ic v(xdut.vctrl_a)={c1a:.6f} v(xdut.vctrl_b)={c1b:.6f} v(xdut.c1node_a)={c1a:.6f} v(xdut.c1node_b)={c1b:.6f}"]
 
 
 def macro_deck(corner, netlist, band, icp, c1, stop, data, step, edges=None, pumps=True, nodeset=()):
-    """The macro's transient, its operating point started from the nodeset lines where given."""
+    """The macro's transient, its operating point held at the rest state's lines where given."""
     return "\n".join([
         "* whole loop on transistors",
         *macro_circuit(corner, netlist, band, icp, c1, edges, pumps),
@@ -237,13 +239,12 @@ def macro_deck(corner, netlist, band, icp, c1, stop, data, step, edges=None, pum
         ".endc", ".end", ""])
 
 
-# The C1 nodes, the controls and vwin's pulse node are set by each run's .ic, so their nodeset
-# would contradict it
-HELD_NODES = ("xdut.vctrl_a", "xdut.vctrl_b", "xdut.c1node_a", "xdut.c1node_b", f"xdut.{VWIN_PULSE_NODE}")
+# The C1 nodes and controls are set by each run's .ic, so their nodeset would contradict it
+HELD_NODES = ("xdut.vctrl_a", "xdut.vctrl_b", "xdut.c1node_a", "xdut.c1node_b")
 
 
-def nodeset_lines(text, held=HELD_NODES):
-    """.nodeset lines from ngspice wrnodev output (.ic v(node) = value), less the held nodes.
+def nodeset_lines(text, held=HELD_NODES, card=".nodeset"):
+    """.nodeset lines (or other cards) from ngspice wrnodev output (.ic v(node) = value), less the held nodes.
 
     Device-internal nodes (names with #) can't be named in a deck, so they are left out.
     """
@@ -258,30 +259,34 @@ def nodeset_lines(text, held=HELD_NODES):
         node, value = match[1], spice.number(match[2])
         if "#" in node or node.lower() in held:
             continue
-        lines.append(f".nodeset v({node})={value:.6g}")
+        lines.append(f"{card} v({node})={value:.6g}")
     if not lines:
         raise spice.SimulationError("no node voltages to start from")
     return lines
 
 
 def rest_point(corner, netlist, folder, band, icp, v):
-    """The macro's operating point with both C1 nodes at v, as .nodeset lines for its later runs.
+    """The macro's rest state with both C1 nodes at v, as .ic lines for its later runs.
 
-    The macro's operating point alone takes about half a minute of Newton iterations; started
-    from these voltages, each later run's converges in a few.
+    The macro's operating point alone takes about half a minute of Newton iterations. It is found
+    with vwin deciding and then run with the ring held off until vwin's pulse has ended, before
+    div_rst falls. The later runs hold every node at these voltages for their operating point, so
+    they start with the comparators precharged: at ff -40 C no operating point was found from
+    .nodeset lines of this state.
     """
     deck = "\n".join([
         "* whole loop on transistors: operating point",
-        *macro_circuit(corner, netlist, band, icp, (v, v)),
-        decks.SOLVER, KLU,
-        # A transient of one step keeps the .ic of the C1 nodes, which a plain op would drop
-        ".tran 1p 1p",
+        *macro_circuit(corner, netlist, band, icp, (v, v), ring=False),
+        f".ic v(xdut.{VWIN_PULSE_NODE})=0",
+        decks.SOLVER, KLU, VWIN_CHGTOL,
+        # A transient keeps the .ic of the C1 nodes, which a plain op would drop
+        f".tran 2p {REST_STOP:.3e} 0 {REST_STEP:.3e}",
         ".control", "run", "wrnodev rest.ic", ".endc", ".end", ""])
     spice.run(deck, folder, "rest", timeout=3600)
     path = Path(folder) / "rest.ic"
     if not path.exists():
         raise spice.SimulationError(f"the operating point run wrote no {path}")
-    return nodeset_lines(path.read_text())
+    return nodeset_lines(path.read_text(), card=".ic")
 
 
 MACRO_NAMES = ["refp", "divp", "div_tap", "vctrl_a", "vctrl_b", "c1node_a", "c1node_b", "idd"]

@@ -244,9 +244,11 @@ def test_settle_deck_clocks_the_window_comparators():
     # the transistor run holds vwin_clk high
     macro = "\n".join(loop.macro_circuit(corner, "", 2, 4, (0.33, 0.33)))
     assert "Rvwin vwin_clk vdd_bench 1k" in macro and "Vvwin" not in macro
-    assert re.search(r"(?m)^\.ic v\(xdut\.vctrl_a\).* v\(xdut\.xvwin\.dly\)=0$", macro)
-    assert loop.nodeset_lines(".ic v(xdut.xvwin.dly) = 0.002\n.ic v(xdut.xvwin.qha) = 0.3\n") == \
-        [".nodeset v(xdut.xvwin.qha)=0.3"]
+    assert "xvwin.dly" not in macro
+    # the rest state holds vwin's pulse node low for its operating point and passes on every node
+    # as an .ic line, the C1 nodes and controls apart
+    assert loop.nodeset_lines(".ic v(xdut.xvwin.dly) = 0.7\n.ic v(xdut.vctrl_a) = 0.3\n", card=".ic") == \
+        [".ic v(xdut.xvwin.dly)=0.7"]
 
 
 def test_settle_deck_at_one_step_has_no_bound():
