@@ -243,7 +243,7 @@ pump-node and bias strikes at one corner, not yet in the sign-off run).
 | `spice/filter.sp` | R1 in series with C1, C2 at the output |
 | `spice/bias.sp` | reference current from 0.5 vdd over a resistor, one branch a pump, window ladder |
 | `spice/preset.sp` | transmission gates holding both C1 nodes at vpre |
-| `spice/vwin.sp` | four clocked comparators on both controls, input pairs of 16 units, latch pairs of 8 |
+| `spice/vwin.sp` | four clocked comparators on both controls and the mid comparator, input pairs of 16 units, latch pairs of 8, evaluating for a pulse after each clock rise |
 | `spice/ringstage.sp`, `vco.sp` | twin three-stage starved rings, twin-fed inverters at 3/8 strength, 4-bit switched C |
 | `spice/outbuf.sp` | twin merge, div_tap, glitch-free bypass mux whose ring side clears only while the ring clock is low, inverter chain |
 | `spice/divider.sp` | synchronous split-output divide-by-N from dual-phase flip-flops, terminal count and borrows registered a cycle early, first period N after div_rst |
@@ -280,15 +280,20 @@ The loop bench uses the specification's two-run form, since a settle on transist
 take hours a corner. It finds the band whose mid-window frequency is nearest to 4.0 GHz and the
 control for 4.0 GHz, takes icp from ICPTAB for that band, and fits the settling run's behavioural
 ring to the whole macro running free at the preset controls, at the 2.5 ps step of the transistor
-run. The settling run has refbuf, PFD, both pumps, both filters, r_tie, bias and preset on
+run. The settling run has refbuf, PFD, both pumps, both filters, r_tie, bias, preset and vwin on
 transistors, a behavioural ring and divider that load each control with the ring's own gate
-capacitance, and starts 100 ps off lock for 70 reference cycles. The transistor run starts from
+capacitance, and starts 100 ps off lock for 70 reference cycles. vwin_clk is driven as wtr_drift
+drives it, high for one reference cycle in 16 (after reference edges 2, 18, 34, 50 and 66), so the
+last 20 cycles, which lock_hold judges, hold a whole comparator decision and the loop's recovery
+from it. The macro's runs hold vwin_clk high through 1 kOhm, where the comparators rest precharged
+after one evaluation pulse at the start. The transistor run starts from
 the settling run's C1 voltages, with the reference placed at the settling run's lock offset, and
 steps the reference 30 ps at cycle 5. The model starts from the settling run's third cycle and
 is compared over the cycles after it.
 
-The settling run is stepped at 6 ps from 200 ps before to 400 ps after each reference edge and at
-up to 50 ps between them. ngspice has no time-varying step limit, so a small Verilog-A module
+The settling run is stepped at 6 ps from 100 ps before to 400 ps after each reference edge, at
+4 ps from each vwin_clk rise to 1.2 ns after it, where the comparators decide, and at up to 50 ps
+between them. ngspice has no time-varying step limit, so a small Verilog-A module
 (`wtr/stepbound.va`, compiled by OpenVAF at run time) reads a control node and calls $bound_step;
 it carries no current and sits in no signal path. The osc bench uses it to give each code 50
 steps a cycle while the 16 codes of a share step through one transient. The loop bench's macro

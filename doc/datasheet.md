@@ -96,7 +96,10 @@ strike on one copy leaves the gate its full drive.
 vlo_ref. Each input pair is 16 units of 4 fins a side and each latch pair 8 units, and each
 reference level carries 1 pF against the comparators' kickback. The fifth compares vctrl_a
 with vmid_ref, a fourth tap of the bias ladder at 0.545 vdd, and sets the pump
-column (vmid).
+column (vmid). The comparators evaluate for a pulse after each vwin_clk rise (0.23 / 0.42 /
+0.77 ns at ff / tt / ss), or until vwin_clk falls if that is sooner, and SR latches hold hi, lo and
+mid until the next rise. The input pairs pull about 3 fC from vctrl_a and 2 fC from vctrl_b while
+they evaluate and return it at precharge, so the controls are disturbed only for the pulse.
 
 **Control logic.** wtr_ctrl runs from the reference. After reset it holds clk_out on the
 reference. Once enabled it turns on the bias with the preset (0.5 us), searches the band with the

@@ -216,6 +216,37 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   levels match the switch gates' levels only near the middle of the window.
 - **Pump top-end compliance at ss (open).** UP current falls 14 to 17 % at 0.8 vdd at ss against the
   10 % aim (pump_dc.py); tt and ff are 9 to 11 %. The control window ends at 0.65 vdd.
+- **Window comparators' kick moved the loop's phase in lock (fixed).** With vwin_clk driven as the
+  logic drives it (high for one reference cycle in 16), the loop bench's settling run read
+  lock_wander 13.29 ps at tt against 10 ps, with jumps of 11 to 12 ps at the reference edge after
+  each vwin_clk rise. Before, the bench held vwin_clk high and left vwin out of the settling run, so
+  no comparator ever evaluated in it. Cause: as the clocked tails switch, the 16-unit input pairs
+  pull charge from the controls. At tt vctrl_a stepped by -2.9 mV and vctrl_b by -1.9 mV (three and
+  two comparators) and stayed there, decaying into C1, until precharge 4 ns later, and the rings ran
+  slow for that time (open loop, about 10.5 ps at tt, 8.3 ps at ss and 11.3 ps at ff, on a deck of
+  vwin, bias, both filters and 40 fF of gate load). Fix: the comparators evaluate for a pulse after
+  each clk rise (0.23 / 0.42 / 0.77 ns at ff / tt / ss, a three-high PMOS stack into 12 fF), and the
+  SR latches hold the decision for the rest of the cycle. The kick is undone after the pulse, and
+  the same deck reads 0.8 / 1.2 / 1.8 ps. The pulse is longer than the vwin bench's 300 ps high
+  phase except at ff, where a decision 1 mV from the nominal trip took 74 ps on a deck of vwin and
+  bias. The pulse generator follows the comparators in the netlist, so each mismatch seed draws the
+  comparators' offsets as before, and the vwin bench reads the same per-seed offsets at tt (13.04 mV
+  worst). With the generator ahead of the comparators every later device drew another offset, and
+  the same 10 seeds read 15.40 mV at tt and 15.61 mV at ss against 15 mV, so vwin_offset holds with
+  little margin over a fresh draw (the input pairs alone give about 5.3 mV sigma).
+- **Operating point and step with the comparators precharged.** With the pulse, vwin rests
+  precharged while vwin_clk is held, and the loop bench's operating point of the whole macro at ff
+  -40 C (band 7, code 3) failed in gmin and source stepping, as it had with vwin_clk low. Starting
+  the SR latches from a .nodeset did not help. The settling run's operating point failed in the same
+  way at ff with the controls at 0.327 V and band 2. Every run of the loop bench now holds vwin's
+  pulse node low for the operating point, so it starts with the comparators deciding, as the old
+  clock buffer did with vwin_clk high. In the settling run the step then collapsed 29 ps in at ff,
+  and at 6 and 4 ps as the comparators decided at tt, with the default chgtol of 10 fC. At 10 aC
+  each of these ran through (0.1 fC still collapsed at ff, and 1 aC took a third more CPU).
+- **vwin bench ran past a stop (fixed).** The bench steps its bisection with `stop when time =` and
+  `resume`. In a run of seed 8 at ss one such stop did not fire, the run went on to its end, and
+  every later decision read the same last point ("every sample lies on one side of the trip"). Each
+  stop is now `stop when time ge`, deleted once it has fired, and lands on its breakpoint.
 
 ## Loop and pump-current table
 

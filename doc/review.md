@@ -87,3 +87,9 @@ Their tests and runs are named here and do not exist yet unless the status says 
 | DR-51 | a charge window cannot show a voted copy left out of step | the three copies' UP and DN compared at the second voted reset after each strike | PFD strike bench, copy agreement after every strike, with a copy held set as a case that must fail | not built yet (pending pfd_strike) |
 | DR-52 | the voters would lengthen the on-time | each copy clears from its own UP and DN, the voted AND only ORed in | static_phase at every corner with mismatch on the three-copy deck; the run's CPU minutes | not built yet (pending pfd_strike, ci_time) |
 | DR-53 | the ring fit takes the ring's start-up, so at ss the transistor run never starts in lock | fit over periods after the start-up; drift as a line through every cycle before the step; model_error_pct the larger of the settling and step comparisons | loop bench transistor_drift and model_agreement as revised, at every corner | not built yet (pending model_compare) |
+
+## Findings of the loop bench
+
+| # | finding | fix in the design | test or run | status |
+|---|---|---|---|---|
+| LB-1 | comparator decisions kick both controls for 4 ns, moving the phase 11 ps in lock | evaluation pulse of 0.23 to 0.77 ns | loop bench settling run with vwin_clk clocked (row lock_hold) | met at every corner |
