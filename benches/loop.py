@@ -41,28 +41,29 @@ COMPARATOR_OFFSET = 0.025
 # vwin_clk in the settling run: one reference cycle high in 16 (wtr_drift), rising after reference
 # edges 2, 18, 34, 50 and 66, so the last 20 cycles hold one whole comparator cycle and its recovery
 VWIN_PERIOD = 16
-# The settling run and the macro's rest point start as vwin_clk has just risen, vwin's pulse node
-# held low for the operating point and the comparators deciding. At ff -40 C the operating point
-# of the macro, and of the settling run at some controls, fails with them precharged, as they rest
-# after their pulse (gmin and source stepping both give up). The macro's later runs start from the
-# rest point's state after the pulse, with the comparators precharged.
-VWIN_PULSE_NODE = "xvwin.dly"
-REST_STOP = 0.95e-9
-REST_STEP = 2.5e-12
 VWIN_FIRST = 2
 VWIN_DELAY = 60e-12
 VWIN_EDGE = 30e-12
 VWIN_RELEASE = 100e-12
+
 # The settling run holds its fine step from VWIN_BEFORE ahead of each vwin_clk rise to VWIN_AFTER
-# behind it, past the end of the comparators' evaluation pulse (0.77 ns at ss)
+# behind it, past the end of the comparators' evaluation pulse (0.77 ns at ss), at a step of at
+# most VWIN_STEP, and with chgtol below the 20 to 50 aC of a small node. With the default 10 fC the
+# step collapsed at 6 and 4 ps as the comparators decided, and 29 ps into the run at ff; with
+# 10 aC each ran through, and 0.1 fC collapsed at ff. 1 aC took a third more CPU for the same runs.
 VWIN_BEFORE = 100e-12
 VWIN_AFTER = 1.2e-9
-# ...at a step of at most VWIN_STEP, and with chgtol below the 20 to 50 aC of a small node. With
-# the default 10 fC the step collapsed at 6 and 4 ps as the comparators decided, and 29 ps into
-# the run at ff; with 10 aC each ran through, and 0.1 fC collapsed at ff. 1 aC took a third more
-# CPU for the same runs.
 VWIN_STEP = 4e-12
 VWIN_CHGTOL = ".options chgtol=1e-17"
+
+# The settling run and the macro's rest point start as vwin_clk has just risen, vwin's pulse node
+# held low for the operating point and the comparators deciding. At ff -40 C the operating point
+# of the macro, and of the settling run at some controls, fails with them precharged, as they rest
+# after their pulse (gmin and source stepping both give up). The rest point then runs with the
+# ring off to REST_STOP, past the pulse, and the macro's later runs start from that state.
+VWIN_PULSE_NODE = "xvwin.dly"
+REST_STOP = 0.95e-9
+REST_STEP = 2.5e-12
 
 # KLU for the transients; the decks run no .noise, which KLU breaks
 KLU = ".options klu"

@@ -8,7 +8,7 @@ Chi vhi_ref vss {1p*cspread}
 Clo vlo_ref vss {1p*cspread}
 Cmid vmid_ref vss {1p*cspread}
 
-* clock buffer
+* clock buffer, clki from the evaluation pulse pb below
 Nc1p clkb clk  vdd vdd pmos_lvt nfin=2 l=21n
 Nc1n clkb clk  vss vss nmos_lvt nfin=1 l=21n
 Nc2p clki pb vdd vdd pmos_lvt nfin=6 l=21n  $ drives five tails and twenty precharge gates
@@ -463,7 +463,7 @@ Nlo3n lo lob vss vss nmos_lvt nfin=2 l=21n
 Ndp1 dly1 clkb vdd vdd pmos_lvt nfin=1 l=21n  $ three-high stack: slow rise of dly sets the pulse
 Ndp2 dly2 clkb dly1 vdd pmos_lvt nfin=1 l=21n
 Ndp3 dly clkb dly2 vdd pmos_lvt nfin=1 l=21n
-Ndn dly clkb vss vss nmos_lvt nfin=2 l=21n  $ fast reset within a 300 ps low phase
+Ndn dly clkb vss vss nmos_lvt nfin=2 l=21n  $ fast reset, ready within 300 ps of clk falling
 Cdly dly vss {12f*cspread}  $ sets the pulse: 0.23 / 0.42 / 0.77 ns at ff / tt / ss
 Nep dlyb dly vdd vdd pmos_lvt nfin=2 l=21n
 Nen dlyb dly vss vss nmos_lvt nfin=1 l=21n

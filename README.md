@@ -285,8 +285,7 @@ transistors, a behavioural ring and divider that load each control with the ring
 capacitance, and starts 100 ps off lock for 70 reference cycles. vwin_clk is driven as wtr_drift
 drives it, high for one reference cycle in 16 (after reference edges 2, 18, 34, 50 and 66), so the
 last 20 cycles, which lock_hold judges, hold a whole comparator decision and the loop's recovery
-from it. The macro's runs hold vwin_clk high through 1 kOhm, where the comparators rest precharged
-after one evaluation pulse at the start. The transistor run starts from
+from it. The macro's runs hold vwin_clk high through 1 kOhm, with the comparators precharged. The transistor run starts from
 the settling run's C1 voltages, with the reference placed at the settling run's lock offset, and
 steps the reference 30 ps at cycle 5. The model starts from the settling run's third cycle and
 is compared over the cycles after it.
@@ -297,7 +296,8 @@ between them. ngspice has no time-varying step limit, so a small Verilog-A modul
 (`wtr/stepbound.va`, compiled by OpenVAF at run time) reads a control node and calls $bound_step;
 it carries no current and sits in no signal path. The osc bench uses it to give each code 50
 steps a cycle while the 16 codes of a share step through one transient. The loop bench's macro
-runs start from the node voltages of one operating point, written once a corner.
+runs start from the node voltages of one rest state, found once a corner with the ring off and
+vwin's pulse over.
 
 The logic bench and the model bench's co-simulation share `tb/`: `tb/harness.py` drives
 `model/macro.py` from the RTL's pins, and `tb/cosim.py` gives cold lock and the temperature ramp

@@ -236,13 +236,17 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   little margin over a fresh draw (the input pairs alone give about 5.3 mV sigma).
 - **Operating point and step with the comparators precharged.** With the pulse, vwin rests
   precharged while vwin_clk is held, and the loop bench's operating point of the whole macro at ff
-  -40 C (band 7, code 3) failed in gmin and source stepping, as it had with vwin_clk low. Starting
-  the SR latches from a .nodeset did not help. The settling run's operating point failed in the same
-  way at ff with the controls at 0.327 V and band 2. Every run of the loop bench now holds vwin's
-  pulse node low for the operating point, so it starts with the comparators deciding, as the old
-  clock buffer did with vwin_clk high. In the settling run the step then collapsed 29 ps in at ff,
-  and at 6 and 4 ps as the comparators decided at tt, with the default chgtol of 10 fC. At 10 aC
-  each of these ran through (0.1 fC still collapsed at ff, and 1 aC took a third more CPU).
+  -40 C (band 7, code 3) failed in gmin and source stepping, as it had with vwin_clk low. Neither
+  .nodeset lines on the SR latches nor .nodeset lines of a whole precharged state helped. The
+  settling run's operating point failed in the same way at ff with the controls at 0.327 V and band
+  2. Both now find their operating point with vwin's pulse node held low, so that the comparators
+  are deciding, as the old clock buffer left them with vwin_clk high. The macro's rest point then
+  runs with the ring off past the pulse, and every later macro run holds all its nodes at that state
+  (.ic) for its operating point. Started deciding instead, the transistor run carried the pulse's
+  returned charge in its first cycle (3.1 fC at ss) and transistor_drift read 1.68 ps at ss against
+  0.34 ps. In the settling run the step collapsed 29 ps in at ff, and at 6 and 4 ps as the
+  comparators decided at tt, with the default chgtol of 10 fC. At 10 aC each of these ran through
+  (0.1 fC still collapsed at ff, and 1 aC took a third more CPU).
 - **vwin bench ran past a stop (fixed).** The bench steps its bisection with `stop when time =` and
   `resume`. In a run of seed 8 at ss one such stop did not fire, the run went on to its end, and
   every later decision read the same last point ("every sample lies on one side of the trip"). Each
