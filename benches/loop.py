@@ -60,8 +60,9 @@ VWIN_CHGTOL = ".options chgtol=1e-17"
 # held low for the operating point and the comparators deciding. At ff -40 C the operating point
 # of the macro, and of the settling run at some controls, fails with them precharged, as they rest
 # after their pulse (gmin and source stepping both give up). The rest point then runs with the
-# ring off to REST_STOP, past the pulse, and the macro's later runs start from that state.
+# ring off to REST_STOP, past the pulse, and the macro's later runs start vwin from that state.
 VWIN_PULSE_NODE = "xvwin.dly"
+VWIN_INSTANCE = "xdut.xvwin."
 REST_STOP = 0.95e-9
 REST_STEP = 2.5e-12
 
@@ -227,7 +228,7 @@ def macro_circuit(corner, netlist, band, icp, c1, edges=None, pumps=True, ring=T
 
 
 def macro_deck(corner, netlist, band, icp, c1, stop, data, step, edges=None, pumps=True, nodeset=()):
-    """The macro's transient, its operating point held at the rest state's lines where given."""
+    """The macro's transient, its operating point started from the rest state's lines where given."""
     return "\n".join([
         "* whole loop on transistors",
         *macro_circuit(corner, netlist, band, icp, c1, edges, pumps),
@@ -244,8 +245,10 @@ def macro_deck(corner, netlist, band, icp, c1, stop, data, step, edges=None, pum
 HELD_NODES = ("xdut.vctrl_a", "xdut.vctrl_b", "xdut.c1node_a", "xdut.c1node_b")
 
 
-def nodeset_lines(text, held=HELD_NODES, card=".nodeset"):
-    """.nodeset lines (or other cards) from ngspice wrnodev output (.ic v(node) = value), less the held nodes.
+def nodeset_lines(text, held=HELD_NODES, pinned=()):
+    """.nodeset lines from ngspice wrnodev output (.ic v(node) = value), less the held nodes.
+
+    Nodes whose names start with one of the pinned prefixes get .ic lines instead.
 
     Device-internal nodes (names with #) can't be named in a deck, so they are left out.
     """
@@ -260,6 +263,7 @@ def nodeset_lines(text, held=HELD_NODES, card=".nodeset"):
         node, value = match[1], spice.number(match[2])
         if "#" in node or node.lower() in held:
             continue
+        card = ".ic" if node.lower().startswith(tuple(prefix.lower() for prefix in pinned)) else ".nodeset"
         lines.append(f"{card} v({node})={value:.6g}")
     if not lines:
         raise spice.SimulationError("no node voltages to start from")
@@ -267,13 +271,16 @@ def nodeset_lines(text, held=HELD_NODES, card=".nodeset"):
 
 
 def rest_point(corner, netlist, folder, band, icp, v):
-    """The macro's rest state with both C1 nodes at v, as .ic lines for its later runs.
+    """The macro's rest state with both C1 nodes at v, as start lines for its later runs.
 
-    The macro's operating point alone takes about half a minute of Newton iterations. It is found
-    with vwin deciding and then run with the ring held off until vwin's pulse has ended, before
-    div_rst falls. The later runs hold every node at these voltages for their operating point, so
-    they start with the comparators precharged: at ff -40 C no operating point was found from
-    .nodeset lines of this state.
+    The macro's operating point alone takes about half a minute of Newton iterations; started
+    from these voltages, each later run's converges in a few. It is found with vwin deciding and
+    then run with the ring held off until vwin's pulse has ended, before div_rst falls. The later
+    runs hold vwin's nodes at that state for their operating point (.ic), so they start with the
+    comparators precharged, since at ff -40 C no operating point was found from .nodeset lines of
+    them. Every other node is only a .nodeset, so that the pumps' slow nodes settle to the run's
+    own controls: held at the rest state's, they slowed the transistor run's step response (its
+    model_error_pct 26.44 % at tt against 14 %).
     """
     deck = "\n".join([
         "* whole loop on transistors: operating point",
@@ -287,7 +294,7 @@ def rest_point(corner, netlist, folder, band, icp, v):
     path = Path(folder) / "rest.ic"
     if not path.exists():
         raise spice.SimulationError(f"the operating point run wrote no {path}")
-    return nodeset_lines(path.read_text(), card=".ic")
+    return nodeset_lines(path.read_text(), pinned=(VWIN_INSTANCE,))
 
 
 MACRO_NAMES = ["refp", "divp", "div_tap", "vctrl_a", "vctrl_b", "c1node_a", "c1node_b", "idd"]

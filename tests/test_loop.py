@@ -245,10 +245,12 @@ def test_settle_deck_clocks_the_window_comparators():
     macro = "\n".join(loop.macro_circuit(corner, "", 2, 4, (0.33, 0.33)))
     assert "Rvwin vwin_clk vdd_bench 1k" in macro and "Vvwin" not in macro
     assert "xvwin.dly" not in macro
-    # the rest state holds vwin's pulse node low for its operating point and passes on every node
-    # as an .ic line, the C1 nodes and controls apart
-    assert loop.nodeset_lines(".ic v(xdut.xvwin.dly) = 0.7\n.ic v(xdut.vctrl_a) = 0.3\n", card=".ic") == \
-        [".ic v(xdut.xvwin.dly)=0.7"]
+    # the rest state passes on vwin's nodes as .ic lines, every other as a .nodeset, the C1 nodes
+    # and controls apart
+    text = ".ic v(xdut.xvwin.dly) = 0.7\n.ic v(xdut.vctrl_a) = 0.3\n.ic v(xdut.xpump_a.x) = 0.2\n"
+    assert loop.nodeset_lines(text, pinned=(loop.VWIN_INSTANCE,)) == \
+        [".ic v(xdut.xvwin.dly)=0.7", ".nodeset v(xdut.xpump_a.x)=0.2"]
+    assert loop.nodeset_lines(text) == [".nodeset v(xdut.xvwin.dly)=0.7", ".nodeset v(xdut.xpump_a.x)=0.2"]
 
 
 def test_settle_deck_at_one_step_has_no_bound():
