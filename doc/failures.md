@@ -241,12 +241,14 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   settling run's operating point failed in the same way at ff with the controls at 0.327 V and band
   2. Both now find their operating point with vwin's pulse node held low, so that the comparators
   are deciding, as the old clock buffer left them with vwin_clk high. The macro's rest point then
-  runs with the ring off past the pulse, and every later macro run holds all its nodes at that state
+  runs with the ring off past the pulse, and every later macro run holds vwin's nodes at that state
   (.ic) for its operating point. Started deciding instead, the transistor run carried the pulse's
   returned charge in its first cycle (3.1 fC at ss) and transistor_drift read 1.68 ps at ss against
-  0.34 ps. In the settling run the step collapsed 29 ps in at ff, and at 6 and 4 ps as the
-  comparators decided at tt, with the default chgtol of 10 fC. At 10 aC each of these ran through
-  (0.1 fC still collapsed at ff, and 1 aC took a third more CPU).
+  0.34 ps. With every node of the macro held at the rest state, whose C1 nodes sit at 0.5 vdd, the
+  pumps' slow nodes started away from the run's own controls, and model_error_pct read 26.44 % at tt
+  and 22.32 % at ff (clean-clone run of commit e36127f). In the settling run the step collapsed 29
+  ps in at ff, and at 6 and 4 ps as the comparators decided at tt, with the default chgtol of 10 fC.
+  At 10 aC each of these ran through (0.1 fC still collapsed at ff, and 1 aC took a third more CPU).
 - **vwin bench ran past a stop (fixed).** The bench steps its bisection with `stop when time =` and
   `resume`. In a run of seed 8 at ss one such stop did not fire, the run went on to its end, and
   every later decision read the same last point ("every sample lies on one side of the trip"). Each
