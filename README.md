@@ -51,13 +51,13 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | pump_strike_settle | at most 5 ps | 0.0008 / 0.0081 / 0.00001 ps | model bench | model |
 | cold_lock | at most 5 us | 2.62 / 2.62 / 2.62 us (every N) | model bench with the RTL in Icarus | model with the logic |
 | temperature_ramp | 0 slips | 0 / 0 / 0 | as cold_lock: N = 10 and 16, -40 to 125 C and back, 100 us each | model with the logic |
-| lock_typical, lock_corners | at most 100 ps | 4.1 / 4.7 / 2.3 ps | loop bench, settling run, last 20 cycles | schematic (behavioural ring and divider) |
-| lock_hold | at most 10 ps | 2.64 / 0.62 / 0.76 ps | loop bench, settling run | schematic (behavioural ring and divider) |
-| lock_count | 0 | 0 / 0 / 0 | loop bench, transistor run | schematic |
-| lock_sign | 0 | 0 / 0 / 0 | loop bench, transistor run, 4 / 5 / 2 cycles judged | schematic |
-| power | at most 13 mW at tt | 1.89 mW (1.41 at ss, 2.86 at ff) | loop bench, transistor run in lock | schematic |
-| model_agreement | at most 20 % | 13.3 / 10.5 / 11.2 % | loop bench, model against the settling run | model and schematic |
-| reference_spur (stretch) | at most -35 dBc | -75.5 / -65.9 / -56.6 dBc | loop bench, control ripple times the measured gain | schematic |
+| lock_typical, lock_corners | at most 100 ps | 3.74 / 11.43 / 3.06 ps | loop bench, settling run with vwin clocked, last 20 cycles (clean-clone run of commit 8d9db49) | schematic (behavioural ring and divider) |
+| lock_hold | at most 10 ps | 2.18 / 1.99 / 1.75 ps | loop bench, settling run with vwin_clk high one reference cycle in 16 (clean-clone run of commit 8d9db49) | schematic (behavioural ring and divider) |
+| lock_count | 0 | 0 / 0 / 0 | loop bench, transistor run (clean-clone run of commit 8d9db49) | schematic |
+| lock_sign | 0 | 0 / 0 / 0 | loop bench, transistor run, 3 / 4 / 2 cycles judged (clean-clone run of commit 8d9db49) | schematic |
+| power | at most 13 mW at tt | 2.02 mW (1.54 at ss, 3.04 at ff) | loop bench, transistor run in lock (clean-clone run of commit 8d9db49) | schematic |
+| model_agreement | at most 20 % | 14.45 / 9.61 / 20.74 %, missed at ff | loop bench, model against the settling run and the transistor run's step (clean-clone run of commit 8d9db49) | model and schematic |
+| reference_spur (stretch) | at most -35 dBc | -55.8 / -60.8 / -50.3 dBc | loop bench, control ripple times the measured gain (clean-clone run of commit 8d9db49) | schematic |
 | logic_bench, logic_cases | 0 failures, at least 6 cases | 0 failures in 34 cases | logic bench | RTL with the model |
 | reset_unknowns | 0 | 0 | logic bench, Icarus | RTL |
 | twin_start (project) | 0 | 0 at every corner and temperature | twin bench | schematic |
@@ -66,20 +66,21 @@ from the schematic (transistors) or the model. Rows not met and parts not built 
 | bypass_handover (project) | at most 3 cycles | 2 / 2 / 2 | bypass bench | schematic |
 | outbuf_strike (project) | at most 4 cycles | 0 / 0 / 0 | outbuf strike bench | schematic |
 | outbuf_strike_edges, outbuf_strike_tap (project) | 0 | 0 / 0 / 0 and 0 / 0 / 0 | outbuf strike bench | schematic |
-| vwin_offset (project) | at most 15 mV | 12.7 / 12.9 / 14.0 mV | vwin bench | schematic |
+| vwin_offset (project) | at most 15 mV | 13.04 / 11.99 / 13.87 mV | vwin bench (clean-clone run of commit 8d9db49) | schematic |
 | landing_margin (project) | at least 0 mV | 59.0 / 9.5 / 113.5 mV | model bench | model from the schematic's tables |
-| transistor_error (project) | at most 100 ps | 36.5 / 45.0 / 25.9 ps | loop bench, transistor run | schematic |
-| transistor_drift (project) | at most 2 ps | 0.43 / 0.72 / 1.15 ps | loop bench, transistor run, first 3 cycles | schematic |
+| transistor_error (project) | at most 100 ps | 33.65 / 37.78 / 22.46 ps | loop bench, transistor run (clean-clone run of commit 8d9db49) | schematic |
+| transistor_drift (project) | at most 2 ps | 0.149 / 0.593 / 1.862 ps | loop bench, transistor run, every cycle before the step (clean-clone run of commit 8d9db49) | schematic |
 | loop_margin (project, tt) | at least 50 deg | 62.41 deg at N = 16 (bandwidth 14.32 MHz) | loopgain bench (`signoff sim signoff/wettwinring.toml loopgain --corner tt_0v70_25C` on commit b99d7ae) | model from the schematic's measurements |
 | pfd_strike (project) | at most 150 ps | missed: 656.7 / 650.2 / 811.9 ps | tt: the model bench with the strike step inside (commit 26ed87b); ss, ff: the strike step alone on the run of commit a30506a's parameter files; not in the sign-off run (see Strikes) | model from the schematic's added charge, pending |
 | pump_node_strike (project) | at most 150 ps | 53.28 / 58.54 / 34.03 ps | model bench, pump deck (`signoff sim ... model` at each corner on commit a4ce305) | model from the schematic's added charge |
 | bias_strike (project) | at most 150 ps | 2.92 / 3.86 / 1.51 ps | as pump_node_strike | model from the schematic's added charge |
 | flow_violations, flow_setup, flow_hold | | not built yet | flow script | pending |
 
-That run ended SIGNOFF OPEN: every item that failed stands in `signoff/pending` (the PFD,
-pump-node and bias strike rows, which the run does not measure, and the flow rows not built yet),
-and the logic fault, the filter fault and the twin fault were caught. It is not a
-sign-off.
+The clean-clone run of commit 8d9db49 ended SIGNOFF FAIL. model_agreement read 20.74 % at ff
+against 20 %, where the transistor run corrects its reference step faster than the model (22.5 to
+0.2 ps over five cycles against 22.4 to 6.4 ps). Every other item that failed stands in
+`signoff/pending` (the PFD strike row, which the run does not measure, and the flow rows not built
+yet), and the logic fault, the filter fault and the twin fault were caught. It is not a sign-off.
 
 With doubled wire loads the divider still counts every cycle at ss, with a worst path of 154.9 ps
 against 180 ps (`make divider-wires2` on commit 6da6e5d, schematic). The jitter
@@ -323,6 +324,15 @@ reset, and the reset test must read its bits as unknown (8, on prdata and in the
 
 ## Bench times
 
+The clean-clone run of commit 8d9db49 (the settling run with vwin on transistors and clocked, the
+comparators' evaluation pulse) took about 49 minutes (15:07 to 15:55 UTC) on 8 cores with an empty HOME and 310 ngspice CPU
+minutes. Its CPU minutes a corner (tt / ss / ff): loop 23.7 / 22.6 / 32.7, strike 21.1 / 19.1 /
+31.7, model 18.4 / 16.8 / 21.1, vwin 11.0 / 8.7 / 13.7, pfdcp 5.8 / 5.3 / 6.5, outbuf_strike 3.4 /
+3.2 / 4.6. Against the run of commit 92409c4 the loop bench is 5.7,
+5.3 and 8.4 CPU minutes longer, most of it the settling run, whose vwin adds about 440 devices and
+whose chgtol of 10 aC takes more steps: at tt the settling run alone on commit 3818900 took 131 s
+of CPU outside the sign-off run, and 471 s of wall time inside this one. No cut pays for that yet (`signoff/pending`, ci_time).
+
 The clean-clone run of commit 92409c4 (the divider's next-state gates under the flip-flop's rule,
 the list of its tt sweep) took 42 minutes (16:50 to 17:32 UTC) and 293 ngspice CPU minutes on 8
 cores with an empty HOME, and ended SIGNOFF OPEN with every failure on `signoff/pending`. Its CPU
@@ -394,6 +404,9 @@ bench read hi and lo 10 ps before the clock fell, while a decision within 0.6 mV
 still passing through them; it now reads them just before the next edge, as the logic does 4 ns
 later, and gives 12.83 mV at ss with doubled wires (`signoff sim ... vwin --corner ss_0v665_125C
 -D wires=spice/wires2.sp` on commit aa5661b).
+
+That table predates the comparators' evaluation pulse and the settling run with vwin clocked:
+its lock rows come from a settling run without vwin, and `make wires2` has not been run since.
 
 | row | limit | 0.15 fF | margin | 0.30 fF | margin |
 |---|---|---|---|---|---|
