@@ -249,6 +249,12 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   and 22.32 % at ff (clean-clone run of commit e36127f). In the settling run the step collapsed 29
   ps in at ff, and at 6 and 4 ps as the comparators decided at tt, with the default chgtol of 10 fC.
   At 10 aC each of these ran through (0.1 fC still collapsed at ff, and 1 aC took a third more CPU).
+- **Model agreement at ff with vwin in the settling run (open).** In the clean-clone run of commit
+  8d9db49 model_agreement read 20.74 % at ff against 20 % (14.45 % at tt, 9.61 % at ss). The
+  transistor run's step decays from 22.5 to 0.2 ps over five cycles and the model's from 22.4 to 6.4
+  ps, with the detector slope at 88.75 uA and the ring's gain at 6.36 GHz/V. The runs at ff on the
+  way read 21.28 % (macro runs started with vwin deciding) and 22.32 % (every macro node held at the
+  rest state). The cause has not been found.
 - **vwin bench ran past a stop (fixed).** The bench steps its bisection with `stop when time =` and
   `resume`. In a run of seed 8 at ss one such stop did not fire, the run went on to its end, and
   every later decision read the same last point ("every sample lies on one side of the trip"). Each
