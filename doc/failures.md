@@ -254,7 +254,12 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   transistor run's step decays from 22.5 to 0.2 ps over five cycles and the model's from 22.4 to 6.4
   ps, with the detector slope at 88.75 uA and the ring's gain at 6.36 GHz/V. The runs at ff on the
   way read 21.28 % (macro runs started with vwin deciding) and 22.32 % (every macro node held at the
-  rest state). The cause has not been found.
+  rest state). The settling run now reads the detector's slope as 88.75 uA at ff, where the same
+  bench on commit 3818900 (no vwin in the settling run, the default chgtol) read 92.83 uA (`signoff
+  sim ... loop --corner ff_0v735_m40C`), so the model's loop gain is about 4 % low against the
+  transistor run, in which no comparator decides. With vwin_clk rising after reference edges 6, 22,
+  38 and 54 instead, the slope still read 88.53 uA at ff. Whether the comparators' decisions or the
+  tighter chgtol move the slope has not been separated yet.
 - **vwin bench ran past a stop (fixed).** The bench steps its bisection with `stop when time =` and
   `resume`. In a run of seed 8 at ss one such stop did not fire, the run went on to its end, and
   every later decision read the same last point ("every sample lies on one side of the trip"). Each
