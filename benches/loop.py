@@ -132,7 +132,7 @@ def controls(band, icp, vwin_clock=None):
     """Control bits of the macro for N, the band and the pump code, each through 1 kOhm.
 
     vwin_clk is driven by the given clock lines, or else held high through 1 kOhm, where the
-    comparators rest precharged after their one evaluation pulse.
+    comparators rest precharged.
     """
     return "\n".join([
         "Vdd_bench vdd_bench 0 {vdd}",
@@ -413,24 +413,20 @@ def settle_spans():
     """Spans where the settling run holds its step: each reference edge, rising and falling, and
     each vwin_clk edge with the comparators' evaluation behind it."""
     rising = SETTLE_FIRST_REF + T_REF * np.arange(SETTLE_CYCLES + 1)
-    clock = np.concatenate([[VWIN_RELEASE], vwin_rises(SETTLE_FIRST_REF, SETTLE_CYCLES)])
-    edges = (stepbound.windows(rising, EDGE_BEFORE, EDGE_AFTER)
-             + stepbound.windows(rising + T_REF / 2, EDGE_BEFORE, FALL_AFTER)
-             + stepbound.windows(clock, VWIN_BEFORE, VWIN_AFTER))
-    # overlapping spans merged
-    spans = []
-    for start, end in sorted(edges):
-        if spans and start <= spans[-1][1] + 2 * stepbound.RAMP:
-            spans[-1] = (spans[-1][0], max(spans[-1][1], end))
-        else:
-            spans.append((start, end))
-    return spans
+    return stepbound.merged(stepbound.windows(rising, EDGE_BEFORE, EDGE_AFTER)
+                            + stepbound.windows(rising + T_REF / 2, EDGE_BEFORE, FALL_AFTER)
+                            + stepbound.windows(settle_clock_edges(), VWIN_BEFORE, VWIN_AFTER))
+
+
+def settle_clock_edges():
+    """vwin_clk's release after the operating point and its rises in the settling run."""
+    return np.concatenate([[VWIN_RELEASE], vwin_rises(SETTLE_FIRST_REF, SETTLE_CYCLES)])
 
 
 def settle_bound(step, quiet):
     """Bench lines that hold the settling run's step: step around the reference edges, at most
     VWIN_STEP where the comparators evaluate, and quiet between the spans."""
-    clock = np.concatenate([[VWIN_RELEASE], vwin_rises(SETTLE_FIRST_REF, SETTLE_CYCLES)])
+    clock = settle_clock_edges()
     points = []
     for start, end in settle_spans():
         fine = min(step, VWIN_STEP) if np.any((clock >= start) & (clock <= end)) else step

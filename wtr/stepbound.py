@@ -38,14 +38,18 @@ def windows(edges, before, after):
         raise ValueError("no edges to bound the step around")
     if not (before >= 0 and after >= 0 and before + after > 0):
         raise ValueError(f"a window of {before} s before and {after} s after an edge is empty")
-    merged = []
-    for edge in edges:
-        start, end = max(edge - before, RAMP), edge + after
-        if merged and start <= merged[-1][1] + 2 * RAMP:
-            merged[-1][1] = max(merged[-1][1], end)
+    return merged([(max(edge - before, RAMP), edge + after) for edge in edges])
+
+
+def merged(spans):
+    """(start, end) spans in time order, those that overlap or nearly touch merged."""
+    result = []
+    for start, end in sorted(spans):
+        if result and start <= result[-1][1] + 2 * RAMP:
+            result[-1][1] = max(result[-1][1], end)
         else:
-            merged.append([start, end])
-    return [tuple(window) for window in merged]
+            result.append([start, end])
+    return [tuple(span) for span in result]
 
 
 def deck_lines(spans, fine, coarse, name="bound"):
