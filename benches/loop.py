@@ -36,6 +36,13 @@ GAIN_WINDOW = (0.75e-9, 3.5e-9)
 # The run starts in lock, where the transistor loop's balance point sits up to 8 ps from the
 # settling run's lock offset (ss), so a sign is judged only more than half the step away from it.
 SIGN_DEADBAND = STEP_ERROR / 2
+
+# In the transistor run the ring runs 0.04 to 0.07 % faster, at the same mean control, than in the
+# free runs with the pumps off (ff, every divider period and every ring period of it alike; cause
+# not found). The model beside the step takes the ring's frequency over the run's lock cycles ahead
+# of the step, from the divider edge after the start-up period to the one before the step's.
+LOOP_FIRST = STARTUP_PERIODS
+LOOP_LAST = STEP_CYCLE - 1
 COMPARATOR_OFFSET = 0.025
 
 # vwin_clk in the settling run: one reference cycle high in 16 (wtr_drift), rising after reference
@@ -337,6 +344,24 @@ def fit_frequency(divider):
     return FIT_PERIODS * N / (last - first)
 
 
+def loop_frequency(t, control, divider, k, v0):
+    """The ring's frequency at v0 over the transistor run's lock cycles ahead of the step.
+
+    Divider edges LOOP_FIRST to LOOP_LAST give the frequency, which is moved from the mean control
+    between them to v0 along the fit's gain k, as the free run's is.
+    """
+    edges = np.asarray(divider, dtype=float)
+    if edges.ndim != 1 or edges.size < LOOP_LAST + 1 or not np.all(np.isfinite(edges[:LOOP_LAST + 1])):
+        raise spice.SimulationError(f"transistor run: {edges.size} divider edges, {LOOP_LAST + 1} needed")
+    first, last = float(edges[LOOP_FIRST]), float(edges[LOOP_LAST])
+    if not np.all(np.diff(edges[:LOOP_LAST + 1]) > 0):
+        raise spice.SimulationError("transistor run: divider edges out of order")
+    if not (np.isfinite(k) and k > 0 and np.isfinite(v0)):
+        raise spice.SimulationError(f"transistor run: gain {k!r} and control {v0!r} can't move the frequency")
+    f = (LOOP_LAST - LOOP_FIRST) * N / (last - first)
+    return f + k * (v0 - mean_between(t, control, first, last))
+
+
 def ring_fit(corner, netlist, folder, band, icp, v0, steps, nodeset=()):
     """Ring in the macro: frequency at v0 after its start-up, and the gain from a second run.
 
@@ -626,11 +651,16 @@ def table_oscillator(vdd, band, table, v0, f_macro, preset_v, loads):
     return section(f_macro - f_table), f_table
 
 
-def loop_parameters(corner, netlist, icp, osc, record, pump, preset_ohm, r_tie):
+MOVED_TO_FREE = "the macro's free-running frequency"
+MOVED_TO_LOOP = "the ring's frequency over the transistor run's lock cycles ahead of the step"
+
+
+def loop_parameters(corner, netlist, icp, osc, record, pump, preset_ohm, r_tie, moved_to=MOVED_TO_FREE):
     """The model's parameter set for this loop: the table oscillator and the bench's measurements.
 
     The pumps' DC currents are scaled together to the detector's slope, so that the model's
-    charge per ps of error near lock is the loop's.
+    charge per ps of error near lock is the loop's. moved_to names the frequency that the table
+    oscillator was moved to.
     """
     vdd = corner.vdd
     r1, c1, c2 = decks.filter_values(netlist)
@@ -639,8 +669,8 @@ def loop_parameters(corner, netlist, icp, osc, record, pump, preset_ohm, r_tie):
     levels = record["levels"]
     return parameters.check({
         "generator": f"benches/loop.py at {corner.name} (schematic; oscillator: the lock band's slow control "
-                     "sweep on the vco and buffer at the corner's temperature, moved to the macro's free-running "
-                     "frequency, at every temperature, for its band only; pumps: DC currents scaled to the "
+                     f"sweep on the vco and buffer at the corner's temperature, moved to {moved_to}, "
+                     "at every temperature, for its band only; pumps: DC currents scaled to the "
                      "settling run's charge per ps of error near lock)",
         "corner": corner.name, "process": corner.process, "vdd": vdd, "temp_c": corner.temp,
         "rspread": corner.rspread, "cspread": corner.cspread, "f_ref_hz": F_REF,
@@ -672,8 +702,12 @@ def transistor_edges(first_div, record):
     return edges
 
 
-def transistors(corner, netlist, folder, band, icp, record, fit, ring, params, steps, nodeset=()):
-    """Ten reference cycles with every block on transistors, a reference step, and the model beside them."""
+def transistors(corner, netlist, folder, band, icp, record, fit, ring, step_params, steps, nodeset=()):
+    """Ten reference cycles with every block on transistors, a reference step, and the model beside them.
+
+    step_params gives the model's parameters with the ring at a frequency at v0; the model beside
+    the step takes the ring's frequency over the lock cycles ahead of it.
+    """
     level = corner.vdd / 2
     c1 = record["c1"]
     first_div = first_edge_at(fit, float(np.mean(c1)))
@@ -724,7 +758,9 @@ def transistors(corner, netlist, folder, band, icp, record, fit, ring, params, s
     weighted = (ring["ka"] * w["vctrl_a"] + ring["kb"] * w["vctrl_b"]) / (ring["ka"] + ring["kb"])
     spur = measure.spur_dbc(t, weighted, t0, t1, F_REF, ring["ka"] + ring["kb"])
 
-    # Model from the state at the step
+    # Model from the state at the step, its ring at the frequency of the lock cycles ahead of it
+    f_loop = loop_frequency(t, (w["vctrl_a"] + w["vctrl_b"]) / 2, div_edges, ring["ka"] + ring["kb"], ring["v0"])
+    params = step_params(f_loop)
     states = [np.interp(paired, t, w[name]) for name in ("vctrl_a", "vctrl_b", "c1node_a", "c1node_b")]
     arguments = (params, errors, STEP_CYCLE, *states, N, band, band, icp)
     try:
@@ -738,7 +774,7 @@ def transistors(corner, netlist, folder, band, icp, record, fit, ring, params, s
             "count_errors": measure.count_errors(counts, N), "sign_errors": signs, "cycles_judged": seen,
             "transistor_error": measure.largest(errors), "transistor_drift": measure.drift(errors, STEP_CYCLE),
             "model_diff": float(np.max(np.abs(model - errors[STEP_CYCLE:]))), "step_pct": step_pct,
-            "power_mw": power * 1e3, "ref_spur_dbc": spur}
+            "power_mw": power * 1e3, "ref_spur_dbc": spur, "f_loop": f_loop, "params": params}
 
 
 def main():
@@ -822,7 +858,14 @@ def main():
     # Whole loop on transistors
     # The run starts from the settling run's C1 voltages, lock offset and reference delay, so the
     # two can't run side by side. The settling run waits for the free runs in the same way, for its ring.
-    figures = transistors(corner, netlist, folder, band, icp, record, fit, ring, params, steps, nodeset)
+    def step_params(f_loop):
+        section, _ = table_oscillator(corner.vdd, band, table, v0, f_loop, record["levels"]["vpre"], loads)
+        return loop_parameters(corner, netlist, icp, section, record, pump, preset_ohm, r_tie, MOVED_TO_LOOP)
+
+    figures = transistors(corner, netlist, folder, band, icp, record, fit, ring, step_params, steps, nodeset)
+    (folder / "params_step.json").write_text(json.dumps(figures["params"], indent=1) + "\n")
+    print(f"loop_f_ghz = {figures['f_loop'] / 1e9:.5f}")
+    print(f"loop_offset_pct = {100 * (figures['f_loop'] / ring['f0'] - 1):.3f}")
     print(f"transistor_error_ps = {figures['transistor_error'] * 1e12:.2f}")
     print(f"transistor_drift_ps = {figures['transistor_drift'] * 1e12:.3f}")
     print(f"transistor_model_diff_ps = {figures['model_diff'] * 1e12:.2f}")

@@ -353,13 +353,15 @@ def test_table_oscillator_refuses_a_bad_measurement(swept, f_macro):
         loop.table_oscillator(VDD, 2, swept, V0, f_macro, 0.35, (2e-14, 2e-14))
 
 
-def parameters(icp=3, pump=(25e-6, 24e-6)):
+def parameters(icp=3, pump=(25e-6, 24e-6), moved_to=None):
     corner = spice.Corner.named("tt_0v70_25C")
     osc, _ = loop.table_oscillator(corner.vdd, 2, table(), V0, 3.994e9, 0.35, (17e-15, 18e-15))
     record = {"on_up": 95e-12, "on_dn": 80e-12, "lock_offset": 12e-12, "detector_slope": 66e-6,
               "levels": {"vpre": 0.35, "vhi_ref": 0.455, "vmid_ref": 0.3815, "vlo_ref": 0.245}}
     netlist = ".subckt filter out c1node vdd vss r1=4.7k c1=30p c2=1p\n.ends"
-    return loop.loop_parameters(corner, netlist, icp, osc, record, pump, 900.0, 10e3)
+    if moved_to is None:
+        return loop.loop_parameters(corner, netlist, icp, osc, record, pump, 900.0, 10e3)
+    return loop.loop_parameters(corner, netlist, icp, osc, record, pump, 900.0, 10e3, moved_to)
 
 
 def test_parameters_pass_the_model_checks_and_keep_the_measurements():
@@ -396,6 +398,60 @@ def test_fit_refuses_too_few_or_garbled_edges(edges):
     with pytest.raises(spice.SimulationError):
         loop.fit_frequency(edges)
 
+
+
+# Ring frequency in the transistor run's lock cycles
+
+def lock_cycles(f_ring, control, periods=loop.TRANSISTOR_CYCLES):
+    """Divider edges of a ring at f_ring, the first period 0.2 % fast, with the control held."""
+    widths = loop.N / f_ring * np.concatenate([[1 / 1.002], np.ones(periods - 1)])
+    divider = 1.557e-9 + np.concatenate([[0], np.cumsum(widths)])
+    t = np.linspace(0, divider[-1] + 1e-9, 40001)
+    return t, np.full_like(t, control), divider
+
+
+@pytest.mark.parametrize("f_ring", [4.002e9, 3.998e9])
+def test_loop_frequency_of_a_known_ring_leaves_out_the_start_up(f_ring):
+    t, control, divider = lock_cycles(f_ring, 0.3625)
+    assert loop.loop_frequency(t, control, divider, 6.4e9, 0.3625) == pytest.approx(f_ring, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset", [0.4e-3, -0.4e-3])
+def test_loop_frequency_is_moved_to_v0_along_the_gain(offset):
+    # the run's control sits offset above v0: at v0 the ring runs k times that slower
+    t, control, divider = lock_cycles(4.0e9, 0.3625 + offset)
+    f = loop.loop_frequency(t, control, divider, 6.4e9, 0.3625)
+    assert f == pytest.approx(4.0e9 - 6.4e9 * offset, rel=1e-9)
+
+
+def test_loop_frequency_reads_only_the_cycles_ahead_of_the_step():
+    t, control, divider = lock_cycles(4.0e9, 0.3625)
+    # from the step's divider edge on, the ring runs 1 % faster
+    stepped = divider.copy()
+    stepped[loop.STEP_CYCLE:] = divider[loop.LOOP_LAST] + (divider[loop.STEP_CYCLE:] - divider[loop.LOOP_LAST]) / 1.01
+    assert loop.loop_frequency(t, control, stepped, 6.4e9, 0.3625) == pytest.approx(4.0e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [
+    lambda d: d[:loop.LOOP_LAST], lambda d: np.where(np.arange(d.size) == 2, np.nan, d),
+    lambda d: d[::-1], lambda d: np.array([]),
+])
+def test_loop_frequency_refuses_too_few_or_garbled_edges(change):
+    t, control, divider = lock_cycles(4.0e9, 0.3625)
+    with pytest.raises(spice.SimulationError):
+        loop.loop_frequency(t, control, change(divider), 6.4e9, 0.3625)
+
+
+@pytest.mark.parametrize("k", [0.0, -6.4e9, float("nan")])
+def test_loop_frequency_refuses_a_gain_that_cannot_move_it(k):
+    t, control, divider = lock_cycles(4.0e9, 0.3625)
+    with pytest.raises(spice.SimulationError):
+        loop.loop_frequency(t, control, divider, k, 0.3625)
+
+
+def test_parameters_name_the_frequency_the_ring_was_moved_to():
+    assert "free-running" in parameters()["generator"]
+    assert "lock cycles ahead of the step" in parameters(moved_to=loop.MOVED_TO_LOOP)["generator"]
 
 
 # Lock plot input
