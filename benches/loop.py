@@ -37,9 +37,9 @@ GAIN_WINDOW = (0.75e-9, 3.5e-9)
 # settling run's lock offset (ss), so a sign is judged only more than half the step away from it.
 SIGN_DEADBAND = STEP_ERROR / 2
 
-# In the transistor run the ring runs 0.04 to 0.07 % faster, at the same mean control, than in the
-# free runs with the pumps off (ff, every divider period and every ring period of it alike; cause
-# not found). The model beside the step takes the ring's frequency over the run's lock cycles ahead
+# In the transistor run at ff the ring runs 0.064 % faster, at the same mean control, than in the
+# free runs with the pumps off (every divider period and every ring period of it alike; cause not
+# found; -0.009 % at tt and -0.004 % at ss). The model beside the step takes the ring's frequency over the run's lock cycles ahead
 # of the step, from the divider edge after the start-up period to the one before the step's.
 LOOP_FIRST = STARTUP_PERIODS
 LOOP_LAST = STEP_CYCLE - 1

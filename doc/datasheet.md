@@ -254,14 +254,14 @@ from that step alone on the parameter files of the clean-clone run of commit a30
 | static phase error, worst of 10 seeds over the window | 83.8 ps | 60.4 ps | 85.2 ps | pfdcp |
 | reset-loop on-time, UP / DN | 67.6 / 74.1 ps | 78.6 / 86.2 ps | 54.4 / 60.0 ps | pfdcp |
 | largest control difference over the seeds | 11.0 mV | 8.9 mV | 13.0 mV | pfdcp |
-| phase error in lock, last 20 cycles (behavioural ring, vwin clocked; clean-clone run of commit 8d9db49) | 3.74 ps | 11.43 ps | 3.06 ps | loop, settling run |
+| phase error in lock, last 20 cycles (behavioural ring, vwin clocked; clean-clone run of commit 71539e1) | 3.74 ps | 11.43 ps | 3.06 ps | loop, settling run |
 | peak-to-peak phase error over those cycles, a comparator decision among them (as above) | 2.18 ps | 1.99 ps | 1.75 ps | loop, settling run |
 | comparators' evaluation pulse | 0.42 ns | 0.77 ns | 0.23 ns | deck of vwin and bias |
 | supply power in lock at 4.0 GHz | 1.78 mW | 1.27 mW | 2.75 mW | loop, transistor run |
 | divider worst path with setup (180 ps allowed), clean-clone run of commit 92409c4 | 105.0 ps | 124.3 ps | 87.1 ps | divider |
 | divider latency, div_tap to divp, clean-clone run of commit 92409c4 | 86.4 ps | 101.3 ps | 71.5 ps | divider |
 | shortest clk_out pulse through a handover | 109.9 ps | 110.4 ps | 110.2 ps | bypass |
-| window comparator offset, worst of 10 seeds (clean-clone run of commit 8d9db49) | 13.04 mV | 11.99 mV | 13.87 mV | vwin |
+| window comparator offset, worst of 10 seeds (clean-clone run of commit 71539e1) | 13.04 mV | 11.99 mV | 13.87 mV | vwin |
 | preset settling of the C1 nodes | 203 ns | 302 ns | 124 ns | model |
 
 Every local net carries 0.15 fF of wire load. Nothing analog is drawn on ASAP7. The README gives

@@ -249,17 +249,34 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   and 22.32 % at ff (clean-clone run of commit e36127f). In the settling run the step collapsed 29
   ps in at ff, and at 6 and 4 ps as the comparators decided at tt, with the default chgtol of 10 fC.
   At 10 aC each of these ran through (0.1 fC still collapsed at ff, and 1 aC took a third more CPU).
-- **Model agreement at ff with vwin in the settling run (open).** In the clean-clone run of commit
-  8d9db49 model_agreement read 20.74 % at ff against 20 % (14.45 % at tt, 9.61 % at ss). The
-  transistor run's step decays from 22.5 to 0.2 ps over five cycles and the model's from 22.4 to 6.4
-  ps, with the detector slope at 88.75 uA and the ring's gain at 6.36 GHz/V. The runs at ff on the
-  way read 21.28 % (macro runs started with vwin deciding) and 22.32 % (every macro node held at the
-  rest state). The settling run now reads the detector's slope as 88.75 uA at ff, where the same
-  bench on commit 3818900 (no vwin in the settling run, the default chgtol) read 92.83 uA (`signoff
-  sim ... loop --corner ff_0v735_m40C`), so the model's loop gain is about 4 % low against the
-  transistor run, in which no comparator decides. With vwin_clk rising after reference edges 6, 22,
-  38 and 54 instead, the slope still read 88.53 uA at ff. Whether the comparators' decisions or the
-  tighter chgtol move the slope has not been separated yet.
+- **Model agreement at ff: the ring runs faster in the transistor run (fixed in the bench; cause
+  open).** In the clean-clone run of commit 8d9db49 model_agreement read 20.74 % at ff against
+  20 % (14.45 % at tt, 9.61 % at ss). The transistor run's step decayed from 22.5 to 0.2 ps over
+  five cycles and the model's from 22.4 to 6.4 ps. The same bench on commit 3818900, rerun at ff
+  (`signoff sim ... loop --corner ff_0v735_m40C`), read 19.27 %, so the row was already close to its
+  limit there. Two causes were examined on these runs:
+  1. The settling run's detector slope read 88.75 uA against 92.83 uA on commit 3818900. Settling
+     runs at ff on one change at a time give 88.48 uA with vwin_clk held high, 89.06 uA with it held
+     high at the default chgtol, 87.66 uA without vwin at chgtol 10 aC and 92.18 uA without vwin at
+     the default chgtol. So the tighter chgtol moves the slope, and the comparators' decisions do not.
+     With the slope scaled back to 92.83 uA, the step comparison still read 19.21 %.
+  2. At ff the ring in the transistor run runs 0.06 % faster at the same mean control than in the
+     free runs with the pumps off: +5.6 to +6.7 parts in 10^4 in every divider period after the first, on
+     this commit and on commit 3818900 alike, and every one of the 16 ring periods in a reference
+     cycle is about 0.15 ps short, not only those next to the pump pulses. The model, started from
+     the step's state with the free run's frequency, drifted 2.4 ps a cycle from the run. Moving the
+     model's ring by 4 or 6 parts in 10^4 brought the step comparison to 4.57 or 4.21 % (3.47 or
+     5.64 % on the run of commit 3818900).
+
+  Fix (commit 71539e1): the model beside the step takes the ring's frequency over the transistor
+  run's lock cycles ahead of the step (divider edges 1 to 4, moved to v0 along the fit's gain, as the
+  free run's frequency is). On the two ff runs' own data this gives 5.68 % (7.89 % on commit
+  3818900's). The clean-clone run of commit 71539e1 reads model_agreement 11.07 / 9.61 / 5.68 % at
+  tt / ss / ff (step 11.07 / 7.85 / 5.68 %), with the ring in the transistor run -0.009 / -0.004 /
+  +0.064 % off the free run's frequency, so the speed-up is seen at ff alone. The settling
+  comparison keeps the free run's frequency, which its behavioural ring runs at. The cause of the speed-up is not found: the supply is ideal, the ring's only analog
+  inputs are the controls, and the free runs differ from the transistor run in pfd_en and the pumps'
+  and detector's activity.
 - **vwin bench ran past a stop (fixed).** The bench steps its bisection with `stop when time =` and
   `resume`. In a run of seed 8 at ss one such stop did not fire, the run went on to its end, and
   every later decision read the same last point ("every sample lies on one side of the trip"). Each

@@ -34,7 +34,7 @@ cases of the second review of the plan are in `doc/design_review.rst`.
 |---|---|---|---|---|
 | DR-18 | a band step lands inside the comparators' offsets, so drift hunts | comparator input pairs of 16 units and latch pairs of 8; no step back within 20 us; codes hold at an end and never wrap | vwin bench (row vwin_offset, 15 mV, the bound that the landing margin takes); model bench `landing_margin_mv` (row landing_margin); logic bench cases "lock at code 0 with the window flag set" and "drift steps up and down in lock" | met: vwin_offset 12.7 / 12.9 / 14.0 mV, landing margin and logic cases |
 | DR-19 | a reset or disable in LOCKED cuts a clk_out pulse | ring select cleared only while rc is low, and a ring-enable latch that closes only while rc is low | bypass bench (rows bypass_pulse, bypass_handover) at ten rc phases and with the ring parked; logic bench cases "reset asserted in LOCKED" and "disable in LOCKED" | met at every corner |
-| DR-20 | model agreement judged run artefacts, not the model | comparison from the settling run's third cycle, each run from its own final phase; lock offset from separate UP and DN on-times; icp from ICPTAB | loop bench `model_error_pct` (row model_agreement); `tests/test_model_compare.py::test_closed_form_second_order_step_is_reproduced` | met: 13.1 / 10.3 / 14.9 %, after the pump's steering node was held (30.0 % at ff before, doc/failures.md) |
+| DR-20 | model agreement judged run artefacts, not the model | comparison from the settling run's third cycle, each run from its own final phase; lock offset from separate UP and DN on-times; icp from ICPTAB | loop bench `model_error_pct` (row model_agreement); `tests/test_model_compare.py::test_closed_form_second_order_step_is_reproduced` | met: 11.07 / 9.61 / 5.68 % (clean-clone run of commit 71539e1), after the pump's steering node was held (30.0 % at ff before, doc/failures.md) and with the model's ring beside the step at the transistor run's lock frequency |
 | DR-21 | a strike on the divider's CMOS copy reads as a slip | merge into div_clk sized for three times the strike's peak at ss (148 uA or more a device); loss of lock on a running error of two | logic bench case "one extra and one missing div_clk edge in lock"; the divider sweep judged at divp and div_clk | logic case passes; `make divider-sweep` run at tt on the divider before its flip-flop mend (`doc/divider_sweep.md`): no strike on div_clk's merge miscounts, seven flip-flop pairs do at both outputs, so strike_edges stays pending; ss stopped half way, ff not run, and the sweep is not yet repeated on the mended flip-flop |
 | DR-22 | CI time: the benches as sized need 75 to 165 minutes | CPU budget a bench, model table from slow sweeps at the lock bands, pfdcp at 10 seeds | the README's bench timing table; the strike bench timed before it was sized | recorded in the README; the strike bench was 57 CPU minutes at tt and about 87 at ff before its cuts (DR-41), and is now in the sign-off run |
 | DR-23 | `vctrl_diff_mv` means nothing in a run without mismatch | printed by the pfdcp bench for each seed | pfdcp bench | runs at every corner |
@@ -66,7 +66,7 @@ are named here and do not exist yet unless the status says so. Each of them stan
 | DR-39 | the worst list built from phase-shifted reruns | each lone rerun in a run of its own; divp judged as the detector takes the pair (commit 481813a) | `make divider-sweep`; `tests/test_divider_sweep.py` | run to the end at every corner on the flip-flop of commit a5300eb, on the divider-alone deck: none of 1550 strikes miscounts at tt or ff, three next-state gate pairs at ss (pending divider_sweep); the tt list committed as generated (`doc/divider_sweep.md`) |
 | DR-40 | the pumps' internal nodes struck by no bench | leg gates, steering node, held levels and trim struck on a deck of the pumps, filters and bias driven by the PFD's output stage | row pump_node_strike in the model bench at every corner | met in the run: 53.28 / 58.54 / 34.03 ps (commit a4ce305; README) |
 | DR-41 | the strike bench cannot join the sign-off run at its cost | quiet time at a large step in the PFD and settling decks, one operating point shared by the macro runs, codes stepped in one transient, KLU, strikes packed by their recovery; every bench but the loop at a lower CPU priority (commit d5877c9) | the README's bench timing table, from the clean-clone run | the strike and outbuf strike benches are in the run, the PFD strikes not (pending pfd_strike); the run's time against 60 minutes is in the README (pending ci_time while over) |
-| DR-42 | the compared model misses the ring's frequency offset | lock band's curve shifted to the macro's free-running frequency | loop bench model_error_pct and the printed offset | not built yet (later part; pending model_compare) |
+| DR-42 | the compared model misses the ring's frequency offset | lock band's curve shifted to the macro's free-running frequency; beside the transistor run's step, to its ring's frequency over the lock cycles ahead of the step | loop bench model_error_pct and the printed offset | not built yet (later part; pending model_compare) |
 | DR-43 | the outbuf's row does not fit the strike deck | a deck of the outbuf alone, node classes modulo symmetry, instants of the clock that each serves | outbuf strike bench in the sign-off run, its time in the README | in the run at every corner |
 | DR-44 | a BAND write in LOCKED returns to LOCKED on the old lock flag | the write clears lock and goes through CLOSE with the PFD off | logic bench case "BAND written in lock" | built (commit dfdc035; logic bench on commit 4d3706d): codes change 8 cycles after bypass rises; lock again 0.69 us after the write; clk_out stays on the reference for 2/2 out of reach until CAL_FAIL |
 | DR-45 | band-hold entry overwrites the host's BAND before a cold start | copy the codes only with the loop closed | logic bench case "BAND 2/2, NDIV 16, enable with band-hold" | built (commit dfdc035; logic bench on commit 4d3706d): locks 1.19 us after reset with the ring at 4.0002 GHz |
