@@ -36,14 +36,15 @@ GAIN_WINDOW = (0.75e-9, 3.5e-9)
 # The run starts in lock, where the transistor loop's balance point sits up to 8 ps from the
 # settling run's lock offset (ss), so a sign is judged only more than half the step away from it.
 SIGN_DEADBAND = STEP_ERROR / 2
+COMPARATOR_OFFSET = 0.025
 
 # In the transistor run at ff the ring runs 0.064 % faster, at the same mean control, than in the
 # free runs with the pumps off (every divider period and every ring period of it alike; cause not
-# found; -0.009 % at tt and -0.004 % at ss). The model beside the step takes the ring's frequency over the run's lock cycles ahead
-# of the step, from the divider edge after the start-up period to the one before the step's.
+# found; -0.009 % at tt and -0.004 % at ss). The model beside the step takes the ring's frequency
+# over the run's lock cycles ahead of the step, from the divider edge after the start-up period
+# to the one before the step's.
 LOOP_FIRST = STARTUP_PERIODS
 LOOP_LAST = STEP_CYCLE - 1
-COMPARATOR_OFFSET = 0.025
 
 # vwin_clk in the settling run: one reference cycle high in 16 (wtr_drift), rising after reference
 # edges 2, 18, 34, 50 and 66, so the last 20 cycles hold one whole comparator cycle and its recovery

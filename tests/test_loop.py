@@ -353,14 +353,12 @@ def test_table_oscillator_refuses_a_bad_measurement(swept, f_macro):
         loop.table_oscillator(VDD, 2, swept, V0, f_macro, 0.35, (2e-14, 2e-14))
 
 
-def parameters(icp=3, pump=(25e-6, 24e-6), moved_to=None):
+def parameters(icp=3, pump=(25e-6, 24e-6), moved_to=loop.MOVED_TO_FREE):
     corner = spice.Corner.named("tt_0v70_25C")
     osc, _ = loop.table_oscillator(corner.vdd, 2, table(), V0, 3.994e9, 0.35, (17e-15, 18e-15))
     record = {"on_up": 95e-12, "on_dn": 80e-12, "lock_offset": 12e-12, "detector_slope": 66e-6,
               "levels": {"vpre": 0.35, "vhi_ref": 0.455, "vmid_ref": 0.3815, "vlo_ref": 0.245}}
     netlist = ".subckt filter out c1node vdd vss r1=4.7k c1=30p c2=1p\n.ends"
-    if moved_to is None:
-        return loop.loop_parameters(corner, netlist, icp, osc, record, pump, 900.0, 10e3)
     return loop.loop_parameters(corner, netlist, icp, osc, record, pump, 900.0, 10e3, moved_to)
 
 
