@@ -261,9 +261,9 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
      the default chgtol. So the tighter chgtol moves the slope, and the comparators' decisions do not.
      With the slope scaled back to 92.83 uA, the step comparison still read 19.21 %.
   2. At ff the ring in the transistor run runs 0.06 % faster at the same mean control than in the
-     free runs with the pumps off: +5.6 to +6.7 parts in 10^4 in every divider period after the first, on
-     this commit and on commit 3818900 alike, and every one of the 16 ring periods in a reference
-     cycle is about 0.15 ps short, not only those next to the pump pulses. The model, started from
+     free runs with the pumps off: +5.6 to +7.1 parts in 10^4 in every divider period after the
+     first, on commit 8d9db49 and on commit 3818900 alike, and every one of the 16 ring periods in a
+     reference cycle is about 0.15 ps short, not only those next to the pump pulses. The model, started from
      the step's state with the free run's frequency, drifted 2.4 ps a cycle from the run. Moving the
      model's ring by 4 or 6 parts in 10^4 brought the step comparison to 4.57 or 4.21 % (3.47 or
      5.64 % on the run of commit 3818900).
@@ -274,9 +274,9 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   3818900's). The clean-clone run of commit 71539e1 reads model_agreement 11.07 / 9.61 / 5.68 % at
   tt / ss / ff (step 11.07 / 7.85 / 5.68 %), with the ring in the transistor run -0.009 / -0.004 /
   +0.064 % off the free run's frequency, so the speed-up is seen at ff alone. The settling
-  comparison keeps the free run's frequency, which its behavioural ring runs at. The cause of the speed-up is not found: the supply is ideal, the ring's only analog
-  inputs are the controls, and the free runs differ from the transistor run in pfd_en and the pumps'
-  and detector's activity.
+  comparison keeps the free run's frequency, which its behavioural ring runs at. The cause of the
+  speed-up is not found: the supply is ideal, the ring's only analog inputs are the controls, and
+  the free runs differ from the transistor run in pfd_en and the pumps' and detector's activity.
 - **vwin bench ran past a stop (fixed).** The bench steps its bisection with `stop when time =` and
   `resume`. In a run of seed 8 at ss one such stop did not fire, the run went on to its end, and
   every later decision read the same last point ("every sample lies on one side of the trip"). Each
