@@ -263,8 +263,9 @@ Each entry gives what failed, its cause and the fix. Runs named here are the ben
   2. At ff the ring in the transistor run runs 0.06 % faster at the same mean control than in the
      free runs with the pumps off: +5.6 to +7.1 parts in 10^4 in every divider period after the
      first, on commit 8d9db49 and on commit 3818900 alike, and every one of the 16 ring periods in a
-     reference cycle is about 0.15 ps short, not only those next to the pump pulses. The model, started from
-     the step's state with the free run's frequency, drifted 2.4 ps a cycle from the run. Moving the
+     reference cycle is about 0.15 ps short, not only those next to the pump pulses. The model,
+     started from the step's state with the free run's frequency, drifted 2.4 ps a cycle from the
+     run. Moving the
      model's ring by 4 or 6 parts in 10^4 brought the step comparison to 4.57 or 4.21 % (3.47 or
      5.64 % on the run of commit 3818900).
 
